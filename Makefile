@@ -1,0 +1,50 @@
+# Eisq build and checks
+SHELL := /bin/bash
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+CORNER ?= tt
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: setup lock channel tables lane reset-sweep r3 driver receiver txpath test signoff check plots clean
+
+setup:
+	python3 -m venv .venv
+	.venv/bin/pip install --no-cache-dir -q -r requirements.txt
+
+# Copy the locked limits; the only target that reads outside the project
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+channel:
+	$(PYTHON) -m model.channel build/channel/channel.spice
+
+tables:
+	$(PYTHON) -m model.sizing.tables
+
+lane:
+	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+reset-sweep:
+	$(PYTHON) benches/reset_sweep.py
+
+r3:
+	$(PYTHON) benches/receiver.py r3 --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run signoff/eisq.toml
+
+check: test
+	@mkdir -p build
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run signoff/eisq.toml 2>&1 | tee build/signoff.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+plots:
+	$(PYTHON) -m model.channel --plot doc/channel_loss.png
+
+clean:
+	rm -rf build spec

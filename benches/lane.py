@@ -1,0 +1,297 @@
+# Eisq lane bench
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure, prbs, spice  # noqa: E402
+
+UI = 500e-12
+QUARTER = 4 * UI
+EDGE = 60e-12
+START = 1e-9
+RESET_RELEASE = START + 3.1e-9
+WARMUP_BITS = 48
+PRBS_BITS = 2 * 127 + 16
+MAX_LATENCY = 64
+
+# Hand-set codes until the byte logic trains the lane
+CODES = {
+    "pu": 32, "pd": 32,
+    "amp": 0, "phase": 0,
+    "vref": 22,
+    "dqs_sel": 0, "dqs_dly": 0,
+    "window_phase": 180,
+}
+
+BLOCKS = ["clkbuf", "div2", "wordreg", "ser2", "eqctl", "predrv", "drvout", "pad",
+          "dqssel", "dqsdly", "term", "vref", "dqsrx", "slicer"]
+
+
+def bits_of(code, width):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def tie(node, level, name):
+    """Static code pin, tied through 1 kohm to a bench rail."""
+    rail = "bench_hi" if level else "bench_lo"
+    return f"rtie_{name} {node} {rail} 1k"
+
+
+def phase_sources():
+    lines = []
+    for degrees in range(0, 360, 45):
+        delay = START + degrees / 360 * QUARTER
+        lines.append(f"vck{degrees} ck{degrees}_src 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{QUARTER / 2 - EDGE:.4e} {QUARTER:.4e})")
+        lines.append(f"rck{degrees} ck{degrees}_src ck{degrees} 50")
+    return lines
+
+
+def pwl(times_values):
+    return " ".join(f"{time_:.5e} {value}" for time_, value in times_values)
+
+
+def bit_source(name, node, bits, first_edge, period, vdd, rsource):
+    """PWL source of a bit stream with real edges, through its source resistor."""
+    points = [(0, bits[0] * vdd)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edge = first_edge + index * period
+            points += [(edge - EDGE / 2, bits[index - 1] * vdd), (edge + EDGE / 2, bits[index] * vdd)]
+    return [f"v{name} {node}_src 0 pwl({pwl(points)})", f"r{name} {node}_src {node} {rsource}"]
+
+
+def word_sources(sent, vdd, word_edge):
+    """The logic's 8-bit words at 250 MHz, bit j of word w being sent bit 8w + j."""
+    words = np.asarray(sent).reshape(-1, 8)
+    lines = []
+    for bit in range(8):
+        lines += bit_source(f"d{bit}", f"d{bit}", list(words[:, bit]), word_edge, 2 * QUARTER, vdd, 200)
+    return lines
+
+
+def neighbour_sources(vdd, count, first_edge):
+    """Neighbour DQs: bench drivers through 48 ohm, other PRBS sequences."""
+    lines = []
+    for name, seed in (("a", 0x15), ("b", 0x6B)):
+        bits = list(prbs.prbs(7, count, seed))
+        points = [(0, vdd * bits[0])]
+        for index in range(1, count):
+            if bits[index] != bits[index - 1]:
+                edge = first_edge + index * UI
+                points += [(edge - EDGE / 2, vdd * bits[index - 1]), (edge + EDGE / 2, vdd * bits[index])]
+        lines += [f"vn{name} n{name}_src 0 pwl({pwl(points)})", f"rn{name} n{name}_src tx{name} 48"]
+        lines += [f"xterm_{name} rx{name} vbench term", f"xcdram_{name} rx{name} 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20"]
+    return lines
+
+
+def transmitter(codes):
+    """DQ transmit path on vdd_tx: clock buffers, divider, serialisers, equaliser flags, drivers."""
+    lines = []
+    for degrees in (0, 90, 180, 270):
+        lines.append(f"xckb{degrees} ck{degrees} ckt{degrees} vdd_tx 0 clkbuf")
+    lines.append("xdiv ckt0 ckt90 ckt180 ckt270 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vdd_tx 0 div2")
+    lines.append("xword " + " ".join(f"d{bit}" for bit in range(8)) + " ckw0 " +
+                 " ".join(f"w{bit}" for bit in range(8)) + " vdd_tx 0 wordreg")
+    for unit in range(4):
+        lines.append(f"xser{unit} w{unit} w{unit + 4} ckw{unit} ckwb{unit} q{unit} vdd_tx 0 ser2")
+    runs = " ".join(f"run{unit}_{length}" for unit in range(4) for length in range(1, 5))
+    lines.append("xeq q0 q1 q2 q3 ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 amp0 amp1 amp2 amp3 "
+                 f"{runs} vdd_tx 0 eqctl")
+    gates = []
+    for unit in range(4):
+        start = codes["window_phase"] + 90 * unit
+        wa, wb = f"ckt{start % 360}", f"ckt{(start + 270) % 360}"
+        runs = " ".join(f"run{unit}_{length}" for length in range(1, 5))
+        segments = " ".join(f"gp{unit}_{s}" for s in range(4)) + " " + " ".join(f"gn{unit}_{s}" for s in range(4))
+        lines.append(f"xpre{unit} q{unit} amp{unit} {runs} {wa} {wb} ac0 ac1 ac2 pc0 pc1 {segments} vdd_tx 0 predrv")
+        gates.append(segments)
+    lines.append("xdrv " + " ".join(gates) + " " + zq_nets("") + " dq_tx vdd_tx 0 drvout")
+    lines.append("xpad_tx dq_tx vdd_tx 0 pad")
+    return lines
+
+
+def zq_nets(prefix):
+    return " ".join([*(f"{prefix}pu{b}" for b in range(6)), *(f"{prefix}pub{b}" for b in range(6)),
+                     *(f"{prefix}pd{b}" for b in range(6)), *(f"{prefix}pdb{b}" for b in range(6))])
+
+
+def code_ties(codes):
+    lines = []
+    for prefix in ("", "s_"):
+        for side in ("pu", "pd"):
+            for index, level in enumerate(bits_of(codes[side], 6)):
+                lines.append(tie(f"{prefix}{side}{index}", level, f"{prefix}{side}{index}"))
+                lines.append(tie(f"{prefix}{side}b{index}", 1 - level, f"{prefix}{side}b{index}"))
+    for index, level in enumerate(bits_of(codes["amp"], 3)):
+        lines.append(tie(f"ac{index}", level, f"ac{index}"))
+    for index, level in enumerate(bits_of(codes["phase"], 2)):
+        lines.append(tie(f"pc{index}", level, f"pc{index}"))
+    for index, level in enumerate(bits_of(codes["vref"], 6)):
+        lines.append(tie(f"vc{index}", level, f"vc{index}"))
+    for index, level in enumerate(bits_of(codes["dqs_sel"], 2)):
+        lines.append(tie(f"sel{index}", level, f"sel{index}"))
+    for index, level in enumerate(bits_of(codes["dqs_dly"], 6)):
+        lines.append(tie(f"dly{index}", level, f"dly{index}"))
+    lines.append(tie("s_lo", 0, "s_lo"))
+    lines.append(tie("s_hi", 1, "s_hi"))
+    return lines
+
+
+def strobe(codes):
+    """Strobe transmit path on vdd_dqs: the same driver build fed with 1010."""
+    lines = []
+    for degrees in range(0, 360, 45):
+        lines.append(f"xskb{degrees} ck{degrees} cks{degrees} vdd_dqs 0 clkbuf")
+    base = codes["window_phase"]
+    rotated = " ".join(f"cks{(base + degrees) % 360}" for degrees in range(0, 360, 45))
+    lines.append(f"xsel {rotated} sel0 sel1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vdd_dqs 0 dqssel")
+    delay_code = " ".join(f"dly{b}" for b in range(6))
+    for unit in range(4):
+        lines.append(f"xdly{unit} sa{unit} {delay_code} sw{unit} vdd_dqs 0 dqsdly")
+    gates = []
+    for unit in range(4):
+        data = "s_hi" if unit % 2 == 0 else "s_lo"
+        segments = " ".join(f"sgp{unit}_{s}" for s in range(4)) + " " + " ".join(f"sgn{unit}_{s}" for s in range(4))
+        lines.append(f"xspre{unit} {data} s_lo s_lo s_lo s_lo s_lo sw{unit} sw{(unit + 3) % 4} "
+                     f"s_lo s_lo s_lo s_lo s_lo {segments} vdd_dqs 0 predrv")
+        gates.append(segments)
+    lines.append("xsdrv " + " ".join(gates) + " " + zq_nets("s_") + " dqs_tx vdd_dqs 0 drvout")
+    lines.append("xpad_stx dqs_tx vdd_dqs 0 pad")
+    return lines
+
+
+def standin_transmitters(sent, vdd, delay):
+    """Behavioural transmitters for bring-up: ideal POD sources through 48 ohm."""
+    lines = bit_source("dqtx", "dq_tx", list(sent), delay, UI, vdd, 48)
+    toggles = [1 - (index % 2) for index in range(len(sent))]
+    lines += bit_source("dqstx", "dqs_tx", toggles, delay + UI / 2, UI, vdd, 48)
+    lines += ["xpad_tx dq_tx vdd_tx 0 pad", "xpad_stx dqs_tx vdd_dqs 0 pad"]
+    return lines
+
+
+def receiver():
+    """Far end: pads, DRAM input, termination, strobe receiver, VREF and the two slicers."""
+    return [
+        "xchdq dq_tx dq_rx txa rxa txb rxb channel_dq",
+        "xchdqs dqs_tx dqs_rx channel_dqs",
+        "xpad_rx dq_rx vdd_rx 0 pad",
+        "xpad_srx dqs_rx vdd_dqs 0 pad",
+        "xcdram dq_rx 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
+        "xcdram_s dqs_rx 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20",
+        "xterm dq_rx vdd_term term",
+        "xterm_s dqs_rx vdd_dqs term",
+        "xrx dqs_rx clke clko vdd_dqs 0 dqsrx",
+        "xvref " + " ".join(f"vc{b}" for b in range(6)) + " vref vdd_rx 0 vref",
+        "xsle dq_rx vref clke qe qeb vdd_rx 0 slicer",
+        "xslo dq_rx vref clko qo qob vdd_rx 0 slicer",
+    ]
+
+
+def deck(sent, corner_vdd, codes, standin, channel_file, stop, word_edge):
+    lines = ["* Eisq lane", spice.header().rstrip(), spice.cells_include(ROOT).rstrip(), f'.include "{channel_file}"']
+    lines += ["vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}", "vterm vdd_term 0 {vdd}", "vdqs vdd_dqs 0 {vdd}",
+              "vbench vbench 0 {vdd}", "vhi bench_hi 0 {vdd}", "vlo bench_lo 0 0"]
+    lines += phase_sources()
+    lines += code_ties(codes)
+    if standin:
+        lines += standin_transmitters(sent, corner_vdd, RESET_RELEASE)
+    else:
+        lines.append(f"vrst rstn_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})")
+        lines.append("rrst rstn_src rstn 1k")
+        lines += word_sources(sent, corner_vdd, word_edge)
+        lines += transmitter(codes)
+        lines += strobe(codes)
+    lines += neighbour_sources(corner_vdd, int(stop / UI) + 2, START + UI / 4)
+    lines += receiver()
+    saved = ["dq_rx", "dqs_rx", "clke", "clko", "qe", "qo", "vref", "dq_tx", "dqs_tx"]
+    lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
+              f".tran 2p {stop:.4e} 0 10p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              "wrdata lane.dat " + " ".join(f"v({node})" for node in saved) +
+              " i(vtx) i(vrx) i(vterm) i(vdqs)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_waves(path):
+    data = np.loadtxt(path, skiprows=1)
+    names = path.read_text().split("\n", 1)[0].split()
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise RuntimeError(f"{path}: no waveform")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def slicer_bits(waves, vdd, clock, output, settle):
+    """The slicer's decisions, read from its SR latch shortly before its next clock edge."""
+    edges = measure.crossings(waves["time"], waves[f"v({clock})"], vdd / 2, rising=True)
+    edges = edges[edges + settle < waves["time"][-1]]
+    return edges, measure.sample(waves["time"], waves[f"v({output})"], edges + settle, vdd / 2)
+
+
+def evaluate(waves, sent, vdd):
+    time_ = waves["time"]
+    warmup = START + WARMUP_BITS * UI
+    even_edges, even = slicer_bits(waves, vdd, "clke", "qe", 0.75e-9)
+    odd_edges, odd = slicer_bits(waves, vdd, "clko", "qo", 0.75e-9)
+    keep = even_edges > warmup
+    even_edges, even = even_edges[keep], even[keep]
+    odd_index = np.searchsorted(odd_edges, even_edges)
+    usable = odd_index < len(odd_edges)
+    even, odd = even[usable], odd[odd_index[usable]]
+    result = measure.compare_bits(sent, even, odd, MAX_LATENCY, min_bits=254)
+    eye = measure.eye(time_, waves["v(dq_rx)"], sent, UI, skip=WARMUP_BITS)
+    currents = {name: -waves[f"i({name})"] for name in ("vtx", "vrx", "vterm", "vdqs")}
+    shares = {"vtx": 1.0, "vrx": 1.0, "vterm": 1.0, "vdqs": 1 / 8}
+    energy = measure.energy_per_bit(time_, currents, vdd, len(sent) - WARMUP_BITS, shares,
+                                    t_start=warmup, t_stop=START + len(sent) * UI)
+    return result, eye, energy
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the Eisq lane at one corner")
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--standin", action="store_true", help="behavioural transmitters, for bring-up only")
+    parser.add_argument("--folder")
+    args = parser.parse_args()
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = Path(args.folder or ROOT / "build" / "lane" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spice.vdd(args.corner)
+
+    print(f"lane: corner {args.corner}, folder {folder}", flush=True)
+    channel_file = folder / "channel.spice"
+    subprocess.run([sys.executable, "-m", "model.channel", str(channel_file)], cwd=ROOT, check=True)
+
+    sent = prbs.prbs(7, PRBS_BITS + WARMUP_BITS, 1)
+    sent = sent[: len(sent) // 8 * 8]
+    stop = START + (len(sent) + 6) * UI
+    word_edge = RESET_RELEASE
+    text = deck(sent, vdd, CODES, args.standin, channel_file, stop, word_edge)
+    begun = time.process_time()
+    print(f"lane: simulating {len(sent)} bits", flush=True)
+    spice.run(text, folder, "lane")
+    waves = read_waves(folder / "lane.dat")
+    result, eye, energy = evaluate(waves, sent, vdd)
+    print(f"lane: latency {result.latency} bits, ngspice wall time in this process tree {time.process_time() - begun:.0f} s")
+    print(f"bit_errors = {result.errors}")
+    print(f"bits_compared = {result.bits_compared}")
+    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.width:.4f}")
+    print(f"energy_pj_per_bit = {energy.total:.3f}")
+    for name, value in energy.by_supply.items():
+        print(f"energy_{name}_pj_per_bit = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()

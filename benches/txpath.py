@@ -1,0 +1,345 @@
+"""Transmit clock and serial path testbench."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import spice  # noqa: E402
+from model.prbs import prbs  # noqa: E402
+
+UI = 500e-12
+CLOCK_PERIOD = 2e-9
+WORD_PERIOD = 4e-9
+FIRST_EDGE = 1e-9
+RAMP = 75e-12
+WORD_CHANGE = 1.4e-9
+PHASES = (0, 90, 180, 270)
+KNOWN_WORDS = (0x96, 0x3C, 0xA5)
+BUILD = ROOT / "build" / "txpath"
+
+LOAD_CELL = """
+.subckt predrv_input a vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+"""
+
+
+def bits_of(word):
+    return [(word >> i) & 1 for i in range(8)]
+
+
+def prbs_words(count):
+    bits = prbs(7, 8 * count, 0x7F)
+    return [int(sum(int(bit) << i for i, bit in enumerate(bits[8 * n:8 * n + 8]))) for n in range(count)]
+
+
+def clock_edge(phase, n):
+    """Time of the n-th rising edge of a bench phase at its 50 % point."""
+    return FIRST_EDGE + phase / 360 * CLOCK_PERIOD + n * CLOCK_PERIOD
+
+
+class Stimulus:
+    """Bench word timeline: word i is driven from change(i - 1) to change(i)."""
+
+    def __init__(self, words):
+        self.words = list(words)
+
+    def change(self, i):
+        return FIRST_EDGE + WORD_CHANGE + i * WORD_PERIOD
+
+    def word_at(self, time):
+        i = int(np.floor((time - self.change(-1)) / WORD_PERIOD))
+        return self.words[i] if 0 <= i < len(self.words) else None
+
+    def stop(self):
+        return self.change(len(self.words) - 1)
+
+
+def pwl(levels, changes, vdd):
+    """PWL text for a logic signal that takes levels[i] after changes[i - 1]."""
+    points = [(0.0, levels[0] * vdd)]
+    for time, before, after in zip(changes, levels, levels[1:]):
+        if before != after:
+            points += [(time - RAMP / 2, before * vdd), (time + RAMP / 2, after * vdd)]
+    # Round to 0.1 ps so that edges of different sources share exactly the same breakpoints.
+    return " ".join(f"{round(t * 1e13) / 10:.1f}p {v:.4g}" for t, v in points)
+
+
+def sources(stimulus, release, vdd, clocks=PHASES):
+    lines = []
+
+    # bench phases through 50 ohm
+    for phase in clocks:
+        delay = (clock_edge(phase, 0) - RAMP / 2) * 1e12
+        lines.append(f"vck{phase} sck{phase} 0 pulse(0 {vdd} {delay:.1f}p {RAMP * 1e12:.1f}p {RAMP * 1e12:.1f}p "
+                     f"{(CLOCK_PERIOD / 2 - RAMP) * 1e12:.1f}p {CLOCK_PERIOD * 1e12:.1f}p)")
+        lines.append(f"rck{phase} sck{phase} ck{phase} 50")
+
+    # word bits through 200 ohm
+    changes = [stimulus.change(i) for i in range(len(stimulus.words) - 1)]
+    for bit in range(8):
+        levels = [bits_of(word)[bit] for word in stimulus.words]
+        lines.append(f"vd{bit} sd{bit} 0 pwl({pwl(levels, changes, vdd)})")
+        lines.append(f"rd{bit} sd{bit} d{bit} 200")
+
+    # reset through 200 ohm
+    lines.append(f"vrst srstn 0 pwl({pwl([0, 1], [release], vdd)})")
+    lines.append("rrst srstn rstn 200")
+    return "\n".join(lines)
+
+
+def deck(corner, stimulus, release, with_eqctl=True, max_step=10e-12):
+    vdd = spice.vdd(corner)
+    stop = stimulus.stop()
+    lines = [f"* Transmit path at {corner}", spice.header(corner), spice.cells_include(ROOT), LOAD_CELL]
+
+    # separate supplies for clocks, serialiser and bench loads
+    lines += [f"vclk vddc 0 {vdd}", f"vser vdds 0 {vdd}", f"vload vddl 0 {vdd}"]
+    lines.append(sources(stimulus, release, vdd))
+
+    # clock buffers, each with four predrv window inputs
+    for phase in PHASES:
+        lines.append(f"xcb{phase} ck{phase} bck{phase} vddc 0 clkbuf")
+        lines += [f"xlw{phase}_{i} bck{phase} vddl 0 predrv_input" for i in range(4)]
+
+    lines.append("xdiv bck0 bck90 bck180 bck270 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vddc 0 div2")
+    lines.append("xlclk ckw0 vddl 0 predrv_input")
+    words = " ".join(f"d{i}" for i in range(8))
+    held = " ".join(f"w{i}" for i in range(8))
+    lines.append(f"xreg {words} ckw0 {held} vdds 0 wordreg")
+
+    # serialisers, each stream loaded by one predrv data input
+    for k in range(4):
+        lines.append(f"xser{k} w{k} w{k + 4} ckw{k} ckwb{k} q{k} vdds 0 ser2")
+        lines.append(f"xlq{k} q{k} vddl 0 predrv_input")
+
+    flags = [f"amp{k}" for k in range(4)] + [f"run{k}_{m}" for k in range(4) for m in range(1, 5)]
+    if with_eqctl:
+        lines.append("xeq q0 q1 q2 q3 ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 " + " ".join(flags) + " vdds 0 eqctl")
+        lines += [f"xl{flag} {flag} vddl 0 predrv_input" for flag in flags]
+    else:
+        # stand-in for the four eqctl samplers on each stream
+        lines += [f"xlqe{k} q{k} vddl 0 predrv_input" for k in range(4)]
+        flags = []
+
+    probes = ([f"ck{p}" for p in PHASES] + [f"bck{p}" for p in PHASES] + ["rstn"]
+              + [f"ckw{k}" for k in range(4)] + [f"ckwb{k}" for k in range(4)] + [f"q{k}" for k in range(4)]
+              + flags + ["i(vclk)", "i(vser)"])
+    lines += [f".tran 2p {stop:.4e} 0 {max_step:.1e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata waves.txt " + " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes),
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Waves:
+    def __init__(self, path, vdd):
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1)
+        self.vdd = vdd
+        self.time = data[:, 0]
+        self.columns = {name.removeprefix("v(").removesuffix(")").lower(): data[:, i] for i, name in enumerate(names)}
+
+    def __getitem__(self, name):
+        return self.columns[name]
+
+    def at(self, name, time):
+        return np.interp(time, self.time, self[name])
+
+    def bit(self, name, time):
+        """Logic level at a time, or None when the net sits between 20 % and 80 % of VDD."""
+        value = self.at(name, time)
+        if value > 0.8 * self.vdd:
+            return 1
+        if value < 0.2 * self.vdd:
+            return 0
+        return None
+
+    def edges(self, name, direction=0, after=0.0):
+        """Times at which a net crosses VDD/2 (direction +1 rising, -1 falling, 0 both)."""
+        value = self[name] - self.vdd / 2
+        index = np.nonzero(np.sign(value[:-1]) != np.sign(value[1:]))[0]
+        t0, t1, v0, v1 = self.time[index], self.time[index + 1], value[index], value[index + 1]
+        times = t0 - v0 * (t1 - t0) / (v1 - v0)
+        rising = v1 > v0
+        keep = (times > after) & ((direction == 0) | (rising == (direction > 0)))
+        return times[keep]
+
+
+def word_clock_check(waves, after):
+    """Failures in the order and spacing of the word clocks; returns (failures, ckw0 rising edges)."""
+    failures = []
+    starts = waves.edges("ckw0", +1, after)
+    for t_rise in starts[:-1]:
+        for k in range(1, 4):
+            later = waves.edges(f"ckw{k}", +1, t_rise)
+            if not len(later) or abs(later[0] - t_rise - k * UI) > 0.1 * UI:
+                failures.append(f"ckw{k} not one UI after ckw{k - 1} at {t_rise * 1e9:.2f} ns")
+        period = waves.edges("ckw0", -1, t_rise)
+        if not len(period) or abs(period[0] - t_rise - WORD_PERIOD / 2) > 0.1 * UI:
+            failures.append(f"ckw0 high time off at {t_rise * 1e9:.2f} ns")
+    if len(starts) < 3:
+        failures.append("ckw0 does not toggle")
+    return failures, starts
+
+
+def decode(waves, starts):
+    """Words read from the four streams in serial order, one per ckw0 rising edge, with sample times."""
+    words = []
+    for t_rise in starts:
+        bits, times = [None] * 8, [None] * 8
+        for k in range(4):
+            rises = waves.edges(f"ckw{k}", +1, t_rise - 0.2 * UI)
+            if not len(rises):
+                break
+            times[k], times[k + 4] = rises[0] + WORD_PERIOD / 4, rises[0] + 3 * WORD_PERIOD / 4
+            bits[k], bits[k + 4] = waves.bit(f"q{k}", times[k]), waves.bit(f"q{k}", times[k + 4])
+        if None in times or times[-1] > waves.time[-1]:
+            break
+        word = None if None in bits else sum(bit << i for i, bit in enumerate(bits))
+        words.append((t_rise, word, times))
+    return words
+
+
+def stream_check(waves, stimulus, starts):
+    """Failures of the serial order; returns (failures, decoded words)."""
+    failures = []
+    decoded = decode(waves, starts)
+    for t_rise, word, _ in decoded:
+        expected = stimulus.word_at(t_rise - WORD_PERIOD)
+        if expected is None:
+            continue
+        if word != expected:
+            shown = "undecided" if word is None else f"0x{word:02X}"
+            failures.append(f"word at {t_rise * 1e9:.2f} ns is {shown}, sent 0x{expected:02X}")
+    if sum(stimulus.word_at(t - WORD_PERIOD) is not None for t, _, _ in decoded) < 3:
+        failures.append("fewer than three words decoded")
+    return failures, decoded
+
+
+def expected_flags(history):
+    """Flags for the newest bit, from the bits history[-1] (newest) back to history[-5]."""
+    now, before = history[-1], history[-2::-1]
+    flags = {"amp": int(now == 0 and before[0] == 0)}
+    for m in range(1, 5):
+        flags[f"run_{m}"] = int(all(before[:m]))
+    return flags
+
+
+def flag_check(waves, stimulus, decoded):
+    """Failures of the eqctl flags against their definition, and the number of bits checked."""
+    failures, checked = [], 0
+    serial, slots = [], []
+    for t_rise, _, times in decoded:
+        sent = stimulus.word_at(t_rise - WORD_PERIOD)
+        if sent is None:
+            serial, slots = [], []
+            continue
+        for i, bit in enumerate(bits_of(sent)):
+            serial.append(bit)
+            slots.append((i % 4, times[i]))
+    for n in range(4, len(serial)):
+        unit, time = slots[n]
+        for name, value in expected_flags(serial[n - 4:n + 1]).items():
+            net = f"amp{unit}" if name == "amp" else f"run{unit}{name[3:]}"
+            seen = waves.bit(net, time)
+            if seen != value:
+                failures.append(f"{net} at {time * 1e9:.2f} ns is {seen}, expected {value}")
+        checked += 1
+    return failures, checked
+
+
+def transition_window(waves, name, phase, after):
+    """Earliest and latest VDD/2 crossing of a net after the preceding rising edge of a bench phase."""
+    times = waves.edges(name, 0, after)
+    offset = (times - clock_edge(phase, 0)) % CLOCK_PERIOD
+    return (offset.min(), offset.max(), len(times)) if len(times) else (np.nan, np.nan, 0)
+
+
+def glitches(waves, name, after, shortest=0.4 * UI):
+    times = waves.edges(name, 0, after)
+    return int(np.sum(np.diff(times) < shortest))
+
+
+def energy_per_bit(waves, source, start, stop, vdd):
+    keep = (waves.time >= start) & (waves.time <= stop)
+    charge = -np.trapezoid(waves[source][keep], waves.time[keep])
+    return charge * vdd / ((stop - start) / UI)
+
+
+def block_run(corner):
+    print(f"txpath: block run at {corner}")
+    words = [0xFF, 0x00] + list(KNOWN_WORDS) + prbs_words(16) + [0x00, 0x00]
+    stimulus = Stimulus(words)
+    release = clock_edge(0, 1) + 0.5e-9
+    folder = BUILD / f"block_{corner}"
+    spice.run(deck(corner, stimulus, release), folder, "txpath")
+    vdd = spice.vdd(corner)
+    waves = Waves(folder / "waves.txt", vdd)
+
+    settle = clock_edge(0, 5)
+    clock_failures, starts = word_clock_check(waves, settle)
+    order_failures, decoded = stream_check(waves, stimulus, starts)
+    flag_failures, checked = flag_check(waves, stimulus, decoded)
+    words_checked = sum(stimulus.word_at(t - WORD_PERIOD) is not None for t, _, _ in decoded)
+    print(f"txpath: {corner}: {words_checked} words and {checked} flag sets checked")
+
+    # stream and flag timing from the first data word on
+    first = decoded[0][0]
+    print(f"txpath: {corner}: transitions in ps after the bench phase edge (earliest, latest)")
+    for k in range(4):
+        phase = PHASES[k]
+        early, late, count = transition_window(waves, f"q{k}", phase, first)
+        print(f"q{k}_after_ck{phase}_ps = {early * 1e12:.0f} {late * 1e12:.0f}  ({count} transitions)")
+        for flag in [f"amp{k}"] + [f"run{k}_{m}" for m in range(1, 5)]:
+            early, late, count = transition_window(waves, flag, phase, first)
+            if count:
+                print(f"{flag}_after_ck{phase}_ps = {early * 1e12:.0f} {late * 1e12:.0f}  "
+                      f"({count} transitions, {glitches(waves, flag, first)} short pulses)")
+    for k in range(4):
+        early, late, _ = transition_window(waves, f"ckw{k}", PHASES[k], first)
+        print(f"ckw{k}_after_ck{PHASES[k]}_ps = {early * 1e12:.0f} {late * 1e12:.0f}")
+    early, late, _ = transition_window(waves, "bck0", 0, first)
+    print(f"clkbuf_delay_ps = {early * 1e12:.0f} {late * 1e12:.0f}")
+
+    # energy over the PRBS stretch
+    start = decoded[0][0] + len(KNOWN_WORDS) * WORD_PERIOD
+    stop = start + 16 * WORD_PERIOD
+    if stop < waves.time[-1]:
+        clocks = energy_per_bit(waves, "i(vclk)", start, stop, vdd)
+        serial = energy_per_bit(waves, "i(vser)", start, stop, vdd)
+        print(f"energy_clocks_pj_per_bit = {clocks * 1e12:.3f}")
+        print(f"energy_serial_pj_per_bit = {serial * 1e12:.3f}")
+    else:
+        print("txpath: PRBS stretch not complete, no energy figure")
+        flag_failures.append("energy stretch missing")
+
+    failures = clock_failures + order_failures + flag_failures
+    for failure in failures[:20]:
+        print(f"txpath: {corner}: FAIL {failure}")
+    print(f"txpath_{corner}_failures = {len(failures)}")
+    return len(failures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", choices=sorted(spice.CORNERS))
+    arguments = parser.parse_args(argv)
+    failures = 0
+    for corner in arguments.corner or ["tt"]:
+        try:
+            failures += block_run(corner)
+        except (RuntimeError, OSError, ValueError, IndexError) as error:
+            print(f"txpath: {corner}: cannot run: {error}")
+            failures += 1
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+* Word clock divider
+
+.subckt div2_inv a y vdd vss wn=0.42 wp=0.84
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ width set per instance
+.ends
+
+.subckt div2_tg a y n p vdd vss w=0.42
+XMN a n y vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ width set per instance
+XMP a p y vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ same as the NMOS
+.ends
+
+.subckt div2_cinv a y en enb vdd vss
+XMP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min: keeper only
+XMP2 y enb x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min: keeper only
+XMN2 y en z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min: keeper only
+XMN1 z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min: keeper only
+.ends
+
+.subckt div2_nand a b y vdd vss
+XMN1 y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice min
+XMN2 x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice min
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as an inverter PMOS
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as an inverter PMOS
+.ends
+
+.subckt div2_nor a b y vdd vss
+XMP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, drives the resampler and splitter
+XMP2 y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, drives the resampler and splitter
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the PMOS stack
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the PMOS stack
+.ends
+
+* Rising-edge flop, cleared while rn is low (r is its complement)
+.subckt div2_flop d ck rn r q vdd vss
+
+* buffer the clock locally
+xcb ck cb vdd vss div2_inv wn=0.42 wp=0.84
+xci cb ci vdd vss div2_inv wn=0.42 wp=0.84
+
+* master, open while ck is low
+xtm d m cb ci vdd vss div2_tg w=0.42
+xnm m rn mb vdd vss div2_nand
+xfm mb m ci cb vdd vss div2_cinv
+
+* slave, open while ck is high
+xts mb s ci cb vdd vss div2_tg w=0.84
+xns s r q vdd vss div2_nor
+xfs q s cb ci vdd vss div2_cinv
+
+.ends
+
+* Matched true and complement outputs (inverter against an always-on pass gate)
+.subckt div2_split q x ckw ckwb vdd vss
+xi q x vdd vss div2_inv wn=0.65 wp=1.3
+xt q y vdd vss vdd vss div2_tg w=0.65
+xo x ckw vdd vss div2_inv wn=2 wp=4
+xob y ckwb vdd vss div2_inv wn=2 wp=4
+.ends
+
+.subckt div2 ck0 ck90 ck180 ck270 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vdd vss
+
+* synchronise the reset release to ck180
+xrst rstn rst vdd vss div2_inv wn=0.42 wp=0.84
+xs1 vdd ck180 rstn rst s1 vdd vss div2_flop
+xs2 s1 ck180 rstn rst rs vdd vss div2_flop
+xrs rs rsb vdd vss div2_inv wn=0.84 wp=1.68
+
+* divide ck0 by two
+xf0 x0 ck0 rs rsb w0 vdd vss div2_flop
+
+* resample on the next three phases
+xf1 w0 ck90 rs rsb w1 vdd vss div2_flop
+xf2 w1 ck180 rs rsb w2 vdd vss div2_flop
+xf3 w2 ck270 rs rsb w3 vdd vss div2_flop
+
+* drive the word clocks
+xo0 w0 x0 ckw0 ckwb0 vdd vss div2_split
+xo1 w1 x1 ckw1 ckwb1 vdd vss div2_split
+xo2 w2 x2 ckw2 ckwb2 vdd vss div2_split
+xo3 w3 x3 ckw3 ckwb3 vdd vss div2_split
+
+* Load estimate per word clock: wordreg (ckw0 only), one ser2 and one eqctl unit, about 45 fF with wire.
+cw_ckw0 ckw0 vss 15f $ wire estimate
+cw_ckw1 ckw1 vss 15f $ wire estimate
+cw_ckw2 ckw2 vss 15f $ wire estimate
+cw_ckw3 ckw3 vss 15f $ wire estimate
+cw_ckwb0 ckwb0 vss 15f $ wire estimate
+cw_ckwb1 ckwb1 vss 15f $ wire estimate
+cw_ckwb2 ckwb2 vss 15f $ wire estimate
+cw_ckwb3 ckwb3 vss 15f $ wire estimate
+
+.ends

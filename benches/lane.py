@@ -19,7 +19,7 @@ EDGE = 60e-12
 START = 1e-9
 RESET_RELEASE = START + 3.1e-9
 WARMUP_BITS = 48
-PRBS_BITS = 2 * 127 + 16
+PRBS_BITS = 2 * 127 + 40
 MAX_LATENCY = 64
 
 # Hand-set codes until the byte logic trains the lane
@@ -213,12 +213,12 @@ def deck(sent, corner_vdd, codes, standin, channel_file, stop, word_edge):
     lines += neighbour_sources(corner_vdd, int(stop / UI) + 2, START + UI / 4)
     lines += receiver()
     saved = ["dq_rx", "dqs_rx", "clke", "clko", "qe", "qo", "vref", "dq_tx", "dqs_tx"]
-    lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
+    lines += [".options klu reltol=1e-3 abstol=1e-10 vntol=1e-5",
               f".tran 2p {stop:.4e} 0 10p",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               "wrdata lane.dat " + " ".join(f"v({node})" for node in saved) +
               " i(vtx) i(vrx) i(vterm) i(vdqs)",
-              "quit", ".endc", ".end"]
+              "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -237,7 +237,7 @@ def slicer_bits(waves, vdd, clock, output, settle):
     return edges, measure.sample(waves["time"], waves[f"v({output})"], edges + settle, vdd / 2)
 
 
-def evaluate(waves, sent, vdd):
+def evaluate(waves, sent, vdd, standin=False):
     time_ = waves["time"]
     warmup = START + WARMUP_BITS * UI
     even_edges, even = slicer_bits(waves, vdd, "clke", "qe", 0.75e-9)
@@ -247,8 +247,12 @@ def evaluate(waves, sent, vdd):
     odd_index = np.searchsorted(odd_edges, even_edges)
     usable = odd_index < len(odd_edges)
     even, odd = even[usable], odd[odd_index[usable]]
-    result = measure.compare_bits(sent, even, odd, MAX_LATENCY, min_bits=254)
+    # even sent bits before the first kept sample, so the latency stays positive and even
+    first = WARMUP_BITS - MAX_LATENCY // 2
+    result = measure.compare_bits(sent[first:], even, odd, MAX_LATENCY, min_bits=254)
     eye = measure.eye(time_, waves["v(dq_rx)"], sent, UI, skip=WARMUP_BITS)
+    if standin:
+        return result, eye, None
     currents = {name: -waves[f"i({name})"] for name in ("vtx", "vrx", "vterm", "vdqs")}
     shares = {"vtx": 1.0, "vrx": 1.0, "vterm": 1.0, "vdqs": 1 / 8}
     energy = measure.energy_per_bit(time_, currents, vdd, len(sent) - WARMUP_BITS, shares,
@@ -261,11 +265,12 @@ def main():
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--standin", action="store_true", help="behavioural transmitters, for bring-up only")
     parser.add_argument("--folder")
+    parser.add_argument("--reuse", action="store_true", help="evaluate the last run's waveforms again")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        folder = Path(args.folder or ROOT / "build" / "lane" / args.corner)
+        folder = Path(args.folder or ROOT / "build" / "lane" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.vdd(args.corner)
 
@@ -280,17 +285,19 @@ def main():
     text = deck(sent, vdd, CODES, args.standin, channel_file, stop, word_edge)
     begun = time.process_time()
     print(f"lane: simulating {len(sent)} bits", flush=True)
-    spice.run(text, folder, "lane")
+    if not args.reuse:
+        spice.run(text, folder, "lane")
     waves = read_waves(folder / "lane.dat")
-    result, eye, energy = evaluate(waves, sent, vdd)
+    result, eye, energy = evaluate(waves, sent, vdd, args.standin)
     print(f"lane: latency {result.latency} bits, ngspice wall time in this process tree {time.process_time() - begun:.0f} s")
     print(f"bit_errors = {result.errors}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
-    print(f"energy_pj_per_bit = {energy.total:.3f}")
-    for name, value in energy.by_supply.items():
-        print(f"energy_{name}_pj_per_bit = {value:.3f}")
+    if energy:
+        print(f"energy_pj_per_bit = {energy.total:.3f}")
+        for name, value in energy.supplies.items():
+            print(f"energy_{name}_pj_per_bit = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -68,7 +68,10 @@ def simulate(text, folder, name="run"):
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or data.shape[0] < 100 or data.shape[1] != len(names):
         raise RuntimeError(f"{path}: no usable waveform")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+    # Drop repeated time points that ngspice writes at breakpoints
+    keep = np.concatenate([np.diff(data[:, 0]) > 0, [True]])
+    return {name.lower(): data[keep, index] for index, name in enumerate(names)}
 
 
 def pwl(points):
@@ -205,3 +208,153 @@ def strobe_timing(waves, vdd, after):
         # Sampling instant against the strobe source, which is the same in every run
         result[f"{clock}_instant"] = float(np.mean((rise - R3_START) % STROBE_PERIOD))
     return result
+
+
+# ---------------------------------------------------------------------------------------
+# dqsdly: delay against code
+
+DLY_HOLD = 3 * CLOCK_PERIOD
+DLY_START = 1e-9
+
+
+def clock_source(name, node, vdd, delay, resistance=100):
+    """500 MHz bench clock with EDGE ramps, through a source resistor."""
+    high = CLOCK_PERIOD / 2 - EDGE
+    return [f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {CLOCK_PERIOD:.4e})",
+            f"r{name} {name}_src {node} {resistance}"]
+
+
+def dqsdly_deck(corner):
+    vdd = spice.vdd(corner)
+    codes = list(range(64))
+    lines = ["vsup vdd 0 {vdd}"]
+    lines += clock_source("ck", "in", vdd, DLY_START)
+    lines += code_steps("code", codes, DLY_HOLD, vdd, start=DLY_START - CLOCK_PERIOD / 4)
+    lines += ["xdly in code0 code1 code2 code3 code4 code5 out vdd 0 dqsdly",
+              "xload1 out vdd 0 window_input", "xload2 out vdd 0 window_input"]
+    stop = DLY_START + len(codes) * DLY_HOLD + CLOCK_PERIOD
+    return deck(f"dqsdly delay against code at {corner}", corner, lines, ["v(in)", "v(out)"], stop, step=1e-12)
+
+
+def dqsdly_delays(waves, vdd):
+    """Rise and fall delays (s) for each code, from the last clock period of each hold."""
+    result = {}
+    for rising in (True, False):
+        launch = edges(waves, "in", vdd / 2, rising)
+        arrive = edges(waves, "out", vdd / 2, rising)
+        delays = []
+        for code in range(64):
+            # Edges of the second period after the code change, which arrive well before the next one
+            t_edge = DLY_START + code * DLY_HOLD + CLOCK_PERIOD + (0 if rising else CLOCK_PERIOD / 2)
+            start = launch[np.argmin(abs(launch - t_edge))]
+            after = arrive[arrive > start]
+            if abs(start - t_edge) > EDGE or not len(after):
+                raise RuntimeError(f"dqsdly: no edge for code {code}")
+            delays.append(after[0] - start)
+        result["rise" if rising else "fall"] = np.array(delays)
+    return result
+
+
+def run_dqsdly(corners):
+    failed = False
+    results = parallel(lambda corner: (corner, simulate(dqsdly_deck(corner), BUILD / "dqsdly" / corner)), corners)
+    for corner, waves in results:
+        print(f"dqsdly at {corner}", flush=True)
+        for edge, delays in dqsdly_delays(waves, spice.vdd(corner)).items():
+            steps = np.diff(delays)
+            span, step = delays[-1] - delays[0], steps.max()
+            monotonic = bool((steps > 0).all())
+            range_ok = corner != "ff" or span >= DLY_RANGE_MIN
+            step_ok = corner != "ss" or step <= DLY_STEP_MAX
+            report(f"dqsdly_{corner}_{edge}_min_ps", delays[0] * 1e12)
+            report(f"dqsdly_{corner}_{edge}_range_ps", span * 1e12, limit=">= 300 at ff" if corner == "ff" else None, ok=range_ok)
+            report(f"dqsdly_{corner}_{edge}_step_max_ps", step * 1e12, limit="<= 12 at ss" if corner == "ss" else None, ok=step_ok)
+            report(f"dqsdly_{corner}_{edge}_step_min_ps", steps.min() * 1e12, limit="> 0 (monotonic)", ok=monotonic)
+            failed |= not (range_ok and step_ok and monotonic)
+    return failed
+
+
+# ---------------------------------------------------------------------------------------
+# vref: taps and settling
+
+VREF_HOLD = 200e-9
+
+
+def vref_static_deck(corner):
+    """Operating point of every code, one after the other."""
+    vdd = spice.vdd(corner)
+    lines = ["vsup vdd 0 {vdd}"] + code_ties("code", 0, vdd)
+    lines += ["xvref code0 code1 code2 code3 code4 code5 vref vdd 0 vref",
+              "xslice1 dq vref clk q1 qb1 vdd 0 slicer", "xslice2 dq vref clk q2 qb2 vdd 0 slicer",
+              "vdq dq 0 {vdd}", "vclk clk 0 0"]
+    control = ["let code = 0", "while code < 64"]
+    for bit in range(6):
+        control.append(f"let level = {vdd} * (floor(code / {2 ** bit}) % 2)")
+        control.append(f"alter vc_code{bit} = $&level")
+    control += ["op", "let tap = v(vref)", "echo tap_$&code = $&tap", "let code = code + 1", "end",
+                "quit", ".endc", ".end"]
+    text = [f"* vref taps at {corner}", spice.header(corner).rstrip(), spice.cells_include(ROOT).rstrip(), LOADS]
+    return "\n".join(text + lines + [".control"] + control) + "\n"
+
+
+def vref_settle_deck(corner):
+    """Full-scale code steps up and down, with both slicers clocked at 1 GHz."""
+    vdd = spice.vdd(corner)
+    lines = ["vsup vdd 0 {vdd}"] + code_steps("code", [0, 63, 0], VREF_HOLD, vdd, start=0.0)
+    high = STROBE_PERIOD / 2 - EDGE
+    lines += [f"vck ck_src 0 pulse(0 {vdd} 0.3n {EDGE:.3e} {EDGE:.3e} {high:.4e} {STROBE_PERIOD:.4e})",
+              "rck ck_src clk 50",
+              f"vdq dq_src 0 pulse({vdd - 0.9} {vdd} 0.05n {EDGE:.3e} {EDGE:.3e} 0.94n 2n)", "rdq dq_src dq 24",
+              "xvref code0 code1 code2 code3 code4 code5 vref vdd 0 vref",
+              "xslice1 dq vref clk q1 qb1 vdd 0 slicer", "xslice2 dq vref clk q2 qb2 vdd 0 slicer"]
+    return deck(f"vref settling at {corner}", corner, lines, ["v(vref)", "v(clk)"], 3 * VREF_HOLD, step=20e-12)
+
+
+def settle_time(times, values, final, band):
+    """Time after which values stay within band of final; infinity if they never do."""
+    outside = np.flatnonzero(abs(values - final) > band)
+    if not len(outside):
+        return times[0]
+    if outside[-1] == len(values) - 1:
+        return np.inf
+    return times[outside[-1] + 1]
+
+
+def run_vref(corner="tt"):
+    vdd = spice.vdd(corner)
+    print(f"vref taps at {corner}", flush=True)
+    log = spice.run(vref_static_deck(corner), BUILD / "vref" / f"{corner}_taps", "taps")
+    taps = {}
+    for line in log.splitlines():
+        if line.startswith("tap_"):
+            name, value = line.split("=")
+            taps[int(name.strip()[4:])] = float(value)
+    if sorted(taps) != list(range(64)):
+        raise RuntimeError("vref: not every code reported a tap")
+    taps = np.array([taps[code] for code in range(64)]) / vdd
+    steps = np.diff(taps) * vdd
+    first_ok = abs(taps[0] - VREF_FIRST) <= 0.01
+    last_ok = abs(taps[-1] - VREF_LAST) <= 0.01
+    monotonic = bool((steps > 0).all())
+    report("vref_first_vdd", taps[0], limit="0.50", ok=first_ok)
+    report("vref_last_vdd", taps[-1], limit="0.95", ok=last_ok)
+    report("vref_step_max_mv", steps.max() * 1e3, limit="about 13")
+    report("vref_step_min_mv", steps.min() * 1e3, limit="> 0 (monotonic)", ok=monotonic)
+
+    # Settling, sampled at the slicer clock edges where the tap is used
+    print(f"vref settling at {corner}", flush=True)
+    waves = simulate(vref_settle_deck(corner), BUILD / "vref" / f"{corner}_settle")
+    clock = edges(waves, "clk", vdd / 2, True)
+    sampled = np.interp(clock, waves["time"], waves["v(vref)"])
+    band = 0.5 * np.mean(steps)
+    worst = 0.0
+    for index, code in ((1, 63), (2, 0)):
+        change = index * VREF_HOLD
+        window = (clock > change) & (clock < change + VREF_HOLD)
+        # Settle to the value that the tap keeps under the slicers' kickback
+        final = np.mean(sampled[window & (clock > change + VREF_HOLD - 20e-9)])
+        report(f"vref_kick_shift_{code}_mv", (final - taps[code] * vdd) * 1e3)
+        settle = settle_time(clock[window], sampled[window], final, band) - change
+        report(f"vref_settle_to_{code}_ns", settle * 1e9, limit="<= 100", ok=settle <= VREF_SETTLE_MAX)
+        worst = max(worst, settle)
+    return not (first_ok and last_ok and monotonic and worst <= VREF_SETTLE_MAX)

@@ -22,9 +22,15 @@ PHASES = (0, 90, 180, 270)
 KNOWN_WORDS = (0x96, 0x3C, 0xA5)
 BUILD = ROOT / "build" / "txpath"
 
+# Stand-ins for predrv inputs, sized from the inverter_cin table: a data or flag input about
+# 3.8 fF (its inverter and first NAND), a window input about 5 fF (its 2 um NAND).
 LOAD_CELL = """
-.subckt predrv_input a vdd vss
+.subckt load_data a vdd vss
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+.subckt load_window a vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 """
@@ -94,22 +100,22 @@ def sources(stimulus, release, vdd, clocks=PHASES):
     return "\n".join(lines)
 
 
-def deck(corner, stimulus, release, with_eqctl=True, max_step=10e-12):
+def deck(corner, stimulus, release, with_eqctl=True, max_step=23.7e-12):
     vdd = spice.vdd(corner)
     stop = stimulus.stop()
     lines = [f"* Transmit path at {corner}", spice.header(corner), spice.cells_include(ROOT), LOAD_CELL]
 
-    # separate supplies for clocks, serialiser and bench loads
-    lines += [f"vclk vddc 0 {vdd}", f"vser vdds 0 {vdd}", f"vload vddl 0 {vdd}"]
+    # separate supplies for clock buffers, divider, serialiser and bench loads
+    lines += [f"vbuf vddb 0 {vdd}", f"vclk vddc 0 {vdd}", f"vser vdds 0 {vdd}", f"vload vddl 0 {vdd}"]
     lines.append(sources(stimulus, release, vdd))
 
     # clock buffers, each with four predrv window inputs
     for phase in PHASES:
-        lines.append(f"xcb{phase} ck{phase} bck{phase} vddc 0 clkbuf")
-        lines += [f"xlw{phase}_{i} bck{phase} vddl 0 predrv_input" for i in range(4)]
+        lines.append(f"xcb{phase} ck{phase} bck{phase} vddb 0 clkbuf")
+        lines += [f"xlw{phase}_{i} bck{phase} vddl 0 load_window" for i in range(4)]
 
     lines.append("xdiv bck0 bck90 bck180 bck270 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vddc 0 div2")
-    lines.append("xlclk ckw0 vddl 0 predrv_input")
+    lines.append("xlclk ckw0 vddl 0 load_data")
     words = " ".join(f"d{i}" for i in range(8))
     held = " ".join(f"w{i}" for i in range(8))
     lines.append(f"xreg {words} ckw0 {held} vdds 0 wordreg")
@@ -117,21 +123,24 @@ def deck(corner, stimulus, release, with_eqctl=True, max_step=10e-12):
     # serialisers, each stream loaded by one predrv data input
     for k in range(4):
         lines.append(f"xser{k} w{k} w{k + 4} ckw{k} ckwb{k} q{k} vdds 0 ser2")
-        lines.append(f"xlq{k} q{k} vddl 0 predrv_input")
+        lines.append(f"xlq{k} q{k} vddl 0 load_data")
 
     flags = [f"amp{k}" for k in range(4)] + [f"run{k}_{m}" for k in range(4) for m in range(1, 5)]
     if with_eqctl:
         lines.append("xeq q0 q1 q2 q3 ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 " + " ".join(flags) + " vdds 0 eqctl")
-        lines += [f"xl{flag} {flag} vddl 0 predrv_input" for flag in flags]
+        lines += [f"xl{flag} {flag} vddl 0 load_data" for flag in flags]
     else:
-        # stand-in for the four eqctl samplers on each stream
-        lines += [f"xlqe{k} q{k} vddl 0 predrv_input" for k in range(4)]
+        # Stand in for eqctl: four sampler inputs on each stream (6.4 fF) and four samplers'
+        # clock gates on each word clock (12.7 fF).
+        for k in range(4):
+            lines += [f"xlqe{k}_{i} q{k} vddl 0 load_data" for i in range(2)]
+            lines += [f"xl{net}{k}_{i} {net}{k} vddl 0 load_data" for net in ("ckw", "ckwb") for i in range(3)]
         flags = []
 
     probes = ([f"ck{p}" for p in PHASES] + [f"bck{p}" for p in PHASES] + ["rstn"]
               + [f"ckw{k}" for k in range(4)] + [f"ckwb{k}" for k in range(4)] + [f"q{k}" for k in range(4)]
-              + flags + ["i(vclk)", "i(vser)"])
-    lines += [f".tran 2p {stop:.4e} 0 {max_step:.1e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              + flags + ["i(vbuf)", "i(vclk)", "i(vser)"])
+    lines += [f".tran 10p {stop:.4e} 0 {max_step * 1e12:.1f}p", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata waves.txt " + " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -144,7 +153,8 @@ class Waves:
         data = np.loadtxt(path, skiprows=1)
         self.vdd = vdd
         self.time = data[:, 0]
-        self.columns = {name.removeprefix("v(").removesuffix(")").lower(): data[:, i] for i, name in enumerate(names)}
+        names = [name[2:-1] if name.startswith("v(") else name for name in names]
+        self.columns = {name.lower(): data[:, i] for i, name in enumerate(names)}
 
     def __getitem__(self, name):
         return self.columns[name]
@@ -262,6 +272,21 @@ def transition_window(waves, name, phase, after):
     return (offset.min(), offset.max(), len(times)) if len(times) else (np.nan, np.nan, 0)
 
 
+def window_phase(late, early):
+    """Bench phase (a multiple of 45 degrees) whose one-UI window sits best inside the data of unit 0.
+
+    Data of unit k is stable from ck(90k) + late to ck(90k) + 2 ns + early; returns the phase in
+    degrees and the margins before and after the window.
+    """
+    best = None
+    for step in range(16):
+        start = step * CLOCK_PERIOD / 8
+        margins = (start - late, CLOCK_PERIOD + early - start - UI)
+        if best is None or min(margins) > min(best[1]):
+            best = (step % 8 * 45, margins)
+    return best
+
+
 def glitches(waves, name, after, shortest=0.4 * UI):
     times = waves.edges(name, 0, after)
     return int(np.sum(np.diff(times) < shortest))
@@ -293,15 +318,23 @@ def block_run(corner):
     # stream and flag timing from the first data word on
     first = decoded[0][0]
     print(f"txpath: {corner}: transitions in ps after the bench phase edge (earliest, latest)")
+    spans = []
     for k in range(4):
         phase = PHASES[k]
         early, late, count = transition_window(waves, f"q{k}", phase, first)
+        spans.append((early, late))
         print(f"q{k}_after_ck{phase}_ps = {early * 1e12:.0f} {late * 1e12:.0f}  ({count} transitions)")
         for flag in [f"amp{k}"] + [f"run{k}_{m}" for m in range(1, 5)]:
             early, late, count = transition_window(waves, flag, phase, first)
             if count:
+                spans.append((early, late))
                 print(f"{flag}_after_ck{phase}_ps = {early * 1e12:.0f} {late * 1e12:.0f}  "
                       f"({count} transitions, {glitches(waves, flag, first)} short pulses)")
+
+    # window phase for unit 0, from the data and flags of all units
+    phase, margins = window_phase(max(late for _, late in spans), min(early for early, _ in spans))
+    print(f"window_phase_deg = {phase}")
+    print(f"window_margin_ps = {margins[0] * 1e12:.0f} {margins[1] * 1e12:.0f}")
     for k in range(4):
         early, late, _ = transition_window(waves, f"ckw{k}", PHASES[k], first)
         print(f"ckw{k}_after_ck{PHASES[k]}_ps = {early * 1e12:.0f} {late * 1e12:.0f}")
@@ -312,10 +345,9 @@ def block_run(corner):
     start = decoded[0][0] + len(KNOWN_WORDS) * WORD_PERIOD
     stop = start + 16 * WORD_PERIOD
     if stop < waves.time[-1]:
-        clocks = energy_per_bit(waves, "i(vclk)", start, stop, vdd)
-        serial = energy_per_bit(waves, "i(vser)", start, stop, vdd)
-        print(f"energy_clocks_pj_per_bit = {clocks * 1e12:.3f}")
-        print(f"energy_serial_pj_per_bit = {serial * 1e12:.3f}")
+        for name, source in (("clkbuf_x4", "i(vbuf)"), ("div2", "i(vclk)"), ("serial", "i(vser)")):
+            energy = energy_per_bit(waves, source, start, stop, vdd)
+            print(f"energy_{name}_pj_per_bit = {energy * 1e12:.3f}")
     else:
         print("txpath: PRBS stretch not complete, no energy figure")
         flag_failures.append("energy stretch missing")

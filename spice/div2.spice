@@ -25,62 +25,68 @@ XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 .ends
 
 .subckt div2_nor a b y vdd vss
-XMP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, drives the resampler and splitter
-XMP2 y b x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, drives the resampler and splitter
-XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the PMOS stack
-XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the PMOS stack
+XMP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ two in series, drives the resampler and splitter
+XMP2 y b x vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ two in series, drives the resampler and splitter
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ matches the PMOS stack
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ matches the PMOS stack
 .ends
 
 * Rising-edge flop, cleared while rn is low (r is its complement)
 .subckt div2_flop d ck rn r q vdd vss
 
 * buffer the clock locally
-xcb ck cb vdd vss div2_inv wn=0.42 wp=0.84
-xci cb ci vdd vss div2_inv wn=0.42 wp=0.84
+xcb ck cb vdd vss div2_inv wn=0.42 wp=0.84 $ min: 1.6 fF on the clkbuf line (inverter_cin table)
+xci cb ci vdd vss div2_inv wn=0.42 wp=0.84 $ min: drives six small clock gates
 
 * master, open while ck is low
-xtm d m cb ci vdd vss div2_tg w=0.42
+xtm d m cb ci vdd vss div2_tg w=0.42 $ min: input 2 UI ahead of the edge
 xnm m rn mb vdd vss div2_nand
 xfm mb m ci cb vdd vss div2_cinv
 
 * slave, open while ck is high
-xts mb s ci cb vdd vss div2_tg w=0.84
+xts mb s ci cb vdd vss div2_tg w=0.84 $ twice min: on the clock-to-output path
 xns s r q vdd vss div2_nor
 xfs q s cb ci vdd vss div2_cinv
 
 .ends
 
-* Matched true and complement outputs (inverter against an always-on pass gate)
-.subckt div2_split q x ckw ckwb vdd vss
-xi q x vdd vss div2_inv wn=0.65 wp=1.3
-xt q y vdd vss vdd vss div2_tg w=0.65
-xo x ckw vdd vss div2_inv wn=2 wp=4
-xob y ckwb vdd vss div2_inv wn=2 wp=4
+* True and complement outputs, an inverter matched by an always-on pass gate
+.subckt div2_split q ckw ckwb vdd vss
+xb q a vdd vss div2_inv wn=0.84 wp=2.2 $ wide PMOS evens the rise and fall through the flop
+xi a x vdd vss div2_inv wn=0.84 wp=2.2 $ same as xb
+xt a y vdd vss vdd vss div2_tg w=0.84 $ delay of xi into the same load
+xo y ckw vdd vss div2_inv wn=2.5 wp=5 $ fan-out 5 into about 50 fF
+xob x ckwb vdd vss div2_inv wn=2.5 wp=5 $ fan-out 5 into about 50 fF
 .ends
 
 .subckt div2 ck0 ck90 ck180 ck270 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vdd vss
 
 * synchronise the reset release to ck180
-xrst rstn rst vdd vss div2_inv wn=0.42 wp=0.84
+xrst rstn rst vdd vss div2_inv wn=0.42 wp=0.84 $ min: static after release
 xs1 vdd ck180 rstn rst s1 vdd vss div2_flop
 xs2 s1 ck180 rstn rst rs vdd vss div2_flop
-xrs rs rsb vdd vss div2_inv wn=0.84 wp=1.68
+xrs rs rsb vdd vss div2_inv wn=0.84 wp=1.68 $ twice min: four NOR inputs
 
 * divide ck0 by two
-xf0 x0 ck0 rs rsb w0 vdd vss div2_flop
+xf0 ckwb0 ck0 rs rsb w0 vdd vss div2_flop
 
 * resample on the next three phases
 xf1 w0 ck90 rs rsb w1 vdd vss div2_flop
 xf2 w1 ck180 rs rsb w2 vdd vss div2_flop
 xf3 w2 ck270 rs rsb w3 vdd vss div2_flop
 
-* drive the word clocks
-xo0 w0 x0 ckw0 ckwb0 vdd vss div2_split
-xo1 w1 x1 ckw1 ckwb1 vdd vss div2_split
-xo2 w2 x2 ckw2 ckwb2 vdd vss div2_split
-xo3 w3 x3 ckw3 ckwb3 vdd vss div2_split
+* Load w3 with a spare flop so that it matches w0 to w2, each of which also feeds the
+* next resampler. Without it ckw3 came out about 30 ps early.
+xf4 w3 ck0 rs rsb spare vdd vss div2_flop
 
-* Load estimate per word clock: wordreg (ckw0 only), one ser2 and one eqctl unit, about 45 fF with wire.
+* drive the word clocks
+xo0 w0 ckw0 ckwb0 vdd vss div2_split
+xo1 w1 ckw1 ckwb1 vdd vss div2_split
+xo2 w2 ckw2 ckwb2 vdd vss div2_split
+xo3 w3 ckw3 ckwb3 vdd vss div2_split
+
+* Each word clock drives one ser2 and one eqctl unit (about 27 fF of gate), and ckw0 also
+* wordreg and the logic clock (7 fF).
 cw_ckw0 ckw0 vss 15f $ wire estimate
 cw_ckw1 ckw1 vss 15f $ wire estimate
 cw_ckw2 ckw2 vss 15f $ wire estimate

@@ -57,9 +57,9 @@ cw_opendown opendown vss 6f $ wire estimate, runs to four segment drivers
 .ends predrv
 
 * window stage with a slow rising edge
-.subckt predrv_window a y vdd vss
+.subckt predrv_window a y vdd vss wn=2.0
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 $ weak on purpose: sets the base delay that the taps shorten
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the window a little later than it opens, for overlap
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ closes the window a little later than it opens, for overlap
 xcap y vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 38 fF (mim_cap table): with the gate load about 55 fF
 .ends predrv_window
 
@@ -73,7 +73,7 @@ xmsw y a mid vdd sky130_fd_pr__pfet_01v8 w={0.42*weight} l=0.15 ad={0.42*weight*
 .subckt predrv_up open up gp vdd vss slices=1
 xgate open up s1 vdd vss predrv_nand2 wn=0.84 wp=0.84 copies={slices} $ 2 fF per input on the window net
 xdrive s1 s2 vdd vss predrv_inv wn=0.84 wp=1.68 copies={slices} $ fan-out 3
-xout s2 gp vdd vss predrv_inv wn=2.5 wp=5 nf=2 copies={slices} $ fan-out 6 into 38.5 um of PMOS gate (63 fF with wire)
+xout s2 gp vdd vss predrv_inv wn=2.5 wp=5 nf=2 copies={slices} $ fan-out 6 into 37.5 um of PMOS gate (60 fF with wire)
 .ends predrv_up
 
 * pull-down gate driver for one slice
@@ -81,7 +81,7 @@ xout s2 gp vdd vss predrv_inv wn=2.5 wp=5 nf=2 copies={slices} $ fan-out 6 into 
 xgate open down s1 vdd vss predrv_nand2 wn=0.84 wp=0.84 copies={slices} $ 2 fF per input on the window net
 xbuffer1 s1 s2 vdd vss predrv_inv wn=0.42 wp=0.84 copies={slices} $ extra inversion: the pull-down gate is active high
 xbuffer2 s2 s3 vdd vss predrv_inv wn=0.84 wp=1.68 copies={slices} $ fan-out 2
-xout s3 gn vdd vss predrv_inv wn=1.5 wp=3 nf=2 copies={slices} $ fan-out 4 into 13.1 um of NMOS gate (25 fF with wire)
+xout s3 gn vdd vss predrv_inv wn=2 wp=4 nf=2 copies={slices} $ fan-out 4.5 into 19.1 um of NMOS gate (34 fF with wire)
 .ends predrv_down
 
 * inverter

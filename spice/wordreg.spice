@@ -22,12 +22,12 @@ XMN1 z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 
 * master, open while ck is low
 xtm d m ckb ck vdd vss wordreg_tg
-xim m mb vdd vss wordreg_inv
+xim m mb vdd vss wordreg_inv $ min: internal node
 xfm mb m ck ckb vdd vss wordreg_cinv
 
 * slave, open while ck is high
 xts mb s ck ckb vdd vss wordreg_tg
-xis s q vdd vss wordreg_inv wn=0.65 wp=1.3
+xis s q vdd vss wordreg_inv wn=0.65 wp=1.3 $ drives one ser2 input and 8 fF of wire
 xfs q s ckb ck vdd vss wordreg_cinv
 
 .ends
@@ -35,8 +35,8 @@ xfs q s ckb ck vdd vss wordreg_cinv
 .subckt wordreg d0 d1 d2 d3 d4 d5 d6 d7 ckw0 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * buffer the word clock
-xcb ckw0 ckb vdd vss wordreg_inv wn=0.84 wp=1.68
-xck ckb ck vdd vss wordreg_inv wn=1.3 wp=2.6
+xcb ckw0 ckb vdd vss wordreg_inv wn=0.84 wp=1.68 $ 3.2 fF on ckw0 (inverter_cin table)
+xck ckb ck vdd vss wordreg_inv wn=1.3 wp=2.6 $ 32 clock gates, about 20 fF
 
 * capture the word
 x0 d0 q0 ck ckb vdd vss wordreg_flop

@@ -39,8 +39,8 @@ def pwl(bits, start=1e-9, bit=500e-12, edge=30e-12, high=1.0):
     return "PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
 
 
+# Quiet neighbours, 48 ohm at both ends
 def ports(prefix):
-    """48 ohm source and load on each line of channel_dq, neighbours quiet."""
     return (f"X{prefix} {prefix}tx {prefix}rx {prefix}txa {prefix}rxa {prefix}txb {prefix}rxb channel_dq\n"
             + "".join(f"R{prefix}s{n} {prefix}tx{n} 0 48\nR{prefix}l{n} {prefix}rx{n} 0 48\n" for n in "ab"))
 
@@ -73,7 +73,8 @@ Rdl drx 0 48
 """
     values = spice.measures(spice.run(deck, folder, "ac"))
 
-    # Add 6 dB because the source's open-circuit voltage is twice the incident wave
+    # Add 6 dB, because the source's open-circuit voltage is twice the incident wave
+    # Hold the 1 Hz points to 0.02 dB, so that a missing Rdc (0.2 dB) fails here.
     for name, f, tolerance in (("dqs_1", 1, 0.02), ("dqs_1g", 1e9, 0.3), ("dqs_2g", 2e9, 0.3),
                                ("dq_1", 1, 0.02), ("dq_1g", 1e9, 0.3)):
         simulated = values[name] + 20 * np.log10(2)
@@ -101,19 +102,23 @@ wrdata pulse.txt v(srx) v(drx)
 .endc
 .end
 """
+    (folder / "pulse.txt").unlink(missing_ok=True)
     spice.run(deck, folder, "pulse")
     table = np.loadtxt(folder / "pulse.txt")
     t, analytic = channel.pulse_response()
     peak = analytic.argmax()
     print(f"\nFFT of S21: peak {analytic[peak] * 1e3:.1f} mV at {t[peak] * 1e9:.3f} ns")
 
-    # Allow 2 % of the peak, because the 60-section ladder alone sits 1.1 % low while
-    # dropping the dielectric term raises the peak 3.8 % and a factor of 2 moves it by half.
+    # Allow 1.5 % of the peak and 20 ps. The ladder sits 0.6 % (DQS) and 0.9 % (DQ) low.
+    # In trial runs of this deck, netlists written with tan_delta at 0 or doubled moved the
+    # peak by +2.6 to +3.0 % and -4.1 to -4.5 %, Rs doubled by -42 %, and no connector
+    # moved it 31 ps early.
     for name, column in (("DQS", 1), ("DQ", 3)):
         index = table[:, column].argmax()
         height, time = table[index, column], table[index, 0]
-        print(f"{name} SPICE: peak {height * 1e3:.1f} mV at {time * 1e9:.3f} ns")
-        assert abs(height - analytic[peak]) <= 0.02 * analytic[peak]
+        print(f"{name} SPICE: peak {height * 1e3:.1f} mV ({100 * (height / analytic[peak] - 1):+.2f} %)"
+              f" at {time * 1e9:.3f} ns")
+        assert abs(height - analytic[peak]) <= 0.015 * analytic[peak]
         assert abs(time - t[peak]) <= 20e-12
 
 

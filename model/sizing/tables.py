@@ -55,7 +55,7 @@ def fet(name, model, drain, gate, source, body, w, l=0.15):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
-def deck(title, corner, lines, control=""):
+def deck(title, corner, lines, control=()):
     text = f"* {title}\n{spice.header(corner)}\n" + "\n".join(lines) + "\n"
     if control:
         text += ".control\n" + "\n".join(control) + "\n.endc\n"
@@ -100,7 +100,6 @@ def gm_id_sweep(model):
     source = "vdd" if pfet else "0"
 
     # Sweep every length in one deck
-
     lines = ["Vsupply vdd 0 1.8", "Vdrain d 0 0.9", "Vgs vdd g 0" if pfet else "Vgs g 0 0"]
     lines += [fet(f"l{i}", model, "d", "g", source, source, 1.0, length) for i, length in enumerate(LENGTHS)]
     fields = ("gm", "id", "gds", "vth", "cgg", "cgso", "cgdo")
@@ -177,7 +176,7 @@ def inverter_run(corner):
     chain = 0
     for wn in INVERTER_WN:
         for fanout, load in inverter_loads():
-            c = f"{chain}"
+            c = str(chain)
 
             # Drive the cell under test from an inverter of its own size
             lines += [f"Rs{c} stim in{c} 100", f"Xd{c} in{c} a{c} vdd 0 inverter wn={wn}",
@@ -205,7 +204,7 @@ def inverter_run(corner):
                           f".meas tran qr{c} integ i(vq{c}) from=15.1n to=29.5n"]
             chain += 1
 
-    # Allow 15 ns per edge so the 200 fF loads settle at ss
+    # Allow 15 ns per edge for 200 fF at ss, in steps of at most 2 ps
     lines.append(".tran 1p 30n 0 2p")
     log = spice.run(deck(f"inverter delay {corner}", corner, lines), BUILD / f"inverter_{corner}", "tran")
     return spice.measures(log)
@@ -222,7 +221,7 @@ def inverter_table():
         chain = 0
         for wn in INVERTER_WN:
             for fanout, load in inverter_loads():
-                c = f"{chain}"
+                c = str(chain)
                 delays.append((corner, wn, 2 * wn, fanout, float(load or 0),
                                *(found[f"{key}{c}"] * 1e12 for key in ("dr", "df", "sr", "sf", "ir", "if"))))
                 if fanout == 1:

@@ -1,0 +1,229 @@
+Transmit clock and serial path
+==============================
+
+The transmit path turns the logic's 8-bit word at 250 MHz into four
+quarter-rate streams (q0 to q3) and the equaliser flags that go with them.
+Four clkbuf cells buffer the bench phases ck0, ck90, ck180 and ck270. div2
+divides ck0 by two into ckw0 and resamples it on the next three phases into
+ckw1, ckw2 and ckw3, so the four 250 MHz word clocks always leave in order,
+one UI apart. wordreg captures the word on ckw0, and four ser2 units each send
+bit k and then bit k+4, held for 4 UI apiece. eqctl samples the streams and
+raises the repeated-zero and run-of-ones flags for the bit on each stream.
+Every block is schematic only, with junction areas and the wire estimates
+named ``cw_*`` in each file.
+
+Clocks
+------
+
+clkbuf is two inverters. Its load is estimated at 40 fF: four predrv window
+inputs of about 5 fF (a 2 um NAND input), one div2 or dqssel clock input and
+15 fF of wire.
+
+In div2 the reset is asserted asynchronously, but its release is retimed by
+two flops on ck180, so the divider flop always leaves reset about 1 ns away
+from a ck0 edge. The divider toggles on ck0. Three resampling flops copy its
+output on ck90, ck180 and ck270 in turn, and each word clock is driven by a
+phase splitter (an inverter matched by an always-on pass gate) that gives ckw
+and ckwb within 10 ps of each other. All five flops are the same cell, so the
+word clocks keep the spacing of the bench phases. A spare flop on ck0 loads
+the last resampler output like the others.
+
+Word capture and serialisers
+----------------------------
+
+wordreg captures the word on the rising edge of ckw0. Each ser2 unit then
+captures its two bits on the falling edge of its own word clock, which comes
+2.0 to 3.5 ns after the ckw0 edge that loaded wordreg and at least 0.5 ns
+before the next one. Every unit therefore takes the same word, with neither a
+hold race at ckw0 nor a one-word skew between unit 0 and the others. The
+latency from the wordreg edge to the first bit on q0 is 4 ns.
+
+A unit shows bit k while its ckw is high and bit k+4 while it is low. Bit k+4
+is held through the low half by a latch that is open while ckw is high. The
+output stage follows the split-load serialiser of *A Design of Quarter-Rate
+Transmitter Using Single-Ended Signaling for Memory Interfaces* (Chae, 2019),
+section 4.1.1, in which the PMOS and NMOS of the last stage are driven
+separately. Here the PMOS gate comes from an AND-OR gate and the NMOS gate from
+an OR-AND gate of the same inputs. When ckw and ckwb overlap, the OR-AND half
+keeps the NMOS off, and when they leave a gap the AND-OR half keeps the PMOS
+off. A brief dip in either half only releases one device while the stream's
+load holds the level, so the mux needs no consensus term and has no stack of
+more than two devices.
+
+Equaliser flags
+---------------
+
+Each eqctl unit samples four streams on both edges of its own ckw with
+double-edge flops (two latches and a pass-gate mux). At that edge q(k-1),
+q(k-2) and q(k-3) hold bits n-1 to n-3 and qk still holds bit n-4. The own
+stream changes on the same edge, so it passes two extra inverters before its
+sampler to keep the hold margin above the ser2 delay. The amp flag is
+NOR(qk, bit n-1), and the run flags are ANDs of the samples, each two gates
+after them.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 55 30
+
+   * - Block
+     - Ports, in order
+     - Transistors
+   * - clkbuf
+     - in, out, vdd, vss
+     - 4
+   * - div2
+     - ck0, ck90, ck180, ck270, rstn, ckw0 to ckw3, ckwb0 to ckwb3, vdd, vss
+     - 210
+   * - wordreg
+     - d0 to d7, ckw0, q0 to q7, vdd, vss
+     - 132
+   * - ser2
+     - d0, d1, ckw, ckwb, q, vdd, vss
+     - 60
+   * - eqctl
+     - q0 to q3, ckw0 to ckw3, ckwb0 to ckwb3, amp0 to amp3, run0_1 to run0_4,
+       run1_1 to run1_4, run2_1 to run2_4, run3_1 to run3_4, vdd, vss
+     - 496
+
+The lane uses eight clkbuf cells and four ser2 units, so these blocks hold
+1150 transistors in the lane. rstn is active low. The ckw0 edge that wordreg
+captures on is also the clock of the logic (clk_ser), so the flow must time
+tx_bits against it.
+
+Timing
+------
+
+The figures below come from ``benches/txpath.py`` on the schematics at each
+corner, one run each: 19 words (0x96, 0x3C, 0xA5, a PRBS7 stretch of 128 bits
+and fill words), 148 flag sets checked against their definition, and no
+failure. Times are the VDD/2 crossings after the rising edge of the bench
+phase ck(90k) at the clkbuf input, over all four units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Signal
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - clkbuf output, rising
+     - 124
+     - 153
+     - 102
+   * - ckw k, both edges
+     - 533 to 548
+     - 699 to 716
+     - 417 to 429
+   * - qk, both edges
+     - 643 to 696
+     - 837 to 916
+     - 509 to 544
+   * - amp flags
+     - 663 to 813
+     - 870 to 1096
+     - 522 to 647
+   * - run flags
+     - 686 to 834
+     - 910 to 1119
+     - 530 to 652
+
+A stream is therefore stable from its latest transition to 2 ns after its
+earliest, and the flags settle 20 to 140 ps after the stream at tt (up to
+200 ps at ss). With phi = 270 degrees (wa = ck270 and wb = ck180 for unit 0,
+both advanced by 90 degrees per unit) the one-UI window finds the stream and
+its flags settled at least 380 ps before it opens and held at least 500 ps
+after it closes at every corner. The best phase of each corner alone is 270
+degrees at tt, 315 at ss and 225 at ff. These margins do not include the
+predrv's own difference between its window path and its data path.
+
+Energy
+------
+
+The energy is the charge drawn from each block's own supply over the 128-bit
+PRBS7 stretch at 2 Gb/s, times VDD, per bit sent. It includes the charging of
+the estimated predrv input loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 17 17
+
+   * - Blocks
+     - tt (pJ/bit)
+     - ss (pJ/bit)
+     - ff (pJ/bit)
+   * - clkbuf, four of them
+     - 0.17
+     - 0.16
+     - 0.19
+   * - div2
+     - 0.29
+     - 0.27
+     - 0.33
+   * - wordreg, four ser2 and eqctl
+     - 0.23
+     - 0.22
+     - 0.26
+
+With eight clkbuf cells the clock share is about 0.64 pJ/bit at tt, against
+3 pJ/bit for clocks. The serialiser share leaves 3.8 pJ/bit of the 4 pJ/bit
+budget for the four predrv units.
+
+Reset release
+-------------
+
+``benches/reset_sweep.py`` runs clkbuf, div2, wordreg and four ser2 units with
+stand-in loads for eqctl, releasing rstn at 20 times 100 ps apart across one
+ck0 period (3.0 to 4.9 ns). For each release it checks that the first edges of
+ckw1 to ckw3 follow the first edge of ckw0 by one, two and three UI, that every
+later ckw0 edge is followed in the same way and has a 2 ns high time, and that
+every word read off the streams in serial order equals the word sent 4 ns
+before. At tt all 20 runs pass. Releases up to 4.1 ns start ckw0 at the ck0
+edge at 7 ns, and later ones at 9 ns, so both alignments of the word clock are
+covered. The sweep took 422 s of wall time and about 14 CPU minutes on a
+loaded machine. It was not run at ss or ff.
+
+Running the benches
+-------------------
+
+You run the block bench with ``python benches/txpath.py``, adding
+``--corner ss`` or ``--corner ff`` (the option can be repeated). It prints the
+timing lines above, ``window_phase_deg``, ``window_margin_ps``, the energies
+and ``txpath_CORNER_failures``, and it exits non-zero on any failure or a run
+that cannot finish. Its runs go to ``build/txpath/block_CORNER``.
+
+You run the reset sweep with ``make reset-sweep`` or
+``python benches/reset_sweep.py [--corner ss]``. It prints one line per
+release, then ``reset_sweep_runs = 20`` and ``reset_sweep_failures = N``, and
+it exits non-zero if any run fails or cannot run. It runs two ngspice
+processes at a time in ``build/txpath/reset_sweep_CORNER``.
+``tests/test_reset_sweep.py`` runs it and is marked slow.
+
+Design notes
+------------
+
+The first ser2 used one AND-OR mux with a consensus term, whose PMOS stack was
+three deep. At ss the stream changed up to 390 ps after its word clock, so
+eqctl sampled q(k-1) before its new bit arrived and 68 flags were wrong. The
+split AND-OR and OR-AND halves with two-device stacks brought the delay at ss
+to about 200 ps.
+
+The word clocks came out of div2 with a high time 65 ps longer than the low
+time at ss. The slave NOR pulled its output down weakly, and the splitter
+inverters rose slowly. Wider NOR NMOS and splitter PMOS brought the
+difference under 10 ps at every corner.
+
+ckw3 came out 30 ps early, because the last resampler output drove no further
+flop input. A spare flop on ck0 now loads it like the others.
+
+With NOR3 and NOR4 decoding from inverted samples, the run flags lagged the
+streams by up to 315 ps at ss. The decode now uses NAND2 and NOR2 gates on the
+true samples, two gates after the sampler.
+
+The first block bench stopped with "timestep too small" at a clock edge,
+because PWL corners of different sources differed by a few femtoseconds after
+rounding and the maximum step was a round 10 ps. Source corners are now
+rounded to 0.1 ps and the maximum step is 23.7 ps.

@@ -17,8 +17,9 @@ UI = 500e-12
 QUARTER = 4 * UI
 EDGE = 60e-12
 START = 1e-9
-RESET_RELEASE = START + 3.1e-9
-WARMUP_BITS = 48
+RESET_RELEASE = START + 2.5e-9
+WORD_EDGE = START + 4.5e-9
+WARMUP_BITS = 88
 PRBS_BITS = 2 * 127 + 40
 MAX_LATENCY = 64
 
@@ -28,7 +29,7 @@ CODES = {
     "amp": 0, "phase": 0,
     "vref": 22,
     "dqs_sel": 0, "dqs_dly": 0,
-    "window_phase": 180,
+    "window_phase": 270,
 }
 
 BLOCKS = ["clkbuf", "div2", "wordreg", "ser2", "eqctl", "predrv", "drvout", "pad",
@@ -213,6 +214,8 @@ def deck(sent, corner_vdd, codes, standin, channel_file, stop, word_edge):
     lines += neighbour_sources(corner_vdd, int(stop / UI) + 2, START + UI / 4)
     lines += receiver()
     saved = ["dq_rx", "dqs_rx", "clke", "clko", "qe", "qo", "vref", "dq_tx", "dqs_tx"]
+    if not standin:
+        saved += ["ckw0", "q0", "q1", "q2", "q3", "d0", "sw0"]
     lines += [".options klu reltol=1e-3 abstol=1e-10 vntol=1e-5",
               f".tran 2p {stop:.4e} 0 10p",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
@@ -237,8 +240,22 @@ def slicer_bits(waves, vdd, clock, output, settle):
     return edges, measure.sample(waves["time"], waves[f"v({output})"], edges + settle, vdd / 2)
 
 
+def check_word_capture(waves, vdd, words):
+    """Every ckw0 rising edge must fall at least 1 ns from a change of the bench's word."""
+    edges = measure.crossings(waves["time"], waves["v(ckw0)"], vdd / 2, rising=True)
+    changes = WORD_EDGE + np.arange(1, words) * 2 * QUARTER
+    if edges.size < words // 2:
+        raise RuntimeError(f"ckw0 has only {edges.size} rising edges")
+    distance = np.min(np.abs(edges[:, None] - changes[None, :]))
+    if distance < 1e-9:
+        raise RuntimeError(f"a ckw0 edge falls {distance * 1e12:.0f} ps from a word change")
+    return distance
+
+
 def evaluate(waves, sent, vdd, standin=False):
     time_ = waves["time"]
+    if not standin:
+        check_word_capture(waves, vdd, len(sent) // 8)
     warmup = START + WARMUP_BITS * UI
     even_edges, even = slicer_bits(waves, vdd, "clke", "qe", 0.75e-9)
     odd_edges, odd = slicer_bits(waves, vdd, "clko", "qo", 0.75e-9)
@@ -266,6 +283,7 @@ def main():
     parser.add_argument("--standin", action="store_true", help="behavioural transmitters, for bring-up only")
     parser.add_argument("--folder")
     parser.add_argument("--reuse", action="store_true", help="evaluate the last run's waveforms again")
+    parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -281,10 +299,13 @@ def main():
     sent = prbs.prbs(7, PRBS_BITS + WARMUP_BITS, 1)
     sent = sent[: len(sent) // 8 * 8]
     stop = START + (len(sent) + 6) * UI
-    word_edge = RESET_RELEASE
+    word_edge = WORD_EDGE
     text = deck(sent, vdd, CODES, args.standin, channel_file, stop, word_edge)
     begun = time.process_time()
     print(f"lane: simulating {len(sent)} bits", flush=True)
+    if args.deck_only:
+        (folder / "lane.sp").write_text(text)
+        return
     if not args.reuse:
         spice.run(text, folder, "lane")
     waves = read_waves(folder / "lane.dat")

@@ -20,7 +20,7 @@ SETTLE = 6e-9
 
 
 def first_edges_in_order(waves, release):
-    """Failures of the start-up order: ckw1 to ckw3 must not move before ckw0 and must follow it one UI apart."""
+    """Failures of the start-up order, in which ckw1 to ckw3 follow the first ckw0 edge one UI apart."""
     starts = [waves.edges(f"ckw{k}", 0, release) for k in range(4)]
     if not len(starts[0]):
         return ["ckw0 never starts"]
@@ -45,7 +45,7 @@ def one_run(corner, index):
         checked = sum(stimulus.word_at(t - txpath.WORD_PERIOD) is not None for t, _, _ in decoded)
         first = waves.edges("ckw0", +1, release)
         start = f"ckw0 starts {(first[0] - release) * 1e9:.2f} ns after release" if len(first) else "ckw0 never starts"
-    except (RuntimeError, OSError, ValueError, IndexError) as error:
+    except (RuntimeError, OSError, ValueError, IndexError, KeyError) as error:
         return index, release, [f"cannot run: {error}"], ""
     return index, release, failures, f"{start}, {checked} words checked"
 

@@ -59,8 +59,11 @@ class Stimulus:
     def change(self, i):
         return FIRST_EDGE + WORD_CHANGE + i * WORD_PERIOD
 
+    def index_at(self, time):
+        return int(np.floor((time - self.change(-1)) / WORD_PERIOD))
+
     def word_at(self, time):
-        i = int(np.floor((time - self.change(-1)) / WORD_PERIOD))
+        i = self.index_at(time)
         return self.words[i] if 0 <= i < len(self.words) else None
 
     def stop(self):
@@ -77,11 +80,11 @@ def pwl(levels, changes, vdd):
     return " ".join(f"{round(t * 1e13) / 10:.1f}p {v:.4g}" for t, v in points)
 
 
-def sources(stimulus, release, vdd, clocks=PHASES):
+def sources(stimulus, release, vdd):
     lines = []
 
     # bench phases through 50 ohm
-    for phase in clocks:
+    for phase in PHASES:
         delay = (clock_edge(phase, 0) - RAMP / 2) * 1e12
         lines.append(f"vck{phase} sck{phase} 0 pulse(0 {vdd} {delay:.1f}p {RAMP * 1e12:.1f}p {RAMP * 1e12:.1f}p "
                      f"{(CLOCK_PERIOD / 2 - RAMP) * 1e12:.1f}p {CLOCK_PERIOD * 1e12:.1f}p)")
@@ -300,8 +303,8 @@ def energy_per_bit(waves, source, start, stop, vdd):
 
 def block_run(corner):
     print(f"txpath: block run at {corner}")
-    words = [0xFF, 0x00] + list(KNOWN_WORDS) + prbs_words(16) + [0x00, 0x00]
-    stimulus = Stimulus(words)
+    lead = [0xFF, 0x00] + list(KNOWN_WORDS)
+    stimulus = Stimulus(lead + prbs_words(16) + [0x00, 0x00])
     release = clock_edge(0, 1) + 0.5e-9
     folder = BUILD / f"block_{corner}"
     spice.run(deck(corner, stimulus, release), folder, "txpath")
@@ -341,10 +344,10 @@ def block_run(corner):
     early, late, _ = transition_window(waves, "bck0", 0, first)
     print(f"clkbuf_delay_ps = {early * 1e12:.0f} {late * 1e12:.0f}")
 
-    # energy over the PRBS stretch
-    start = decoded[0][0] + len(KNOWN_WORDS) * WORD_PERIOD
-    stop = start + 16 * WORD_PERIOD
-    if stop < waves.time[-1]:
+    # energy while the PRBS words leave on the streams
+    stretch = [t for t, _, _ in decoded if len(lead) <= stimulus.index_at(t - WORD_PERIOD) < len(lead) + 16]
+    if len(stretch) == 16:
+        start, stop = stretch[0], stretch[-1] + WORD_PERIOD
         for name, source in (("clkbuf_x4", "i(vbuf)"), ("div2", "i(vclk)"), ("serial", "i(vser)")):
             energy = energy_per_bit(waves, source, start, stop, vdd)
             print(f"energy_{name}_pj_per_bit = {energy * 1e12:.3f}")
@@ -367,7 +370,7 @@ def main(argv=None):
     for corner in arguments.corner or ["tt"]:
         try:
             failures += block_run(corner)
-        except (RuntimeError, OSError, ValueError, IndexError) as error:
+        except (RuntimeError, OSError, ValueError, IndexError, KeyError) as error:
             print(f"txpath: {corner}: cannot run: {error}")
             failures += 1
     return 1 if failures else 0

@@ -3,14 +3,14 @@
 .subckt dqsdly in code0 code1 code2 code3 code4 code5 out vdd vss
 
 * input buffer
-xinp n0 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out 1 to the first stage, sharp edge into the chain
+xinp n0 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp edge into the chain whatever the dqssel wire
 xinn n0 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
 
 * stage 1
-xs1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ PMOS ratio set for equal rise and fall steps
-xs1n n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load sensitivity sets the step: about 3 ps/fF at ss (delay table)
-xw1_0 k1_0 code0 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit switch, m = 2^bit: every bit is a whole number of identical cells, so the delay is monotonic in code
-xc1_0 vss k1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate capacitor of about 0.9 fF a unit on each of four stages
+xs1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ 2.5 times the NMOS: rise and fall ranges within 10 % at ss
+xs1n n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the step with the cell size: largest step 9.6 ps at ss over the four stages (dqsdly bench)
+xw1_0 k1_0 code0 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cell, m = 2^bit: every bit is a whole number of identical cells, so the delay rises with the code
+xc1_0 vss k1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum gate capacitor: with the switch junction, the smallest step the kit allows
 xw1_1 k1_1 code1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
 xc1_1 vss k1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
 xw1_2 k1_2 code2 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4

@@ -18,8 +18,8 @@ XMN1 z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 .ends
 
 .subckt eqctl_nor2 a b y vdd vss
-XMP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ two in series into about 9 fF, rise within 100 ps of the stream
-XMP2 y b x vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ two in series into about 9 fF, rise within 100 ps of the stream
+XMP1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ two in series into about 9 fF
+XMP2 y b x vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ two in series into about 9 fF
 XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min: one device pulls down
 XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min: one device pulls down
 .ends
@@ -31,26 +31,26 @@ XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as an inverter PMOS
 .ends
 
-* Double-edge flop: z is d sampled on either edge of ck
+* Double-edge flop that samples d on both edges of ck
 .subckt eqctl_detff d z ck ckb vdd vss
 xi d db vdd vss eqctl_inv $ min: 1.6 fF on the stream
 
 * latch open while ck is high
 xth db x1 ck ckb vdd vss eqctl_tg $ min: drives one latch node
-xih x1 y1 vdd vss eqctl_inv wn=1.26 wp=2.5 $ three times min: drives the output node through xml
+xih x1 y1 vdd vss eqctl_inv wn=0.84 wp=1.68 $ twice min: drives the output node through xml
 xfh y1 x1 ckb ck vdd vss eqctl_cinv
 
 * latch open while ck is low
 xtl db x2 ckb ck vdd vss eqctl_tg $ min: drives one latch node
-xil x2 y2 vdd vss eqctl_inv wn=1.26 wp=2.5 $ three times min: drives the output node through xmh
+xil x2 y2 vdd vss eqctl_inv wn=0.84 wp=1.68 $ twice min: drives the output node through xmh
 xfl y2 x2 ck ckb vdd vss eqctl_cinv
 
 * pass the latch that has just closed
-xmh y2 z ck ckb vdd vss eqctl_tg w=1.26 $ three times min: on the flag path
-xml y1 z ckb ck vdd vss eqctl_tg w=1.26 $ three times min: on the flag path
+xmh y2 z ck ckb vdd vss eqctl_tg w=0.84 $ twice min: on the flag path
+xml y1 z ckb ck vdd vss eqctl_tg w=0.84 $ twice min: on the flag path
 .ends
 
-* One unit: own stream qd, and the streams one, two and three UI earlier (qa, qb, qc)
+* One unit, sampling its own stream (qd) and the streams one, two and three UI earlier (qa, qb, qc)
 .subckt eqctl_unit qa qb qc qd ck ckb amp r1 r2 r3 r4 vdd vss
 
 * sample the previous four bits on both edges

@@ -15,30 +15,27 @@ xdown1 up1 down1 vdd vss predrv_inv wn=0.42 wp=0.84 $ min size: static select
 xdown2 up2 down2 vdd vss predrv_inv wn=0.42 wp=0.84 $ min size: static select
 xdown3 up3 down3 vdd vss predrv_inv wn=0.42 wp=0.84 $ min size: static select
 
-* unit window
-xwindow wa wb windowb vdd vss predrv_nand2 wn=2 wp=2 $ 2 um: drives both window stages and the tap legs, about 16 fF (inverter_cin table)
+* window edges
+* Both window edges are the slow falling edge of the same stage, so open and close track over the corners.
+xopenup wa slowup vdd vss predrv_slow wn=1.1 $ opening edge for the pull-up gates, slower than the pull-down side to match the shorter gate chain
+xopendown wa slowdown vdd vss predrv_slow $ opening edge for the pull-down gates, sped up by the taps below
+xclosebar wb wbbar vdd vss predrv_inv wn=0.84 wp=1.68 $ fan-out 3 into the close stage
+xclose wbbar slowclose vdd vss predrv_slow wn=0.95 $ weaker than the opening stages: closes late enough for the overlap
+xclosing slowclose closing vdd vss predrv_inv wn=0.84 wp=1.68 $ fan-out 3 into the two window gates
 
-* pull-up window
-xopenup windowb openup vdd vss predrv_window $ same base devices as the pull-down side, so both edges start together
+* unit windows, one per side
+xwindowup slowup closing openup vdd vss predrv_nor2 wn=0.84 wp=1.68 $ drives four NAND inputs, 16 fF
+xwindowdown slowdown closing opendown vdd vss predrv_nor2 wn=0.84 wp=1.68 $ same as the pull-up side
 
-* pull-down window and phase taps
-xopendown windowb opendown vdd vss predrv_window $ taps below only add drive to its rising edge
-xtap1_0 run1 pc0 tapb1_0 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static enable
-xtap2_0 run2 pc0 tapb2_0 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static enable
-xtap3_0 run3 pc0 tapb3_0 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static enable
-xtap4_0 run4 pc0 tapb4_0 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static enable
-xtap1_1 run1 pc1 tapb1_1 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static enable
-xtap2_1 run2 pc1 tapb2_1 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static enable
-xtap3_1 run3 pc1 tapb3_1 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static enable
-xtap4_1 run4 pc1 tapb4_1 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static enable
-xleg1_0 windowb tapb1_0 opendown vdd predrv_leg weight=1 $ one step
-xleg2_0 windowb tapb2_0 opendown vdd predrv_leg weight=1 $ one step
-xleg3_0 windowb tapb3_0 opendown vdd predrv_leg weight=1 $ one step
-xleg4_0 windowb tapb4_0 opendown vdd predrv_leg weight=1 $ one step
-xleg1_1 windowb tapb1_1 opendown vdd predrv_leg weight=2 $ two steps
-xleg2_1 windowb tapb2_1 opendown vdd predrv_leg weight=2 $ two steps
-xleg3_1 windowb tapb3_1 opendown vdd predrv_leg weight=2 $ two steps
-xleg4_1 windowb tapb4_1 opendown vdd predrv_leg weight=2 $ two steps
+* phase taps on the pull-down opening edge
+xtap1_0 slowdown wa run1 pc0 vss predrv_tap width=0.45 length=0.3 $ run 1, phcode bit 0
+xtap2_0 slowdown wa run2 pc0 vss predrv_tap width=0.42 length=0.38 $ run 2, phcode bit 0
+xtap3_0 slowdown wa run3 pc0 vss predrv_tap width=0.42 length=0.47 $ run 3, phcode bit 0
+xtap4_0 slowdown wa run4 pc0 vss predrv_tap width=0.42 length=0.3 $ run 4, phcode bit 0
+xtap1_1 slowdown wa run1 pc1 vss predrv_tap width=0.9 length=0.3 $ run 1, phcode bit 1, twice bit 0
+xtap2_1 slowdown wa run2 pc1 vss predrv_tap width=0.84 length=0.38 $ run 2, phcode bit 1, twice bit 0
+xtap3_1 slowdown wa run3 pc1 vss predrv_tap width=0.84 length=0.47 $ run 3, phcode bit 1, twice bit 0
+xtap4_1 slowdown wa run4 pc1 vss predrv_tap width=0.84 length=0.3 $ run 4, phcode bit 1, twice bit 0
 
 * segment gate drivers, one copy per slice
 xgp0 openup d gp0 vdd vss predrv_up slices=1 $ segment 0, one slice
@@ -51,23 +48,23 @@ xgn2 opendown down2 gn2 vdd vss predrv_down slices=2 $ segment 2, two slices
 xgn3 opendown down3 gn3 vdd vss predrv_down slices=4 $ segment 3, four slices
 
 * wire estimates
-cw_windowb windowb vss 4f $ wire estimate, shared by both window stages
 cw_openup openup vss 6f $ wire estimate, runs to four segment drivers
 cw_opendown opendown vss 6f $ wire estimate, runs to four segment drivers
 .ends predrv
 
-* window stage with a slow rising edge
-.subckt predrv_window a y vdd vss wn=2.0
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 $ weak on purpose: sets the base delay that the taps shorten
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ closes the window a little later than it opens, for overlap
-xcap y vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 38 fF (mim_cap table): with the gate load about 55 fF
-.ends predrv_window
+* window stage with a slow falling edge
+.subckt predrv_slow a y vdd vss wn=1.3
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the node outside the window, not timed
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ weak on purpose: sets the base delay that the taps shorten
+xcap y vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 56 fF (mim_cap table): with the gate load about 70 fF
+.ends predrv_slow
 
-* phase-tap leg, enabled low
-.subckt predrv_leg a enb y vdd weight=1
-xmen mid enb vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*weight} l=0.15 ad={0.84*weight*0.29} as={0.84*weight*0.29} pd={2*(0.84*weight+0.29)} ps={2*(0.84*weight+0.29)} $ twice the switch, so the stack is near one min device
-xmsw y a mid vdd sky130_fd_pr__pfet_01v8 w={0.42*weight} l=0.15 ad={0.42*weight*0.29} as={0.42*weight*0.29} pd={2*(0.42*weight+0.29)} ps={2*(0.42*weight+0.29)} $ one step per 0.42 um
-.ends predrv_leg
+* phase-tap leg, a three-high stack enabled by its run flag and phcode bit
+.subckt predrv_tap y a run code vss width=0.42 length=0.3
+xmsw y a mid1 vss sky130_fd_pr__nfet_01v8 w={width} l={length} ad={width*0.29} as={width*0.29} pd={2*(width+0.29)} ps={2*(width+0.29)} $ long gate: a step below what a minimum 0.15 um device gives
+xmrun mid1 run mid2 vss sky130_fd_pr__nfet_01v8 w={2*width} l={length} ad={2*width*0.29} as={2*width*0.29} pd={2*(2*width+0.29)} ps={2*(2*width+0.29)} $ twice the switch, so the switch sets the step
+xmcode mid2 code vss vss sky130_fd_pr__nfet_01v8 w={2*width} l={length} ad={2*width*0.29} as={2*width*0.29} pd={2*(2*width+0.29)} ps={2*(2*width+0.29)} $ twice the switch, so the switch sets the step
+.ends predrv_tap
 
 * pull-up gate driver for one slice
 .subckt predrv_up open up gp vdd vss slices=1
@@ -101,3 +98,11 @@ xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={copies} mult={copies} 
 xmna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={copies} mult={copies} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the caller
 xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={copies} mult={copies} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the caller
 .ends predrv_nand2
+
+* two-input NOR, input a nearest the output
+.subckt predrv_nor2 a b y vdd vss wn=0.42 wp=0.84 copies=1
+xmpa y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={copies} mult={copies} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the caller
+xmpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={copies} mult={copies} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the caller
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={copies} mult={copies} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the caller
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={copies} mult={copies} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the caller
+.ends predrv_nor2

@@ -27,7 +27,7 @@ xfm mb m ck ckb vdd vss ser2_cinv
 
 * slave, open while ck is high
 xts mb s ck ckb vdd vss ser2_tg
-xis s q vdd vss ser2_inv wn=0.65 wp=1.3 $ drives four select inputs
+xis s q vdd vss ser2_inv wn=0.65 wp=1.3 $ drives one input of each select gate
 xfs q s ckb ck vdd vss ser2_cinv
 
 .ends
@@ -37,7 +37,7 @@ xfs q s ckb ck vdd vss ser2_cinv
 xt d x en enb vdd vss ser2_tg
 xi x xb vdd vss ser2_inv $ min: internal node
 xf xb x enb en vdd vss ser2_cinv
-xo xb q vdd vss ser2_inv wn=0.65 wp=1.3 $ drives two select inputs
+xo xb q vdd vss ser2_inv wn=0.65 wp=1.3 $ drives one input of each select gate
 .ends
 
 * y = not (a1 b1 + a2 b2)
@@ -66,14 +66,17 @@ XMN4 n1 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 .subckt ser2 d0 d1 ckw ckwb q vdd vss
 
-* capture both bits on the falling word clock
+* The falling edge of every unit's ckw comes 2.0 to 3.5 ns after the ckw0 edge that
+* loads wordreg, so all four units capture the same word with wide margins.
 xa d0 a ckwb ckw vdd vss ser2_flop
 xb d1 b ckwb ckw vdd vss ser2_flop
 
 * hold the second bit through the next low half
 xc b c ckw ckwb vdd vss ser2_latch
 
-* split-load output: the PMOS and NMOS each have their own select gate
+* Drive the output PMOS from an AND-OR gate and the NMOS from an OR-AND gate. A gap
+* between ckw and ckwb then turns only the PMOS off and an overlap only the NMOS, so a
+* skewed clock pair can float the stream for a moment but never drive it the wrong way.
 xup ckw a ckwb c gp vdd vss ser2_aoi
 xdn ckwb a ckw c gn vdd vss ser2_oai
 XMP q gp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 25 fF: predrv, four eqctl samplers and wire

@@ -2,8 +2,8 @@
 
 .subckt vref code0 code1 code2 code3 code4 code5 vref vdd vss
 
-* ladder, 140 equal units of about 130 ohm: taps at (70 + code) / 140 of VDD
-xr0 vss b1 vss sky130_fd_pr__res_high_po_5p73 l=1 $ equal units so the heads cancel in every ratio, about 100 uA through the ladder
+* ladder, tap k at (70 + k) / 140 of VDD
+xr0 vss b1 vss sky130_fd_pr__res_high_po_5p73 l=1 $ 140 equal units of about 130 ohm: the heads cancel in every ratio, about 100 uA through the ladder
 xr1 b1 b2 vss sky130_fd_pr__res_high_po_5p73 l=1
 xr2 b2 b3 vss sky130_fd_pr__res_high_po_5p73 l=1
 xr3 b3 b4 vss sky130_fd_pr__res_high_po_5p73 l=1
@@ -159,7 +159,7 @@ xcp5 codeb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xcn5 codeb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * decode code0 to code2, one-hot
-xlow0p0 low0_u0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xlow0p0 low0_u0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series: three times the minimum
 xlow0p1 low0_u1 code1 low0_u0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xlow0p2 low0 code2 low0_u1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xlow0n0 low0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -421,7 +421,7 @@ xs63p grp7 low7b t63 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xs63n grp7 low7 t63 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * select the group
-xg0p vref high0b grp0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two switches in series keep the settling within 100 ns with the decoupling
+xg0p vref high0b grp0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the tap switch: it carries the decoupling charge for all eight groups
 xg0n vref high0 grp0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xg1p vref high1b grp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xg1n vref high1 grp1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -24,7 +24,7 @@ two flops on ck180, so the divider flop always leaves reset about 1 ns away
 from a ck0 edge. The divider toggles on ck0. Three resampling flops copy its
 output on ck90, ck180 and ck270 in turn, and each word clock is driven by a
 phase splitter (an inverter matched by an always-on pass gate) that gives ckw
-and ckwb within 10 ps of each other. All five flops are the same cell, so the
+and ckwb within 20 ps of each other. All five flops are the same cell, so the
 word clocks keep the spacing of the bench phases. A spare flop on ck0 loads
 the last resampler output like the others.
 
@@ -76,7 +76,7 @@ Ports
      - 4
    * - div2
      - ck0, ck90, ck180, ck270, rstn, ckw0 to ckw3, ckwb0 to ckwb3, vdd, vss
-     - 210
+     - 212
    * - wordreg
      - d0 to d7, ckw0, q0 to q7, vdd, vss
      - 132
@@ -86,10 +86,10 @@ Ports
    * - eqctl
      - q0 to q3, ckw0 to ckw3, ckwb0 to ckwb3, amp0 to amp3, run0_1 to run0_4,
        run1_1 to run1_4, run2_1 to run2_4, run3_1 to run3_4, vdd, vss
-     - 496
+     - 480
 
 The lane uses eight clkbuf cells and four ser2 units, so these blocks hold
-1150 transistors in the lane. rstn is active low. The ckw0 edge that wordreg
+1096 transistors in the lane. rstn is active low. The ckw0 edge that wordreg
 captures on is also the clock of the logic (clk_ser), so the flow must time
 tx_bits against it.
 
@@ -132,9 +132,14 @@ phase ck(90k) at the clkbuf input, over all four units.
      - 530 to 652
 
 A stream is therefore stable from its latest transition to 2 ns after its
-earliest, and the flags settle 20 to 140 ps after the stream at tt (up to
-200 ps at ss). With phi = 270 degrees (wa = ck270 and wb = ck180 for unit 0,
-both advanced by 90 degrees per unit) the one-UI window finds the stream and
+earliest. The flags settle up to 140 ps after the stream at tt and up to
+200 ps at ss, a little later than the 100 ps the interface aims at, because
+each flag is two gates behind its sampler. An amp flag can also pulse for 50
+to 80 ps inside that span when the stream and its sampled predecessor change
+in opposite directions.
+
+With phi = 270 degrees (wa = ck270 and wb = ck180 for unit 0, both advanced
+by 90 degrees per unit) the one-UI window finds the stream and
 its flags settled at least 380 ps before it opens and held at least 500 ps
 after it closes at every corner. The best phase of each corner alone is 270
 degrees at tt, 315 at ss and 225 at ff. These margins do not include the
@@ -181,10 +186,33 @@ ck0 period (3.0 to 4.9 ns). For each release it checks that the first edges of
 ckw1 to ckw3 follow the first edge of ckw0 by one, two and three UI, that every
 later ckw0 edge is followed in the same way and has a 2 ns high time, and that
 every word read off the streams in serial order equals the word sent 4 ns
-before. At tt all 20 runs pass. Releases up to 4.1 ns start ckw0 at the ck0
-edge at 7 ns, and later ones at 9 ns, so both alignments of the word clock are
-covered. The sweep took 422 s of wall time and about 14 CPU minutes on a
-loaded machine. It was not run at ss or ff.
+before. Eight words of the sequence 0x96, 0x69, 0x3C, 0xC3, 0xA5, 0x5A are
+checked in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Failures
+     - Last release that starts ckw0 at 7 ns
+     - Wall time, CPU time
+   * - tt
+     - 0 of 20
+     - 4.1 ns
+     - 399 s, 12.5 min
+   * - ss
+     - 0 of 20
+     - 4.2 ns
+     - 381 s, 12.4 min
+   * - ff
+     - 0 of 20
+     - 4.1 ns
+     - 367 s, 11.9 min
+
+Later releases start ckw0 at 9 ns, so both alignments of the word clock are
+covered at every corner. The tt figures are from ``tests/test_reset_sweep.py``
+with two runs at a time on a shared machine.
 
 Running the benches
 -------------------

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure, spice  # noqa: E402
+from model.prbs import prbs  # noqa: E402
 
 BUILD = ROOT / "build" / "driver"
 CODES = 64
@@ -295,13 +296,15 @@ def handover(corner, codes):
                 off = crossing_near(t, gp[old], vdd / 2, True, near)
             overlaps.append((off - on) * 1e12)
 
-        # ripple of the pad about its settled level
+        # pad excursions about its settled level, toward the other logic level and away from it
         settled = (t > START + SETTLE_BITS * UI) & (t < START + HANDOVER_BITS * UI)
         level = float(np.median(pad[settled]))
-        ripple = float(max(pad[settled].max() - level, level - pad[settled].min()))
-        result[pattern] = {"overlap_ps": (min(overlaps), max(overlaps)), "level": level, "ripple": ripple}
-        say(f"  {pattern:6s}: overlap {min(overlaps):5.1f} to {max(overlaps):5.1f} ps at VDD/2, "
-            f"pad {level:.3f} V, ripple {1e3 * ripple:.0f} mV")
+        above, below = float(pad[settled].max() - level), float(level - pad[settled].min())
+        toward, away = (below, above) if bit else (above, below)
+        result[pattern] = {"overlap_ps": (min(overlaps), max(overlaps)), "level": level,
+                           "toward": toward, "away": away}
+        say(f"  {pattern:6s}: overlap {min(overlaps):5.1f} to {max(overlaps):5.1f} ps at VDD/2, pad {level:.3f} V, "
+            f"excursion {1e3 * toward:.0f} mV toward the threshold and {1e3 * away:.0f} mV away")
     return result
 
 
@@ -444,7 +447,6 @@ ENERGY_BITS = 127
 
 def energy(corner, codes, ampcode=0, phcode=0):
     """Charge drawn from the driver, pre-driver and termination supplies over one PRBS7 period."""
-    from model.prbs import prbs
     vdd = spice.vdd(corner)
     bits = [1] * ENERGY_PREAMBLE + [int(bit) for bit in prbs(7, ENERGY_BITS, 1)]
     say(f"energy: {corner}, ZQ codes {codes}, ampcode {ampcode}, phcode {phcode}, "
@@ -461,6 +463,9 @@ def energy(corner, codes, ampcode=0, phcode=0):
     result = measure.energy_per_bit(t, currents, vdd, ENERGY_BITS, shares, start, stop)
     say("  " + ", ".join(f"{name} {value:.2f}" for name, value in result.supplies.items())
         + f" pJ/bit, total {result.total:.2f} pJ/bit")
+    output = result.supplies["driver"] + result.supplies["termination"]
+    say(f"  driver and termination {output:.2f} pJ/bit against 10, pre-drivers with the gates "
+        f"{result.supplies['predriver']:.2f} pJ/bit against 3 + 4 (the 4 shared with the serialisers)")
     return result
 
 

@@ -25,7 +25,7 @@ MAX_LATENCY = 64
 
 # Hand-set codes until the byte logic trains the lane
 CODES = {
-    "pu": 32, "pd": 32,
+    "pu": 26, "pd": 26,
     "amp": 0, "phase": 0,
     "vref": 22,
     "dqs_sel": 0, "dqs_dly": 0,
@@ -264,9 +264,9 @@ def evaluate(waves, sent, vdd, standin=False):
     odd_index = np.searchsorted(odd_edges, even_edges)
     usable = odd_index < len(odd_edges)
     even, odd = even[usable], odd[odd_index[usable]]
-    # even sent bits before the first kept sample, so the latency stays positive and even
-    first = WARMUP_BITS - MAX_LATENCY // 2
-    result = measure.compare_bits(sent[first:], even, odd, MAX_LATENCY, min_bits=254)
+    # The first kept sample carries a bit sent before the warm-up ended, so the sent
+    # stream is cut at the warm-up and the leading received bits fall before it
+    result = measure.compare_bits(sent[WARMUP_BITS:], even, odd, MAX_LATENCY, min_bits=254)
     eye = measure.eye(time_, waves["v(dq_rx)"], sent, UI, skip=WARMUP_BITS)
     if standin:
         return result, eye, None

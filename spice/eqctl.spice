@@ -1,13 +1,28 @@
 * Equaliser flag logic
 
-.subckt eqctl_inv a y vdd vss wn=0.42 wp=0.84
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ width set per instance
+.subckt eqctl_inv_min a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: light loads and delays
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
 .ends
 
-.subckt eqctl_tg a y n p vdd vss w=0.42
-XMN a n y vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ width set per instance
-XMP a p y vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} $ same as the NMOS
+.subckt eqctl_inv_double a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice min: drives the output node through a pass gate
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS for equal edges
+.ends
+
+.subckt eqctl_inv_flag a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: the fall is not critical
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches the NOR2 rise into about 9 fF
+.ends
+
+.subckt eqctl_tg_min a y n p vdd vss
+XMN a n y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: drives one latch node
+XMP a p y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the NMOS
+.ends
+
+.subckt eqctl_tg_double a y n p vdd vss
+XMN a n y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice min: on the flag path
+XMP a p y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the NMOS
 .ends
 
 .subckt eqctl_cinv a y en enb vdd vss
@@ -33,21 +48,21 @@ XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 
 * Double-edge flop that samples d on both edges of ck
 .subckt eqctl_detff d z ck ckb vdd vss
-xi d db vdd vss eqctl_inv $ min: 1.6 fF on the stream
+xi d db vdd vss eqctl_inv_min $ min: 1.6 fF on the stream
 
 * latch open while ck is high
-xth db x1 ck ckb vdd vss eqctl_tg $ min: drives one latch node
-xih x1 y1 vdd vss eqctl_inv wn=0.84 wp=1.68 $ twice min: drives the output node through xml
+xth db x1 ck ckb vdd vss eqctl_tg_min $ min: drives one latch node
+xih x1 y1 vdd vss eqctl_inv_double $ twice min: drives the output node through xml
 xfh y1 x1 ckb ck vdd vss eqctl_cinv
 
 * latch open while ck is low
-xtl db x2 ckb ck vdd vss eqctl_tg $ min: drives one latch node
-xil x2 y2 vdd vss eqctl_inv wn=0.84 wp=1.68 $ twice min: drives the output node through xmh
+xtl db x2 ckb ck vdd vss eqctl_tg_min $ min: drives one latch node
+xil x2 y2 vdd vss eqctl_inv_double $ twice min: drives the output node through xmh
 xfl y2 x2 ck ckb vdd vss eqctl_cinv
 
 * pass the latch that has just closed
-xmh y2 z ck ckb vdd vss eqctl_tg w=0.84 $ twice min: on the flag path
-xml y1 z ckb ck vdd vss eqctl_tg w=0.84 $ twice min: on the flag path
+xmh y2 z ck ckb vdd vss eqctl_tg_double $ twice min: on the flag path
+xml y1 z ckb ck vdd vss eqctl_tg_double $ twice min: on the flag path
 .ends
 
 * One unit, sampling its own stream (qd) and the streams one, two and three UI earlier (qa, qb, qc)
@@ -60,20 +75,20 @@ xs3 qc z3 ck ckb vdd vss eqctl_detff
 
 * The own stream changes on the same edge that samples it, so it is delayed by two
 * inverters to add hold margin over the ser2 output delay.
-xd1 qd e1 vdd vss eqctl_inv $ min: a delay, not a driver
-xd2 e1 e2 vdd vss eqctl_inv $ min: a delay, not a driver
+xd1 qd e1 vdd vss eqctl_inv_min $ min: a delay, not a driver
+xd2 e1 e2 vdd vss eqctl_inv_min $ min: a delay, not a driver
 xs4 e2 z4 ck ckb vdd vss eqctl_detff
 
 * repeated zero
 xamp qd z1 amp vdd vss eqctl_nor2
 
 * run of ones, thermometer coded, every flag two gates after its samples
-xb1 z1 b1 vdd vss eqctl_inv wn=0.42 wp=0.84 $ min: one inverter input
-xb3 z3 b3 vdd vss eqctl_inv wn=0.42 wp=0.84 $ min: one NOR input
+xb1 z1 b1 vdd vss eqctl_inv_min $ min: one inverter input
+xb3 z3 b3 vdd vss eqctl_inv_min $ min: one NOR input
 xn12 z1 z2 n12 vdd vss eqctl_nand2
 xn34 z3 z4 n34 vdd vss eqctl_nand2
-xr1 b1 r1 vdd vss eqctl_inv wn=0.42 wp=1.2 $ matches the NOR2 rise into about 9 fF
-xr2 n12 r2 vdd vss eqctl_inv wn=0.42 wp=1.2 $ matches the NOR2 rise into about 9 fF
+xr1 b1 r1 vdd vss eqctl_inv_flag $ matches the NOR2 rise into about 9 fF
+xr2 n12 r2 vdd vss eqctl_inv_flag $ matches the NOR2 rise into about 9 fF
 xr3 n12 b3 r3 vdd vss eqctl_nor2
 xr4 n12 n34 r4 vdd vss eqctl_nor2
 

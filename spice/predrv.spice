@@ -4,7 +4,7 @@
 + gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vdd vss
 
 * segment sides
-xdata d dbar vdd vss predrv_inv wn=0.42 wp=0.84 $ min size: static, fans out to three 0.84 um NAND inputs
+xdata d dbar vdd vss predrv_inv wn=0.42 wp=0.84 $ min size: static, settles a UI ahead of the window
 xlift1 amp ac0 liftb1 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static select, settles a UI ahead of the window
 xlift2 amp ac1 liftb2 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static select
 xlift3 amp ac2 liftb3 vdd vss predrv_nand2 wn=0.42 wp=0.42 $ min size: static select
@@ -19,9 +19,9 @@ xdown3 up3 down3 vdd vss predrv_inv wn=0.42 wp=0.84 $ min size: static select
 * Both window edges are the slow falling edge of the same stage, so open and close track over the corners.
 xopenup wa slowup vdd vss predrv_slow wn=1.1 $ opening edge for the pull-up gates, slower than the pull-down side to match the shorter gate chain
 xopendown wa slowdown vdd vss predrv_slow $ opening edge for the pull-down gates, sped up by the taps below
-xclosebar wb wbbar vdd vss predrv_inv wn=0.84 wp=1.68 $ fan-out 3 into the close stage
-xclose wbbar slowclose vdd vss predrv_slow wn=0.95 $ weaker than the opening stages: closes late enough for the overlap
-xclosing slowclose closing vdd vss predrv_inv wn=0.84 wp=1.68 $ fan-out 3 into the two window gates
+xclosebar wb wbbar vdd vss predrv_inv wn=0.84 wp=1.68 $ drives the close stage, fan-out near 1 to keep its edge sharp
+xclose wbbar slowclose vdd vss predrv_slow wn=0.95 $ weaker than the opening stages, so the window closes late enough to overlap the next
+xclosing slowclose closing vdd vss predrv_inv wn=0.84 wp=1.68 $ fan-out 2 into the two window gates
 
 * unit windows, one per side
 xwindowup slowup closing openup vdd vss predrv_nor2 wn=0.84 wp=1.68 $ drives four NAND inputs, 16 fF

@@ -1,8 +1,13 @@
 * Split-load 2:1 serialiser
 
-.subckt ser2_inv a y vdd vss wn=0.42 wp=0.84
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ width set per instance
+.subckt ser2_inv_min a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: internal node
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+.ends
+
+.subckt ser2_inv_output a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives one input of each select gate
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the NMOS for equal edges
 .ends
 
 .subckt ser2_tg a y n p vdd vss
@@ -22,12 +27,12 @@ XMN1 z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 
 * master, open while ck is low
 xtm d m ckb ck vdd vss ser2_tg
-xim m mb vdd vss ser2_inv $ min: internal node
+xim m mb vdd vss ser2_inv_min $ min: internal node
 xfm mb m ck ckb vdd vss ser2_cinv
 
 * slave, open while ck is high
 xts mb s ck ckb vdd vss ser2_tg
-xis s q vdd vss ser2_inv wn=0.65 wp=1.3 $ drives one input of each select gate
+xis s q vdd vss ser2_inv_output $ drives one input of each select gate
 xfs q s ckb ck vdd vss ser2_cinv
 
 .ends
@@ -35,9 +40,9 @@ xfs q s ckb ck vdd vss ser2_cinv
 * Latch, open while en is high
 .subckt ser2_latch d q en enb vdd vss
 xt d x en enb vdd vss ser2_tg
-xi x xb vdd vss ser2_inv $ min: internal node
+xi x xb vdd vss ser2_inv_min $ min: internal node
 xf xb x enb en vdd vss ser2_cinv
-xo xb q vdd vss ser2_inv wn=0.65 wp=1.3 $ drives one input of each select gate
+xo xb q vdd vss ser2_inv_output $ drives one input of each select gate
 .ends
 
 * y = not (a1 b1 + a2 b2)

@@ -1,8 +1,23 @@
 * Word capture register
 
-.subckt wordreg_inv a y vdd vss wn=0.42 wp=0.84
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ width set per instance
+.subckt wordreg_inv_min a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: internal node
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+.ends
+
+.subckt wordreg_inv_output a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives one ser2 input and 8 fF of wire
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the NMOS for equal edges
+.ends
+
+.subckt wordreg_inv_double a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.2 fF on ckw0 (inverter_cin table)
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS for equal edges
+.ends
+
+.subckt wordreg_inv_clock a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 32 clock gates, about 20 fF
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ twice the NMOS for equal edges
 .ends
 
 .subckt wordreg_tg a y n p vdd vss
@@ -22,12 +37,12 @@ XMN1 z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 
 * master, open while ck is low
 xtm d m ckb ck vdd vss wordreg_tg
-xim m mb vdd vss wordreg_inv $ min: internal node
+xim m mb vdd vss wordreg_inv_min $ min: internal node
 xfm mb m ck ckb vdd vss wordreg_cinv
 
 * slave, open while ck is high
 xts mb s ck ckb vdd vss wordreg_tg
-xis s q vdd vss wordreg_inv wn=0.65 wp=1.3 $ drives one ser2 input and 8 fF of wire
+xis s q vdd vss wordreg_inv_output $ drives one ser2 input and 8 fF of wire
 xfs q s ckb ck vdd vss wordreg_cinv
 
 .ends
@@ -35,8 +50,8 @@ xfs q s ckb ck vdd vss wordreg_cinv
 .subckt wordreg d0 d1 d2 d3 d4 d5 d6 d7 ckw0 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * buffer the word clock
-xcb ckw0 ckb vdd vss wordreg_inv wn=0.84 wp=1.68 $ 3.2 fF on ckw0 (inverter_cin table)
-xck ckb ck vdd vss wordreg_inv wn=1.3 wp=2.6 $ 32 clock gates, about 20 fF
+xcb ckw0 ckb vdd vss wordreg_inv_double $ 3.2 fF on ckw0 (inverter_cin table)
+xck ckb ck vdd vss wordreg_inv_clock $ 32 clock gates, about 20 fF
 
 * capture the word
 x0 d0 q0 ck ckb vdd vss wordreg_flop

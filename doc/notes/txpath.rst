@@ -255,3 +255,14 @@ The first block bench stopped with "timestep too small" at a clock edge,
 because PWL corners of different sources differed by a few femtoseconds after
 rounding and the maximum step was a round 10 ps. Source corners are now
 rounded to 0.1 ps and the maximum step is 23.7 ps.
+
+The lane bench spent about 3.5 minutes in set-up before its first time step.
+In ngspice-45 every instance of a subcircuit with parameters on its
+``.subckt`` line goes through numparam expansion, whose cost grows with the
+square of the number of such instances in the deck, and the sized inverters
+and pass gates of these blocks were 228 of the 1400 in the lane. Each helper
+is now written at the fixed sizes it is used at (``div2_inv_min``,
+``div2_inv_split`` and so on) with its junction areas as numbers, so no
+``.subckt`` line takes a parameter and no device line holds an expression. A
+deck with the lane's transmit blocks (eight clkbuf, div2, wordreg, four ser2
+and eqctl) and a 2 ps transient at tt now sets up in 3.1 s instead of 12.4 s.

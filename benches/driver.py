@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -229,6 +230,9 @@ def lane_deck(corner, bits, ampcode, phcode, pu_code, pd_code, stop, saves, phi=
     lines.append(f"xinput pad vss sky130_fd_pr__cap_mim_m3_1 w={LOAD_MIM_UM} l={LOAD_MIM_UM}")
     lines.append("xterm pad vtt term")
 
+    # Start the operating point from the terminated level, because the weight 1 res_xhigh_po legs
+    # also admit a false solution with the pad near 2.8 V (negative body resistance at large voltage).
+    lines.append(f".nodeset v(pad)={vdd}")
     lines.append(f".tran 10p {stop:.4e}")
     lines.append(".control")
     lines.append("option klu")
@@ -469,6 +473,44 @@ def energy(corner, codes, ampcode=0, phcode=0):
     return result
 
 
+# set-up time of the lane's driver instances
+
+SETUP_PREDRIVERS = 8
+SETUP_DRIVERS = 2
+
+
+def setup_time(corner):
+    """Wall time of a 2 ps transient with the lane's count of pre-driver and drvout instances."""
+    vdd = spice.vdd(corner)
+    say(f"setup: {corner}, {SETUP_PREDRIVERS} predrv and {SETUP_DRIVERS} drvout, .tran 1p 2p")
+    lines = [f"* driver set-up time, {corner}", spice.header(corner), spice.cells_include(ROOT),
+             f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += static_sources([("low", 0), ("high", 1)], vdd)
+    lines += code_sources(26, 26, vdd)
+
+    # pre-drivers held idle, each pair of four feeding one drvout
+    inputs = " ".join(["low"] * 6 + ["low", "high"] + ["low"] * 5)
+    for driver_index in range(SETUP_DRIVERS):
+        gates = []
+        for unit in range(UNITS):
+            name = f"{driver_index}_{unit}"
+            unit_gates = [f"gp{name}_{s}" for s in range(4)] + [f"gn{name}_{s}" for s in range(4)]
+            lines.append(f"xpre{name} {inputs} {' '.join(unit_gates)} vdd vss predrv")
+            gates += unit_gates
+        codes_nets = drvout_pins()[8 * UNITS:-1]
+        lines.append(f"xdrv{driver_index} {' '.join(gates + codes_nets)} pad{driver_index} vdd vss drvout")
+        lines.append(f"xpad{driver_index} pad{driver_index} vdd vss pad")
+        lines.append(f"xterm{driver_index} pad{driver_index} vdd term")
+
+    lines.append(".tran 1p 2p")
+    lines.append(".control\noption klu\nrun\n.endc\n.end\n")
+    start = time.monotonic()
+    spice.run("\n".join(lines), BUILD / "setup" / corner, "setup")
+    seconds = time.monotonic() - start
+    say(f"  {seconds:.1f} s from start to end of ngspice")
+    return seconds
+
+
 def sweep_codes(corner):
     """ZQ codes for 48 ohm at this corner, from the impedance sweep."""
     result = impedance(corner)
@@ -477,7 +519,7 @@ def sweep_codes(corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["impedance", "levels", "handover", "passives", "energy"])
+    parser.add_argument("bench", choices=["impedance", "levels", "handover", "passives", "energy", "setup"])
     parser.add_argument("--corner", action="append", choices=list(spice.CORNERS))
     parser.add_argument("--codes", nargs=2, type=int, metavar=("PU", "PD"),
                         help="ZQ codes to use instead of sweeping for 48 ohm (one corner only)")
@@ -498,6 +540,8 @@ def main(argv=None):
             levels(corner, zq_codes(corner))
         elif args.bench == "passives":
             passives(corner, zq_codes(corner))
+        elif args.bench == "setup":
+            setup_time(corner)
         elif args.bench == "energy":
             codes = zq_codes(corner)
             energy(corner, codes)

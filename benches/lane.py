@@ -16,11 +16,12 @@ from model import measure, prbs, spice  # noqa: E402
 UI = 500e-12
 QUARTER = 4 * UI
 EDGE = 60e-12
-START = 1e-9
+START = 2e-9
 RESET_RELEASE = START + 2.5e-9
 WORD_EDGE = START + 4.5e-9
-WARMUP_BITS = 88
-PRBS_BITS = 2 * 127 + 40
+WARMUP_BITS = 40
+LATENCY_MIN_BITS = 24
+PRBS_BITS = 2 * 127 + 16
 MAX_LATENCY = 64
 
 # Hand-set codes until the byte logic trains the lane
@@ -216,8 +217,12 @@ def deck(sent, corner_vdd, codes, standin, channel_file, stop, word_edge):
     saved = ["dq_rx", "dqs_rx", "clke", "clko", "qe", "qo", "vref", "dq_tx", "dqs_tx"]
     if not standin:
         saved += ["ckw0", "q0", "q1", "q2", "q3", "d0", "sw0"]
-    lines += [".options klu reltol=1e-3 abstol=1e-10 vntol=1e-5",
-              f".tran 2p {stop:.4e} 0 10p",
+    # Start from the supplies with every node discharged, because the operating point of the
+    # whole lane does not converge reliably under KLU. The slow reference nodes start near
+    # their settled levels to shorten the warm-up.
+    lines.append(f".ic v(vref)={(70 + codes['vref']) / 140 * corner_vdd:.4f} v(xrx.mean)={0.79 * corner_vdd:.4f}")
+    lines += [".options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 trtol=15 bypass=1",
+              f".tran 2p {stop:.4e} 0 10p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               "wrdata lane.dat " + " ".join(f"v({node})" for node in saved) +
               " i(vtx) i(vrx) i(vterm) i(vdqs)",
@@ -264,9 +269,10 @@ def evaluate(waves, sent, vdd, standin=False):
     odd_index = np.searchsorted(odd_edges, even_edges)
     usable = odd_index < len(odd_edges)
     even, odd = even[usable], odd[odd_index[usable]]
-    # The first kept sample carries a bit sent before the warm-up ended, so the sent
-    # stream is cut at the warm-up and the leading received bits fall before it
-    result = measure.compare_bits(sent[WARMUP_BITS:], even, odd, MAX_LATENCY, min_bits=254)
+    # The first kept sample carries a bit sent before the warm-up ended. Cut the sent stream
+    # at the warm-up less the shortest pipeline, so the latency left is positive and even.
+    first = (WARMUP_BITS - LATENCY_MIN_BITS) // 2 * 2
+    result = measure.compare_bits(sent[first:], even, odd, MAX_LATENCY, min_bits=254)
     eye = measure.eye(time_, waves["v(dq_rx)"], sent, UI, skip=WARMUP_BITS)
     if standin:
         return result, eye, None

@@ -59,3 +59,29 @@ def test_passives_at_typical():
     assert result["pad_ff"] == pytest.approx(200, abs=10)
     assert result["term_ohm"] == pytest.approx(48, abs=1.5)
     assert 300 < result["drvout_ff"] <= 1000
+
+
+@pytest.mark.parametrize("block", ["predrv", "drvout"])
+def test_helpers_take_no_parameters(block):
+    print(f"{block}: subcircuit lines and device values are plain")
+    text = (driver.ROOT / "spice" / f"{block}.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0]
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        elif not line.startswith("*"):
+            lines.append(line)
+    subcircuits = [line.split() for line in lines if line.startswith(".subckt")]
+    assert len(subcircuits) > 1
+    for words in subcircuits:
+        assert not any("=" in word for word in words), words[1]
+    assert not any("{" in line for line in lines)
+
+
+def test_pad_uses_the_esd_diodes():
+    print("pad diodes are the kit's ESD devices, anode first")
+    lines = (driver.ROOT / "spice" / "pad.spice").read_text().splitlines()
+    diodes = {line.split()[0]: line.split()[1:4] for line in lines if line.startswith("xesd")}
+    assert diodes["xesdlow"] == ["vss", "pad", "sky130_fd_pr__diode_pw2nd_05v5_esd"]
+    assert diodes["xesdhigh"] == ["pad", "vdd", "sky130_fd_pr__diode_pd2nw_05v5_esd"]

@@ -33,8 +33,9 @@ Output stage
 
 A unit is eight identical slices in four segments of one, one, two and four
 slices, and the slices of a segment share the gate nets gp and gn of that
-segment. A segment of n slices is written as one slice instance with
-``slices=n``, which sets ``m`` and ``mult`` of every device inside.
+segment. A segment of n slices is written as one instance of drvout_slice1,
+drvout_slice2 or drvout_slice4, whose devices all carry ``m`` and ``mult``
+equal to n.
 
 Each slice side has seven parallel legs between its supply and the pad: a base
 leg of weight 42, always on, and six code legs of weights 1, 2, 4, 8, 16 and
@@ -74,7 +75,7 @@ Pre-driver
 
 The window of a unit is open while wa and wb are both high. Both window edges
 are made by the same kind of stage, an inverter whose falling edge is slowed
-by a weak NMOS into a 56 fF MIM capacitor (predrv_slow). The opening edge is
+by a weak NMOS into a 56 fF MIM capacitor. The opening edge is
 wa rising into such a stage, and the closing edge is wb falling, inverted and
 fed into another one, so the two edges track over the corners. The close stage
 is slightly weaker than the open stages, so adjacent windows overlap. A NOR of
@@ -92,14 +93,38 @@ The phase taps add drive to the falling edge of the pull-down window stage.
 Each run flag has two legs, one for each phcode bit, and each leg is a stack of
 three NMOS gated by wa, the run flag and the phcode bit. The bit 1 leg is twice
 the bit 0 leg. The legs of later runs are not equal, because a fixed step of
-drive gives a shrinking step of time. No tap acts on the closing edge.
+drive gives a shrinking step of time. No tap acts on the closing edge. The
+taps are placed flat in predrv, because every leg has its own width and
+length.
+
+No helper subcircuit of predrv or drvout takes parameters. Each size in use
+has its own fixed helper, and every device value is a number.
+
+====================  ==========================================================
+Helper                Contents
+====================  ==========================================================
+predrv_inv_min        Inverter, NMOS 0.42 um, PMOS 0.84 um
+predrv_inv_double     Inverter, NMOS 0.84 um, PMOS 1.68 um
+predrv_nand2_min      Two-input NAND, every device 0.42 um
+predrv_nor2_double    Two-input NOR, NMOS 0.84 um, PMOS 1.68 um
+predrv_slow_up        Window stage with a 1.1 um NMOS, pull-up opening edge
+predrv_slow_down      Window stage with a 1.3 um NMOS, pull-down opening edge
+predrv_slow_close     Window stage with a 0.95 um NMOS, closing edge
+predrv_up1, 2, 4      Pull-up gate chain for a segment of one, two or four slices
+predrv_down1, 2, 4    Pull-down gate chain for a segment of one, two or four slices
+drvout_slice1, 2, 4   Output slice, with every device at ``m`` of one, two or four
+====================  ==========================================================
 
 Pad and termination
 -------------------
 
-The pad block has one pw2nd diode to vss and one pd2nw diode to vdd, each
-40 um2 (two 1 um x 20 um stripes), and a MIM capacitor for the pad metal, sized
-so that the block is 200 fF at 1.35 V and tt. The termination is eight
+The pad block has the kit's ESD diodes, one pw2nd_05v5_esd to vss and one
+pd2nw_05v5_esd to vdd, each drawn as 40 um2 (two 1 um x 20 um stripes). The
+kit model scales the junction area of an ESD diode by 1.54 and puts 1.11 ohm
+in series with it. A 7.06 um x 7.06 um MIM capacitor stands for the pad
+metal. It is 104 fF on the kit model at tt, and the passives bench gives 200 fF
+for the whole block at 1.35 V and tt, so the two diodes account for about
+96 fF. The termination is eight
 res_high_po fingers of 5.73 um x 5.5 um in parallel, 48 ohm at tt with the
 heads included. The poly sits over an n-well tied to vdd, because the block
 has no vss port.
@@ -128,6 +153,9 @@ passives   drvout with every unit off and the pad block at 1.35 V, C at 1 GHz,
            and term at VDD/2.
 energy     127 bits of PRBS7 at tt from separate driver, pre-driver and
            termination supplies. Uses ``model.measure.energy_per_bit``.
+setup      Eight pre-drivers, two drvout with their pads and terms, held idle,
+           for ``.tran 1p 2p``. Prints the wall time of the ngspice run, which
+           is almost all set-up.
 =========  ==========================================================================
 
 Results
@@ -135,7 +163,10 @@ Results
 
 Every figure below comes from the schematic, from the bench named in its row,
 at the ZQ code that the impedance bench finds nearest 48 ohm at that corner.
-Mismatch was not run.
+Mismatch was not run. The tt column and the passives rows were run with the
+ESD pad. The levels and handover figures at ss and ff, and the energy
+figures, were run with the earlier pad of plain diodes and without the
+``.nodeset``, and have not been run again.
 
 =============================================  ================  ================  ================
 Figure                                         tt                ss                ff
@@ -143,14 +174,14 @@ Figure                                         tt                ss             
 ZQ code for 48 ohm, pull-up / pull-down        26 / 26           37 / 43           18 / 16
 Span of the code in conductance, PU / PD       2.50 / 2.50       2.50 / 2.44       2.52 / 2.52
 Largest code step, PU / PD                     2.39 / 2.38 %     2.37 / 2.33 %     2.56 / 2.43 %
-One and zero level (levels)                    1.801 / 0.903 V   1.711 / 0.779 V   not run
-De-emphasis at ampcode 4 / 5 (levels)          6.47 / 9.20 dB    6.53 / 9.33 dB    not run
-Edge shift, phcode 3 after four ones           78.0 ps           97.0 ps           not run
+One and zero level (levels)                    1.799 / 0.902 V   1.711 / 0.779 V   not run
+De-emphasis at ampcode 4 / 5 (levels)          6.47 / 9.19 dB    6.53 / 9.33 dB    not run
+Edge shift, phcode 3 after four ones           77.9 ps           97.0 ps           not run
 Pad edge 20 to 80 %, fall / rise (levels)      88 / 82 ps        120 / 97 ps       not run
 wa edge to the first falling edge (levels)     623 ps            807 ps            not run
 Window overlap at VDD/2 (handover)             14 to 21 ps       15 to 57 ps       10 to 16 ps
 drvout output capacitance (passives)           977 fF            1076 fF           883 fF
-Pad capacitance at 1.35 V (passives)           200 fF            230 fF            173 fF
+Pad capacitance at 1.35 V (passives)           200 fF            230 fF            172 fF
 Termination at VDD/2 (passives)                48.0 ohm          56.7 ohm          40.7 ohm
 =============================================  ================  ================  ================
 
@@ -211,6 +242,33 @@ Window overlap over the corners
    overlap was 28 ps at tt, 50 ps at ff and a 32 ps gap at ss, where the pad
    rose 259 mV in a run of zeros. Both edges are now the falling edge of the
    same kind of stage, and the overlap stays positive at every corner.
+
+Set-up time of parameterised helpers
+   The helpers of predrv and drvout took their sizes and slice counts as
+   subcircuit parameters, and ngspice expands every such instance through
+   numparam at a cost that grows with the square of their number in the deck.
+   Eight predrv and two drvout took 97.5 s for a 2 ps transient (setup bench,
+   tt). Each size and slice count in use now has its own helper without
+   parameters, and the same deck takes 10.8 s.
+
+Pad diodes under KLU
+   The plain pw2nd and pd2nw junction diodes have an internal series
+   resistance of about 1e-9 ohm, which puts a 1e9 S conductance on an internal
+   node. With KLU the lane bench stopped with a time step too small in
+   ``xpad_tx.xesdlow`` within the first nanoseconds, and the default solver
+   took 14 Newton iterations a step instead of 2. The pad now uses the kit's
+   ESD diodes, which have no internal resistance and sit behind 1.11 ohm, and
+   the MIM was cut from 8.1 um to 7.06 um a side to keep the pad at 200 fF.
+
+False operating point of the weight 1 legs
+   With the ESD diodes in the pad, the handover bench held the pad near
+   2.6 V, above vddq and the termination supply. The operating point had
+   found a false solution in which the body of a weight 1 res_xhigh_po, a
+   voltage-dependent resistor that turns negative at a large voltage, had an
+   internal node near -1.8 kV (the plain diodes had clamped the pad to within
+   9 mV of the right level). The lane slice benches now set a ``.nodeset`` of
+   the pad at VDD, which gives the right point with KLU and with the default
+   solver.
 
 Limits
 ------

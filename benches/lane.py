@@ -1,6 +1,7 @@
 # Eisq lane bench
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -283,6 +284,36 @@ def evaluate(waves, sent, vdd, standin=False):
     return result, eye, energy
 
 
+def plot_eye(waves, eye, first_time, path, corner):
+    """Fold the receiver pad waveform over two UI around the eye centre."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    step = UI / 50
+    grid = np.arange(first_time, waves["time"][-1] - 2 * UI, step)
+    volts = np.interp(grid, waves["time"], waves["v(dq_rx)"])
+    centre = eye.delay + eye.phase * UI
+    folded = ((grid - centre + UI) % (2 * UI)) - UI
+
+    # Break the trace where the fold wraps
+    order = np.argsort(grid)
+    wraps = np.flatnonzero(np.diff(folded[order]) < 0) + 1
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for piece_t, piece_v in zip(np.split(folded[order], wraps), np.split(volts[order], wraps)):
+        axes.plot(piece_t / UI, piece_v, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axhline(eye.threshold, color="gray", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("time from eye centre (UI)")
+    axes.set_ylabel("receiver pad (V)")
+    axes.set_title(f"Transistor lane at {corner}: {eye.height * 1e3:.0f} mV, {eye.width:.2f} UI "
+                   f"({eye.bits} bits)", fontsize=10)
+    axes.set_xlim(-1, 1)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the Eisq lane at one corner")
     parser.add_argument("--corner", default=spice.corner_name())
@@ -290,6 +321,7 @@ def main():
     parser.add_argument("--folder")
     parser.add_argument("--reuse", action="store_true", help="evaluate the last run's waveforms again")
     parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
+    parser.add_argument("--plot", help="write the eye at the receiver pad to this PNG")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -307,7 +339,7 @@ def main():
     stop = START + (len(sent) + 6) * UI
     word_edge = WORD_EDGE
     text = deck(sent, vdd, CODES, args.standin, channel_file, stop, word_edge)
-    begun = time.process_time()
+    begun = time.monotonic()
     print(f"lane: simulating {len(sent)} bits", flush=True)
     if args.deck_only:
         (folder / "lane.sp").write_text(text)
@@ -316,11 +348,15 @@ def main():
         spice.run(text, folder, "lane")
     waves = read_waves(folder / "lane.dat")
     result, eye, energy = evaluate(waves, sent, vdd, args.standin)
-    print(f"lane: latency {result.latency} bits, ngspice wall time in this process tree {time.process_time() - begun:.0f} s")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"lane: latency {result.latency} bits, {time.monotonic() - begun:.0f} s wall, "
+          f"{used.ru_utime + used.ru_stime:.0f} CPU s in ngspice and the channel writer")
     print(f"bit_errors = {result.errors}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
+    if args.plot:
+        plot_eye(waves, eye, START + WARMUP_BITS * UI, args.plot, args.corner)
     if energy:
         print(f"energy_pj_per_bit = {energy.total:.3f}")
         for name, value in energy.supplies.items():

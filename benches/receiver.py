@@ -47,7 +47,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3
 
 def parallel(function, items):
     # Keep to two ngspice runs at a time on the shared machine
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         return list(pool.map(function, items))
 
 

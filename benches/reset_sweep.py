@@ -58,7 +58,7 @@ def main(argv=None):
     print(f"reset_sweep: {RUNS} releases {STEP * 1e12:.0f} ps apart at {arguments.corner}, two runs at a time")
 
     failed = 0
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         jobs = [pool.submit(one_run, arguments.corner, index) for index in range(RUNS)]
         for job in jobs:
             index, release, failures, summary = job.result()

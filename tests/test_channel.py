@@ -109,7 +109,7 @@ wrdata pulse.txt v(srx) v(drx)
     peak = analytic.argmax()
     print(f"\nFFT of S21: peak {analytic[peak] * 1e3:.1f} mV at {t[peak] * 1e9:.3f} ns")
 
-    # Allow 1.5 % of the peak and 20 ps. The ladder sits 0.6 % (DQS) and 0.9 % (DQ) low.
+    # Allow 1.5 % of the peak and 20 ps. The ladder sits 0.5 % (DQS) and 0.8 % (DQ) low.
     # In trial runs of this deck, netlists written with tan_delta at 0 or doubled moved the
     # peak by +2.6 to +3.0 % and -4.1 to -4.5 %, Rs doubled by -42 %, and no connector
     # moved it 31 ps early.

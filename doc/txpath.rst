@@ -5,12 +5,12 @@ The transmit path turns the logic's 8-bit word at 250 MHz into four
 quarter-rate streams (q0 to q3) and the equaliser flags that go with them.
 Four clkbuf cells buffer the bench phases ck0, ck90, ck180 and ck270. div2
 divides ck0 by two into ckw0 and resamples it on the next three phases into
-ckw1, ckw2 and ckw3, so the four 250 MHz word clocks always leave in order,
-one UI apart. wordreg captures the word on ckw0, and four ser2 units each send
-bit k and then bit k+4, held for 4 UI apiece. eqctl samples the streams and
-raises the repeated-zero and run-of-ones flags for the bit on each stream.
-Every block is schematic only, with junction areas and the wire estimates
-named ``cw_*`` in each file.
+ckw1, ckw2 and ckw3. The four 250 MHz word clocks therefore always leave in
+order, one UI apart. wordreg captures the word on ckw0, and four ser2 units
+each send bit k and then bit k+4, held for 4 UI apiece. eqctl samples the
+streams and raises the repeated-zero and run-of-ones flags for the bit on each
+stream. Every block is schematic only, with junction areas and the wire
+estimates named ``cw_*`` in each file.
 
 Clocks
 ------
@@ -24,9 +24,9 @@ two flops on ck180, so the divider flop always leaves reset about 1 ns away
 from a ck0 edge. The divider toggles on ck0. Three resampling flops copy its
 output on ck90, ck180 and ck270 in turn, and each word clock is driven by a
 phase splitter (an inverter matched by an always-on pass gate) that gives ckw
-and ckwb within 20 ps of each other. All five flops are the same cell, so the
-word clocks keep the spacing of the bench phases. A spare flop on ck0 loads
-the last resampler output like the others.
+and ckwb within 20 ps of each other on the schematic. All five flops are the
+same cell, so the word clocks keep the spacing of the bench phases. A spare
+flop on ck0 loads the last resampler output like the others.
 
 Word capture and serialisers
 ----------------------------
@@ -41,8 +41,8 @@ latency from the wordreg edge to the first bit on q0 is 4 ns.
 A unit shows bit k while its ckw is high and bit k+4 while it is low. Bit k+4
 is held through the low half by a latch that is open while ckw is high. The
 output stage follows the split-load serialiser of *A Design of Quarter-Rate
-Transmitter Using Single-Ended Signaling for Memory Interfaces* (Chae, 2019),
-section 4.1.1, in which the PMOS and NMOS of the last stage are driven
+Transmitter Using Single-Ended Signaling for Memory Interfaces*, section
+4.1.1, in which the PMOS and NMOS of the last stage are driven
 separately. Here the PMOS gate comes from an AND-OR gate and the NMOS gate from
 an OR-AND gate of the same inputs. When ckw and ckwb overlap, the OR-AND half
 keeps the NMOS off, and when they leave a gap the AND-OR half keeps the PMOS
@@ -96,11 +96,11 @@ tx_bits against it.
 Timing
 ------
 
-The figures below come from ``benches/txpath.py`` on the schematics at each
-corner, one run each: 19 words (0x96, 0x3C, 0xA5, a PRBS7 stretch of 128 bits
-and fill words), 148 flag sets checked against their definition, and no
-failure. Times are the VDD/2 crossings after the rising edge of the bench
-phase ck(90k) at the clkbuf input, over all four units.
+The figures below come from ``benches/txpath.py`` on the schematics, one run
+at each corner. Each run sends 19 words (0x96, 0x3C, 0xA5, a PRBS7 stretch of
+128 bits and fill words) and checks 148 flag sets against their definition,
+and no run had a failure. Times are the VDD/2 crossings after the rising edge
+of the bench phase ck(90k) at the clkbuf input, over all four units.
 
 .. list-table::
    :header-rows: 1
@@ -138,9 +138,9 @@ each flag is two gates behind its sampler. An amp flag can also pulse for 50
 to 80 ps inside that span when the stream and its sampled predecessor change
 in opposite directions.
 
-With phi = 270 degrees (wa = ck270 and wb = ck180 for unit 0, both advanced
-by 90 degrees per unit) the one-UI window finds the stream and
-its flags settled at least 380 ps before it opens and held at least 500 ps
+In the same runs, with phi = 270 degrees (wa = ck270 and wb = ck180 for unit
+0, both advanced by 90 degrees per unit), the one-UI window finds the stream
+and its flags settled at least 380 ps before it opens and held at least 500 ps
 after it closes at every corner. The best phase of each corner alone is 270
 degrees at tt, 315 at ss and 225 at ff. These margins do not include the
 predrv's own difference between its window path and its data path.
@@ -149,8 +149,9 @@ Energy
 ------
 
 The energy is the charge drawn from each block's own supply over the 128-bit
-PRBS7 stretch at 2 Gb/s, times VDD, per bit sent. It includes the charging of
-the estimated predrv input loads.
+PRBS7 stretch at 2 Gb/s, times VDD, per bit sent. It comes from the same
+schematic runs of ``benches/txpath.py`` and includes the charging of the
+estimated predrv input loads.
 
 .. list-table::
    :header-rows: 1
@@ -173,21 +174,21 @@ the estimated predrv input loads.
      - 0.22
      - 0.26
 
-With eight clkbuf cells the clock share is about 0.64 pJ/bit at tt, against
-3 pJ/bit for clocks. The serialiser share leaves 3.8 pJ/bit of the 4 pJ/bit
-budget for the four predrv units.
+With eight clkbuf cells the clock share is about 0.64 pJ/bit at tt, within
+the 3 pJ/bit clock budget. The serialiser share leaves 3.8 pJ/bit of the
+4 pJ/bit budget for the four predrv units.
 
 Reset release
 -------------
 
-``benches/reset_sweep.py`` runs clkbuf, div2, wordreg and four ser2 units with
-stand-in loads for eqctl, releasing rstn at 20 times 100 ps apart across one
-ck0 period (3.0 to 4.9 ns). For each release it checks that the first edges of
-ckw1 to ckw3 follow the first edge of ckw0 by one, two and three UI, that every
-later ckw0 edge is followed in the same way and has a 2 ns high time, and that
-every word read off the streams in serial order equals the word sent 4 ns
-before. Eight words of the sequence 0x96, 0x69, 0x3C, 0xC3, 0xA5, 0x5A are
-checked in every run.
+``benches/reset_sweep.py`` runs the schematics of clkbuf, div2, wordreg and
+four ser2 units with stand-in loads for eqctl, releasing rstn at 20 times 100
+ps apart across one ck0 period (3.0 to 4.9 ns). For each release it checks
+that the first edges of ckw1 to ckw3 follow the first edge of ckw0 by one, two
+and three UI, that every later ckw0 edge is followed in the same way and has a
+2 ns high time, and that every word read off the streams in serial order
+equals the word sent 4 ns before. Eight words of the sequence 0x96, 0x69,
+0x3C, 0xC3, 0xA5, 0x5A are checked in every run.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +213,8 @@ checked in every run.
 
 Later releases start ckw0 at 9 ns, so both alignments of the word clock are
 covered at every corner. The tt figures are from ``tests/test_reset_sweep.py``
-with two runs at a time on a shared machine.
+and the ss and ff figures from ``benches/reset_sweep.py``, with two runs at a
+time on a shared machine.
 
 Running the benches
 -------------------
@@ -230,39 +232,5 @@ it exits non-zero if any run fails or cannot run. It runs two ngspice
 processes at a time in ``build/txpath/reset_sweep_CORNER``.
 ``tests/test_reset_sweep.py`` runs it and is marked slow.
 
-Design notes
-------------
-
-The first ser2 used one AND-OR mux with a consensus term, whose PMOS stack was
-three deep. At ss the stream changed up to 390 ps after its word clock, so
-eqctl sampled q(k-1) before its new bit arrived and 68 flags were wrong. The
-split AND-OR and OR-AND halves with two-device stacks brought the delay at ss
-to about 200 ps.
-
-The word clocks came out of div2 with a high time 65 ps longer than the low
-time at ss. The slave NOR pulled its output down weakly, and the splitter
-inverters rose slowly. Wider NOR NMOS and splitter PMOS brought the
-difference under 10 ps at every corner.
-
-ckw3 came out 30 ps early, because the last resampler output drove no further
-flop input. A spare flop on ck0 now loads it like the others.
-
-With NOR3 and NOR4 decoding from inverted samples, the run flags lagged the
-streams by up to 315 ps at ss. The decode now uses NAND2 and NOR2 gates on the
-true samples, two gates after the sampler.
-
-The first block bench stopped with "timestep too small" at a clock edge,
-because PWL corners of different sources differed by a few femtoseconds after
-rounding and the maximum step was a round 10 ps. Source corners are now
-rounded to 0.1 ps and the maximum step is 23.7 ps.
-
-The lane bench spent about 3.5 minutes in set-up before its first time step.
-In ngspice-45 every instance of a subcircuit with parameters on its
-``.subckt`` line goes through numparam expansion, whose cost grows with the
-square of the number of such instances in the deck, and the sized inverters
-and pass gates of these blocks were 228 of the 1400 in the lane. Each helper
-is now written at the fixed sizes it is used at (``div2_inv_min``,
-``div2_inv_split`` and so on) with its junction areas as numbers, so no
-``.subckt`` line takes a parameter and no device line holds an expression. A
-deck with the lane's transmit blocks (eight clkbuf, div2, wordreg, four ser2
-and eqctl) and a 2 ps transient at tt now sets up in 3.1 s instead of 12.4 s.
+The failures met while these blocks were designed are described in
+``doc/design_notes.rst``.

@@ -64,8 +64,8 @@ the tail current across corners.
 
 Note that the mean takes about 50 ns to settle after DQS starts to toggle.
 While DQS is parked, the two inputs are equal and the clocks are undefined,
-so the slicer outputs must be ignored until DQS has toggled for 50 ns. The R3
-testbench holds the strobe source at its mean before it starts toggling, so
+so the slicer outputs must be ignored until DQS has toggled for 50 ns. The ``r3``
+bench holds the strobe source at its mean before it starts toggling, so
 that the filter starts settled.
 
 VREF
@@ -124,7 +124,7 @@ Command                                       What it runs
 ``python benches/receiver.py r3``             dqsrx and two slicers at VREF codes 0, 16, 32, 48 and 63
 ============================================  ====================================================
 
-Pass ``--corner`` (repeatable) to change the corners. The R3 run drives the
+Pass ``--corner`` (repeatable) to change the corners. The r3 run drives the
 project's strobe channel from a 1010 source through 48 ohm, with 48 ohm of kit
 resistors to VDD and a 1 pF MIM at the far end. Its DQ comes from a PRBS7
 source through 48 ohm into the same far-end load without a channel, because
@@ -134,72 +134,36 @@ only the slicers' clock loading and kickback matter there.
 Results
 -------
 
-All figures come from schematic simulations of these runs.
+All figures come from schematic simulations, and the command that made each
+is given in parentheses.
 
 ==================================  ==============  ==============  ==============  ============
 Figure                              tt              ss              ff              Target
 ==================================  ==============  ==============  ==============  ============
-slicer resolve, 10 mV, clk to q     155 ps          196 ps          not run         200 ps at ss
-slicer decisions at +-1 mV          all correct     all correct     not run
-slicer offset sigma, 16 samples     6.4 mV          not run         not run         10 mV
-dqsrx delay, DQS crossing to clock  182 ps          226 ps          149 ps          250 ps at ss
-dqsrx duty, clke and clko           49.8 to 50.5 %  49.6 to 50.0 %  48.6 to 49.5 %  45 to 55 %
-R3 sampling instant movement        0.3 ps          0.7 ps          0.1 ps          under 12 ps
-dqsdly range, rise and fall         381, 399 ps     429, 468 ps     332, 340 ps     300 ps at ff
-dqsdly largest step, rise and fall  9.8, 6.4 ps     9.6, 7.5 ps     9.2, 5.5 ps     12 ps at ss
-dqsdly smallest step                5.9 ps          6.7 ps          4.6 ps          above 0
-dqsdly delay at code 0              362 ps          485 ps          275 ps
-dqssel delay, input to output       126 ps          176 ps          99 ps
-dqssel delay spread, all settings   0.2 ps          0.04 ps         0.2 ps          equal
+resolve, 10 mV, clk to q (slicer)   155 ps          196 ps          not run         200 ps at ss
+decisions at +-1 mV (slicer)        all correct     all correct     not run
+offset sigma, 16 samples (offset)   6.4 mV          not run         not run         10 mV
+dqsrx delay to clock (r3)           182 ps          226 ps          149 ps          250 ps at ss
+clke and clko duty (r3)             49.8 to 50.5 %  49.6 to 50.0 %  48.6 to 49.5 %  45 to 55 %
+sampling instant movement (r3)      0.3 ps          0.7 ps          0.1 ps          under 12 ps
+range, rise and fall (dqsdly)       381, 399 ps     429, 468 ps     332, 340 ps     300 ps at ff
+largest step, rise, fall (dqsdly)   9.8, 6.4 ps     9.6, 7.5 ps     9.2, 5.5 ps     12 ps at ss
+smallest step (dqsdly)              5.9 ps          6.7 ps          4.6 ps          above 0
+delay at code 0 (dqsdly)            362 ps          485 ps          275 ps
+delay, input to output (dqssel)     126 ps          176 ps          99 ps
+spread over settings (dqssel)       0.2 ps          0.04 ps         0.2 ps          equal
 ==================================  ==============  ==============  ==============  ============
 
-The VREF run at tt gives a first tap of 0.500 VDD, a last tap of 0.950 VDD
+The vref run at tt gives a first tap of 0.500 VDD, a last tap of 0.950 VDD
 and steps of 12.85 to 12.86 mV. With both slicers clocked at 1 GHz the tap
 settles within half a step 26 ns after the step from code 0 to 63 and 91 ns
 after the step back. The kickback then holds the tap 7 mV (code 0) to 15 mV
 (code 63) above its static value. VREF training absorbs that shift like the
 slicer offset.
 
-The energy at tt comes from the supply charge of the R3 run. The receiver
+The energy at tt comes from the supply charge of the r3 run at tt. The receiver
 (vref and both slicers) draws 0.38 pJ/bit against its 1 pJ/bit budget, and
 dqsrx adds 0.17 pJ/bit as its share over eight bits.
-
-Design failures
----------------
-
-- The first slicer fed its latch outputs straight into a NAND set-reset
-  latch. A 10 mV input repeated the previous decision, because the NAND input
-  capacitance depended on the held state and loaded the two latch outputs
-  unequally. Identical inverters now sit between the latch and a NOR latch.
-- A set-reset latch whose PMOS gates hung on the latch outputs (and inverters
-  with a raised trip point) had gain while both outputs sat at the
-  regeneration plateau. The Miller load stalled regeneration for 50 ps at ff
-  with 2 mV at the input. The final set inverters have a trip point near
-  mid-supply and drive a NOR latch, so nothing with gain hangs on the latch
-  outputs.
-- Without the reset shorting switches, the input-pair drains of the losing
-  side did not recover in the 500 ps reset phase at ss, and a 2 mV input in
-  the same direction as the last one was decided wrongly. Two PMOS switches now
-  short the outputs and the drains while clk is low.
-- The first dqsrx fed DQS and its mean straight into two mirror comparators.
-  DQS drove the mirror side of one comparator and the output side of the
-  other, so clke and clko differed by 36 ps and the delay was 310 ps at tt. A
-  resistor-loaded preamplifier now drives both comparators from a differential
-  signal.
-- A diode-connected PMOS load in that preamplifier put its outputs at 0.45 V
-  with 180 uA a side, and the input pair went into triode. Poly resistor loads
-  of the bias resistor's kind replaced it.
-- A dqsrx made of a self-biased inverter behind the input capacitor, with a
-  chain of diode-loaded inverters, took 40 to 100 ps a stage at tt and 300 ps
-  in all, so it was dropped for the preamplifier and comparators.
-- With three loaded stages, dqsdly moved rising edges 556 ps and falling edges
-  419 ps at ss, which would have changed the strobe window by 137 ps across the
-  code. Loading four stages, two of each edge direction, brought the two ranges
-  to within 40 ps.
-- A six-level binary switch tree in vref with 2 pF at its output settled to
-  the lowest tap in 180 ns, and the slicers' kickback lifted that tap by
-  41 mV, because six switches in series left up to 16 kohm behind the tap. Two
-  one-hot levels with NMOS as wide as PMOS brought this to 91 ns and 7 mV.
 
 Instance multipliers
 --------------------
@@ -208,5 +172,8 @@ ngspice ignores ``mult=`` on an instance of a kit transistor or
 resistor subcircuit, because the kit passes it only to its mismatch terms.
 ``m=`` multiplies a transistor instance but leaves a poly resistor at one
 unit, so parallel resistors must be separate instances (the far-end
-termination in the R3 testbench is four res_high_po_5p73 of 2.1 um, 47.9 ohm
+termination in the r3 bench is four res_high_po_5p73 of 2.1 um, 47.9 ohm
 at tt). dqsdly uses ``m=`` for its binary cells.
+
+The failures met while these blocks were designed are described in
+``doc/design_notes.rst``.

@@ -185,14 +185,14 @@ Pad capacitance at 1.35 V (passives)           200 fF            230 fF         
 Termination at VDD/2 (passives)                48.0 ohm          56.7 ohm          40.7 ohm
 =============================================  ================  ================  ================
 
-The edge shift grows with the run and the code, but not evenly. At ss the
-steps after runs of one to four ones at phcode 3 are 45, 20, 15 and 16 ps, and
-after four ones phcodes 1, 2 and 3 give 50, 78 and 97 ps. The de-emphasis is
-above the 6.0 and 8.5 dB of a linear leg, because the pull-up is stronger and
-the pull-down weaker than 48 ohm when the pad sits above VDD/2. At a handover
-the pad moved toward the threshold by at most 11 mV at tt and ss and 34 mV at
-ff. The largest excursion was a 98 mV dip in a run of zeros at ss, away from
-the threshold.
+The edge shift grows with the run and the code, but not evenly. In the levels
+runs at ss the steps after runs of one to four ones at phcode 3 are 45, 20, 15
+and 16 ps, and after four ones phcodes 1, 2 and 3 give 50, 78 and 97 ps. The
+de-emphasis is above the 6.0 and 8.5 dB of a linear leg, because the pull-up
+is stronger and the pull-down weaker than 48 ohm when the pad sits above
+VDD/2. In the handover runs the pad moved toward the threshold by at most 11
+mV at tt and ss and 34 mV at ff. The largest excursion was a 98 mV dip in a
+run of zeros at ss, away from the threshold.
 
 Energy at tt with PRBS7 (127 bits, energy bench):
 
@@ -208,74 +208,15 @@ Driver, termination and pad charging come to 8.7 pJ/bit against their 10
 pJ/bit, and the pre-drivers with the output gates to 2.4 pJ/bit against 3 for
 the gates and 4 shared with the serialisers.
 
-Design notes
-------------
-
-ngspice multiplier on slices
-   A slice instance with ``m=4`` multiplied the transistors inside but not the
-   kit poly resistors, because ``m`` on a subcircuit call does not reach the
-   fixed-width res_high_po wrappers. Every device in a slice now takes
-   ``m={slices}`` itself, and the generic res_high_po and res_xhigh_po are
-   used with ``w=``.
-
-Pull-down saturating above VDD/2
-   The first output stage gave half of each pull-down leg to its transistors.
-   It was 48 ohm at VDD/2, but it gave only 24 mA at a full VDD across (37 mA
-   for a linear leg), so the falling edge took 270 ps from 80 to 20 % and the
-   repeated zero at ampcode 4 sat at 1.445 V instead of 1.35 V. The pull-down
-   transistors now take about 30 % of each leg.
-
-Output capacitance over budget
-   The linear pull-down raised the output capacitance to 1.10 pF at tt, over
-   the 1.0 pF budget. The pull-up data switches were narrowed from 0.42 to
-   0.38 um per step, the widest resistors were replaced by narrower ones, and
-   the weight 1 legs use res_xhigh_po, which brought drvout to 0.98 pF.
-
-Window stage sized from the linear region
-   The NMOS of the first window stage was sized from the linear-region ratio
-   of NMOS to PMOS. Its closing edge was 170 ps later than its opening edge,
-   adjacent units both pulled down for 160 ps, and a run of zeros dipped by
-   244 mV at every handover. The NMOS was sized from the saturation currents.
-
-Window overlap over the corners
-   With the opening edge made by a PMOS and the closing edge by an NMOS, the
-   overlap was 28 ps at tt, 50 ps at ff and a 32 ps gap at ss, where the pad
-   rose 259 mV in a run of zeros. Both edges are now the falling edge of the
-   same kind of stage, and the overlap stays positive at every corner.
-
-Set-up time of parameterised helpers
-   The helpers of predrv and drvout took their sizes and slice counts as
-   subcircuit parameters, and ngspice expands every such instance through
-   numparam at a cost that grows with the square of their number in the deck.
-   Eight predrv and two drvout took 97.5 s for a 2 ps transient (setup bench,
-   tt). Each size and slice count in use now has its own helper without
-   parameters, and the same deck takes 10.8 s.
-
-Pad diodes under KLU
-   The plain pw2nd and pd2nw junction diodes have an internal series
-   resistance of about 1e-9 ohm, which puts a 1e9 S conductance on an internal
-   node. With KLU the lane bench stopped with a time step too small in
-   ``xpad_tx.xesdlow`` within the first nanoseconds, and the default solver
-   took 14 Newton iterations a step instead of 2. The pad now uses the kit's
-   ESD diodes, which have no internal resistance and sit behind 1.11 ohm, and
-   the MIM was cut from 8.1 um to 7.06 um a side to keep the pad at 200 fF.
-
-False operating point of the weight 1 legs
-   With the ESD diodes in the pad, the handover bench held the pad near
-   2.6 V, above vddq and the termination supply. The operating point had
-   found a false solution in which the body of a weight 1 res_xhigh_po, a
-   voltage-dependent resistor that turns negative at a large voltage, had an
-   internal node near -1.8 kV (the plain diodes had clamped the pad to within
-   9 mV of the right level). The lane slice benches now set a ``.nodeset`` of
-   the pad at VDD, which gives the right point with KLU and with the default
-   solver.
-
 Limits
 ------
 
-The overlap at ss reaches 57 ps in a run of zeros, above the 10 to 30 ps aimed
-for, which makes the 98 mV dip noted above. The largest code step at ff is
-2.56 % on the pull-up. The drvout capacitance is 1076 fF at ss, with the high
-capacitance corner. The first tap step is about twice the later ones, and the
-phcode steps shrink. The levels bench ran at tt and ss only, and the energy at
-tt only.
+The overlap at ss reaches 57 ps in a run of zeros (handover), above the 10 to
+30 ps aimed for, which makes the 98 mV dip noted above. The largest code step
+at ff is 2.56 % on the pull-up (impedance). The drvout capacitance is 1076 fF
+at ss, with the high capacitance corner (passives). The first tap step is
+about twice the later ones, and the phcode steps shrink. The levels bench ran
+at tt and ss only, and the energy at tt only.
+
+The failures met while these blocks were designed are described in
+``doc/design_notes.rst``.

@@ -22,17 +22,20 @@ RESET_RELEASE = START + 2.5e-9
 WORD_EDGE = START + 4.5e-9
 WARMUP_BITS = 40
 LATENCY_MIN_BITS = 24
+LATENCY_MAX = 30e-9
 PRBS_BITS = 2 * 127 + 16
 MAX_LATENCY = 64
 
 # Hand-set codes until the byte logic trains the lane
 CODES = {
-    "pu": 26, "pd": 26,
     "amp": 0, "phase": 0,
-    "vref": 22,
-    "dqs_sel": 0, "dqs_dly": 0,
+    "vref": 37,
+    "dqs_sel": 2, "dqs_dly": 17,
     "window_phase": 270,
 }
+
+# ZQ codes for 48 ohm from the driver impedance bench, pull-up and pull-down
+ZQ_CODES = {"tt": (26, 26), "ss": (37, 43), "ff": (18, 16)}
 
 BLOCKS = ["clkbuf", "div2", "wordreg", "ser2", "eqctl", "predrv", "drvout", "pad",
           "dqssel", "dqsdly", "term", "vref", "dqsrx", "slicer"]
@@ -274,7 +277,9 @@ def evaluate(waves, sent, vdd, standin=False):
     # at the warm-up less the shortest pipeline, so the latency left is positive and even.
     first = (WARMUP_BITS - LATENCY_MIN_BITS) // 2 * 2
     result = measure.compare_bits(sent[first:], even, odd, MAX_LATENCY, min_bits=254)
-    eye = measure.eye(time_, waves["v(dq_rx)"], sent, UI, skip=WARMUP_BITS)
+    # Measure the eye over the bits that reach the far end before the run stops
+    fitted = int((time_[-1] - LATENCY_MAX) / UI) - 1
+    eye = measure.eye(time_, waves["v(dq_rx)"], sent[:fitted], UI, skip=WARMUP_BITS, delay=(START, LATENCY_MAX))
     if standin:
         return result, eye, None
     currents = {name: -waves[f"i({name})"] for name in ("vtx", "vrx", "vterm", "vdqs")}
@@ -322,6 +327,8 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="evaluate the last run's waveforms again")
     parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
     parser.add_argument("--plot", help="write the eye at the receiver pad to this PNG")
+    parser.add_argument("--code", action="append", default=[], metavar="NAME=VALUE",
+                        help="run with another code, for exploring before the logic exists")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -338,7 +345,14 @@ def main():
     sent = sent[: len(sent) // 8 * 8]
     stop = START + (len(sent) + 6) * UI
     word_edge = WORD_EDGE
-    text = deck(sent, vdd, CODES, args.standin, channel_file, stop, word_edge)
+    codes = dict(CODES, pu=ZQ_CODES[args.corner][0], pd=ZQ_CODES[args.corner][1])
+    for setting in args.code:
+        name, value = setting.split("=")
+        if name not in codes:
+            raise SystemExit(f"lane: no code named {name}")
+        codes[name] = int(value)
+    print("lane: codes " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
+    text = deck(sent, vdd, codes, args.standin, channel_file, stop, word_edge)
     begun = time.monotonic()
     print(f"lane: simulating {len(sent)} bits", flush=True)
     if args.deck_only:

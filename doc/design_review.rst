@@ -38,8 +38,9 @@ and the test or run that covers it. A test that is not built yet has its row in
        strobe crossings and the slicer-clock duty leaves 45 to 55 %.
      - high
      - ``dqsrx`` compares DQS with its own RC-filtered mean.
-     - ``benches/receiver.py r3`` at tt (schematic, ``tests/test_dqsrx_r3.py``).
-       The same run at ss and ff is pending.
+     - ``benches/receiver.py r3`` (schematic). CI runs it at tt in
+       ``tests/test_dqsrx_r3.py``. It was run once at ss and ff outside CI, with
+       the results in the receiver document.
    * - R4
      - Majority voting with swapped inputs parks ZQ at an edge of the slicer's
        dead band, up to 9.4 % off for the pull-down.
@@ -62,9 +63,10 @@ and the test or run that covers it. A test that is not built yet has its row in
      - high
      - One divider on ck0, resampled on ck90, ck180 and ck270, and the word
        captured once on ckw0.
-     - ``benches/reset_sweep.py`` at tt, reset release over 2 ns in 100 ps
-       steps (schematic, ``tests/test_reset_sweep.py``). The ss and ff sweeps
-       are pending.
+     - ``benches/reset_sweep.py``, reset release over 2 ns in 100 ps steps
+       (schematic). CI runs it at tt in ``tests/test_reset_sweep.py``. It was
+       run once at ss and ff outside CI, with no failure in 20 releases at
+       either corner.
    * - R7
      - CI time several times over its budget.
      - medium

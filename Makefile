@@ -31,12 +31,12 @@ r3:
 	$(PYTHON) benches/receiver.py r3 --corner $(CORNER)
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=15 tests
 
 signoff:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run signoff/eisq.toml
 
-check: test
+check: channel test
 	@mkdir -p build
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run signoff/eisq.toml 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \

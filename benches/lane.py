@@ -225,11 +225,13 @@ def deck(sent, corner_vdd, codes, standin, channel_file, stop, word_edge):
     # whole lane does not converge reliably under KLU. The slow reference nodes start near
     # their settled levels to shorten the warm-up.
     lines.append(f".ic v(vref)={(70 + codes['vref']) / 140 * corner_vdd:.4f} v(xrx.mean)={0.79 * corner_vdd:.4f}")
+    # Keep only the vectors read back, because the whole lane's vectors take several GB
+    probes = " ".join(f"v({node})" for node in saved) + " i(vtx) i(vrx) i(vterm) i(vdqs)"
+    lines.append(f".save {probes}")
     lines += [".options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 trtol=15 bypass=1",
               f".tran 2p {stop:.4e} 0 10p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-              "wrdata lane.dat " + " ".join(f"v({node})" for node in saved) +
-              " i(vtx) i(vrx) i(vterm) i(vdqs)",
+              f"wrdata lane.dat {probes}",
               "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -26,10 +26,14 @@ RESULTS_TABLE
 
 ## Getting started
 
-The project needs ngspice (45), the SKY130 PDK under `$PDK_ROOT`, Python 3.11
-and the `signoff` command, which is the project's sign-off tool. Only a run
-whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failure is on the open list in `signoff/pending`.
+The project needs these tools on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off. `signoff run signoff/eisq.toml` runs every bench at every corner and judges each figure against the limits of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`. |
+| ngspice 45 | Every circuit simulation, one thread per run |
+| SKY130 PDK (`$PDK_ROOT/sky130A`) | Device models, from `libs.tech/combined` |
+| Python 3.11 | Benches, channel model, measurements, with the packages pinned in `requirements.txt` (numpy, scipy, scikit-rf, gdstk, matplotlib, pytest) |
 
 Two commands set up and run everything:
 

@@ -208,3 +208,14 @@ operating point is needed. With supplies ramped from zero the VREF ladder
 discharged its 2 pF output, which then needed about 100 ns to settle, so the
 supplies start at VDD and the VREF output and the strobe receiver's mean start
 near their settled levels by ``.ic``.
+
+The first whole-lane run at tt had 82 errors in 264 bits. Strobe coarse
+position 0 put the rising strobe edge, and so the even slicer, on the odd bits,
+and VREF code 22 (1.18 V) sat near the bottom of an eye centred at 1.38 V.
+The bit compare counted the odd alignment as errors, as it must. Coarse
+position 2, fine code 17 (about 100 ps, to the eye centre) and VREF code 37
+gave no error in 266 bits at tt and at ss.
+
+Each lane run kept every node's waveform in memory, about 5 GB by the end of
+the run, and five runs at once drove the machine out of memory. The lane now
+saves only the vectors it reads back, and a run holds about 3 GB.

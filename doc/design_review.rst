@@ -76,7 +76,9 @@ and the test or run that covers it. A test that is not built yet has its row in
      - The driver and termination energy line was below its own floor.
      - low
      - The line is 10 pJ/bit within the same total.
-     - Lane energy at tt, by supply (schematic).
+     - Lane energy at tt, by supply (schematic, ``benches/lane.py``): 13.5
+       pJ/bit in all, of which termination 8.0, DQ transmit 3.3, DQ receive
+       0.4 and the strobe's share 1.8.
    * - C1
      - Coarse strobe centring runs before the equaliser search, so a channel
        that needs equalisation fails at the strobe step and the search never
@@ -99,8 +101,9 @@ and the test or run that covers it. A test that is not built yet has its row in
      - high
      - The rising strobe edge captures the even bits, and only latencies that
        keep that are accepted.
-     - The lane's bit compare (``tests/test_measure.py``). The RTL checker is
-       pending.
+     - The lane's bit compare (``tests/test_measure.py``). The first lane run
+       at tt had the even slicer on the odd bits, and the compare counted them
+       as errors instead of aligning one bit over. The RTL checker is pending.
    * - C4
      - OFFSET cannot be computed by the chip, and opposite offsets of the two
        slicers cancel in one VREF window.

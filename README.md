@@ -22,7 +22,38 @@ simulated on transistors in ngspice.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written SPICE on the PDK's
+models, with junction areas and estimated wire loads). No block is drawn or
+extracted yet, so none comes from an extracted layout, and none from the model.
+The lane runs hand-set codes (see `doc/lane.rst`), and equalisation is off.
+`signoff/pending` lists every row that is not met or not built.
+
+| Figure | Limit | Value | Run | Source |
+|---|---|---|---|---|
+| PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner tt` (lane, `signoff run`) | schematic |
+| PRBS7 errors, ss | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner ss` | schematic |
+| PRBS7 errors, ff | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner ff` | schematic |
+| Eye at the receiver pad, ff | | 200 mV, 0.60 UI | `benches/lane.py --corner ff` | schematic |
+| Eye height at the receiver pad, ss | at least 120 mV | 255 mV | `benches/lane.py --corner ss` | schematic |
+| Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.63 UI | `benches/lane.py --corner ss` | schematic |
+| Eye at the receiver pad, tt | | 222 mV, 0.61 UI | `benches/lane.py --corner tt` | schematic |
+| Eye at the receiver pad, tt, equalised (amplitude 2, phase 1, VREF 41) | | 302 mV, 0.79 UI, 0 errors in 266 bits | `benches/lane.py --corner tt --code amp=2 --code phase=1 --code vref=41` (not in sign-off) | schematic |
+| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 13.5 pJ/bit | `benches/lane.py --corner tt` | schematic |
+| Driver impedance at ZQ code 26, tt, PU / PD | 43.2 to 52.8 ohm | 48.1 / 48.0 ohm | `benches/driver.py impedance` (not the calib row) | schematic |
+| Amplitude de-emphasis at code 4 / 5, ss | at least 6 dB | 6.5 / 9.3 dB | `benches/driver.py levels --corner ss` (not the model row) | schematic |
+| Phase-tap falling-edge shift, phcode 3 after four ones, ss | at least 60 ps | 97 ps | `benches/driver.py levels --corner ss` (not the model row) | schematic |
+| Reset release over 2 ns in 100 ps steps (R6), tt | no failure | 0 of 20 | `tests/test_reset_sweep.py` | schematic |
+| Strobe clock duty over the VREF range (R3), tt | 45 to 55 % | 49.8 to 50.5 % | `tests/test_dqsrx_r3.py` | schematic |
+| Channel loss at 1 GHz, trace and connector | 9.0 dB | 9.00 dB (model), 8.96 dB (SPICE netlist) | `tests/test_channel.py` | model |
+| Far-end crosstalk from both neighbours | at most 5 % of the swing | 2.0 % | `tests/test_channel.py` | model |
+
+![Eye at the receiver pad, transistor lane at tt](doc/eye_tt.png)
+
+![Channel loss](doc/channel_loss.png)
+
+## Run times
+
+Run times are recorded from the CI log of the last whole run.
 
 ## Getting started
 

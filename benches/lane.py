@@ -37,10 +37,6 @@ CODES = {
 # ZQ codes for 48 ohm from the driver impedance bench, pull-up and pull-down
 ZQ_CODES = {"tt": (26, 26), "ss": (37, 43), "ff": (18, 16)}
 
-BLOCKS = ["clkbuf", "div2", "wordreg", "ser2", "eqctl", "predrv", "drvout", "pad",
-          "dqssel", "dqsdly", "term", "vref", "dqsrx", "slicer"]
-
-
 def bits_of(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
@@ -88,13 +84,7 @@ def neighbour_sources(vdd, count, first_edge):
     """Neighbour DQs: bench drivers through 48 ohm, other PRBS sequences."""
     lines = []
     for name, seed in (("a", 0x15), ("b", 0x6B)):
-        bits = list(prbs.prbs(7, count, seed))
-        points = [(0, vdd * bits[0])]
-        for index in range(1, count):
-            if bits[index] != bits[index - 1]:
-                edge = first_edge + index * UI
-                points += [(edge - EDGE / 2, vdd * bits[index - 1]), (edge + EDGE / 2, vdd * bits[index])]
-        lines += [f"vn{name} n{name}_src 0 pwl({pwl(points)})", f"rn{name} n{name}_src tx{name} 48"]
+        lines += bit_source(f"n{name}", f"tx{name}", list(prbs.prbs(7, count, seed)), first_edge, UI, vdd, 48)
         lines += [f"xterm_{name} rx{name} vbench term", f"xcdram_{name} rx{name} 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20"]
     return lines
 

@@ -33,10 +33,10 @@ The lane runs hand-set codes (see `doc/lane.rst`), and equalisation is off.
 | PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner tt` (lane, `signoff run`) | schematic |
 | PRBS7 errors, ss | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner ss` | schematic |
 | PRBS7 errors, ff | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner ff` | schematic |
-| Eye at the receiver pad, ff | | 200 mV, 0.60 UI | `benches/lane.py --corner ff` | schematic |
 | Eye height at the receiver pad, ss | at least 120 mV | 255 mV | `benches/lane.py --corner ss` | schematic |
 | Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.63 UI | `benches/lane.py --corner ss` | schematic |
 | Eye at the receiver pad, tt | | 222 mV, 0.61 UI | `benches/lane.py --corner tt` | schematic |
+| Eye at the receiver pad, ff | | 200 mV, 0.60 UI | `benches/lane.py --corner ff` | schematic |
 | Eye at the receiver pad, tt, equalised (amplitude 2, phase 1, VREF 41) | | 302 mV, 0.79 UI, 0 errors in 266 bits | `benches/lane.py --corner tt --code amp=2 --code phase=1 --code vref=41` (not in sign-off) | schematic |
 | Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 13.5 pJ/bit | `benches/lane.py --corner tt` | schematic |
 | Driver impedance at ZQ code 26, tt, PU / PD | 43.2 to 52.8 ohm | 48.1 / 48.0 ohm | `benches/driver.py impedance` (not the calib row) | schematic |
@@ -66,10 +66,10 @@ The project needs these tools on the machine:
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | Device models, from `libs.tech/combined` |
 | Python 3.11 | Benches, channel model, measurements, with the packages pinned in `requirements.txt` (numpy, scipy, scikit-rf, gdstk, matplotlib, pytest) |
 
-Two commands set up and run everything:
+After `make setup`, which installs the pinned Python packages into `.venv`, two
+commands run everything:
 
 ```
-make setup            # Python packages, pinned, into .venv
 make lane CORNER=tt   # the whole transistor lane at the typical corner
 make check            # the tests, then signoff run signoff/eisq.toml whole
 ```

@@ -192,8 +192,9 @@ def receiver():
     ]
 
 
-def deck(sent, corner_vdd, codes, standin, channel_file, stop, word_edge):
-    lines = ["* Eisq lane", spice.header().rstrip(), spice.cells_include(ROOT).rstrip(), f'.include "{channel_file}"']
+def deck(sent, corner, codes, standin, channel_file, stop, word_edge):
+    corner_vdd = spice.vdd(corner)
+    lines = ["* Eisq lane", spice.header(corner).rstrip(), spice.cells_include(ROOT).rstrip(), f'.include "{channel_file}"']
     lines += ["vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}", "vterm vdd_term 0 {vdd}", "vdqs vdd_dqs 0 {vdd}",
               "vbench vbench 0 {vdd}", "vhi bench_hi 0 {vdd}", "vlo bench_lo 0 0"]
     lines += phase_sources()
@@ -220,7 +221,7 @@ def deck(sent, corner_vdd, codes, standin, channel_file, stop, word_edge):
     lines.append(f".save {probes}")
     lines += [".options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 trtol=15 bypass=1",
               f".tran 2p {stop:.4e} 0 10p uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               f"wrdata lane.dat {probes}",
               "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -231,6 +232,12 @@ def read_waves(path):
     names = path.read_text().split("\n", 1)[0].split()
     if data.ndim != 2 or data.shape[0] < 100:
         raise RuntimeError(f"{path}: no waveform")
+
+    # Drop a repeated time point, which ngspice writes at some breakpoints
+    step = np.diff(data[:, 0])
+    if (step < 0).any():
+        raise RuntimeError(f"{path}: time runs backwards")
+    data = data[np.concatenate([step > 0, [True]])]
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
@@ -344,7 +351,7 @@ def main():
             raise SystemExit(f"lane: no code named {name}")
         codes[name] = int(value)
     print("lane: codes " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
-    text = deck(sent, vdd, codes, args.standin, channel_file, stop, word_edge)
+    text = deck(sent, args.corner, codes, args.standin, channel_file, stop, word_edge)
     begun = time.monotonic()
     print(f"lane: simulating {len(sent)} bits", flush=True)
     if args.deck_only:

@@ -214,8 +214,20 @@ position 0 put the rising strobe edge, and so the even slicer, on the odd bits,
 and VREF code 22 (1.18 V) sat near the bottom of an eye centred at 1.38 V.
 The bit compare counted the odd alignment as errors, as it must. Coarse
 position 2, fine code 17 (about 100 ps, to the eye centre) and VREF code 37
-gave no error in 266 bits at tt and at ss.
+gave no error in 266 bits at tt and ff under ``signoff run``.
 
 Each lane run kept every node's waveform in memory, about 5 GB by the end of
 the run, and five runs at once drove the machine out of memory. The lane now
 saves only the vectors it reads back, and a run holds about 3 GB.
+
+The lane bench's own runs at ss and ff first showed no error at either
+corner, and those figures were wrong. Outside signoff the bench wrote the
+typical-corner model header whatever corner it was given, so those runs used
+tt devices at 1.8 V and 25 C with the ss or ff ZQ codes. The same lane under
+``signoff run`` found 82 errors at ss. The bench now writes the header of the
+corner it is given.
+
+The ss lane under ``signoff run`` stopped with "time must increase strictly".
+ngspice wrote one time point twice at a breakpoint, at 7 significant digits.
+The bench now writes 12 digits and drops an exactly repeated point, and it
+still refuses time that runs backwards.

@@ -92,40 +92,42 @@ runs another code for exploration. Each run takes its own folder under
 Results
 -------
 
-The figures below come from ``benches/lane.py`` on the schematics, one run at
-each corner, with the codes above (equalisation off). Each run compared the
-last bits of 304 PRBS7 bits sent, and the eye is measured over the bits that
-reached the far end after the warm-up.
+The figures below come from the lane bench as ``signoff run`` ran it in CI on
+the schematics, one run at each corner, with the codes above (equalisation
+off). Each run sent 304 PRBS7 bits, and the eye is measured over the bits that
+reached the far end after the warm-up. The ss run stopped on a repeated time
+point in ngspice's output, and its figures come from the same waveform read
+again after the reader was mended.
 
 ==========================  ===============  ===============  ===============
 Figure                      tt               ss               ff
 ==========================  ===============  ===============  ===============
-Bit errors                  0                0                0
-Bits compared               266              266              266
-Eye height, receiver pad    222 mV           255 mV           200 mV
-Eye width, receiver pad     0.61 UI          0.63 UI          0.60 UI
-Energy                      13.5 pJ/bit      13.9 pJ/bit      13.4 pJ/bit
-Termination                 8.0 pJ/bit       8.5 pJ/bit       7.7 pJ/bit
-DQ transmit                 3.3 pJ/bit       3.2 pJ/bit       3.5 pJ/bit
-DQ receive                  0.39 pJ/bit      0.37 pJ/bit      0.41 pJ/bit
-Strobe, one eighth          1.8 pJ/bit       1.8 pJ/bit       1.8 pJ/bit
-CPU time                    34 min           34 min           30 min
+Bit errors                  0                82               0
+Bits compared               266              264              266
+Eye height, receiver pad    222 mV           209 mV           233 mV
+Eye width, receiver pad     0.61 UI          0.57 UI          0.64 UI
+Energy                      13.5 pJ/bit      12.3 pJ/bit      15.4 pJ/bit
+Termination                 8.0 pJ/bit       6.9 pJ/bit       9.7 pJ/bit
+DQ transmit                 3.3 pJ/bit       3.5 pJ/bit       3.2 pJ/bit
+DQ receive                  0.39 pJ/bit      0.34 pJ/bit      0.45 pJ/bit
+Strobe, one eighth          1.8 pJ/bit       1.6 pJ/bit       2.0 pJ/bit
+Wall time (3 in parallel)   1635 s           about 1700 s     1697 s
 ==========================  ===============  ===============  ===============
 
-With equalisation on (amplitude code 2, phase code 1, VREF code 41), a fourth
-run at tt gave no error in 266 bits and an eye of 302 mV and 0.79 UI, against
-222 mV and 0.61 UI with equalisation off (``doc/eye_tt_equalised.png``). Those
-codes were not run at ss or ff, so the sign-off lane keeps equalisation off
-until the logic trains the codes at every corner.
+The eye at ss is open, but the slicers miss 82 bits. The strobe codes were set
+at tt, and at ss the rising strobe edge samples the odd bits 0.08 UI after
+they start, so the sampling instant moves about 0.5 UI against the data from
+tt to ss. Strobe codes for each corner wait for the logic's training, and the
+row stands in ``signoff/pending``.
 
-The eye at ss is larger than at tt. The ss run has its own ZQ codes (37 and
-43) and its termination is 56.7 ohm (``benches/driver.py passives``) against
-48.0 ohm at tt, but the share of each in the larger eye was not analysed. The
-tt and ss runs shared the machine with three other lane runs, so their CPU
-times are high by an unknown share.
+With equalisation on (amplitude code 2, phase code 1, VREF code 41), a run at
+tt gave no error in 266 bits and an eye of 302 mV and 0.79 UI, against 222 mV
+and 0.61 UI with equalisation off (``doc/eye_tt_equalised.png``). Those codes
+were not run at ss or ff, so the sign-off lane keeps equalisation off until
+the logic trains the codes at every corner.
 
 A run of 304 bits takes about 21,000 time steps of about 7 ps. The lane is
 near 5,000 transistors and the channel near 6,000 linear elements, about
 26,000 equations in all, and each Newton iteration costs about 15 ms, mostly
 in the transistor models. The plan's budget of 12 CPU minutes for the lane is
-missed by about a factor of 2.5.
+missed by a factor of about 2.3.

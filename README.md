@@ -30,15 +30,15 @@ The lane runs hand-set codes (see `doc/lane.rst`), and equalisation is off.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner tt` (lane, `signoff run`) | schematic |
-| PRBS7 errors, ss | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner ss` | schematic |
-| PRBS7 errors, ff | 0, at least 254 bits | 0 in 266 bits | `benches/lane.py --corner ff` | schematic |
-| Eye height at the receiver pad, ss | at least 120 mV | 255 mV | `benches/lane.py --corner ss` | schematic |
-| Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.63 UI | `benches/lane.py --corner ss` | schematic |
-| Eye at the receiver pad, tt | | 222 mV, 0.61 UI | `benches/lane.py --corner tt` | schematic |
-| Eye at the receiver pad, ff | | 200 mV, 0.60 UI | `benches/lane.py --corner ff` | schematic |
+| PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits | 0 in 266 bits | lane bench in `signoff run` (CI) | schematic |
+| PRBS7 errors, ss | 0, at least 254 bits | 82 in 264 bits (unmet, strobe codes set at tt) | lane bench in `signoff run` (CI) | schematic |
+| PRBS7 errors, ff | 0, at least 254 bits | 0 in 266 bits | lane bench in `signoff run` (CI) | schematic |
+| Eye height at the receiver pad, ss | at least 120 mV | 209 mV | lane bench in `signoff run` (CI) | schematic |
+| Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.57 UI (stretch unmet) | lane bench in `signoff run` (CI) | schematic |
+| Eye at the receiver pad, tt | | 222 mV, 0.61 UI | lane bench in `signoff run` (CI) | schematic |
+| Eye at the receiver pad, ff | | 233 mV, 0.64 UI | lane bench in `signoff run` (CI) | schematic |
 | Eye at the receiver pad, tt, equalised (amplitude 2, phase 1, VREF 41) | | 302 mV, 0.79 UI, 0 errors in 266 bits | `benches/lane.py --corner tt --code amp=2 --code phase=1 --code vref=41` (not in sign-off) | schematic |
-| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 13.5 pJ/bit | `benches/lane.py --corner tt` | schematic |
+| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 13.5 pJ/bit | lane bench in `signoff run` (CI) | schematic |
 | Driver impedance at ZQ code 26, tt, PU / PD | 43.2 to 52.8 ohm | 48.1 / 48.0 ohm | `benches/driver.py impedance` (not the calib row) | schematic |
 | Amplitude de-emphasis at code 4 / 5, ss | at least 6 dB | 6.5 / 9.3 dB | `benches/driver.py levels --corner ss` (not the model row) | schematic |
 | Phase-tap falling-edge shift, phcode 3 after four ones, ss | at least 60 ps | 97 ps | `benches/driver.py levels --corner ss` (not the model row) | schematic |
@@ -53,7 +53,23 @@ The lane runs hand-set codes (see `doc/lane.rst`), and equalisation is off.
 
 ## Run times
 
-Run times are recorded from the CI log of the last whole run.
+These come from the log of the last whole `.ci/run` on a clean clone (8 cores,
+one thread per ngspice run). That run ended in SIGNOFF FAIL, because the ss
+lane stopped on a repeated time point in ngspice's output. The reader now drops
+a repeated point, and the same ss waveform then gives the ss figures above.
+
+| Step | Wall time |
+|---|---|
+| pytest, all 132 tests | 418 s |
+| of which the R6 reset sweep (20 runs, 4 at a time) | 200 s |
+| of which the R3 dqsrx run (5 VREF codes) | 188 s |
+| of which the channel tests | 26 s |
+| `signoff run`, lane at tt, ss and ff in parallel | 1699 s |
+| lane at tt, ss and ff, each alone in its folder | 1635, about 1700 and 1697 s |
+| whole `.ci/run` | about 38 minutes |
+
+The lane misses the plan's 12 CPU minutes a corner by a factor of about 2.3,
+and CI misses its 30 minutes. Both stand in `signoff/pending`.
 
 ## Getting started
 

@@ -317,6 +317,10 @@ def plot_eye(waves, eye, first_time, path, corner):
     figure.savefig(path)
     plt.close(figure)
 
+    # Store with a small palette to keep the committed plot small
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
+
 
 def main():
     parser = argparse.ArgumentParser(description="Run the Eisq lane at one corner")

@@ -80,7 +80,7 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off. `signoff run signoff/eisq.toml` runs every bench at every corner and judges each figure against the limits of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`. |
 | ngspice 45 | Every circuit simulation, one thread per run |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | Device models, from `libs.tech/combined` |
-| Python 3.11 | Benches, channel model, measurements, with the packages pinned in `requirements.txt` (numpy, scipy, scikit-rf, gdstk, matplotlib, pytest) |
+| Python 3.11 | Benches, channel model, measurements, with the packages pinned in `requirements.txt` (numpy, scipy, scikit-rf, gdstk, matplotlib with pillow, pytest) |
 
 After `make setup`, which installs the pinned Python packages into `.venv`, two
 commands run everything:

@@ -117,8 +117,10 @@ Wall time (3 in parallel)   1635 s           about 1700 s     1697 s
 The eye at ss is open, but the slicers miss 82 bits. The strobe codes were set
 at tt, and at ss the rising strobe edge samples the odd bits 0.08 UI after
 they start, so the sampling instant moves about 0.5 UI against the data from
-tt to ss. Strobe codes for each corner wait for the logic's training, and the
-row stands in ``signoff/pending``.
+tt to ss. A run at ss with coarse position 1 (``--code dqs_sel=1``) gave no
+error in 264 bits, an eye of 209 mV and 0.57 UI, outside sign-off. Strobe codes
+for each corner wait for the logic's training, and the row stands in
+``signoff/pending``.
 
 With equalisation on (amplitude code 2, phase code 1, VREF code 41), a run at
 tt gave no error in 266 bits and an eye of 302 mV and 0.79 UI, against 222 mV

@@ -192,7 +192,7 @@ def receiver():
     ]
 
 
-def deck(sent, corner, codes, standin, channel_file, stop, word_edge):
+def deck(sent, corner, codes, standin, channel_file, stop):
     corner_vdd = spice.vdd(corner)
     lines = ["* Eisq lane", spice.header(corner).rstrip(), spice.cells_include(ROOT).rstrip(), f'.include "{channel_file}"']
     lines += ["vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}", "vterm vdd_term 0 {vdd}", "vdqs vdd_dqs 0 {vdd}",
@@ -204,7 +204,7 @@ def deck(sent, corner, codes, standin, channel_file, stop, word_edge):
     else:
         lines.append(f"vrst rstn_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})")
         lines.append("rrst rstn_src rstn 1k")
-        lines += word_sources(sent, corner_vdd, word_edge)
+        lines += word_sources(sent, corner_vdd, WORD_EDGE)
         lines += transmitter(codes)
         lines += strobe(codes)
     lines += neighbour_sources(corner_vdd, int(stop / UI) + 2, START + UI / 4)
@@ -347,7 +347,6 @@ def main():
     sent = prbs.prbs(7, PRBS_BITS + WARMUP_BITS, 1)
     sent = sent[: len(sent) // 8 * 8]
     stop = START + (len(sent) + 6) * UI
-    word_edge = WORD_EDGE
     codes = dict(CODES, pu=ZQ_CODES[args.corner][0], pd=ZQ_CODES[args.corner][1])
     for setting in args.code:
         name, value = setting.split("=")
@@ -355,7 +354,7 @@ def main():
             raise SystemExit(f"lane: no code named {name}")
         codes[name] = int(value)
     print("lane: codes " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
-    text = deck(sent, args.corner, codes, args.standin, channel_file, stop, word_edge)
+    text = deck(sent, args.corner, codes, args.standin, channel_file, stop)
     begun = time.monotonic()
     print(f"lane: simulating {len(sent)} bits", flush=True)
     if args.deck_only:

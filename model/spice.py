@@ -11,6 +11,15 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": 0, "res": "low", "cap": "low", "rzq_ohm": 237.6},
 }
 
+# Crossed corners, run outside sign-off: slow and cold, fast and hot at low supply, and each
+# device corner against the other end of the passives
+CROSSED = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": 0, "res": "high", "cap": "high", "rzq_ohm": 242.4},
+    "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low", "rzq_ohm": 237.6},
+    "ss_low_passives": {"process": "ss", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low", "rzq_ohm": 242.4},
+    "ff_high_passives": {"process": "ff", "vdd": 1.89, "temp": 0, "res": "high", "cap": "high", "rzq_ohm": 237.6},
+}
+
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
@@ -41,7 +50,7 @@ def header(corner=None):
     if given:
         return f'.include "{given}"\n'
     corner = corner or corner_name()
-    settings = CORNERS[corner]
+    settings = CORNERS.get(corner) or CROSSED[corner]
     text = "\n".join(_section(KIT_LIB, settings["process"]))
     if settings["res"] != "typ":
         # The kit pairs passive corners with typical devices only, so they are swapped in here.
@@ -55,7 +64,8 @@ def header(corner=None):
 def vdd(corner=None):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
-    return CORNERS[corner or corner_name()]["vdd"]
+    corner = corner or corner_name()
+    return (CORNERS.get(corner) or CROSSED[corner])["vdd"]
 
 
 def cells_include(root):

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy import optimize
 
 # Trace, SI units per metre
@@ -13,17 +14,23 @@ Z0 = 48.0
 DELAY_PER_M = 1e-9 / 0.150
 F_REF = 1e9
 R_DC = 15.0
-TAN_DELTA = 0.02
 C = DELAY_PER_M / Z0
 L_TOTAL = Z0 * DELAY_PER_M
 
-# Set Rs (ohm/m per sqrt(Hz)) so that trace and connector lose 9.0 dB at 1 GHz
-R_S = 0.02329
+# Dielectric, constant loss tangent between two corners (wideband Debye)
+# The loss tangent is far above a plain laminate on purpose. About half of the 9 dB sits
+# here instead of in the skin term, whose internal inductance raised Zc to 63 ohm at 100 MHz.
+TAN_DELTA = 0.2
+F_DIELECTRIC = (10e6, 100e9)
 
-# Skin onset, where the skin depth reaches half the thickness of 18 um copper
-# A plain Rs sqrt(f) (1 + j) keeps growing internal inductance towards DC, which left a
-# tail of tens of nanoseconds after every edge. Below the onset the term becomes a fixed
-# internal inductance (about 0.68 uH/m) instead, and a step settles within about 15 ns.
+# Set Rs (ohm/m per sqrt(Hz)) so that trace and connector lose 9.0 dB at 1 GHz
+R_S = 0.00933
+
+# Skin onset, where the skin depth equals the 18 um copper thickness
+# Current crowds to the face towards the plane in a microstrip, so the skin depth sets in
+# against the whole thickness (it is half the thickness at 54 MHz). Below the onset the
+# term becomes a fixed internal inductance, so a step settles instead of creeping for
+# tens of nanoseconds.
 F_SKIN = 15e6
 
 # Connector at the receive end, pad and via C on each side of the pin inductance
@@ -31,25 +38,29 @@ CONNECTOR_C = 0.4e-12
 CONNECTOR_L = 1.0e-9
 
 # Coupling near the far end
-# Far-end crosstalk grows with K_L - K_C and with the coupled length. These values give
-# about 2.0 % of the DQ swing from both neighbours in test_channel.
+# Far-end crosstalk grows with K_L - K_C, so the line is taken as a microstrip.
 COUPLED_MM = 50.0
 K_L = 0.12
 K_C = 0.06
 K_OUTER = 0.04
-C_MUTUAL = K_C * C
 
 # SPICE ladder
-# Use 1.25 mm sections (8 ps, 120 over 150 mm) and lump the loss of every four into one
-# place, because the LC sections set the accuracy and the loss cells set the CPU time.
-# Against the continuous line (ladder_s21 against s21) the 500 ps pulse then peaks 0.5 %
-# low and 3 ps early. Sixty 2.5 mm sections each with its own loss peak 1.1 % low and
-# cost 1.6 times the CPU time in the crosstalk test.
+# Use 1.25 mm sections (8 ps, 120 over 150 mm) and lump the skin loss of every four into
+# one place, because the LC sections set the accuracy and the loss cells set the CPU time.
+# The dielectric branches carry 60 % of C at 1 GHz, so they are hung at every second node.
+# Hung at every fourth they put the pulse 1.4 mV off the FFT pulse on its rising edge.
 SECTION_MM = 1.25
-LOSS_EVERY = 4
+SKIN_EVERY = 4
+DIELECTRIC_EVERY = 2
 FIT_BAND = (3e6, 3e10)
 SKIN_CORNERS = np.geomspace(F_SKIN / 2, 1e11, 8)
-DIELECTRIC_CORNERS = np.geomspace(*FIT_BAND, 5)
+DIELECTRIC_CORNERS = np.geomspace(5e6, 100e9, 8)
+
+# Bit and time grid
+BIT = 500e-12
+EDGE = 30e-12
+TIME_STEP = 1e-12
+SPAN = 131.072e-9
 
 
 # Skin impedance per metre, Rs sqrt(f) (1 + j) well above F_SKIN and causal
@@ -57,61 +68,31 @@ def skin_impedance(f):
     return R_S * np.sqrt(2) * (np.sqrt(F_SKIN + 1j * f) - np.sqrt(F_SKIN))
 
 
-# The external inductance is what is left of the total at 1 GHz, so Z0 and the delay hold there
-L_EXT = L_TOTAL - skin_impedance(F_REF).imag / (2 * np.pi * F_REF)
+# External inductance, what is left of the total at 1 GHz, so Z0 and the delay hold there
+def external_inductance():
+    return L_TOTAL - skin_impedance(F_REF).imag / (2 * np.pi * F_REF)
 
 
-# Z(f) per metre: Rdc + skin + j w L
-def series_impedance(f):
-    w = 2 * np.pi * f
-    return R_DC + skin_impedance(f) + 1j * w * L_EXT
+# Wideband Debye shape of the dielectric
+def debye(f):
+    low, high = F_DIELECTRIC
+    return np.log((high + 1j * f) / (low + 1j * f))
 
 
-# C(f) per metre, equal to C at 1 GHz
-# C falls by 2.9 % a decade, because a loss tangent that stays constant over frequency
-# is causal only with it. The R-C branches of the ladder follow the same curve.
+# Complex capacitance per metre, scaled so that C(F_REF) = C and tan delta holds there
 def capacitance(f):
-    theta = np.arctan(TAN_DELTA)
-    return C * (f / F_REF) ** (-2 * theta / np.pi)
+    spread = TAN_DELTA * C / -debye(F_REF).imag
+    return C - spread * debye(F_REF).real + spread * debye(np.asarray(f, float))
 
 
-# Y(f) per metre: G + j w C with G = 2 pi f C tan_delta
+def series_impedance(f):
+    f = np.asarray(f, float)
+    return R_DC + skin_impedance(f) + 2j * np.pi * f * external_inductance()
+
+
 def shunt_admittance(f):
-    w = 2 * np.pi * f
-    return 1j * w * capacitance(f) + w * capacitance(f) * TAN_DELTA
-
-
-def line_abcd(f, length_m):
-    z, y = series_impedance(f), shunt_admittance(f)
-    gamma, zc = np.sqrt(z * y), np.sqrt(z / y)
-    return np.array([[np.cosh(gamma * length_m), zc * np.sinh(gamma * length_m)],
-                     [np.sinh(gamma * length_m) / zc, np.cosh(gamma * length_m)]])
-
-
-def shunt_abcd(y):
-    return np.array([[np.ones_like(y), np.zeros_like(y)], [y, np.ones_like(y)]])
-
-
-def series_abcd(z):
-    return np.array([[np.ones_like(z), z], [np.zeros_like(z), np.ones_like(z)]])
-
-
-def connector_abcd(f):
-    w = 2 * np.pi * f
-    pad = shunt_abcd(1j * w * CONNECTOR_C)
-    return cascade(pad, series_abcd(1j * w * CONNECTOR_L), pad)
-
-
-def cascade(*blocks):
-    total = blocks[0]
-    for block in blocks[1:]:
-        total = np.einsum("ijf,jkf->ikf", total, block)
-    return total
-
-
-def s21_of(abcd, z_ref=Z0):
-    (a, b), (c, d) = abcd
-    return 2 / (a + b / z_ref + c * z_ref + d)
+    f = np.asarray(f, float)
+    return 2j * np.pi * f * capacitance(f)
 
 
 def check_length(length_mm):
@@ -119,13 +100,51 @@ def check_length(length_mm):
         raise ValueError(f"trace length must be positive, got {length_mm} mm")
 
 
-# S21 of trace and connector between 48 ohm ports
-def s21(f, length_mm=LENGTH_MM):
-    check_length(length_mm)
+# Frequencies in Hz, DC moved to 1 Hz to avoid 0/0 in Zc
+def frequency(f):
+    f = np.atleast_1d(np.asarray(f, float))
+    if f.ndim != 1 or not np.all(np.isfinite(f)) or np.any(f < 0):
+        raise ValueError("frequencies must be a finite, non-negative list")
+    return skrf.Frequency.from_f(np.maximum(f, 1.0), unit="Hz")
 
-    # Evaluate DC at 1 Hz, where the line is a plain resistance, to avoid 0/0 in Zc
-    f = np.maximum(np.atleast_1d(np.asarray(f, float)), 1.0)
-    return s21_of(cascade(line_abcd(f, length_mm * 1e-3), connector_abcd(f)))
+
+# Trace as an RLGC medium with 48 ohm ports
+def medium(f):
+    band = frequency(f)
+    z, y = series_impedance(band.f), shunt_admittance(band.f)
+    w = band.w
+    return skrf.media.DistributedCircuit(band, z0_port=Z0, R=z.real, L=z.imag / w, G=y.real, C=y.imag / w)
+
+
+def characteristic_impedance(f):
+    return medium(f).z0_characteristic
+
+
+# Phase delay of a trace in seconds
+def delay(f, length_mm=LENGTH_MM):
+    check_length(length_mm)
+    line = medium(f)
+    return line.gamma.imag * length_mm * 1e-3 / line.frequency.w
+
+
+def trace(f, length_mm=LENGTH_MM):
+    check_length(length_mm)
+    return medium(f).line(length_mm * 1e-3, unit="m")
+
+
+def connector(f):
+    ports = skrf.media.DefinedGammaZ0(frequency(f), z0_port=Z0, z0=Z0)
+    pad = ports.shunt_capacitor(CONNECTOR_C)
+    return pad ** ports.inductor(CONNECTOR_L) ** pad
+
+
+# Trace and connector between 48 ohm ports (the DQS channel)
+def network(f, length_mm=LENGTH_MM):
+    return trace(f, length_mm) ** connector(f)
+
+
+def s21(f, length_mm=LENGTH_MM):
+    return network(f, length_mm).s[:, 1, 0]
 
 
 def loss_db(length_mm=LENGTH_MM, f=F_REF):
@@ -133,11 +152,149 @@ def loss_db(length_mm=LENGTH_MM, f=F_REF):
 
 
 # Trace length in mm for a given loss at 1 GHz, connector included
-# A 13 dB channel takes 217 mm.
+# A 13 dB channel takes length_for_loss(13.0), about 217 mm.
 def length_for_loss(target_db, f=F_REF):
     if not loss_db(1.0, f) < target_db < loss_db(2000.0, f):
         raise ValueError(f"no trace length between 1 and 2000 mm loses {target_db} dB")
     return optimize.brentq(lambda length: loss_db(length, f) - target_db, 1.0, 2000.0)
+
+
+# Per-metre Z and Y matrices of DQ (index 0) between neighbours a and b
+def coupled_matrices(f):
+    f = np.asarray(f, float)
+    w = 2 * np.pi * f
+    inductance = external_inductance() * np.array([[1, K_L, K_L], [K_L, 1, K_OUTER], [K_L, K_OUTER, 1]])
+    mutual = -K_C * C * np.array([[0, 1, 1], [1, 0, 0], [1, 0, 0]])
+    loss = R_DC + skin_impedance(f) + 0j
+    z = loss[:, None, None] * np.eye(3) + 1j * w[:, None, None] * inductance
+    y = shunt_admittance(f)[:, None, None] * np.eye(3) + 1j * w[:, None, None] * mutual
+    return z, y
+
+
+# Six-port of three coupled lines, ports (tx, txa, txb, rx, rxa, rxb)
+def coupled_line(f, length_mm):
+    check_length(length_mm)
+    band = frequency(f)
+    z, y = coupled_matrices(band.f)
+    length = length_mm * 1e-3
+
+    # Take the chain matrix from the modes of ZY, then its Z parameters
+    eigenvalues, vectors = np.linalg.eig(z @ y)
+    gamma = np.sqrt(eigenvalues)
+    inverse = np.linalg.inv(vectors)
+
+    def function(values):
+        return vectors @ (values[:, :, None] * inverse)
+
+    def transposed(values):
+        return np.swapaxes(inverse, 1, 2) @ (values[:, :, None] * np.swapaxes(vectors, 1, 2))
+
+    a = function(np.cosh(gamma * length))
+    b = function(np.sinh(gamma * length) / gamma) @ z
+    c = transposed(np.sinh(gamma * length) / gamma) @ y
+    d = transposed(np.cosh(gamma * length))
+    c_inverse = np.linalg.inv(c)
+    impedance = np.block([[a @ c_inverse, a @ c_inverse @ d - b], [c_inverse, c_inverse @ d]])
+    return skrf.Network(frequency=band, s=skrf.network.z2s(impedance, Z0), z0=Z0)
+
+
+# 2N-port of N separate two-ports, near ends first
+def side_by_side(networks):
+    count = len(networks)
+    s = np.zeros((len(networks[0].f), 2 * count, 2 * count), complex)
+    for k, part in enumerate(networks):
+        for i in range(2):
+            for j in range(2):
+                s[:, k + i * count, k + j * count] = part.s[:, i, j]
+    return skrf.Network(frequency=networks[0].frequency, s=s, z0=Z0)
+
+
+# DQ and both neighbours, coupled over the last COUPLED_MM before the connectors
+def coupled_network(f, length_mm=LENGTH_MM):
+    check_length(length_mm)
+    coupled = min(length_mm, COUPLED_MM)
+    ends = side_by_side([connector(f)] * 3)
+    result = coupled_line(f, coupled) ** ends
+    if length_mm > coupled:
+        result = side_by_side([trace(f, length_mm - coupled)] * 3) ** result
+    return result
+
+
+# Far-end crosstalk on DQ from both neighbours driven by the same source
+def fext(f, length_mm=LENGTH_MM):
+    s = coupled_network(f, length_mm).s
+    return s[:, 3, 1] + s[:, 3, 2]
+
+
+# Far-end voltage for bits sent from a 1 V source through 48 ohm, given a transfer of waves
+# The incident wave is half the open-circuit source, hence the factor 1/2.
+def bit_response(transfer, bits=(1,), bit=BIT, edge=EDGE, start=0.5e-9, step=TIME_STEP, span=SPAN):
+    bits = np.asarray(bits, float)
+    if bits.ndim != 1 or bits.size == 0 or not np.all(np.isin(bits, (0, 1))):
+        raise ValueError("bits must be a non-empty list of 0 and 1")
+    if start + bits.size * bit + 25e-9 > span:
+        raise ValueError(f"{bits.size} bits and the 25 ns tail do not fit in a {span * 1e9:g} ns span")
+    t = np.arange(int(round(span / step))) * step
+
+    # Build the source from ramps of one edge at each bit boundary, low after the last bit
+    change = np.diff(np.concatenate(([0.0], bits, [0.0])))
+    source = np.zeros_like(t)
+    for k in np.flatnonzero(change):
+        source += change[k] * np.clip((t - start - k * bit) / edge, 0, 1)
+
+    f = np.fft.rfftfreq(len(t), step)
+    return t, np.fft.irfft(np.fft.rfft(source) * transfer(f) / 2, len(t))
+
+
+def pulse_response(length_mm=LENGTH_MM, **options):
+    return bit_response(lambda f: s21(f, length_mm), **options)
+
+
+def dq_pulse_response(length_mm=LENGTH_MM, **options):
+    return bit_response(lambda f: coupled_network(f, length_mm).s[:, 3, 0], **options)
+
+
+def fext_pulse_response(length_mm=LENGTH_MM, **options):
+    return bit_response(lambda f: fext(f, length_mm), **options)
+
+
+# Difference of a wave from a reference at cursors first to last, main cursor at the reference peak
+def cursor_errors(time, wave, reference_time, reference, main=None, first=-1, last=40, bit=BIT):
+    arrays = [np.asarray(x, float) for x in (time, wave, reference_time, reference)]
+    for name, (x, y) in (("wave", arrays[:2]), ("reference", arrays[2:])):
+        if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+            raise ValueError(f"{name}: time and value must be equal, non-empty lists")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+            raise ValueError(f"{name}: not a number in the table")
+        if np.any(np.diff(x) <= 0):
+            raise ValueError(f"{name}: time must rise")
+    time, wave, reference_time, reference = arrays
+
+    # Place the cursors and refuse a wave that does not cover them
+    main = reference_time[reference.argmax()] if main is None else main
+    instants = main + np.arange(first, last + 1) * bit
+    for name, x in (("wave", time), ("reference", reference_time)):
+        if instants[0] < x[0] or instants[-1] > x[-1]:
+            raise ValueError(f"{name} ends at {x[-1] * 1e9:.3g} ns, before cursor {last}")
+    return instants, np.interp(instants, time, wave) - np.interp(instants, reference_time, reference)
+
+
+# Touchstone files beside a netlist, DQS as .s2p and DQ with neighbours as _dq.s6p
+# The first point holds the values at 1 Hz and is written as DC, for time-domain readers.
+def write_touchstone(netlist_path, length_mm=LENGTH_MM):
+    f = np.linspace(0, 10e9, 501)
+    stem = Path(netlist_path).with_suffix("")
+    written = []
+    for suffix, build, ports in (("", network, "tx rx"), ("_dq", coupled_network, "tx txa txb rx rxa rxb")):
+        result = build(f, length_mm)
+        result.frequency = skrf.Frequency.from_f(f, unit="Hz")
+        result.comments = (f"Generated by model/channel.py: {length_mm:g} mm trace and connector\n"
+                           f"ports {ports}, 48 ohm")
+        path = stem.parent / f"{stem.name}{suffix}.s{result.nports}p"
+        result.write_touchstone(path.name[:-4], dir=path.parent, skrf_comment=False,
+                               format_spec_A="{:.7g}", format_spec_B="{:.7g}")
+        written.append(path)
+    return written
 
 
 # Non-negative weights of the basis columns, matching real and imaginary parts
@@ -153,7 +310,7 @@ def high_pass(f, corners):
     return ratio / (1 + ratio)
 
 
-# R and L per metre of the series R||L cells that sum to Rs sqrt(f) (1 + j)
+# R and L per metre of the series R||L cells that sum to the skin term
 def skin_ladder():
     f = np.geomspace(*FIT_BAND, 300)
     resistance = fit_weights(high_pass(f, SKIN_CORNERS), skin_impedance(f))
@@ -161,7 +318,7 @@ def skin_ladder():
     return resistance[keep], resistance[keep] / (2 * np.pi * SKIN_CORNERS[keep])
 
 
-# Plain C and R-C branches per metre that sum to j w C(f) + G(f)
+# Plain C and R-C branches per metre that sum to the shunt admittance
 def dielectric_branches():
     f = np.geomspace(*FIT_BAND, 300)
     basis = np.hstack([2j * np.pi * f[:, None], high_pass(f, DIELECTRIC_CORNERS)])
@@ -172,56 +329,21 @@ def dielectric_branches():
     return plain, resistance, 1 / (2 * np.pi * DIELECTRIC_CORNERS[keep] * resistance)
 
 
-# Section length in metres, and the trace length whose loss each section carries
-def section_plan(length_mm, section_mm=SECTION_MM, loss_every=LOSS_EVERY):
+# Trace length whose loss each section carries, lumped once in every group of sections
+def lumped(count, step, every):
+    carried = np.zeros(count)
+    for first in range(0, count, every):
+        group = range(first, min(first + every, count))
+        carried[group[len(group) // 2]] = len(group) * step
+    return carried
+
+
+# Section length in metres, and the skin and dielectric lengths each section carries
+def section_plan(length_mm, section_mm=SECTION_MM):
     check_length(length_mm)
     count = max(1, int(np.ceil(length_mm / section_mm - 1e-9)))
     step = length_mm * 1e-3 / count
-    carried = np.zeros(count)
-    for first in range(0, count, loss_every):
-        group = range(first, min(first + loss_every, count))
-        carried[group[len(group) // 2]] = len(group) * step
-    return step, carried
-
-
-# Rdc and skin cells per metre, as placed in the netlist
-def loss_impedance(f):
-    w = 2 * np.pi * f
-    skin_r, skin_l = skin_ladder()
-    return R_DC + sum(r * 1j * w * l / (r + 1j * w * l) for r, l in zip(skin_r, skin_l))
-
-
-# Dielectric branches per metre, as placed in the netlist
-def branch_admittance(f):
-    w = 2 * np.pi * f
-    plain, branch_r, branch_c = dielectric_branches()
-    return sum(1j * w * c / (1 + 1j * w * r * c) for r, c in zip(branch_r, branch_c))
-
-
-# S21 of the discrete ladder in the netlist, for checking the section count
-def ladder_s21(f, length_mm=LENGTH_MM, section_mm=SECTION_MM, loss_every=LOSS_EVERY):
-    f = np.atleast_1d(np.asarray(f, float))
-    w = 2 * np.pi * f
-    step, carried = section_plan(length_mm, section_mm, loss_every)
-    plain = dielectric_branches()[0]
-    z_loss, y_loss = loss_impedance(f), branch_admittance(f)
-
-    # Chain pi sections, each loss lump placed after its section's inductance
-    half = shunt_abcd(1j * w * plain * step / 2)
-    total = None
-    for length in carried:
-        section = cascade(half, series_abcd(1j * w * L_EXT * step + z_loss * length),
-                          shunt_abcd(1j * w * plain * step / 2 + y_loss * length))
-        total = section if total is None else cascade(total, section)
-    return s21_of(cascade(total, connector_abcd(f)))
-
-
-# Far-end voltage for one 1 V bit sent through 48 ohm into 48 ohm, from the analytic S21
-def pulse_response(length_mm=LENGTH_MM, bit=500e-12, edge=30e-12, start=0.5e-9, step=1e-12, span=131.072e-9):
-    t = np.arange(int(round(span / step))) * step
-    source = np.interp(t, start + np.array([0, edge, bit, bit + edge]), [0, 1, 1, 0])
-    f = np.fft.rfftfreq(len(t), step)
-    return t, np.fft.irfft(np.fft.rfft(source) * s21(f, length_mm) / 2, len(t))
+    return step, lumped(count, step, SKIN_EVERY), lumped(count, step, DIELECTRIC_EVERY)
 
 
 def number(value):
@@ -229,7 +351,7 @@ def number(value):
 
 
 # Elements of one trace from port start to node name<count>
-def line_elements(name, start, step, carried, coupled_from=None, neighbours=0):
+def line_elements(name, start, step, carried, dielectric, coupled_from=None, neighbours=0):
     skin_r, skin_l = skin_ladder()
     plain, branch_r, branch_c = dielectric_branches()
     count = len(carried)
@@ -241,11 +363,11 @@ def line_elements(name, start, step, carried, coupled_from=None, neighbours=0):
         share = step * (0.5 if i in (0, count) else 1.0)
         mutual = 0.0
         if coupled_from is not None and i >= coupled_from:
-            mutual = C_MUTUAL * step * (0.5 if i in (coupled_from, count) else 1.0) * neighbours
+            mutual = K_C * C * step * (0.5 if i in (coupled_from, count) else 1.0) * neighbours
         lines.append(f"C{name}{i} {node} 0 {number(plain * share - mutual)}")
 
-        # Hang the dielectric branches of the lump that ends here
-        length = carried[i - 1] if i > 0 else 0.0
+        # Hang the dielectric branches of the section that ends here
+        length = dielectric[i - 1] if i > 0 else 0.0
         for k, (r, c) in enumerate(zip(branch_r, branch_c) if length else []):
             lines.append(f"Rg{name}{i}_{k} {node} {name}{i}g{k} {number(r / length)}")
             lines.append(f"Cg{name}{i}_{k} {name}{i}g{k} 0 {number(c * length)}")
@@ -254,10 +376,10 @@ def line_elements(name, start, step, carried, coupled_from=None, neighbours=0):
 
         # Add the series inductance, then Rdc and the skin cells of a lump
         if not carried[i]:
-            lines.append(f"L{name}{i} {node} {nodes[i + 1]} {number(L_EXT * step)}")
+            lines.append(f"L{name}{i} {node} {nodes[i + 1]} {number(external_inductance() * step)}")
             continue
         chain = [node, f"{name}{i}l", f"{name}{i}r"] + [f"{name}{i}s{k}" for k in range(len(skin_r) - 1)] + [nodes[i + 1]]
-        lines.append(f"L{name}{i} {chain[0]} {chain[1]} {number(L_EXT * step)}")
+        lines.append(f"L{name}{i} {chain[0]} {chain[1]} {number(external_inductance() * step)}")
         lines.append(f"R{name}{i} {chain[1]} {chain[2]} {number(R_DC * carried[i])}")
         for k, (r, l) in enumerate(zip(skin_r, skin_l)):
             lines.append(f"Rs{name}{i}_{k} {chain[k + 2]} {chain[k + 3]} {number(r * carried[i])}")
@@ -273,7 +395,7 @@ def coupling_elements(victim, neighbours, starts, coupled_from, count, step):
     for neighbour in neighbours:
         for i in range(coupled_from, count + 1):
             share = step * (0.5 if i in (coupled_from, count) else 1.0)
-            lines.append(f"Cm{neighbour}{i} {node(victim, i)} {node(neighbour, i)} {number(C_MUTUAL * share)}")
+            lines.append(f"Cm{neighbour}{i} {node(victim, i)} {node(neighbour, i)} {number(K_C * C * share)}")
         for i in range(coupled_from, count):
             lines.append(f"K{neighbour}{i} L{victim}{i} L{neighbour}{i} {K_L}")
 
@@ -292,7 +414,7 @@ def connector_elements(name, count, port):
 
 
 def netlist(length_mm=LENGTH_MM):
-    step, carried = section_plan(length_mm)
+    step, carried, dielectric = section_plan(length_mm)
     count = len(carried)
     coupled_from = count - min(count, round(COUPLED_MM * 1e-3 / step))
     skin_r = skin_ladder()[0]
@@ -301,7 +423,7 @@ def netlist(length_mm=LENGTH_MM):
     # Write the header with the parameters
     text = [
         "* Generated by model/channel.py, do not edit",
-        f"* trace {length_mm:g} mm in {count} sections with a loss lump every {LOSS_EVERY},"
+        f"* trace {length_mm:g} mm in {count} sections, skin loss every {SKIN_EVERY}, dielectric every {DIELECTRIC_EVERY},"
         f" Z0 {Z0:g} ohm and {DELAY_PER_M * 1e9:.3f} ns/m at 1 GHz",
         f"* Rdc {R_DC:g} ohm/m, Rs {R_S:g} ohm/m/sqrt(Hz) in {len(skin_r)} cells,"
         f" tan_delta {TAN_DELTA:g} in {len(branch_r)} branches",
@@ -314,14 +436,14 @@ def netlist(length_mm=LENGTH_MM):
 
     # Write the strobe channel
     text.append(".subckt channel_dqs tx rx")
-    text += line_elements("s", "tx", step, carried)
+    text += line_elements("s", "tx", step, carried, dielectric)
     text += connector_elements("s", count, "rx")
     text += [".ends channel_dqs", ""]
 
     # Write DQ between its two neighbours
     text.append(".subckt channel_dq tx rx txa rxa txb rxb")
     for name, port_tx, port_rx, neighbours in (("dq", "tx", "rx", 2), ("a", "txa", "rxa", 1), ("b", "txb", "rxb", 1)):
-        text += line_elements(name, port_tx, step, carried, coupled_from, neighbours)
+        text += line_elements(name, port_tx, step, carried, dielectric, coupled_from, neighbours)
         text += connector_elements(name, count, port_rx)
     text += coupling_elements("dq", "ab", {"dq": "tx", "a": "txa", "b": "txb"}, coupled_from, count, step)
     text += [".ends channel_dq", ""]
@@ -339,12 +461,13 @@ def plot(path):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     axes.semilogx(f / 1e9, 20 * np.log10(abs(s21(f))), label=f"{LENGTH_MM:g} mm and connector")
     axes.semilogx(f / 1e9, 20 * np.log10(abs(s21(f, reach))), "--", label=f"{reach:.0f} mm and connector")
+    axes.semilogx(f / 1e9, 20 * np.log10(abs(fext(f))), ":", label="far-end crosstalk, both neighbours")
     axes.plot([1.0], [-loss_db()], "o", color="C0")
     axes.plot([1.0], [-loss_db(reach)], "o", color="C1")
     axes.annotate(f"{-loss_db():.1f} dB at 1 GHz", (1.0, -loss_db()), xytext=(0.06, -12.0), arrowprops={"arrowstyle": "->"})
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("|S21| (dB), 48 ohm ports")
-    axes.set_title("Channel loss from the analytic RLGC model")
+    axes.set_title("Channel loss from the RLGC model (scikit-rf)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower left")
     figure.tight_layout()
@@ -353,7 +476,8 @@ def plot(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m model.channel", description="Write the channel netlist or its loss plot.")
+    parser = argparse.ArgumentParser(prog="python -m model.channel",
+                                     description="Write the channel netlist and its Touchstone files, or the loss plot.")
     parser.add_argument("out", nargs="?", help="netlist to write")
     parser.add_argument("--length-mm", type=float, default=LENGTH_MM)
     parser.add_argument("--plot", metavar="PNG")
@@ -363,12 +487,15 @@ def main(argv=None):
     if not np.isfinite(options.length_mm) or options.length_mm <= 0:
         parser.error(f"--length-mm must be positive, got {options.length_mm}")
 
-    # Write the netlist
+    # Write the netlist and the Touchstone files beside it
     if options.out:
-        Path(options.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(options.out).write_text(netlist(options.length_mm))
-        print(f"wrote {options.out}: {options.length_mm:g} mm in {len(section_plan(options.length_mm)[1])} sections,"
+        out = Path(options.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(netlist(options.length_mm))
+        print(f"wrote {out}: {options.length_mm:g} mm in {len(section_plan(options.length_mm)[1])} sections,"
               f" {-loss_db(options.length_mm):.2f} dB at 1 GHz")
+        for path in write_touchstone(out, options.length_mm):
+            print(f"wrote {path}")
 
     # Draw the loss plot
     if options.plot:

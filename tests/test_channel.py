@@ -1,18 +1,19 @@
 # Channel model tests
 
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from model import channel, spice
+from model.prbs import prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "channel_tests"
-PRBS7_SEED = 0x7F
+BAND = [50e6, 100e6, 300e6, 1e9, 2e9]
 
 
 def write_netlist(folder):
@@ -21,47 +22,139 @@ def write_netlist(folder):
     return '.include "channel.spice"\n'
 
 
-def prbs7(count):
-    state, bits = PRBS7_SEED, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
+# Far ends and unused near ends into 48 ohm
+def loads(prefix, driven=()):
+    lines = [f"R{prefix}l{port} {prefix}rx{port} 0 48" for port in ("", "a", "b")]
+    lines += [f"R{prefix}s{port} {prefix}tx{port} 0 48" for port in ("", "a", "b") if port not in driven]
+    return "\n".join(lines) + "\n"
 
 
-def pwl(bits, start=1e-9, bit=500e-12, edge=30e-12, high=1.0):
-    points, level = [(0.0, 0.0)], 0.0
-    for k, value in enumerate(bits):
-        if value * high != level:
-            points += [(start + k * bit, level), (start + k * bit + edge, value * high)]
-            level = value * high
-    return "PWL(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+@pytest.fixture
+def lossless(monkeypatch):
+    for name in ("R_DC", "R_S", "TAN_DELTA", "CONNECTOR_C", "CONNECTOR_L"):
+        monkeypatch.setattr(channel, name, 0.0)
 
 
-# Quiet neighbours, 48 ohm at both ends
-def ports(prefix):
-    return (f"X{prefix} {prefix}tx {prefix}rx {prefix}txa {prefix}rxa {prefix}txb {prefix}rxb channel_dq\n"
-            + "".join(f"R{prefix}s{n} {prefix}tx{n} 0 48\nR{prefix}l{n} {prefix}rx{n} 0 48\n" for n in "ab"))
-
-
-def test_analytic_loss_at_1ghz():
+def test_loss_at_1ghz():
     loss = channel.loss_db()
-    print(f"\nanalytic |S21| of trace and connector at 1 GHz: {-loss:.3f} dB")
-    assert abs(loss - 9.0) <= 0.2
+    print(f"\n|S21| of trace and connector at 1 GHz: {-loss:.3f} dB")
+    assert abs(loss - 9.0) <= 0.05
 
 
-def test_spice_ac_matches_analytic():
+def test_lossless_line_has_its_zc_and_delay(lossless):
+    f = np.array(BAND)
+    zc, delay = channel.characteristic_impedance(f), channel.delay(f)
+    print(f"\nlossless: Zc {zc[0]:.3f} ohm, delay {delay[0] * 1e9:.4f} ns")
+    assert np.allclose(zc, 48.0, rtol=1e-9)
+    assert np.allclose(delay, 1e-9, rtol=1e-9)
+    assert np.allclose(channel.s21(f), np.exp(-2j * np.pi * f * 1e-9), atol=1e-9)
+
+
+def test_lossless_pulse_height_and_arrival(lossless):
+    t, pulse = channel.pulse_response(span=32.768e-9)
+
+    # Expect half the open-circuit volt, after exactly 1 ns plus the 0.5 ns start
+    before, during, after = np.interp([1.45e-9, 1.75e-9, 2.2e-9], t, pulse)
+    print(f"\nlossless pulse: {before * 1e3:.3f}, {during * 1e3:.3f}, {after * 1e3:.3f} mV at 1.45, 1.75, 2.2 ns")
+    assert abs(before) < 1e-3 and abs(after) < 1e-3
+    assert abs(during - 0.5) < 1e-3
+
+
+def test_lossless_fext_sign_and_size(lossless):
+    # Expect -(K_L - K_C) / 2 times the coupled delay over the edge, per neighbour
+    edge = 0.3e-9
+    t, fext = channel.bit_response(channel.fext, bits=[1] * 10, edge=edge, span=32.768e-9)
+    expected = -2 * (channel.K_L - channel.K_C) / 2 * (channel.COUPLED_MM / 150 * 1e-9) / edge * 0.5
+    print(f"\nlossless FEXT on a 300 ps edge: {fext.min() * 1e3:.2f} mV at {t[fext.argmin()] * 1e9:.3f} ns,"
+          f" estimate {expected * 1e3:.2f} mV")
+    assert t[fext.argmin()] < t[fext.argmax()]
+    assert abs(fext.min() / expected - 1) < 0.05
+
+
+def test_zc_and_delay_from_50mhz_to_2ghz():
+    f = np.geomspace(50e6, 2e9, 200)
+    zc, delay = channel.characteristic_impedance(f), channel.delay(f)
+    for value, z, d in zip(BAND, channel.characteristic_impedance(BAND), channel.delay(BAND)):
+        print(f"{value / 1e6:6.0f} MHz: Zc {z.real:.1f} {z.imag:+.1f}j ohm, delay {d * 1e9:.3f} ns")
+
+    # Hold reflection against the 48 ohm ends to 5 %, and Zc and delay at 1 GHz to the budget
+    reflection = abs((zc - 48) / (zc + 48))
+    print(f"worst reflection against 48 ohm: {reflection.max() * 100:.1f} % at {f[reflection.argmax()] / 1e6:.0f} MHz")
+    assert reflection.max() <= 0.05
+    assert abs(channel.characteristic_impedance(1e9)[0] - 48) <= 2.0
+    assert abs(channel.delay(1e9)[0] - 1e-9) <= 0.01e-9
+    assert np.all(np.diff(delay) < 0)
+    assert 0.90e-9 <= delay.min() and delay.max() <= 1.45e-9
+
+
+def test_reach_and_13db_channel():
+    length = channel.length_for_loss(13.0)
+    print(f"\n13 dB channel: {length:.1f} mm, {channel.loss_db(length):.3f} dB;"
+          f" 9 dB channel: {channel.length_for_loss(9.0):.1f} mm")
+    assert abs(channel.loss_db(length) - 13.0) < 0.01
+    assert abs(channel.length_for_loss(9.0) - 150.0) < 1.0
+
+    # Check that loss grows with length and crosstalk stays near the far end
+    lengths = [100.0, 150.0, 200.0, length]
+    losses = [channel.loss_db(value) for value in lengths]
+    crosstalk = [abs(channel.fext(1e9, value)[0]) for value in lengths]
+    print("loss at 1 GHz: " + ", ".join(f"{a:g} mm {b:.2f} dB" for a, b in zip(lengths, losses)))
+    print("|FEXT| at 1 GHz: " + ", ".join(f"{a:g} mm {b:.4f}" for a, b in zip(lengths, crosstalk)))
+    assert np.all(np.diff(losses) > 0)
+    assert 0.01 < min(crosstalk) and max(crosstalk) < 0.1
+
+
+def test_touchstone_matches_model():
+    folder = BUILD / "touchstone"
+    write_netlist(folder)
+    dqs = skrf.Network(str(folder / "channel.s2p"))
+    dq = skrf.Network(str(folder / "channel_dq.s6p"))
+    index = np.argmin(abs(dqs.f - 1e9))
+    print(f"\nTouchstone at {dqs.f[index] / 1e9:g} GHz: DQS S21 {20 * np.log10(abs(dqs.s[index, 1, 0])):.3f} dB,"
+          f" FEXT {20 * np.log10(abs(dq.s[index, 3, 1] + dq.s[index, 3, 2])):.2f} dB")
+    assert np.allclose(dqs.s[index, 1, 0], channel.s21(1e9)[0], atol=1e-6)
+    assert np.allclose(dq.s[index, 3, 1] + dq.s[index, 3, 2], channel.fext(1e9)[0], atol=1e-6)
+    assert dqs.f[0] == 0 and dqs.f[-1] == 10e9
+
+    # Check that the subcircuit lines are unchanged
+    text = (folder / "channel.spice").read_text()
+    assert ".subckt channel_dqs tx rx\n" in text
+    assert ".subckt channel_dq tx rx txa rxa txb rxb\n" in text
+
+
+def test_cursor_errors_known_answer():
+    t = np.arange(0, 30e-9, 1e-12)
+    reference = np.exp(-(((t - 2e-9) / 0.3e-9) ** 2))
+
+    # Expect +2 mV from cursor 3 on, and a delayed copy low before the peak
+    step = reference + 2e-3 * (t > 3.4e-9)
+    instants, errors = channel.cursor_errors(t, step, t, reference)
+    print(f"\nstep of 2 mV: cursors -1 to 2 {np.abs(errors[:4]).max() * 1e3:.3f} mV,"
+          f" 3 to 40 {errors[4:].min() * 1e3:.3f} to {errors[4:].max() * 1e3:.3f} mV")
+    assert len(instants) == 42 and instants[1] == pytest.approx(2e-9)
+    assert np.allclose(errors[:4], 0, atol=1e-9) and np.allclose(errors[4:], 2e-3, atol=1e-9)
+    late = channel.cursor_errors(t + 10e-12, reference, t, reference)[1]
+    assert late[0] < 0 and late[2] > 0
+
+    # Refuse empty, unequal, unordered, garbled and short input
+    bad = [([], [], t, reference), (t, reference[:-1], t, reference), (t[::-1], reference, t, reference),
+           (t, np.where(t > 5e-9, np.nan, reference), t, reference), (t[:10000], reference[:10000], t, reference)]
+    for arguments in bad:
+        with pytest.raises(ValueError):
+            channel.cursor_errors(*arguments)
+
+
+def test_spice_ac_matches_model():
     folder = BUILD / "ac"
-    deck = "* channel AC against the analytic S21\n" + write_netlist(folder) + f"""
+    deck = "* channel AC against the model\n" + write_netlist(folder) + f"""
 Vs ins 0 dc 0 ac 1
 Rs ins stx 48
 Xs stx srx channel_dqs
 Rl srx 0 48
 Vd ind 0 dc 0 ac 1
 Rd ind dtx 48
-Rdl drx 0 48
-{ports("d")}
+Xd dtx drx dtxa drxa dtxb drxb channel_dq
+{loads("d", driven=[""])}
 .save v(srx) v(drx)
 .ac dec 20 1 4g
 .meas ac dqs_1 find vdb(srx) at=1
@@ -69,113 +162,80 @@ Rdl drx 0 48
 .meas ac dqs_2g find vdb(srx) at=2e9
 .meas ac dq_1 find vdb(drx) at=1
 .meas ac dq_1g find vdb(drx) at=1e9
+.meas ac dq_2g find vdb(drx) at=2e9
 .end
 """
     values = spice.measures(spice.run(deck, folder, "ac"))
+    dq = channel.coupled_network(np.array([1.0, 1e9, 2e9])).s[:, 3, 0]
+    model = {"dqs": channel.s21([1.0, 1e9, 2e9]), "dq": dq}
 
     # Add 6 dB, because the source's open-circuit voltage is twice the incident wave
     # Hold the 1 Hz points to 0.02 dB, so that a missing Rdc (0.2 dB) fails here.
-    for name, f, tolerance in (("dqs_1", 1, 0.02), ("dqs_1g", 1e9, 0.3), ("dqs_2g", 2e9, 0.3),
-                               ("dq_1", 1, 0.02), ("dq_1g", 1e9, 0.3)):
+    for name, index, tolerance in (("dqs_1", 0, 0.02), ("dqs_1g", 1, 0.1), ("dqs_2g", 2, 0.2),
+                                   ("dq_1", 0, 0.02), ("dq_1g", 1, 0.1), ("dq_2g", 2, 0.2)):
         simulated = values[name] + 20 * np.log10(2)
-        analytic = 20 * np.log10(abs(channel.s21(f)[0]))
-        print(f"{name}: SPICE {simulated:.3f} dB, analytic {analytic:.3f} dB")
-        assert abs(simulated - analytic) <= tolerance
+        expected = 20 * np.log10(abs(model[name.split("_")[0]][index]))
+        print(f"{name}: SPICE {simulated:.3f} dB, model {expected:.3f} dB")
+        assert abs(simulated - expected) <= tolerance
 
 
-def test_spice_pulse_matches_fft_of_s21():
+def test_spice_pulse_matches_fft_over_41_cursors():
     folder = BUILD / "pulse"
     source = "PWL(0 0 0.5n 0 0.53n 1 1n 1 1.03n 0)"
-    deck = "* channel pulse response\n" + write_netlist(folder) + f"""
-Vs ins 0 {source}
-Rs ins stx 48
-Xs stx srx channel_dqs
-Rl srx 0 48
+    deck = "* channel pulse response against the FFT\n" + write_netlist(folder) + f"""
 Vd ind 0 {source}
 Rd ind dtx 48
-Rdl drx 0 48
-{ports("d")}
-.tran 2p 8n
+Xd dtx drx dtxa drxa dtxb drxb channel_dq
+{loads("d", driven=[""])}
+Vx inx 0 {source}
+Rxa inx xtxa 48
+Rxb inx xtxb 48
+Xx xtx xrx xtxa xrxa xtxb xrxb channel_dq
+{loads("x", driven=["a", "b"])}
+.tran 5p 25n
 .control
 run
-wrdata pulse.txt v(srx) v(drx)
+wrdata pulse.txt v(drx) v(xrx)
 .endc
 .end
 """
     (folder / "pulse.txt").unlink(missing_ok=True)
     spice.run(deck, folder, "pulse")
-    table = np.loadtxt(folder / "pulse.txt")
-    t, analytic = channel.pulse_response()
-    peak = analytic.argmax()
-    print(f"\nFFT of S21: peak {analytic[peak] * 1e3:.1f} mV at {t[peak] * 1e9:.3f} ns")
+    table = np.loadtxt(folder / "pulse.txt", ndmin=2)
 
-    # Allow 1.5 % of the peak and 20 ps. The ladder sits 0.5 % (DQS) and 0.8 % (DQ) low.
-    # In trial runs of this deck, netlists written with tan_delta at 0 or doubled moved the
-    # peak by +2.6 to +3.0 % and -4.1 to -4.5 %, Rs doubled by -42 %, and no connector
-    # moved it 31 ps early.
-    for name, column in (("DQS", 1), ("DQ", 3)):
-        index = table[:, column].argmax()
-        height, time = table[index, column], table[index, 0]
-        print(f"{name} SPICE: peak {height * 1e3:.1f} mV ({100 * (height / analytic[peak] - 1):+.2f} %)"
-              f" at {time * 1e9:.3f} ns")
-        assert abs(height - analytic[peak]) <= 0.015 * analytic[peak]
-        assert abs(time - t[peak]) <= 20e-12
+    # Compare DQ and the crosstalk from both neighbours at cursors -1 to +40 of the DQ pulse
+    t, dq = channel.dq_pulse_response(span=65.536e-9)
+    _, fext = channel.fext_pulse_response(span=65.536e-9)
+    main = t[dq.argmax()]
+    print(f"\nFFT: DQ peak {dq.max() * 1e3:.1f} mV at {main * 1e9:.3f} ns, FEXT {fext.min() * 1e3:.2f}"
+          f" to {fext.max() * 1e3:.2f} mV")
+    for name, column, reference in (("DQ", 1, dq), ("FEXT", 3, fext)):
+        instants, errors = channel.cursor_errors(table[:, 0], table[:, column], t, reference, main)
+        worst = abs(errors).argmax()
+        print(f"{name}: SPICE against FFT, worst {errors[worst] * 1e3:+.3f} mV at cursor {worst - 1}"
+              f" ({instants[worst] * 1e9:.2f} ns)")
+        assert abs(errors).max() <= 1e-3
+
+
+def test_prbs7_crosstalk_below_5_percent():
+    bits = prbs(7, 254, 0x7F)
+    swing = abs(channel.s21(0.0)[0]) / 2
+    t, fext = channel.bit_response(channel.fext, bits=bits, step=2e-12, span=262.144e-9)
+    worst = max(fext.max(), -fext.min())
+    print(f"\nFEXT on a quiet DQ, both neighbours PRBS7 in phase: +{fext.max() * 1e3:.1f} / {fext.min() * 1e3:.1f} mV,"
+          f" {100 * worst / swing:.2f} % of the {swing * 1e3:.1f} mV swing")
+    assert 0.005 * swing < worst < 0.05 * swing
 
 
 def test_wrong_input_fails():
-    for arguments in (["--length-mm", "-10", "bad.spice"], ["--sections", "9", "bad.spice"], []):
+    for arguments in (["--length-mm", "-10", "bad.spice"], ["--length-mm", "nan", "bad.spice"],
+                      ["--length-mm", "ten", "bad.spice"], ["--sections", "9", "bad.spice"], []):
         done = subprocess.run([sys.executable, "-m", "model.channel", *arguments], cwd=ROOT, capture_output=True, text=True)
         print(f"model.channel {' '.join(arguments)}: exit {done.returncode}")
         assert done.returncode != 0
         assert not (ROOT / "bad.spice").exists()
-    with pytest.raises(ValueError):
-        channel.s21(1e9, -150.0)
-    with pytest.raises(ValueError):
-        channel.length_for_loss(0.0)
-
-
-def test_far_end_crosstalk_below_5_percent():
-    folder = BUILD / "crosstalk"
-    include = write_netlist(folder)
-
-    # Find the DQ swing at the far end from a DC run
-    deck = "* DQ swing\n" + include + f"""
-Vd ind 0 dc 1
-Rd ind dtx 48
-Rdl drx 0 48
-{ports("d")}
-.control
-op
-let swing = v(drx)
-print swing
-.endc
-.end
-"""
-    swing = spice.measures(spice.run(deck, folder, "swing"))["swing"]
-    print(f"\nDQ swing at the far end for a 1 V source: {swing * 1e3:.1f} mV")
-
-    # Toggle both neighbours in phase with PRBS7 while DQ stays low
-    neighbours = pwl(prbs7(254))
-    deck = "* far-end crosstalk on a quiet DQ\n" + include + f"""
-Rd dtx 0 48
-Rdl drx 0 48
-Xd dtx drx dtxa drxa dtxb drxb channel_dq
-Va ina 0 {neighbours}
-Vb inb 0 {neighbours}
-Rsa ina dtxa 48
-Rsb inb dtxb 48
-Rla drxa 0 48
-Rlb drxb 0 48
-.tran 5p 130n
-.meas tran high max v(drx)
-.meas tran low min v(drx)
-.end
-"""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = spice.measures(spice.run(deck, folder, "crosstalk"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    worst = max(values["high"], -values["low"])
-    print(f"far-end crosstalk: +{values['high'] * 1e3:.1f} / {values['low'] * 1e3:.1f} mV,"
-          f" worst {100 * worst / swing:.2f} % of the swing ({cpu:.1f} CPU s for 130 ns)")
-    assert 0 < worst < 0.05 * swing
+    for call in (lambda: channel.s21(1e9, -150.0), lambda: channel.s21([1e9, np.nan]), lambda: channel.s21(-1e9),
+                 lambda: channel.fext(1e9, 0.0), lambda: channel.length_for_loss(0.0),
+                 lambda: channel.bit_response(channel.s21, bits=[1, 2]), lambda: channel.bit_response(channel.s21, bits=[])):
+        with pytest.raises(ValueError):
+            call()

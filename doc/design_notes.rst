@@ -151,20 +151,21 @@ Channel
 -------
 
 The figures in this group come from ``tests/test_channel.py``, which runs the
-SPICE netlist against the analytic model.
+SPICE netlist against the model, except where a note names another run.
 
 The first ladder used 60 sections of 2.5 mm, each with its own skin cells and
 dielectric branches. Its pulse peaked 1.1 % low against the analytic model,
 and the crosstalk test took 28 CPU s. The accuracy is set by the LC section
 length and the cost by the loss cells, so the ladder now has 120 sections with
-the loss lumped every four. With the present model the DQS pulse peaks 0.48 %
-low and the same test takes 13.7 CPU s.
+the loss lumped every four. With the skin onset added, the DQS pulse peaked
+0.48 % low and the same test took 13.7 CPU s.
 
 The first coupling of 30 mm with K = 0.06 and a mutual C of 0.03 C gave only
 0.8 % far-end crosstalk, because the edges reach the coupled stretch already
 slowed by the line loss. The coupling was raised to 50 mm, K = 0.12 and 0.06 C,
-which gave 2.7 % before the skin onset was added and gives 2.02 % with the
-present model.
+which gave 2.7 % before the skin onset was added, 2.02 % after it, and
+2.67 % once half the loss was moved to the dielectric (PRBS7 on both
+neighbours, now from the FFT of the coupled lines).
 
 ngspice warned of an incomplete set of K couplings in every coupled section,
 because only DQ was coupled to each neighbour. The two neighbours are now
@@ -174,6 +175,31 @@ them.
 An AC deck whose only measures used ``vdb()`` failed with "no data saved",
 because ngspice did not save the vectors behind those measures. The deck now
 saves ``v(srx)`` and ``v(drx)`` explicitly.
+
+With almost all of the 9 dB in the skin term, the model's Zc was 63 - j12 ohm
+at 100 MHz and the delay 1.35 ns, so each 48 ohm end reflected about 17 %
+inside the PRBS7 band. The skin term carries an internal reactance equal to
+its resistance, which at low frequency outweighs the external inductance.
+Loss tangents of 0.1, 0.15 and 0.2, with Rs refitted to keep 9.0 dB at 1 GHz,
+gave a worst reflection from 50 MHz to 2 GHz of 12.8, 8.1 and 4.0 %. The model
+now uses 0.2 (5.5 dB of dielectric loss at 1 GHz). The first and second post
+cursors of the pulse moved from 78.3 and 30.9 mV to 83.3 and 31.0 mV. The
+delay at 50 MHz only fell from 1.48 to 1.41 ns, because the dielectric's own
+dispersion adds delay at low frequency as the skin term did.
+
+The old pulse check compared only the peak. Compared at cursors -1 to +40,
+the ladder with the dielectric lumped every four sections was 1.4 mV off the
+FFT pulse on its rising edge. The dielectric branches now carry 60 % of C at
+1 GHz, so they act as a coarse LC ladder of 5 mm sections. Hung at every
+second node they bring the error to 0.67 mV. A one-off deck with one
+``channel_dqs`` and two ``channel_dq`` for 25 ns at a 5 ps step then took
+20.4 CPU s, against 10.8 s with the previous netlist.
+
+The first coupled-line model in Python added the mutual capacitance to each
+line's own capacitance, although the netlist takes it out of the plain C. Its
+DQ pulse stood 6.5 mV above the SPICE pulse at cursor -1 while the DQS pulse
+agreed, and the mutual term now enters the admittance matrix off the diagonal
+only.
 
 Lane integration
 ----------------
@@ -196,7 +222,7 @@ A long run of ones settled 0.1 V above VDD at the transmitter and took more
 than 30 ns to reach VDD at the receiver. The skin term Rs sqrt(f) (1 + j)
 carried an internal inductance that grows without bound towards DC, and its
 lowest ladder cell had a time constant of 160 ns. The skin term now sets in at
-15 MHz, where the skin depth reaches half the copper thickness, and is a fixed
+15 MHz, where the skin depth equals the copper thickness, and is a fixed
 internal inductance of about 0.68 uH/m below it, so a step settles within about
 15 ns. Rs was raised to 0.02329 ohm/m per
 sqrt(Hz) to keep 9.0 dB at 1 GHz.

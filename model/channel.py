@@ -18,8 +18,9 @@ C = DELAY_PER_M / Z0
 L_TOTAL = Z0 * DELAY_PER_M
 
 # Dielectric, constant loss tangent between two corners (wideband Debye)
-# The loss tangent is far above a plain laminate on purpose. About half of the 9 dB sits
-# here instead of in the skin term, whose internal inductance raised Zc to 63 ohm at 100 MHz.
+# The loss tangent is ten times a plain laminate on purpose. It carries 5.5 of the 9 dB,
+# because a skin term carrying all of it raised Zc to 63 ohm at 100 MHz through its
+# internal inductance.
 TAN_DELTA = 0.2
 F_DIELECTRIC = (10e6, 100e9)
 
@@ -183,16 +184,17 @@ def coupled_line(f, length_mm):
     gamma = np.sqrt(eigenvalues)
     inverse = np.linalg.inv(vectors)
 
-    def function(values):
+    def of_zy(values):
         return vectors @ (values[:, :, None] * inverse)
 
-    def transposed(values):
+    # YZ is the transpose of ZY, because Z and Y are symmetric
+    def of_yz(values):
         return np.swapaxes(inverse, 1, 2) @ (values[:, :, None] * np.swapaxes(vectors, 1, 2))
 
-    a = function(np.cosh(gamma * length))
-    b = function(np.sinh(gamma * length) / gamma) @ z
-    c = transposed(np.sinh(gamma * length) / gamma) @ y
-    d = transposed(np.cosh(gamma * length))
+    a = of_zy(np.cosh(gamma * length))
+    b = of_zy(np.sinh(gamma * length) / gamma) @ z
+    c = of_yz(np.sinh(gamma * length) / gamma) @ y
+    d = of_yz(np.cosh(gamma * length))
     c_inverse = np.linalg.inv(c)
     impedance = np.block([[a @ c_inverse, a @ c_inverse @ d - b], [c_inverse, c_inverse @ d]])
     return skrf.Network(frequency=band, s=skrf.network.z2s(impedance, Z0), z0=Z0)
@@ -275,7 +277,7 @@ def cursor_errors(time, wave, reference_time, reference, main=None, first=-1, la
     instants = main + np.arange(first, last + 1) * bit
     for name, x in (("wave", time), ("reference", reference_time)):
         if instants[0] < x[0] or instants[-1] > x[-1]:
-            raise ValueError(f"{name} ends at {x[-1] * 1e9:.3g} ns, before cursor {last}")
+            raise ValueError(f"{name} from {x[0] * 1e9:.3g} to {x[-1] * 1e9:.3g} ns misses cursors {first} to {last}")
     return instants, np.interp(instants, time, wave) - np.interp(instants, reference_time, reference)
 
 
@@ -473,6 +475,10 @@ def plot(path):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+    # Store with a small palette to keep the committed plot small
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
 def main(argv=None):

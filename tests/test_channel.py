@@ -1,5 +1,6 @@
 # Channel model tests
 
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -200,14 +201,18 @@ wrdata pulse.txt v(drx) v(xrx)
 .end
 """
     (folder / "pulse.txt").unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck, folder, "pulse")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = np.loadtxt(folder / "pulse.txt", ndmin=2)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"\nngspice: two channel_dq for 25 ns at 5 ps, {cpu:.1f} CPU s")
 
     # Compare DQ and the crosstalk from both neighbours at cursors -1 to +40 of the DQ pulse
     t, dq = channel.dq_pulse_response(span=65.536e-9)
     _, fext = channel.fext_pulse_response(span=65.536e-9)
     main = t[dq.argmax()]
-    print(f"\nFFT: DQ peak {dq.max() * 1e3:.1f} mV at {main * 1e9:.3f} ns, FEXT {fext.min() * 1e3:.2f}"
+    print(f"FFT: DQ peak {dq.max() * 1e3:.1f} mV at {main * 1e9:.3f} ns, FEXT {fext.min() * 1e3:.2f}"
           f" to {fext.max() * 1e3:.2f} mV")
     for name, column, reference in (("DQ", 1, dq), ("FEXT", 3, fext)):
         instants, errors = channel.cursor_errors(table[:, 0], table[:, column], t, reference, main)

@@ -251,12 +251,12 @@ here.
      - -0.201 dB
      - within 0.02 dB of the model
      - SPICE netlist
-   * - DQ pulse peak, 500 ps bit of 1 V
-     - 304.2 mV at 1.828 ns
+   * - Pulse peak, 500 ps bit of 1 V, DQS and DQ
+     - 305.6 mV at 1.831 ns and 304.2 mV at 1.828 ns
      -
      - model
-   * - DQ pulse, SPICE against FFT, cursors -1 to +40
-     - at most 0.67 mV (cursor -1)
+   * - DQS and DQ pulses, SPICE against FFT, cursors -1 to +40
+     - at most 0.67 mV for each (cursor -1)
      - 1 mV
      - SPICE netlist and model
    * - Crosstalk pulse from both neighbours
@@ -275,12 +275,17 @@ here.
      - 216.7 mm
      -
      - model
+   * - CPU time, 25 ns transient of ``channel_dqs`` and two ``channel_dq``, 5 ps step
+     - 24.7 s
+     -
+     - SPICE netlist
 
 The SPICE pulse runs for 25 ns at a 5 ps step, and the cursors are placed
 every 500 ps from the peak of the FFT pulse. The worst error sits on the
 rising edge at cursor -1, where the pulse climbs about 1 mV/ps, so it is a
-timing error of under 1 ps. The DQS channel is compared in AC only, because
-its ladder is the DQ ladder without the coupling.
+timing error of under 1 ps. The crosstalk is compared at the cursors of the
+DQ pulse. The PRBS7 crosstalk is a superposition in the model, which the
+SPICE crosstalk pulse supports but does not replace.
 
 The failures met while the model was built are described in
 ``doc/design_notes.rst``.

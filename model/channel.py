@@ -97,7 +97,11 @@ def shunt_admittance(f):
 
 
 def check_length(length_mm):
-    if not np.isfinite(length_mm) or length_mm <= 0:
+    try:
+        value = float(length_mm)
+    except (TypeError, ValueError):
+        raise ValueError(f"trace length must be a number of mm, got {length_mm!r}") from None
+    if not np.isfinite(value) or value <= 0:
         raise ValueError(f"trace length must be positive, got {length_mm} mm")
 
 
@@ -144,6 +148,7 @@ def network(f, length_mm=LENGTH_MM):
     return trace(f, length_mm) ** connector(f)
 
 
+# S21 of trace and connector for a reach curve over length_mm
 def s21(f, length_mm=LENGTH_MM):
     return network(f, length_mm).s[:, 1, 0]
 
@@ -153,7 +158,8 @@ def loss_db(length_mm=LENGTH_MM, f=F_REF):
 
 
 # Trace length in mm for a given loss at 1 GHz, connector included
-# A 13 dB channel takes length_for_loss(13.0), about 217 mm.
+# A 13 dB channel takes length_for_loss(13.0), about 217 mm, passed as length_mm to s21,
+# fext and the pulse responses. The coupled stretch stays the last 50 mm at every length.
 def length_for_loss(target_db, f=F_REF):
     if not loss_db(1.0, f) < target_db < loss_db(2000.0, f):
         raise ValueError(f"no trace length between 1 and 2000 mm loses {target_db} dB")
@@ -223,6 +229,7 @@ def coupled_network(f, length_mm=LENGTH_MM):
 
 
 # Far-end crosstalk on DQ from both neighbours driven by the same source
+# Take coupled_network(f, length_mm).s[:, 3, 1] for one neighbour alone.
 def fext(f, length_mm=LENGTH_MM):
     s = coupled_network(f, length_mm).s
     return s[:, 3, 1] + s[:, 3, 2]
@@ -248,16 +255,17 @@ def bit_response(transfer, bits=(1,), bit=BIT, edge=EDGE, start=0.5e-9, step=TIM
     return t, np.fft.irfft(np.fft.rfft(source) * transfer(f) / 2, len(t))
 
 
-def pulse_response(length_mm=LENGTH_MM, **options):
-    return bit_response(lambda f: s21(f, length_mm), **options)
+# One bit through the DQS channel, DQ with quiet neighbours, and from both neighbours to DQ
+def pulse_response(length_mm=LENGTH_MM, bit=BIT, edge=EDGE, start=0.5e-9, step=TIME_STEP, span=SPAN):
+    return bit_response(lambda f: s21(f, length_mm), (1,), bit, edge, start, step, span)
 
 
-def dq_pulse_response(length_mm=LENGTH_MM, **options):
-    return bit_response(lambda f: coupled_network(f, length_mm).s[:, 3, 0], **options)
+def dq_pulse_response(length_mm=LENGTH_MM, bit=BIT, edge=EDGE, start=0.5e-9, step=TIME_STEP, span=SPAN):
+    return bit_response(lambda f: coupled_network(f, length_mm).s[:, 3, 0], (1,), bit, edge, start, step, span)
 
 
-def fext_pulse_response(length_mm=LENGTH_MM, **options):
-    return bit_response(lambda f: fext(f, length_mm), **options)
+def fext_pulse_response(length_mm=LENGTH_MM, bit=BIT, edge=EDGE, start=0.5e-9, step=TIME_STEP, span=SPAN):
+    return bit_response(lambda f: fext(f, length_mm), (1,), bit, edge, start, step, span)
 
 
 # Difference of a wave from a reference at cursors first to last, main cursor at the reference peak

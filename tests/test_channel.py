@@ -183,7 +183,11 @@ Xd dtx drx dtxa drxa dtxb drxb channel_dq
 def test_spice_pulse_matches_fft_over_41_cursors():
     folder = BUILD / "pulse"
     source = "PWL(0 0 0.5n 0 0.53n 1 1n 1 1.03n 0)"
-    deck = "* channel pulse response against the FFT\n" + write_netlist(folder) + f"""
+    deck = "* channel pulse responses against the FFT\n" + write_netlist(folder) + f"""
+Vs ins 0 {source}
+Rs ins stx 48
+Xs stx srx channel_dqs
+Rl srx 0 48
 Vd ind 0 {source}
 Rd ind dtx 48
 Xd dtx drx dtxa drxa dtxb drxb channel_dq
@@ -196,7 +200,7 @@ Xx xtx xrx xtxa xrxa xtxb xrxb channel_dq
 .tran 5p 25n
 .control
 run
-wrdata pulse.txt v(drx) v(xrx)
+wrdata pulse.txt v(srx) v(drx) v(xrx)
 .endc
 .end
 """
@@ -205,16 +209,23 @@ wrdata pulse.txt v(drx) v(xrx)
     spice.run(deck, folder, "pulse")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = np.loadtxt(folder / "pulse.txt", ndmin=2)
+    assert table.shape[1] == 6 and np.array_equal(table[:, 0], table[:, 4])
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"\nngspice: two channel_dq for 25 ns at 5 ps, {cpu:.1f} CPU s")
+    print(f"\nngspice: channel_dqs and two channel_dq for 25 ns at 5 ps, {cpu:.1f} CPU s")
 
-    # Compare DQ and the crosstalk from both neighbours at cursors -1 to +40 of the DQ pulse
-    t, dq = channel.dq_pulse_response(span=65.536e-9)
-    _, fext = channel.fext_pulse_response(span=65.536e-9)
-    main = t[dq.argmax()]
-    print(f"FFT: DQ peak {dq.max() * 1e3:.1f} mV at {main * 1e9:.3f} ns, FEXT {fext.min() * 1e3:.2f}"
-          f" to {fext.max() * 1e3:.2f} mV")
-    for name, column, reference in (("DQ", 1, dq), ("FEXT", 3, fext)):
+    # Take every FFT pulse from one evaluation of the coupled lines
+    span = 65.536e-9
+    f = np.fft.rfftfreq(int(round(span / channel.TIME_STEP)), channel.TIME_STEP)
+    coupled = channel.coupled_network(f).s
+    t, dqs = channel.pulse_response(span=span)
+    _, dq = channel.bit_response(lambda _: coupled[:, 3, 0], span=span)
+    _, fext = channel.bit_response(lambda _: coupled[:, 3, 1] + coupled[:, 3, 2], span=span)
+    print(f"FFT: DQS peak {dqs.max() * 1e3:.1f} mV at {t[dqs.argmax()] * 1e9:.3f} ns,"
+          f" DQ peak {dq.max() * 1e3:.1f} mV at {t[dq.argmax()] * 1e9:.3f} ns,"
+          f" FEXT {fext.min() * 1e3:.2f} to {fext.max() * 1e3:.2f} mV")
+
+    # Compare at cursors -1 to +40, the crosstalk at the DQ pulse's cursors
+    for name, column, reference, main in (("DQS", 1, dqs, None), ("DQ", 3, dq, None), ("FEXT", 5, fext, t[dq.argmax()])):
         instants, errors = channel.cursor_errors(table[:, 0], table[:, column], t, reference, main)
         worst = abs(errors).argmax()
         print(f"{name}: SPICE against FFT, worst {errors[worst] * 1e3:+.3f} mV at cursor {worst - 1}"

@@ -284,8 +284,8 @@ The SPICE pulse runs for 25 ns at a 5 ps step, and the cursors are placed
 every 500 ps from the peak of the FFT pulse. The worst error sits on the
 rising edge at cursor -1, where the pulse climbs about 1 mV/ps, so it is a
 timing error of under 1 ps. The crosstalk is compared at the cursors of the
-DQ pulse. The PRBS7 crosstalk is a superposition in the model, which the
-SPICE crosstalk pulse supports but does not replace.
+DQ pulse. The PRBS7 crosstalk is computed in the model only, from the same
+crosstalk transfer that the SPICE pulse matches.
 
 The failures met while the model was built are described in
 ``doc/design_notes.rst``.

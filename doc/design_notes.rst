@@ -180,10 +180,10 @@ With almost all of the 9 dB in the skin term, the model's Zc was 63 - j12 ohm
 at 100 MHz and the delay 1.35 ns, so each 48 ohm end reflected about 17 %
 inside the PRBS7 band. The skin term carries an internal reactance equal to
 its resistance, which at low frequency outweighs the external inductance.
-Loss tangents of 0.1, 0.15 and 0.2, with Rs refitted to keep 9.0 dB at 1 GHz,
-gave a worst reflection from 50 MHz to 2 GHz of 12.8, 8.1 and 4.0 %. The model
-now uses 0.2 (5.5 dB of dielectric loss at 1 GHz). The first and second post
-cursors of the pulse moved from 78.3 and 30.9 mV to 83.3 and 31.0 mV. The
+In a sweep of the model, loss tangents of 0.1, 0.15 and 0.2, with Rs refitted
+to keep 9.0 dB at 1 GHz, gave a worst reflection from 50 MHz to 2 GHz of 12.8,
+8.1 and 4.0 %. The model now uses 0.2 (5.5 dB of dielectric loss at 1 GHz).
+The first and second post cursors of the pulse moved from 78.3 and 30.9 mV to 83.3 and 31.0 mV. The
 delay at 50 MHz only fell from 1.48 to 1.41 ns, because the dielectric's own
 dispersion adds delay at low frequency as the skin term did.
 

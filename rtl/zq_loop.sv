@@ -1,0 +1,186 @@
+// ZQ calibration loop
+
+module zq_loop #(
+  parameter int SAMPLES = 8,
+  parameter int SETTLE  = 4
+) (
+  input  logic       clk, rst_n, start,
+  input  logic       zq_cmp,
+  output logic       zq_clk, zq_swap, zq_step,
+  output logic [5:0] pu_code, pd_code,
+  output logic       busy, done, fail,
+  output logic [1:0] cause
+);
+
+  localparam int VOTE_BITS   = $clog2(SAMPLES + 1);
+  localparam int SETTLE_BITS = $clog2(SETTLE + 1);
+  localparam logic [5:0] MID_CODE = 6'd32;
+
+  typedef enum logic [2:0] {IDLE, SETTLING, STROBE, RELEASE, LAST, DECIDE} state_t;
+
+  state_t                 state;
+  logic                   start_q;
+  logic [5:0]             found;      // bits decided so far
+  logic [5:0]             trial;      // code under test
+  logic [2:0]             position;   // bit under test
+  logic [5:0]             straight;   // trip code with straight inputs
+  logic [VOTE_BITS-1:0]   sent, votes;
+  logic [SETTLE_BITS-1:0] wait_count;
+  logic                   sampled;
+
+  // Undo the swap, then turn the compare into "code must go up"
+  logic corrected, raise;
+  assign corrected = sampled ^ zq_swap;
+  assign raise     = zq_step ? corrected : ~corrected;
+
+  logic [VOTE_BITS-1:0] votes_next;
+  assign votes_next = votes + VOTE_BITS'(raise);
+
+  logic majority;
+  assign majority = (2 * int'(votes) > SAMPLES);
+
+  logic [5:0] trip;
+  assign trip = majority ? trial : found;
+
+  logic [6:0] total;
+  logic [5:0] mean;
+  assign total = 7'(straight) + 7'(trip) + 7'd1;
+  assign mean  = total[6:1];
+
+  logic rails;
+  assign rails = (trip == 6'd0) || (trip == 6'd63);
+
+  // Drive the code under test onto the side being calibrated
+  task automatic apply(input logic [5:0] code);
+    trial <= code;
+    if (zq_step) pd_code <= code;
+    else         pu_code <= code;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= IDLE;
+      start_q    <= 1'b0;
+      zq_clk     <= 1'b0;
+      zq_swap    <= 1'b0;
+      zq_step    <= 1'b0;
+      pu_code    <= MID_CODE;
+      pd_code    <= MID_CODE;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      cause      <= 2'd0;
+      found      <= 6'd0;
+      trial      <= MID_CODE;
+      position   <= 3'd5;
+      straight   <= 6'd0;
+      sent       <= '0;
+      votes      <= '0;
+      wait_count <= '0;
+      sampled    <= 1'b0;
+    end else begin
+      start_q <= start;
+
+      case (state)
+        IDLE: begin
+          zq_clk <= 1'b0;
+          if (start && !start_q) begin
+            busy       <= 1'b1;
+            done       <= 1'b0;
+            fail       <= 1'b0;
+            cause      <= 2'd0;
+            zq_step    <= 1'b0;
+            zq_swap    <= 1'b0;
+            found      <= 6'd0;
+            position   <= 3'd5;
+            trial      <= MID_CODE;
+            pu_code    <= MID_CODE;
+            pd_code    <= MID_CODE;
+            wait_count <= '0;
+            state      <= SETTLING;
+          end
+        end
+
+        // Let the replica node and the reference settle after a change
+        SETTLING: begin
+          if (int'(wait_count) >= SETTLE - 1) begin
+            sent  <= '0;
+            votes <= '0;
+            state <= STROBE;
+          end else begin
+            wait_count <= wait_count + 1'b1;
+          end
+        end
+
+        // Strobe once, counting the decision of the strobe before
+        STROBE: begin
+          zq_clk <= 1'b1;
+          if (sent != '0) votes <= votes_next;
+          state <= RELEASE;
+        end
+
+        // The slicer has resolved a cycle after its strobe, so the decision is sampled here
+        RELEASE: begin
+          zq_clk  <= 1'b0;
+          sampled <= zq_cmp;
+          sent    <= sent + 1'b1;
+          state   <= (int'(sent) == SAMPLES - 1) ? LAST : STROBE;
+        end
+
+        LAST: begin
+          votes <= votes_next;
+          state <= DECIDE;
+        end
+
+        DECIDE: begin
+          wait_count <= '0;
+          state      <= SETTLING;
+
+          // Step to the next bit of the search
+          if (position != 3'd0) begin
+            found    <= trip;
+            position <= position - 1'b1;
+            apply(trip | (6'd1 << (position - 1'b1)));
+
+          // A trip code at either end is out of range
+          end else if (rails) begin
+            busy  <= 1'b0;
+            fail  <= 1'b1;
+            cause <= zq_step ? 2'd2 : 2'd1;
+            if (zq_step) pd_code <= trip;
+            else         pu_code <= trip;
+            state <= IDLE;
+
+          // Search again with the slicer inputs exchanged
+          end else if (!zq_swap) begin
+            straight <= trip;
+            zq_swap  <= 1'b1;
+            found    <= 6'd0;
+            position <= 3'd5;
+            apply(MID_CODE);
+
+          // Keep the mean of both trip codes, then move to the pull-down
+          end else if (!zq_step) begin
+            pu_code  <= mean;
+            zq_step  <= 1'b1;
+            zq_swap  <= 1'b0;
+            found    <= 6'd0;
+            position <= 3'd5;
+            trial    <= MID_CODE;
+            pd_code  <= MID_CODE;
+
+          end else begin
+            pd_code <= mean;
+            zq_swap <= 1'b0;
+            busy    <= 1'b0;
+            done    <= 1'b1;
+            state   <= IDLE;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

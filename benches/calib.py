@@ -232,13 +232,15 @@ def driver_impedance(corner, folder, pu_code, pd_code):
 
 # data slicer offset
 
-def slicer_deck(corner):
+def slicer_deck(corner, shift=0.0):
+    """Trip search deck; shift (V) is a known offset in series with inp, for testing the search."""
     vdd = spice.vdd(corner)
     common = SLICER_COMMON * vdd
     period = 4e-9
     lines = [f"* data slicer trip search, {corner}", spice.header(corner), spice.cells_include(ROOT),
              f"vdd vdd 0 {vdd}", "vss vss 0 0",
-             f"vinp inp_src 0 {common}", f"rinp inp_src inp {SLICER_SOURCE_OHM:g}",
+             f"vinp inp_src 0 {common}", f"rinp inp_src inp_shift {SLICER_SOURCE_OHM:g}",
+             f"vshift inp_shift inp {shift:g}",
              f"vinn inn_src 0 {common}", f"rinn inn_src inn {SLICER_SOURCE_OHM:g}",
              f"vclk clk_src 0 pulse(0 {vdd} 0.5n 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
              f"rclk clk_src clk {CLOCK_OHM:g}",
@@ -269,10 +271,10 @@ def slicer_deck(corner):
     return "\n".join(lines)
 
 
-def slicer_offset(corner, folder):
+def slicer_offset(corner, folder, shift=0.0):
     say(f"slicer: trip search at a common mode of {SLICER_COMMON:g} VDD, {SLICER_ITERATIONS} steps "
         f"over +-{SLICER_RANGE * 1e3:g} mV")
-    log = spice.run(slicer_deck(corner), folder, "slicer")
+    log = spice.run(slicer_deck(corner, shift), folder, "slicer")
     values = driver.parse_series(log, ["offset_mv", "trips", "low", "high"])
     if any(series.size != 1 for series in values.values()):
         raise RuntimeError("slicer: the trip search printed no result")

@@ -56,8 +56,9 @@ def compile_logic(folder):
     """Build the Icarus image of rtl/zq_loop.sv that d_cosim loads."""
     folder.mkdir(parents=True, exist_ok=True)
 
-    # d_cosim counts time in the module's own unit, so the image needs a timescale
-    (folder / "timescale.v").write_text("`timescale 1ns/1ps\n")
+    # d_cosim counts time in the image's own unit, so it needs a timescale. A whole nanosecond of
+    # precision keeps the shim from reporting an error each time ngspice steps back after a rejected step.
+    (folder / "timescale.v").write_text("`timescale 1ns/1ns\n")
     image = folder / "zq_loop.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "zq_loop", "-o", str(image), str(folder / "timescale.v"),
                     str(ROOT / "rtl" / "zq_loop.sv")], check=True)

@@ -231,3 +231,29 @@ The ss lane under ``signoff run`` stopped with "time must increase strictly".
 ngspice wrote one time point twice at a breakpoint, at 7 significant digits.
 The bench now writes 12 digits and drops an exactly repeated point, and it
 still refuses time that runs backwards.
+
+ZQ calibration
+--------------
+
+The figures in this group come from schematic runs of the calib bench
+(``benches/calib.py``), which runs ``rtl/zq_loop.sv`` under Icarus inside
+ngspice through d_cosim.
+
+The first d_cosim runs left every output of the loop at 0, even the codes
+that leave reset at 32, and ngspice printed no error. Its log only warned
+that the co-simulator had 0 inputs and 0 outputs. The Icarus image had no
+timescale, so the shim found no ports on it. The bench now compiles a one-line
+timescale file ahead of the RTL.
+
+The first whole calib run took 3 minutes against its 1 CPU minute, with
+about 99,000 time points in 4.6 us. The transient's print step of 50 ps also
+capped ngspice's largest step at 50 ps. A print step of 1 ns and a maximum
+step of 2 ns brought the whole bench to 44 to 50 CPU seconds at tt, ss and ff,
+with the same codes.
+
+At the crossed corner ss_cold the ZQ run failed with 19 errors "time reversal
+in Icarus Shim VPI". ngspice had stepped back after a rejected step by less
+than a nanosecond, and the shim reports any step back longer than its time
+unit, which was 1 ps. The image is now compiled at 1 ns precision (the word
+clock period is 8 ns), and ss_cold then ran clean with codes 40 and 33 and
+48.56 and 49.17 ohm.

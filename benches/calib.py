@@ -34,6 +34,7 @@ SLICER_RANGE = 0.040
 SLICER_ITERATIONS = 12
 SLICER_DECIDE = 1.6e-9
 
+# d_cosim passes each vector most significant bit first
 OUTPUTS = (["zq_clk", "zq_swap", "zq_step"] + [f"pu{bit}" for bit in reversed(range(BITS))]
            + [f"pd{bit}" for bit in reversed(range(BITS))] + ["busy", "done", "fail", "cause1", "cause0"])
 CAUSES = {0: "none", 1: "pull-up code rails", 2: "pull-down code rails"}
@@ -43,6 +44,15 @@ def say(text):
     print(text, flush=True)
 
 
+def simulate(deck, folder, name):
+    """Run a deck under KLU, and again with the default solver if KLU fails."""
+    try:
+        return spice.run(deck, folder, name)
+    except RuntimeError as error:
+        say(f"  KLU failed ({error}), running again with the default solver")
+        return spice.run(deck.replace("option klu", "option sparse"), folder, name)
+
+
 def rzq_ohm(corner):
     given = os.environ.get("SIGNOFF_RZQ_OHM")
     if given:
@@ -50,7 +60,7 @@ def rzq_ohm(corner):
     return (spice.CORNERS.get(corner) or spice.CROSSED[corner])["rzq_ohm"]
 
 
-# ZQ loop: the RTL under Icarus inside ngspice, on zqcal
+# ZQ loop on zqcal
 
 def compile_logic(folder):
     """Build the Icarus image of rtl/zq_loop.sv that d_cosim loads."""
@@ -165,7 +175,7 @@ def run_loop(corner, folder):
     image = compile_logic(folder)
     text, saves = zq_deck(corner, image)
     say(f"zq loop: {STOP * 1e6:.1f} us transient of zqcal with the logic in the loop")
-    spice.run(text, folder, "zq")
+    simulate(text, folder, "zq")
     table = read_table(folder / "zq.txt", saves)
 
     end = -1
@@ -186,7 +196,7 @@ def run_loop(corner, folder):
     return {"done": bool(done), "fail": bool(fail), "cause": cause, "pu": pu_code, "pd": pd_code, "searches": groups}
 
 
-# driver impedance at the codes found
+# driver impedance at the found codes
 
 def impedance_deck(corner, pu_code, pd_code):
     vdd = spice.vdd(corner)
@@ -220,7 +230,7 @@ def impedance_deck(corner, pu_code, pd_code):
 def driver_impedance(corner, folder, pu_code, pd_code):
     vdd = spice.vdd(corner)
     say(f"impedance: drvout unit 0 at codes {pu_code} / {pd_code}, pad at VDD/2, EQ off")
-    log = spice.run(impedance_deck(corner, pu_code, pd_code), folder, "impedance")
+    log = simulate(impedance_deck(corner, pu_code, pd_code), folder, "impedance")
     values = driver.parse_series(log, ["up_pad", "up_current", "down_pad", "down_current"])
     if any(series.size != 1 for series in values.values()):
         raise RuntimeError(f"impedance: expected one value each, got {[s.size for s in values.values()]}")
@@ -275,7 +285,7 @@ def slicer_deck(corner, shift=0.0):
 def slicer_offset(corner, folder, shift=0.0):
     say(f"slicer: trip search at a common mode of {SLICER_COMMON:g} VDD, {SLICER_ITERATIONS} steps "
         f"over +-{SLICER_RANGE * 1e3:g} mV")
-    log = spice.run(slicer_deck(corner, shift), folder, "slicer")
+    log = simulate(slicer_deck(corner, shift), folder, "slicer")
     values = driver.parse_series(log, ["offset_mv", "trips", "low", "high"])
     if any(series.size != 1 for series in values.values()):
         raise RuntimeError("slicer: the trip search printed no result")

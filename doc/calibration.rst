@@ -53,9 +53,11 @@ transistor of the replica is the slice's transistor at 1.6 times its width
 and the same length. Every poly resistor of the slice becomes eight parallel
 strings of five identical copies (``m=8`` on each of five in series), which
 gives exactly a fifth of the unit's conductance, heads included, at every
-corner. At the trip point each replica device carries a fifth of the unit's
-current at the same voltage, so the replica sits at the unit's bias point
-when it matches 240 ohm. The test ``tests/test_calib.py`` compares the
+corner. When the replica matches 240 ohm, each of its transistors carries a
+fifth of the unit's current at the same voltage, so the replica sits at the
+unit's bias point. Each resistor copy in a string sees a fifth of the slice
+resistor's voltage, which matters only as far as the kit models a voltage
+coefficient. The test ``tests/test_calib.py`` compares the
 replica with drvout_slice1 device by device, so a resized drvout leg fails
 the tests until the replica follows it.
 
@@ -64,8 +66,8 @@ pull-up and a pull-down face each other on an internal node (mid) during
 step 1. Each half is switched by its data switch, which is held on in the
 step that uses it and off in the other, so the block draws about 3.75 mA
 from one pair at a time while calibrating. The code inputs are buffered
-inside: pu is inverted for the PMOS code switches, and pd passes through two
-inverters.
+inside zqcal. pu is inverted for the PMOS code switches, and pd passes
+through two inverters.
 
 Reference and compare
 ---------------------
@@ -132,8 +134,8 @@ the rows zq_pullup, zq_pulldown, their mismatch rows and slicer_offset_sigma.
 #. A trip search of twelve bisection steps over +-40 mV, at a common mode of
    0.75 VDD, gives the data slicer's input-referred offset.
 
-You run it at one corner with ``python3 benches/calib.py --corner tt``; the
-crossed corners of ``model/spice.py`` are accepted too. Runs go to
+You run it at one corner with ``python3 benches/calib.py --corner tt``, and
+the crossed corners of ``model/spice.py`` are accepted too. Runs go to
 ``build/calib/CORNER``. Under sign-off, use
 ``signoff sim signoff/eisq.toml calib --corner tt -j 1`` and add
 ``--samples N`` for the mismatch rows. The bench exits non-zero when a
@@ -176,9 +178,9 @@ The mismatch rows come from ``signoff sim signoff/eisq.toml calib --corner tt
 -j 1 --samples 8``. signoff writes each sample's seed and the kit's mismatch
 switch into the header, so every device of zqcal, drvout and the slicers has
 its own draw in each sample. The straight and swapped trip codes differ by up
-to four codes, which is the spare slicer's offset (about 13 mV at the
-worst sample) seen through a node slope of about 6.6 mV a code. The mean
-code lands within one step of the nominal code 26 in every sample.
+to four codes, which is twice the spare slicer's offset at a node slope of
+roughly 7 mV a code. The final codes still move between 25 and 28, because
+the replica's own mismatch against drvout is not cancelled by the swap.
 
 ======  ===============  ===============  ========  =====================  ===========
 Sample  Pull-up trips    Pull-down trips  Codes     Impedance PU / PD      Slicer

@@ -27,6 +27,7 @@ MAX_STEP = 2e-9
 LOGIC_EDGE = 100e-12
 CODE_OHM = 1000.0
 CLOCK_OHM = 100.0
+TARGET_OHM = 48.0
 
 SLICER_SOURCE_OHM = 100.0
 SLICER_COMMON = 0.75
@@ -324,6 +325,8 @@ def main(argv=None):
     pullup, pulldown = driver_impedance(args.corner, folder / "impedance", loop["pu"], loop["pd"])
     print(f"zq_pullup_ohm = {pullup:.3f}")
     print(f"zq_pulldown_ohm = {pulldown:.3f}")
+    print(f"zq_pullup_error_pct = {100 * (pullup / TARGET_OHM - 1):.3f}")
+    print(f"zq_pulldown_error_pct = {100 * (pulldown / TARGET_OHM - 1):.3f}")
 
     # data slicer
     print(f"slicer_offset_mv = {slicer_offset(args.corner, folder / 'slicer'):.3f}")

@@ -40,27 +40,27 @@ xupmid pub0 pub1 pub2 pub3 pub4 pub5 stepb mid vdd vss zqcal_pullup
 xdownmid pdr0 pdr1 pdr2 pdr3 pdr4 pdr5 stepr mid vdd vss zqcal_pulldown
 
 * VDD/2 reference
-xrreftop ref vdd vss sky130_fd_pr__res_high_po w=1.41 l=30 $ 7 kohm a side: 130 uA, wide and long for matching, because a ratio error goes straight into the code
+xrreftop ref vdd vss sky130_fd_pr__res_high_po w=1.41 l=30 $ about 7.2 kohm a side and 125 uA, wide and long for matching because a ratio error goes straight into the code
 xrrefbot ref vss vss sky130_fd_pr__res_high_po w=1.41 l=30 $ matched to xrreftop
-xcreftop ref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF a side: slicer kickback settles in about 1.5 ns, well inside a compare
+xcreftop ref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF a side, so slicer kickback settles in about 1.5 ns, well inside a compare
 xcrefbot ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcreftop, so supply steps move ref by half
 
-* node select: zq in the pull-up step, mid in the pull-down step
+* node select, zq in the pull-up step and mid in the pull-down step
 xselzqn zq stepb node vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC, only the slicer's kickback
 xselzqp zq stepr node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS, both conduct at VDD/2
 xselmidn mid stepr node vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xselzqn
 xselmidp mid stepb node vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xselzqp
-xselrefn ref vdd refsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on: gives ref the same switch and load as the node
+xselrefn ref vdd refsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, so ref sees the same switch and load as the node
 xselrefp ref vss refsel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matched to xselzqp
 
 * input swap
-xswnpn node swapb inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ straight: node to inp, no DC
+xswnpn node swapb inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ node to inp when straight, carries no DC
 xswnpp node swapr inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
-xswrnn refsel swapb inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ straight: ref to inn
+xswrnn refsel swapb inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ref to inn when straight
 xswrnp refsel swapr inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
-xswrpn refsel swapr inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swapped: ref to inp
+xswrpn refsel swapr inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ref to inp when swapped
 xswrpp refsel swapb inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
-xswnnn node swapr inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ swapped: node to inn
+xswnnn node swapr inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ node to inn when swapped
 xswnnp node swapb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * spare slicer, the data slicer's own cell
@@ -185,7 +185,7 @@ xrn5e rn5_4 out vss sky130_fd_pr__res_high_po w=1.41 l=1.255 m=8 mult=8 $ weight
 
 * helpers
 .subckt zqcal_inv in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: static code and control nets
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, for static code and control nets
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 .ends zqcal_inv
 

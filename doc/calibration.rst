@@ -72,7 +72,7 @@ through two inverters.
 Reference and compare
 ---------------------
 
-Two res_high_po resistors of 1.41 um by 30 um (about 7 kohm each) split the
+Two res_high_po resistors of 1.41 um by 30 um (about 7.2 kohm each at tt) split the
 supply, and two 10 um by 10 um MIM capacitors, one to each rail, hold the
 tap. The node under test (zq in step 0, mid in step 1) and the reference pass
 through equal transmission gates, then through the swap switches, to the
@@ -147,12 +147,26 @@ the loop ends in fail.
 Figure                                   Meaning
 =======================================  ===============================================
 zq_pullup_ohm, zq_pulldown_ohm           Unit impedance at VDD/2 at the final codes
+zq_pullup_error_pct, zq_pulldown_...     The same against 48 ohm, in percent
 zq_pullup_code, zq_pulldown_code         Final codes from the loop
 zq_SIDE_straight_code, _swapped_code     Trip codes of each search
 zq_fail, zq_cause                        The loop's fail flag and cause
 slicer_offset_mv                         Data slicer offset, positive when inp must be
                                          higher than inn to trip
 =======================================  ===============================================
+
+The rows on these figures are listed below. Each of the first three lines
+also has a mismatch row over eight samples at tt.
+
+===========================================  =====================================  =======================
+Rows                                         Limit                                  Source
+===========================================  =====================================  =======================
+zq_pullup, zq_pulldown                       43.2 to 52.8 ohm                       specification
+zq_trained_pullup_code, ..._pulldown_code    3 to 60                                budget of the plan
+zq_pullup_accuracy, zq_pulldown_accuracy     within 3.5 % of 48 ohm (one step of    budget of the plan
+                                             2.5 % plus RZQ's 1 %)
+slicer_offset_sigma                          printed only (stretch)                 specification
+===========================================  =====================================  =======================
 
 Results
 -------

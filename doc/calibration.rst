@@ -210,9 +210,25 @@ Sample  Pull-up trips    Pull-down trips  Codes     Impedance PU / PD      Slice
 8       28 / 26          24 / 26          27 / 25   47.93 / 49.34          -3.45
 ======  ===============  ===============  ========  =====================  ===========
 
-Over the eight samples the pull-up spans 47.36 to 49.54 ohm and the pull-down
-47.63 to 49.38 ohm. The data slicer's offset has a sigma of 8.05 mV, inside
-the plan's 10 mV, and the row slicer_offset_sigma is a stretch row.
+Over the eight samples at tt the pull-up spans 47.36 to 49.54 ohm and the
+pull-down 47.63 to 49.38 ohm, and the data slicer's offset has a sigma of
+8.05 mV, inside the plan's 10 mV. The same eight samples were also run at ss
+and ff with ``signoff sim signoff/eisq.toml calib --corner tt,ss,ff -j 1
+--samples 8``, which gave the spread below over all 24 samples.
+
+=======================================  ===========================  ===================
+Figure over 24 samples                   Range                        Limit
+=======================================  ===========================  ===================
+Pull-up impedance                        47.01 to 49.59 ohm           43.2 to 52.8 ohm
+Pull-down impedance                      47.40 to 49.38 ohm           43.2 to 52.8 ohm
+Pull-up against 48 ohm                   -2.07 to +3.31 %             within 3.5 %
+Pull-down against 48 ohm                 -1.26 to +2.87 %             within 3.5 %
+Trained codes                            15 to 45                     3 to 60
+Data slicer offset sigma (per corner)    7.95 to 8.10 mV              10 mV (plan)
+=======================================  ===========================  ===================
+
+The pull-up accuracy keeps only 0.19 % of margin at ss sample 3, where the
+replica's own mismatch adds to the half step of rounding.
 
 The crossed corners were run once outside sign-off with
 ``python3 benches/calib.py --corner C``, with RZQ at 242.4 ohm on the slow

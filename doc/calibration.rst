@@ -147,7 +147,8 @@ the loop ends in fail.
 Figure                                   Meaning
 =======================================  ===============================================
 zq_pullup_ohm, zq_pulldown_ohm           Unit impedance at VDD/2 at the final codes
-zq_pullup_error_pct, zq_pulldown_...     The same against 48 ohm, in percent
+zq_pullup_error_pct                      Pull-up impedance against 48 ohm, in percent
+zq_pulldown_error_pct                    Pull-down impedance against 48 ohm, in percent
 zq_pullup_code, zq_pulldown_code         Final codes from the loop
 zq_SIDE_straight_code, _swapped_code     Trip codes of each search
 zq_fail, zq_cause                        The loop's fail flag and cause

@@ -65,7 +65,7 @@ xnbase rnbase gn vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 nf=4 ad=0.725 as=1
 xrnbase rnbase pad vss sky130_fd_pr__res_high_po w=1.41 l=0.696 $ rest of the base leg, length set on the kit model at tt
 xncode0 cn0 pd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weight 1: 0.33 um a step, held at the minimum width
 xndata0 rn0 gn cn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weight 1: 0.18 um a step, about 15 % of the leg, held at the minimum width
-xrn0 rn0 pad vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.946 $ weight 1: 0.985 of a step at tt, in xhigh_po to keep the pad load small (it tracks the wide legs beside minimum-width NMOS)
+xrn0 rn0 pad vss sky130_fd_pr__res_high_po w=0.35 l=20.64 $ weight 1: 0.985 of a step at tt, high_po because xhigh_po admits a false operating point with the pad below ground
 xncode1 cn1 pd1 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 nf=1 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ weight 2: 0.33 um a step
 xndata1 rn1 gn cn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weight 2: 0.6 um, wider than its share, because a narrower NMOS leg loses 4 % on the wide legs at ss
 xrn1 rn1 pad vss sky130_fd_pr__res_high_po w=0.35 l=8.807 $ weight 2: 13056 ohm leg at tt, length set on the kit model
@@ -116,7 +116,7 @@ xnbase rnbase gn vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 nf=4 ad=0.725 as=1
 xrnbase rnbase pad vss sky130_fd_pr__res_high_po w=1.41 l=0.696 m=2 mult=2 $ rest of the base leg, length set on the kit model at tt
 xncode0 cn0 pd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ weight 1: 0.33 um a step, held at the minimum width
 xndata0 rn0 gn cn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ weight 1: 0.18 um a step, about 15 % of the leg, held at the minimum width
-xrn0 rn0 pad vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.946 m=2 mult=2 $ weight 1: 0.985 of a step at tt, in xhigh_po to keep the pad load small (it tracks the wide legs beside minimum-width NMOS)
+xrn0 rn0 pad vss sky130_fd_pr__res_high_po w=0.35 l=20.64 m=2 mult=2 $ weight 1: 0.985 of a step at tt, high_po because xhigh_po admits a false operating point with the pad below ground
 xncode1 cn1 pd1 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 nf=1 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 m=2 mult=2 $ weight 2: 0.33 um a step
 xndata1 rn1 gn cn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2 mult=2 $ weight 2: 0.6 um, wider than its share, because a narrower NMOS leg loses 4 % on the wide legs at ss
 xrn1 rn1 pad vss sky130_fd_pr__res_high_po w=0.35 l=8.807 m=2 mult=2 $ weight 2: 13056 ohm leg at tt, length set on the kit model
@@ -167,7 +167,7 @@ xnbase rnbase gn vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 nf=4 ad=0.725 as=1
 xrnbase rnbase pad vss sky130_fd_pr__res_high_po w=1.41 l=0.696 m=4 mult=4 $ rest of the base leg, length set on the kit model at tt
 xncode0 cn0 pd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ weight 1: 0.33 um a step, held at the minimum width
 xndata0 rn0 gn cn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ weight 1: 0.18 um a step, about 15 % of the leg, held at the minimum width
-xrn0 rn0 pad vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.946 m=4 mult=4 $ weight 1: 0.985 of a step at tt, in xhigh_po to keep the pad load small (it tracks the wide legs beside minimum-width NMOS)
+xrn0 rn0 pad vss sky130_fd_pr__res_high_po w=0.35 l=20.64 m=4 mult=4 $ weight 1: 0.985 of a step at tt, high_po because xhigh_po admits a false operating point with the pad below ground
 xncode1 cn1 pd1 vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 nf=1 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 m=4 mult=4 $ weight 2: 0.33 um a step
 xndata1 rn1 gn cn1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=4 mult=4 $ weight 2: 0.6 um, wider than its share, because a narrower NMOS leg loses 4 % on the wide legs at ss
 xrn1 rn1 pad vss sky130_fd_pr__res_high_po w=0.35 l=8.807 m=4 mult=4 $ weight 2: 13056 ohm leg at tt, length set on the kit model

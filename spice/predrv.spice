@@ -28,31 +28,32 @@ xwindowup slowup closing openup vdd vss predrv_nor2_double $ drives four NAND in
 xwindowdown slowdown closing opendown vdd vss predrv_nor2_double $ same as the pull-up side
 
 * phase taps on the pull-down opening edge
-* Each tap is a three-high stack gated by wa, its run flag and its phcode bit.
-xtap1_0 slowdown wa tap1_0_run vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ run 1, phcode bit 0, long gate: a step below what a minimum 0.15 um device gives
-xtap1_0_run tap1_0_run run1 tap1_0_code vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ twice the switch, so the switch sets the step
-xtap1_0_code tap1_0_code pc0 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ twice the switch, so the switch sets the step
-xtap2_0 slowdown wa tap2_0_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run 2, phcode bit 0, long gate: a step below what a minimum 0.15 um device gives
-xtap2_0_run tap2_0_run run2 tap2_0_code vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.38 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the switch, so the switch sets the step
-xtap2_0_code tap2_0_code pc0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.38 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the switch, so the switch sets the step
-xtap3_0 slowdown wa tap3_0_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run 3, phcode bit 0, long gate: a step below what a minimum 0.15 um device gives
-xtap3_0_run tap3_0_run run3 tap3_0_code vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.47 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the switch, so the switch sets the step
-xtap3_0_code tap3_0_code pc0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.47 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the switch, so the switch sets the step
-xtap4_0 slowdown wa tap4_0_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run 4, phcode bit 0, long gate: a step below what a minimum 0.15 um device gives
-xtap4_0_run tap4_0_run run4 tap4_0_code vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the switch, so the switch sets the step
-xtap4_0_code tap4_0_code pc0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the switch, so the switch sets the step
-xtap1_1 slowdown wa tap1_1_run vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ run 1, phcode bit 1, twice bit 0, long gate: a step below what a minimum 0.15 um device gives
-xtap1_1_run tap1_1_run run1 tap1_1_code vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ twice the switch, so the switch sets the step
-xtap1_1_code tap1_1_code pc1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ twice the switch, so the switch sets the step
-xtap2_1 slowdown wa tap2_1_run vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.38 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ run 2, phcode bit 1, twice bit 0, long gate: a step below what a minimum 0.15 um device gives
-xtap2_1_run tap2_1_run run2 tap2_1_code vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.38 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the switch, so the switch sets the step
-xtap2_1_code tap2_1_code pc1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.38 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the switch, so the switch sets the step
-xtap3_1 slowdown wa tap3_1_run vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.47 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ run 3, phcode bit 1, twice bit 0, long gate: a step below what a minimum 0.15 um device gives
-xtap3_1_run tap3_1_run run3 tap3_1_code vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.47 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the switch, so the switch sets the step
-xtap3_1_code tap3_1_code pc1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.47 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the switch, so the switch sets the step
-xtap4_1 slowdown wa tap4_1_run vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ run 4, phcode bit 1, twice bit 0, long gate: a step below what a minimum 0.15 um device gives
-xtap4_1_run tap4_1_run run4 tap4_1_code vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the switch, so the switch sets the step
-xtap4_1_code tap4_1_code pc1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the switch, so the switch sets the step
+* Each tap is a stack of wa, a phcode bit and a run flag, in that order from slowdown. The nodes
+* that join slowdown when wa rises then depend on the codes only, never on the data.
+xtap1_0 slowdown wa tap1_0_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its source joins slowdown at every wa edge
+xtap1_0_code tap1_0_code pc0 tap1_0_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its channel joins slowdown while the bit is set
+xtap1_0_run tap1_0_run run1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run 1, bit 0: long and weak, so that a single one moves its edge little
+xtap1_1 slowdown wa tap1_1_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its source joins slowdown at every wa edge
+xtap1_1_code tap1_1_code pc1 tap1_1_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its channel joins slowdown while the bit is set
+xtap1_1_run tap1_1_run run1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run 1, bit 1: half the length of bit 0 for twice the current, with a quarter of the gate area of a doubled device
+xtap2_0 slowdown wa tap2_0_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its source joins slowdown at every wa edge
+xtap2_0_code tap2_0_code pc0 tap2_0_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its channel joins slowdown while the bit is set
+xtap2_0_run tap2_0_run run2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run 2, bit 0
+xtap2_1 slowdown wa tap2_1_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its source joins slowdown at every wa edge
+xtap2_1_code tap2_1_code pc1 tap2_1_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its channel joins slowdown while the bit is set
+xtap2_1_run tap2_1_run run2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ run 2, bit 1: twice bit 0
+xtap3_0 slowdown wa tap3_0_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its source joins slowdown at every wa edge
+xtap3_0_code tap3_0_code pc0 tap3_0_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its channel joins slowdown while the bit is set
+xtap3_0_run tap3_0_run run3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run 3, bit 0
+xtap3_1 slowdown wa tap3_1_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its source joins slowdown at every wa edge
+xtap3_1_code tap3_1_code pc1 tap3_1_run vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size: its channel joins slowdown while the bit is set
+xtap3_1_run tap3_1_run run3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ run 3, bit 1: twice bit 0
+xtap4_0 slowdown wa tap4_0_code vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wider, so that it does not limit the run 4 step
+xtap4_0_code tap4_0_code pc0 tap4_0_run vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the wa device above it
+xtap4_0_run tap4_0_run run4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ run 4, bit 0: the widest step, because a step of drive buys less time as the drive grows
+xtap4_1 slowdown wa tap4_1_code vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wider, so that it does not limit the run 4 step
+xtap4_1_code tap4_1_code pc1 tap4_1_run vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the wa device above it
+xtap4_1_run tap4_1_run run4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ run 4, bit 1: twice bit 0
 
 * segment gate drivers, one copy per slice
 xgp0 openup d gp0 vdd vss predrv_up1 $ segment 0, one slice

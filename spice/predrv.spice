@@ -17,8 +17,8 @@ xdown3 up3 down3 vdd vss predrv_inv_min $ min size: static select
 
 * window edges
 * Both window edges are the slow falling edge of the same stage, so open and close track over the corners.
-xopenup wa slowup vdd vss predrv_slow_up $ NMOS 1.1 um: opening edge for the pull-up gates, slower than the pull-down side to match the shorter gate chain
-xopendown wa slowdown vdd vss predrv_slow_down $ NMOS 1.3 um: opening edge for the pull-down gates, sped up by the taps below
+xopenup wa slowup vdd vss predrv_slow_up $ NMOS 1.2 um: opening edge for the pull-up gates
+xopendown wa slowdown vdd vss predrv_slow_down $ NMOS 1.2 um: opening edge for the pull-down gates, sped up by the taps below
 xclosebar wb wbbar vdd vss predrv_inv_double $ drives the close stage, fan-out near 1 to keep its edge sharp
 xclose wbbar slowclose vdd vss predrv_slow_close $ NMOS 0.95 um: weaker than the opening stages, so the window closes late enough to overlap the next
 xclosing slowclose closing vdd vss predrv_inv_double $ fan-out 2 into the two window gates
@@ -55,6 +55,26 @@ xtap4_1 slowdown wa tap4_1_code vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2
 xtap4_1_code tap4_1_code pc1 tap4_1_run vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the wa device above it
 xtap4_1_run tap4_1_run run4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ run 4, bit 1: twice bit 0
 
+* tap load on the pull-up opening edge
+* Each tap's wa device and its code device, held off, are copied onto slowup, so both opening stages
+* carry the same load at phcode 0.
+xmatch1_0 slowup wa match1_0_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap1_0
+xmatch1_0_code match1_0_code vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap1_0_code with its bit clear
+xmatch1_1 slowup wa match1_1_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap1_1
+xmatch1_1_code match1_1_code vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap1_1_code with its bit clear
+xmatch2_0 slowup wa match2_0_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap2_0
+xmatch2_0_code match2_0_code vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap2_0_code with its bit clear
+xmatch2_1 slowup wa match2_1_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap2_1
+xmatch2_1_code match2_1_code vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap2_1_code with its bit clear
+xmatch3_0 slowup wa match3_0_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap3_0
+xmatch3_0_code match3_0_code vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap3_0_code with its bit clear
+xmatch3_1 slowup wa match3_1_code vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap3_1
+xmatch3_1_code match3_1_code vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xtap3_1_code with its bit clear
+xmatch4_0 slowup wa match4_0_code vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xtap4_0
+xmatch4_0_code match4_0_code vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xtap4_0_code with its bit clear
+xmatch4_1 slowup wa match4_1_code vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xtap4_1
+xmatch4_1_code match4_1_code vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xtap4_1_code with its bit clear
+
 * segment gate drivers, one copy per slice
 xgp0 openup d gp0 vdd vss predrv_up1 $ segment 0, one slice
 xgp1 openup up1 gp1 vdd vss predrv_up1 $ segment 1, one slice
@@ -73,14 +93,14 @@ cw_opendown opendown vss 6f $ wire estimate, runs to four segment drivers
 * window stage with a slow falling edge, pull-up opening edge
 .subckt predrv_slow_up a y vdd vss
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the node outside the window, not timed
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ weak on purpose: sets the base delay that the taps shorten
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak on purpose: sets the base delay, the same as the pull-down side
 xcap y vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 56 fF (mim_cap table): with the gate load about 70 fF
 .ends predrv_slow_up
 
 * window stage with a slow falling edge, pull-down opening edge
 .subckt predrv_slow_down a y vdd vss
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the node outside the window, not timed
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ weak on purpose: sets the base delay that the taps shorten
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the same as the pull-up side, so the two windows track over the corners
 xcap y vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 56 fF (mim_cap table): with the gate load about 70 fF
 .ends predrv_slow_down
 
@@ -133,12 +153,12 @@ xgatepa s1 open vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xgatepb s1 down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgatena s1 open mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 fF per input on the window net
 xgatenb mid down vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbuffer1p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ extra inversion: the pull-down gate is active high
-xbuffer1n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xbuffer2p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fan-out 2
-xbuffer2n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fan-out 2
+xbuffer1p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ extra inversion: the pull-down gate is active high
+xbuffer1n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 1.5 times min, with the next stage, to make up for the extra inversion
+xbuffer2p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ fan-out 1.6
+xbuffer2n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fan-out 1.6
 xoutp gn s3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fan-out 4.5 into 19.1 um of NMOS gate (34 fF with wire)
-xoutn gn s3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ half the PMOS
+xoutn gn s3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ weaker than half the PMOS, so the gate lets go as late as the pull-up gate
 .ends predrv_down1
 
 * pull-down gate driver, two slices
@@ -147,12 +167,12 @@ xgatepa s1 open vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.24
 xgatepb s1 down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgatena s1 open mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 fF per input on the window net
 xgatenb mid down vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbuffer1p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ extra inversion: the pull-down gate is active high
-xbuffer1n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xbuffer2p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 m=2 mult=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fan-out 2
-xbuffer2n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fan-out 2
+xbuffer1p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=2 mult=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ extra inversion: the pull-down gate is active high
+xbuffer1n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=2 mult=2 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 1.5 times min, with the next stage, to make up for the extra inversion
+xbuffer2p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 m=2 mult=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ fan-out 1.6
+xbuffer2n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 m=2 mult=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fan-out 1.6
 xoutp gn s3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 m=2 mult=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fan-out 4.5 into 19.1 um of NMOS gate (34 fF with wire)
-xoutn gn s3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 m=2 mult=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ half the PMOS
+xoutn gn s3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=2 m=2 mult=2 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ weaker than half the PMOS, so the gate lets go as late as the pull-up gate
 .ends predrv_down2
 
 * pull-down gate driver, four slices
@@ -161,12 +181,12 @@ xgatepa s1 open vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.24
 xgatepb s1 down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgatena s1 open mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 fF per input on the window net
 xgatenb mid down vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbuffer1p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ extra inversion: the pull-down gate is active high
-xbuffer1n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xbuffer2p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 m=4 mult=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fan-out 2
-xbuffer2n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fan-out 2
+xbuffer1p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 m=4 mult=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ extra inversion: the pull-down gate is active high
+xbuffer1n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=4 mult=4 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 1.5 times min, with the next stage, to make up for the extra inversion
+xbuffer2p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 m=4 mult=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ fan-out 1.6
+xbuffer2n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 m=4 mult=4 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fan-out 1.6
 xoutp gn s3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 m=4 mult=4 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fan-out 4.5 into 19.1 um of NMOS gate (34 fF with wire)
-xoutn gn s3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 m=4 mult=4 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ half the PMOS
+xoutn gn s3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=2 m=4 mult=4 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ weaker than half the PMOS, so the gate lets go as late as the pull-up gate
 .ends predrv_down4
 
 * inverter, minimum size

@@ -100,6 +100,72 @@ voltage-dependent resistor that turns negative at a large voltage, sat near
 of the right level. The lane slice benches now set a ``.nodeset`` of the pad
 at VDD, which gives the right point with KLU and with the default solver.
 
+The ZQ code's largest step was 2.56 % on the pull-up at ff and the
+pull-down span 2.435 times at ss (impedance bench), against 2.5 % and 2.5
+times. With a base leg of weight 42 the step is 2.38 % and the span exactly
+2.5 on paper, so any drift between the legs breaks one of them. The pull-down
+base transistor held a seventh of its leg against about 30 % in the code legs,
+so the code legs fell 4 % behind the base at ss, and the minimum-width data
+switches of the small legs drifted 4 to 7 % against the wide legs. The base
+leg is now of weight 41, the pull-down base transistor takes 30 % of its leg,
+the small legs have wider data switches and the weight 1 legs are 0.985 of a
+step. The zq_impedance deck gives at most 2.45 % and at least 2.53 times at
+tt, ss and ff.
+
+The first phase_taps run at tt settled with both pads at -0.84 V for the whole
+transient, so no falling edge crossed its threshold, in spite of the
+``.nodeset`` of the pad at VDD. The only res_xhigh_po left in drvout was the
+weight 1 pull-down leg. It now uses res_high_po, and the run settles at the
+terminated level. This costs 20 fF of drvout capacitance at tt (996 fF,
+passives bench).
+
+In the phase_taps deck at ss, taps ordered wa, run flag and code bit spread the
+falling edges at phcode 0 by 46 ps over runs of one to four ones. Reordered to
+wa, code bit and run flag at the old sizes, the spread fell to 3.7 ps, but a
+single one still moved its edge 69 % as far as four ones (48 against 69 ps).
+About 12 ps of that moved every edge at phcode 3 with no run flag set, because
+the code-gated stack nodes sit at ground and share their charge with slowdown
+at every wa edge. The rest came from a run 1 tap as strong as the others. The
+wa and code devices are now of minimum size, the run 1 taps are long and weak
+and the run 4 taps wide. The ratio is 0.30 to 0.34 and the shift 60 to 112 ps
+over tt, ss and ff.
+
+Run devices 4 um long, tried to weaken every tap, made the phcode 3 edges
+irregular (21, 23, 47 and 27 ps of advance after runs of one to four at ss),
+and 8 um ones made some edges late. No run device is now longer than 2.4 um.
+
+A deck that called ``run`` from a ``.control`` block in batch mode ran its
+transient twice and printed every ``.meas`` a second time as failed. The decks
+now have no ``.control`` block and choose KLU with ``.options``, which halved
+their time.
+
+The handover deck at ss gave -2.0 to 42.9 ps of overlap with the pull-down
+opening stage at 1.3 um and the pull-up one at 1.1 um, which balanced the extra
+inverter of the pull-down chain at tt only. Three attempts followed, each run at
+tt, ss and ff:
+
+* Opening stages both at 1.2 um and a faster pull-down chain gave 11.7 to 28.1
+  ps at ss, but -3.6 ps at tt and -2.9 ps at ff on zeros.
+* A copy of the tap load on the pull-up opening stage aligned the two sides at
+  ss (11.9 to 16.3 ps) and left -4.0 ps at tt and -2.8 ps at ff.
+* A weaker output NMOS in the pull-down chain gave 9.4 to 12.7 ps at tt, 14.2 to
+  35.7 ps at ss and 7.0 to 15.9 ps at ff, which is the committed state.
+
+The pull-down gate lets go through an NMOS and the pull-up gate through a PMOS,
+and their ratio moves with temperature, so the overlap on zeros moves about
+25 ps between ff and ss against the overlap on ones. A close stage of 0.88 um
+raised every overlap by 15 to 27 ps, and a close stage equal to the open stages
+made every overlap negative (-53 to -10 ps), so neither was kept. The overlap
+still misses 10 to 30 ps at every corner.
+
+At the crossed corners (copies of the three decks in ``build/crossed/``) the
+ZQ step reached 2.53 % at ss_cold, 2.64 % at ss_low_passives and 2.90 % at
+ff_high_passives. The weight 1 and 2 legs keep 50 to 73 % of their resistance
+in poly against 36 to 44 % in the base and weight 4 legs, so they drift apart
+when the devices and the resistors sit at opposite corners. At ss_cold the
+adjacent windows left a gap of 7 to 14 ps at the segment gates. Neither has
+been mended.
+
 Strobe and receiver
 -------------------
 

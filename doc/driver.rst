@@ -15,7 +15,7 @@ Ports
 =======  ====================================================================  =====================================
 Block    Ports, in order                                                       Devices
 =======  ====================================================================  =====================================
-predrv   d amp run1 run2 run3 run4 wa wb ac0 ac1 ac2 pc0 pc1                   146 transistor instances, 3 MIM
+predrv   d amp run1 run2 run3 run4 wa wb ac0 ac1 ac2 pc0 pc1                   162 transistor instances, 3 MIM
          gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vdd vss
 drvout   gp0_0 .. gp0_3 gn0_0 .. gn0_3 (unit 0) .. gp3_3 gn3_3 (unit 3),       416 transistor and 224 poly resistor
          pu0 .. pu5 pub0 .. pub5 pd0 .. pd5 pdb0 .. pdb5 pad vdd vss           instances
@@ -38,64 +38,97 @@ drvout_slice2 or drvout_slice4, whose devices all carry ``m`` and ``mult``
 equal to n.
 
 Each slice side has seven parallel legs between its supply and the pad: a base
-leg of weight 42, always on, and six code legs of weights 1, 2, 4, 8, 16 and
+leg of weight 41, always on, and six code legs of weights 1, 2, 4, 8, 16 and
 32. A code leg is a code switch at the supply, a data switch gated by the
-segment net and a kit poly resistor to the pad, in that order. The data switch
-is split across the legs, so each leg is a scaled copy and the conductance
-follows the code exactly (42 + code) and spans (42 + 63) / 42 = 2.5 times. In
-Hi-Z the off data switches hide the code switches and their channel
-capacitance from the pad, so only the data switch drains and the resistors
-load it.
+segment net and a kit poly resistor to the pad, in that order. The unit
+conductance follows 41 + code, so the span is (41 + 63) / 41 = 2.54 times and
+the first step is 1/41 = 2.4 %. Code 27 gives 48 ohm at tt. In Hi-Z the off
+data switches hide the code switches and their channel capacitance from the
+pad, so only the data switch drains and the resistors load it.
 
-The pull-down keeps its transistors at about 30 % of each leg (data switch
-0.18 um per step), so a leg stays nearly linear with a full VDD across it.
-This sets the falling edge and the repeated-zero level, which both see more
-than VDD/2 across the pull-down. The pull-up only sees up to VDD/2 and keeps
-its transistors at about 60 % of each leg, to save output capacitance.
+The span and the step both depend on how the code legs track the base leg over
+the corners, because the budget leaves only 2.5 % between them. Three rules
+keep the legs in step:
+
+* The pull-down base leg gives its transistor about 30 % of the leg, as the
+  code legs do. A base transistor of a seventh of the leg let the code legs
+  fall 4 % behind the base at ss.
+* Legs of weight 1 and 2 on the pull-up, and 2 and 4 on the pull-down, have
+  wider data switches than their share, because narrow devices gain (PMOS at
+  ff) or lose (NMOS at ss) 4 to 6 % against the wide legs.
+* The weight 1 legs are 0.985 of a step at tt, which keeps the first step
+  under 2.5 % where that leg runs strong. Every leg uses res_high_po, because
+  res_xhigh_po admits a false operating point with the pad below ground.
+
+The pull-down keeps its transistors at about 30 % of each leg, so a leg stays
+nearly linear with a full VDD across it. The pull-up only sees up to VDD/2 and
+keeps its transistors at about 60 % of each leg, to save output capacitance.
 
 ===========  ==================================  ==================================
 Leg weight   Pull-up (data, code, resistor)      Pull-down (data, code, resistor)
 ===========  ==================================  ==================================
-base (42)    13.5, none, 2.85 x 1.14             7.5, none, 1.41 x 0.98
-1            0.42, 1.26, xhigh 0.35 x 1.50       0.42, 0.42, xhigh 0.35 x 2.89
-2            0.76, 2.52, 0.35 x 3.65             0.42, 0.66, 0.35 x 7.78
-4            1.52, 5.04, 0.35 x 1.39             0.72, 1.32, 0.35 x 3.39
-8            3.04, 10.08, 0.69 x 1.37            1.44, 2.64, 0.35 x 1.31
-16           6.08, 20.16, 1.41 x 1.34            2.88, 5.28, 0.69 x 1.29
-32           12.16, 40.32, 2.85 x 1.34           5.76, 10.56, 1.41 x 1.27
+base (41)    13.2, none, 2.85 x 1.187            5.0, none, 1.41 x 0.696
+1            1.0, 1.26, 0.35 x 18.42             0.42, 0.42, 0.35 x 20.64
+2            1.0, 2.52, 0.35 x 5.79              0.6, 0.66, 0.35 x 8.81
+4            1.52, 5.04, 0.35 x 1.365            0.84, 1.32, 0.35 x 3.72
+8            3.04, 10.08, 0.69 x 1.372           1.44, 2.64, 0.35 x 1.305
+16           6.08, 20.16, 1.41 x 1.338           2.88, 5.28, 0.69 x 1.285
+32           12.16, 40.32, 2.85 x 1.321          5.76, 10.56, 1.41 x 1.255
 ===========  ==================================  ==================================
 
-Widths and lengths are in um. Resistors are res_high_po unless marked xhigh
-(res_xhigh_po). Resistor lengths were set on the kit model at tt for a leg
-resistance of 26112 ohm divided by the weight at VDD/2, so that code 26 gives
-48 ohm. A gate net carries 37.5 um of PMOS or 19.1 um of NMOS gate per slice.
+Widths and lengths are in um, and every resistor is res_high_po. Resistor
+lengths were set on the kit model at tt for a leg resistance of 26112 ohm
+divided by the weight at VDD/2. A gate net carries 37.5 um of PMOS or 19.1 um
+of NMOS gate per slice.
 
 Pre-driver
 ----------
 
 The window of a unit is open while wa and wb are both high. Both window edges
 are made by the same kind of stage, an inverter whose falling edge is slowed
-by a weak NMOS into a 56 fF MIM capacitor. The opening edge is
-wa rising into such a stage, and the closing edge is wb falling, inverted and
-fed into another one, so the two edges track over the corners. The close stage
-is slightly weaker than the open stages, so adjacent windows overlap. A NOR of
-the opening and closing signals gives the window of each side, and the
-pull-up side opens a little later than the pull-down side to make up for its
-shorter gate chain.
+by a weak NMOS into a 56 fF MIM capacitor. The opening edge is wa rising into
+such a stage, and the closing edge is wb falling, inverted and fed into another
+one, so the two edges track over the corners. The close stage (0.95 um) is
+weaker than the two open stages (1.2 um each), so adjacent windows overlap. A
+NOR of the opening and closing signals gives the window of each side.
+
+The pull-up and pull-down opening stages are the same size and carry the same
+load. The pull-up stage carries a copy of the wa device and the code device of
+each phase tap, with the code device held off, so at phcode 0 the two stages
+see the same junctions and the same charge at every wa edge.
 
 Inside the window each segment's gate chain follows the data. Segment 0 pulls
 up for a one and down for a zero. Segments 1, 2 and 3 pull up as well when amp
 is asserted and their ampcode bit (ac0, ac1, ac2) is set. The pull-up chain is
-a NAND and two inverters, the pull-down chain a NAND and three inverters, and
-each is copied once per slice of its segment.
+a NAND and two inverters, and the pull-down chain a NAND and three inverters,
+each copied once per slice of its segment. The pull-down chain cannot have the
+same count, because one wa edge must turn the PMOS gate down and the NMOS gate
+up. Its first inverter is 1.5 times the minimum, its second drives the output
+stage at a fan-out of 1.6, and its output NMOS is weaker than half its PMOS, so
+that both gate nets reach VDD/2 at nearly the same time at tt.
 
-The phase taps add drive to the falling edge of the pull-down window stage.
-Each run flag has two legs, one for each phcode bit, and each leg is a stack of
-three NMOS gated by wa, the run flag and the phcode bit. The bit 1 leg is twice
-the bit 0 leg. The legs of later runs are not equal, because a fixed step of
-drive gives a shrinking step of time. No tap acts on the closing edge. The
-taps are placed flat in predrv, because every leg has its own width and
-length.
+The phase taps add drive to the falling edge of the pull-down opening stage
+(node slowdown). Each run flag has two taps, one for each phcode bit, and each
+tap is a stack of three NMOS: wa at slowdown, then the phcode bit, then the run
+flag at vss. With this order the nodes that join slowdown when wa rises depend
+on the codes only, so at phcode 0 every falling edge leaves at the same time
+whatever run precedes it. The wa and code devices are of minimum size, because
+their nodes join slowdown at every edge, and the run device sets the strength
+of the tap. The run 1 taps are long and weak, so an isolated one keeps most of
+its width, and the run 4 taps are the widest, because a step of drive buys less
+time as the drive grows. The bit 1 tap is twice the bit 0 tap.
+
+=====  ==================  ==================  =========================
+Run    Bit 0 run device    Bit 1 run device    wa and code devices
+=====  ==================  ==================  =========================
+1      0.42 x 2.4          0.42 x 1.2          0.42 x 0.15
+2      0.42 x 0.45         0.84 x 0.45         0.42 x 0.15
+3      0.42 x 0.2          0.84 x 0.2          0.42 x 0.15
+4      0.84 x 0.15         1.68 x 0.15         0.84 x 0.15
+=====  ==================  ==================  =========================
+
+Note that the run 1 devices put about 13 fF of gate on the run1 flag of each
+unit, against 7 fF before, which slows the eqctl flag edge at ss.
 
 No helper subcircuit of predrv or drvout takes parameters. Each size in use
 has its own fixed helper, and every device value is a number.
@@ -107,8 +140,8 @@ predrv_inv_min        Inverter, NMOS 0.42 um, PMOS 0.84 um
 predrv_inv_double     Inverter, NMOS 0.84 um, PMOS 1.68 um
 predrv_nand2_min      Two-input NAND, every device 0.42 um
 predrv_nor2_double    Two-input NOR, NMOS 0.84 um, PMOS 1.68 um
-predrv_slow_up        Window stage with a 1.1 um NMOS, pull-up opening edge
-predrv_slow_down      Window stage with a 1.3 um NMOS, pull-down opening edge
+predrv_slow_up        Window stage with a 1.2 um NMOS, pull-up opening edge
+predrv_slow_down      Window stage with a 1.2 um NMOS, pull-down opening edge
 predrv_slow_close     Window stage with a 0.95 um NMOS, closing edge
 predrv_up1, 2, 4      Pull-up gate chain for a segment of one, two or four slices
 predrv_down1, 2, 4    Pull-down gate chain for a segment of one, two or four slices
@@ -132,91 +165,115 @@ has no vss port.
 Testbenches
 -----------
 
-You run the driver benches with ``python benches/driver.py BENCH``, adding
-``--corner tt`` (repeatable) to pick corners and ``--codes PU PD`` to skip the
-sweep for 48 ohm at a single corner. Every run writes its decks, logs and
-waveforms under ``build/driver/BENCH/CORNER``.
+The sign-off figures of the driver come from three plain ngspice decks in
+``benches/``, which signoff runs at tt, ss and ff. You run one while you work
+with ``signoff sim signoff/eisq.toml BENCH --corner tt``. The two transient
+decks take the ZQ codes nearest 48 ohm at each corner (27/27 at tt, 38/45 at
+ss, 19/16 at ff, pull-up/pull-down), picked by the corner's supply. If you
+change drvout, you must copy the codes that zq_impedance prints into them.
 
-=========  ==========================================================================
-Bench      What it runs
-=========  ==========================================================================
-impedance  One unit's pull-up and pull-down at VDD/2 for all 64 codes (one deck,
-           ``alter`` per code, the pad pulled back to VDD/2 through 1 ohm). Uses
-           ``model.measure.impedance``.
-levels     Four pre-drivers, drvout, pad, 1 pF MIM and term, windows from bench
-           phases through 100 ohm. Six 36-bit runs: phcode 0 to 3 at ampcode 0,
-           and ampcodes 4 and 5. Uses ``model.measure.edge_shift``.
-handover   The same slice with all ones, all zeros and lifted zeros (ampcode 4):
-           overlap of adjacent windows at the segment 3 gates and the pad
-           excursions.
-passives   drvout with every unit off and the pad block at 1.35 V, C at 1 GHz,
-           and term at VDD/2.
-energy     127 bits of PRBS7 at tt from separate driver, pre-driver and
-           termination supplies. Uses ``model.measure.energy_per_bit``.
-setup      Eight pre-drivers, two drvout with their pads and terms, held idle,
-           for ``.tran 1p 2p``. Prints the wall time of the ngspice run, which
-           is almost all set-up.
-=========  ==========================================================================
+============  =========================================================================  ===========
+Deck          What it runs                                                               CPU per run
+============  =========================================================================  ===========
+zq_impedance  Two drvout, unit 0 pulling up in one and down in the other, the pad held   10 s
+              at VDD/2, DC sweep of the ZQ code from 0 to 63.
+phase_taps    Two lane slices (four predrv, drvout, pad, 1 pF MIM and term) on the same  60 to 70 s
+              20 bits, at phcode 0 and phcode 3, with the window phases through clkbuf.
+              Falling pad edges at 0.75 VDD after runs of one to four ones.
+handover      One lane slice at phcode 0 on 24 bits. Overlap at VDD/2 of the segment 3   30 to 35 s
+              gates of adjacent units on runs of ones and zeros and on both pad edges.
+============  =========================================================================  ===========
+
+=========================  ====================================================================
+Figure                     Meaning
+=========================  ====================================================================
+zq_step_max_pct            Largest step of the code in conductance, worse side
+zq_span                    Conductance at code 63 over code 0, worse side
+zq_code_min, zq_code_max   Lower and higher of the two codes nearest 48 ohm
+fall_spread_ps             Spread of the falling edge over runs of one to four ones, phcode 0
+edge_shift_ps              Advance of the falling edge at phcode 3 against 0 after four ones
+single_one_advance_ratio   Advance after a single one over that after four ones, phcode 3
+handover_overlap_min_ps    Least overlap over the four kinds of handover (and _max_ps)
+=========================  ====================================================================
+
+``benches/driver.py`` stays as a Python bench for exploring, with the levels,
+passives, energy and set-up runs. You run it with ``python benches/driver.py
+BENCH``, adding ``--corner tt`` (repeatable) and ``--codes PU PD`` to skip the
+impedance sweep. It writes under ``build/driver/BENCH/CORNER``.
 
 Results
 -------
 
-Every figure below comes from the schematic, from the bench named in its row,
-at the ZQ code that the impedance bench finds nearest 48 ohm at that corner.
-Mismatch was not run. The tt column and the passives rows were run with the
-ESD pad. The levels and handover figures at ss and ff, and the energy
-figures, were run with the earlier pad of plain diodes and without the
-``.nodeset``, and have not been run again.
+Every figure below comes from the schematic at the ZQ codes above. Mismatch
+was not run. The deck rows were run with ``signoff sim`` on the committed
+netlists, and the levels and passives rows with ``benches/driver.py``.
 
 =============================================  ================  ================  ================
-Figure                                         tt                ss                ff
+Figure (run)                                   tt                ss                ff
 =============================================  ================  ================  ================
-ZQ code for 48 ohm, pull-up / pull-down        26 / 26           37 / 43           18 / 16
-Span of the code in conductance, PU / PD       2.50 / 2.50       2.50 / 2.44       2.52 / 2.52
-Largest code step, PU / PD                     2.39 / 2.38 %     2.37 / 2.33 %     2.56 / 2.43 %
-One and zero level (levels)                    1.799 / 0.902 V   1.711 / 0.779 V   not run
-De-emphasis at ampcode 4 / 5 (levels)          6.47 / 9.19 dB    6.53 / 9.33 dB    not run
-Edge shift, phcode 3 after four ones           77.9 ps           97.0 ps           not run
-Pad edge 20 to 80 %, fall / rise (levels)      88 / 82 ps        120 / 97 ps       not run
-wa edge to the first falling edge (levels)     623 ps            807 ps            not run
-Window overlap at VDD/2 (handover)             14 to 21 ps       15 to 57 ps       10 to 16 ps
-drvout output capacitance (passives)           977 fF            1076 fF           883 fF
+Largest code step, PU / PD (zq_impedance)      2.42 / 2.42 %     2.39 / 2.45 %     2.44 / 2.43 %
+Span in conductance, PU / PD (zq_impedance)    2.536 / 2.536     2.532 / 2.539     2.553 / 2.533
+Code for 48 ohm, PU / PD (zq_impedance)        27 / 27           38 / 45           19 / 16
+Falling-edge spread, phcode 0 (phase_taps)     2.6 ps            3.2 ps            2.2 ps
+Edge shift, phcode 3, four ones (phase_taps)   84.8 ps           112.5 ps          59.7 ps
+Advance after one to four ones (phase_taps)    26, 48, 64, 85    33, 58, 79, 112   20, 36, 47, 60
+Single-one advance ratio (phase_taps)          0.309             0.295             0.335
+Overlap, ones / zeros (handover)               9.4 / 11.4 ps     14.2 / 33.9 ps    14.6 / 8.0 ps
+Overlap, fall / rise edges (handover)          10.6 / 10.3 ps    20.7 / 30.9 ps    15.9 / 7.0 ps
+Overlap over all four, min to max (handover)   9.4 to 12.7 ps    14.2 to 35.7 ps   7.0 to 15.9 ps
+De-emphasis at ampcode 4 / 5 (levels)          not run           6.94 / 9.95 dB    not run
+Edge shift, phcode 3, four ones (levels)       not run           89.1 ps           not run
+drvout output capacitance (passives)           996 fF            1104 fF           894 fF
 Pad capacitance at 1.35 V (passives)           200 fF            230 fF            172 fF
 Termination at VDD/2 (passives)                48.0 ohm          56.7 ohm          40.7 ohm
 =============================================  ================  ================  ================
 
-The edge shift grows with the run and the code, but not evenly. In the levels
-runs at ss the steps after runs of one to four ones at phcode 3 are 45, 20, 15
-and 16 ps, and after four ones phcodes 1, 2 and 3 give 50, 78 and 97 ps. The
-de-emphasis is above the 6.0 and 8.5 dB of a linear leg, because the pull-up
-is stronger and the pull-down weaker than 48 ohm when the pad sits above
-VDD/2. In the handover runs the pad moved toward the threshold by at most 11
-mV at tt and ss and 34 mV at ff. The largest excursion was a 98 mV dip in a
-run of zeros at ss, away from the threshold.
+The handover overlaps on ones and on zeros are the same for every pair of
+units within 2 ps, and so are the edges. The levels run measures the edge
+shift at the middle of the swing with the bench phases fed straight through
+100 ohm, so it gives a smaller figure than phase_taps, which measures at 0.75
+VDD behind clkbuf. At ss the levels run gives a one at 1.709 V, a zero at
+0.783 V and pad edges (20 to 80 %) of 113 ps falling and 99 ps rising. The
+energy run and the levels runs at tt and ff have not been made since the taps,
+the windows and the legs were changed.
 
-Energy at tt with PRBS7 (127 bits, energy bench):
+Crossed corners
+---------------
 
-==========================  ==============  =====================
-Supply                      EQ off          ampcode 4, phcode 2
-==========================  ==============  =====================
-Driver (vdd of drvout)      0.48 pJ/bit     1.54 pJ/bit
-Termination                 8.24 pJ/bit     6.40 pJ/bit
-Pre-drivers with the gates  2.44 pJ/bit     2.47 pJ/bit
-==========================  ==============  =====================
+The three decks were run once outside sign-off at the crossed corners of
+``model/spice.py``, each as a copy in ``build/crossed/`` with the kit header of
+its corner and the ZQ codes that zq_impedance found there. Every figure comes
+from the schematic.
 
-Driver, termination and pad charging come to 8.7 pJ/bit against their 10
-pJ/bit, and the pre-drivers with the output gates to 2.4 pJ/bit against 3 for
-the gates and 4 shared with the serialisers.
+=====================================  ==============  ==============  ===============  ================
+Figure                                 ss_cold         ff_hot_low      ss_low_passives  ff_high_passives
+=====================================  ==============  ==============  ===============  ================
+ZQ codes for 48 ohm, PU / PD           41 / 35         22 / 26         32 / 34          24 / 28
+Largest code step                      2.53 %          2.50 %          2.64 %           2.90 %
+Span in conductance                    2.502           2.535           2.503            2.516
+Falling-edge spread, phcode 0          3.3 ps          2.3 ps          2.7 ps           2.2 ps
+Edge shift, phcode 3, four ones        127.2 ps        66.8 ps         88.1 ps          75.9 ps
+Single-one advance ratio               0.247           0.336           0.331            0.305
+Handover overlap (ps), min to max      -14.1 to -7.4   6.0 to 16.9     6.9 to 25.6      14.1 to 19.2
+=====================================  ==============  ==============  ===============  ================
+
+The phase taps hold their budgets at every crossed corner. The code step
+misses 2.5 % wherever the devices and the resistors sit at opposite ends,
+because the small legs have more of their resistance in poly than the base
+and the middle legs (ff_high_passives: 2.90 % from code 3 to 4 on the pull-up).
+At ss_cold the windows of adjacent units leave a gap of 7 to 14 ps instead of
+overlapping.
 
 Limits
 ------
 
-The overlap at ss reaches 57 ps in a run of zeros (handover), above the 10 to
-30 ps aimed for, which makes the 98 mV dip noted above. The largest code step
-at ff is 2.56 % on the pull-up (impedance). The drvout capacitance is 1076 fF
-at ss, with the high capacitance corner (passives). The first tap step is
-about twice the later ones, and the phcode steps shrink. The levels bench ran
-at tt and ss only, and the energy at tt only.
+The handover overlap misses 10 to 30 ps at every corner: 9.4 ps at tt, 35.7 ps
+on zeros at ss and 7.0 ps on rising edges at ff. With the opening stages at
+1.1 and 1.3 um it was -2.0 to 42.9 ps at ss. The code step misses 2.5 % and
+the handover leaves a gap at the crossed corners above. The drvout capacitance
+is 996 fF at tt, within the 1.0 pF budget by 4 fF, and 1104 fF at ss with the
+high capacitance corner. The levels bench ran at ss only, and the energy bench
+not at all since the repairs.
 
 The failures met while these blocks were designed are described in
 ``doc/design_notes.rst``.

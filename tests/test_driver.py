@@ -55,7 +55,7 @@ def test_crossing_near_refuses_a_missing_edge():
 
 def test_passives_at_typical():
     print("pad capacitance, termination and drvout capacitance at tt")
-    result = driver.passives("tt", (26, 26))
+    result = driver.passives("tt", (27, 27))
     assert result["pad_ff"] == pytest.approx(200, abs=10)
     assert result["term_ohm"] == pytest.approx(48, abs=1.5)
     assert 300 < result["drvout_ff"] <= 1000
@@ -85,3 +85,21 @@ def test_pad_uses_the_esd_diodes():
     diodes = {line.split()[0]: line.split()[1:4] for line in lines if line.startswith("xesd")}
     assert diodes["xesdlow"] == ["vss", "pad", "sky130_fd_pr__diode_pw2nd_05v5_esd"]
     assert diodes["xesdhigh"] == ["pad", "vdd", "sky130_fd_pr__diode_pd2nw_05v5_esd"]
+
+
+def test_tap_stacks_run_from_wa_through_the_code_to_the_run_flag():
+    print("every phase-tap stack: wa at slowdown, then a phcode bit, then a run flag at vss")
+    devices = {}
+    for line in (driver.ROOT / "spice" / "predrv.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("xtap"):
+            devices[words[0]] = words[1:4]
+    tops = [name for name, (drain, gate, source) in devices.items() if drain == "slowdown"]
+    assert len(tops) == 8
+    for top in tops:
+        drain, gate, node = devices[top]
+        assert gate == "wa", top
+        code = [name for name, pins in devices.items() if pins[0] == node]
+        assert len(code) == 1 and devices[code[0]][1] in ("pc0", "pc1"), top
+        run = [name for name, pins in devices.items() if pins[0] == devices[code[0]][2]]
+        assert len(run) == 1 and devices[run[0]][1].startswith("run") and devices[run[0]][2] == "vss", top

@@ -140,7 +140,10 @@ xterm pad vdd term
 .options klu
 .tran 10p 14.75n
 
-* ones: old unit lets go, less new unit takes over, at VDD/2
+* Overlap is the time the old unit's segment 3 gate crosses VDD/2 as it lets go, less the time
+* the new unit's gate crosses it as it takes over.
+
+* runs of ones
 .meas tran off_ones5 when v(gp0_3)={vdd / 2} rise=1 td=4.50n
 .meas tran on_ones5 when v(gp1_3)={vdd / 2} fall=1 td=4.50n
 .meas tran overlap_ones5_ps param='1e12 * (off_ones5 - on_ones5)'
@@ -160,7 +163,7 @@ xterm pad vdd term
 .meas tran on_ones22 when v(gp2_3)={vdd / 2} fall=1 td=13.00n
 .meas tran overlap_ones22_ps param='1e12 * (off_ones22 - on_ones22)'
 
-* zeros: old unit lets go, less new unit takes over, at VDD/2
+* runs of zeros
 .meas tran off_zeros11 when v(gn2_3)={vdd / 2} fall=1 td=7.50n
 .meas tran on_zeros11 when v(gn3_3)={vdd / 2} rise=1 td=7.50n
 .meas tran overlap_zeros11_ps param='1e12 * (off_zeros11 - on_zeros11)'
@@ -180,7 +183,7 @@ xterm pad vdd term
 .meas tran on_zeros20 when v(gn0_3)={vdd / 2} rise=1 td=12.00n
 .meas tran overlap_zeros20_ps param='1e12 * (off_zeros20 - on_zeros20)'
 
-* fall: old unit lets go, less new unit takes over, at VDD/2
+* falling pad edges
 .meas tran off_fall10 when v(gp1_3)={vdd / 2} rise=1 td=7.00n
 .meas tran on_fall10 when v(gn2_3)={vdd / 2} rise=1 td=7.00n
 .meas tran overlap_fall10_ps param='1e12 * (off_fall10 - on_fall10)'
@@ -194,7 +197,7 @@ xterm pad vdd term
 .meas tran on_fall23 when v(gn3_3)={vdd / 2} rise=1 td=13.50n
 .meas tran overlap_fall23_ps param='1e12 * (off_fall23 - on_fall23)'
 
-* rise: old unit lets go, less new unit takes over, at VDD/2
+* rising pad edges
 .meas tran off_rise16 when v(gn3_3)={vdd / 2} fall=1 td=10.00n
 .meas tran on_rise16 when v(gp0_3)={vdd / 2} fall=1 td=10.00n
 .meas tran overlap_rise16_ps param='1e12 * (off_rise16 - on_rise16)'

@@ -160,8 +160,9 @@ still misses 10 to 30 ps at every corner.
 
 At the crossed corners (copies of the three decks in ``build/crossed/``) the
 ZQ step reached 2.53 % at ss_cold, 2.64 % at ss_low_passives and 2.90 % at
-ff_high_passives. The weight 1 and 2 legs keep 50 to 73 % of their resistance
-in poly against 36 to 44 % in the base and weight 4 legs, so they drift apart
+ff_high_passives. The weight 1 and 2 legs keep about 50 to 73 % of their resistance
+in poly against about 36 to 44 % in the base and weight 4 legs (estimated from
+the sizing tables), so they drift apart
 when the devices and the resistors sit at opposite corners. At ss_cold the
 adjacent windows left a gap of 7 to 14 ps at the segment gates. Neither has
 been mended.

@@ -141,11 +141,11 @@ xrnbased rnbase_3 rnbase_4 vss sky130_fd_pr__res_high_po w=1.41 l=0.696 m=8 mult
 xrnbasee rnbase_4 out vss sky130_fd_pr__res_high_po w=1.41 l=0.696 m=8 mult=8 $ base leg: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
 xncode0 cn0 pd0 vss vss sky130_fd_pr__nfet_01v8 w=0.672 l=0.15 nf=1 ad=0.1949 as=0.1949 pd=1.924 ps=1.924 $ weight 1: code switch of 1.6 slices, a fifth of the unit's
 xndata0 rn0 gate cn0 vss sky130_fd_pr__nfet_01v8 w=0.672 l=0.15 nf=1 ad=0.1949 as=0.1949 pd=1.924 ps=1.924 $ weight 1: data switch, held on of 1.6 slices, a fifth of the unit's
-xrn0a rn0 rn0_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.946 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
-xrn0b rn0_1 rn0_2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.946 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
-xrn0c rn0_2 rn0_3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.946 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
-xrn0d rn0_3 rn0_4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.946 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
-xrn0e rn0_4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.946 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
+xrn0a rn0 rn0_1 vss sky130_fd_pr__res_high_po w=0.35 l=20.64 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
+xrn0b rn0_1 rn0_2 vss sky130_fd_pr__res_high_po w=0.35 l=20.64 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
+xrn0c rn0_2 rn0_3 vss sky130_fd_pr__res_high_po w=0.35 l=20.64 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
+xrn0d rn0_3 rn0_4 vss sky130_fd_pr__res_high_po w=0.35 l=20.64 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
+xrn0e rn0_4 out vss sky130_fd_pr__res_high_po w=0.35 l=20.64 m=8 mult=8 $ weight 1: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads
 xncode1 cn1 pd1 vss vss sky130_fd_pr__nfet_01v8 w=1.056 l=0.15 nf=2 ad=0.1531 as=0.3062 pd=1.636 ps=3.272 $ weight 2: code switch of 1.6 slices, a fifth of the unit's
 xndata1 rn1 gate cn1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 nf=2 ad=0.1392 as=0.2784 pd=1.54 ps=3.08 $ weight 2: data switch, held on of 1.6 slices, a fifth of the unit's
 xrn1a rn1 rn1_1 vss sky130_fd_pr__res_high_po w=0.35 l=8.807 m=8 mult=8 $ weight 2: slice resistor in 8 strings of 5, a fifth of the unit's conductance with the same heads

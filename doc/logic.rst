@@ -1,52 +1,374 @@
 Byte logic
 ==========
 
-The byte logic calibrates the driver impedance, trains the strobe and the
-equaliser of every bit, and checks PRBS words. It is not built yet. Its
-sign-off rows (logic bench, closed channel, reset test and the flow) stand in
-``signoff/pending`` until the RTL and its bench exist. This page holds the
-rules that the RTL must follow, including those that the design review of the
-plan added after the first lane was built.
+The byte logic (``rtl/eisq_byte.sv``) drives eight DQs and one strobe. It
+sends a PRBS7 or PRBS15 word on every DQ, checks the words that come back,
+calibrates the driver impedance against RZQ and trains the strobe, the
+equaliser and VREF of every bit. It is synthesisable SystemVerilog. You control
+it through a small register block and read the codes it found there.
 
-Training order
+The PHY forwards ckw0 (250 MHz) as ``clk_ser``. The 16:8 stage runs on it, and
+the rest of the logic runs on the word clock (125 MHz), which is ``clk_ser``
+divided by two inside the logic. Every DQ has its own generator, 16:8 stage and
+checker. Training steps all eight DQs through the same points at once, and
+each DQ keeps its own result.
+
+Files
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``rtl/eisq_byte.sv``
+     - Top level: clock divider, reset synchronisers, registers, sequencer
+   * - ``rtl/eisq_prbs.sv``
+     - PRBS7 or PRBS15 generator, 16 bits a word
+   * - ``rtl/eisq_ser.sv``
+     - 16:8 stage
+   * - ``rtl/eisq_checker.sv``
+     - Checker aligned to the words sent
+   * - ``rtl/zq_loop.sv``
+     - ZQ loop (written with the calibration)
+
+Ports
+-----
+
+Per-DQ ports are packed arrays indexed by DQ number (``tx_bits[3]`` is DQ 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 60
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ``clk_ser``
+     - 1
+     - in
+     - ckw0 from the PHY, 250 MHz
+   * - ``rst_n``
+     - 1
+     - in
+     - Asynchronous reset, active low, released synchronously in each clock domain
+   * - ``tx_bits[n]``
+     - 8 per DQ
+     - out
+     - Bits to wordreg on ``clk_ser``, bit 0 sent first
+   * - ``rx_word[n]``
+     - 16 per DQ
+     - in
+     - Received decisions on the word clock, bit 0 first and from the slicer
+       clocked on the rising strobe edge
+   * - ``zq_cmp``
+     - 1
+     - in
+     - Spare slicer decision
+   * - ``zq_clk``, ``zq_swap``, ``zq_step``
+     - 1 each
+     - out
+     - Spare slicer strobe, input swap, pull-up (0) or pull-down (1) step
+   * - ``pu_code``, ``pd_code``
+     - 6 each
+     - out
+     - ZQ codes
+   * - ``amp_code[n]``, ``ph_code[n]``, ``vref_code[n]``
+     - 3, 2, 6 per DQ
+     - out
+     - Amplitude, phase and VREF codes
+   * - ``dqs_sel``, ``dqs_dly``
+     - 2, 7
+     - out
+     - Strobe coarse position and fine delay
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - 8, 16, 1
+     - in
+     - Register write, taken on the word clock
+   * - ``reg_rdata``
+     - 16
+     - out
+     - Register read, one word clock after ``reg_addr``
+   * - ``done``, ``fail``
+     - 1 each
+     - out
+     - Sequencer status
+
+All outputs are registered and leave reset at known values. The word clock is
+not a port. A bench that supplies ``rx_word`` takes it from the instance
+(``dut.clk_word``), and the flow constrains it as a clock generated from
+``clk_ser``.
+
+Registers
+---------
+
+Addresses 0x10 to 0x4F hold eight registers for each DQ, at 0x10 + 8n for DQ
+n. Fields not listed read as 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 38 12 16
+
+   * - Address
+     - Name
+     - Bits
+     - Field
+     - Access
+     - Reset
+   * - 0x00
+     - CTRL
+     - 0
+     - start: write 1 to run the sequence
+     - write
+     - 0
+   * -
+     -
+     - 1
+     - PRBS15 (1) or PRBS7 (0)
+     - read/write
+     - 0
+   * -
+     -
+     - 2, 3, 4, 5
+     - loop enables: ZQ, strobe and equaliser search, fine strobe centring,
+       VREF re-centring
+     - read/write
+     - 1 each
+   * -
+     -
+     - 6
+     - restart the continuous check: write 1
+     - write
+     - 0
+   * - 0x01
+     - STATUS
+     - 0, 1, 2
+     - done, fail, busy
+     - read
+     - 0
+   * -
+     -
+     - 3
+     - strobe span clipped
+     - read
+     - 0
+   * -
+     -
+     - 7:4
+     - cause (table below)
+     - read
+     - 0
+   * -
+     -
+     - 10:8
+     - step: 0 idle, 1 reset, 2 ZQ pull-up, 3 ZQ pull-down, 4 search,
+       5 centring, 6 VREF, 7 done
+     - read
+     - 0
+   * -
+     -
+     - 14:11
+     - coarse positions that passed the search, one bit each
+     - read
+     - 0
+   * - 0x02
+     - ZQ
+     - 5:0, 13:8
+     - pull-up and pull-down codes
+     - read/write
+     - 32, 32
+   * - 0x03
+     - TIMEOUT
+     - 7:0
+     - word limit: words compared at each point
+     - read/write
+     - 8
+   * -
+     -
+     - 15:8
+     - compare limit: time-out of each step in units of 4096 words
+     - read/write
+     - 64
+   * - 0x04
+     - STROBE
+     - 1:0, 8:2
+     - coarse position and fine delay
+     - read/write
+     - 0, 0
+   * -
+     -
+     - 15:9
+     - width of the span that set the fine delay, in fine codes
+     - read
+     - 0
+   * - 0x05
+     - CENTRE
+     - 5:0
+     - expected VREF centre for OFFSET
+     - read/write
+     - 32
+   * - 0x10 + 8n
+     - EQ
+     - 2:0, 5:4
+     - amplitude and phase codes
+     - read/write
+     - 0, 0
+   * - 0x11 + 8n
+     - VREF
+     - 5:0
+     - VREF code
+     - read/write
+     - 32
+   * - 0x12 + 8n
+     - WINDOW
+     - 5:0, 13:8, 15
+     - lowest and highest VREF code of the window with both slicers error-free,
+       and a flag set when it is empty
+     - read
+     - empty
+   * - 0x13 + 8n
+     - EVEN
+     - as WINDOW
+     - window of the slicer on the rising strobe edge
+     - read
+     - empty
+   * - 0x14 + 8n
+     - ODD
+     - as WINDOW
+     - window of the slicer on the falling strobe edge
+     - read
+     - empty
+   * - 0x15 + 8n
+     - OFFSET
+     - 7:0, 15:8
+     - even and odd slicer's window centre less CENTRE, in half VREF steps,
+       signed (0x80 for an empty window)
+     - read
+     - 0x80, 0x80
+   * - 0x16 + 8n
+     - ERRORS
+     - 15:0
+     - errors counted by the continuous check, saturating
+     - read
+     - 0
+   * - 0x17 + 8n
+     - BITS
+     - 15:0
+     - bits compared by the continuous check, saturating
+     - read
+     - 0
+
+Training
+--------
+
+Set TIMEOUT and the loop enables if you need other values than the reset
+ones, then write CTRL with start set. The sequence runs the steps below in
+order, skipping a step whose enable is clear, and ends with ``done`` or
+``fail``. STATUS shows the step while it runs.
+
+#. Reset. The generators restart and the logic waits 64 ns, so the strobe has
+   toggled for at least 50 ns before the first compare. The strobe is never
+   parked during training.
+#. ZQ pull-up and pull-down. ``zq_loop`` finds the trip code of the replica
+   pull-up against RZQ with the spare slicer's inputs straight and again
+   swapped, each decision a majority of eight samples, and keeps the mean of
+   the two codes. The pull-down is then found the same way against the
+   calibrated pull-up. ZQ holds the result.
+#. Strobe and equaliser search. At each coarse position (0 to 3, fine code 0)
+   the logic scans every VREF code at every amplitude code (0 to 7) and phase
+   code (0 to 3). Each DQ keeps the pair with the widest window in which both
+   slicers are error-free, and the smaller amplitude code (then the smaller
+   phase code) on a tie. A position is rated by its narrowest DQ, and the
+   best position is kept with every DQ's codes. A position passes when every
+   DQ has a window of at least two codes. The search fails only after all
+   four positions have been searched.
+#. Fine strobe centring. The scan starts at the coarse position before the
+   first passing position of the run that holds the best one, so the early
+   edge of the eye is inside the scan. It steps the fine code from 0 to 127
+   with every DQ at its own codes and VREF at the centre of its window. The
+   fine code is set to the centre of the widest span in which all eight DQs
+   pass and whose two edges both lie inside the scan. If only a span that
+   touches code 0 or 127 exists, its centre is used and the clipped flag is
+   set.
+#. VREF re-centring. Each DQ scans VREF again at the final strobe and sets
+   VREF at the centre of its own window. The even and odd windows are
+   recorded, and OFFSET shows each slicer's distance from CENTRE. Write
+   CENTRE with the eye centre that you expect for the chosen codes (from the
+   model) to read the slicer offsets.
+
+After training, or when you write CTRL bit 6, the continuous check restarts
+and counts errors and bits compared into ERRORS and BITS.
+
+A point
+-------
+
+Every training point has the same form. When any code changes, the logic
+waits before it compares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Wait
+   * - Amplitude, phase, fine strobe or VREF by up to half the range
+     - 3 words (24 ns), the round trip through the PHY and the ladder's
+       settling for a small step
+   * - VREF by more than half the range (33 codes or more)
+     - 20 words (160 ns), the ladder's settling
+   * - Coarse strobe position
+     - 8 words (64 ns)
+
+It then compares up to the word limit of words. A point is error-free for a
+slicer only when it compared at least the word limit of words (so a word limit
+of 0 never passes), received no constant word (all zeros or all ones, which no
+PRBS word is) and found a latency at which that slicer had no error. A point
+stops early once every slicer of every DQ has failed. With the reset word
+limit of 8, a point compares 128 bits, 64 on each slicer.
+
+The checker keeps the words it sent and compares each received word with them
+at 16 candidate latencies, 24 to 54 bits apart. Only even latencies are
+candidates, so even bits sent always land in the slicer on the rising strobe
+edge. A strobe one UI off finds no latency and fails instead of passing with
+every word framed one bit late. The candidates must span less than 127 bits,
+or a strobe one UI off would align one PRBS7 period later. If your PHY's round
+trip differs from the bench's, set ``LATENCY_BASE`` and ``LATENCY_COUNT`` to
+cover it with a few UI to spare on each side.
+
+The continuous check locks on the first candidate that matches a whole word
+and then counts the errors at that latency. A word that finds no latency
+before lock counts as 16 errors.
+
+Failure causes
 --------------
 
-The sequencer runs reset, ZQ pull-up, ZQ pull-down, strobe and equaliser
-search, fine strobe centring, VREF re-centring and done. Each step has a
-time-out that ends in fail with its cause.
+Each step has a time-out of the compare limit times 4096 words (2.1 ms at the
+reset value). A time-out or a failed step ends the sequence with ``fail`` and
+the cause below in STATUS.
 
-Coarse strobe centring must not depend on an eye that only the equaliser can
-open. At each of the four coarse strobe positions the sequencer runs the whole
-equaliser and VREF search, and keeps the position and codes that give the
-widest error-free VREF window. The sequencer sets fail only after every
-position has been searched, with the cause "no equaliser code opens the
-channel". The closed-channel bench case must check that this cause, and not a
-strobe time-out, raised the flag.
+.. list-table::
+   :header-rows: 1
 
-Fine strobe scan
-----------------
-
-A span is kept only when both of its edges lie inside the scan. The fine scan
-therefore starts one coarse position before the first passing position,
-treating the four coarse positions as cyclic, so that the early edge of the
-eye is inside the scan. The fine range must cover one coarse step plus the eye
-width at the fast corner. The range of the present six-bit fine delay is
-listed with this rule in ``signoff/pending`` until a block run shows it.
-
-Even and odd bits
------------------
-
-The slicer clocked on the rising strobe edge captures the even bits of a word
-(bit 0 is sent first). The checker and the lane's bit comparison accept only
-latencies that put even transmitted bits in the even slicer. Any other
-alignment counts as errors, so a strobe locked one UI off fails training
-instead of passing with every word framed one bit late. The lane's comparison
-(``model/measure.py``) already follows this rule.
-
-Slicer offset
--------------
-
-The even and odd slicers share one VREF, so a single VREF window hides
-opposite offsets. The search records a VREF window for each slicer. A writable
-register holds the expected eye centre for the chosen codes (from the model),
-and OFFSET reports each slicer's distance from it.
+   * - Cause
+     - Meaning
+   * - 0
+     - none
+   * - 1, 2
+     - the pull-up or pull-down ZQ code rails
+   * - 3, 4
+     - ZQ pull-up or pull-down time-out
+   * - 5
+     - no equaliser code opens the channel (no coarse position passes)
+   * - 6
+     - search time-out
+   * - 7
+     - no strobe span (no fine code passes on every DQ)
+   * - 8
+     - centring time-out
+   * - 9
+     - VREF window lost (a DQ has a window of fewer than two codes at
+       re-centring)
+   * - 10
+     - VREF time-out
+   * - 11
+     - reset time-out (a compare limit of 0)

@@ -1,8 +1,8 @@
 // Eisq byte logic
 
 module eisq_byte #(
-  parameter int LATENCY_BASE  = 44,
-  parameter int LATENCY_COUNT = 12
+  parameter int LATENCY_BASE  = 24,
+  parameter int LATENCY_COUNT = 16
 ) (
   input  logic             clk_ser, rst_n,
   output logic [7:0][7:0]  tx_bits,

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Logic bench."""
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import simulate  # noqa: E402
+
+CASES = ["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets", "train_ss", "train_ff",
+         "adjacent_coarse_ff", "closed_channel", "stuck_zero", "stuck_one", "word_limit_zero", "zq_spare_offset"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--test", help="run one cocotb test of tests/logic/cases.py (the others count as missing)")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in ("tt", "ss", "ff"):
+        if not (ROOT / "tests" / "cases" / f"model_{corner}.json").is_file():
+            raise SystemExit(f"error: tests/cases/model_{corner}.json is missing")
+
+    # Reset test
+    print("logic: Icarus reset test", flush=True)
+    unknown = simulate.reset_test(folder)
+
+    # Cases around the model
+    print(f"logic: cocotb cases, log in {folder / 'cases.log'}", flush=True)
+    results_path = folder / "cases.json"
+    results_path.unlink(missing_ok=True)
+    started = time.time()
+    simulate.cocotb_run(folder, "cases", {"EISQ_RESULTS": str(results_path),
+                                          "EISQ_CASES": str(ROOT / "tests" / "cases")}, testcase=args.test)
+    if not results_path.is_file():
+        raise SystemExit("error: the cocotb cases wrote no results")
+    results = json.loads(results_path.read_text())
+    print(f"logic: cases took {time.time() - started:.0f} s", flush=True)
+
+    # Report every case; a missing one is a failure
+    failing = []
+    for name in CASES:
+        case = results.get(name, {"ok": False, "detail": "missing: the case did not run"})
+        print(f"case {name}: {'pass' if case['ok'] else 'FAIL'} ({case['detail']})")
+        if not case["ok"]:
+            failing.append(name)
+    for name in failing:
+        print(f"failing case: {name}")
+    print(f"failures = {len(failing)}")
+    print(f"closed_channel_fail_flag = {int(results.get('closed_channel', {}).get('ok', False))}")
+    print(f"reset_unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,229 @@
+"""Logic bench cases."""
+
+import json
+import os
+import time
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from byte_bench import (ALL_LOOPS, CAUSES, CENTRE, CENTRE_ON, DQ_COUNT, NO_EQUALISER, OFFSET, PRBS15, STROBE,
+                        TIMEOUT, VREF_ON, ZQ_ON, Blanked, ByteBench, Stuck, lane, signed8)
+from model.lane_model import LaneModel
+from model.prbs import prbs
+
+CASES_DIR = Path(os.environ.get("EISQ_CASES", "tests/cases"))
+RESULTS = Path(os.environ["EISQ_RESULTS"])
+RZQ_OHM = {"tt": 240.0, "ss": 242.4, "ff": 237.6}
+CHECK_WORDS = 64
+results = {}
+
+
+def record(name, ok, detail):
+    results[name] = {"ok": bool(ok), "detail": detail}
+    RESULTS.write_text(json.dumps(results, indent=1))
+    cocotb.log.info("case %s: %s (%s)", name, "pass" if ok else "FAIL", detail)
+
+
+def load(corner):
+    return LaneModel.load(CASES_DIR / f"model_{corner}.json")
+
+
+async def bench_for(dut, corner, model=None, seed=1):
+    bench = ByteBench(dut, model or load(corner), RZQ_OHM[corner], seed)
+    await bench.reset()
+    return bench
+
+
+def spans(passes):
+    """Runs of passing codes as (first, last, clipped)."""
+    found, first = [], None
+    for code, ok in enumerate(list(passes) + [False]):
+        if ok and first is None:
+            first = code
+        elif not ok and first is not None:
+            found.append((first, code - 1, first == 0 or code - 1 == len(passes) - 1))
+            first = None
+    return found
+
+
+def reference_centre(model, result, seed=7):
+    """Fine code at the centre of the byte's widest unclipped span, scanned on the model directly."""
+    sent = prbs(7, 64 + 256, 1)
+    passes = []
+    for fine in range(128):
+        ok = True
+        for dq in range(DQ_COUNT):
+            receiver = model.receiver(dq, seed * 100 + dq)
+            args = (result["amp"][dq], result["phase"][dq], result["vref"][dq], result["dqs_sel"], fine)
+            decisions = np.concatenate([receiver.push(sent[:64], *args), receiver.push(sent[64:], *args)])
+            clean = [np.array_equal(decisions[64:], sent[64 - shift:len(sent) - shift]) for shift in range(0, 40, 2)]
+            if not any(clean):
+                ok = False
+                break
+        passes.append(ok)
+    inner = [span for span in spans(passes) if not span[2]]
+    if not inner:
+        return None, passes
+    first, last, _ = max(inner, key=lambda span: span[1] - span[0])
+    return (first + last) // 2, passes
+
+
+async def train_case(dut, corner, prbs15):
+    name = f"train_{corner}"
+    model = load(corner)
+    bench = await bench_for(dut, corner, model)
+    started = time.process_time()
+    status = await bench.run(ALL_LOOPS | (PRBS15 if prbs15 else 0))
+    cpu = time.process_time() - started
+    if not status["done"]:
+        record(name, False, f"ended with fail, cause {CAUSES.get(status['cause'])}, step {status['step']}")
+        return bench, None, status
+    result = await bench.result()
+    errors, bits = await bench.check(CHECK_WORDS)
+    problems = []
+    if any(errors) or min(bits) < 16 * (CHECK_WORDS - 8):
+        problems.append(f"check after training: errors {errors}, bits {bits}")
+    if not (3 <= result["pu"] <= 60 and 3 <= result["pd"] <= 60):
+        problems.append(f"ZQ codes {result['pu']}/{result['pd']} outside 3 to 60")
+    if any(window is None or window[1] - window[0] < 1 for window in result["window"]):
+        problems.append(f"VREF windows {result['window']}")
+    if status["clipped"]:
+        problems.append("strobe span clipped")
+    centre, _ = reference_centre(model, result)
+    if centre is None or abs(centre - result["dqs_dly"]) > 1:
+        problems.append(f"fine strobe {result['dqs_dly']} against the model's centre {centre}")
+    record(name, not problems, "; ".join(problems) or
+           f"{bench.words} words, {cpu:.0f} CPU s, pu/pd {result['pu']}/{result['pd']}, strobe "
+           f"{result['dqs_sel']}/{result['dqs_dly']} span {result['span']}, amp {result['amp']}, "
+           f"phase {result['phase']}, vref {result['vref']}, {sum(bits)} bits checked")
+    return bench, result, status
+
+
+async def expect_fail(dut, name, corner, model=None, receivers=None, word_limit=None):
+    bench = await bench_for(dut, corner, model)
+    if receivers is not None:
+        bench.receivers = receivers
+    if word_limit is not None:
+        await bench.write(TIMEOUT, (64 << 8) | word_limit)
+    status = await bench.run()
+    ok = status["fail"] == 1 and status["done"] == 0 and status["cause"] == NO_EQUALISER
+    record(name, ok, f"fail {status['fail']}, done {status['done']}, cause {CAUSES.get(status['cause'])}, "
+                     f"{bench.words} words")
+    return status
+
+
+@cocotb.test()
+async def typical(dut):
+    """Training at tt, then the checks that start from its codes."""
+    bench, result, status = await train_case(dut, "tt", prbs15=False)
+    if result is None:
+        for name in ("prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets"):
+            record(name, False, "not run: training at tt failed")
+        return
+
+    # PRBS7 and PRBS15 at the trained codes
+    errors, bits = await bench.check(CHECK_WORDS)
+    record("prbs7", not any(errors) and min(bits) >= 16 * (CHECK_WORDS - 8), f"errors {errors}, bits {bits}")
+    await bench.write(0x00, ALL_LOOPS | PRBS15)
+    errors, bits = await bench.check(CHECK_WORDS)
+    record("prbs15", not any(errors) and min(bits) >= 16 * (CHECK_WORDS - 8), f"errors {errors}, bits {bits}")
+    await bench.write(0x00, ALL_LOOPS)
+
+    # Move the strobe one UI (two coarse steps); every DQ must then report errors
+    strobe = (result["dqs_sel"] + 2) % 4
+    await bench.write(STROBE, strobe | (result["dqs_dly"] << 2))
+    errors_off, _ = await bench.check(CHECK_WORDS)
+    await bench.write(STROBE, result["dqs_sel"] | (result["dqs_dly"] << 2))
+    errors_back, _ = await bench.check(CHECK_WORDS)
+    record("one_ui_off", all(errors_off) and not any(errors_back),
+           f"errors one UI off {errors_off}, back at the trained strobe {errors_back}")
+
+    # Split the strobe span with a band of bad fine codes; the wider part must win
+    await bench.run(CENTRE_ON)
+    plain = await bench.result()
+    first = plain["dqs_dly"] - (plain["span"] - 1) // 2
+    last = first + plain["span"] - 1
+    band = (first + plain["span"] // 3, first + plain["span"] // 3 + 2)
+    expected = (band[1] + 1 + last) // 2
+    bench.receivers = [Blanked(receiver, band) for receiver in bench.receivers]
+    status = await bench.run(CENTRE_ON)
+    split = await bench.result()
+    bench.receivers = [receiver.receiver for receiver in bench.receivers]
+    record("two_spans", status["done"] and not status["clipped"] and abs(split["dqs_dly"] - expected) <= 1,
+           f"span {first} to {last}, bad codes {band[0]} to {band[1]}, centre {split['dqs_dly']} "
+           f"(expected {expected}), span {split['span']}, clipped {status['clipped']}")
+
+    # Force opposite offsets on one DQ's slicers and re-centre VREF alone
+    dq, offset_v = 3, 0.030
+    await bench.write(CENTRE, result["vref"][dq])
+    await bench.run(VREF_ON)
+    before = await bench.read(lane(OFFSET, dq))
+    bench.model.slicer_offset_v[dq] = (offset_v, -offset_v)
+    status = await bench.run(VREF_ON)
+    after = await bench.read(lane(OFFSET, dq))
+    bench.model.slicer_offset_v[dq] = (0.0, 0.0)
+    moved_even = signed8(after & 0xFF) - signed8(before & 0xFF)
+    moved_odd = signed8(after >> 8) - signed8(before >> 8)
+    taps = np.asarray(bench.model.vref_taps_v)
+    expected = 2 * offset_v / float(np.median(np.diff(taps)))
+    ok = (status["done"] and moved_even * moved_odd < 0 and
+          all(0.5 * expected <= abs(moved) <= 1.5 * expected for moved in (moved_even, moved_odd)))
+    record("opposite_offsets", ok, f"OFFSET moved by {moved_even} (even) and {moved_odd} (odd) half steps, "
+                                   f"expected about {expected:.1f} with opposite signs")
+
+
+@cocotb.test()
+async def slow(dut):
+    """Training at ss with PRBS15."""
+    await train_case(dut, "ss", prbs15=True)
+
+
+@cocotb.test()
+async def fast(dut):
+    """Training at ff, where two coarse positions can pass side by side."""
+    bench, result, status = await train_case(dut, "ff", prbs15=False)
+    if result is None:
+        record("adjacent_coarse_ff", False, "not run: training at ff failed")
+        return
+    passing = [position for position in range(4) if status["pass_map"] >> position & 1]
+    adjacent = [p for p in passing if (p + 1) % 4 in passing]
+    start = result["dqs_sel"]
+    ok = (bool(adjacent) and not status["pass_map"] >> start & 1 and status["pass_map"] >> ((start + 1) % 4) & 1
+          and not status["clipped"])
+    record("adjacent_coarse_ff", ok, f"passing positions {passing}, fine scan at position {start}, "
+                                     f"span {result['span']}, clipped {status['clipped']}")
+
+
+@cocotb.test()
+async def closed_channel(dut):
+    await expect_fail(dut, "closed_channel", "tt", model=load("tt").closed_channel())
+
+
+@cocotb.test()
+async def stuck_receivers(dut):
+    await expect_fail(dut, "stuck_zero", "tt", receivers=[Stuck(0) for _ in range(DQ_COUNT)])
+    await expect_fail(dut, "stuck_one", "tt", receivers=[Stuck(1) for _ in range(DQ_COUNT)])
+
+
+@cocotb.test()
+async def word_limit_zero(dut):
+    await expect_fail(dut, "word_limit_zero", "tt", word_limit=0)
+
+
+@cocotb.test()
+async def zq_spare_offset(dut):
+    """ZQ alone with the spare slicer's offset forced to -30, 0 and +30 mV."""
+    model = load("tt")
+    codes = []
+    for offset_v in (-0.030, 0.0, 0.030):
+        model.spare_offset_v = offset_v
+        bench = await bench_for(dut, "tt", model)
+        status = await bench.run(ZQ_ON)
+        result = await bench.result()
+        codes.append((offset_v, status["done"], result["pu"], result["pd"]))
+    pu = [code[2] for code in codes]
+    pd = [code[3] for code in codes]
+    ok = all(code[1] for code in codes) and max(pu) - min(pu) <= 1 and max(pd) - min(pd) <= 1
+    record("zq_spare_offset", ok, "; ".join(f"{1e3 * o:+.0f} mV: done {d}, pu {u}, pd {p}" for o, d, u, p in codes))

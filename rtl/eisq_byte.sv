@@ -95,7 +95,7 @@ module eisq_byte #(
   point_t     point;
   logic [7:0] compared;
   logic [4:0] settle;
-  logic       scanning, point_done, checker_clear, checker_compare;
+  logic       scanning, point_done, checker_load, checker_clear, checker_compare;
 
   // Scan indices and targets
   logic [1:0] scan_coarse;
@@ -185,7 +185,7 @@ module eisq_byte #(
 
     eisq_checker #(.LATENCY_BASE(LATENCY_BASE), .LATENCY_COUNT(LATENCY_COUNT)) u_checker (
       .clk(clk_word), .rst_n(rst_word_n), .sent(sent[n]), .incoming(rx_word[n]),
-      .clear(checker_clear), .compare(checker_compare),
+      .load(checker_load), .clear(checker_clear), .compare(checker_compare),
       .check_clear(check_clear), .check(check_run),
       .even_clean(even_clean[n]), .odd_clean(odd_clean[n]), .both_clean(both_clean[n]),
       .constant(constant[n]), .errors(errors[n]), .bits(bits[n])
@@ -287,6 +287,8 @@ module eisq_byte #(
   assign checker_clear   = (point == POINT_WAIT);
   assign checker_compare = scanning && (point == POINT_COMPARE) && (word_limit != 8'd0) && !all_dead;
   assign point_done      = scanning && (point == POINT_DONE);
+  assign checker_load    = check_run || (point == POINT_COMPARE)
+                        || (point == POINT_WAIT && targets_held && settle == 5'd0);
 
   always_ff @(posedge clk_word or negedge rst_word_n) begin
     if (!rst_word_n) begin

@@ -7,7 +7,7 @@ module eisq_checker #(
   input  logic        clk, rst_n,
   input  logic [15:0] sent,
   input  logic [15:0] incoming,
-  input  logic        clear, compare,
+  input  logic        load, clear, compare,
   input  logic        check_clear, check,
   output logic        even_clean, odd_clean, both_clean, constant,
   output logic [15:0] errors, bits
@@ -20,31 +20,46 @@ module eisq_checker #(
   localparam int NEWEST      = 16 * (WORDS - 1);
   localparam int INDEX_BITS  = $clog2(LATENCY_COUNT);
 
-  logic [16*WORDS-1:0]      history;
-  logic [15:0]              received;
+  logic [8*WORDS-1:0]       history_even, history_odd, view_even, view_odd;
+  logic [7:0]               sent_even, sent_odd, incoming_even, incoming_odd, received_even, received_odd;
   logic [LATENCY_COUNT-1:0] even_hit, odd_hit, even_bad, odd_bad;
   logic                     aligned;
   logic [INDEX_BITS-1:0]    first_clean, latency;
   logic                     locked;
   logic [4:0]               lock_errors;
 
-  // Keep the words sent, oldest bit lowest, and take the received word in the same update
+  // Split both slicers' bits, so each candidate needs only two small compares
+  for (genvar i = 0; i < 8; i++) begin : g_split
+    assign sent_even[i]     = sent[2*i];
+    assign sent_odd[i]      = sent[2*i+1];
+    assign incoming_even[i] = incoming[2*i];
+    assign incoming_odd[i]  = incoming[2*i+1];
+  end
+
+  // Keep the words sent, oldest bit lowest
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) {received, history} <= '0;
-    else        {received, history} <= {incoming, sent, history[16*WORDS-1:16]};
+    if (!rst_n) begin
+      history_even <= '0;
+      history_odd  <= '0;
+    end else begin
+      history_even <= {sent_even, history_even[8*WORDS-1:8]};
+      history_odd  <= {sent_odd, history_odd[8*WORDS-1:8]};
+    end
   end
 
-  // Split both slicers' bits once, so each candidate needs only two small compares
-  logic [8*WORDS-1:0] history_even, history_odd;
-  logic [7:0]         received_even, received_odd;
-
-  for (genvar i = 0; i < 8 * WORDS; i++) begin : g_split_history
-    assign history_even[i] = history[2*i];
-    assign history_odd[i]  = history[2*i+1];
-  end
-  for (genvar i = 0; i < 8; i++) begin : g_split_received
-    assign received_even[i] = received[2*i];
-    assign received_odd[i]  = received[2*i+1];
+  // Take a view of both streams only for words that will be compared, which keeps the simulation fast
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      view_even     <= '0;
+      view_odd      <= '0;
+      received_even <= '0;
+      received_odd  <= '0;
+    end else if (load) begin
+      view_even     <= {sent_even, history_even[8*WORDS-1:8]};
+      view_odd      <= {sent_odd, history_odd[8*WORDS-1:8]};
+      received_even <= incoming_even;
+      received_odd  <= incoming_odd;
+    end
   end
 
   // Compare the received word at every candidate latency
@@ -56,8 +71,8 @@ module eisq_checker #(
   for (genvar k = 0; k < LATENCY_COUNT; k++) begin : g_latency
     localparam int START = (NEWEST - LATENCY_BASE - 2*k) / 2;
     wire clean = ~(even_hit[k] | odd_hit[k]);
-    assign even_hit[k]  = |(history_even[START +: 8] ^ received_even);
-    assign odd_hit[k]   = |(history_odd[START +: 8] ^ received_odd);
+    assign even_hit[k]  = |(view_even[START +: 8] ^ received_even);
+    assign odd_hit[k]   = |(view_odd[START +: 8] ^ received_odd);
     assign earliest[k]  = clean ? INDEX_BITS'(k) : earliest[k+1];
     assign any_clean[k] = clean | any_clean[k+1];
   end
@@ -66,11 +81,12 @@ module eisq_checker #(
   assign first_clean = earliest[0];
 
   // Count errors at the locked latency
-  wire [15:0] locked_mismatch = history[NEWEST - LATENCY_BASE - 2*latency +: 16] ^ received;
-  assign lock_errors = ((5'(locked_mismatch[0]) + 5'(locked_mismatch[1])) + (5'(locked_mismatch[2]) + 5'(locked_mismatch[3])))
-                     + ((5'(locked_mismatch[4]) + 5'(locked_mismatch[5])) + (5'(locked_mismatch[6]) + 5'(locked_mismatch[7])))
-                     + ((5'(locked_mismatch[8]) + 5'(locked_mismatch[9])) + (5'(locked_mismatch[10]) + 5'(locked_mismatch[11])))
-                     + ((5'(locked_mismatch[12]) + 5'(locked_mismatch[13])) + (5'(locked_mismatch[14]) + 5'(locked_mismatch[15])));
+  wire [7:0] locked_even = view_even[(NEWEST - LATENCY_BASE) / 2 - latency +: 8] ^ received_even;
+  wire [7:0] locked_odd  = view_odd[(NEWEST - LATENCY_BASE) / 2 - latency +: 8] ^ received_odd;
+  assign lock_errors = ((5'(locked_even[0]) + 5'(locked_even[1])) + (5'(locked_even[2]) + 5'(locked_even[3])))
+                     + ((5'(locked_even[4]) + 5'(locked_even[5])) + (5'(locked_even[6]) + 5'(locked_even[7])))
+                     + ((5'(locked_odd[0]) + 5'(locked_odd[1])) + (5'(locked_odd[2]) + 5'(locked_odd[3])))
+                     + ((5'(locked_odd[4]) + 5'(locked_odd[5])) + (5'(locked_odd[6]) + 5'(locked_odd[7])));
 
   // Flag every latency that saw an error during the point
   always_ff @(posedge clk or negedge rst_n) begin
@@ -85,7 +101,8 @@ module eisq_checker #(
     end else if (compare) begin
       even_bad <= even_bad | even_hit;
       odd_bad  <= odd_bad | odd_hit;
-      if (received == 16'h0000 || received == 16'hFFFF) constant <= 1'b1;
+      if ({received_odd, received_even} == 16'h0000 || {received_odd, received_even} == 16'hFFFF)
+        constant <= 1'b1;
     end
   end
 

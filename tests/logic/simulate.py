@@ -10,9 +10,9 @@ HERE = Path(__file__).resolve().parent
 TOP = "eisq_harness"
 
 
-def sources():
+def sources(rtl=ROOT / "rtl"):
     """The byte logic's sources; a missing zq_loop or module file is an error."""
-    files = sorted((ROOT / "rtl").glob("*.sv"))
+    files = sorted(Path(rtl).glob("*.sv"))
     names = {path.name for path in files}
     for needed in ("eisq_byte.sv", "eisq_checker.sv", "eisq_prbs.sv", "eisq_ser.sv", "zq_loop.sv"):
         if needed not in names:
@@ -26,11 +26,11 @@ def tools():
             raise SystemExit(f"error: {tool} is not on the PATH")
 
 
-def reset_test(folder):
+def reset_test(folder, rtl=ROOT / "rtl"):
     """Run the Icarus reset test and return the number of outputs left unknown."""
     tools()
     binary = folder / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources()), str(HERE / "reset_tb.sv")],
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources(rtl)), str(HERE / "reset_tb.sv")],
                    check=True)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     (folder / "reset.log").write_text(run.stdout + run.stderr)

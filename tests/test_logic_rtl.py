@@ -1,0 +1,38 @@
+# Byte logic: reset test and checker on synthetic receivers
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import simulate  # noqa: E402
+
+
+def test_reset_leaves_no_output_unknown(tmp_path):
+    assert simulate.reset_test(tmp_path) == 0
+
+
+def test_reset_test_finds_a_flop_without_reset(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    text = (rtl / "eisq_byte.sv").read_text()
+    line = "      done          <= 1'b0;\n      fail          <= 1'b0;\n      clipped"
+    assert line in text
+    (rtl / "eisq_byte.sv").write_text(text.replace(line, "      fail          <= 1'b0;\n      clipped", 1))
+    assert simulate.reset_test(tmp_path, rtl) >= 1
+
+
+def test_reset_test_refuses_missing_sources(tmp_path):
+    with pytest.raises(SystemExit):
+        simulate.reset_test(tmp_path, tmp_path)
+
+
+def test_generator_and_checker_on_synthetic_receivers(tmp_path):
+    from cocotb_tools.runner import get_results
+    results = simulate.cocotb_run(tmp_path, "checks", {})
+    tests, failed = get_results(results)
+    assert tests == 5 and failed == 0

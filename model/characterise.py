@@ -1,7 +1,6 @@
 # Block runs for the lane model
 
 import argparse
-import json
 import os
 import re
 import resource
@@ -666,7 +665,7 @@ def main(argv=None):
         print(f"characterise: failed: {error}", flush=True)
         return 1
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(options.out).write_text(json.dumps(params, indent=1) + "\n")
+    Path(options.out).write_text(lane_model.dumps(params))
     say(f"characterise: wrote {options.out}")
     return 0
 

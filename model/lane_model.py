@@ -2,6 +2,7 @@
 
 import copy
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -105,6 +106,12 @@ def _check(params):
     _numbers(_require(_require(params, "channel", "the file"), "length_mm", "channel"), "length_mm", (), positive=True)
 
 
+def dumps(params):
+    """JSON text with each list of numbers on one line."""
+    text = json.dumps(params, indent=1)
+    return re.sub(r"\[\s+([-+0-9.eE,\s]+?)\s+\]", lambda found: "[" + " ".join(found[1].split()) + "]", text) + "\n"
+
+
 def _code(codes, name, top):
     value = codes.get(name) if isinstance(codes, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
@@ -155,7 +162,7 @@ class LaneModel:
         params["slicer"]["offsets_v"] = [list(pair) for pair in self.slicer_offset_v]
         params["slicer"]["spare_offset_v"] = self.spare_offset_v
         params["channel"]["length_mm"] = self.length_mm
-        Path(path).write_text(json.dumps(params, indent=1) + "\n")
+        Path(path).write_text(dumps(params))
 
     def with_length(self, length_mm):
         other = copy.copy(self)
@@ -246,8 +253,8 @@ class LaneModel:
         far = self.params["far_end"]
         f = np.maximum(np.asarray(f, float), 1.0)
         w = 2 * np.pi * f
-        abcd = channel.cascade(channel.line_abcd(f, self.length_mm * 1e-3), channel.connector_abcd(f))
-        (a, b), (c, d) = abcd
+        abcd = channel.network(f, self.length_mm).a
+        a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
         far_admittance = 1 / far["termination_ohm"] + 1j * w * far["capacitance_f"]
         through = 1 / (a + b * far_admittance)
         entry = (c + d * far_admittance) / (a + b * far_admittance)
@@ -257,18 +264,26 @@ class LaneModel:
         if source_f is None:
             source_f = driver["output_capacitance_f"]
         source = 1 / source_ohm + 1j * w * source_f
+
+        # Norton source from the bench run, into the channel instead of the bench load
         return (source + 1 / driver["load_ohm"]) / (source + entry) * through
 
-    def gain(self, f, **source):
+    def crosstalk(self, f):
+        """Far-end voltage on a DQ over one neighbour's near-end voltage, between 48 ohm ports."""
+        f = np.maximum(np.asarray(f, float), 1.0)
+        return channel.coupled_network(f, self.length_mm).s[:, 3, 1]
+
+    def gain(self, f, path="through", **source):
         """The transfer as the model uses it, a thousandth of it on a closed channel."""
-        return self.transfer(f, **source) * (CLOSED_GAIN if self.closed else 1.0)
+        value = self.crosstalk(f) if path == "crosstalk" else self.transfer(f, **source)
+        return value * (CLOSED_GAIN if self.closed else 1.0)
 
-    def dc_gain(self):
-        return float(self.gain(np.array([0.0]))[0].real)
+    def dc_gain(self, path="through"):
+        return float(self.gain(np.array([0.0]), path)[0].real)
 
-    def steps(self, amp, phase):
+    def steps(self, amp, phase, path="through"):
         """Far-end step responses of the seven transition types, on a STEP grid from the nominal bit start."""
-        key = ("steps", amp, phase)
+        key = ("steps", amp, phase, path)
         if key not in self._cache:
             driver = self.params["driver"]
             shapes = self._shapes(amp, phase)
@@ -279,25 +294,25 @@ class LaneModel:
             # Filter each edge's derivative and integrate it back
             slope = np.zeros((shapes.shape[0], FFT_POINTS))
             slope[:, offset:offset + shapes.shape[1]] = np.diff(shapes, axis=1, prepend=0.0)
-            gain = self.gain(np.fft.rfftfreq(FFT_POINTS, STEP))
-            response = np.fft.irfft(np.fft.rfft(slope, axis=1) * gain, FFT_POINTS, axis=1)
+            response = np.fft.irfft(np.fft.rfft(slope, axis=1) * self._frequency_gain(path), FFT_POINTS, axis=1)
             self._cache[key] = np.cumsum(response, axis=1)[:, :int(MEMORY_UI * UI / STEP)]
         return self._cache[key]
 
-    def crosstalk_factor(self):
-        """Far-end crosstalk per volt per second of a neighbour's far-end slope (s, negative)."""
-        coupled = min(channel.COUPLED_MM, self.length_mm) * 1e-3
-        return -(channel.K_L - channel.K_C) / 2 * coupled * channel.DELAY_PER_M
+    def _frequency_gain(self, path):
+        key = ("gain", path)
+        if key not in self._cache:
+            self._cache[key] = self.gain(np.fft.rfftfreq(FFT_POINTS, STEP), path)
+        return self._cache[key]
 
     # waveforms
 
-    def _evaluate(self, responses, kind, step, level, start_level, times):
+    def _evaluate(self, responses, kind, step, level, start_level, times, path="through"):
         """Far-end voltage at the given times for known transitions.
 
         v(t) = H0 L[K] + sum over the last MEMORY_UI bits k <= K of dL_k (g_k(t - k UI) - H0),
         with K the bit whose start last passed. Later bits are taken as not yet sent.
         """
-        settled = self.dc_gain()
+        settled = self.dc_gain(path)
         times = np.asarray(times, float)
         count = kind.size
         latest = np.floor(times / UI).astype(int)
@@ -324,8 +339,11 @@ class LaneModel:
         moving = np.abs(responses).max(axis=0) > 1e-6 * abs(self.dc_gain())
         return float(np.argmax(moving) * STEP)
 
-    def waveform(self, bits, codes, times=None):
-        """Far-end voltage (V) for bits sent from t = 0 after a history of ones."""
+    def waveform(self, bits, codes, times=None, path="through"):
+        """Far-end voltage (V) for bits sent from t = 0 after a history of ones.
+
+        With path "crosstalk" it is the voltage that these bits on one neighbour put on a DQ, less VDD.
+        """
         amp = _code(codes, "amp", AMP_CODES - 1)
         phase = _code(codes, "phase", PHASE_CODES - 1)
         pu, pd = _code(codes, "pu", 63), _code(codes, "pd", 63)
@@ -334,26 +352,24 @@ class LaneModel:
         if times is None:
             times = np.arange(int(round((len(bits) + MEMORY_UI) * UI / STEP))) * STEP
         times = np.asarray(times, float)
-        return times, self.vdd + self._evaluate(self.steps(amp, phase), kind, step, level, start_level, times)
+        wave = self._evaluate(self.steps(amp, phase, path), kind, step, level, start_level, times, path)
+        return times, wave + (self.vdd if path == "through" else 0.0)
 
     def bench_neighbour(self, bits, delay, times):
-        """Far-end voltage of a neighbour driven like the lane's bench sources (48 ohm, 60 ps edges)."""
+        """Crosstalk on a DQ from a neighbour driven like the lane's bench sources (48 ohm, 60 ps edges)."""
         bits = measure._bits(bits, "neighbour bits")
         key = ("bench",)
         if key not in self._cache:
             ramp = np.clip(np.arange(FFT_POINTS) * STEP / BENCH_EDGE, 0, 1)
             slope = np.diff(ramp, prepend=0.0)
-            gain = self.gain(np.fft.rfftfreq(FFT_POINTS, STEP), source_ohm=48.0, source_f=0.0)
-            response = np.fft.irfft(np.fft.rfft(slope) * gain, FFT_POINTS)
+            response = np.fft.irfft(np.fft.rfft(slope) * self._frequency_gain("crosstalk"), FFT_POINTS)
             self._cache[key] = np.cumsum(response)[:int(MEMORY_UI * UI / STEP)]
         response = self._cache[key][None, :]
         level = np.where(bits == 1, 0.0, -self.vdd / 2)
         step = np.diff(np.concatenate([[0.0], level]))
         kind = np.where(step != 0, 0, -1)
-        return self._evaluate(response, kind, step, level, 0.0, np.asarray(times) - delay + BENCH_EDGE / 2)
-
-    def _slope(self, function, times, delta=5e-12):
-        return (function(times + delta) - function(times - delta)) / (2 * delta)
+        times = np.asarray(times, float) - delay + BENCH_EDGE / 2
+        return self._evaluate(response, kind, step, level, 0.0, times, "crosstalk")
 
     def eye(self, bits, codes, skip=40, neighbours=None):
         """Deterministic eye (height V, width UI) at the receiver pad, by model.measure's eye.
@@ -365,21 +381,20 @@ class LaneModel:
         times, wave = self.waveform(bits, codes)
         if neighbours:
             for other in neighbours["bits"]:
-                wave = wave + self.crosstalk_factor() * self._slope(
-                    lambda t: self.bench_neighbour(other, neighbours["delay_s"], t), times)
+                wave = wave + self.bench_neighbour(other, neighbours["delay_s"], times)
         result = measure.eye(times, wave, bits, UI, skip=min(skip, bits.size // 2), delay=(0.0, 30e-9))
         return result.height, result.width
 
     # statistical eye
 
-    def sampled(self, bits, codes, offsets):
+    def sampled(self, bits, codes, offsets, path="through"):
         """Far-end voltage at n UI + offset for every bit n and offset, by convolution along the bits."""
         amp = _code(codes, "amp", AMP_CODES - 1)
         phase = _code(codes, "phase", PHASE_CODES - 1)
         pu, pd = _code(codes, "pu", 63), _code(codes, "pd", 63)
         kind, step, level, start_level = self.transitions(bits, amp, phase, pu, pd)
-        responses = self.steps(amp, phase)
-        settled = self.dc_gain()
+        responses = self.steps(amp, phase, path)
+        settled = self.dc_gain(path)
         offsets = np.asarray(offsets, float)
         whole = np.floor(offsets / UI).astype(int)
         rest = offsets - whole * UI
@@ -401,7 +416,7 @@ class LaneModel:
         rows = np.clip(rows, 0, count - 1)
         values = np.take_along_axis(total, rows, axis=0) + settled * level[rows]
         values[~inside] = np.nan
-        return self.vdd + values
+        return values + (self.vdd if path == "through" else 0.0)
 
     def centre_s(self, codes):
         """Time after a bit's start at which it is centred at the far end."""
@@ -426,9 +441,7 @@ class LaneModel:
         slope = (self.sampled(bits, codes, offsets + delta) - self.sampled(bits, codes, offsets - delta)) / (2 * delta)
         if neighbours:
             for other_seed in (0x2AAA, 0x1357):
-                other = prbs(15, count, other_seed)
-                wave = wave + self.crosstalk_factor() * (self.sampled(other, codes, offsets + delta)
-                                                         - self.sampled(other, codes, offsets - delta)) / (2 * delta)
+                wave = wave + self.sampled(prbs(15, count, other_seed), codes, offsets, "crosstalk")
         sigma = np.sqrt(self.noise_rms_v ** 2 + (self.jitter_rms_s * slope) ** 2)
 
         # Keep bits with a full history and no missing sample
@@ -564,13 +577,14 @@ class Receiver:
         self.neighbours = [other for other in (dq - 1, dq + 1) if 0 <= other < BYTE]
         self.neighbour_history = [np.ones(0, dtype=np.int8) for _ in self.neighbours]
 
-    def _far_end(self, bits, codes, first, times):
+    def _far_end(self, bits, codes, first, times, path="through"):
         """Far-end voltage at absolute times from a window of bits whose first is bit number first."""
         model = self.model
         amp, phase = codes["amp"], codes["phase"]
         before = np.ones(RUNS + 1, dtype=np.int8)
         kind, step, level, start_level = model.transitions(bits, amp, phase, codes["pu"], codes["pd"], before)
-        return model.vdd + model._evaluate(model.steps(amp, phase), kind, step, level, start_level, times - first * UI)
+        wave = model._evaluate(model.steps(amp, phase, path), kind, step, level, start_level, times - first * UI, path)
+        return wave + (model.vdd if path == "through" else 0.0)
 
     def push(self, bits, amp, phase, vref, dqs_sel, dqs_dly):
         model = self.model
@@ -600,11 +614,8 @@ class Receiver:
 
         # Voltage at each decision: this DQ, the neighbours' crosstalk and noise
         volts = self._far_end(window, codes, first, times)
-        delta = 5e-12
         for other in others:
-            slope = (self._far_end(other, codes, first, times + delta)
-                     - self._far_end(other, codes, first, times - delta)) / (2 * delta)
-            volts = volts + model.crosstalk_factor() * slope
+            volts = volts + self._far_end(other, codes, first, times, "crosstalk")
         volts = volts + self.rng.normal(0.0, model.noise_rms_v, times.size)
         offsets = np.where(numbers % 2 == 0, model.slicer_offset_v[self.dq][0], model.slicer_offset_v[self.dq][1])
         decisions = (volts - model.vref_taps_v[vref] + offsets > 0).astype(np.uint8)

@@ -1,7 +1,7 @@
 """Byte logic around the lane model."""
 
 import numpy as np
-from cocotb.triggers import First, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 DQ_COUNT = 8
 WORD_NS = 8
@@ -85,6 +85,30 @@ class Shifted:
         return stream[:len(decisions)].astype(np.uint8)
 
 
+def memoise_dc_gain(model):
+    """Keep the model's DC gain per path in the model's own cache.
+
+    Workaround: LaneModel.dc_gain rebuilds the scikit-rf channel on every call, which was about nine
+    tenths of a push at tt (20 ms a push). The value depends only on the instance's parameters. The
+    model's class is swapped for a subclass, so copies such as closed_channel() keep their own value.
+    """
+    base = type(model)
+    if getattr(base, "memoised_dc_gain", False) or not isinstance(getattr(model, "_cache", None), dict):
+        return
+    if base not in MEMOISED:
+        def dc_gain(self, path="through"):
+            key = ("bench dc_gain", path)
+            if key not in self._cache:
+                self._cache[key] = base.dc_gain(self, path)
+            return self._cache[key]
+
+        MEMOISED[base] = type(base.__name__, (base,), {"dc_gain": dc_gain, "memoised_dc_gain": True})
+    model.__class__ = MEMOISED[base]
+
+
+MEMOISED = {}
+
+
 class ByteBench:
     def __init__(self, dut, model, rzq_ohm, seed=1):
         self.dut = dut
@@ -92,7 +116,10 @@ class ByteBench:
         self.rzq_ohm = rzq_ohm
         self.rng = np.random.default_rng(seed)
         self.receivers = [model.receiver(dq, seed * 100 + dq) for dq in range(DQ_COUNT)]
+        self.pending = []
+        self.pushes = 0
         self.words = 0
+        memoise_dc_gain(model)
         self.trace = []
         self.traced = None
 
@@ -126,20 +153,26 @@ class ByteBench:
         return dict(amp=amp, phase=phase, vref=vref, dqs_sel=dqs_sel, dqs_dly=dqs_dly,
                     pu=pu, pd=pd, step=step)
 
-    # Trade one word of every DQ with the model on each word clock
+    # Trade words with the model. Bits that the checker will not take are held back and sent with the
+    # next push, because a push costs about the same for 16 bits as for a few hundred.
     async def word_loop(self):
-        clock = RisingEdge(self.dut.clk_word)
+        clock = FallingEdge(self.dut.clk_word)
         while True:
             await clock
             sent = self.dut.tx_word.value.to_unsigned().to_bytes(16, "little")
             bits = np.unpackbits(np.frombuffer(sent, dtype=np.uint8), bitorder="little").reshape(DQ_COUNT, 16)
+            self.pending.append(bits)
             codes = self.codes()
-            received = np.empty((DQ_COUNT, 16), dtype=np.uint8)
-            for dq, receiver in enumerate(self.receivers):
-                received[dq] = receiver.push(bits[dq], codes["amp"][dq], codes["phase"][dq], codes["vref"][dq],
-                                             codes["dqs_sel"], codes["dqs_dly"])
-            packed = np.packbits(received.reshape(-1), bitorder="little").tobytes()
-            self.dut.rx_in.value = int.from_bytes(packed, "little")
+            if int(self.dut.checker_load.value):
+                stream = np.concatenate(self.pending, axis=1)
+                self.pending = []
+                received = np.empty((DQ_COUNT, 16), dtype=np.uint8)
+                for dq, receiver in enumerate(self.receivers):
+                    received[dq] = receiver.push(stream[dq], codes["amp"][dq], codes["phase"][dq],
+                                                 codes["vref"][dq], codes["dqs_sel"], codes["dqs_dly"])[-16:]
+                packed = np.packbits(received.reshape(-1), bitorder="little").tobytes()
+                self.dut.rx_in.value = int.from_bytes(packed, "little")
+                self.pushes += 1
             self.record(codes)
             self.words += 1
 

@@ -15,7 +15,7 @@ module eisq_harness;
   logic             reg_we = 1'b0;
 
   logic [7:0][7:0]  tx_bits;
-  logic [7:0][15:0] rx_word = '0;
+  logic [7:0][15:0] rx_word;
   logic             zq_clk, zq_swap, zq_step, done, fail;
   logic [5:0]       pu_code, pd_code;
   logic [7:0][2:0]  amp_code;
@@ -33,23 +33,29 @@ module eisq_harness;
 
   wire clk_word = dut.clk_word;
 
-  // Gather the two halves of each word; trade words with the bench mid-word so nothing races the word clock
-  logic [7:0][7:0]  first_half = '0;
+  // Gather the two halves of each word and publish it on the word clock's rising edge. The bench
+  // reads words and answers on the falling edge, half a word away from every register update.
+  logic [7:0][7:0]  first_half = '0, second_half = '0;
   logic [127:0]     tx_word = '0;
   wire  [127:0]     whole_words;
 
   for (genvar n = 0; n < 8; n++) begin : g_word
-    assign whole_words[16*n +: 16] = {tx_bits[n], first_half[n]};
+    assign whole_words[16*n +: 16] = {second_half[n], first_half[n]};
   end
 
   always @(posedge clk_ser) begin
     if (!clk_word) begin
+      tx_word    <= whole_words;
       first_half <= tx_bits;
     end else begin
-      tx_word <= whole_words;
-      rx_word <= rx_in;
+      second_half <= tx_bits;
     end
   end
+
+  assign rx_word = rx_in;
+
+  // The checker will take the word that the bench answers with now
+  wire checker_load = dut.checker_load;
 
   // Codes as one vector for the bench
   wire [111:0] codes = {dut.step, pd_code, pu_code, dqs_dly, dqs_sel, vref_code, ph_code, amp_code};

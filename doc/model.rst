@@ -1,0 +1,144 @@
+Lane model
+==========
+
+The lane model (``model/lane_model.py``) predicts the DQ waveform at the
+receiver pad, the two slicers' decisions and the spare slicer's ZQ compare
+from short block runs at one corner. The byte logic trains on it, the lane
+bench compares its eye with the transistor lane, and the model bench prints
+the equaliser ranges and the model's eyes. You build its parameters with
+``python3 -m model.characterise --corner C --out PARAMS.json``, and you load
+them with ``LaneModel.load(PARAMS.json)``.
+
+Equations
+---------
+
+The driver is characterised into a known load, 48 ohm to VDD with its own pad,
+so its edges do not depend on the channel. The near-end voltage of a bit
+stream is a sequence of levels with an edge at each change:
+
+=================================  ============================================
+Change at the start of bit n       Edge
+=================================  ============================================
+zero after a one                   fall after a run of r ones (r capped at 4),
+                                   one shape for each phase code
+second zero of a run               lift to the repeated-zero level, one shape
+                                   for each amplitude code
+one after a single zero            rise from the full zero
+one after a repeated zero          rise from the repeated zero, one shape for
+                                   each amplitude code
+=================================  ============================================
+
+Each edge is stored as a shape from 0 to 1 on a 2 ps grid over one UI, and the
+levels (one, zero, and the repeated zero at each amplitude code) are stored
+once, so a long pattern never drifts. Levels at other ZQ codes are scaled by
+the DC divider of the leg impedances against the load.
+
+The channel is applied in Python in the frequency domain. With the driver
+taken as a Norton source of admittance Y_d = 1/R_d + j w C_d (R_d from the
+impedance run at the corner's ZQ codes, C_d from drvout and the pad), the
+far-end voltage over the voltage measured into the bench load R_L is
+
+    H(f) = (Y_d + 1/R_L) / (Y_d + Y_in) * 1 / (A + B Y_far)
+
+where A, B, C and D are the chain parameters of trace and connector
+(``model.channel.network``), Y_far = 1/R_term + j w C_far is the far end
+(termination, pad and DRAM input, each from a block run), and
+Y_in = (C + D Y_far) / (A + B Y_far). Each edge shape is filtered by H and
+integrated into a far-end step response over 40 UI, after which it is taken as
+settled. The far-end voltage is then
+
+    v(t) = VDD + H(0) L[K] + sum over k of dL_k (g_k(t - k UI) - H(0))
+
+with K the bit whose start last passed, dL_k the level change at bit k and
+g_k the step response of its edge type. Crosstalk from a neighbour is the same
+sum with the neighbour's bits and the coupled-line FEXT transfer
+(``model.channel.coupled_network``, S42 between 48 ohm ports) in place of H.
+
+The strobe is the same driver fed with 1010 through the same channel. A
+decision is taken where the strobe crosses its own mean at the far end, plus
+the strobe receiver's delay for that edge, plus the strobe's launch offset
+against the DQ:
+
+    offset = t_dqssel + dqs_sel UI / 2 + t_dqsdly(dqs_dly) - t_launch
+
+Even decision j is taken at R + j UI and odd decision j at R + j UI + d, where
+R is the rising-edge instant modulo 2 UI and d is the falling edge's distance
+from R + UI. A decision compares the far-end voltage, with the neighbours'
+crosstalk, Gaussian noise and Gaussian sampling jitter, against the VREF tap
+less the slicer's own offset.
+
+Block runs
+----------
+
+``model/characterise.py`` runs five decks at the corner, with the kit header
+and block netlists that signoff supplies when it runs the bench.
+
+===========  ==================================================================
+Deck         What it gives
+===========  ==================================================================
+passives     Unit impedance at VDD/2 at codes 0, 1, 2, 4, 8, 16, 32 and 63
+             (every other code is the sum of its legs' conductances, checked
+             at 63), drvout and pad capacitance, far-end pad and DRAM input
+             capacitance, termination resistance
+edges        Four predrv, drvout and pad into 48 ohm to VDD, 88 bits: for
+             each phase code the falls after runs of 1 to 4 ones, rises and
+             two repeated zeros at two amplitude codes
+strobe       dqssel at position 0 into dqsdly, and dqsdly at nine codes across
+             its range, interpolated and checked at an alternate-bit code
+offsets      17 slicers with kit mismatch on one staircase of input
+             differences (16 data slicers and the spare)
+receiver     VREF taps at all 64 codes, and the noise of the slicer's input
+             pair and tail held in the integration phase (no KLU)
+dqsrx        The strobe receiver and both slicer clocks, driven by the
+             model's far-end strobe, for the delay of each edge
+===========  ==================================================================
+
+The parameter file is JSON. It names the command that made it and the corner,
+and ``LaneModel.load`` refuses a missing, empty or garbled file, or one with a
+missing or misshapen table.
+
+Noise and jitter
+----------------
+
+The statistical eye is taken at a bit error ratio of 1e-12 from 4095 PRBS15
+bits and two neighbours with their own PRBS15 streams. Each decision sees
+Gaussian noise of the slicer's input-referred noise and Gaussian sampling
+jitter of 2 ps rms, converted to volts by the slope at that instant. The noise
+is integrated from 1 MHz to 2.5 GHz, the bandwidth of a 200 ps integration.
+The jitter is assumed, not simulated, because the bench phases are ideal
+sources. Only the worst 512 ones and zeros at each phase enter the error sum.
+
+Model bench
+-----------
+
+``python3 benches/model_bench.py`` runs the block runs at the corner that
+signoff gives (or ``--corner``), builds the model and prints:
+
+==========================  ===================================================
+Figure                      Meaning
+==========================  ===================================================
+deemph_range_db             de-emphasis at amplitude code 5, from the levels
+                            of the transistor edge run
+edge_shift_range_ps         advance of the fall after four ones at phase code
+                            3 against phase code 0, at half swing
+edge_shift_run1..4_ps       the same after runs of 1 to 4 ones
+phase_selectivity_pct       advance after one one over that after four
+fall_spread_ps              spread of the falls after 1 to 4 ones at phase
+                            code 0
+eye_height_off_mv, ...      PRBS7 eye and 1e-12 eye at codes 0 and 0
+eye_height_best_mv, ...     the same at the amplitude and phase codes with the
+                            tallest 1e-12 eye
+eye_height_13db_mv          1e-12 eye through a 13 dB channel (217 mm), best
+                            codes
+==========================  ===================================================
+
+Use ``--params FILE`` to skip the block runs, and ``--reach PNG`` to draw the
+reach curve.
+
+Limits of the model
+-------------------
+
+The driver is linear between its levels. Edge shapes are taken one UI apart,
+so a pattern whose edges interact within a UI is not modelled. The
+slicer's sampling instant is taken at the mid crossing of its clock, and its
+metastability is not modelled. The noise covers the input pair and tail only.

@@ -372,3 +372,74 @@ the cause below in STATUS.
      - VREF time-out
    * - 11
      - reset time-out (a compare limit of 0)
+
+Benches
+-------
+
+The logic is simulated in Icarus through cocotb 2.1. A harness
+(``tests/logic/harness.sv``) gathers the two halves of each word from
+``tx_bits`` and trades whole words with the Python bench on the falling edge
+of the word clock, half a word away from every register update. For each word
+that the checker will take (``checker_load``), the bench pushes the bits of
+every DQ into its ``LaneModel`` receiver with that DQ's codes and returns the
+decisions as ``rx_word``. Bits of words that nobody compares are held back
+and sent with the next push, because a push costs about as much for 16 bits
+as for a few hundred. The spare slicer is answered from
+``LaneModel.zq_compare`` on each rising edge of ``zq_clk``.
+
+``python3 benches/logic.py`` runs the Icarus reset test and then the cases in
+``tests/logic/cases.py`` on the model parameters in ``tests/cases``. It prints
+each case, lists the failing ones, and prints the three figures that
+sign-off judges (``failures``, ``closed_channel_fail_flag`` and
+``reset_unknown_outputs``). A failing case stays listed. ``--test NAME`` runs
+one cocotb test while you work, and the cases it leaves out count as missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Passes when
+   * - ``train_tt``, ``train_ss``, ``train_ff``
+     - the whole sequence ends in done on that corner's model (tt and ff
+       with PRBS7, ss with PRBS15), 64 words of continuous check at the
+       trained codes show no error, the ZQ codes lie between 3 and 60, the
+       strobe span is not clipped, and the fine code is within one step of the
+       centre found by scanning the model directly
+   * - ``prbs7``, ``prbs15``
+     - the continuous check at the trained tt codes shows no error in either
+       order
+   * - ``one_ui_off``
+     - with the strobe moved by two coarse steps (one UI), every DQ reports
+       errors, and none after it is moved back
+   * - ``two_spans``
+     - with three fine codes inside the tt span made to fail, centring alone
+       picks the centre of the wider part, within one code
+   * - ``opposite_offsets``
+     - with the slicers of DQ 3 given +30 and -30 mV, VREF re-centring alone
+       moves the two OFFSET fields in opposite directions by 0.5 to 1.5 times
+       the expected amount
+   * - ``adjacent_coarse_ff``
+     - at ff two neighbouring coarse positions pass, the fine scan ran at the
+       failing position before them, and the span is not clipped
+   * - ``closed_channel``, ``stuck_zero``, ``stuck_one``, ``word_limit_zero``
+     - the sequence ends in fail with cause 5, on the closed channel, with
+       every slicer stuck at 0 or at 1, and with a word limit of 0 on the
+       open tt channel
+   * - ``zq_spare_offset``
+     - ZQ alone, with the spare slicer's offset at -30, 0 and +30 mV, gives
+       pull-up and pull-down codes that agree within one step
+
+``python3 benches/train.py --model PARAMS.json --out CODES.json [--prbs 7]``
+runs the whole sequence once and writes the codes found (``pu``, ``pd``,
+``dqs_sel``, ``dqs_dly`` and the per-DQ ``amp``, ``phase`` and ``vref``), the
+status, and a trace of the codes against the step. RZQ comes from ``--rzq``
+or from ``SIGNOFF_RZQ_OHM``.
+
+The reset test (``tests/logic/reset_tb.sv``) powers the logic up with every
+flop unknown, resets it with the clock running, reads every register address
+back, starts training, and resets again during the ZQ step. It counts the
+outputs that show an x or z on any clock edge after each reset.
+``tests/test_logic_rtl.py`` runs it in pytest, also on a copy with one flop
+left out of reset, and checks the generator and checker against synthetic
+receivers with known answers.

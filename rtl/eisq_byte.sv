@@ -287,7 +287,7 @@ module eisq_byte #(
   assign checker_clear   = (point == POINT_WAIT);
   assign checker_compare = scanning && (point == POINT_COMPARE) && (word_limit != 8'd0) && !all_dead;
   assign point_done      = scanning && (point == POINT_DONE);
-  assign checker_load    = check_run || (scanning && (point == POINT_COMPARE
+  assign checker_load    = check_run || (scanning && word_limit != 8'd0 && (point == POINT_COMPARE
                                      || (point == POINT_WAIT && targets_held && settle == 5'd0)));
 
   always_ff @(posedge clk_word or negedge rst_word_n) begin

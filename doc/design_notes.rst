@@ -257,3 +257,36 @@ The ss lane under ``signoff run`` stopped with "time must increase strictly".
 ngspice wrote one time point twice at a breakpoint, at 7 significant digits.
 The bench now writes 12 digits and drops an exactly repeated point, and it
 still refuses time that runs backwards.
+
+Byte logic
+----------
+
+The figures in this group come from Icarus runs of the byte logic. Where a
+note names the lane model, it is ``LaneModel`` on ``tests/cases/model_tt.json``.
+
+The first RTL cost 1.3 ms of Icarus time a word in the ZQ step, before any
+Python ran. Icarus reads every automatic variable through a dynamic cast and a
+name compare, and the loop indices of ``for (int ...)`` and the automatic
+functions were such variables. The checker also compared all 32 candidate
+latencies in a procedural loop on every word. Static loop variables,
+generate loops of continuous assignments for the generator and the candidate
+compares, 16 candidates instead of 32, and a view register that the checker
+loads only for words it will judge brought a run of 4000 words in the search
+from 2.3 s to 1.1 s (0.28 ms a word).
+
+The first candidate window of the checker (44 to 66 bits) was set from a hand
+count of the pipeline and missed the bench's round trip, which is 32 bits plus
+the receiver's own transit. No point passed, and training ended with cause 5
+on a development stand-in receiver that is not kept. The window now runs from
+24 to 54 bits.
+
+The bench first pushed every word into the model, and with the checker's load
+signal left high outside the scans it still pushed 546 of 549 words during a
+ZQ-only run. The load now follows the scans and the continuous check only, and
+the same run pushes 6 times.
+
+A push into the lane model took about 20 ms at tt, because
+``LaneModel.dc_gain`` rebuilds the scikit-rf channel on every call. The bench
+keeps that value per model instance, and a push then takes about 2.4 ms. In a
+window of 6000 search words at tt, 2193 words were pushed and the pushes took
+42 of the 45 CPU seconds.

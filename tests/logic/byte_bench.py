@@ -1,7 +1,7 @@
 """Byte logic around the lane model."""
 
 import numpy as np
-from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
 
 DQ_COUNT = 8
 WORD_NS = 8
@@ -28,6 +28,10 @@ CAUSES = {
     11: "reset time-out",
 }
 NO_EQUALISER = 5
+
+# Held-back words sent with the next push. The receiver remembers 40 UI, so older bits cannot change
+# a decision, and dropping a whole number of words keeps each bit on its own slicer.
+HELD_WORDS = 8
 
 STEPS = ["idle", "reset", "zq pull-up", "zq pull-down", "search", "centring", "vref", "done"]
 
@@ -119,6 +123,8 @@ class ByteBench:
         self.pending = []
         self.pushes = 0
         self.words = 0
+        self.error = None
+        self.stopped = Event()
         memoise_dc_gain(model)
         self.trace = []
         self.traced = None
@@ -156,12 +162,19 @@ class ByteBench:
     # Trade words with the model. Bits that the checker will not take are held back and sent with the
     # next push, because a push costs about the same for 16 bits as for a few hundred.
     async def word_loop(self):
+        try:
+            await self.trade_words()
+        except Exception as error:
+            self.error = error
+            self.stopped.set()
+
+    async def trade_words(self):
         clock = FallingEdge(self.dut.clk_word)
         while True:
             await clock
             sent = self.dut.tx_word.value.to_unsigned().to_bytes(16, "little")
             bits = np.unpackbits(np.frombuffer(sent, dtype=np.uint8), bitorder="little").reshape(DQ_COUNT, 16)
-            self.pending.append(bits)
+            self.pending = self.pending[-HELD_WORDS + 1:] + [bits]
             codes = self.codes()
             if int(self.dut.checker_load.value):
                 stream = np.concatenate(self.pending, axis=1)
@@ -175,6 +188,10 @@ class ByteBench:
                 self.pushes += 1
             self.record(codes)
             self.words += 1
+
+    def healthy(self):
+        if self.error is not None:
+            raise RuntimeError(f"the bench stopped trading words: {self.error}") from self.error
 
     # Keep a row whenever a code other than a VREF scan step changes
     def record(self, codes):
@@ -221,14 +238,17 @@ class ByteBench:
     async def wait_words(self, count):
         for _ in range(count):
             await RisingEdge(self.dut.clk_word)
+        self.healthy()
 
     # Start the sequence and wait for done or fail
     async def run(self, ctrl=ALL_LOOPS, limit_us=3000):
         await self.write(CTRL, ctrl | START)
         await self.wait_words(4)
-        finished = First(RisingEdge(self.dut.done), RisingEdge(self.dut.fail), Timer(limit_us, "us"))
+        finished = First(RisingEdge(self.dut.done), RisingEdge(self.dut.fail), Timer(limit_us, "us"),
+                         self.stopped.wait())
         if not (int(self.dut.done.value) or int(self.dut.fail.value)):
             await finished
+        self.healthy()
         return await self.status()
 
     async def status(self):

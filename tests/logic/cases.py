@@ -26,6 +26,17 @@ def record(name, ok, detail):
     cocotb.log.info("case %s: %s (%s)", name, "pass" if ok else "FAIL", detail)
 
 
+async def guarded(names, coroutine):
+    """Run a group of cases; an error marks every case of the group not yet recorded as failing."""
+    try:
+        return await coroutine
+    except Exception as error:
+        for name in names:
+            if name not in results:
+                record(name, False, f"error: {error}")
+        return None
+
+
 def load(corner):
     return LaneModel.load(CASES_DIR / f"model_{corner}.json")
 
@@ -117,6 +128,11 @@ async def expect_fail(dut, name, corner, model=None, receivers=None, word_limit=
 @cocotb.test()
 async def typical(dut):
     """Training at tt, then the checks that start from its codes."""
+    await guarded(["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets"],
+                  typical_cases(dut))
+
+
+async def typical_cases(dut):
     bench, result, status = await train_case(dut, "tt", prbs15=False)
     if result is None:
         for name in ("prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets"):
@@ -177,12 +193,16 @@ async def typical(dut):
 @cocotb.test()
 async def slow(dut):
     """Training at ss with PRBS15."""
-    await train_case(dut, "ss", prbs15=True)
+    await guarded(["train_ss"], train_case(dut, "ss", prbs15=True))
 
 
 @cocotb.test()
 async def fast(dut):
     """Training at ff, where two coarse positions can pass side by side."""
+    await guarded(["train_ff", "adjacent_coarse_ff"], fast_cases(dut))
+
+
+async def fast_cases(dut):
     bench, result, status = await train_case(dut, "ff", prbs15=False)
     if result is None:
         record("adjacent_coarse_ff", False, "not run: training at ff failed")
@@ -198,23 +218,27 @@ async def fast(dut):
 
 @cocotb.test()
 async def closed_channel(dut):
-    await expect_fail(dut, "closed_channel", "tt", model=load("tt").closed_channel())
+    await guarded(["closed_channel"], expect_fail(dut, "closed_channel", "tt", model=load("tt").closed_channel()))
 
 
 @cocotb.test()
 async def stuck_receivers(dut):
-    await expect_fail(dut, "stuck_zero", "tt", receivers=[Stuck(0) for _ in range(DQ_COUNT)])
-    await expect_fail(dut, "stuck_one", "tt", receivers=[Stuck(1) for _ in range(DQ_COUNT)])
+    await guarded(["stuck_zero"], expect_fail(dut, "stuck_zero", "tt", receivers=[Stuck(0)] * DQ_COUNT))
+    await guarded(["stuck_one"], expect_fail(dut, "stuck_one", "tt", receivers=[Stuck(1)] * DQ_COUNT))
 
 
 @cocotb.test()
 async def word_limit_zero(dut):
-    await expect_fail(dut, "word_limit_zero", "tt", word_limit=0)
+    await guarded(["word_limit_zero"], expect_fail(dut, "word_limit_zero", "tt", word_limit=0))
 
 
 @cocotb.test()
 async def zq_spare_offset(dut):
     """ZQ alone with the spare slicer's offset forced to -30, 0 and +30 mV."""
+    await guarded(["zq_spare_offset"], zq_cases(dut))
+
+
+async def zq_cases(dut):
     model = load("tt")
     codes = []
     for offset_v in (-0.030, 0.0, 0.030):

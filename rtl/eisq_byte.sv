@@ -153,10 +153,11 @@ module eisq_byte #(
 
   // Fine strobe spans
   logic       span_open;
-  logic [6:0] span_start, span_len, inner_start, inner_len, edge_start, edge_len;
-  logic [6:0] span_next_start, span_next_len;
+  logic [6:0] span_start, inner_start, edge_start, span_next_start;
+  logic [7:0] span_len, inner_len, edge_len, span_next_len;
 
-  assign span_next_len   = span_open ? span_len + 7'd1 : 7'd1;
+  // Lengths carry one bit more than the fine code, because a span can hold all 128 codes
+  assign span_next_len   = span_open ? span_len + 8'd1 : 8'd1;
   assign span_next_start = span_open ? span_start : scan_fine;
 
   // ZQ loop
@@ -649,16 +650,16 @@ module eisq_byte #(
             step_timer <= '0;
             if (step == STEP_CENTRE) begin
               strobe_coarse <= scan_coarse;
-              if (inner_len != 7'd0) begin
-                strobe_fine <= inner_start + ((inner_len - 7'd1) >> 1);
-                strobe_span <= inner_len;
-              end else if (edge_len != 7'd0) begin
-                strobe_fine <= edge_start + ((edge_len - 7'd1) >> 1);
-                strobe_span <= edge_len;
+              if (inner_len != 8'd0) begin
+                strobe_fine <= inner_start + 7'((inner_len - 8'd1) >> 1);
+                strobe_span <= inner_len[6:0];
+              end else if (edge_len != 8'd0) begin
+                strobe_fine <= edge_start + 7'((edge_len - 8'd1) >> 1);
+                strobe_span <= edge_len[7] ? 7'd127 : edge_len[6:0];
                 clipped     <= 1'b1;
               end
             end
-            if (step == STEP_CENTRE && inner_len == 7'd0 && edge_len == 7'd0) begin
+            if (step == STEP_CENTRE && inner_len == 8'd0 && edge_len == 8'd0) begin
               busy  <= 1'b0;
               fail  <= 1'b1;
               cause <= CAUSE_NO_SPAN;
@@ -730,10 +731,8 @@ module eisq_byte #(
   end
 
 
-  function logic [5:0] centre(input logic [5:0] low, input logic [6:0] length);
-    logic [6:0] middle;
-    middle = 7'(low) + ((length - 7'd1) >> 1);
-    return (length == 7'd0) ? low : middle[5:0];
+  function automatic logic [5:0] centre(input logic [5:0] low, input logic [6:0] length);
+    return (length == 7'd0) ? low : 6'(7'(low) + ((length - 7'd1) >> 1));
   endfunction
 
   // Restart the continuous check whenever training stops or on request
@@ -746,21 +745,21 @@ module eisq_byte #(
   assign check_run   = !busy;
 
   // Read back
-  function logic [15:0] window(input logic [5:0] low, input logic [6:0] length);
-    logic [6:0] high;
-    high = 7'(low) + length - 7'd1;
-    return (length == 7'd0) ? 16'h8000 : {2'b00, high[5:0], 2'b00, low};
+  function automatic logic [15:0] window(input logic [5:0] low, input logic [6:0] length);
+    return (length == 7'd0) ? 16'h8000 : {2'b00, 6'(7'(low) + length - 7'd1), 2'b00, low};
   endfunction
 
-  function logic [7:0] offset(input logic [5:0] low, input logic [6:0] length,
+  function automatic logic [7:0] offset(input logic [5:0] low, input logic [6:0] length,
                                         input logic [5:0] centre_code);
-    logic [7:0] sum;
-    sum = 8'(low) + 8'(low) + 8'(length) - 8'd1;
-    return (length == 7'd0) ? 8'h80 : sum - {1'b0, centre_code, 1'b0};
+    return (length == 7'd0) ? 8'h80 : 8'(8'(low) + 8'(low) + 8'(length) - 8'd1 - {1'b0, centre_code, 1'b0});
   endfunction
+
+  logic [7:0] lane_offset;
+  logic [2:0] lane;
+  assign lane_offset = reg_addr - 8'h10;
+  assign lane        = lane_offset[5:3];
 
   always_ff @(posedge clk_word or negedge rst_word_n) begin : read_back
-    int n;
     if (!rst_word_n) begin
       reg_rdata <= '0;
     end else begin
@@ -773,18 +772,17 @@ module eisq_byte #(
         8'h04: reg_rdata <= {strobe_span, strobe_fine, strobe_coarse};
         8'h05: reg_rdata <= {10'd0, expected};
         default: begin
-          for (n = 0; n < DQ_COUNT; n++) begin
-            case (reg_addr)
-              8'(8'h10 + 8 * n): reg_rdata <= {10'd0, eq_phase[n], 1'b0, eq_amp[n]};
-              8'(8'h11 + 8 * n): reg_rdata <= {10'd0, vref_set[n]};
-              8'(8'h12 + 8 * n): reg_rdata <= window(window_low[n], window_len[n]);
-              8'(8'h13 + 8 * n): reg_rdata <= window(even_low[n], even_len[n]);
-              8'(8'h14 + 8 * n): reg_rdata <= window(odd_low[n], odd_len[n]);
-              8'(8'h15 + 8 * n): reg_rdata <= {offset(odd_low[n], odd_len[n], expected),
-                                               offset(even_low[n], even_len[n], expected)};
-              8'(8'h16 + 8 * n): reg_rdata <= errors[n];
-              8'(8'h17 + 8 * n): reg_rdata <= bits[n];
-              default: ;
+          if (lane_offset < 8'h40) begin
+            case (lane_offset[2:0])
+              3'd0: reg_rdata <= {10'd0, eq_phase[lane], 1'b0, eq_amp[lane]};
+              3'd1: reg_rdata <= {10'd0, vref_set[lane]};
+              3'd2: reg_rdata <= window(window_low[lane], window_len[lane]);
+              3'd3: reg_rdata <= window(even_low[lane], even_len[lane]);
+              3'd4: reg_rdata <= window(odd_low[lane], odd_len[lane]);
+              3'd5: reg_rdata <= {offset(odd_low[lane], odd_len[lane], expected),
+                                  offset(even_low[lane], even_len[lane], expected)};
+              3'd6: reg_rdata <= errors[lane];
+              default: reg_rdata <= bits[lane];
             endcase
           end
         end

@@ -6,6 +6,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,6 +14,8 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import simulate  # noqa: E402
 
+# Cocotb tests run side by side, each in its own folder
+GROUPS = [["typical"], ["slow"], ["fast"], ["closed_channel", "stuck_receivers", "word_limit_zero", "zq_spare_offset"]]
 CASES = ["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets", "train_ss", "train_ff",
          "adjacent_coarse_ff", "closed_channel", "stuck_zero", "stuck_one", "word_limit_zero", "zq_spare_offset"]
 
@@ -20,6 +23,7 @@ CASES = ["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_off
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--test", help="run one cocotb test of tests/logic/cases.py (the others count as missing)")
+    parser.add_argument("--jobs", type=int, default=4, help="cocotb runs at once (default 4)")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
@@ -33,16 +37,25 @@ def main():
     unknown = simulate.reset_test(folder)
 
     # Cases around the model
-    print(f"logic: cocotb cases, log in {folder / 'cases.log'}", flush=True)
-    results_path = folder / "cases.json"
-    results_path.unlink(missing_ok=True)
+    groups = [[args.test]] if args.test else GROUPS
+    print(f"logic: {len(groups)} cocotb runs, logs in {folder}/cases_*", flush=True)
     started = time.time()
-    simulate.cocotb_run(folder, "cases", {"EISQ_RESULTS": str(results_path),
-                                          "EISQ_CASES": str(ROOT / "tests" / "cases")}, testcase=args.test)
-    if not results_path.is_file():
+
+    def run(index):
+        part = folder / f"cases_{index}"
+        part.mkdir(exist_ok=True)
+        path = part / "cases.json"
+        path.unlink(missing_ok=True)
+        simulate.cocotb_run(part, "cases", {"EISQ_RESULTS": str(path), "EISQ_CASES": str(ROOT / "tests" / "cases")},
+                            testcase=groups[index])
+        print(f"logic: finished {', '.join(groups[index])} after {time.time() - started:.0f} s", flush=True)
+        return json.loads(path.read_text()) if path.is_file() else {}
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        parts = list(pool.map(run, range(len(groups))))
+    results = {name: case for part in parts for name, case in part.items()}
+    if not results:
         raise SystemExit("error: the cocotb cases wrote no results")
-    results = json.loads(results_path.read_text())
-    print(f"logic: cases took {time.time() - started:.0f} s", flush=True)
 
     # Report every case; a missing one is a failure
     failing = []

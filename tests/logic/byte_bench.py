@@ -29,9 +29,9 @@ CAUSES = {
 }
 NO_EQUALISER = 5
 
-# Held-back words sent with the next push. The receiver remembers 40 UI, so older bits cannot change
-# a decision, and dropping a whole number of words keeps each bit on its own slicer.
-HELD_WORDS = 8
+# Words sent with the next push, the current one included. The receiver remembers 40 UI, so older
+# bits cannot change a decision, and dropping whole words keeps each bit on its own slicer.
+HELD_WORDS = 4
 
 STEPS = ["idle", "reset", "zq pull-up", "zq pull-down", "search", "centring", "vref", "done"]
 
@@ -160,7 +160,7 @@ class ByteBench:
                     pu=pu, pd=pd, step=step)
 
     # Trade words with the model. Bits that the checker will not take are held back and sent with the
-    # next push, because a push costs about the same for 16 bits as for a few hundred.
+    # next push, because a push of 16 bits costs as much as one of about a hundred.
     async def word_loop(self):
         try:
             await self.trade_words()

@@ -257,3 +257,50 @@ The ss lane under ``signoff run`` stopped with "time must increase strictly".
 ngspice wrote one time point twice at a breakpoint, at 7 significant digits.
 The bench now writes 12 digits and drops an exactly repeated point, and it
 still refuses time that runs backwards.
+
+Lane model
+----------
+
+The figures in this group come from schematic block runs of
+``model/characterise.py`` at tt, unless a note names another corner.
+
+The first impedance run swept all 64 ZQ codes with two operating points each
+and took 98 s. The legs of a unit are in parallel and the pad is held at VDD/2,
+so their conductances add. The run now takes codes 0, 1, 2, 4, 8, 16, 32 and
+63 and builds every other code from its legs. The sum at code 63 lies within
+0.01 % of the run, and the deck with the capacitance and termination runs
+takes 15 s.
+
+The first edge run compared each phase code's fall after four ones with the
+fall at phase code 0 at another place in the pattern, where it followed nine
+ones instead of six. The advance at phase code 3 read 33 ps. With every fall
+preceded by the same bits it reads 81 ps, because the tap stacks of the
+present predrv keep charge from earlier bits (review case L3). Each segment of
+the run now follows a lead-in that ends like a segment, and each fall after a
+run of four ones follows exactly four.
+
+The first dqsdly run stepped its code through all 64 values in one 256 ns
+transient and took 254 s. Copies at fixed codes, each fed from its own bench
+source, now run side by side for 8 ns. The delays of the single bits did not
+add up: their sum at code 63 was 780 ps against 763 ps from the run, because a
+loaded stage slows the edge into the next. Every bit is a whole number of
+identical cells on each stage, so the delay is a smooth function of the code
+value, and the run now takes nine codes across the range and interpolates. At
+code 42 the interpolation lies within 0.1 ps of the run.
+
+A dqsdly copy at code 63 gave 805 ps in its first clock period and 781.5 ps
+from its third on, because a cell's node behind its switch needs two periods
+to reach its steady charge. The strobe run reads the fourth period. Note that
+a sweep that reads the second period after each code change reads up to about
+30 ps off at the top codes (751 ps at code 63 in ``benches/receiver.py
+dqsdly``).
+
+A bench-driven dqsdly copy was 8.3 ps faster at code 0 than one driven by
+dqssel, whose edge is slower (50 ps against 36 ps from 20 to 80 %). The run
+now adds the difference, taken at code 0, to every code.
+
+A noise run of the whole slicer with its clock high sat at the latch's
+metastable point with the input-pair drains at 11 mV, so the pair was in
+triode and the input-referred noise read 33 mV rms from 1 MHz to 2.5 GHz. The
+run now copies the input pair and tail from the slicer netlist with their
+drains held at 0.7 VDD, as in the integration phase, and reads 0.24 mV rms.

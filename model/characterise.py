@@ -28,9 +28,11 @@ CLOCK_OHM = 100.0
 LEG_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 
 # Edge run: for each phase code, falls after runs of 1 to 4, single zeros and two repeated zeros
-SEGMENT = [1] * 5 + [0, 1, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1] + [1, 0, 0, 1]
-SECOND_AMP_BIT = 16
-LEAD_BITS = 4
+SEGMENT = [1] * 3 + [0, 1, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1] + [1, 0, 0, 1]
+SECOND_AMP_BIT = 14
+
+# Lead-in that ends like a segment, so every segment's falls follow the same bits
+LEAD = [1, 1, 1, 0, 0, 1]
 EDGE_BEFORE = 0.45 * UI
 EDGE_POINTS = int(round(UI / STEP))
 
@@ -188,12 +190,12 @@ def passives(corner, folder):
 # driver edges into a known load
 
 def edge_bits():
-    return [1] * LEAD_BITS + SEGMENT * lane_model.PHASE_CODES
+    return LEAD + SEGMENT * lane_model.PHASE_CODES
 
 
 def segment_codes():
     """(amp, phase) in force from each bit of the edge run."""
-    codes = [(0, 0)] * LEAD_BITS
+    codes = [(0, 0)] * len(LEAD)
     for phase in range(lane_model.PHASE_CODES):
         codes += [(phase, phase)] * SECOND_AMP_BIT + [(phase + 4, phase)] * (len(SEGMENT) - SECOND_AMP_BIT)
     return codes
@@ -251,8 +253,8 @@ def edges(corner, folder, pu, pd):
     times, pad = table["time"], table["v(pad)"]
 
     # Delay from the first fall at phase code 0
-    one = float(np.median(pad[(times > driver.START + 1 * UI) & (times < driver.START + (LEAD_BITS + 4) * UI)]))
-    first_fall = LEAD_BITS + 5
+    first_fall = len(LEAD) + 3
+    one = float(np.median(pad[(times > driver.START + (first_fall - 3) * UI) & (times < driver.START + first_fall * UI)]))
     rough = measure.crossings(times, pad, one - 0.4, rising=False)
     rough = rough[rough > driver.START + first_fall * UI]
     if rough.size == 0:
@@ -271,15 +273,15 @@ def edges(corner, folder, pu, pd):
     rise_lifted = [None] * lane_model.AMP_CODES
     fall = [[None] * lane_model.RUNS for _ in range(lane_model.PHASE_CODES)]
     for phase in range(lane_model.PHASE_CODES):
-        base = LEAD_BITS + phase * len(SEGMENT)
-        for offset, run in ((5, 4), (7, 1), (10, 2), (14, 3)):
+        base = len(LEAD) + phase * len(SEGMENT)
+        for offset, run in ((3, 4), (5, 1), (8, 2), (12, 3)):
             wave, first, last = window(base + offset)
             fall[phase][run - 1] = wave
             zero_levels.append(last)
             one_levels.append(first)
-        wave, first, last = window(base + 8)
+        wave, first, last = window(base + 6)
         rise.append(wave)
-        for amp, offset in ((phase, 15), (phase + 4, 19)):
+        for amp, offset in ((phase, 13), (phase + 4, 17)):
             lift[amp], _, lifted[amp] = window(base + offset)
             rise_lifted[amp], _, _ = window(base + offset + 1)
     one, zero = float(np.mean(one_levels)), float(np.mean(zero_levels))

@@ -261,11 +261,11 @@ def clock_source(name, node, vdd, delay, resistance=100):
 
 def dqsdly_deck(corner):
     vdd = spice.vdd(corner)
-    codes = list(range(64))
+    codes = list(range(128))
     lines = ["vsup vdd 0 {vdd}"]
     lines += clock_source("ck", "in", vdd, DLY_START)
-    lines += code_steps("code", codes, DLY_HOLD, vdd, start=DLY_START - CLOCK_PERIOD / 4)
-    lines += ["xdly in code0 code1 code2 code3 code4 code5 out vdd 0 dqsdly",
+    lines += code_steps("code", codes, DLY_HOLD, vdd, width=7, start=DLY_START - CLOCK_PERIOD / 4)
+    lines += ["xdly in code0 code1 code2 code3 code4 code5 code6 out vdd 0 dqsdly",
               "xload1 out vdd 0 window_input", "xload2 out vdd 0 window_input"]
     stop = DLY_START + len(codes) * DLY_HOLD + CLOCK_PERIOD
     return deck(f"dqsdly delay against code at {corner}", corner, lines, ["v(in)", "v(out)"], stop, step=1e-12)
@@ -278,7 +278,7 @@ def dqsdly_delays(waves, vdd):
         launch = edges(waves, "in", vdd / 2, rising)
         arrive = edges(waves, "out", vdd / 2, rising)
         delays = []
-        for code in range(64):
+        for code in range(128):
             # Edges of the second period after the code change, which arrive well before the next one
             t_edge = DLY_START + code * DLY_HOLD + CLOCK_PERIOD + (0 if rising else CLOCK_PERIOD / 2)
             start = launch[np.argmin(abs(launch - t_edge))]

@@ -1,0 +1,43 @@
+* dqsdly delay against code
+vsup vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+
+* bench clock, 500 MHz through 100 ohm
+vck ck_src 0 pulse(0 {vdd} 1n 60p 60p 0.94n 2n)
+rck ck_src in 100
+
+* code counter, one code every 4 ns, changing 0.5 ns after the first rising edge of its window
+vc0 c0_src 0 pulse(0 {vdd} 5.47n 60p 60p 3.94n 8n)
+rc0 c0_src code0 1k
+vc1 c1_src 0 pulse(0 {vdd} 9.47n 60p 60p 7.94n 16n)
+rc1 c1_src code1 1k
+vc2 c2_src 0 pulse(0 {vdd} 17.47n 60p 60p 15.94n 32n)
+rc2 c2_src code2 1k
+vc3 c3_src 0 pulse(0 {vdd} 33.47n 60p 60p 31.94n 64n)
+rc3 c3_src code3 1k
+vc4 c4_src 0 pulse(0 {vdd} 65.47n 60p 60p 63.94n 128n)
+rc4 c4_src code4 1k
+vc5 c5_src 0 pulse(0 {vdd} 129.47n 60p 60p 127.94n 256n)
+rc5 c5_src code5 1k
+vc6 c6_src 0 pulse(0 {vdd} 257.47n 60p 60p 255.94n 512n)
+rc6 c6_src code6 1k
+
+* block and its two predrv window inputs
+xdly in code0 code1 code2 code3 code4 code5 code6 out vdd 0 dqsdly
+xload1n y1 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload1p y1 out vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2n y2 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload2p y2 out vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.options method=gear reltol=1e-3
+.tran 1p 514n 0 4p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata dqsdly.dat v(in) v(out)
+quit
+.endc
+.end

@@ -120,3 +120,33 @@ def settled_from(times, good):
         return np.inf
     bad = np.flatnonzero(~good)
     return times[0] if not len(bad) else times[bad[-1] + 1]
+
+
+def wrapped_mean(phases, period):
+    """Mean of phases (s) taken modulo period, safe against a split at the wrap."""
+    phases = np.asarray(phases, float) % period
+    if phases.ndim != 1 or not len(phases):
+        raise ValueError("no phases to average")
+    centred = (phases - phases[0] + period / 2) % period - period / 2
+    return (phases[0] + np.mean(centred)) % period
+
+
+def strobe_delay(t, v_strobe, clock_edges, period, rising, after=0.0):
+    """Mean delay (s) from the strobe's crossing of its own mean to each following clock edge."""
+    t, v_strobe = np.asarray(t, float), np.asarray(v_strobe, float)
+    window = t > after
+    span = t[window]
+    periods = np.floor((span[-1] - span[0]) / period)
+    if periods < 2:
+        raise ValueError("fewer than two strobe periods to average")
+    keep = window & (t <= span[0] + periods * period)
+    mean = np.trapezoid(v_strobe[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    crossing = crossings(t, v_strobe, mean, rising)
+    delays = []
+    for edge in clock_edges:
+        before = crossing[crossing < edge]
+        if len(before) and edge - before[-1] < period:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise ValueError("no clock edge follows a strobe crossing")
+    return float(np.mean(delays))

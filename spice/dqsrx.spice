@@ -4,7 +4,7 @@
 
 * mean of the strobe
 xrmean dqs mean vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 kohm (poly resistor table): 11 ns with xcmean, ripple under 3 mV at 1 GHz
-xcmean mean vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.52 pF (MIM table)
+xcmean mean vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF (MIM table)
 
 * bias
 xrbias vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=9 $ about 10 kohm: about 105 uA into the diode at tt

@@ -150,3 +150,43 @@ def strobe_delay(t, v_strobe, clock_edges, period, rising, after=0.0):
     if not delays:
         raise ValueError("no clock edge follows a strobe crossing")
     return float(np.mean(delays))
+
+
+def resolve_times(t, v_clock, v_q, v_qb, level, period, count):
+    """Decision and clock-to-output time of each of count evaluations.
+
+    The time runs from the rising clock edge to the rising crossing of the output that wins. An output
+    that was already high counts as resolved at once; one that does not rise within the period gives infinity."""
+    clock = crossings(t, v_clock, level, True)
+    if len(clock) != count:
+        raise ValueError(f"{len(clock)} clock edges where {count} were expected")
+    times, decisions = [], []
+    for edge in clock:
+        settled = np.interp(edge + 0.9 * period, t, v_q) - np.interp(edge + 0.9 * period, t, v_qb)
+        if abs(settled) < 0.5 * level:
+            raise ValueError(f"outputs unresolved at {(edge + 0.9 * period) * 1e9:.3f} ns")
+        decision = settled > 0
+        winner = v_q if decision else v_qb
+        if np.interp(edge, t, winner) > level:
+            times.append(0.0)
+        else:
+            rise = crossings(t, winner, level, True)
+            rise = rise[(rise > edge) & (rise < edge + period)]
+            times.append(rise[0] - edge if len(rise) else np.inf)
+        decisions.append(decision)
+    return np.array(times), np.array(decisions)
+
+
+def trip_point(t, v_clock, difference, level, decisions):
+    """Input difference (V) halfway between the last 0 and the first 1 of a rising ramp's decisions."""
+    clock = crossings(t, v_clock, level, True)
+    decisions = np.asarray(decisions, bool)
+    if len(clock) != len(decisions):
+        raise ValueError("one decision is needed for each clock edge")
+    if decisions[0] or not decisions[-1]:
+        raise ValueError("the trip point lies outside the ramp")
+    first = int(np.flatnonzero(decisions)[0])
+    if not decisions[first:].all():
+        raise ValueError("decisions change more than once along the ramp")
+    values = np.interp(clock, t, difference)
+    return (values[first - 1] + values[first]) / 2

@@ -1,5 +1,6 @@
 # Eisq lane bench
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -18,24 +19,38 @@ UI = 500e-12
 QUARTER = 4 * UI
 EDGE = 60e-12
 START = 2e-9
-RESET_RELEASE = START + 2.5e-9
-WORD_EDGE = START + 4.5e-9
-WARMUP_BITS = 40
+RESET_RELEASE = START + 3.4e-9
+WORD_EDGE = START + 5.8e-9
 LATENCY_MIN_BITS = 24
 LATENCY_MAX = 30e-9
 PRBS_BITS = 2 * 127 + 16
 MAX_LATENCY = 64
+LATENCY_FLOOR_BITS = 127
+MAX_STEP = 10e-12
+FINE_BITS = 7
 
-# Hand-set codes until the byte logic trains the lane
-CODES = {
-    "amp": 0, "phase": 0,
-    "vref": 37,
-    "dqs_sel": 2, "dqs_dly": 17,
-    "window_phase": 270,
+# The strobe receiver's mean needs about 40 ns of toggling, so no bit is compared in the
+# first 54 ns. Its clock may drift by no more than DRIFT_MAX over the compared span.
+WARMUP_BITS = 108
+DRIFT_MAX = 5e-12
+DRIFT_EDGES = 16
+
+# DQ launch delay: dqssel at position 0 and dqsdly at mid code, the same on the strobe side
+LAUNCH_SEL = 0
+WINDOW_PHASE = 180
+
+# Hand-set codes until the integrator wires training in. ZQ codes give 48 ohm in the
+# driver impedance bench, and the strobe codes centre the slicers in this lane.
+HAND_CODES = {
+    "tt": {"pu": 26, "pd": 26, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 77},
+    "ss": {"pu": 37, "pd": 43, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 77},
+    "ff": {"pu": 18, "pd": 16, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 77},
 }
+CODE_RANGES = {"pu": 64, "pd": 64, "amp": 8, "phase": 4, "vref": 64, "dqs_sel": 4, "dqs_dly": 128}
 
-# ZQ codes for 48 ohm from the driver impedance bench, pull-up and pull-down
-ZQ_CODES = {"tt": (26, 26), "ss": (37, 43), "ff": (18, 16)}
+# Strobe receiver mean preset, as a fraction of VDD near its settled level at each corner
+MEAN_PRESET = {"tt": 0.756, "ss": 0.756, "ff": 0.756}
+
 
 def bits_of(code, width):
     return [(code >> index) & 1 for index in range(width)]
@@ -89,12 +104,29 @@ def neighbour_sources(vdd, count, first_edge):
     return lines
 
 
-def transmitter(codes):
-    """DQ transmit path on vdd_tx: clock buffers, divider, serialisers, equaliser flags, drivers."""
-    lines = []
-    for degrees in (0, 90, 180, 270):
-        lines.append(f"xckb{degrees} ck{degrees} ckt{degrees} vdd_tx 0 clkbuf")
-    lines.append("xdiv ckt0 ckt90 ckt180 ckt270 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vdd_tx 0 div2")
+def launch_delay(prefix, supply, select):
+    """Clock buffers, dqssel, four dqsdly and one buffer stage, giving {prefix}k0 to {prefix}k3."""
+    lines = [f"x{prefix}ckb{degrees} ck{degrees} {prefix}ck{degrees} {supply} 0 clkbuf" for degrees in range(0, 360, 45)]
+    phases = " ".join(f"{prefix}ck{degrees}" for degrees in range(0, 360, 45))
+    lines.append(f"x{prefix}sel {phases} {select} {prefix}a0 {prefix}a1 {prefix}a2 {prefix}a3 "
+                 f"{prefix}b0 {prefix}b1 {prefix}b2 {prefix}b3 {supply} 0 dqssel")
+    for unit in range(4):
+        lines.append(f"x{prefix}dly{unit} {prefix}a{unit} {{fine}} {prefix}d{unit} {supply} 0 dqsdly")
+        lines.append(f"x{prefix}buf{unit} {prefix}d{unit} {prefix}k{unit} {supply} 0 clkbuf")
+    return lines
+
+
+def window(prefix, unit):
+    """Window phases of a unit: wa opens it and wb, 270 degrees later, closes it."""
+    start = WINDOW_PHASE // 90 + unit
+    return f"{prefix}k{start % 4}", f"{prefix}k{(start + 3) % 4}"
+
+
+def transmitter():
+    """DQ transmit path on vdd_tx, launch delay included: every block runs on the delayed phases."""
+    fine = " ".join(f"lc{b}" for b in range(FINE_BITS))
+    lines = [line.replace("{fine}", fine) for line in launch_delay("d", "vdd_tx", "lsel0 lsel1")]
+    lines.append("xdiv dk0 dk1 dk2 dk3 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vdd_tx 0 div2")
     lines.append("xword " + " ".join(f"d{bit}" for bit in range(8)) + " ckw0 " +
                  " ".join(f"w{bit}" for bit in range(8)) + " vdd_tx 0 wordreg")
     for unit in range(4):
@@ -104,8 +136,7 @@ def transmitter(codes):
                  f"{runs} vdd_tx 0 eqctl")
     gates = []
     for unit in range(4):
-        start = codes["window_phase"] + 90 * unit
-        wa, wb = f"ckt{start % 360}", f"ckt{(start + 270) % 360}"
+        wa, wb = window("d", unit)
         runs = " ".join(f"run{unit}_{length}" for length in range(1, 5))
         segments = " ".join(f"gp{unit}_{s}" for s in range(4)) + " " + " ".join(f"gn{unit}_{s}" for s in range(4))
         lines.append(f"xpre{unit} q{unit} amp{unit} {runs} {wa} {wb} ac0 ac1 ac2 pc0 pc1 {segments} vdd_tx 0 predrv")
@@ -127,37 +158,33 @@ def code_ties(codes):
             for index, level in enumerate(bits_of(codes[side], 6)):
                 lines.append(tie(f"{prefix}{side}{index}", level, f"{prefix}{side}{index}"))
                 lines.append(tie(f"{prefix}{side}b{index}", 1 - level, f"{prefix}{side}b{index}"))
-    for index, level in enumerate(bits_of(codes["amp"], 3)):
-        lines.append(tie(f"ac{index}", level, f"ac{index}"))
-    for index, level in enumerate(bits_of(codes["phase"], 2)):
-        lines.append(tie(f"pc{index}", level, f"pc{index}"))
-    for index, level in enumerate(bits_of(codes["vref"], 6)):
-        lines.append(tie(f"vc{index}", level, f"vc{index}"))
-    for index, level in enumerate(bits_of(codes["dqs_sel"], 2)):
-        lines.append(tie(f"sel{index}", level, f"sel{index}"))
-    for index, level in enumerate(bits_of(codes["dqs_dly"], 6)):
-        lines.append(tie(f"dly{index}", level, f"dly{index}"))
+    fields = (("ac", "amp", 3), ("pc", "phase", 2), ("vc", "vref", 6), ("sel", "dqs_sel", 2),
+              ("dly", "dqs_dly", FINE_BITS))
+    for net, name, width in fields:
+        for index, level in enumerate(bits_of(codes[name], width)):
+            lines.append(tie(f"{net}{index}", level, f"{net}{index}"))
+    for index, level in enumerate(bits_of(LAUNCH_SEL, 2)):
+        lines.append(tie(f"lsel{index}", level, f"lsel{index}"))
+    for index, level in enumerate(bits_of(2 ** (FINE_BITS - 1), FINE_BITS)):
+        lines.append(tie(f"lc{index}", level, f"lc{index}"))
     lines.append(tie("s_lo", 0, "s_lo"))
     lines.append(tie("s_hi", 1, "s_hi"))
     return lines
 
 
-def strobe(codes):
-    """Strobe transmit path on vdd_dqs: the same driver build fed with 1010."""
-    lines = []
-    for degrees in range(0, 360, 45):
-        lines.append(f"xskb{degrees} ck{degrees} cks{degrees} vdd_dqs 0 clkbuf")
-    base = codes["window_phase"]
-    rotated = " ".join(f"cks{(base + degrees) % 360}" for degrees in range(0, 360, 45))
-    lines.append(f"xsel {rotated} sel0 sel1 sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vdd_dqs 0 dqssel")
-    delay_code = " ".join(f"dly{b}" for b in range(6))
-    for unit in range(4):
-        lines.append(f"xdly{unit} sa{unit} {delay_code} sw{unit} vdd_dqs 0 dqsdly")
+def strobe():
+    """Strobe transmit path on vdd_dqs: the launch chain and driver build fed with 1010."""
+    fine = " ".join(f"dly{b}" for b in range(FINE_BITS))
+    lines = [line.replace("{fine}", fine) for line in launch_delay("s", "vdd_dqs", "sel0 sel1")]
+
+    # Hold a divider in reset as the dummy load, so each buffer sees the DQ side's load
+    lines.append("xsdummy sk0 sk1 sk2 sk3 s_lo sdw0 sdw1 sdw2 sdw3 sdwb0 sdwb1 sdwb2 sdwb3 vdd_dqs 0 div2")
     gates = []
     for unit in range(4):
         data = "s_hi" if unit % 2 == 0 else "s_lo"
+        wa, wb = window("s", unit)
         segments = " ".join(f"sgp{unit}_{s}" for s in range(4)) + " " + " ".join(f"sgn{unit}_{s}" for s in range(4))
-        lines.append(f"xspre{unit} {data} s_lo s_lo s_lo s_lo s_lo sw{unit} sw{(unit + 3) % 4} "
+        lines.append(f"xspre{unit} {data} s_lo s_lo s_lo s_lo s_lo {wa} {wb} "
                      f"s_lo s_lo s_lo s_lo s_lo {segments} vdd_dqs 0 predrv")
         gates.append(segments)
     lines.append("xsdrv " + " ".join(gates) + " " + zq_nets("s_") + " dqs_tx vdd_dqs 0 drvout")
@@ -192,7 +219,7 @@ def receiver():
     ]
 
 
-def deck(sent, corner, codes, standin, channel_file, stop):
+def deck(sent, corner, codes, standin, channel_file, stop, max_step=MAX_STEP):
     corner_vdd = spice.vdd(corner)
     lines = ["* Eisq lane", spice.header(corner).rstrip(), spice.cells_include(ROOT).rstrip(), f'.include "{channel_file}"']
     lines += ["vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}", "vterm vdd_term 0 {vdd}", "vdqs vdd_dqs 0 {vdd}",
@@ -205,22 +232,23 @@ def deck(sent, corner, codes, standin, channel_file, stop):
         lines.append(f"vrst rstn_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})")
         lines.append("rrst rstn_src rstn 1k")
         lines += word_sources(sent, corner_vdd, WORD_EDGE)
-        lines += transmitter(codes)
-        lines += strobe(codes)
+        lines += transmitter()
+        lines += strobe()
     lines += neighbour_sources(corner_vdd, int(stop / UI) + 2, START + UI / 4)
     lines += receiver()
-    saved = ["dq_rx", "dqs_rx", "clke", "clko", "qe", "qo", "vref", "dq_tx", "dqs_tx"]
+    saved = ["dq_rx", "dqs_rx", "clke", "clko", "qe", "qo", "vref", "dq_tx", "dqs_tx", "xrx.mean"]
     if not standin:
-        saved += ["ckw0", "q0", "q1", "q2", "q3", "d0", "sw0"]
+        saved += ["ckw0", "q0", "q1", "q2", "q3", "d0", "dk0", "sk0"]
     # Start from the supplies with every node discharged, because the operating point of the
     # whole lane does not converge reliably under KLU. The slow reference nodes start near
     # their settled levels to shorten the warm-up.
-    lines.append(f".ic v(vref)={(70 + codes['vref']) / 140 * corner_vdd:.4f} v(xrx.mean)={0.79 * corner_vdd:.4f}")
+    mean = MEAN_PRESET.get(corner, MEAN_PRESET["tt"]) * corner_vdd
+    lines.append(f".ic v(vref)={(70 + codes['vref']) / 140 * corner_vdd:.4f} v(xrx.mean)={mean:.4f}")
     # Keep only the vectors read back, because the whole lane's vectors take several GB
     probes = " ".join(f"v({node})" for node in saved) + " i(vtx) i(vrx) i(vterm) i(vdqs)"
     lines.append(f".save {probes}")
     lines += [".options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 trtol=15 bypass=1",
-              f".tran 2p {stop:.4e} 0 10p uic",
+              f".tran 2p {stop:.4e} 0 {max_step * 1e12:.0f}p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               f"wrdata lane.dat {probes}",
               "rusage all", "quit", ".endc", ".end"]
@@ -260,6 +288,15 @@ def check_word_capture(waves, vdd, words):
     return distance
 
 
+def clock_drift(edges, period):
+    """Drift (s) of a clock's phase between the first and last DRIFT_EDGES edges, and its spread."""
+    if edges.size < 2 * DRIFT_EDGES:
+        raise RuntimeError(f"only {edges.size} clock edges in the compared span")
+    phase = edges - edges[0] - period * np.round((edges - edges[0]) / period)
+    drift = abs(phase[-DRIFT_EDGES:].mean() - phase[:DRIFT_EDGES].mean())
+    return drift, np.ptp(phase)
+
+
 def evaluate(waves, sent, vdd, standin=False):
     time_ = waves["time"]
     if not standin:
@@ -275,17 +312,27 @@ def evaluate(waves, sent, vdd, standin=False):
     # The first kept sample carries a bit sent before the warm-up ended. Cut the sent stream
     # at the warm-up less the shortest pipeline, so the latency left is positive and even.
     first = (WARMUP_BITS - LATENCY_MIN_BITS) // 2 * 2
-    result = measure.compare_bits(sent[first:], even, odd, MAX_LATENCY, min_bits=254)
+    result = measure.compare_bits(sent[first:], even, odd, MAX_LATENCY, min_bits=LATENCY_FLOOR_BITS)
+
+    # Check that both sampling clocks hold still over the compared span
+    span = (even_edges[0], even_edges[usable][-1])
+    drifts = {}
+    for clock, edges in (("clke", even_edges[usable]), ("clko", odd_edges[odd_index[usable]])):
+        drifts[clock] = clock_drift(edges, 2 * UI)
+    inside = (time_ >= span[0]) & (time_ <= span[1])
+    mean = float(np.mean(waves["v(xrx.mean)"][inside]) / vdd)
+
     # Measure the eye over the bits that reach the far end before the run stops
     fitted = int((time_[-1] - LATENCY_MAX) / UI) - 1
     eye = measure.eye(time_, waves["v(dq_rx)"], sent[:fitted], UI, skip=WARMUP_BITS, delay=(START, LATENCY_MAX))
+    checks = {"span": span, "drifts": drifts, "mean": mean}
     if standin:
-        return result, eye, None
+        return result, eye, None, checks
     currents = {name: -waves[f"i({name})"] for name in ("vtx", "vrx", "vterm", "vdqs")}
     shares = {"vtx": 1.0, "vrx": 1.0, "vterm": 1.0, "vdqs": 1 / 8}
     energy = measure.energy_per_bit(time_, currents, vdd, len(sent) - WARMUP_BITS, shares,
                                     t_start=warmup, t_stop=START + len(sent) * UI)
-    return result, eye, energy
+    return result, eye, energy, checks
 
 
 def plot_eye(waves, eye, first_time, path, corner):
@@ -322,16 +369,42 @@ def plot_eye(waves, eye, first_time, path, corner):
     Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
+def read_codes(path):
+    """Codes of DQ 0 from a training result, refused with a clear error when unusable."""
+    try:
+        given = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: cannot read codes from {path}: {error}") from None
+    if not isinstance(given, dict):
+        raise SystemExit(f"lane: {path} does not hold a JSON object")
+    if given.get("done") != 1 or given.get("fail") != 0:
+        raise SystemExit(f"lane: training in {path} did not finish (done {given.get('done')!r}, "
+                         f"fail {given.get('fail')!r}, cause {given.get('cause')!r})")
+    codes = {}
+    for name, size in CODE_RANGES.items():
+        value = given.get(name)
+        if name in ("amp", "phase", "vref"):
+            if not isinstance(value, list) or len(value) != 8:
+                raise SystemExit(f"lane: {path}: {name} must be a list of eight codes, not {value!r}")
+            value = value[0]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < size:
+            raise SystemExit(f"lane: {path}: {name} must be an integer from 0 to {size - 1}, not {value!r}")
+        codes[name] = value
+    return codes
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the Eisq lane at one corner")
     parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--codes", help="training result (JSON) whose DQ 0 codes the lane runs")
     parser.add_argument("--standin", action="store_true", help="behavioural transmitters, for bring-up only")
     parser.add_argument("--folder")
     parser.add_argument("--reuse", action="store_true", help="evaluate the last run's waveforms again")
     parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
     parser.add_argument("--plot", help="write the eye at the receiver pad to this PNG")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="time step limit (ps)")
     parser.add_argument("--code", action="append", default=[], metavar="NAME=VALUE",
-                        help="run with another code, for exploring before the logic exists")
+                        help="run with another code, for exploring")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -341,42 +414,60 @@ def main():
     vdd = spice.vdd(args.corner)
 
     print(f"lane: corner {args.corner}, folder {folder}", flush=True)
+    if args.codes:
+        codes = read_codes(args.codes)
+    elif args.corner in HAND_CODES:
+        codes = dict(HAND_CODES[args.corner])
+    else:
+        raise SystemExit(f"lane: no hand-set codes for corner {args.corner}, give --codes")
+    for setting in args.code:
+        name, _, value = setting.partition("=")
+        if name not in codes or not value.isdigit() or int(value) >= CODE_RANGES[name]:
+            raise SystemExit(f"lane: {setting} is not a code of the lane within its range")
+        codes[name] = int(value)
+    print("lane: codes " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
+
     channel_file = folder / "channel.spice"
     subprocess.run([sys.executable, "-m", "model.channel", str(channel_file)], cwd=ROOT, check=True)
-
     sent = prbs.prbs(7, PRBS_BITS + WARMUP_BITS, 1)
     sent = sent[: len(sent) // 8 * 8]
     stop = START + (len(sent) + 6) * UI
-    codes = dict(CODES, pu=ZQ_CODES[args.corner][0], pd=ZQ_CODES[args.corner][1])
-    for setting in args.code:
-        name, value = setting.split("=")
-        if name not in codes:
-            raise SystemExit(f"lane: no code named {name}")
-        codes[name] = int(value)
-    print("lane: codes " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
-    text = deck(sent, args.corner, codes, args.standin, channel_file, stop)
+    text = deck(sent, args.corner, codes, args.standin, channel_file, stop, args.max_step * 1e-12)
     begun = time.monotonic()
-    print(f"lane: simulating {len(sent)} bits", flush=True)
     if args.deck_only:
         (folder / "lane.sp").write_text(text)
         return
+    print(f"lane: simulating {len(sent)} bits, step limit {args.max_step:.0f} ps", flush=True)
     if not args.reuse:
         spice.run(text, folder, "lane")
     waves = read_waves(folder / "lane.dat")
-    result, eye, energy = evaluate(waves, sent, vdd, args.standin)
+    result, eye, energy, checks = evaluate(waves, sent, vdd, args.standin)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lane: latency {result.latency} bits, {time.monotonic() - begun:.0f} s wall, "
           f"{used.ru_utime + used.ru_stime:.0f} CPU s in ngspice and the channel writer")
+    print(f"lane: compared from {checks['span'][0] * 1e9:.1f} to {checks['span'][1] * 1e9:.1f} ns, "
+          f"strobe receiver mean {checks['mean']:.4f} VDD")
     print(f"bit_errors = {result.errors}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
+    print(f"eye_bits = {eye.bits}")
+    for clock, (drift, spread) in checks["drifts"].items():
+        print(f"{clock}_drift_ps = {drift * 1e12:.2f}")
+        print(f"{clock}_spread_ps = {spread * 1e12:.2f}")
     if args.plot:
         plot_eye(waves, eye, START + WARMUP_BITS * UI, args.plot, args.corner)
     if energy:
         print(f"energy_pj_per_bit = {energy.total:.3f}")
         for name, value in energy.supplies.items():
             print(f"energy_{name}_pj_per_bit = {value:.3f}")
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+
+    # Refuse a compare whose sampling clock still moved
+    drifting = [clock for clock, (drift, _) in checks["drifts"].items() if drift > DRIFT_MAX]
+    if drifting:
+        raise SystemExit(f"lane: {', '.join(drifting)} drifted more than {DRIFT_MAX * 1e12:.0f} ps "
+                         "over the compared span")
 
 
 if __name__ == "__main__":

@@ -73,6 +73,25 @@ def test_compare_three_errors():
     print(f"compare: {result.errors} injected errors found at latency {result.latency}")
 
 
+def test_compare_short_run_reports_its_bits():
+    # A run that receives fewer than two periods still compares at the lane's floor of 127
+    received = np.concatenate((lead(6), BITS[:244]))
+    result = measure.compare_bits(BITS, *split(received), max_latency=64, min_bits=127)
+    assert (result.errors, result.bits_compared, result.latency) == (0, 244, 6)
+    print(f"compare: short run, {result.bits_compared} bits compared at latency {result.latency}")
+
+
+def test_compare_long_pipeline_finds_its_latency():
+    # At latency 40 only 230 bits overlap: a 254-bit floor skips it and settles on a wrong one
+    sent = prbs(7, 300, 0x7F)
+    received = np.concatenate((lead(40), sent[:230]))
+    result = measure.compare_bits(sent, *split(received), max_latency=64, min_bits=127)
+    assert (result.errors, result.bits_compared, result.latency) == (0, 230, 40)
+    wrong = measure.compare_bits(sent, *split(received), max_latency=64, min_bits=254)
+    assert wrong.latency != 40 and wrong.errors > 50
+    print(f"compare: long pipeline found at latency {result.latency} with {result.bits_compared} bits")
+
+
 def test_compare_odd_shift_never_matches():
     received = np.concatenate((lead(5), BITS))
     result = measure.compare_bits(BITS, *split(received), max_latency=20)

@@ -26,7 +26,7 @@ LATENCY_MAX = 30e-9
 PRBS_BITS = 2 * 127 + 16
 MAX_LATENCY = 64
 LATENCY_FLOOR_BITS = 127
-MAX_STEP = 10e-12
+MAX_STEP = 20e-12
 FINE_BITS = 7
 
 # The strobe receiver's mean needs about 40 ns of toggling, so no bit is compared in the
@@ -42,14 +42,15 @@ WINDOW_PHASE = 180
 # Hand-set codes until the integrator wires training in. ZQ codes give 48 ohm in the
 # driver impedance bench, and the strobe codes centre the slicers in this lane.
 HAND_CODES = {
-    "tt": {"pu": 26, "pd": 26, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 77},
-    "ss": {"pu": 37, "pd": 43, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 77},
-    "ff": {"pu": 18, "pd": 16, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 77},
+    "tt": {"pu": 26, "pd": 26, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 83},
+    "ss": {"pu": 37, "pd": 43, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 71},
+    "ff": {"pu": 18, "pd": 16, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 96},
 }
 CODE_RANGES = {"pu": 64, "pd": 64, "amp": 8, "phase": 4, "vref": 64, "dqs_sel": 4, "dqs_dly": 128}
 
-# Strobe receiver mean preset, as a fraction of VDD near its settled level at each corner
-MEAN_PRESET = {"tt": 0.756, "ss": 0.756, "ff": 0.756}
+# Strobe receiver mean preset, as a fraction of VDD, at the level it settled to after 50 ns
+# of toggling in a lane run at each corner
+MEAN_PRESET = {"tt": 0.750, "ss": 0.716, "ff": 0.770}
 
 
 def bits_of(code, width):

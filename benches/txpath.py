@@ -1,6 +1,8 @@
 """Transmit clock and serial path testbench."""
 
 import argparse
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -362,13 +364,38 @@ def block_run(corner):
     return len(failures)
 
 
+def deck_run(name, corner):
+    """Run a sign-off deck outside sign-off, at any corner of the kit header, and its post script."""
+    source = (ROOT / "benches" / f"{name}.sp").read_text()
+    title, body = source.split("\n", 1)
+    folder = BUILD / f"{name}_{corner}"
+    print(f"txpath: deck {name} at {corner} in {folder}", flush=True)
+    log = spice.run(f"{title}\n{spice.header(corner)}{spice.cells_include(ROOT)}{body}", folder, name)
+    figures = spice.measures(log)
+    for key in sorted(figures):
+        print(f"{key} = {figures[key]:.6g}")
+    post = ROOT / "benches" / f"{name}_post.py"
+    if post.exists():
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(spice.vdd(corner)))
+        done = subprocess.run([sys.executable, str(post)], env=environment, text=True, capture_output=True)
+        print(done.stdout, end="")
+        if done.returncode:
+            print(f"txpath: {name} post failed: {done.stderr.strip()}")
+            return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", action="append", choices=sorted({**spice.CORNERS, **spice.CROSSED}))
+    parser.add_argument("--deck", help="run benches/DECK.sp and its post script outside sign-off")
     arguments = parser.parse_args(argv)
     failures = 0
     for corner in arguments.corner or ["tt"]:
         try:
+            if arguments.deck:
+                failures += deck_run(arguments.deck, corner)
+                continue
             failures += block_run(corner)
         except (RuntimeError, OSError, ValueError, IndexError, KeyError) as error:
             print(f"txpath: {corner}: cannot run: {error}")

@@ -25,7 +25,7 @@ lane:
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
 reset-sweep:
-	$(PYTHON) benches/reset_sweep.py
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml reset_sweep --corner $(CORNER)
 
 r3:
 	$(PYTHON) benches/receiver.py r3 --corner $(CORNER)

@@ -231,3 +231,23 @@ The ss lane under ``signoff run`` stopped with "time must increase strictly".
 ngspice wrote one time point twice at a breakpoint, at 7 significant digits.
 The bench now writes 12 digits and drops an exactly repeated point, and it
 still refuses time that runs backwards.
+
+Launch path
+-----------
+
+The figures in this group come from schematic runs of the lane bench and of
+the launch, window and reset decks, and each note names its run.
+
+The pad's ESD diodes were given a perimeter of 44 um. Two 1 by 20 um stripes
+have a perimeter of 84 um, so the diodes' sidewall capacitance was
+underestimated. Both diodes now carry 84 um.
+
+With the DQ launch delay in the lane, short lane runs (104 bits, step limit
+20 ps) showed the strobe receiver's mean settling at 0.750, 0.716 and 0.770
+VDD at tt, ss and ff, while it was preset to 0.756 VDD at every corner. As the
+mean settled, the phase of the even slicer's clock moved by 36, 62 and 25 ps
+between 10 and 55 ns at tt, ss and ff, so bits compared in that span were
+sampled at a moving instant. The mean is now preset to the settled level of
+each corner, no bit is compared before the strobe has toggled for 50 ns, and
+the bench fails a run whose slicer clock drifts more than 5 ps over the
+compared span.

@@ -2,22 +2,27 @@ Transmit clock and serial path
 ==============================
 
 The transmit path turns the logic's 8-bit word at 250 MHz into four
-quarter-rate streams (q0 to q3) and the equaliser flags that go with them.
-Four clkbuf cells buffer the bench phases ck0, ck90, ck180 and ck270. div2
-divides ck0 by two into ckw0 and resamples it on the next three phases into
-ckw1, ckw2 and ckw3. The four 250 MHz word clocks therefore always leave in
-order, one UI apart. wordreg captures the word on ckw0, and four ser2 units
-each send bit k and then bit k+4, held for 4 UI apiece. eqctl samples the
-streams and raises the repeated-zero and run-of-ones flags for the bit on each
-stream. Every block is schematic only, with junction areas and the wire
+quarter-rate streams (q0 to q3) and the equaliser flags that go with them. It
+runs on four phases that have passed through the DQ launch delay: eight clkbuf
+cells, a dqssel at position 0, four dqsdly at fine code 64 and one clkbuf per
+phase. div2 divides the delayed ck0 by two into ckw0 and resamples it on the
+next three delayed phases into ckw1, ckw2 and ckw3. The four 250 MHz word
+clocks therefore always leave in order, one UI apart. wordreg captures the word
+on ckw0, and four ser2 units each send bit k and then bit k+4, held for 4 UI
+apiece. eqctl samples the streams and raises the repeated-zero and run-of-ones
+flags for the bit on each stream. The unit windows take the same delayed
+phases, so data and windows move together over process, supply and
+temperature. Every block is schematic only, with junction areas and the wire
 estimates named ``cw_*`` in each file.
 
 Clocks
 ------
 
-clkbuf is two inverters. Its load is estimated at 40 fF: four predrv window
-inputs of about 5 fF (a 2 um NAND input), one div2 or dqssel clock input and
-15 fF of wire.
+clkbuf is two inverters. In front of dqssel it drives four mux legs. As the
+buffer stage after dqsdly it drives a predrv wa input (about 30 fF with the
+phase taps), a wb input, one div2 input and 15 fF of wire, 40 to 55 fF in all.
+The strobe's buffer stage drives the same loads, with a div2 held in reset in
+place of the running divider.
 
 In div2 the reset is asserted asynchronously, but its release is retimed by
 two flops on ck180, so the divider flop always leaves reset about 1 ns away

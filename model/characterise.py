@@ -581,6 +581,20 @@ def receiver_runs(corner, folder):
     return taps, noise
 
 
+# DQ launch delay
+
+def launch_delay(sel_delay, delays):
+    """The DQ's launch delay as the lane builds it, against which the strobe's own path is taken."""
+    from benches import lane
+    position = getattr(lane, "LAUNCH_SEL", None)
+    if position is None:
+        return 0.0, "none: the DQ windows take the bench phases through clkbuf alone"
+    code = len(delays) // 2
+    note = (f"dqssel at position {position} and dqsdly at code {code}, as benches/lane.py builds it; "
+            f"the clkbuf stages before and after are the same on both paths")
+    return sel_delay + position * UI / 2 + delays[code], note
+
+
 # parameters
 
 def characterise(corner, folder, command):
@@ -596,6 +610,7 @@ def characterise(corner, folder, command):
     sel_delay, dly_delays = strobe_path(corner, folder)
     offsets = slicer_offsets(corner, folder)
     taps, noise = receiver_runs(corner, folder)
+    launch, launch_note = launch_delay(sel_delay, dly_delays)
 
     shapes = edge["shapes"]
     params = {
@@ -620,8 +635,7 @@ def characterise(corner, folder, command):
                    "offset_sigma_v": float(offsets.std(ddof=1)), "noise_rms_v": noise},
         "vref_taps_v": taps,
         "strobe": {"dqssel_delay_s": sel_delay, "dqsdly_delay_s": dly_delays, "dqsrx_delay_s": [1e-12, 1e-12],
-                   "launch": "none: the DQ windows take the bench phases through clkbuf alone",
-                   "launch_delay_s": 0.0},
+                   "launch": launch_note, "launch_delay_s": launch},
         "jitter_rms_s": JITTER_RMS,
         "jitter_note": "assumed sampling jitter, not simulated: the bench phases are ideal sources",
         "channel": {"length_mm": 150.0},

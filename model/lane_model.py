@@ -279,7 +279,10 @@ class LaneModel:
         return value * (CLOSED_GAIN if self.closed else 1.0)
 
     def dc_gain(self, path="through"):
-        return float(self.gain(np.array([0.0]), path)[0].real)
+        key = ("dc", path)
+        if key not in self._cache:
+            self._cache[key] = float(self.gain(np.array([0.0]), path)[0].real)
+        return self._cache[key]
 
     def steps(self, amp, phase, path="through"):
         """Far-end step responses of the seven transition types, on a STEP grid from the nominal bit start."""
@@ -335,9 +338,12 @@ class LaneModel:
 
     def arrival_s(self, codes):
         """Earliest time after a bit's start at which it reaches the far end."""
-        responses = self.steps(_code(codes, "amp", AMP_CODES - 1), _code(codes, "phase", PHASE_CODES - 1))
-        moving = np.abs(responses).max(axis=0) > 1e-6 * abs(self.dc_gain())
-        return float(np.argmax(moving) * STEP)
+        key = ("arrival", codes.get("amp"), codes.get("phase"))
+        if key not in self._cache:
+            responses = self.steps(_code(codes, "amp", AMP_CODES - 1), _code(codes, "phase", PHASE_CODES - 1))
+            moving = np.abs(responses).max(axis=0) > 1e-6 * abs(self.dc_gain())
+            self._cache[key] = float(np.argmax(moving) * STEP)
+        return self._cache[key]
 
     def waveform(self, bits, codes, times=None, path="through"):
         """Far-end voltage (V) for bits sent from t = 0 after a history of ones.

@@ -352,8 +352,9 @@ signal left high outside the scans it still pushed 546 of 549 words during a
 ZQ-only run. The load now follows the scans and the continuous check only, and
 the same run pushes 6 times.
 
-A push into the lane model took about 20 ms at tt, because
-``LaneModel.dc_gain`` rebuilds the scikit-rf channel on every call. The bench
-keeps that value per model instance, and a push then takes about 2.4 ms. In a
-window of 6000 search words at tt, 2193 words were pushed and the pushes took
-42 of the 45 CPU seconds.
+A push into the lane model first took about 20 ms at tt, because
+``LaneModel.dc_gain`` rebuilt the scikit-rf channel on every call. The model
+now keeps that value, and a push of 16 bits takes about 1.5 ms (2.5 ms for
+64 bits). In a window of 6000 search words at tt, 2193 words were pushed and
+the pushes took 42 of the 45 CPU seconds, so the model's push sets the time
+of a training.

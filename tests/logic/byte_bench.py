@@ -89,30 +89,6 @@ class Shifted:
         return stream[:len(decisions)].astype(np.uint8)
 
 
-def memoise_dc_gain(model):
-    """Keep the model's DC gain per path in the model's own cache.
-
-    Workaround: LaneModel.dc_gain rebuilds the scikit-rf channel on every call, which was about nine
-    tenths of a push at tt (20 ms a push). The value depends only on the instance's parameters. The
-    model's class is swapped for a subclass, so copies such as closed_channel() keep their own value.
-    """
-    base = type(model)
-    if getattr(base, "memoised_dc_gain", False) or not isinstance(getattr(model, "_cache", None), dict):
-        return
-    if base not in MEMOISED:
-        def dc_gain(self, path="through"):
-            key = ("bench dc_gain", path)
-            if key not in self._cache:
-                self._cache[key] = base.dc_gain(self, path)
-            return self._cache[key]
-
-        MEMOISED[base] = type(base.__name__, (base,), {"dc_gain": dc_gain, "memoised_dc_gain": True})
-    model.__class__ = MEMOISED[base]
-
-
-MEMOISED = {}
-
-
 class ByteBench:
     def __init__(self, dut, model, rzq_ohm, seed=1):
         self.dut = dut
@@ -125,7 +101,6 @@ class ByteBench:
         self.words = 0
         self.error = None
         self.stopped = Event()
-        memoise_dc_gain(model)
         self.trace = []
         self.traced = None
 

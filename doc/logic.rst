@@ -443,3 +443,56 @@ outputs that show an x or z on any clock edge after each reset.
 ``tests/test_logic_rtl.py`` runs it in pytest, also on a copy with one flop
 left out of reset, and checks the generator and checker against synthetic
 receivers with known answers.
+
+Results
+-------
+
+The figures below come from one run of ``benches/logic.py`` on the lane model
+(not on transistors), with the parameter files in ``tests/cases`` as
+committed with the 7-bit dqsdly at tt and the 6-bit one at ss and ff. The
+four cocotb runs took 1913 CPU seconds together and 10.8 minutes with four
+at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Case
+     - Result
+     - Figures
+   * - ``train_tt``
+     - pass
+     - 74964 words, 450 CPU s. ZQ 26/26, strobe position 1 and fine code 36
+       (span 57, within one code of the centre found on the model directly),
+       amplitude 2 and phase 1 on seven DQs (phase 2 on DQ 7), VREF 37 or
+       38. No error in 11392 bits of continuous check.
+   * - ``prbs7``, ``prbs15``
+     - pass
+     - no error in at least 1088 bits a DQ in each order
+   * - ``one_ui_off``
+     - pass
+     - 1040 to 1712 errors a DQ with the strobe one UI off, none back at the
+       trained strobe
+   * - ``two_spans``
+     - pass
+     - span 8 to 65, codes 27 to 29 made to fail, centre 47 as expected
+   * - ``opposite_offsets``
+     - pass
+     - OFFSET of DQ 3 moved by +3 and -6 half steps (about 4.7 expected)
+   * - ``closed_channel``, ``stuck_zero``, ``stuck_one``, ``word_limit_zero``
+     - pass
+     - fail with cause 5 after 68371 words (60181 with a word limit of 0)
+   * - ``zq_spare_offset``
+     - pass
+     - pull-up 26 at every offset, pull-down 26, 25 and 26
+   * - ``train_ss``, ``train_ff``, ``adjacent_coarse_ff``
+     - fail
+     - the fine scan reached code 64, which the ss and ff parameter files
+       (6-bit dqsdly) do not hold, so the model refused the push
+
+The run printed ``failures = 3``, ``closed_channel_fail_flag = 1`` and
+``reset_unknown_outputs = 0``. A training takes about 7.5 CPU minutes, set by
+the model's push (about 1.5 ms for 16 bits, eight pushes for each compared
+word), which is more than the 3 CPU minutes of the plan. The search itself is
+not shortened: every VREF code at every amplitude and phase code at all four
+coarse positions, 128 bits compared at each point.

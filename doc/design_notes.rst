@@ -352,6 +352,12 @@ signal left high outside the scans it still pushed 546 of 549 words during a
 ZQ-only run. The load now follows the scans and the continuous check only, and
 the same run pushes 6 times.
 
+The fine scan kept span lengths in 7 bits, so a span holding all 128 fine
+codes wrapped to a length of 0. A scan in which every code passed then ended
+with cause 7 (no strobe span) instead of a clipped span. The planted word-limit
+fault showed it, because it lets every point pass. Span lengths now carry an
+eighth bit, and the fault's run ends in done as the fault intends.
+
 A push into the lane model first took about 20 ms at tt, because
 ``LaneModel.dc_gain`` rebuilt the scikit-rf channel on every call. The model
 now keeps that value, and a push of 16 bits takes about 1.5 ms (2.5 ms for

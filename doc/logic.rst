@@ -447,11 +447,12 @@ receivers with known answers.
 Results
 -------
 
-The figures below come from one run of ``benches/logic.py`` on the lane model
-(not on transistors), with the parameter files in ``tests/cases`` as
-committed with the 7-bit dqsdly at tt and the 6-bit one at ss and ff. The
-four cocotb runs took 1913 CPU seconds together and 10.8 minutes with four
-at once.
+The figures below come from ``signoff sim signoff/eisq.toml logic`` on the
+lane model (not on transistors), with the parameter files in ``tests/cases``
+that carry the 7-bit dqsdly at tt, ss and ff. The four cocotb runs went side
+by side and the last ended after 519 s. Each training took 377 to 449 CPU
+seconds, and the separate runs of the same cases took about 1900 CPU seconds
+together.
 
 .. list-table::
    :header-rows: 1
@@ -462,13 +463,23 @@ at once.
      - Figures
    * - ``train_tt``
      - pass
-     - 74964 words, 450 CPU s. ZQ 26/26, strobe position 1 and fine code 36
-       (span 57, within one code of the centre found on the model directly),
-       amplitude 2 and phase 1 on seven DQs (phase 2 on DQ 7), VREF 37 or
-       38. No error in 11392 bits of continuous check.
+     - 74964 words. ZQ 26/26, strobe position 1 and fine code 36 (span 57),
+       amplitude 2 and phase 1 on seven DQs (phase 2 on DQ 7), VREF 37 or 38
+   * - ``train_ss`` (PRBS15)
+     - pass
+     - 80782 words. ZQ 36/42, strobe 1/35 (span 41), amplitude 2, phase 0 to
+       2, VREF 32 to 35
+   * - ``train_ff``
+     - pass
+     - 74869 words. ZQ 18/16, strobe 0/88 (span 60), amplitude 2, phase 0 to
+       2, VREF 40 to 42
+   * - ``adjacent_coarse_ff``
+     - pass
+     - positions 1 and 2 pass, the fine scan ran at position 0, span not
+       clipped
    * - ``prbs7``, ``prbs15``
      - pass
-     - no error in at least 1088 bits a DQ in each order
+     - no error in at least 1088 bits a DQ in each order at the tt codes
    * - ``one_ui_off``
      - pass
      - 1040 to 1712 errors a DQ with the strobe one UI off, none back at the
@@ -485,14 +496,15 @@ at once.
    * - ``zq_spare_offset``
      - pass
      - pull-up 26 at every offset, pull-down 26, 25 and 26
-   * - ``train_ss``, ``train_ff``, ``adjacent_coarse_ff``
-     - fail
-     - the fine scan reached code 64, which the ss and ff parameter files
-       (6-bit dqsdly) do not hold, so the model refused the push
 
-The run printed ``failures = 3``, ``closed_channel_fail_flag = 1`` and
-``reset_unknown_outputs = 0``. A training takes about 7.5 CPU minutes, set by
-the model's push (about 1.5 ms for 16 bits, eight pushes for each compared
-word), which is more than the 3 CPU minutes of the plan. The search itself is
-not shortened: every VREF code at every amplitude and phase code at all four
-coarse positions, 128 bits compared at each point.
+In every training the fine code was within one code of the centre found by
+scanning the model directly, no error was found in 11392 bits of continuous
+check at the trained codes, and the strobe span was not clipped. The run
+printed ``failures = 0``, ``closed_channel_fail_flag = 1`` and
+``reset_unknown_outputs = 0``.
+
+A training takes 6 to 7.5 CPU minutes, more than the 3 CPU minutes of the
+plan. The model's push sets it (about 1.5 ms for 16 bits, eight pushes for
+each word compared). The search is not shortened: every VREF code at every
+amplitude and phase code at all four coarse positions, 128 bits compared at
+each point.

@@ -451,8 +451,8 @@ The figures below come from ``signoff sim signoff/eisq.toml logic`` on the
 lane model (not on transistors), with the parameter files in ``tests/cases``
 that carry the 7-bit dqsdly at tt, ss and ff. The four cocotb runs went side
 by side and the last ended after 519 s. Each training took 377 to 449 CPU
-seconds, and the separate runs of the same cases took about 1900 CPU seconds
-together.
+seconds. An earlier run of the whole bench, in which ss and ff stopped at the
+fine scan on 6-bit parameter files, took 1913 CPU seconds.
 
 .. list-table::
    :header-rows: 1

@@ -350,3 +350,109 @@ than a nanosecond, and the shim reports any step back longer than its time
 unit, which was 1 ps. The image is now compiled at 1 ns precision (the word
 clock period is 8 ns), and ss_cold then ran clean with codes 40 and 33 and
 48.56 and 49.17 ohm.
+Launch path
+-----------
+
+The figures in this group come from schematic runs of the lane bench and of
+the launch, window and reset decks, and each note names its run.
+
+The pad's ESD diodes were given a perimeter of 44 um. Two 1 by 20 um stripes
+have a perimeter of 84 um, so the diodes' sidewall capacitance was
+underestimated. Both diodes now carry 84 um.
+
+With the DQ launch delay in the lane, short lane runs (104 bits, step limit
+20 ps) showed the strobe receiver's mean settling at 0.750, 0.716 and 0.770
+VDD at tt, ss and ff, while it was preset to 0.756 VDD at every corner. As the
+mean settled, the phase of the even slicer's clock moved by 36, 62 and 25 ps
+between 10 and 55 ns at tt, ss and ff, so bits compared in that span were
+sampled at a moving instant. The mean is now preset to the settled level of
+each corner, no bit is compared before the strobe has toggled for 50 ns, and
+the bench fails a run whose slicer clock drifts more than 5 ps over the
+compared span.
+
+Lane model
+----------
+
+The figures in this group come from schematic block runs of
+``model/characterise.py`` at tt, unless a note names another corner.
+
+The first impedance run swept all 64 ZQ codes with two operating points each
+and took 98 s. The legs of a unit are in parallel and the pad is held at VDD/2,
+so their conductances add. The run now takes codes 0, 1, 2, 4, 8, 16, 32 and
+63 and builds every other code from its legs. The sum at code 63 lies within
+0.01 % of the run, and the deck with the capacitance and termination runs
+takes 15 s.
+
+The first edge run compared each phase code's fall after four ones with the
+fall at phase code 0 at another place in the pattern, where it followed nine
+ones instead of six. The advance at phase code 3 read 33 ps. With every fall
+preceded by the same bits it reads 81 ps, because the tap stacks of the
+present predrv keep charge from earlier bits (review case L3). Each segment of
+the run now follows a lead-in that ends like a segment, and each fall after a
+run of four ones follows exactly four.
+
+The first dqsdly run stepped its code through all 64 values in one 256 ns
+transient and took 254 s. Copies at fixed codes, each fed from its own bench
+source, now run side by side for 8 ns. The delays of the single bits did not
+add up: their sum at code 63 was 780 ps against 763 ps from the run, because a
+loaded stage slows the edge into the next. Every bit is a whole number of
+identical cells on each stage, so the delay is a smooth function of the code
+value, and the run now takes nine codes across the range and interpolates. At
+code 42 the interpolation lies within 0.1 ps of the run.
+
+A dqsdly copy at code 63 gave 805 ps in its first clock period and 781.5 ps
+from its third on, because a cell's node behind its switch needs two periods
+to reach its steady charge. The strobe run reads the fourth period. Note that
+a sweep that reads the second period after each code change reads up to about
+30 ps off at the top codes (751 ps at code 63 in ``benches/receiver.py
+dqsdly``).
+
+A bench-driven dqsdly copy was 8.3 ps faster at code 0 than one driven by
+dqssel, whose edge is slower (50 ps against 36 ps from 20 to 80 %). The run
+now adds the difference, taken at code 0, to every code.
+
+A noise run of the whole slicer with its clock high sat at the latch's
+metastable point with the input-pair drains at 11 mV, so the pair was in
+triode and the input-referred noise read 33 mV rms from 1 MHz to 2.5 GHz. The
+run now copies the input pair and tail from the slicer netlist with their
+drains held at 0.7 VDD, as in the integration phase, and reads 0.24 mV rms.
+
+Byte logic
+----------
+
+The figures in this group come from Icarus runs of the byte logic. Where a
+note names the lane model, it is ``LaneModel`` on ``tests/cases/model_tt.json``.
+
+The first RTL cost 1.3 ms of Icarus time a word in the ZQ step, before any
+Python ran. Icarus reads every automatic variable through a dynamic cast and a
+name compare, and the loop indices of ``for (int ...)`` and the automatic
+functions were such variables. The checker also compared all 32 candidate
+latencies in a procedural loop on every word. Static loop variables,
+generate loops of continuous assignments for the generator and the candidate
+compares, 16 candidates instead of 32, and a view register that the checker
+loads only for words it will judge brought a run of 4000 words in the search
+from 2.3 s to 1.1 s (0.28 ms a word).
+
+The first candidate window of the checker (44 to 66 bits) was set from a hand
+count of the pipeline and missed the bench's round trip, which is 32 bits plus
+the receiver's own transit. No point passed, and training ended with cause 5
+on a development stand-in receiver that is not kept. The window now runs from
+24 to 54 bits.
+
+The bench first pushed every word into the model, and with the checker's load
+signal left high outside the scans it still pushed 546 of 549 words during a
+ZQ-only run. The load now follows the scans and the continuous check only, and
+the same run pushes 6 times.
+
+The fine scan kept span lengths in 7 bits, so a span holding all 128 fine
+codes wrapped to a length of 0. A scan in which every code passed then ended
+with cause 7 (no strobe span) instead of a clipped span. The planted word-limit
+fault showed it, because it lets every point pass. Span lengths now carry an
+eighth bit, and the fault's run ends in done as the fault intends.
+
+A push into the lane model first took about 20 ms at tt, because
+``LaneModel.dc_gain`` rebuilt the scikit-rf channel on every call. The model
+now keeps that value, and a push of 16 bits takes about 1.5 ms (2.5 ms for
+64 bits). In a window of 6000 search words at tt, 2193 words were pushed and
+the pushes took 42 of the 45 CPU seconds, so the model's push sets the time
+of a training.

@@ -61,6 +61,11 @@ against the DQ:
 
     offset = t_dqssel + dqs_sel UI / 2 + t_dqsdly(dqs_dly) - t_launch
 
+The DQ launch delay t_launch is built as ``benches/lane.py`` builds it: dqssel
+at position ``LAUNCH_SEL`` and dqsdly at code 64, so t_launch = t_dqssel +
+LAUNCH_SEL UI / 2 + t_dqsdly(64). The clkbuf stages before and after are the
+same on both paths and cancel.
+
 Even decision j is taken at R + j UI and odd decision j at R + j UI + d, where
 R is the rising-edge instant modulo 2 UI and d is the falling edge's distance
 from R + UI. A decision compares the far-end voltage, with the neighbours'
@@ -133,7 +138,33 @@ eye_height_13db_mv          1e-12 eye through a 13 dB channel (217 mm), best
 ==========================  ===================================================
 
 Use ``--params FILE`` to skip the block runs, and ``--reach PNG`` to draw the
-reach curve.
+reach curve. ``doc/model_reach.png`` was drawn by
+``python3 benches/model_bench.py --params tests/cases/model_ss.json --reach
+doc/model_reach.png``.
+
+.. image:: model_reach.png
+
+Agreement with the lane
+-----------------------
+
+The lane bench compares its eye at the receiver pad with
+``model.eye(bits, codes, skip=WARMUP_BITS)`` for the same PRBS7 bits and codes,
+and prints model_eye_error_pct = 100 |model height - transistor height| /
+transistor height. ``model.eye`` measures the model's waveform with
+``model.measure.eye``, as the lane measures its own. The lane's neighbours
+are bench sources, so their crosstalk is left out unless you pass them as
+``neighbours={"bits": [bits_a, bits_b], "delay_s": t}``, with t the time of
+their bit 0 after the DQ's bit 0 leaves its unit window.
+
+Fault
+-----
+
+``tests/faults/phase_tap_run4_size.patch`` draws the run 4 phase-tap legs of
+predrv at the run 1 sizes. The model bench at ss then reads an edge shift of
+54.2 ps against 82.0 ps without the fault, below the 60 ps of
+edge_shift_range. The first figure comes from the fault's own run under
+``signoff run --only faults``, the second from ``python3 -m model.characterise
+--corner ss``, both on the schematic.
 
 Limits of the model
 -------------------

@@ -159,12 +159,11 @@ their bit 0 after the DQ's bit 0 leaves its unit window.
 Fault
 -----
 
-``tests/faults/phase_tap_run4_size.patch`` draws the run 4 phase-tap legs of
-predrv at the run 1 sizes. The model bench at ss then reads an edge shift of
-54.2 ps against 82.0 ps without the fault, below the 60 ps of
-edge_shift_range. The first figure comes from the fault's own run under
-``signoff run --only faults``, the second from ``python3 -m model.characterise
---corner ss``, both on the schematic.
+``tests/faults/phase_tap_late_runs_size.patch`` draws the run 3 and run 4
+phase-tap legs of predrv at the run 1 sizes. The model bench at ss then reads
+an edge shift of 52.9 ps after four ones, against 97.3 ps without the fault
+and the 60 ps of edge_shift_range. Both figures come from the model bench at
+ss on the schematic, the first with the patched cells.
 
 Results
 -------
@@ -174,34 +173,34 @@ The figures below come from the model bench on the committed parameter files
 made from schematic block runs at each corner. Nothing here comes from an
 extracted layout. The eyes are at the receiver pad through the 150 mm channel
 (9 dB at 1 GHz), and the 1e-12 eyes include both neighbours' crosstalk, the
-noise in the table and 2 ps rms of assumed jitter. The block runs took 121 to
-135 CPU s at each corner and the model about 10 CPU s.
+noise in the table and 2 ps rms of assumed jitter. The block runs took 103 to
+113 CPU s at each corner and the model about 10 CPU s.
 
 ===============================================  ==========  ==========  ==========
 Figure                                           tt          ss          ff
 ===============================================  ==========  ==========  ==========
-De-emphasis at amplitude code 5                  9.70 dB     9.88 dB     9.75 dB
+De-emphasis at amplitude code 5                  9.70 dB     9.88 dB     9.76 dB
 De-emphasis at amplitude code 4                  6.78 dB     6.93 dB     6.81 dB
-Fall advance after four ones, phase code 3       54.2 ps     82.0 ps     36.8 ps
-Fall advance after one one, phase code 3         18.6 ps     23.0 ps     13.4 ps
+Fall advance after four ones, phase code 3       62.9 ps     97.3 ps     43.7 ps
+Fall advance after one one, phase code 3         21.1 ps     27.2 ps     15.7 ps
 Advance after one one over that after four       34 %        28 %        36 %
-Spread of falls after 1 to 4 ones, phase code 0  1.9 ps      1.2 ps      2.2 ps
+Spread of falls after 1 to 4 ones, phase code 0  1.6 ps      1.1 ps      2.3 ps
 ZQ codes nearest 48 ohm, pull-up                 27          38          19
 ZQ codes nearest 48 ohm, pull-down               27          45          16
 dqsdly range, codes 0 to 127                     752 ps      814 ps      672 ps
-dqsrx delay to clke                              192 ps      242 ps      153 ps
+dqsrx delay to clke                              193 ps      244 ps      153 ps
 dqsrx delay to clko                              162 ps      200 ps      134 ps
 Slicer offset sigma, 17 slicers                  4.7 mV      5.8 mV      4.4 mV
 Slicer input-pair noise                          0.24 mV     0.29 mV     0.22 mV
-PRBS7 eye, codes 0 and 0, height                 252 mV      248 mV      249 mV
+PRBS7 eye, codes 0 and 0, height                 251 mV      248 mV      248 mV
 PRBS7 eye, codes 0 and 0, width                  0.69 UI     0.68 UI     0.69 UI
-1e-12 eye, codes 0 and 0, height                 210 mV      203 mV      210 mV
+1e-12 eye, codes 0 and 0, height                 210 mV      202 mV      209 mV
 Best amplitude code                              2           2           2
 Best phase code                                  2           1           1
-1e-12 eye at the best codes, height              301 mV      301 mV      292 mV
-1e-12 eye at the best codes, width               0.76 UI     0.72 UI     0.72 UI
-1e-12 eye through 13 dB, best codes, height      129 mV      121 mV      123 mV
-1e-12 eye through 13 dB, best codes, width       0.56 UI     0.56 UI     0.52 UI
+1e-12 eye at the best codes, height              303 mV      307 mV      292 mV
+1e-12 eye at the best codes, width               0.76 UI     0.76 UI     0.76 UI
+1e-12 eye through 13 dB, best codes, height      132 mV      129 mV      126 mV
+1e-12 eye through 13 dB, best codes, width       0.56 UI     0.56 UI     0.56 UI
 ===============================================  ==========  ==========  ==========
 
 The de-emphasis and the edge shift come from the transistor edge run, not

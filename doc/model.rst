@@ -162,8 +162,10 @@ Fault
 ``tests/faults/phase_tap_late_runs_size.patch`` draws the run 3 and run 4
 phase-tap legs of predrv at the run 1 sizes. The model bench at ss then reads
 an edge shift of 52.9 ps after four ones, against 97.3 ps without the fault
-and the 60 ps of edge_shift_range. Both figures come from the model bench at
-ss on the schematic, the first with the patched cells.
+and the 60 ps of edge_shift_range. The first figure comes from ``signoff sim
+signoff/eisq.toml model --corner ss`` on a patched copy of the project, the
+second from the model bench on ``tests/cases/model_ss.json``, both on the
+schematic.
 
 Results
 -------

@@ -61,6 +61,11 @@ against the DQ:
 
     offset = t_dqssel + dqs_sel UI / 2 + t_dqsdly(dqs_dly) - t_launch
 
+The DQ launch delay t_launch is built as ``benches/lane.py`` builds it: dqssel
+at position ``LAUNCH_SEL`` and dqsdly at code 64, so t_launch = t_dqssel +
+LAUNCH_SEL UI / 2 + t_dqsdly(64). The clkbuf stages before and after are the
+same on both paths and cancel.
+
 Even decision j is taken at R + j UI and odd decision j at R + j UI + d, where
 R is the rising-edge instant modulo 2 UI and d is the falling edge's distance
 from R + UI. A decision compares the far-end voltage, with the neighbours'
@@ -133,7 +138,77 @@ eye_height_13db_mv          1e-12 eye through a 13 dB channel (217 mm), best
 ==========================  ===================================================
 
 Use ``--params FILE`` to skip the block runs, and ``--reach PNG`` to draw the
-reach curve.
+reach curve. ``doc/model_reach.png`` was drawn by
+``python3 benches/model_bench.py --params tests/cases/model_ss.json --reach
+doc/model_reach.png``.
+
+.. image:: model_reach.png
+
+Agreement with the lane
+-----------------------
+
+The lane bench compares its eye at the receiver pad with
+``model.eye(bits, codes, skip=WARMUP_BITS)`` for the same PRBS7 bits and codes,
+and prints model_eye_error_pct = 100 |model height - transistor height| /
+transistor height. ``model.eye`` measures the model's waveform with
+``model.measure.eye``, as the lane measures its own. The lane's neighbours
+are bench sources, so their crosstalk is left out unless you pass them as
+``neighbours={"bits": [bits_a, bits_b], "delay_s": t}``, with t the time of
+their bit 0 after the DQ's bit 0 leaves its unit window.
+
+Fault
+-----
+
+``tests/faults/phase_tap_late_runs_size.patch`` draws the run 3 and run 4
+phase-tap legs of predrv at the run 1 sizes. The model bench at ss then reads
+an edge shift of 52.9 ps after four ones, against 97.3 ps without the fault
+and the 60 ps of edge_shift_range. The first figure comes from ``signoff sim
+signoff/eisq.toml model --corner ss`` on a patched copy of the project, the
+second from the model bench on ``tests/cases/model_ss.json``, both on the
+schematic.
+
+Results
+-------
+
+The figures below come from the model bench on the committed parameter files
+(``--params tests/cases/model_C.json``), which ``python3 -m model.characterise``
+made from schematic block runs at each corner. Nothing here comes from an
+extracted layout. The eyes are at the receiver pad through the 150 mm channel
+(9 dB at 1 GHz), and the 1e-12 eyes include both neighbours' crosstalk, the
+noise in the table and 2 ps rms of assumed jitter. The block runs took 103 to
+113 CPU s at each corner and the model about 10 CPU s.
+
+===============================================  ==========  ==========  ==========
+Figure                                           tt          ss          ff
+===============================================  ==========  ==========  ==========
+De-emphasis at amplitude code 5                  9.70 dB     9.88 dB     9.76 dB
+De-emphasis at amplitude code 4                  6.78 dB     6.93 dB     6.81 dB
+Fall advance after four ones, phase code 3       62.9 ps     97.3 ps     43.7 ps
+Fall advance after one one, phase code 3         21.1 ps     27.2 ps     15.7 ps
+Advance after one one over that after four       34 %        28 %        36 %
+Spread of falls after 1 to 4 ones, phase code 0  1.6 ps      1.1 ps      2.3 ps
+ZQ codes nearest 48 ohm, pull-up                 27          38          19
+ZQ codes nearest 48 ohm, pull-down               27          45          16
+dqsdly range, codes 0 to 127                     752 ps      814 ps      672 ps
+dqsrx delay to clke                              193 ps      244 ps      153 ps
+dqsrx delay to clko                              162 ps      200 ps      134 ps
+Slicer offset sigma, 17 slicers                  4.7 mV      5.8 mV      4.4 mV
+Slicer input-pair noise                          0.24 mV     0.29 mV     0.22 mV
+PRBS7 eye, codes 0 and 0, height                 251 mV      248 mV      248 mV
+PRBS7 eye, codes 0 and 0, width                  0.69 UI     0.68 UI     0.69 UI
+1e-12 eye, codes 0 and 0, height                 210 mV      202 mV      209 mV
+Best amplitude code                              2           2           2
+Best phase code                                  2           1           1
+1e-12 eye at the best codes, height              303 mV      307 mV      292 mV
+1e-12 eye at the best codes, width               0.76 UI     0.76 UI     0.76 UI
+1e-12 eye through 13 dB, best codes, height      132 mV      129 mV      126 mV
+1e-12 eye through 13 dB, best codes, width       0.56 UI     0.56 UI     0.56 UI
+===============================================  ==========  ==========  ==========
+
+The de-emphasis and the edge shift come from the transistor edge run, not
+from the channel. The 1e-12 eye through 13 dB (217 mm) is a model estimate
+only. The model's eye has not yet been compared with a transistor lane on the
+repaired driver, because no such lane run exists in this tree.
 
 Limits of the model
 -------------------

@@ -225,8 +225,11 @@ class LaneModel:
 
         # Run of ones before each bit, capped at four
         run = np.zeros(every.size, dtype=int)
-        for n in range(1, every.size):
-            run[n] = min(RUNS, run[n - 1] + 1) if every[n - 1] == 1 else 0
+        still = np.ones(every.size, dtype=bool)
+        for back in range(1, RUNS + 1):
+            still[:back] = False
+            still[back:] &= every[:-back] == 1
+            run += still
 
         kind = np.full(every.size, -1)
         before2 = np.concatenate([[1, 1], every[:-2]])
@@ -325,16 +328,20 @@ class LaneModel:
         known = (bits >= 0) & (bits < count)
         bits = np.clip(bits, 0, count - 1)
         known &= kind[bits] >= 0
-        grid = np.arange(responses.shape[1])
-        for t, response in enumerate(responses):
-            mine = known & (kind[bits] == t)
-            if not mine.any():
-                continue
-            lag = (times[:, None] - bits * UI)[mine] / STEP
-            part = np.zeros(bits.shape)
-            part[mine] = step[bits[mine]] * (np.interp(lag, grid, response, right=settled) - settled)
-            total += part.sum(axis=1)
-        return total
+
+        # Interpolate every known transition's response in one gather
+        lag = (times[:, None] - bits * UI)[known] / STEP
+        last = responses.shape[1] - 1
+        index = np.clip(np.floor(lag).astype(int), 0, last)
+        fraction = np.clip(lag - index, 0.0, 1.0)
+        fraction[lag < 0] = 0.0
+        types = kind[bits[known]]
+        upper = np.minimum(index + 1, last)
+        value = responses[types, index] * (1 - fraction) + responses[types, upper] * fraction
+        value[lag > last] = settled
+        part = np.zeros(bits.shape)
+        part[known] = step[bits[known]] * (value - settled)
+        return total + part.sum(axis=1)
 
     def arrival_s(self, codes):
         """Earliest time after a bit's start at which it reaches the far end."""

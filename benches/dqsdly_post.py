@@ -9,9 +9,10 @@ sys.path.insert(0, str(ROOT))
 
 from benches.strobe_measure import code_delays, delay_figures, load_waves  # noqa: E402
 
-# Deck timing: one code every 4 ns from 1 ns, measured on the second clock period of each code
+# Deck timing: one code every 6 ns from 1 ns, measured on the second clock period of each code, so an edge
+# that takes up to 2 ns arrives before the next code change
 START = 1e-9
-HOLD = 4e-9
+HOLD = 6e-9
 CODES = 128
 
 

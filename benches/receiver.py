@@ -23,7 +23,7 @@ CLOCK_PERIOD = 2e-9
 # Limits
 RESOLVE_MAX = 200e-12
 DLY_STEP_MAX = 12e-12
-DLY_RANGE_MIN = 300e-12
+DLY_RANGE_MIN = 600e-12
 VREF_FIRST = 0.50
 VREF_LAST = 0.95
 VREF_SETTLE_MAX = 100e-9
@@ -302,7 +302,7 @@ def run_dqsdly(corners):
             range_ok = corner != "ff" or span >= DLY_RANGE_MIN
             step_ok = corner != "ss" or step <= DLY_STEP_MAX
             report(f"dqsdly_{corner}_{edge}_min_ps", delays[0] * 1e12)
-            report(f"dqsdly_{corner}_{edge}_range_ps", span * 1e12, limit=">= 300 at ff" if corner == "ff" else None, ok=range_ok)
+            report(f"dqsdly_{corner}_{edge}_range_ps", span * 1e12, limit=">= 600 at ff" if corner == "ff" else None, ok=range_ok)
             report(f"dqsdly_{corner}_{edge}_step_max_ps", step * 1e12, limit="<= 12 at ss" if corner == "ss" else None, ok=step_ok)
             report(f"dqsdly_{corner}_{edge}_step_min_ps", steps.min() * 1e12, limit="> 0 (monotonic)", ok=monotonic)
             failed |= not (range_ok and step_ok and monotonic)
@@ -568,7 +568,7 @@ def run_dqssel(corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Strobe and receiver block testbenches")
     parser.add_argument("bench", choices=["slicer", "offset", "dqsdly", "dqssel", "vref", "r3"])
-    parser.add_argument("--corner", action="append", choices=sorted(spice.CORNERS),
+    parser.add_argument("--corner", action="append", choices=sorted(spice.CORNERS) + sorted(spice.CROSSED),
                         help="corner to run (repeat for more); each bench has its own default")
     options = parser.parse_args(argv)
     defaults = {"slicer": ["tt", "ss"], "offset": ["tt"], "dqsdly": ["tt", "ss", "ff"], "dqssel": ["tt", "ss", "ff"], "vref": ["tt"], "r3": ["tt"]}

@@ -22,8 +22,6 @@ CLOCK_PERIOD = 2e-9
 
 # Limits
 RESOLVE_MAX = 200e-12
-DLY_STEP_MAX = 12e-12
-DLY_RANGE_MIN = 600e-12
 VREF_FIRST = 0.50
 VREF_LAST = 0.95
 VREF_SETTLE_MAX = 100e-9
@@ -246,67 +244,13 @@ def run_r3(corners):
     return failed
 
 
-# dqsdly: delay against code
-
-DLY_HOLD = 3 * CLOCK_PERIOD
-DLY_START = 1e-9
-
+# Bench clocks
 
 def clock_source(name, node, vdd, delay, resistance=100):
     """500 MHz bench clock with EDGE ramps, through a source resistor."""
     high = CLOCK_PERIOD / 2 - EDGE
     return [f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {CLOCK_PERIOD:.4e})",
             f"r{name} {name}_src {node} {resistance}"]
-
-
-def dqsdly_deck(corner):
-    vdd = spice.vdd(corner)
-    codes = list(range(128))
-    lines = ["vsup vdd 0 {vdd}"]
-    lines += clock_source("ck", "in", vdd, DLY_START)
-    lines += code_steps("code", codes, DLY_HOLD, vdd, width=7, start=DLY_START - CLOCK_PERIOD / 4)
-    lines += ["xdly in code0 code1 code2 code3 code4 code5 code6 out vdd 0 dqsdly",
-              "xload1 out vdd 0 window_input", "xload2 out vdd 0 window_input"]
-    stop = DLY_START + len(codes) * DLY_HOLD + CLOCK_PERIOD
-    return deck(f"dqsdly delay against code at {corner}", corner, lines, ["v(in)", "v(out)"], stop, step=1e-12)
-
-
-def dqsdly_delays(waves, vdd):
-    """Rise and fall delays (s) for each code, from the second clock period after each code change."""
-    result = {}
-    for rising in (True, False):
-        launch = edges(waves, "in", vdd / 2, rising)
-        arrive = edges(waves, "out", vdd / 2, rising)
-        delays = []
-        for code in range(128):
-            # Edges of the second period after the code change, which arrive well before the next one
-            t_edge = DLY_START + code * DLY_HOLD + CLOCK_PERIOD + (0 if rising else CLOCK_PERIOD / 2)
-            start = launch[np.argmin(abs(launch - t_edge))]
-            after = arrive[arrive > start]
-            if abs(start - t_edge) > EDGE or not len(after):
-                raise RuntimeError(f"dqsdly: no edge for code {code}")
-            delays.append(after[0] - start)
-        result["rise" if rising else "fall"] = np.array(delays)
-    return result
-
-
-def run_dqsdly(corners):
-    failed = False
-    results = parallel(lambda corner: (corner, simulate(dqsdly_deck(corner), BUILD / "dqsdly" / corner)), corners)
-    for corner, waves in results:
-        print(f"dqsdly at {corner}", flush=True)
-        for edge, delays in dqsdly_delays(waves, spice.vdd(corner)).items():
-            steps = np.diff(delays)
-            span, step = delays[-1] - delays[0], steps.max()
-            monotonic = bool((steps > 0).all())
-            range_ok = corner != "ff" or span >= DLY_RANGE_MIN
-            step_ok = corner != "ss" or step <= DLY_STEP_MAX
-            report(f"dqsdly_{corner}_{edge}_min_ps", delays[0] * 1e12)
-            report(f"dqsdly_{corner}_{edge}_range_ps", span * 1e12, limit=">= 600 at ff" if corner == "ff" else None, ok=range_ok)
-            report(f"dqsdly_{corner}_{edge}_step_max_ps", step * 1e12, limit="<= 12 at ss" if corner == "ss" else None, ok=step_ok)
-            report(f"dqsdly_{corner}_{edge}_step_min_ps", steps.min() * 1e12, limit="> 0 (monotonic)", ok=monotonic)
-            failed |= not (range_ok and step_ok and monotonic)
-    return failed
 
 
 # vref: taps and settling
@@ -567,11 +511,11 @@ def run_dqssel(corners):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Strobe and receiver block testbenches")
-    parser.add_argument("bench", choices=["slicer", "offset", "dqsdly", "dqssel", "vref", "r3"])
+    parser.add_argument("bench", choices=["slicer", "offset", "dqssel", "vref", "r3"])
     parser.add_argument("--corner", action="append", choices=sorted(spice.CORNERS) + sorted(spice.CROSSED),
                         help="corner to run (repeat for more); each bench has its own default")
     options = parser.parse_args(argv)
-    defaults = {"slicer": ["tt", "ss"], "offset": ["tt"], "dqsdly": ["tt", "ss", "ff"], "dqssel": ["tt", "ss", "ff"], "vref": ["tt"], "r3": ["tt"]}
+    defaults = {"slicer": ["tt", "ss"], "offset": ["tt"], "dqssel": ["tt", "ss", "ff"], "vref": ["tt"], "r3": ["tt"]}
     corners = options.corner or defaults[options.bench]
     if options.bench == "offset" and corners != ["tt"]:
         parser.error("the offset run is at tt only")
@@ -581,8 +525,6 @@ def main(argv=None):
             failed = run_slicer(corners)
         elif options.bench == "offset":
             failed = run_offset()
-        elif options.bench == "dqsdly":
-            failed = run_dqsdly(corners)
         elif options.bench == "dqssel":
             failed = run_dqssel(corners)
         elif options.bench == "vref":

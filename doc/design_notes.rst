@@ -147,6 +147,44 @@ lowest tap in 180 ns, and the slicers' kickback lifted that tap by 41 mV
 tap. Two one-hot levels with NMOS as wide as PMOS brought this to 91 ns and
 7 mV.
 
+The notes below come from schematic runs of the block decks in ``benches/``
+(``benches/rundeck.py`` outside signoff, the same decks under ``signoff sim``).
+
+The first 7-bit dqsdly added a bank of 64 cells on code6 to each of its four
+loaded stages and drove the gates straight from the code inputs. With the
+bench's 1 kohm code sources, the step from code 63 to 64 was 16.5 ps at ss
+against 6.3 ps on average (dqsdly deck). The 256 gates of code6 gave that line
+about 230 ps of RC, so it bounced with every stage edge while the small banks
+held still. With 10 ohm sources the step fell to 6.7 ps, which confirmed the
+cause. Each code bit now has its own two-inverter buffer, scaled with its bank
+so that every gate line has about the same RC, and the largest step at ss is
+8.0 ps.
+
+The same four-stage chain then moved falling edges further than rising ones:
+823 against 803 ps at ss, 797 against 744 ps at tt and 686 against 662 ps at ff.
+A 4 um output NMOS (in place of 2 um) brought ss and ff within 7 ps but left
+33 ps at tt. At ss the difference also bent by 57 ps over the top codes, where
+the delay passed 1.3 ns and a stage had not settled when the next edge came
+1 ns later. A chain with complementary cells (an NMOS and a PMOS cell on each
+of two stages) was not monotonic (steps down to -19 ps at ss) and was dropped.
+Eight loaded stages at twice the drive keep every stage's edge short, so the
+difference is now nearly linear in the code. With even stages 10 % stronger
+than odd ones and the 4 um output NMOS, the ranges differ by 5.4, 19.5 and
+14.5 ps at tt, ss and ff, against 10 ps. The cost is about 100 ps more delay at
+code 0 and twice the switched capacitance.
+
+With the 0.52 pF mean filter, dqsrx needed 50.3 ns at ss after a strobe parked
+at VDD started toggling before both clocks stayed within 12 ps of their settled
+instants (dqsrx_park deck). A 0.3 pF filter brings this to 29.7 ns at ss. The
+1 GHz ripple on the mean, about 5 mV, moves both crossings the same way and
+leaves the duty alone.
+
+A full-scale VREF step from code 63 to 0 settled in 123 ns at ss with 2 pF at
+the output (vref_settle deck), because the tap and group switches have little
+overdrive near 0.5 VDD. Halving the capacitor and doubling both switch widths
+brought it to 65 ns. The slicers' kickback, sampled at their clock edges, now
+lifts the tap by 9 mV at code 0 and 20 mV at code 63 at ss (6 and 12 mV before).
+
 Channel
 -------
 

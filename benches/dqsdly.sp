@@ -2,11 +2,11 @@
 vsup vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
-* bench clock, 500 MHz through 100 ohm
+* drive a 500 MHz clock through 100 ohm
 vck ck_src 0 pulse(0 {vdd} 1n 60p 60p 0.94n 2n)
 rck ck_src in 100
 
-* code counter, one code every 6 ns, changing 0.5 ns after the first rising edge of its window
+* count through the codes, one every 6 ns, each set 0.5 ns after the first rising edge of its window
 vc0 c0_src 0 pulse(0 {vdd} 7.47n 60p 60p 5.94n 12n)
 rc0 c0_src code0 1k
 vc1 c1_src 0 pulse(0 {vdd} 13.47n 60p 60p 11.94n 24n)
@@ -22,7 +22,7 @@ rc5 c5_src code5 1k
 vc6 c6_src 0 pulse(0 {vdd} 385.47n 60p 60p 383.94n 768n)
 rc6 c6_src code6 1k
 
-* block and its two predrv window inputs
+* load the block with two predrv window inputs
 xdly in code0 code1 code2 code3 code4 code5 code6 out vdd 0 dqsdly
 xload1n y1 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload1p y1 out vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

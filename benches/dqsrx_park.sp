@@ -4,16 +4,16 @@ vrx vdd_rx 0 {vdd}
 vterm vdd_term 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
-* strobe source: parked at VDD, then a 1 GHz near-sine from 10 ns, through 48 ohm
+* park the strobe at VDD, then toggle it as a 1 GHz near-sine from 10 ns, through 48 ohm
 vpark dqs_park 0 pwl(0 {vdd} 10n {vdd} 10.06n {vdd/2})
 vtoggle dqs_src dqs_park sin(0 0.4 1g 10.06n)
 rsrc dqs_src dqs 48
 
-* far-end pin: termination and DRAM input
+* terminate the far-end pin and add the DRAM input
 xterm dqs vdd_term term
 xcdram dqs 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* receiver, both slicers and their logic inputs
+* clock both slicers, each loaded by a logic input
 xrx dqs clke clko vdd_dqs 0 dqsrx
 vdq dq 0 {vdd*0.75+0.05}
 vvref vref 0 {vdd*0.75}

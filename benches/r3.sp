@@ -4,13 +4,13 @@ vrx vdd_rx 0 {vdd}
 vterm vdd_term 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
-* strobe source: a 1 GHz near-sine from its mean, so the receiver's filter starts settled
+* start the 1 GHz near-sine strobe at its mean, so the receiver's filter starts settled
 vtoggle dqs_src 0 sin({vdd/2} 0.4 1g 0)
 rdqs_src dqs_src dqs 48
 xterm_dqs dqs vdd_term term
 xcdram_dqs dqs 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* data source: 32 bits of PRBS7 at 2 Gb/s, edges 0.25 UI from the slicer clocks
+* send 32 bits of PRBS7 at 2 Gb/s, with edges 0.25 UI from the slicer clocks
 vdq_src dq_src 0 pwl(0 {vdd} 0.95n {vdd} 1.01n 0 2.45n 0 2.51n {vdd} 4.45n {vdd} 4.51n 0 5.45n 0 5.51n {vdd}
 + 5.95n {vdd} 6.01n 0 7.45n 0 7.51n {vdd} 7.95n {vdd} 8.01n 0 8.45n 0 8.51n {vdd} 9.45n {vdd} 9.51n 0
 + 10.45n 0 10.51n {vdd} 11.95n {vdd} 12.01n 0 12.45n 0 12.51n {vdd} 12.95n {vdd} 13.01n 0 13.45n 0 13.51n {vdd}
@@ -19,7 +19,7 @@ rdq_src dq_src dq 48
 xterm_dq dq vdd_term term
 xcdram_dq dq 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* data VREF code, stepped by the control loop
+* set the data VREF code from the control loop
 .param code=0
 vc0 c0_src 0 {vdd*(code-2*floor(code/2))}
 vc1 c1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -34,7 +34,7 @@ rc3 c3_src code3 1k
 rc4 c4_src code4 1k
 rc5 c5_src code5 1k
 
-* receiver, reference and both slicers with their logic inputs
+* clock both slicers from dqsrx against the data VREF
 xrx dqs clke clko vdd_dqs 0 dqsrx
 xvref code0 code1 code2 code3 code4 code5 vref vdd_rx 0 vref
 xsle dq vref clke qe qeb vdd_rx 0 slicer

@@ -2,11 +2,11 @@
 vsup vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
-* clock, 1 GHz through 50 ohm: 48 evaluations from 1 ns
+* clock at 1 GHz through 50 ohm, 48 evaluations from 1 ns
 vck ck_src 0 pulse(0 {vdd} 1n 60p 60p 0.44n 1n)
 rck ck_src clk 50
 
-* difference ramp from -24 to +24 mV over the 48 evaluations, common mode 1.35 V
+* ramp the difference from -24 to +24 mV over the 48 evaluations, common mode 1.35 V
 vinp inp_src 0 pwl(0 1.338 49n 1.362)
 vinn inn_src 0 pwl(0 1.362 49n 1.338)
 rinp inp_src inp 24

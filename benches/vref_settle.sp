@@ -2,7 +2,7 @@
 vsup vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
-* every code bit steps together: code 0, then 63 from 20 ns, then 0 from 220 ns
+* step every code bit together: code 0, then 63 from 20 ns, then 0 from 220 ns
 vcode code_src 0 pwl(0 0 20n 0 20.06n {vdd} 220n {vdd} 220.06n 0)
 rc0 code_src code0 1k
 rc1 code_src code1 1k
@@ -11,7 +11,7 @@ rc3 code_src code3 1k
 rc4 code_src code4 1k
 rc5 code_src code5 1k
 
-* both slicers clocked at 1 GHz on a 500 Mb/s DQ, so the tap carries their kickback
+* clock both slicers at 1 GHz on a 500 Mb/s DQ, so the tap carries their kickback
 vck ck_src 0 pulse(0 {vdd} 0.3n 60p 60p 0.44n 1n)
 rck ck_src clk 50
 vdq dq_src 0 pulse({vdd-0.9} {vdd} 0.05n 60p 60p 0.94n 2n)

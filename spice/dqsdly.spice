@@ -189,7 +189,7 @@ xc8_6 vss k8_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * output buffer
 xoutp out n8 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two predrv window inputs and the wire
-xoutn out n8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as wide as the PMOS: the low trip point matches rise and fall delay at code 0 within 17 ps
+xoutn out n8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as wide as the PMOS: the low trip point matches rise and fall delay at code 0 within 13 ps
 cw_out out vss 10f $ wire estimate, to the two predrv units
 
 .ends dqsdly

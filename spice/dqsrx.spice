@@ -3,7 +3,7 @@
 .subckt dqsrx dqs clke clko vdd vss
 
 * mean of the strobe
-xrmean dqs mean vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 kohm (poly resistor table): 11 ns with xcmean, ripple under 3 mV at 1 GHz
+xrmean dqs mean vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 kohm (poly resistor table): about 6 ns with xcmean, so the clocks settle 30 ns after a parked strobe starts at ss, ripple about 5 mV at 1 GHz
 xcmean mean vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF (MIM table)
 
 * bias

@@ -134,6 +134,10 @@ bank lags behind the others when a stage edge couples into its gates. The
 stage drivers are twice as strong as a four-stage chain would need, so a stage
 edge settles well within the 1 ns half period of the strobe phases even at the
 top code, where the whole delay is about 1.7 ns at ss.
+The price is energy. One copy draws 1.8, 3.4 and 4.2 pJ per 2 ns clock cycle at
+codes 0, 64 and 127 at tt, against 0.8, 1.6 and 2.0 pJ for the four-stage chain
+it replaced (dqsdly deck at tt with the supply current saved, run outside
+sign-off).
 
 Four dqsdly copies are enough, one per distinct strobe phase. Because
 wb_k = wa_(k+3 mod 4), the delayed wa_j serves as wa of unit j and as wb of

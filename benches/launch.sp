@@ -56,13 +56,15 @@ vrst rstn_src 0 pwl(0 0 2.4n 0 2.46n {vdd})
 rrst rstn_src rstn 1k
 xdiv dk0 dk1 dk2 dk3 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vdd_tx 0 div2
 
+* Leave the predrv gate outputs open. Only their window inputs load the phase buffers, and
+* the gate drivers and drvout are the same build on both sides.
 * DQ unit windows, data held as 1010
 xdpre0 bench_hi bench_lo bench_lo bench_lo bench_lo bench_lo dk2 dk1 bench_lo bench_lo bench_lo bench_lo bench_lo dgp0_0 dgp0_1 dgp0_2 dgp0_3 dgn0_0 dgn0_1 dgn0_2 dgn0_3 vdd_tx 0 predrv
 xdpre1 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo dk3 dk2 bench_lo bench_lo bench_lo bench_lo bench_lo dgp1_0 dgp1_1 dgp1_2 dgp1_3 dgn1_0 dgn1_1 dgn1_2 dgn1_3 vdd_tx 0 predrv
 xdpre2 bench_hi bench_lo bench_lo bench_lo bench_lo bench_lo dk0 dk3 bench_lo bench_lo bench_lo bench_lo bench_lo dgp2_0 dgp2_1 dgp2_2 dgp2_3 dgn2_0 dgn2_1 dgn2_2 dgn2_3 vdd_tx 0 predrv
 xdpre3 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo dk1 dk0 bench_lo bench_lo bench_lo bench_lo bench_lo dgp3_0 dgp3_1 dgp3_2 dgp3_3 dgn3_0 dgn3_1 dgn3_2 dgn3_3 vdd_tx 0 predrv
 
-* strobe launch, the same chain with an idle divider as its dummy load
+* strobe launch, the same chain with a divider held in reset as its dummy load
 xsckb0 ck0 sck0 vdd_dqs 0 clkbuf
 xsckb45 ck45 sck45 vdd_dqs 0 clkbuf
 xsckb90 ck90 sck90 vdd_dqs 0 clkbuf
@@ -151,13 +153,13 @@ foreach code 0 77 127
   let sample_odd = (lag_odd + rx_odd) / ui
   let lag_ps = lag_even * 1e12
   echo "launch: strobe fine code $code"
-  echo "lag_c{$code}_ps = $&lag_ps"
-  echo "sample_even_c{$code}_ui = $&sample_even"
-  echo "sample_odd_c{$code}_ui = $&sample_odd"
+  echo "lag_ps_c$code = $&lag_ps"
+  echo "sample_even_ui_c$code = $&sample_even"
+  echo "sample_odd_ui_c$code = $&sample_odd"
 end
 
-* report the launch delay from bench ck180 at 9 ns and the receiver delay
-let delay_ps = (dq_even - 9.03e-9) * 1e12
+* report the launch delay from the bench ck180 edge at 7 ns, and the receiver delay
+let delay_ps = (dq_even - 7.03e-9) * 1e12
 let rx_even_ps = rx_even * 1e12
 let rx_odd_ps = rx_odd * 1e12
 echo "launch_delay_ps = $&delay_ps"

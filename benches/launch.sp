@@ -138,8 +138,14 @@ foreach code 0 77 127
   if lag_even > 1e-9
     let lag_even = lag_even - 2e-9
   end
+  if lag_even < -1e-9
+    let lag_even = lag_even + 2e-9
+  end
   if lag_odd > 1e-9
     let lag_odd = lag_odd - 2e-9
+  end
+  if lag_odd < -1e-9
+    let lag_odd = lag_odd + 2e-9
   end
 
   * time the receiver from the sine crossing its mean, on whole nanoseconds

@@ -138,9 +138,68 @@ under ``build/lane/`` and holds about 3.7 GB while it runs.
 Results
 -------
 
-RESULTS
+The figures below come from the lane bench on the schematics, one run at each
+corner outside sign-off with the hand-set codes above (equalisation off), the
+three runs in parallel on a shared machine. Each run sent 376 PRBS7 bits. The
+bits compared start at 56 ns, and the eye is measured over the 216 bits from
+bit 108 to the last that reached the far end before the run stopped.
+
+==========================  ===============  ===============  ===============
+Figure                      tt               ss               ff
+==========================  ===============  ===============  ===============
+Bit errors                  0                0                0
+Bits compared               268              266              268
+Latency found               4 bits           4 bits           2 bits
+Eye height, receiver pad    210 mV           187 mV           217 mV
+Eye width, receiver pad     0.61 UI          0.57 UI          0.64 UI
+clke drift, spread          0.5 ps, 5.8 ps   1.2 ps, 5.3 ps   0.0 ps, 6.9 ps
+clko drift, spread          0.7 ps, 7.0 ps   1.3 ps, 6.5 ps   0.2 ps, 5.9 ps
+Receiver mean, compared     0.749 VDD        0.718 VDD        0.770 VDD
+Energy                      16.2 pJ/bit      15.1 pJ/bit      18.2 pJ/bit
+Termination                 8.4 pJ/bit       7.2 pJ/bit       10.0 pJ/bit
+DQ transmit                 5.4 pJ/bit       5.7 pJ/bit       5.5 pJ/bit
+DQ receive                  0.39 pJ/bit      0.34 pJ/bit      0.45 pJ/bit
+Strobe, one eighth          2.0 pJ/bit       1.8 pJ/bit       2.3 pJ/bit
+CPU time                    1924 s           1877 s           1918 s
+Wall time                   2013 s           1969 s           2006 s
+==========================  ===============  ===============  ===============
+
+The DQ transmit energy now includes the launch delay, which adds about 2 pJ/bit
+to the 3.3 to 3.5 pJ/bit of the first lane. The spread is the peak-to-peak
+phase of a slicer clock over the compared span, mostly crosstalk and supply
+noise, and the drift is what the bench limits.
+
+A run costs about 1,900 CPU seconds (32 minutes) at every corner, against the
+plan's 20 CPU minutes a lane corner, which is missed by a factor of about 1.6.
+Each run took about 19,500 time steps of 9.5 ps on average, with 4.2 Newton
+iterations a step at about 23 ms each, mostly in the transistor models. The
+launch delays and the dummy divider add about 700 transistors to the first
+lane, and the warm-up of 54 ns that the strobe receiver needs adds about 20 %
+to the simulated time.
+
+.. image:: eye_tt.png
 
 Step limit
 ----------
 
-STEPLIMIT
+The step limit was raised from 10 to 20 ps after short lane runs at each
+corner, one at each limit with the same hand-set codes, were compared over
+their common 35 ns. Every edge of the DQ and DQS pads and of clke was found in
+both runs, and the 20 ps run moved them alike, so the sampling instant against
+the data moved by under 2 ps.
+
+=================================  =========  =========  =========
+20 ps against 10 ps                tt         ss         ff
+=================================  =========  =========  =========
+DQ pad edges, mean and largest     2.3, 3.9   0.8, 2.6   3.7, 5.8
+shift (ps)
+DQS pad edges (ps)                 1.9, 4.4   0.6, 2.6   3.5, 5.7
+clke edges (ps)                    1.4, 4.4   0.5, 2.8   3.4, 6.1
+Receiver pad, largest difference   5.5        4.4        11.0
+near an edge (mV)
+CPU time per simulated ns          -16 %      -22 %      -19 %
+=================================  =========  =========  =========
+
+Smooth bench edges were not adopted. The earlier loss of a transmitted edge
+with smooth sources was not reproduced or explained in this work, so the
+sources still have straight 60 ps edges, whose corners remain breakpoints.

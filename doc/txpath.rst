@@ -93,8 +93,9 @@ Ports
        run1_1 to run1_4, run2_1 to run2_4, run3_1 to run3_4, vdd, vss
      - 480
 
-The lane uses eight clkbuf cells and four ser2 units, so these blocks hold
-1096 transistors in the lane. rstn is active low. The ckw0 edge that wordreg
+The DQ side of the lane uses twelve clkbuf cells (eight in front of dqssel
+and four after dqsdly) and four ser2 units, so these blocks hold 1112
+transistors in the lane. rstn is active low. The ckw0 edge that wordreg
 captures on is also the clock of the logic (clk_ser), so the flow must time
 tx_bits against it.
 
@@ -102,7 +103,9 @@ Timing
 ------
 
 The figures below come from ``benches/txpath.py`` on the schematics, one run
-at each corner. Each run sends 19 words (0x96, 0x3C, 0xA5, a PRBS7 stretch of
+at each corner. This block bench feeds the bench phases straight into its
+clkbuf cells, without the launch delay, so the times hold for the blocks
+alone. Each run sends 19 words (0x96, 0x3C, 0xA5, a PRBS7 stretch of
 128 bits and fill words) and checks 148 flag sets against their definition,
 and no run had a failure. Times are the VDD/2 crossings after the rising edge
 of the bench phase ck(90k) at the clkbuf input, over all four units.
@@ -143,12 +146,136 @@ each flag is two gates behind its sampler. An amp flag can also pulse for 50
 to 80 ps inside that span when the stream and its sampled predecessor change
 in opposite directions.
 
-In the same runs, with phi = 270 degrees (wa = ck270 and wb = ck180 for unit
-0, both advanced by 90 degrees per unit), the one-UI window finds the stream
-and its flags settled at least 380 ps before it opens and held at least 500 ps
-after it closes at every corner. The best phase of each corner alone is 270
-degrees at tt, 315 at ss and 225 at ff. These margins do not include the
-predrv's own difference between its window path and its data path.
+In the lane, unit k opens its window on the delayed phase dk(k+2) and closes
+it on dk(k+1), 180 degrees after the divider phase of its unit. The phase was
+chosen from the delays above and the predrv window path (265 ps at ff and
+500 ps at ss): it leaves the stream and its flags about one UI on each side of
+the window at every corner, where 270 degrees left 120 ps of hold at ff once
+the predrv path was counted.
+
+Launch delay and windows
+------------------------
+
+Two sign-off decks check the launch path on the schematics. The launch deck
+(``benches/launch.sp``) builds the DQ launch delay, loaded by a running div2
+and four predrv window inputs, and the strobe chain, loaded by a div2 held in
+reset and four predrv, from the same bench phases. It drives dqsrx with a
+1 GHz sine of 0.2 V about VDD - 0.45 V through 48 ohm, close to the far-end
+strobe of the lane. A ``.control`` loop sets the strobe fine code to 0, 77 and
+127 and times the rising edges of dk2 and sk2 (the phases that open unit 0 on
+each side) and of dk3 and sk3. The sampling instant is the strobe's lag behind
+the DQ edge plus the receiver's delay from the sine's mean crossing to clke,
+in UI from the start of the DQ bit, so 0.5 UI is the centre of the eye at the
+transmitter. The deck prints ``sample_even_ui_cN``, ``sample_odd_ui_cN`` and
+``lag_ps_cN`` for each code N, and ``launch_delay_ps`` and
+``rx_delay_even_ps``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Launch deck figure
+     - ff
+     - tt
+     - ss
+   * - DQ launch delay, bench ck180 to dk2 (ps)
+     - 1034
+     - 1306
+     - 1669
+   * - strobe lag at fine code 0, 77, 127 (ps)
+     - -334, 68, 329
+     - -384, 77, 368
+     - -428, 82, 380
+   * - strobe receiver delay (ps)
+     - 143
+     - 176
+     - 218
+   * - sampling instant at fine code 77 (UI)
+     - 0.423
+     - 0.506
+     - 0.600
+   * - sampling instant at fine code 0 (UI)
+     - -0.382
+     - -0.416
+     - -0.420
+   * - sampling instant at fine code 127 (UI)
+     - 0.944
+     - 1.087
+     - 1.196
+
+At the codes near the replica's, the strobe and DQ launch delays track
+within 14 ps from ff to ss although the delay itself moves by 635 ps, so the
+sampling instant moves 0.177 UI, mostly the receiver's 75 ps. At fine code 0
+the fine delay and the receiver move in opposite directions and the instant
+moves 0.038 UI. At fine code 127 both move the same way and it moves
+0.252 UI, just over the 0.25 UI that the plan allows. A DQ fine code of about
+72 in place of 64 would balance the two ends, which was estimated from these
+runs and not simulated.
+
+At typical process the deck was also run at 1.71 V and 105 C and at 1.89 V
+and 0 C (``signoff sim ... --at vdd=1.71 --at temp=105``). The other two
+combinations of supply and temperature were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Sampling instant at tt process (UI)
+     - 1.89 V, 0 C
+     - 1.71 V, 105 C
+     - movement
+   * - fine code 0
+     - -0.401
+     - -0.411
+     - 0.010
+   * - fine code 77
+     - 0.477
+     - 0.556
+     - 0.078
+   * - fine code 127
+     - 1.040
+     - 1.142
+     - 0.102
+
+Over supply and temperature the instant moves within the 0.1 UI that the plan
+allows except at fine code 127, where it moves 0.102 UI for the same reason
+as across process. The launch delay is 1207 and 1427 ps and the receiver delay
+165 and 198 ps at the two ends.
+
+The window deck (``benches/window.sp``, read by ``benches/window_post.py``)
+runs the DQ launch delay, div2, wordreg, four ser2, eqctl, four predrv and
+drvout into the pad and a termination, with word bits that repeat with
+different periods so that every stream carries runs of one to four ones and
+zeros. For every window of every unit after 16 ns it takes the opening and
+closing edges of openup and opendown inside predrv and the changes of the
+unit's stream, its dbar and down3 nets and its amp and run flags. Setup is the
+time from the last change to the opening, and hold the time from the closing
+to the next change. Each unit has 34 to 36 windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Window deck figure
+     - ff
+     - tt
+     - ss
+   * - least setup (UI)
+     - WFS
+     - 0.840
+     - 0.362
+   * - least hold (UI)
+     - WFH
+     - 1.157
+     - 1.150
+
+At ss the setup is 181 to 206 ps, short of 0.5 UI. It is set by down3, whose
+minimum-size NAND and inverter (xup3 and xdown3) drive the four-slice gate
+driver and change about 410 ps after dbar. Those gates carry the data every
+bit, not a static select, so they need the drive of the data path. The stream,
+dbar and every flag are settled at least 437 ps before the window opens at ss.
+No other window phase helps, because the phases come 90 degrees apart and
+270 degrees would leave about 75 ps of hold at ss.
 
 Energy
 ------
@@ -186,40 +313,23 @@ the 3 pJ/bit clock budget. The serialiser share leaves 3.8 pJ/bit of the
 Reset release
 -------------
 
-``benches/reset_sweep.py`` runs the schematics of clkbuf, div2, wordreg and
-four ser2 units with stand-in loads for eqctl, releasing rstn at 20 times 100
-ps apart across one ck0 period (3.0 to 4.9 ns). For each release it checks
-that the first edges of ckw1 to ckw3 follow the first edge of ckw0 by one, two
-and three UI, that every later ckw0 edge is followed in the same way and has a
-2 ns high time, and that every word read off the streams in serial order
-equals the word sent 4 ns before. Eight words of the sequence 0x96, 0x69,
-0x3C, 0xC3, 0xA5, 0x5A are checked in every run.
+The reset sweep (``benches/reset_sweep.sp``, read by
+``benches/reset_sweep_post.py``) is a sign-off deck. It runs the schematics
+of four clkbuf cells, div2, wordreg and four ser2 units on the bench phases,
+with stand-in loads for the predrv inputs and eqctl, in one ngspice process.
+A ``.control`` loop releases rstn at 20 times 100 ps apart across one ck0
+period (3.0 to 4.9 ns) and writes the word clocks and streams of each run.
+The words alternate between 0x96 and 0x3C every 4 ns, so bits 1, 3, 5 and 7
+toggle while the others hold, and a swap of bits k and k+4 or a one-word skew
+between units shows. For each release the post script checks that the first
+edges of ckw1 to ckw3 follow the first edge of ckw0 by one, two and three UI,
+that every later ckw0 edge is followed in the same way and has a 2 ns high
+time, and that every word read off the streams in serial order equals the
+word sent 4 ns before. It prints ``reset_sweep_runs`` and
+``reset_sweep_failures``, and a run whose waveform is missing or unreadable
+counts as a failure.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 30 30
-
-   * - Corner
-     - Failures
-     - Last release that starts ckw0 at 7 ns
-     - Wall time, CPU time
-   * - tt
-     - 0 of 20
-     - 4.1 ns
-     - 399 s, 12.5 min
-   * - ss
-     - 0 of 20
-     - 4.2 ns
-     - 381 s, 12.4 min
-   * - ff
-     - 0 of 20
-     - 4.1 ns
-     - 367 s, 11.9 min
-
-Later releases start ckw0 at 9 ns, so both alignments of the word clock are
-covered at every corner. The tt figures are from ``tests/test_reset_sweep.py``
-and the ss and ff figures from ``benches/reset_sweep.py``, with two runs at a
-time on a shared machine.
+RESETTABLE
 
 Running the benches
 -------------------
@@ -230,12 +340,12 @@ timing lines above, ``window_phase_deg``, ``window_margin_ps``, the energies
 and ``txpath_CORNER_failures``, and it exits non-zero on any failure or a run
 that cannot finish. Its runs go to ``build/txpath/block_CORNER``.
 
-You run the reset sweep with ``make reset-sweep`` or
-``python benches/reset_sweep.py [--corner ss]``. It prints one line per
-release, then ``reset_sweep_runs = 20`` and ``reset_sweep_failures = N``, and
-it exits non-zero if any run fails or cannot run. It runs two ngspice
-processes at a time in ``build/txpath/reset_sweep_CORNER``.
-``tests/test_reset_sweep.py`` runs it and is marked slow.
+You run the sign-off decks of this path with ``signoff sim signoff/eisq.toml
+launch --corner tt`` (likewise ``window`` and ``reset_sweep``), or with
+``make reset-sweep CORNER=ss`` for the sweep. Outside sign-off,
+``python benches/txpath.py --deck launch --corner ss_cold`` runs a deck and
+its post script at any corner of the kit header, including the crossed
+corners, in ``build/txpath/DECK_CORNER``.
 
 The failures met while these blocks were designed are described in
 ``doc/design_notes.rst``.

@@ -173,9 +173,11 @@ A run costs about 1,900 CPU seconds (32 minutes) at every corner, against the
 plan's 20 CPU minutes a lane corner, which is missed by a factor of about 1.6.
 Each run took about 19,500 time steps of 9.5 ps on average, with 4.2 Newton
 iterations a step at about 23 ms each, mostly in the transistor models. The
-launch delays and the dummy divider add about 700 transistors to the first
-lane, and the warm-up of 54 ns that the strobe receiver needs adds about 20 %
-to the simulated time.
+DQ launch delay, the strobe's buffer stage and dummy divider and the seventh
+fine-delay bit add about 740 transistors to the 3,870 of the first lane, and
+the warm-up of 54 ns that the strobe receiver needs adds about 20 % to the
+simulated time. The 20 ps step limit saved about 19 % of the CPU time per
+simulated nanosecond (see below).
 
 .. image:: eye_tt.png
 

@@ -251,3 +251,21 @@ sampled at a moving instant. The mean is now preset to the settled level of
 each corner, no bit is compared before the strobe has toggled for 50 ns, and
 the bench fails a run whose slicer clock drifts more than 5 ps over the
 compared span.
+
+In the window deck at ss the unit windows opened only 181 to 206 ps after the
+last change of their data (0.36 UI, against 0.5 UI), while the stream, dbar
+and every flag were settled at least 437 ps before. The late net is down3 in
+predrv, whose minimum-size NAND and inverter drive the four-slice gate driver
+and change about 410 ps after dbar, because they carry the data every bit
+although they were sized as a static select. The window phase cannot move
+later in steps of less than 90 degrees, and 270 degrees would leave about
+75 ps of hold at ss, so the fix is wider up and down select gates in predrv.
+It is not made here, and the row stands open.
+
+The launch deck at fine code 127 moved the sampling instant 0.252 UI from ff
+to ss and 0.102 UI between 1.89 V, 0 C and 1.71 V, 105 C at tt, just over
+0.25 and 0.1 UI. There the strobe's fine delay, 63 codes above the DQ
+replica's, grows by 51 ps from ff to ss and the strobe receiver by 75 ps,
+both later. At fine code 0 the two cancel (0.038 UI). A replica code of about
+72 would share the fine delay's error between the two ends and was estimated
+from these runs, not simulated.

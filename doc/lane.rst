@@ -132,7 +132,8 @@ You run the lane at one corner with ``make lane CORNER=tt`` or
 ``python benches/lane.py --corner tt --plot eye.png``. It prints
 ``bit_errors``, ``bits_compared``, ``eye_height_mv``, ``eye_width_ui``,
 ``eye_bits``, the drift and spread of each slicer clock, ``energy_pj_per_bit``
-with the energy of each supply, and ``cpu_s``. Each run takes its own folder
+with the energy of each supply, and ``cpu_s``. ``--max-step PS`` changes the
+step limit for a comparison like the one below. Each run takes its own folder
 under ``build/lane/`` and holds about 3.7 GB while it runs.
 
 Results

@@ -125,16 +125,13 @@ xlckwb3_2 ckwb3 vddl 0 load_data
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let index = 0
-while index < 20
-  let release = 3e-9 + index * 100e-12
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+  let release = 3e-9 + $index * 100e-12
   alterparam release = $&release
   reset
   tran 10p 32n 0 20p
-  let run = index
   echo "reset_sweep: release $&release s"
-  wrdata reset_{$&run}.dat v(ckw0) v(ckw1) v(ckw2) v(ckw3) v(q0) v(q1) v(q2) v(q3)
-  let index = index + 1
+  wrdata reset_$index v(ckw0) v(ckw1) v(ckw2) v(ckw3) v(q0) v(q1) v(q2) v(q3)
 end
 quit
 .endc

@@ -45,7 +45,7 @@ def main():
     failed = unreadable = 0
     for index in range(RUNS):
         release = FIRST_RELEASE + index * STEP
-        path = folder / f"reset_{index}.dat"
+        path = folder / f"reset_{index}"
         try:
             failures, checked = check_run(path, release, vdd)
         except (OSError, ValueError, IndexError, KeyError) as error:

@@ -261,11 +261,11 @@ to the next change. Each unit has 34 to 36 windows.
      - tt
      - ss
    * - least setup (UI)
-     - WFS
+     - 1.126
      - 0.840
      - 0.362
    * - least hold (UI)
-     - WFH
+     - 1.132
      - 1.157
      - 1.150
 

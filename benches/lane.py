@@ -35,7 +35,8 @@ WARMUP_BITS = 108
 DRIFT_MAX = 5e-12
 DRIFT_EDGES = 16
 
-# DQ launch delay: dqssel at position 0 and dqsdly at mid code, the same on the strobe side
+# DQ launch delay at dqssel position 0 and the middle fine code, and the unit windows
+# 180 degrees after the divider phase of their unit
 LAUNCH_SEL = 0
 WINDOW_PHASE = 180
 

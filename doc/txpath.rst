@@ -310,6 +310,54 @@ With eight clkbuf cells the clock share is about 0.64 pJ/bit at tt, within
 the 3 pJ/bit clock budget. The serialiser share leaves 3.8 pJ/bit of the
 4 pJ/bit budget for the four predrv units.
 
+Crossed corners
+---------------
+
+The block bench and the launch deck were each run once outside sign-off at
+the four crossed corners of the kit header (``benches/txpath.py --corner C``
+and ``--deck launch --corner C``). The block bench found no failure in words,
+word clocks or flags at any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_low_passives
+     - ff_high_passives
+   * - block bench failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ckw k after ck(90k), block bench (ps)
+     - 701 to 720
+     - 507 to 514
+     - 709 to 716
+     - 425 to 429
+   * - DQ launch delay (ps)
+     - 1666
+     - 1217
+     - 1669
+     - 1034
+   * - strobe receiver delay (ps)
+     - 200
+     - 178
+     - 200
+     - 160
+   * - sampling instant at fine code 0, 77, 127 (UI)
+     - -0.474, 0.572, 1.200
+     - -0.390, 0.507, 1.076
+     - -0.457, 0.563, 1.159
+     - -0.348, 0.456, 0.977
+
+Every crossed corner lies between ff and ss in the sampling instant at each
+fine code, inside the bands of the launch rows. The launch delay has no
+passives, so the passive corners move only the strobe receiver, whose mean
+filter and loads are kit resistors and MIM capacitors.
+
 Reset release
 -------------
 

@@ -353,10 +353,13 @@ word clocks or flags at any of them.
      - -0.457, 0.563, 1.159
      - -0.348, 0.456, 0.977
 
-Every crossed corner lies between ff and ss in the sampling instant at each
-fine code, inside the bands of the launch rows. The launch delay has no
-passives, so the passive corners move only the strobe receiver, whose mean
-filter and loads are kit resistors and MIM capacitors.
+At every crossed corner the sampling instant lies inside the bands of the
+launch rows. Over all seven corners it spans 0.126 UI at fine code 0, 0.177 UI
+at 77 and 0.256 UI at 127. At fine code 0, ss_cold and ff_high_passives reach
+beyond ss and ff, because the fine delay and the strobe receiver no longer
+move together there. The launch delay has no passives, so the passive corners
+move only the strobe receiver, whose mean filter and loads are kit resistors
+and MIM capacitors.
 
 Reset release
 -------------

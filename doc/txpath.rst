@@ -355,9 +355,10 @@ word clocks or flags at any of them.
 
 At every crossed corner the sampling instant lies inside the bands of the
 launch rows. Over all seven corners it spans 0.126 UI at fine code 0, 0.177 UI
-at 77 and 0.256 UI at 127. At fine code 0, ss_cold and ff_high_passives reach
-beyond ss and ff, because the fine delay and the strobe receiver no longer
-move together there. The launch delay has no passives, so the passive corners
+at 77 and 0.256 UI at 127. At fine code 0, ss_cold reaches below ss (-0.474 UI),
+because its strobe receiver is 18 ps faster than at ss while the strobe's lag
+at that code is as long (-437 ps), and ff_high_passives reaches above ff
+(-0.348 UI) because its receiver is 17 ps slower than at ff. The launch delay has no passives, so the passive corners
 move only the strobe receiver, whose mean filter and loads are kit resistors
 and MIM capacitors.
 

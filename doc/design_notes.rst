@@ -266,6 +266,8 @@ The launch deck at fine code 127 moved the sampling instant 0.252 UI from ff
 to ss and 0.102 UI between 1.89 V, 0 C and 1.71 V, 105 C at tt, just over
 0.25 and 0.1 UI. There the strobe's fine delay, 63 codes above the DQ
 replica's, grows by 51 ps from ff to ss and the strobe receiver by 75 ps,
-both later. At fine code 0 the two cancel (0.038 UI). A replica code of about
-72 would share the fine delay's error between the two ends and was estimated
-from these runs, not simulated.
+both later. At fine code 0 the two cancel (0.038 UI). A copy of the launch
+deck with the replica at code 72 moved the instant 0.056, 0.159 and 0.234 UI
+from ff to ss at fine codes 0, 77 and 127, so that code shares the fine
+delay's error between the two ends. It is not adopted yet, because the lane
+was not run again with it.

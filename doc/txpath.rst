@@ -208,9 +208,12 @@ within 14 ps from ff to ss although the delay itself moves by 635 ps, so the
 sampling instant moves 0.177 UI, mostly the receiver's 75 ps. At fine code 0
 the fine delay and the receiver move in opposite directions and the instant
 moves 0.038 UI. At fine code 127 both move the same way and it moves
-0.252 UI, just over the 0.25 UI that the plan allows. A DQ fine code of about
-72 in place of 64 would balance the two ends, which was estimated from these
-runs and not simulated.
+0.252 UI, just over the 0.25 UI that the plan allows. With the DQ launch
+delay at fine code 72 in place of 64, a copy of the deck run once outside
+sign-off at tt, ss and ff moved the instant 0.056, 0.159 and 0.234 UI from ff
+to ss at fine codes 0, 77 and 127, within 0.25 UI at all three. The lane, the
+rows and the other decks still use code 64, because the lane was not run again
+with code 72.
 
 At typical process the deck was also run at 1.71 V and 105 C and at 1.89 V
 and 0 C (``signoff sim ... --at vdd=1.71 --at temp=105``). The other two

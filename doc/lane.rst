@@ -203,6 +203,22 @@ near an edge (mV)
 CPU time per simulated ns          -16 %      -22 %      -19 %
 =================================  =========  =========  =========
 
-Smooth bench edges were not adopted. The earlier loss of a transmitted edge
-with smooth sources was not reproduced or explained in this work, so the
-sources still have straight 60 ps edges, whose corners remain breakpoints.
+Smooth bench edges were tried once outside sign-off and not adopted. Short
+lane runs (64 bits, step limit 20 ps) with the eight bench phases as 500 MHz
+sines through the same 50 ohm were compared with the pulse-source runs above.
+
+===================================  =========  =========  =========
+Sine phases against pulse phases     tt         ss         ff
+===================================  =========  =========  =========
+DQ pad edges in 5 to 36 ns           22, 22     21, 21     22, 22
+CPU time per simulated ns            -35 %      -37 %      -33 %
+DQ pad edges later by (ps)           97 to 113  113 to 118 65 to 92
+DQS pad edges later by (ps)          131 to 153 43 to 83   173 to 198
+===================================  =========  =========  =========
+
+No transmitted edge was lost at any corner in these runs, so the earlier loss
+was not reproduced and remains unexplained. The slower input edges delay
+every clkbuf, but the DQ and DQS pad edges moved by different amounts (38, -41
+and 103 ps apart at tt, ss and ff), which would move the sampling instant and
+was not explained either. The bench therefore keeps straight 60 ps edges,
+whose corners remain breakpoints.

@@ -205,13 +205,14 @@ CPU time per simulated ns          -16 %      -22 %      -19 %
 
 Smooth bench edges were tried once outside sign-off and not adopted. Short
 lane runs (64 bits, step limit 20 ps) with the eight bench phases as 500 MHz
-sines through the same 50 ohm were compared with the pulse-source runs above.
+sines through the same 50 ohm were compared with the pulse-source runs above,
+which ran 57 ns against 37 ns, so the CPU figures are approximate.
 
 ===================================  =========  =========  =========
 Sine phases against pulse phases     tt         ss         ff
 ===================================  =========  =========  =========
 DQ pad edges in 5 to 36 ns           22, 22     21, 21     22, 22
-CPU time per simulated ns            -35 %      -37 %      -33 %
+CPU time per simulated ns            -35 %      -36 %      -33 %
 DQ pad edges later by (ps)           97 to 113  113 to 118 65 to 92
 DQS pad edges later by (ps)          131 to 153 43 to 83   173 to 198
 ===================================  =========  =========  =========

@@ -190,6 +190,8 @@ corner, one at each limit with the same hand-set codes, were compared over
 their common 35 ns. Every edge of the DQ and DQS pads and of clke was found in
 both runs, and the 20 ps run moved them alike, so the sampling instant against
 the data moved by under 2 ps.
+The 20 ps runs were 57 ns long and the 10 ps runs 37 ns, so the CPU figures
+are approximate.
 
 =================================  =========  =========  =========
 20 ps against 10 ps                tt         ss         ff

@@ -132,15 +132,96 @@ You run the lane at one corner with ``make lane CORNER=tt`` or
 ``python benches/lane.py --corner tt --plot eye.png``. It prints
 ``bit_errors``, ``bits_compared``, ``eye_height_mv``, ``eye_width_ui``,
 ``eye_bits``, the drift and spread of each slicer clock, ``energy_pj_per_bit``
-with the energy of each supply, and ``cpu_s``. Each run takes its own folder
+with the energy of each supply, and ``cpu_s``. ``--max-step PS`` changes the
+step limit for a comparison like the one below. Each run takes its own folder
 under ``build/lane/`` and holds about 3.7 GB while it runs.
 
 Results
 -------
 
-RESULTS
+The figures below come from the lane bench on the schematics, one run at each
+corner outside sign-off with the hand-set codes above (equalisation off), the
+three runs in parallel on a shared machine. Each run sent 376 PRBS7 bits. The
+bits compared start at 56 ns, and the eye is measured over the 216 bits from
+bit 108 to the last that reached the far end before the run stopped.
+
+==========================  ===============  ===============  ===============
+Figure                      tt               ss               ff
+==========================  ===============  ===============  ===============
+Bit errors                  0                0                0
+Bits compared               268              266              268
+Latency found               4 bits           4 bits           2 bits
+Eye height, receiver pad    210 mV           187 mV           217 mV
+Eye width, receiver pad     0.61 UI          0.57 UI          0.64 UI
+clke drift, spread          0.5 ps, 5.8 ps   1.2 ps, 5.3 ps   0.0 ps, 6.9 ps
+clko drift, spread          0.7 ps, 7.0 ps   1.3 ps, 6.5 ps   0.2 ps, 5.9 ps
+Receiver mean, compared     0.749 VDD        0.718 VDD        0.770 VDD
+Energy                      16.2 pJ/bit      15.1 pJ/bit      18.2 pJ/bit
+Termination                 8.4 pJ/bit       7.2 pJ/bit       10.0 pJ/bit
+DQ transmit                 5.4 pJ/bit       5.7 pJ/bit       5.5 pJ/bit
+DQ receive                  0.39 pJ/bit      0.34 pJ/bit      0.45 pJ/bit
+Strobe, one eighth          2.0 pJ/bit       1.8 pJ/bit       2.3 pJ/bit
+CPU time                    1924 s           1877 s           1918 s
+Wall time                   2013 s           1969 s           2006 s
+==========================  ===============  ===============  ===============
+
+The DQ transmit energy now includes the launch delay, which adds about 2 pJ/bit
+to the 3.3 to 3.5 pJ/bit of the first lane. The spread is the peak-to-peak
+phase of a slicer clock over the compared span, mostly crosstalk and supply
+noise, and the drift is what the bench limits.
+
+A run costs about 1,900 CPU seconds (32 minutes) at every corner, against the
+plan's 20 CPU minutes a lane corner, which is missed by a factor of about 1.6.
+Each run took about 19,500 time steps of 9.5 ps on average, with 4.2 Newton
+iterations a step at about 23 ms each, mostly in the transistor models. The
+DQ launch delay, the strobe's buffer stage and dummy divider and the seventh
+fine-delay bit add about 740 transistors to the 3,870 of the first lane, and
+the warm-up of 54 ns that the strobe receiver needs adds about 20 % to the
+simulated time. The 20 ps step limit saved about 19 % of the CPU time per
+simulated nanosecond (see below).
+
+.. image:: eye_tt.png
 
 Step limit
 ----------
 
-STEPLIMIT
+The step limit was raised from 10 to 20 ps after short lane runs at each
+corner, one at each limit with the same hand-set codes, were compared over
+their common 35 ns. Every edge of the DQ and DQS pads and of clke was found in
+both runs, and the 20 ps run moved them alike, so the sampling instant against
+the data moved by under 2 ps.
+The 20 ps runs were 57 ns long and the 10 ps runs 37 ns, so the CPU figures
+are approximate.
+
+=================================  =========  =========  =========
+20 ps against 10 ps                tt         ss         ff
+=================================  =========  =========  =========
+DQ pad edges, mean and largest     2.3, 3.9   0.8, 2.6   3.7, 5.8
+shift (ps)
+DQS pad edges (ps)                 1.9, 4.4   0.6, 2.6   3.5, 5.7
+clke edges (ps)                    1.4, 4.4   0.5, 2.8   3.4, 6.1
+Receiver pad, largest difference   5.5        4.4        11.0
+near an edge (mV)
+CPU time per simulated ns          -16 %      -22 %      -19 %
+=================================  =========  =========  =========
+
+Smooth bench edges were tried once outside sign-off and not adopted. Short
+lane runs (64 bits, step limit 20 ps) with the eight bench phases as 500 MHz
+sines through the same 50 ohm were compared with the pulse-source runs above,
+which ran 57 ns against 37 ns, so the CPU figures are approximate.
+
+===================================  =========  =========  =========
+Sine phases against pulse phases     tt         ss         ff
+===================================  =========  =========  =========
+DQ pad edges in 5 to 36 ns           22, 22     21, 21     22, 22
+CPU time per simulated ns            -35 %      -36 %      -33 %
+DQ pad edges later by (ps)           97 to 113  113 to 118 65 to 92
+DQS pad edges later by (ps)          131 to 153 43 to 83   173 to 198
+===================================  =========  =========  =========
+
+No transmitted edge was lost at any corner in these runs, so the earlier loss
+was not reproduced and remains unexplained. The slower input edges delay
+every clkbuf, but the DQ and DQS pad edges moved by different amounts (38, -41
+and 103 ps apart at tt, ss and ff), which would move the sampling instant and
+was not explained either. The bench therefore keeps straight 60 ps edges,
+whose corners remain breakpoints.

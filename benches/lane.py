@@ -28,6 +28,7 @@ MAX_LATENCY = 64
 LATENCY_FLOOR_BITS = 127
 MAX_STEP = 20e-12
 FINE_BITS = 7
+NEIGHBOUR_SEEDS = (0x15, 0x6B)
 
 # The strobe receiver's mean needs about 40 ns of toggling, so no bit is compared in the
 # first 54 ns. Its clock may drift by no more than DRIFT_MAX over the compared span.
@@ -40,13 +41,6 @@ DRIFT_EDGES = 16
 LAUNCH_SEL = 0
 WINDOW_PHASE = 180
 
-# Hand-set codes until the integrator wires training in. ZQ codes give 48 ohm in the
-# driver impedance bench, and the strobe codes centre the slicers in this lane.
-HAND_CODES = {
-    "tt": {"pu": 26, "pd": 26, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 83},
-    "ss": {"pu": 37, "pd": 43, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 71},
-    "ff": {"pu": 18, "pd": 16, "amp": 0, "phase": 0, "vref": 37, "dqs_sel": 0, "dqs_dly": 96},
-}
 CODE_RANGES = {"pu": 64, "pd": 64, "amp": 8, "phase": 4, "vref": 64, "dqs_sel": 4, "dqs_dly": 128}
 
 # Strobe receiver mean preset, as a fraction of VDD, at the level it settled to after 50 ns
@@ -100,7 +94,7 @@ def word_sources(sent, vdd, word_edge):
 def neighbour_sources(vdd, count, first_edge):
     """Neighbour DQs: bench drivers through 48 ohm, other PRBS sequences."""
     lines = []
-    for name, seed in (("a", 0x15), ("b", 0x6B)):
+    for name, seed in zip("ab", NEIGHBOUR_SEEDS):
         lines += bit_source(f"n{name}", f"tx{name}", list(prbs.prbs(7, count, seed)), first_edge, UI, vdd, 48)
         lines += [f"xterm_{name} rx{name} vbench term", f"xcdram_{name} rx{name} 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20"]
     return lines
@@ -327,7 +321,7 @@ def evaluate(waves, sent, vdd, standin=False):
     # Measure the eye over the bits that reach the far end before the run stops
     fitted = int((time_[-1] - LATENCY_MAX) / UI) - 1
     eye = measure.eye(time_, waves["v(dq_rx)"], sent[:fitted], UI, skip=WARMUP_BITS, delay=(START, LATENCY_MAX))
-    checks = {"span": span, "drifts": drifts, "mean": mean}
+    checks = {"span": span, "drifts": drifts, "mean": mean, "fitted": fitted}
     if standin:
         return result, eye, None, checks
     currents = {name: -waves[f"i({name})"] for name in ("vtx", "vrx", "vterm", "vdqs")}
@@ -395,9 +389,38 @@ def read_codes(path):
     return codes
 
 
+def train(corner, folder):
+    """Characterise the blocks at the corner and train the byte logic on the model."""
+    params, codes = folder / "model.json", folder / "codes.json"
+    for command in ([sys.executable, "-m", "model.characterise", "--corner", corner, "--out", str(params),
+                     "--folder", str(folder / "characterise")],
+                    [sys.executable, "benches/train.py", "--model", str(params), "--out", str(codes)]):
+        print("lane: " + " ".join(command[1:]), flush=True)
+        subprocess.run(command, cwd=ROOT, check=True)
+    return params, codes
+
+
+def model_eye(params, sent, codes, eye, fitted, count):
+    """The model's eye height (V) for the same bits, codes and bench neighbours as the lane."""
+    from model.lane_model import LaneModel
+
+    model = LaneModel.load(params)
+
+    # Place the neighbours' bit 0 against this DQ's bit 0 at the near end, as the lane has them
+    times, wave = model.waveform(sent[:fitted], codes)
+    alone = measure.eye(times, wave, sent[:fitted], UI, skip=WARMUP_BITS, delay=(0.0, LATENCY_MAX))
+    launch = eye.delay - alone.delay
+    neighbours = {"bits": [prbs.prbs(7, count, seed) for seed in NEIGHBOUR_SEEDS],
+                  "delay_s": START + UI / 4 - launch}
+    height, _ = model.eye(sent[:fitted], codes, skip=WARMUP_BITS, neighbours=neighbours)
+    return height
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the Eisq lane at one corner")
     parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--train", action="store_true",
+                        help="characterise the blocks, train the byte logic on the model and run its codes")
     parser.add_argument("--codes", help="training result (JSON) whose DQ 0 codes the lane runs")
     parser.add_argument("--standin", action="store_true", help="behavioural transmitters, for bring-up only")
     parser.add_argument("--folder")
@@ -416,12 +439,12 @@ def main():
     vdd = spice.vdd(args.corner)
 
     print(f"lane: corner {args.corner}, folder {folder}", flush=True)
-    if args.codes:
-        codes = read_codes(args.codes)
-    elif args.corner in HAND_CODES:
-        codes = dict(HAND_CODES[args.corner])
-    else:
-        raise SystemExit(f"lane: no hand-set codes for corner {args.corner}, give --codes")
+    params = None
+    if args.train:
+        params, args.codes = train(args.corner, folder)
+    elif not args.codes:
+        raise SystemExit("lane: give --train or --codes")
+    codes = read_codes(args.codes)
     for setting in args.code:
         name, _, value = setting.partition("=")
         if name not in codes or not value.isdigit() or int(value) >= CODE_RANGES[name]:
@@ -463,6 +486,10 @@ def main():
         print(f"energy_pj_per_bit = {energy.total:.3f}")
         for name, value in energy.supplies.items():
             print(f"energy_{name}_pj_per_bit = {value:.3f}")
+    if params:
+        model_eye_mv = model_eye(params, sent, codes, eye, checks["fitted"], int(stop / UI) + 2) * 1e3
+        print(f"model_eye_height_mv = {model_eye_mv:.2f}")
+        print(f"model_eye_error_pct = {100 * abs(model_eye_mv - eye.height * 1e3) / (eye.height * 1e3):.2f}")
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 
     # Refuse a compare whose sampling clock still moved

@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before design began by working concrete cases through
 it. A second review of the plan added four cases (C1 to C4) after the first
-lane was built. Each row below gives the failing case, its severity, the fix
-and the test or run that covers it. A test that is not built yet has its row in
-``signoff/pending``.
+lane was built, and a review of the first lane added sixteen more (L1 to L16).
+Each row below gives the failing case, its severity, the fix and the test or
+run that covers it. A row name such as ``window_setup`` is a sign-off row in
+``signoff/eisq.toml``, judged at tt, ss and ff unless the row says otherwise,
+and a logic case such as ``two_spans`` is a case of the logic bench
+(``benches/logic.py``). A row that is missed, or a test that is not built yet,
+has its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,50 +27,51 @@ and the test or run that covers it. A test that is not built yet has its row in
      - high
      - Every slice carries the ZQ sub-legs, the amplitude code moves whole
        slices, and the ZQ code is 6-bit linear over about 2.5 times.
-     - ``benches/driver.py impedance`` at tt, ss and ff (schematic). The
-       ``calib`` rows over corners and mismatch are pending.
+     - The ``calib`` bench (ZQ logic on the zqcal transistors, then the
+       driver's impedance at the codes found): ``zq_pullup``,
+       ``zq_pulldown``, their mismatch rows over 8 samples and the trained
+       code rows ``zq_trained_pullup_code`` and ``zq_trained_pulldown_code``.
    * - R2
      - A frozen receiver reads a constant stream and a checker that seeds
        itself from it reports no errors, so a closed channel trains.
      - high
      - Compare against the sequence sent, refuse a constant stream and count
        the bits compared.
-     - ``tests/test_measure.py`` (the lane's bit compare). The RTL checker and
-       its bench cases are pending.
+     - ``tests/test_measure.py`` (the lane's bit compare) and the logic cases
+       ``closed_channel``, ``stuck_zero``, ``stuck_one`` and
+       ``word_limit_zero``, each ending in fail with its cause.
    * - R3
      - The strobe receiver shares the data VREF, so the VREF scan moves the
        strobe crossings and the slicer-clock duty leaves 45 to 55 %.
      - high
      - ``dqsrx`` compares DQS with its own RC-filtered mean.
-     - ``benches/receiver.py r3`` (schematic). CI runs it at tt in
-       ``tests/test_dqsrx_r3.py``. It was run once at ss and ff outside CI, with
-       the results in the receiver document.
+     - The ``r3`` deck (``benches/r3.sp``): ``r3_duty_min``, ``r3_duty_max``
+       and ``r3_instant_move``.
    * - R4
      - Majority voting with swapped inputs parks ZQ at an edge of the slicer's
        dead band, up to 9.4 % off for the pull-down.
      - medium
      - Find the trip code straight and swapped, and take the mean of the two
        codes.
-     - Logic bench with forced spare-slicer offsets, pending.
+     - Logic case ``zq_spare_offset`` (-30, 0 and +30 mV, codes within one
+       step), the ZQ loop's own Icarus test (``tests/test_zq_loop.py``) and
+       the zq mismatch rows.
    * - R5
      - A delay-only 5-bit strobe trim cannot centre the strobe at ff, and a
        scan of first and last passing codes can straddle a crossing.
      - high
-     - Four coarse positions half a UI apart (``dqssel``) and a 6-bit fine
+     - Four coarse positions half a UI apart (``dqssel``) and a 7-bit fine
        delay (``dqsdly``). Keep the widest contiguous span with both edges in
        the scan.
-     - ``benches/receiver.py dqsdly`` for range and step (schematic). The
-       logic's centring cases are pending.
+     - The ``dqsdly`` deck rows and the logic case ``two_spans``.
    * - R6
      - Four dividers with a shared reset start in an undefined order, and bits
        0 and 4 swap.
      - high
      - One divider on ck0, resampled on ck90, ck180 and ck270, and the word
        captured once on ckw0.
-     - ``benches/reset_sweep.py``, reset release over 2 ns in 100 ps steps
-       (schematic). CI runs it at tt in ``tests/test_reset_sweep.py``. It was
-       run once at ss and ff outside CI, with no failure in 20 releases at
-       either corner.
+     - The ``reset_sweep`` deck, 20 releases 100 ps apart:
+       ``reset_sweep_order`` and ``reset_sweep_runs``.
    * - R7
      - CI time several times over its budget.
      - medium
@@ -86,7 +91,8 @@ and the test or run that covers it. A test that is not built yet has its row in
      - high
      - Run the equaliser and VREF search at every coarse position, and fail
        only after all are searched, with the equaliser cause.
-     - Rule in the byte logic description. Logic bench, pending.
+     - Logic case ``closed_channel``, which fails only after every coarse
+       position was searched, with the equaliser cause.
    * - C2
      - The fine scan starts inside the eye, so its early edge is never seen
        and no span has both edges in the scan.
@@ -94,19 +100,125 @@ and the test or run that covers it. A test that is not built yet has its row in
      - Start the fine scan one coarse position before the first passing one,
        cyclically, with a fine range of one coarse step plus the eye width at
        ff.
-     - Rule in the byte logic description. The fine range at ff is pending.
+     - Logic case ``adjacent_coarse_ff`` and the ``dqsdly_range`` row (at
+       least 600 ps at ff).
    * - C3
      - Coarse positions 0 and 500 ps both pass, and training can lock one UI
        off with even bits in the odd slicer while PRBS reports no errors.
      - high
      - The rising strobe edge captures the even bits, and only latencies that
        keep that are accepted.
-     - The lane's bit compare (``tests/test_measure.py``). The first lane run
-       at tt had the even slicer on the odd bits, and the compare counted them
-       as errors instead of aligning one bit over. The RTL checker is pending.
+     - The lane's bit compare (``tests/test_measure.py``) and the logic case
+       ``one_ui_off``.
    * - C4
      - OFFSET cannot be computed by the chip, and opposite offsets of the two
        slicers cancel in one VREF window.
      - medium
      - A VREF window per slicer and a writable expected-centre register.
-     - Rule in the byte logic description. Logic bench, pending.
+     - Logic case ``opposite_offsets``.
+   * - L1
+     - The strobe launch path has 0.5 to 0.8 ns of delay that the DQ windows
+       lack, so the sampling instant moves 0.82 UI against the data from ff to
+       ss.
+     - high
+     - Each DQ takes its phases through a launch delay of the strobe's build.
+     - The ``launch`` deck rows ``launch_sample_*`` and ``prbs_corners`` on
+       trained codes.
+   * - L2
+     - The 6-bit fine delay reaches only 332 ps at ff, less than one coarse
+       step plus the eye, and its rise and fall ranges differ by 39 ps at ss.
+     - high
+     - A 7-bit fine delay of at least 600 ps at ff, steps of at most 12 ps.
+     - The ``dqsdly`` deck rows ``dqsdly_range``, ``dqsdly_step``,
+       ``dqsdly_monotonic`` and ``dqsdly_rise_fall``.
+   * - L3
+     - Old charge in the phase-tap stacks spreads the falling edges at phase
+       code 0 over 58 ps at ss.
+     - medium
+     - Stacks ordered window, code bit, run flag.
+     - The ``phase_taps`` deck row ``fall_spread``.
+   * - L4
+     - The unit window holds its data only 120 ps at ff.
+     - medium
+     - Window phase chosen from the measured delays, 180 degrees after the
+       divider phase.
+     - The ``window`` deck rows ``window_setup`` and ``window_hold``.
+   * - L5
+     - The pull-down window leads the pull-up window at ss, about 12 mA
+       through the pad on every falling edge.
+     - medium
+     - Equal opening stages and matched loads on both sides.
+     - The ``handover`` deck rows ``handover_overlap_low`` and
+       ``handover_overlap_high``.
+   * - L6
+     - VREF settles in 123 ns at ss after a step from code 63 to 0.
+     - medium
+     - A 1 pF output capacitor and wider tap switches, and the logic waits 150
+       ns after a large change.
+     - The ``vref_settle`` deck row ``vref_settle``.
+   * - L7
+     - The strobe receiver needs about 40 ns after a parked strobe, and the
+       lane compared bits while its sampling clock still drifted.
+     - medium
+     - A smaller mean filter, no compare before 54 ns in the lane, and the
+       logic toggles the strobe for 64 ns before any compare.
+     - The ``dqsrx_park`` deck row ``dqsrx_park_settle`` and the lane's clock-
+       drift check, which fails a run whose clock moves more than 5 ps.
+   * - L8
+     - The channel is 48 ohm and 1 ns only near 1 GHz, and its SPICE pulse was
+       checked at the peak only.
+     - medium
+     - About 5.5 dB of the loss moved to the dielectric term, the channel
+       built with scikit-rf.
+     - ``tests/test_channel.py``: reflection, Zc and delay from 50 MHz to 2
+       GHz, and the SPICE pulse against the FFT pulse over cursors -1 to +40.
+   * - L9
+     - The lane costs 28 CPU minutes a corner and CI 38 minutes.
+     - medium
+     - A 20 ps step limit, checked at tt, ss and ff, and the design-review
+       sweeps as sign-off decks beside the lane.
+     - Lane CPU time in the README from the lane runs, and CI's wall time.
+   * - L10
+     - The lane's compare applied the 254-bit bar itself.
+     - low
+     - A 127-bit floor, with the bar left to sign-off.
+     - ``tests/test_measure.py``.
+   * - L11
+     - The ZQ step and span missed their budget slightly.
+     - low
+     - A base leg of weight 41 and resized legs.
+     - The ``zq_impedance`` deck rows ``zq_step``, ``zq_span``,
+       ``zq_code_low`` and ``zq_code_high``.
+   * - L12
+     - A launch delay shared by a byte drives more load than the strobe's.
+     - high
+     - A launch delay per DQ, and the strobe's chain with one buffer stage and
+       a dummy divider.
+     - The ``launch`` deck, with the lane's launch chain loaded as in the
+       byte.
+   * - L13
+     - With the windows delayed and the serialisers on undelayed clocks, no
+       window phase holds the data at both ss and ff.
+     - medium
+     - The divider, serialisers, wordreg and forwarded clock run on the
+       delayed phases.
+     - The ``window`` deck rows.
+   * - L14
+     - The lane cannot hold 12 CPU minutes, and it now also trains.
+     - medium
+     - Budgets of 20 CPU minutes for the lane and 3 for training.
+     - Lane and training CPU time in the README.
+   * - L15
+     - The repaired phase taps advance every falling edge, so an isolated one
+       is shortened.
+     - medium
+     - Run-1 tap legs small against the run-4 legs.
+     - The ``phase_taps`` deck row ``single_one_advance``, and
+       ``edge_shift_range`` in the ``model`` bench.
+   * - L16
+     - The fine scan can start inside the eye when two adjacent coarse
+       positions pass.
+     - medium
+     - Coarse search at fine code 0, and the fine scan starts at the position
+       before a passing one whose predecessor fails.
+     - Logic case ``adjacent_coarse_ff``.

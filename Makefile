@@ -5,7 +5,7 @@ CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock channel tables lane reset-sweep r3 driver receiver txpath test signoff check plots clean
+.PHONY: setup lock channel tables lane model calib logic train reset-sweep r3 driver receiver txpath test signoff check plots clean
 
 setup:
 	python3 -m venv .venv
@@ -22,7 +22,22 @@ tables:
 	$(PYTHON) -m model.sizing.tables
 
 lane:
-	$(PYTHON) benches/lane.py --corner $(CORNER)
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/lane.py --train --corner $(CORNER) \
+		--folder build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
+
+model:
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml model --corner $(CORNER)
+
+calib:
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml calib --corner $(CORNER)
+
+logic:
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/logic.py
+
+train:
+	$(PYTHON) -m model.characterise --corner $(CORNER) --out build/train/$(CORNER)/model.json
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/train.py \
+		--model build/train/$(CORNER)/model.json --out build/train/$(CORNER)/codes.json
 
 reset-sweep:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml reset_sweep --corner $(CORNER)
@@ -43,8 +58,10 @@ check: channel test
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
+# Margin scans and training trace from the lane runs of tt, ss and ff in build/lane
 plots:
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
+	$(PYTHON) benches/plots.py build/lane
 
 clean:
 	rm -rf build spec

@@ -394,7 +394,8 @@ def train(corner, folder):
     params, codes = folder / "model.json", folder / "codes.json"
     for command in ([sys.executable, "-m", "model.characterise", "--corner", corner, "--out", str(params),
                      "--folder", str(folder / "characterise")],
-                    [sys.executable, "benches/train.py", "--model", str(params), "--out", str(codes)]):
+                    [sys.executable, "benches/train.py", "--model", str(params), "--out", str(codes),
+                     "--rzq", str(spice.rzq_ohm(corner))]):
         print("lane: " + " ".join(command[1:]), flush=True)
         subprocess.run(command, cwd=ROOT, check=True)
     return params, codes

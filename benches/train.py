@@ -28,7 +28,7 @@ def main():
     from model.lane_model import LaneModel
     LaneModel.load(args.model)
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "train")).resolve() / "train"
+    folder = Path(os.environ.get("SIGNOFF_DIR", args.out.resolve().parent)).resolve() / "train"
     folder.mkdir(parents=True, exist_ok=True)
     out = args.out.resolve()
     out.unlink(missing_ok=True)

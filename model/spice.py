@@ -68,6 +68,13 @@ def vdd(corner=None):
     return (CORNERS.get(corner) or CROSSED[corner])["vdd"]
 
 
+def rzq_ohm(corner=None):
+    if os.environ.get("SIGNOFF_RZQ_OHM"):
+        return float(os.environ["SIGNOFF_RZQ_OHM"])
+    corner = corner or corner_name()
+    return (CORNERS.get(corner) or CROSSED[corner])["rzq_ohm"]
+
+
 def cells_include(root):
     """The block netlists: signoff's when it runs the bench, else every file in spice/."""
     given = os.environ.get("SIGNOFF_NETLIST")

@@ -514,3 +514,9 @@ now keeps that value, and a push of 16 bits takes about 1.5 ms (2.5 ms for
 64 bits). In a window of 6000 search words at tt, 2193 words were pushed and
 the pushes took 42 of the 45 CPU seconds, so the model's push sets the time
 of a training.
+
+That push still spent most of its time in one interpolation per transition
+type and in a Python loop that counted the run of ones. One gather over every
+transition and a run count built from shifted copies of the bits halved it to
+about 0.7 ms, with the same decisions on 32,000 bits, and a training at tt
+then took 240 CPU seconds instead of 377.

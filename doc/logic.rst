@@ -449,10 +449,9 @@ Results
 
 The figures below come from ``signoff sim signoff/eisq.toml logic`` on the
 lane model (not on transistors), with the parameter files in ``tests/cases``
-that carry the 7-bit dqsdly at tt, ss and ff. The four cocotb runs went side
-by side and the last ended after 519 s. Each training took 377 to 449 CPU
-seconds. An earlier run of the whole bench, in which ss and ff stopped at the
-fine scan on 6-bit parameter files, took 1913 CPU seconds.
+at tt, ss and ff. The four cocotb runs went side by side, the bench took
+293 s of wall time and 1080 CPU seconds, and each training took 236 to 284
+CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -463,16 +462,16 @@ fine scan on 6-bit parameter files, took 1913 CPU seconds.
      - Figures
    * - ``train_tt``
      - pass
-     - 74964 words. ZQ 26/26, strobe position 1 and fine code 36 (span 57),
-       amplitude 2 and phase 1 on seven DQs (phase 2 on DQ 7), VREF 37 or 38
+     - 75066 words. ZQ 27/27, strobe position 1 and fine code 38 (span 57),
+       amplitude 2, phase 0 to 3, VREF 38 to 40
    * - ``train_ss`` (PRBS15)
      - pass
-     - 80782 words. ZQ 36/42, strobe 1/35 (span 41), amplitude 2, phase 0 to
-       2, VREF 32 to 35
+     - 80694 words. ZQ 37/45, strobe 1/32 (span 48), amplitude 2, phase 0 or
+       1, VREF 35 to 38
    * - ``train_ff``
      - pass
-     - 74869 words. ZQ 18/16, strobe 0/88 (span 60), amplitude 2, phase 0 to
-       2, VREF 40 to 42
+     - 74877 words. ZQ 19/16, strobe 0/86 (span 67), amplitude 1 or 2, phase
+       0 to 3, VREF 40 to 42
    * - ``adjacent_coarse_ff``
      - pass
      - positions 1 and 2 pass, the fine scan ran at position 0, span not
@@ -486,7 +485,7 @@ fine scan on 6-bit parameter files, took 1913 CPU seconds.
        trained strobe
    * - ``two_spans``
      - pass
-     - span 8 to 65, codes 27 to 29 made to fail, centre 47 as expected
+     - span 10 to 63, codes 28 to 30 made to fail, centre 47 as expected
    * - ``opposite_offsets``
      - pass
      - OFFSET of DQ 3 moved by +3 and -6 half steps (about 4.7 expected)
@@ -495,7 +494,7 @@ fine scan on 6-bit parameter files, took 1913 CPU seconds.
      - fail with cause 5 after 68371 words (60181 with a word limit of 0)
    * - ``zq_spare_offset``
      - pass
-     - pull-up 26 at every offset, pull-down 26, 25 and 26
+     - pull-up and pull-down 27 at -30, 0 and +30 mV
 
 In every training the fine code was within one code of the centre found by
 scanning the model directly, no error was found in 11392 bits of continuous
@@ -503,8 +502,8 @@ check at the trained codes, and the strobe span was not clipped. The run
 printed ``failures = 0``, ``closed_channel_fail_flag = 1`` and
 ``reset_unknown_outputs = 0``.
 
-A training takes 6 to 7.5 CPU minutes, more than the 3 CPU minutes of the
-plan. The model's push sets it (about 1.5 ms for 16 bits, eight pushes for
+A training takes about 4 CPU minutes, more than the 3 CPU minutes of the
+plan. The model's push sets it (about 0.7 ms for 16 bits, eight pushes for
 each word compared). The search is not shortened: every VREF code at every
 amplitude and phase code at all four coarse positions, 128 bits compared at
 each point.

@@ -103,33 +103,25 @@ edge falls at least 1 ns from a change of the bench's word.
 Codes
 -----
 
-``--codes FILE`` runs the codes of DQ 0 from a training result (pu, pd,
-amp[0], phase[0], vref[0], dqs_sel, dqs_dly). A file that cannot be read, that
-lacks a code, holds a code outside its range, or reports a training that did
-not finish is refused with an error. Without ``--codes`` the lane runs the
-hand-set codes below until training is wired in. The ZQ codes give 48 ohm in
-the driver impedance bench at each corner. The strobe fine codes put the
-rising strobe edge at the centre of the even bits in short lane runs at each
-corner.
+Under sign-off the bench runs with ``--train``. It first runs the block runs of
+the model at the corner (``python3 -m model.characterise``), then trains the
+byte logic on that model (``benches/train.py``, the RTL in Icarus under
+cocotb), and then runs the transistor lane on the codes of DQ 0 that the
+training found: pu, pd, amp[0], phase[0], vref[0], dqs_sel and dqs_dly. After
+the lane it prints the model's eye height for the same bits, codes and bench
+neighbours, and the model's error against the transistor eye
+(``model_eye_error_pct``).
 
-===============  ======  ======  ======  ==========================================
-Code             tt      ss      ff      From
-===============  ======  ======  ======  ==========================================
-ZQ (PU, PD)      26, 26  37, 43  18, 16  ``benches/driver.py impedance``
-Amplitude        0       0       0       equalisation off
-Phase            0       0       0       equalisation off
-VREF             37      37      37      eye centre of the first tt run
-Strobe coarse    0       0       0       same position as the DQ launch delay
-Strobe fine      83      71      96      centre of the even bits, short lane runs
-===============  ======  ======  ======  ==========================================
-
-``--code NAME=VALUE`` overrides one code for exploration.
+``--codes FILE`` runs the codes of a training result instead. A file that
+cannot be read, that lacks a code, holds a code outside its range, or reports
+a training that did not finish is refused with an error. ``--code NAME=VALUE``
+overrides one code for exploration.
 
 Running it
 ----------
 
 You run the lane at one corner with ``make lane CORNER=tt`` or
-``python benches/lane.py --corner tt --plot eye.png``. It prints
+``python benches/lane.py --train --corner tt --plot eye.png``. It prints
 ``bit_errors``, ``bits_compared``, ``eye_height_mv``, ``eye_width_ui``,
 ``eye_bits``, the drift and spread of each slicer clock, ``energy_pj_per_bit``
 with the energy of each supply, and ``cpu_s``. ``--max-step PS`` changes the
@@ -139,48 +131,54 @@ under ``build/lane/`` and holds about 3.7 GB while it runs.
 Results
 -------
 
-The figures below come from the lane bench on the schematics, one run at each
-corner outside sign-off with the hand-set codes above (equalisation off), the
-three runs in parallel on a shared machine. Each run sent 376 PRBS7 bits. The
-bits compared start at 56 ns, and the eye is measured over the 216 bits from
-bit 108 to the last that reached the far end before the run stopped.
+The figures below come from ``benches/lane.py --train`` on the schematics,
+one run at each corner outside sign-off, the three runs in parallel on a
+shared machine, on the codes that training found at that corner. Each run sent
+376 PRBS7 bits. The bits compared start at 56 ns, and the eye is measured over
+the 216 bits from bit 108 to the last that reached the far end before the run
+stopped.
 
 ==========================  ===============  ===============  ===============
 Figure                      tt               ss               ff
 ==========================  ===============  ===============  ===============
+ZQ codes (PU, PD)           27, 27           37, 45           19, 16
+Strobe (coarse, fine)       0, 79            1, 32            0, 88
+Amplitude, phase, VREF      2, 1, 38         2, 0, 37         2, 0, 43
 Bit errors                  0                0                0
 Bits compared               268              266              268
 Latency found               4 bits           4 bits           2 bits
-Eye height, receiver pad    210 mV           187 mV           217 mV
-Eye width, receiver pad     0.61 UI          0.57 UI          0.64 UI
-clke drift, spread          0.5 ps, 5.8 ps   1.2 ps, 5.3 ps   0.0 ps, 6.9 ps
-clko drift, spread          0.7 ps, 7.0 ps   1.3 ps, 6.5 ps   0.2 ps, 5.9 ps
-Receiver mean, compared     0.749 VDD        0.718 VDD        0.770 VDD
-Energy                      16.2 pJ/bit      15.1 pJ/bit      18.2 pJ/bit
-Termination                 8.4 pJ/bit       7.2 pJ/bit       10.0 pJ/bit
-DQ transmit                 5.4 pJ/bit       5.7 pJ/bit       5.5 pJ/bit
+Eye height, receiver pad    329 mV           302 mV           288 mV
+Eye width, receiver pad     0.80 UI          0.73 UI          0.72 UI
+Model eye height            337 mV           310 mV           306 mV
+Model error                 2.5 %            2.5 %            6.3 %
+clke drift, spread          0.1 ps, 6.1 ps   0.2 ps, 4.0 ps   0.0 ps, 6.0 ps
+clko drift, spread          0.3 ps, 6.0 ps   0.1 ps, 4.5 ps   0.1 ps, 5.8 ps
+Receiver mean, compared     0.767 VDD        0.748 VDD        0.784 VDD
+Energy                      17.2 pJ/bit      15.1 pJ/bit      19.1 pJ/bit
+Termination                 7.1 pJ/bit       5.6 pJ/bit       8.3 pJ/bit
+DQ transmit                 7.7 pJ/bit       7.5 pJ/bit       8.1 pJ/bit
 DQ receive                  0.39 pJ/bit      0.34 pJ/bit      0.45 pJ/bit
-Strobe, one eighth          2.0 pJ/bit       1.8 pJ/bit       2.3 pJ/bit
-CPU time                    1924 s           1877 s           1918 s
-Wall time                   2013 s           1969 s           2006 s
+Strobe, one eighth          2.0 pJ/bit       1.7 pJ/bit       2.4 pJ/bit
+CPU time, whole bench       2584 s           2232 s           2500 s
+Wall time, lane alone       2182 s           1825 s           2086 s
 ==========================  ===============  ===============  ===============
 
-The DQ transmit energy now includes the launch delay, which adds about 2 pJ/bit
-to the 3.3 to 3.5 pJ/bit of the first lane. The spread is the peak-to-peak
-phase of a slicer clock over the compared span, mostly crosstalk and supply
-noise, and the drift is what the bench limits.
-
-A run costs about 1,900 CPU seconds (32 minutes) at every corner, against the
-plan's 20 CPU minutes a lane corner, which is missed by a factor of about 1.6.
-Each run took about 19,500 time steps of 9.5 ps on average, with 4.2 Newton
-iterations a step at about 23 ms each, mostly in the transistor models. The
-DQ launch delay, the strobe's buffer stage and dummy divider and the seventh
-fine-delay bit add about 740 transistors to the 3,870 of the first lane, and
-the warm-up of 54 ns that the strobe receiver needs adds about 20 % to the
-simulated time. The 20 ps step limit saved about 19 % of the CPU time per
-simulated nanosecond (see below).
+The whole bench's CPU time holds the block runs (146 to 160 s) and the
+training (247 to 254 s), so the transistor lane alone takes about 1830 to 2190
+CPU seconds, against the plan's 20 CPU minutes a lane corner. The DQ transmit
+energy includes the launch delay, whose four 7-bit dqsdly cells cost more than
+the first lane's 6-bit ones, and the amplitude tap at code 2 lowers the
+termination energy against the first lane's 8.0 pJ/bit at tt. The receiver's
+mean is preset to levels found with the earlier, slower mean filter, 0.02 to
+0.03 VDD below where it now settles. The present filter settles within about
+30 ns of a parked strobe, well before the first compare at 56 ns, and the
+drift that the bench limits stayed under 0.3 ps.
 
 .. image:: eye_tt.png
+
+.. image:: eye_ss.png
+
+.. image:: eye_ff.png
 
 Step limit
 ----------

@@ -72,7 +72,7 @@ the model's Gaussian noise and jitter.
 | Amplitude de-emphasis range, ss | at least 6 dB | 9.88 dB (code 5) | `signoff sim signoff/eisq.toml model --corner ss` | schematic edge runs |
 | Phase-tap falling-edge shift range, ss | at least 60 ps | 97.3 ps (code 3, after four ones) | model bench, `--corner ss` | schematic edge runs |
 | Eye height at 1e-12 through a 13 dB channel (217 mm), ss (stretch) | at least 50 mV | 129 mV, with 0.29 mV rms slicer noise and 2 ps rms assumed jitter | model bench, `--corner ss` | model (estimate) |
-| Logic bench failures | 0 | 0 of 16 cases | `signoff sim signoff/eisq.toml logic` | RTL in Icarus around the model |
+| Logic bench failures | 0 | 0 (14 cases and the reset test) | `signoff sim signoff/eisq.toml logic` | RTL in Icarus around the model |
 | Closed channel ends in fail | flag 1 | 1, cause "no equaliser code opens the channel" | logic bench | RTL around the model |
 | Outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test | RTL |
 | Channel loss at 1 GHz | 9.0 dB | 9.000 dB (model), 9.003 dB DQS and 9.076 dB DQ (SPICE netlist) | `tests/test_channel.py` | model |

@@ -245,6 +245,46 @@ allows except at fine code 127, where it moves 0.102 UI for the same reason
 as across process. The launch delay is 1207 and 1427 ps and the receiver delay
 165 and 198 ps at the two ends.
 
+The figures above were taken with an earlier dqsdly. With the final dqsdly
+(eight loaded stages, see the receiver document) the launch deck was run again
+with ``signoff sim signoff/eisq.toml launch`` at tt, ss and ff and at the four
+combinations of 1.71 and 1.89 V with 0 and 105 C at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Sampling instant (UI), final dqsdly
+     - ff
+     - tt
+     - ss
+     - tt over supply and temperature
+   * - fine code 0
+     - -0.371
+     - -0.406
+     - -0.427
+     - -0.435 to -0.384
+   * - fine code 77
+     - 0.417
+     - 0.504
+     - 0.612
+     - 0.475 to 0.560
+   * - fine code 127
+     - 0.940
+     - 1.101
+     - 1.289
+     - 1.040 to 1.202
+
+The instant moves 0.056 and 0.195 UI from ff to ss at fine codes 0 and 77,
+and 0.051 and 0.085 UI over supply and temperature, within the plan's 0.25 and
+0.1 UI. At fine code 127 it moves 0.349 and 0.163 UI, because the longer fine
+delay grows more from ff to ss. The trained fine codes of the lane runs lie
+between 32 and 88. The launch delay is 1106, 1392 and 1783 ps at ff, tt and
+ss. The rows ``launch_sample_high`` and ``launch_sample_high_supply_temp`` are
+missed, and ``launch_sample_fixed_supply_temp`` is missed at 1.71 V and 105 C
+because its band is centred on the earlier tt figure (0.506 UI). They stand in
+``signoff/pending``.
+
 The window deck (``benches/window.sp``, read by ``benches/window_post.py``)
 runs the DQ launch delay, div2, wordreg, four ser2, eqctl, four predrv and
 drvout into the pad and a termination, with word bits that repeat with

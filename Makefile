@@ -2,6 +2,9 @@
 SHELL := /bin/bash
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CORNER ?= tt
+# A lane run holds about 4.4 GB and the launch and window decks about 2.5 GB, so five
+# runs at once keep a whole sign-off inside 24 GB
+SIGNOFF_JOBS ?= 5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
@@ -49,11 +52,11 @@ test:
 	$(PYTHON) -m pytest -q --durations=15 tests
 
 signoff:
-	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run signoff/eisq.toml
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml
 
 check: channel test
 	@mkdir -p build
-	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run signoff/eisq.toml 2>&1 | tee build/signoff.log; \
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -428,6 +428,13 @@ from ff to ss at fine codes 0, 77 and 127, so that code shares the fine
 delay's error between the two ends. It is not adopted yet, because the lane
 was not run again with it.
 
+The first whole sign-off run with the launch delay lost the tt and ff lanes
+to the kernel's out-of-memory killer. A lane run now holds about 4.4 GB, the
+launch deck about 2.5 GB (it keeps every node of its three transients) and the
+window deck about 2 GB, and signoff started them all at once on 8 cores.
+``make check`` now runs sign-off with five jobs at a time, which keeps the
+three lanes and two other runs under 20 GB.
+
 Lane model
 ----------
 

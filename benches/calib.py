@@ -93,7 +93,8 @@ def zq_deck(corner, image):
               f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2}"]
 
     # the loop itself
-    lines += [f".model zq_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"]",
+    # ngspice folds the model card to lower case, so the image is named relative to the run folder
+    lines += [f".model zq_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image.name}\"]",
               f"aloop [clk_d rst_d start_d cmp_d] [{digital}] zq_logic",
               f"aout [{digital}] [{analog}] from_logic",
               f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={LOGIC_EDGE:g} t_fall={LOGIC_EDGE:g}"]

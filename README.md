@@ -114,10 +114,18 @@ of the other benches.
 | Logic bench (four cocotb runs side by side) | 293 s wall, 1080 CPU s | | | |
 | Calib bench | 38 to 50 CPU s a run | | | 1 CPU min |
 
+In a whole `.ci/run` on a clean clone of commit d0f4faa (eight jobs at a
+time), the ss lane bench gave the same figures as above in 2893 s of wall
+time (block runs 189 CPU s, training 304 CPU s, lane 2279 s wall). The tt and
+ff lanes of that run were killed by the kernel for want of memory, and the
+calib bench failed on the case of its run folder's name. Both are mended:
+sign-off now runs five jobs at a time, and the calib bench names its logic
+image relative to its run folder. The whole CI run with these changes has not
+been timed. It is expected between 70 and 90 minutes, against the aim of 30,
+and the last line of `build/ci.log` gives the time of each run.
+
 Training and the transistor lane miss their CPU budgets, and both stand in
-`signoff/pending`. The whole CI run has not been timed since these benches
-were added. It is expected near 50 minutes, set by the lane bench, and the
-last line of `build/ci.log` gives the time of each run.
+`signoff/pending` with the CI time.
 
 ## Getting started
 

@@ -54,13 +54,6 @@ def simulate(deck, folder, name):
         return spice.run(deck.replace("option klu", "option sparse"), folder, name)
 
 
-def rzq_ohm(corner):
-    given = os.environ.get("SIGNOFF_RZQ_OHM")
-    if given:
-        return float(given)
-    return (spice.CORNERS.get(corner) or spice.CROSSED[corner])["rzq_ohm"]
-
-
 # ZQ loop on zqcal
 
 def compile_logic(folder):
@@ -173,7 +166,7 @@ def searches(trace):
 
 def run_loop(corner, folder):
     vdd = spice.vdd(corner)
-    say(f"zq loop: {corner}, RZQ {rzq_ohm(corner):g} ohm, compiling rtl/zq_loop.sv for d_cosim")
+    say(f"zq loop: {corner}, RZQ {spice.rzq_ohm(corner):g} ohm, compiling rtl/zq_loop.sv for d_cosim")
     image = compile_logic(folder)
     text, saves = zq_deck(corner, image)
     say(f"zq loop: {STOP * 1e6:.1f} us transient of zqcal with the logic in the loop")

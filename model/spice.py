@@ -40,6 +40,11 @@ def _section(path, name):
             yield line
 
 
+def settings(corner):
+    """Conditions of a locked or crossed corner."""
+    return CORNERS.get(corner) or CROSSED[corner]
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
@@ -50,14 +55,14 @@ def header(corner=None):
     if given:
         return f'.include "{given}"\n'
     corner = corner or corner_name()
-    settings = CORNERS.get(corner) or CROSSED[corner]
-    text = "\n".join(_section(KIT_LIB, settings["process"]))
-    if settings["res"] != "typ":
+    condition = settings(corner)
+    text = "\n".join(_section(KIT_LIB, condition["process"]))
+    if condition["res"] != "typ":
         # The kit pairs passive corners with typical devices only, so they are swapped in here.
-        text = text.replace("res_nom", f"res_{settings['res']}").replace("cap_nom", f"cap_{settings['cap']}")
-        text = text.replace("res_typical__cap_typical", f"res_{settings['res']}__cap_{settings['cap']}")
-    lines = [text, ".option seed=1", f".temp {settings['temp']}", f".param vdd={settings['vdd']}",
-             f".param rzq_ohm={settings['rzq_ohm']}"]
+        text = text.replace("res_nom", f"res_{condition['res']}").replace("cap_nom", f"cap_{condition['cap']}")
+        text = text.replace("res_typical__cap_typical", f"res_{condition['res']}__cap_{condition['cap']}")
+    lines = [text, ".option seed=1", f".temp {condition['temp']}", f".param vdd={condition['vdd']}",
+             f".param rzq_ohm={condition['rzq_ohm']}"]
     return "\n".join(lines) + "\n"
 
 
@@ -65,14 +70,14 @@ def vdd(corner=None):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
     corner = corner or corner_name()
-    return (CORNERS.get(corner) or CROSSED[corner])["vdd"]
+    return settings(corner)["vdd"]
 
 
 def rzq_ohm(corner=None):
     if os.environ.get("SIGNOFF_RZQ_OHM"):
         return float(os.environ["SIGNOFF_RZQ_OHM"])
     corner = corner or corner_name()
-    return (CORNERS.get(corner) or CROSSED[corner])["rzq_ohm"]
+    return settings(corner)["rzq_ohm"]
 
 
 def cells_include(root):

@@ -23,8 +23,7 @@ RUNS = 4
 BYTE = 8
 CLOSED_GAIN = 1e-3
 
-# Lane neighbours, as the lane bench drives them
-NEIGHBOUR_SEEDS = (0x15, 0x6B)
+# Lane neighbours' edges, as the lane bench drives them
 BENCH_EDGE = 60e-12
 
 

@@ -1,0 +1,538 @@
+"""drvout layout"""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+LABEL = {MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET3: (70, 16), MET4: (71, 16)}
+
+GRID = 0.005
+
+# transistor pitch: 0.15 um gate, 0.33 um contacted source or drain, 0.31 um at the ends
+GATE = 0.15
+INNER_SD = 0.33
+END_SD = 0.31
+PITCH = GATE + INNER_SD
+DEVICE_GAP = 0.8
+TAP_WIDTH = 0.41
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.7
+WIRE = 0.3
+
+# legs: name, fingers, finger width, which regions face the ring, ring-side net, inner net, gate net
+PMOS_ROW = [
+    ("pbase", 4, 3.3, "source", "vdd", "rpbase", "gp"),
+    ("pcode5", 10, 4.03, "source", "vdd", "cp5", "pub5"),
+    ("pdata5", 3, 4.055, "drain", "rp5", "cp5", "gp"),
+    ("pcode4", 5, 4.03, "source", "vdd", "cp4", "pub4"),
+    ("pdata4", 2, 3.04, "drain", "rp4", "cp4", "gp"),
+    ("pcode3", 3, 3.36, "source", "vdd", "cp3", "pub3"),
+    ("pdata3", 1, 3.04, "drain", "rp3", "cp3", "gp"),
+    ("pcode2", 2, 2.52, "source", "vdd", "cp2", "pub2"),
+    ("pdata2", 1, 1.52, "drain", "rp2", "cp2", "gp"),
+    ("pcode1", 1, 2.52, "source", "vdd", "cp1", "pub1"),
+    ("pdata1", 1, 1.0, "drain", "rp1", "cp1", "gp"),
+    ("pcode0", 1, 1.26, "source", "vdd", "cp0", "pub0"),
+    ("pdata0", 1, 1.0, "drain", "rp0", "cp0", "gp"),
+]
+NMOS_ROW = [
+    ("ncode5", 4, 2.64, "source", "vss", "cn5", "pd5"),
+    ("ndata5", 2, 2.88, "drain", "rn5", "cn5", "gn"),
+    ("ncode4", 2, 2.64, "source", "vss", "cn4", "pd4"),
+    ("ndata4", 1, 2.88, "drain", "rn4", "cn4", "gn"),
+    ("ncode2", 1, 1.32, "source", "vss", "cn2", "pd2"),
+    ("ndata2", 1, 0.84, "drain", "rn2", "cn2", "gn"),
+    ("ncode1", 1, 0.66, "source", "vss", "cn1", "pd1"),
+    ("ndata1", 1, 0.6, "drain", "rn1", "cn1", "gn"),
+    ("ncode0", 1, 0.42, "source", "vss", "cn0", "pd0"),
+    ("ndata0", 1, 0.42, "drain", "rn0", "cn0", "gn"),
+    ("nbase", 2, 2.5, "source", "vss", "rnbase", "gn"),
+    ("ncode3", 1, 2.64, "source", "vss", "cn3", "pd3"),
+    ("ndata3", 1, 1.44, "drain", "rn3", "cn3", "gn"),
+]
+
+# poly resistors as columns: width, pull-up leg (net, length), pull-down leg (net, length)
+# A pair shares its pad head, which halves the head area on the pad.
+COLUMNS = [
+    (2.85, ("rpbase", 1.185), None),
+    (2.85, ("rp5", 1.32), None),
+    (1.41, ("rp4", 1.34), ("rn5", 1.255)),
+    (0.69, ("rp3", 1.37), ("rn4", 1.285)),
+    (0.35, ("rp2", 1.365), ("rn2", 3.72)),
+    (0.35, ("rp1", 5.79), ("rn1", 8.805)),
+    (0.35, ("rp0", 18.42), ("rn0", 20.64)),
+    (1.41, None, ("rnbase", 0.695)),
+    (0.35, None, ("rn3", 1.305)),
+]
+HEAD = 2.08
+LICON_HEAD = 2.0
+
+GATE_TRACKS_P = ["gp", "pub0", "pub1", "pub2", "pub3", "pub4", "pub5"]
+GATE_TRACKS_N = ["gn", "pd0", "pd1", "pd2", "pd3", "pd4", "pd5"]
+LEG_TRACKS_P = ["rpbase", "rp0", "rp1", "rp2", "rp3", "rp4", "rp5"]
+LEG_TRACKS_N = ["rnbase", "rn0", "rn1", "rn2", "rn3", "rn4", "rn5"]
+
+UNITS = 4
+SEGMENT_SLICES = [1, 1, 2, 4]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+        self.verticals = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+        self.box(MET1, x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+        self.box(MET2, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.2)
+        self.box(MET2, x - 0.15, y - 0.185, x + 0.15, y + 0.185)
+        self.box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.2)
+        self.box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(MET4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def vertical(self, net, x, y0, y1):
+        """met2 from y0 to y1, kept for the crossing check"""
+        low, high = sorted((y0, y1))
+        self.box(MET2, x - WIRE / 2, low - 0.16, x + WIRE / 2, high + 0.16)
+        self.verticals.append((net, snap(x), low - 0.16, high + 0.16))
+
+    def contacts(self, layer, x, y0, y1, size, pitch, margin):
+        """a centred column of square cuts between y0 and y1"""
+        count = int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1
+        span = (count - 1) * pitch + size
+        start = (y0 + y1) / 2 - span / 2
+        for index in range(count):
+            y = start + index * pitch
+            self.box(layer, x - size / 2, y, x + size / 2, y + size)
+        return start, start + span
+
+
+# transistors
+
+def device_length(fingers):
+    return 2 * END_SD + fingers * GATE + (fingers - 1) * INNER_SD
+
+
+def draw_row(drawing, row, kind, x_start, edge, side, widest):
+    """One row of legs; side is +1 when the ring lies above the diffusion edge, -1 below."""
+    def y(d):
+        return edge + side * d
+
+    def box(layer, x0, d0, x1, d1):
+        drawing.box(layer, x0, y(d0), x1, y(d1))
+
+    taps = {}
+    x0 = x_start
+    first = x0
+    previous = (None, None)
+    for name, fingers, width, ring_side, ring_net, inner_net, gate_net in row:
+        x1 = x0 + device_length(fingers)
+        box(DIFF, x0, -width, x1, 0)
+
+        # gates and their strap with the contact on the left
+        gates = [x0 + END_SD + index * PITCH for index in range(fingers)]
+        for gate in gates:
+            box(POLY, gate, -width - 0.13, gate + GATE, 0.2)
+        box(POLY, x0 - 0.53, 0.15, gates[-1] + GATE, 0.35)
+        box(POLY, x0 - 0.53, 0.15, x0 - 0.2, 0.42)
+        box(LICON, x0 - 0.45, 0.2, x0 - 0.28, 0.37)
+        box(NPC, x0 - 0.55, 0.1, x0 - 0.18, 0.47)
+        box(LI, x0 - 0.54, 0.2, x0 - 0.19, 0.37)
+        box(MCON, x0 - 0.45, 0.2, x0 - 0.28, 0.37)
+        box(MET1, x0 - 0.51, 0.125, x0 - 0.22, 0.445)
+        gate_x = x0 - 0.365
+        drawing.via1(gate_x, y(0.285))
+        taps.setdefault(gate_net, []).append((gate_x, y(0.285), None))
+
+        # sources and drains
+        centres = [x0 + 0.145] + [gate + GATE + INNER_SD / 2 for gate in gates[:-1]] + [x1 - 0.145]
+        ring_regions = []
+        inner_regions = []
+        for index, centre in enumerate(centres):
+            is_source = index % 2 == 0
+            to_ring = is_source == (ring_side == "source")
+            low, high = drawing_contacts(drawing, y, centre, width)
+            if to_ring:
+                box(MET1, centre - 0.115, low, centre + 0.115, 0.81)
+                ring_regions.append(centre)
+            else:
+                box(MET1, centre - 0.115, -widest - 0.56, centre + 0.115, high)
+                inner_regions.append(centre)
+
+        # ring-side bar: supply legs run into the ring, data legs stop short of it
+        top = 1.31 if ring_net in ("vdd", "vss") else 0.81
+        box(MET1, x0 + 0.03, 0.49, x1 - 0.03, top)
+        box(MET1, x0 + 0.03, -widest - 0.56, x1 - 0.03, -widest - 0.24)
+        if previous[0] == inner_net:
+            box(MET1, previous[1] - 0.03, -widest - 0.56, x0 + 0.03, -widest - 0.24)
+        previous = (inner_net, x1)
+        if ring_net not in ("vdd", "vss"):
+            taps.setdefault(ring_net, []).append(((x0 + x1) / 2, y(0.65), (x0, x1)))
+        if inner_net.startswith(("rp", "rn")):
+            taps.setdefault(inner_net, []).append(((x0 + x1) / 2, y(-widest - 0.4), (x0, x1)))
+        x0 = x1 + DEVICE_GAP
+
+    # implant over every diffusion of the row
+    implant = PSDM if kind == "p" else NSDM
+    box(implant, first - 0.125, -widest - 0.125, x0 - DEVICE_GAP + 0.125, 0.125)
+    return taps, x0 - DEVICE_GAP
+
+
+def drawing_contacts(drawing, y, centre, width):
+    """licon, li and mcon on one source or drain; returns the mcon span as distances"""
+    low_d, high_d = -width + 0.06, -0.06
+    count = int((high_d - low_d - 0.17) / 0.34 + 1e-6) + 1
+    span = (count - 1) * 0.34 + 0.17
+    start = (low_d + high_d) / 2 - span / 2
+    for index in range(count):
+        d = start + index * 0.34
+        drawing.box(LICON, centre - 0.085, y(d), centre + 0.085, y(d + 0.17))
+    li_low, li_high = start - 0.085, start + span + 0.085
+    drawing.box(LI, centre - 0.085, y(li_low), centre + 0.085, y(li_high))
+    count = int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1
+    span = (count - 1) * 0.36 + 0.17
+    start = (li_low + li_high) / 2 - span / 2
+    for index in range(count):
+        d = start + index * 0.36
+        drawing.box(MCON, centre - 0.085, y(d), centre + 0.085, y(d + 0.17))
+    return start - 0.06, start + span + 0.06
+
+
+def draw_ring(drawing, kind, x0, x1, y0, y1):
+    """tap ring with li and met1 on every side; y0 to y1 is the tap's outer extent"""
+    implant = NSDM if kind == "p" else PSDM
+    sides = [(x0, y0, x1, y0 + TAP_WIDTH), (x0, y1 - TAP_WIDTH, x1, y1),
+             (x0, y0, x0 + TAP_WIDTH, y1), (x1 - TAP_WIDTH, y0, x1, y1)]
+    for left, bottom, right, top in sides:
+        drawing.box(TAP, left, bottom, right, top)
+        drawing.box(MET1, left, bottom, right, top)
+        horizontal = right - left > top - bottom
+        if horizontal:
+            cy = (bottom + top) / 2
+            drawing.box(LI, left + 0.12, cy - 0.085, right - 0.12, cy + 0.085)
+            count = int((right - left - 0.6) / 0.68) + 1
+            for index in range(count):
+                x = left + 0.3 + index * 0.68
+                drawing.square(LICON, x, cy, 0.17)
+                drawing.square(MCON, x, cy, 0.17)
+        else:
+            cx = (left + right) / 2
+            drawing.box(LI, cx - 0.085, bottom + 0.12, cx + 0.085, top - 0.12)
+            count = int((top - bottom - 1.6) / 0.68) + 1
+            for index in range(count):
+                y = bottom + 0.8 + index * 0.68
+                drawing.square(LICON, cx, y, 0.17)
+                drawing.square(MCON, cx, y, 0.17)
+    drawing.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + TAP_WIDTH + 0.125)
+    drawing.box(implant, x0 - 0.125, y1 - TAP_WIDTH - 0.125, x1 + 0.125, y1 + 0.125)
+    drawing.box(implant, x0 - 0.125, y0 - 0.125, x0 + TAP_WIDTH + 0.125, y1 + 0.125)
+    drawing.box(implant, x1 - TAP_WIDTH - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "p":
+        drawing.box(NWELL, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+
+# poly resistors
+
+def draw_head(drawing, x, width, y0, y1):
+    """contact head between y0 and y1 (the poly it lies on is drawn by the caller)"""
+    count = max(1, round((width + 0.02) / 0.71))
+    pitch = 0.71
+    start = x - (count - 1) * pitch / 2
+    mid = (y0 + y1) / 2
+    for index in range(count):
+        cx = start + index * pitch
+        drawing.box(LICON, cx - 0.095, mid - LICON_HEAD / 2, cx + 0.095, mid + LICON_HEAD / 2)
+    drawing.box(LI, x - width / 2, y0, x + width / 2, y1)
+    columns = max(1, int((width - 0.17) / 0.36 + 1e-6) + 1) if width > 0.5 else 1
+    span = (columns - 1) * 0.36
+    for column in range(columns):
+        drawing.contacts(MCON, x - span / 2 + column * 0.36, y0 + 0.02, y1 - 0.02, 0.17, 0.36, 0.04)
+    half = max(width / 2 - 0.05, 0.145)
+    drawing.box(MET1, x - half, y0 + 0.025, x + half, y1 - 0.025)
+
+
+def draw_column(drawing, x, width, pull_up, pull_down, pad_y):
+    """one column of resistors on the pad line; returns the far heads and the poly extent"""
+    half = width / 2
+    heads = {}
+    poly_low = pad_y - LICON_HEAD / 2 - 0.08
+    poly_high = pad_y + LICON_HEAD / 2 + 0.08
+
+    # pull-up body above the pad head, pull-down body below it
+    if pull_up:
+        net, length = pull_up
+        body_top = pad_y + LICON_HEAD / 2 + length
+        drawing.box(POLYRES, x - half, pad_y + LICON_HEAD / 2, x + half, body_top)
+        draw_head(drawing, x, width, body_top - 0.08, body_top + HEAD)
+        heads[net] = (x, body_top + HEAD / 2)
+        poly_high = body_top + HEAD
+    if pull_down:
+        net, length = pull_down
+        body_bottom = pad_y - LICON_HEAD / 2 - length
+        drawing.box(POLYRES, x - half, body_bottom, x + half, pad_y - LICON_HEAD / 2)
+        draw_head(drawing, x, width, body_bottom - HEAD, body_bottom + 0.08)
+        heads[net] = (x, body_bottom - HEAD / 2)
+        poly_low = body_bottom - HEAD
+    drawing.box(POLY, x - half, poly_low, x + half, poly_high)
+
+    # pad head, shared by a pair
+    draw_head(drawing, x, width, pad_y - LICON_HEAD / 2 - 0.08, pad_y + LICON_HEAD / 2 + 0.08)
+    drawing.via1(x, pad_y)
+    drawing.via2(x, pad_y)
+    return heads, poly_low, poly_high
+
+
+# one slice
+
+def slice_cell(library):
+    cell = library.new_cell("drvout_slice")
+    drawing = Drawing(cell)
+
+    widest_n = max(row[2] for row in NMOS_ROW)
+    widest_p = max(row[2] for row in PMOS_ROW)
+    x_start = TAP_WIDTH + 0.5 + 0.54
+
+    # heights from the bottom: NMOS gate tracks, NMOS ring, pull-down channel, resistors,
+    # pull-up channel, PMOS ring, PMOS gate tracks
+    gate_n_y = [0.35 + index * TRACK_PITCH for index in range(len(GATE_TRACKS_N))]
+    ring_n_low = gate_n_y[-1] + 0.8
+    edge_n = ring_n_low + 1.61
+    ring_n_high = edge_n + widest_n + 1.46
+    leg_n_y = [ring_n_high + 0.6 + index * TRACK_PITCH for index in range(len(LEG_TRACKS_N))]
+    below = LICON_HEAD / 2 + max(pd[1] for _, _, pd in COLUMNS if pd) + HEAD
+    above = LICON_HEAD / 2 + max(pu[1] for _, pu, _ in COLUMNS if pu) + HEAD
+    pad_y = leg_n_y[-1] + 1.0 + below
+    resistor_high = pad_y + above + 0.2
+    leg_p_y = [resistor_high + 0.6 + index * TRACK_PITCH for index in range(len(LEG_TRACKS_P))]
+    ring_p_low = leg_p_y[-1] + 0.6
+    edge_p = ring_p_low + widest_p + 1.46
+    ring_p_high = edge_p + 1.61
+    gate_p_y = [ring_p_high + 0.6 + index * TRACK_PITCH for index in range(len(GATE_TRACKS_P))]
+    height = gate_p_y[-1] + 0.55
+
+    # transistor rows
+    taps_p, end_p = draw_row(drawing, PMOS_ROW, "p", x_start, edge_p, +1, widest_p)
+    taps_n, end_n = draw_row(drawing, NMOS_ROW, "n", x_start, edge_n, -1, widest_n)
+    width = snap(max(end_p, end_n) + 0.5 + TAP_WIDTH)
+
+    # guard rings, which also tie the wells and carry the supplies along the row
+    draw_ring(drawing, "p", 0, width, ring_p_low, ring_p_high)
+    draw_ring(drawing, "n", 0, width, ring_n_low, ring_n_high)
+
+    # resistor columns spread over the slice
+    widths = [column[0] for column in COLUMNS]
+    gap = (width - 3.0 - sum(widths)) / (len(COLUMNS) - 1)
+    x = 1.5
+    heads = {}
+    poly_low, poly_high = [], []
+    columns_x = []
+    for column_width, pull_up, pull_down in COLUMNS:
+        centre = x + column_width / 2
+        found, low, high = draw_column(drawing, centre, column_width, pull_up, pull_down, pad_y)
+        heads.update(found)
+        poly_low.append(low)
+        poly_high.append(high)
+        columns_x.append((centre - column_width / 2, centre + column_width / 2))
+        x += column_width + gap
+    left = columns_x[0][0]
+    right = columns_x[-1][1]
+    bottom, top = min(poly_low), max(poly_high)
+    drawing.box(RPM, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
+    drawing.box(PSDM, left - 0.11, bottom - 0.11, right + 0.11, top + 0.11)
+    drawing.box(NPC, left - 0.095, bottom - 0.095, right + 0.095, top + 0.095)
+
+    # pad line
+    drawing.box(MET3, 0, pad_y - 0.5, width, pad_y + 0.5)
+
+    # leg channels: the resistor head and the drain meet on their net's track
+    for tracks, track_y, taps in ((LEG_TRACKS_P, leg_p_y, taps_p), (LEG_TRACKS_N, leg_n_y, taps_n)):
+        resistor_x = [heads[net][0] for net in tracks]
+        for net, ty in zip(tracks, track_y):
+            hx, hy = heads[net]
+            drawing.via1(hx, hy)
+            drawing.vertical(net, hx, hy, ty)
+            drawing.via2(hx, ty)
+            (dx, dy, span), = taps[net]
+            dx = clear_of(span, resistor_x, net)
+            drawing.via1(dx, dy)
+            drawing.vertical(net, dx, dy, ty)
+            drawing.via2(dx, ty)
+            drawing.box(MET3, min(hx, dx) - 0.2, ty - TRACK_WIDTH / 2, max(hx, dx) + 0.2, ty + TRACK_WIDTH / 2)
+
+    # gate channels: code lines run the full width, the slice gate stops short of the edges
+    for tracks, track_y, taps in ((GATE_TRACKS_P, gate_p_y, taps_p), (GATE_TRACKS_N, gate_n_y, taps_n)):
+        for net, ty in zip(tracks, track_y):
+            if net in ("gp", "gn"):
+                drawing.box(MET3, 0.35, ty - TRACK_WIDTH / 2, width - 0.35, ty + TRACK_WIDTH / 2)
+            else:
+                drawing.box(MET3, 0, ty - TRACK_WIDTH / 2, width, ty + TRACK_WIDTH / 2)
+            for gx, gy, _ in taps[net]:
+                drawing.vertical(net, gx, gy, ty)
+                drawing.via2(gx, ty)
+
+    check_verticals(drawing.verticals)
+    geometry = {
+        "width": width, "height": snap(height), "pad_y": pad_y,
+        "gate_p_y": dict(zip(GATE_TRACKS_P, gate_p_y)), "gate_n_y": dict(zip(GATE_TRACKS_N, gate_n_y)),
+        "vdd_y": ring_p_high - TAP_WIDTH / 2, "vss_y": ring_n_low + TAP_WIDTH / 2,
+    }
+    return cell, geometry
+
+
+def clear_of(span, others, net):
+    """place a drain's riser on its bar, clear of every resistor riser by a met2 space"""
+    low, high = span[0] + 0.2, span[1] - 0.2
+    centre = (low + high) / 2
+    candidates = sorted((snap(low + step * GRID) for step in range(int((high - low) / GRID) + 1)),
+                        key=lambda x: abs(x - centre))
+    for candidate in candidates:
+        if all(abs(candidate - other) >= WIRE + 0.14 for other in others):
+            return candidate
+    raise SystemExit(f"no room for the riser of {net}")
+
+
+def check_verticals(verticals):
+    """stop on two met2 risers of different nets closer than a met2 space"""
+    for index, (net, x, low, high) in enumerate(verticals):
+        for other, ox, olow, ohigh in verticals[index + 1:]:
+            if net != other and abs(x - ox) < WIRE + 0.14 and low < ohigh and olow < high:
+                raise SystemExit(f"met2 risers of {net} and {other} collide at x = {x:.3f}")
+
+
+# the stage
+
+def build(path):
+    library = gdstk.Library("eisq", unit=1e-6, precision=1e-9)
+    slice_, geometry = slice_cell(library)
+    top = library.new_cell("drvout")
+    drawing = Drawing(top)
+    width, height = geometry["width"], geometry["height"]
+    row_pitch = snap(height + 0.6)
+
+    # spines left of the array: supplies and pad wide, code lines narrow
+    spines = {}
+    x = -0.8
+    for net in ["pad", "vdd", "vss"]:
+        spines[net] = (x - 1.0, x)
+        x -= 1.3
+    for net in [f"pub{bit}" for bit in range(6)] + [f"pd{bit}" for bit in range(6)]:
+        spines[net] = (x - 0.4, x)
+        x -= 0.7
+    spine_left = x
+    block_top = UNITS * row_pitch - 0.6
+    for net, (left, right) in spines.items():
+        drawing.box(MET4, left, 0, right, block_top)
+
+    for unit in range(UNITS):
+        y0 = unit * row_pitch
+        segments = [segment for segment, count in enumerate(SEGMENT_SLICES) for _ in range(count)]
+        for index, segment in enumerate(segments):
+            top.add(gdstk.Reference(slice_, (index * width, y0)))
+
+        # segment gates joined across their slices
+        for segment in range(len(SEGMENT_SLICES)):
+            first = segments.index(segment)
+            last = first + SEGMENT_SLICES[segment] - 1
+            for gate, tracks in (("gp", geometry["gate_p_y"]), ("gn", geometry["gate_n_y"])):
+                ty = y0 + tracks[gate]
+                drawing.box(MET3, first * width + 0.35, ty - TRACK_WIDTH / 2,
+                            (last + 1) * width - 0.35, ty + TRACK_WIDTH / 2)
+                label(drawing, MET3, f"{gate}{unit}_{segment}", first * width + 1.0, ty)
+
+        # code lines, pad and supplies out to their spines
+        for tracks in (geometry["gate_p_y"], geometry["gate_n_y"]):
+            for net, ty in tracks.items():
+                if net in spines:
+                    reach(drawing, spines[net], y0 + ty)
+        reach(drawing, spines["pad"], y0 + geometry["pad_y"], wide=True)
+        for net in ("vdd", "vss"):
+            ry = y0 + geometry[f"{net}_y"]
+            left, right = spines[net]
+            drawing.box(MET1, (left + right) / 2 - 0.3, ry - 0.205, 0, ry + 0.205)
+            stack(drawing, (left + right) / 2, ry)
+
+    # ports
+    for net, (left, right) in spines.items():
+        label(drawing, MET4, net, (left + right) / 2, block_top - 1.0)
+    x = spine_left - 0.6
+    for net in [f"pu{bit}" for bit in range(6)] + [f"pdb{bit}" for bit in range(6)]:
+        drawing.box(MET4, x - 0.6, block_top - 1.6, x, block_top - 0.4)
+        label(drawing, MET4, net, x - 0.3, block_top - 1.0)
+        x -= 1.0
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    print(f"drvout: slice {width:.3f} x {height:.3f} um, block {width * 8 - spine_left:.1f} x {block_top:.1f} um, "
+          f"written to {path}")
+
+
+def reach(drawing, spine, y, wide=False):
+    """carry a met3 line left to its spine and drop a via there"""
+    left, right = spine
+    half = 0.5 if wide else TRACK_WIDTH / 2
+    drawing.box(MET3, (left + right) / 2 - 0.2, y - half, 0.0, y + half)
+    drawing.via3((left + right) / 2, y)
+
+
+def stack(drawing, x, y):
+    """met1 up to met4"""
+    drawing.via1(x, y)
+    drawing.via2(x, y)
+    drawing.via3(x, y)
+    drawing.square(MET3, x, y, 0.5)
+
+
+def label(drawing, layer, text, x, y):
+    drawing.square(PIN[layer], x, y, 0.2)
+    drawing.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw drvout")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "layout" / "drvout.gds")
+    build(parser.parse_args().out)
+
+
+if __name__ == "__main__":
+    main()

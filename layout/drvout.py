@@ -42,58 +42,59 @@ TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.7
 WIRE = 0.3
 
-# legs: name, fingers, finger width, which regions face the ring, ring-side net, inner net, gate net
+# legs: name, fingers, finger width, regions on the ring side, ring-side net, inner net, gate net
+# The data leg's drain faces the resistors; the code leg's drain meets the data leg's source on the
+# ring side, so the inner side of a code leg is its supply.
 PMOS_ROW = [
     ("pbase", 4, 3.3, "source", "vdd", "rpbase", "gp"),
-    ("pcode5", 10, 4.03, "source", "vdd", "cp5", "pub5"),
-    ("pdata5", 3, 4.055, "drain", "rp5", "cp5", "gp"),
-    ("pcode4", 5, 4.03, "source", "vdd", "cp4", "pub4"),
-    ("pdata4", 2, 3.04, "drain", "rp4", "cp4", "gp"),
-    ("pcode3", 3, 3.36, "source", "vdd", "cp3", "pub3"),
-    ("pdata3", 1, 3.04, "drain", "rp3", "cp3", "gp"),
-    ("pcode2", 2, 2.52, "source", "vdd", "cp2", "pub2"),
-    ("pdata2", 1, 1.52, "drain", "rp2", "cp2", "gp"),
-    ("pcode1", 1, 2.52, "source", "vdd", "cp1", "pub1"),
-    ("pdata1", 1, 1.0, "drain", "rp1", "cp1", "gp"),
-    ("pcode0", 1, 1.26, "source", "vdd", "cp0", "pub0"),
-    ("pdata0", 1, 1.0, "drain", "rp0", "cp0", "gp"),
+    ("pcode5", 10, 4.03, "drain", "cp5", "vdd", "pub5"),
+    ("pdata5", 3, 4.055, "source", "cp5", "rp5", "gp"),
+    ("pcode4", 5, 4.03, "drain", "cp4", "vdd", "pub4"),
+    ("pdata4", 2, 3.04, "source", "cp4", "rp4", "gp"),
+    ("pcode3", 3, 3.36, "drain", "cp3", "vdd", "pub3"),
+    ("pdata3", 1, 3.04, "source", "cp3", "rp3", "gp"),
+    ("pcode2", 2, 2.52, "drain", "cp2", "vdd", "pub2"),
+    ("pdata2", 1, 1.52, "source", "cp2", "rp2", "gp"),
+    ("pcode1", 1, 2.52, "drain", "cp1", "vdd", "pub1"),
+    ("pdata1", 1, 1.0, "source", "cp1", "rp1", "gp"),
+    ("pcode0", 1, 1.26, "drain", "cp0", "vdd", "pub0"),
+    ("pdata0", 1, 1.0, "source", "cp0", "rp0", "gp"),
 ]
 NMOS_ROW = [
-    ("ncode5", 4, 2.64, "source", "vss", "cn5", "pd5"),
-    ("ndata5", 2, 2.88, "drain", "rn5", "cn5", "gn"),
-    ("ncode4", 2, 2.64, "source", "vss", "cn4", "pd4"),
-    ("ndata4", 1, 2.88, "drain", "rn4", "cn4", "gn"),
-    ("ncode2", 1, 1.32, "source", "vss", "cn2", "pd2"),
-    ("ndata2", 1, 0.84, "drain", "rn2", "cn2", "gn"),
-    ("ncode1", 1, 0.66, "source", "vss", "cn1", "pd1"),
-    ("ndata1", 1, 0.6, "drain", "rn1", "cn1", "gn"),
-    ("ncode0", 1, 0.42, "source", "vss", "cn0", "pd0"),
-    ("ndata0", 1, 0.42, "drain", "rn0", "cn0", "gn"),
     ("nbase", 2, 2.5, "source", "vss", "rnbase", "gn"),
-    ("ncode3", 1, 2.64, "source", "vss", "cn3", "pd3"),
-    ("ndata3", 1, 1.44, "drain", "rn3", "cn3", "gn"),
+    ("ncode5", 4, 2.64, "drain", "cn5", "vss", "pd5"),
+    ("ndata5", 2, 2.88, "source", "cn5", "rn5", "gn"),
+    ("ncode4", 2, 2.64, "drain", "cn4", "vss", "pd4"),
+    ("ndata4", 1, 2.88, "source", "cn4", "rn4", "gn"),
+    ("ncode3", 1, 2.64, "drain", "cn3", "vss", "pd3"),
+    ("ndata3", 1, 1.44, "source", "cn3", "rn3", "gn"),
+    ("ncode2", 1, 1.32, "drain", "cn2", "vss", "pd2"),
+    ("ndata2", 1, 0.84, "source", "cn2", "rn2", "gn"),
+    ("ncode1", 1, 0.66, "drain", "cn1", "vss", "pd1"),
+    ("ndata1", 1, 0.6, "source", "cn1", "rn1", "gn"),
+    ("ncode0", 1, 0.42, "drain", "cn0", "vss", "pd0"),
+    ("ndata0", 1, 0.42, "source", "cn0", "rn0", "gn"),
 ]
+SUPPLIES = ("vdd", "vss")
 
-# poly resistors as columns: width, pull-up leg (net, length), pull-down leg (net, length)
-# A pair shares its pad head, which halves the head area on the pad.
-COLUMNS = [
-    (2.85, ("rpbase", 1.185), None),
-    (2.85, ("rp5", 1.32), None),
-    (1.41, ("rp4", 1.34), ("rn5", 1.255)),
-    (0.69, ("rp3", 1.37), ("rn4", 1.285)),
-    (0.35, ("rp2", 1.365), ("rn2", 3.72)),
-    (0.35, ("rp1", 5.79), ("rn1", 8.805)),
-    (0.35, ("rp0", 18.42), ("rn0", 20.64)),
-    (1.41, None, ("rnbase", 0.695)),
-    (0.35, None, ("rn3", 1.305)),
-]
+# poly resistors: the short legs stand under (or over) their drains, the long ones lie in lanes
+# beside the pad line with their far head under the drain
+RESISTORS = {
+    "rpbase": (2.85, 1.185), "rp5": (2.85, 1.32), "rp4": (1.41, 1.34), "rp3": (0.69, 1.37),
+    "rp2": (0.35, 1.365), "rp1": (0.35, 5.79), "rp0": (0.35, 18.42),
+    "rnbase": (1.41, 0.695), "rn5": (1.41, 1.255), "rn4": (0.69, 1.285), "rn3": (0.35, 1.305),
+    "rn2": (0.35, 3.72), "rn1": (0.35, 8.805), "rn0": (0.35, 20.64),
+}
+STANDING_P = ["rpbase", "rp5", "rp4", "rp3", "rp2"]
+STANDING_N = ["rnbase", "rn5", "rn4", "rn3"]
+LANES_P = ["rp0", "rp1"]
+LANES_N = ["rn2", "rn1", "rn0"]
+LANE_PITCH = 1.1
 HEAD = 2.08
 LICON_HEAD = 2.0
 
 GATE_TRACKS_P = ["gp", "pub0", "pub1", "pub2", "pub3", "pub4", "pub5"]
 GATE_TRACKS_N = ["gn", "pd0", "pd1", "pd2", "pd3", "pd4", "pd5"]
-LEG_TRACKS_P = ["rpbase", "rp0", "rp1", "rp2", "rp3", "rp4", "rp5"]
-LEG_TRACKS_N = ["rnbase", "rn0", "rn1", "rn2", "rn3", "rn4", "rn5"]
 
 UNITS = 4
 SEGMENT_SLICES = [1, 1, 2, 4]
@@ -162,11 +163,12 @@ def draw_row(drawing, row, kind, x_start, edge, side, widest):
     def box(layer, x0, d0, x1, d1):
         drawing.box(layer, x0, y(d0), x1, y(d1))
 
-    taps = {}
+    gates_at = {}
+    drains_at = {}
     x0 = x_start
     first = x0
     previous = (None, None)
-    for name, fingers, width, ring_side, ring_net, inner_net, gate_net in row:
+    for name, fingers, width, ring_regions, ring_net, inner_net, gate_net in row:
         x1 = x0 + device_length(fingers)
         box(DIFF, x0, -width, x1, 0)
 
@@ -183,40 +185,32 @@ def draw_row(drawing, row, kind, x_start, edge, side, widest):
         box(MET1, x0 - 0.51, 0.125, x0 - 0.22, 0.445)
         gate_x = x0 - 0.365
         drawing.via1(gate_x, y(0.285))
-        taps.setdefault(gate_net, []).append((gate_x, y(0.285), None))
+        gates_at.setdefault(gate_net, []).append((gate_x, y(0.285)))
 
-        # sources and drains
+        # sources and drains, each run to the bar on its side
         centres = [x0 + 0.145] + [gate + GATE + INNER_SD / 2 for gate in gates[:-1]] + [x1 - 0.145]
-        ring_regions = []
-        inner_regions = []
         for index, centre in enumerate(centres):
             is_source = index % 2 == 0
-            to_ring = is_source == (ring_side == "source")
             low, high = drawing_contacts(drawing, y, centre, width)
-            if to_ring:
-                box(MET1, centre - 0.115, low, centre + 0.115, 0.81)
-                ring_regions.append(centre)
+            if is_source == (ring_regions == "source"):
+                box(MET1, centre - 0.115, low, centre + 0.115, 0.92)
             else:
                 box(MET1, centre - 0.115, -widest - 0.56, centre + 0.115, high)
-                inner_regions.append(centre)
 
-        # ring-side bar: supply legs run into the ring, data legs stop short of it
-        top = 1.31 if ring_net in ("vdd", "vss") else 0.81
-        box(MET1, x0 + 0.03, 0.49, x1 - 0.03, top)
-        box(MET1, x0 + 0.03, -widest - 0.56, x1 - 0.03, -widest - 0.24)
-        if previous[0] == inner_net:
-            box(MET1, previous[1] - 0.03, -widest - 0.56, x0 + 0.03, -widest - 0.24)
-        previous = (inner_net, x1)
-        if ring_net not in ("vdd", "vss"):
-            taps.setdefault(ring_net, []).append(((x0 + x1) / 2, y(0.65), (x0, x1)))
-        if inner_net.startswith(("rp", "rn")):
-            taps.setdefault(inner_net, []).append(((x0 + x1) / 2, y(-widest - 0.4), (x0, x1)))
+        # bars, the supply one carried into the ring; it clears the next gate contact by 0.155 um
+        box(MET1, x0 + 0.03, 0.6, x1 - 0.03, 1.31 if ring_net in SUPPLIES else 0.92)
+        box(MET1, x0 + 0.03, -widest - 1.2 if inner_net in SUPPLIES else -widest - 0.56, x1 - 0.03, -widest - 0.24)
+        if previous[0] == ring_net:
+            box(MET1, previous[1] - 0.03, 0.6, x0 + 0.03, 0.92)
+        previous = (ring_net, x1)
+        if inner_net not in SUPPLIES:
+            drains_at[inner_net] = ((x0 + x1) / 2, y(-widest - 0.4), x0, x1)
         x0 = x1 + DEVICE_GAP
 
     # implant over every diffusion of the row
     implant = PSDM if kind == "p" else NSDM
     box(implant, first - 0.125, -widest - 0.125, x0 - DEVICE_GAP + 0.125, 0.125)
-    return taps, x0 - DEVICE_GAP
+    return gates_at, drains_at, x0 - DEVICE_GAP
 
 
 def drawing_contacts(drawing, y, centre, width):
@@ -274,53 +268,57 @@ def draw_ring(drawing, kind, x0, x1, y0, y1):
 
 # poly resistors
 
-def draw_head(drawing, x, width, y0, y1):
-    """contact head between y0 and y1 (the poly it lies on is drawn by the caller)"""
-    count = max(1, round((width + 0.02) / 0.71))
-    pitch = 0.71
-    start = x - (count - 1) * pitch / 2
-    mid = (y0 + y1) / 2
-    for index in range(count):
-        cx = start + index * pitch
-        drawing.box(LICON, cx - 0.095, mid - LICON_HEAD / 2, cx + 0.095, mid + LICON_HEAD / 2)
-    drawing.box(LI, x - width / 2, y0, x + width / 2, y1)
-    columns = max(1, int((width - 0.17) / 0.36 + 1e-6) + 1) if width > 0.5 else 1
-    span = (columns - 1) * 0.36
-    for column in range(columns):
-        drawing.contacts(MCON, x - span / 2 + column * 0.36, y0 + 0.02, y1 - 0.02, 0.17, 0.36, 0.04)
-    half = max(width / 2 - 0.05, 0.145)
-    drawing.box(MET1, x - half, y0 + 0.025, x + half, y1 - 0.025)
+class Oriented:
+    """boxes given along and across a resistor, which runs along y (standing) or along x (lane)"""
+
+    def __init__(self, drawing, lane):
+        self.drawing = drawing
+        self.lane = lane
+
+    def box(self, layer, along0, across0, along1, across1):
+        if self.lane:
+            self.drawing.box(layer, along0, across0, along1, across1)
+        else:
+            self.drawing.box(layer, across0, along0, across1, along1)
 
 
-def draw_column(drawing, x, width, pull_up, pull_down, pad_y):
-    """one column of resistors on the pad line; returns the far heads and the poly extent"""
+def draw_resistor(drawing, lane, across, width, pad_end, body_start, length):
+    """poly resistor with a head at each end; body_start is the body edge at the pad head, and the
+    body runs away from pad_end (+1 or -1); returns the centres of the pad head and the far head"""
+    shape = Oriented(drawing, lane)
+    direction = -pad_end
+    body_end = body_start + direction * length
+    pad_tip = body_start - direction * HEAD
+    far_tip = body_end + direction * HEAD
     half = width / 2
-    heads = {}
-    poly_low = pad_y - LICON_HEAD / 2 - 0.08
-    poly_high = pad_y + LICON_HEAD / 2 + 0.08
+    shape.box(POLY, pad_tip, across - half, far_tip, across + half)
+    shape.box(POLYRES, body_start, across - half, body_end, across + half)
+    for start, tip in ((body_start, pad_tip), (body_end, far_tip)):
+        sense = 1 if tip > start else -1
+        draw_head(shape, across, width, start - sense * 0.08, tip)
+    return (body_start + pad_tip) / 2, (body_end + far_tip) / 2
 
-    # pull-up body above the pad head, pull-down body below it
-    if pull_up:
-        net, length = pull_up
-        body_top = pad_y + LICON_HEAD / 2 + length
-        drawing.box(POLYRES, x - half, pad_y + LICON_HEAD / 2, x + half, body_top)
-        draw_head(drawing, x, width, body_top - 0.08, body_top + HEAD)
-        heads[net] = (x, body_top + HEAD / 2)
-        poly_high = body_top + HEAD
-    if pull_down:
-        net, length = pull_down
-        body_bottom = pad_y - LICON_HEAD / 2 - length
-        drawing.box(POLYRES, x - half, body_bottom, x + half, pad_y - LICON_HEAD / 2)
-        draw_head(drawing, x, width, body_bottom - HEAD, body_bottom + 0.08)
-        heads[net] = (x, body_bottom - HEAD / 2)
-        poly_low = body_bottom - HEAD
-    drawing.box(POLY, x - half, poly_low, x + half, poly_high)
 
-    # pad head, shared by a pair
-    draw_head(drawing, x, width, pad_y - LICON_HEAD / 2 - 0.08, pad_y + LICON_HEAD / 2 + 0.08)
-    drawing.via1(x, pad_y)
-    drawing.via2(x, pad_y)
-    return heads, poly_low, poly_high
+def draw_head(shape, across, width, along0, along1):
+    """licon, li, mcon and met1 of one head between along0 and along1"""
+    low, high = sorted((along0, along1))
+    count = max(1, round((width + 0.02) / 0.71))
+    start = across - (count - 1) * 0.71 / 2
+    middle = (low + high) / 2
+    for index in range(count):
+        centre = start + index * 0.71
+        shape.box(LICON, middle - LICON_HEAD / 2, centre - 0.095, middle + LICON_HEAD / 2, centre + 0.095)
+    shape.box(LI, low, across - width / 2, high, across + width / 2)
+    columns = int((width - 0.17) / 0.36 + 1e-6) + 1 if width > 0.5 else 1
+    rows = int((high - low - 0.04 - 0.08 - 0.17) / 0.36 + 1e-6) + 1
+    row_start = middle - ((rows - 1) * 0.36 + 0.17) / 2
+    for column in range(columns):
+        centre = across - (columns - 1) * 0.36 / 2 + column * 0.36
+        for row in range(rows):
+            along = row_start + row * 0.36
+            shape.box(MCON, along, centre - 0.085, along + 0.17, centre + 0.085)
+    half = max(width / 2 - 0.05, 0.16)
+    shape.box(MET1, low + 0.025, across - half, high - 0.025, across + half)
 
 
 # one slice
@@ -333,81 +331,97 @@ def slice_cell(library):
     widest_p = max(row[2] for row in PMOS_ROW)
     x_start = TAP_WIDTH + 0.5 + 0.54
 
-    # heights from the bottom: NMOS gate tracks, NMOS ring, pull-down channel, resistors,
-    # pull-up channel, PMOS ring, PMOS gate tracks
+    # heights from the bottom: NMOS gate tracks, NMOS ring, standing pull-down legs, pull-down lanes,
+    # pad line, pull-up lanes, standing pull-up legs, PMOS ring, PMOS gate tracks
     gate_n_y = [0.35 + index * TRACK_PITCH for index in range(len(GATE_TRACKS_N))]
     ring_n_low = gate_n_y[-1] + 0.8
     edge_n = ring_n_low + 1.61
     ring_n_high = edge_n + widest_n + 1.46
-    leg_n_y = [ring_n_high + 0.6 + index * TRACK_PITCH for index in range(len(LEG_TRACKS_N))]
-    below = LICON_HEAD / 2 + max(pd[1] for _, _, pd in COLUMNS if pd) + HEAD
-    above = LICON_HEAD / 2 + max(pu[1] for _, pu, _ in COLUMNS if pu) + HEAD
-    pad_y = leg_n_y[-1] + 1.0 + below
-    resistor_high = pad_y + above + 0.2
-    leg_p_y = [resistor_high + 0.6 + index * TRACK_PITCH for index in range(len(LEG_TRACKS_P))]
-    ring_p_low = leg_p_y[-1] + 0.6
+    standing_n_low = ring_n_high + 0.8
+    standing_n_high = standing_n_low + max(RESISTORS[net][1] for net in STANDING_N) + 2 * HEAD
+    lane_n_y = [standing_n_high + 0.9 + index * LANE_PITCH for index in range(len(LANES_N))]
+    pad_y = lane_n_y[-1] + 1.2
+    lane_p_y = [pad_y + 1.2 + index * LANE_PITCH for index in range(len(LANES_P))]
+    standing_p_low = lane_p_y[-1] + 0.9
+    standing_p_high = standing_p_low + max(RESISTORS[net][1] for net in STANDING_P) + 2 * HEAD
+    ring_p_low = standing_p_high + 0.8
     edge_p = ring_p_low + widest_p + 1.46
     ring_p_high = edge_p + 1.61
     gate_p_y = [ring_p_high + 0.6 + index * TRACK_PITCH for index in range(len(GATE_TRACKS_P))]
     height = gate_p_y[-1] + 0.55
 
     # transistor rows
-    taps_p, end_p = draw_row(drawing, PMOS_ROW, "p", x_start, edge_p, +1, widest_p)
-    taps_n, end_n = draw_row(drawing, NMOS_ROW, "n", x_start, edge_n, -1, widest_n)
+    gates_p, drains_p, end_p = draw_row(drawing, PMOS_ROW, "p", x_start, edge_p, +1, widest_p)
+    gates_n, drains_n, end_n = draw_row(drawing, NMOS_ROW, "n", x_start, edge_n, -1, widest_n)
     width = snap(max(end_p, end_n) + 0.5 + TAP_WIDTH)
 
     # guard rings, which also tie the wells and carry the supplies along the row
     draw_ring(drawing, "p", 0, width, ring_p_low, ring_p_high)
     draw_ring(drawing, "n", 0, width, ring_n_low, ring_n_high)
 
-    # resistor columns spread over the slice
-    widths = [column[0] for column in COLUMNS]
-    gap = (width - 3.0 - sum(widths)) / (len(COLUMNS) - 1)
-    x = 1.5
-    heads = {}
-    poly_low, poly_high = [], []
-    columns_x = []
-    for column_width, pull_up, pull_down in COLUMNS:
-        centre = x + column_width / 2
-        found, low, high = draw_column(drawing, centre, column_width, pull_up, pull_down, pad_y)
-        heads.update(found)
-        poly_low.append(low)
-        poly_high.append(high)
-        columns_x.append((centre - column_width / 2, centre + column_width / 2))
-        x += column_width + gap
-    left = columns_x[0][0]
-    right = columns_x[-1][1]
-    bottom, top = min(poly_low), max(poly_high)
+    # resistors: (net, pad riser x, pad head y, far riser x, far head y, drain)
+    legs = []
+    extent = []
+    for standing, lanes, drains, toward, low, high, lane_y in (
+            (STANDING_P, LANES_P, drains_p, +1, standing_p_low, standing_p_high, lane_p_y),
+            (STANDING_N, LANES_N, drains_n, -1, standing_n_low, standing_n_high, lane_n_y)):
+        pad_edge = low if toward > 0 else high
+        for net in standing:
+            width_r, length = RESISTORS[net]
+            x = drains[net][0]
+            pad_head, far_head = draw_resistor(drawing, False, x, width_r, -toward, pad_edge + toward * HEAD, length)
+            legs.append((net, x, pad_head, x, far_head, drains[net]))
+            extent.append((x - width_r / 2, min(pad_head, far_head) - HEAD / 2,
+                           x + width_r / 2, max(pad_head, far_head) + HEAD / 2))
+        for net, y_lane in zip(lanes, lane_y):
+            width_r, length = RESISTORS[net]
+            drain_x = drains[net][0]
+            far_tip = drain_x + 0.3
+            body_start = far_tip - HEAD - length
+            pad_head, far_head = draw_resistor(drawing, True, y_lane, width_r, -1, body_start, length)
+            legs.append((net, pad_head, y_lane, drain_x - 0.1, y_lane, drains[net]))
+            extent.append((body_start - HEAD, y_lane - width_r / 2, far_tip, y_lane + width_r / 2))
+
+    left = min(box[0] for box in extent)
+    right = max(box[2] for box in extent)
+    bottom = min(box[1] for box in extent)
+    top = max(box[3] for box in extent)
     drawing.box(RPM, left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)
     drawing.box(PSDM, left - 0.11, bottom - 0.11, right + 0.11, top + 0.11)
     drawing.box(NPC, left - 0.095, bottom - 0.095, right + 0.095, top + 0.095)
 
-    # pad line
-    drawing.box(MET3, 0, pad_y - 0.5, width, pad_y + 0.5)
+    # pad line, and a riser from every pad head to it
+    drawing.box(MET3, 0, pad_y - 0.4, width, pad_y + 0.4)
+    standing_x = [x for net, x, _, _, _, _ in legs if net in STANDING_P + STANDING_N]
+    pad_vias = []
+    for net, pad_x, pad_head_y, far_x, far_y, drain in legs:
+        if net in LANES_P + LANES_N:
+            pad_x = clear_of((pad_x - 0.85, pad_x + 0.85), standing_x, net)
+        drawing.via1(pad_x, pad_head_y)
+        drawing.vertical("pad", pad_x, pad_head_y, pad_y)
 
-    # leg channels: the resistor head and the drain meet on their net's track
-    for tracks, track_y, taps in ((LEG_TRACKS_P, leg_p_y, taps_p), (LEG_TRACKS_N, leg_n_y, taps_n)):
-        resistor_x = [heads[net][0] for net in tracks]
-        for net, ty in zip(tracks, track_y):
-            hx, hy = heads[net]
-            drawing.via1(hx, hy)
-            drawing.vertical(net, hx, hy, ty)
-            drawing.via2(hx, ty)
-            (dx, dy, span), = taps[net]
-            dx = clear_of(span, resistor_x, net)
-            drawing.via1(dx, dy)
-            drawing.vertical(net, dx, dy, ty)
-            drawing.via2(dx, ty)
-            drawing.box(MET3, min(hx, dx) - 0.2, ty - TRACK_WIDTH / 2, max(hx, dx) + 0.2, ty + TRACK_WIDTH / 2)
+        # risers from above and below that land side by side share one via
+        near = [x for x in pad_vias if abs(x - pad_x) < 0.45]
+        if near:
+            drawing.box(MET2, min(near[0], pad_x) - WIRE / 2, pad_y - 0.185, max(near[0], pad_x) + WIRE / 2, pad_y + 0.185)
+        else:
+            drawing.via2(pad_x, pad_y)
+            pad_vias.append(pad_x)
+
+        # far head straight to its drain bar
+        drain_x, drain_y = far_x, drain[1]
+        drawing.via1(far_x, far_y)
+        drawing.vertical(net, far_x, far_y, drain_y)
+        drawing.via1(drain_x, drain_y)
 
     # gate channels: code lines run the full width, the slice gate stops short of the edges
-    for tracks, track_y, taps in ((GATE_TRACKS_P, gate_p_y, taps_p), (GATE_TRACKS_N, gate_n_y, taps_n)):
+    for tracks, track_y, gates in ((GATE_TRACKS_P, gate_p_y, gates_p), (GATE_TRACKS_N, gate_n_y, gates_n)):
         for net, ty in zip(tracks, track_y):
             if net in ("gp", "gn"):
                 drawing.box(MET3, 0.35, ty - TRACK_WIDTH / 2, width - 0.35, ty + TRACK_WIDTH / 2)
             else:
                 drawing.box(MET3, 0, ty - TRACK_WIDTH / 2, width, ty + TRACK_WIDTH / 2)
-            for gx, gy, _ in taps[net]:
+            for gx, gy in gates[net]:
                 drawing.vertical(net, gx, gy, ty)
                 drawing.via2(gx, ty)
 
@@ -421,8 +435,8 @@ def slice_cell(library):
 
 
 def clear_of(span, others, net):
-    """place a drain's riser on its bar, clear of every resistor riser by a met2 space"""
-    low, high = span[0] + 0.2, span[1] - 0.2
+    """a riser position within span, nearest its middle, clear of the others by a met2 space"""
+    low, high = span
     centre = (low + high) / 2
     candidates = sorted((snap(low + step * GRID) for step in range(int((high - low) / GRID) + 1)),
                         key=lambda x: abs(x - centre))

@@ -8,7 +8,7 @@ SIGNOFF_JOBS ?= 5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock channel tables lane model calib logic train reset-sweep r3 driver receiver txpath test signoff check plots clean
+.PHONY: setup lock channel tables layout layout-plot drvout cap lane model calib logic train reset-sweep r3 driver receiver txpath test signoff check plots clean
 
 setup:
 	python3 -m venv .venv
@@ -23,6 +23,20 @@ channel:
 
 tables:
 	$(PYTHON) -m model.sizing.tables
+
+# drvout drawn from its script; the GDS stays in build
+layout:
+	$(PYTHON) layout/drvout.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
+# drvout alone: DRC, LVS, extraction and its output capacitance
+drvout: layout
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/drvout.toml
+
+cap: layout
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/drvout.toml cap --corner $(CORNER)
 
 lane:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/lane.py --train --corner $(CORNER) \
@@ -51,18 +65,22 @@ r3:
 test:
 	$(PYTHON) -m pytest -q --durations=15 tests
 
-signoff:
+signoff: layout
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml
 
-check: channel test
+# Both configurations run whole; either one's SIGNOFF FAIL fails the check
+check: channel layout test
 	@mkdir -p build
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/drvout.toml 2>&1 | tee build/signoff_drvout.log; \
+	drawn=$${PIPESTATUS[0]}; \
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	if [ $$drawn -ne 0 ]; then exit $$drawn; fi; \
 	exit $$status
 
 # Margin scans and training trace from the lane runs of tt, ss and ff in build/lane
-plots:
+plots: layout-plot
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
 	$(PYTHON) benches/plots.py build/lane
 

@@ -5,9 +5,10 @@ The transmit end of the lane is a pseudo-open-drain driver of four unit
 drivers, one per quarter-rate stream. Each unit has its own pre-driver
 (predrv), which gates the unit's bit into a one-UI window and drives the
 segment gates of the shared output stage (drvout). The output stage ends at
-the pad block (pad), and the far end is terminated to VDD by term. Every block
-is schematic only, with junction areas on every transistor and wire estimates
-named ``cw_*``. No block has been drawn or extracted.
+the pad block (pad), and the far end is terminated to VDD by term. The output
+stage is drawn (``layout/drvout.py``), and every bench that lists it simulates
+its extraction. The other blocks are schematic only, with junction areas on
+every transistor and wire estimates named ``cw_*``.
 
 Ports
 -----
@@ -17,8 +18,8 @@ Block    Ports, in order                                                       D
 =======  ====================================================================  =====================================
 predrv   d amp run1 run2 run3 run4 wa wb ac0 ac1 ac2 pc0 pc1                   162 transistor instances, 3 MIM
          gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vdd vss
-drvout   gp0_0 .. gp0_3 gn0_0 .. gn0_3 (unit 0) .. gp3_3 gn3_3 (unit 3),       416 transistor and 224 poly resistor
-         pu0 .. pu5 pub0 .. pub5 pd0 .. pd5 pdb0 .. pdb5 pad vdd vss           instances
+drvout   gp0_0 .. gp0_3 gn0_0 .. gn0_3 (unit 0) .. gp3_3 gn3_3 (unit 3),       832 transistor and 448 poly resistor
+         pu0 .. pu5 pub0 .. pub5 pd0 .. pd5 pdb0 .. pdb5 pad vdd vss           instances, one slice at a time
 pad      pad vdd vss                                                           2 diodes, 1 MIM
 term     pad vdd                                                               1 poly resistor (8 fingers)
 =======  ====================================================================  =====================================
@@ -33,9 +34,8 @@ Output stage
 
 A unit is eight identical slices in four segments of one, one, two and four
 slices, and the slices of a segment share the gate nets gp and gn of that
-segment. A segment of n slices is written as one instance of drvout_slice1,
-drvout_slice2 or drvout_slice4, whose devices all carry ``m`` and ``mult``
-equal to n.
+segment. Every slice is its own instance of drvout_slice1, as in the layout,
+so the inner nodes of two slices of a segment are separate nets.
 
 Each slice side has seven parallel legs between its supply and the pad: a base
 leg of weight 41, always on, and six code legs of weights 1, 2, 4, 8, 16 and
@@ -67,19 +67,83 @@ keeps its transistors at about 60 % of each leg, to save output capacitance.
 ===========  ==================================  ==================================
 Leg weight   Pull-up (data, code, resistor)      Pull-down (data, code, resistor)
 ===========  ==================================  ==================================
-base (41)    13.2, none, 2.85 x 1.187            5.0, none, 1.41 x 0.696
+base (41)    13.2, none, 2.85 x 1.185            5.0, none, 1.41 x 0.695
 1            1.0, 1.26, 0.35 x 18.42             0.42, 0.42, 0.35 x 20.64
-2            1.0, 2.52, 0.35 x 5.79              0.6, 0.66, 0.35 x 8.81
+2            1.0, 2.52, 0.35 x 5.79              0.6, 0.66, 0.35 x 8.805
 4            1.52, 5.04, 0.35 x 1.365            0.84, 1.32, 0.35 x 3.72
-8            3.04, 10.08, 0.69 x 1.372           1.44, 2.64, 0.35 x 1.305
-16           6.08, 20.16, 1.41 x 1.338           2.88, 5.28, 0.69 x 1.285
-32           12.16, 40.32, 2.85 x 1.321          5.76, 10.56, 1.41 x 1.255
+8            3.04, 10.08, 0.69 x 1.37            1.44, 2.64, 0.35 x 1.305
+16           6.08, 20.16, 1.41 x 1.34            2.88, 5.28, 0.69 x 1.285
+32           12.16, 40.32, 2.85 x 1.32           5.76, 10.56, 1.41 x 1.255
 ===========  ==================================  ==================================
 
 Widths and lengths are in um, and every resistor is res_high_po. Resistor
 lengths were set on the kit model at tt for a leg resistance of 26112 ohm
-divided by the weight at VDD/2. A gate net carries 37.5 um of PMOS or 19.1 um
+divided by the weight at VDD/2, and then rounded to the 5 nm grid of the
+layout. A gate net carries 37.5 um of PMOS or 19.1 um
 of NMOS gate per slice.
+
+Output stage layout
+-------------------
+
+``layout/drvout.py`` draws the stage with gdstk into ``build/layout/drvout.gds``
+(``make layout``), and ``make layout-plot`` draws ``doc/drvout_layout.png`` from
+it. The GDS is not committed.
+
+.. image:: drvout_layout.png
+
+One cell, drvout_slice, holds a slice, and the stage places it 32 times, in
+four rows of eight (one row per unit, segments from left to right). From the
+bottom, a slice holds:
+
+* the NMOS gate tracks on met3 (gn and the pull-down code lines pd0 to pd5),
+* the NMOS legs in a p-tap guard ring, whose bottom side is the vss rail,
+* the short pull-down resistors, standing over their drains,
+* three lanes with the long pull-down resistors (weights 1, 2 and 4),
+* the pad line on met3,
+* two lanes with the long pull-up resistors (weights 1 and 2),
+* the short pull-up resistors, standing under their drains,
+* the PMOS legs in an n-tap guard ring inside their n-well, whose top side is
+  the vdd rail,
+* the PMOS gate tracks on met3 (gp and the pull-up code lines pub0 to pub5).
+
+Each data leg's drain faces its resistor, and a met2 riser of 2 to 3 um
+crosses the guard ring to the resistor's far head. A lane resistor runs from
+its pad head to a far head under its drain, so only its riser crosses the
+standing resistors. The code leg's drain meets the data leg's source on the
+ring side of the row, and the code leg's source runs into the ring on the
+inner side. The code lines and the pad line run through all eight slices of a
+row and reach met4 spines on the left of the stage, which carry the labels of
+the pad, vdd, vss and the twelve code nets. The segment gates are joined on
+met3 across their slices. pu0 to pu5 and pdb0 to pdb5 are labelled pins that
+connect to nothing, as in the schematic.
+
+The sign-off of the drawn stage is ``signoff run signoff/drvout.toml``
+(``make drvout``). It runs the kit's KLayout deck and Magic's full rules, LVS
+with Magic and Netgen, the extraction (capacitance only) and the ``cap``
+bench, which finds the 48 ohm codes and then measures the capacitance at the
+pad at 1 GHz with every gate idle and the pad at VDD/2.
+
+==================================================  ==========================================
+Figure                                              Value
+==================================================  ==========================================
+Slice                                               32.53 x 43.87 um
+Stage with its spines                               273.3 x 177.3 um
+Area from LVS (drvout.area_um2)                     50652 um2
+Extracted wiring capacitance (drvout.wiring_fF)     6151 fF
+DRC (KLayout deck and Magic), LVS                   clean
+Output capacitance, tt (codes 26/26)                2.33 pF
+Output capacitance, ss (codes 37/44)                2.43 pF
+Output capacitance, ff (codes 17/16)                2.23 pF
+==================================================  ==========================================
+
+All figures come from ``signoff run signoff/drvout.toml`` on the extracted
+layout. The output capacitance misses the specification's 1.0 pF at every
+corner, and the row stands in ``signoff/pending``. Its causes and the earlier
+floorplan are in ``doc/design_notes.rst``.
+
+LVS does not compare resistor bodies, so ``tests/test_layout.py`` holds the
+script's resistor sizes and transistor widths to ``spice/drvout.spice``.
+Antenna, density and current-density rules were not run on the stage.
 
 Pre-driver
 ----------
@@ -223,7 +287,7 @@ Overlap, fall / rise edges (handover)          10.6 / 10.3 ps    20.7 / 30.9 ps 
 Overlap over all four, min to max (handover)   9.4 to 12.7 ps    14.2 to 35.7 ps   7.0 to 15.9 ps
 De-emphasis at ampcode 4 / 5 (levels)          not run           6.94 / 9.95 dB    not run
 Edge shift, phcode 3, four ones (levels)       not run           89.1 ps           not run
-drvout output capacitance (passives)           996 fF            1104 fF           894 fF
+drvout capacitance, wire estimates (passives)  996 fF            1104 fF           894 fF
 Pad capacitance at 1.35 V (passives)           200 fF            230 fF            172 fF
 Termination at VDD/2 (passives)                48.0 ohm          56.7 ohm          40.7 ohm
 =============================================  ================  ================  ================
@@ -271,9 +335,10 @@ The handover overlap misses 10 to 30 ps at every corner: 9.4 ps at tt, 35.7 ps
 on zeros at ss and 7.0 ps on rising edges at ff. With the opening stages at
 1.1 and 1.3 um it was -2.0 to 42.9 ps at ss. The code step misses 2.5 % and
 the handover leaves a gap at the crossed corners above. The drvout capacitance
-is 996 fF at tt, within the 1.0 pF budget by 4 fF, and 1104 fF at ss with the
-high capacitance corner. The levels bench ran at ss only, and the energy bench
-not at all since the repairs.
+was 996 fF at tt and 1104 fF at ss on the schematic with wire estimates at
+1.35 V, before the stage was drawn. Extracted, at VDD/2, it is 2.23 to 2.43 pF
+(section Output stage layout), against 1.0 pF. The levels bench ran at ss
+only, and the energy bench not at all since the repairs.
 
 The failures met while these blocks were designed are described in
 ``doc/design_notes.rst``.

@@ -133,23 +133,27 @@ The project needs these tools on the machine:
 
 | Tool | Used for |
 |---|---|
-| `signoff` | The project's sign-off. `signoff run signoff/eisq.toml` runs every bench at every corner and judges each figure against the limits of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`. |
+| `signoff` | The project's sign-off. `signoff run signoff/eisq.toml` runs every bench at every corner and judges each figure against the limits of the specification, and `signoff run signoff/drvout.toml` signs off the drawn output stage (DRC, LVS, extraction and its row). Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the open list in `signoff/pending`. |
 | ngspice 45 | Every circuit simulation, one thread per run, and the ZQ loop through d_cosim |
 | Icarus Verilog | The byte logic under cocotb and inside ngspice (d_cosim) |
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | Device models, from `libs.tech/combined` |
-| Python 3.11 | Benches, model, measurements, with the packages pinned in `requirements.txt` (numpy, scipy, scikit-rf, gdstk, matplotlib with pillow, pytest, cocotb) |
+| Python 3.11 | Benches, model, measurements and the drvout layout script, with the packages pinned in `requirements.txt` (numpy, scipy, scikit-rf, gdstk, matplotlib with pillow, pytest, cocotb) |
+| Magic, Netgen, KLayout | DRC, LVS and extraction of the drawn output stage, which `signoff` runs |
 
 After `make setup`, which installs the pinned Python packages into `.venv`, you
 run the parts with these targets:
 
 ```
+make layout            # draw drvout into build/layout/drvout.gds
+make drvout            # signoff run signoff/drvout.toml: DRC, LVS, extraction, output capacitance
+make cap CORNER=ss     # the output capacitance of the extracted stage at one corner
 make lane CORNER=tt    # block runs, training on the model, then the transistor lane
 make model CORNER=ss   # block runs and the model's figures
 make calib CORNER=tt   # ZQ logic on the zqcal transistors and the driver impedance
 make logic             # the logic bench around the model and the reset test
 make train CORNER=tt   # training alone, writing build/train/tt/codes.json
-make plots             # channel loss, training trace and margin scans from build/lane
-make check             # the tests, then signoff run signoff/eisq.toml whole
+make plots             # layout picture, channel loss, training trace and margin scans from build/lane
+make check             # the tests, then signoff run on signoff/drvout.toml and signoff/eisq.toml whole
 ```
 
 `python3 benches/train.py --model PARAMS.json --out CODES.json` trains on any
@@ -162,6 +166,7 @@ and runs `make check` on a clean clone.
 | Folder | Contents |
 |---|---|
 | `spice/` | One block per file, each a SPICE subcircuit with the reason for its sizes beside the devices |
+| `layout/` | The gdstk script that draws drvout, and its picture |
 | `rtl/` | The byte logic and the ZQ loop (SystemVerilog) |
 | `benches/` | Sign-off decks of the blocks (`*.sp`, with `*_post.py` where a figure needs Python), the lane, model, calib and logic benches, training and plots |
 | `model/` | Channel, lane model and its block runs (`characterise.py`), measurements, PRBS, the kit header and the sizing tables |

@@ -4,8 +4,8 @@ Design notes
 Each note below describes a circuit or model that did not work at first, its
 cause and its fix. When a block misbehaves after a change, you can check here
 whether the same fault was met before. Every figure comes from a schematic or
-model run named in the note or at the head of its group, and nothing has been
-extracted from layout.
+model run named in the note or at the head of its group. Only the notes on the
+drvout layout use an extracted layout.
 
 Transmit path
 -------------
@@ -166,6 +166,42 @@ the sizing tables), so they drift apart
 when the devices and the resistors sit at opposite corners. At ss_cold the
 adjacent windows left a gap of 7 to 14 ps at the segment gates. Neither has
 been mended.
+
+drvout layout
+-------------
+
+The figures in this group come from ``signoff run signoff/drvout.toml`` or
+``signoff sim signoff/drvout.toml cap`` on the extracted stage, unless a note
+names the schematic.
+
+LVS first found twice as many devices in the layout as in the schematic. The
+schematic wrote a segment of two or four slices as one slice with ``m`` on
+every device, which joins the inner nodes of those slices, while the layout
+draws every slice with its own nodes. Every slice is now its own instance in
+the schematic too.
+
+The output capacitance misses 1.0 pF at every corner, and no floorplan of
+these legs can meet it. Three designs were measured with the cap bench (gates
+idle, pad at VDD/2, 48 ohm codes):
+
+* The schematic with wire estimates (``cw_*``) gave 0.96 pF at tt and 1.05 pF
+  at ss before anything was drawn.
+* The first floorplan put all resistors in columns that shared their pad heads
+  in pairs, and joined every drain to its resistor over a met3 channel of one
+  track per leg. It gave 2.88 pF at tt and 2.97 pF at ss. The 448 leg nets
+  held 1.5 pF of the extracted capacitance seen at the pad, and the pad net
+  itself 0.3 pF.
+* The present floorplan stands the short resistors right beside their drains
+  and lays the long ones in lanes along the pad line, with no channel. It
+  gives 2.33 pF at tt, 2.43 pF at ss and 2.23 pF at ff. The leg nets now hold
+  1.04 pF of wiring and the pad net 0.48 pF, most of it the resistor heads.
+
+With every extracted capacitor taken out of the present netlist, the devices
+and resistor bodies alone give 0.99 pF at tt and 1.09 pF at ss. The kit's
+poly resistor needs a 2 um contact head at each end, and the 896 heads of the
+stage add poly, li and met1 area on the pad and on every leg net. Reaching
+1.0 pF would need narrower data switches and resistors, which moves the ZQ
+step and the linearity that set those sizes, so the row stays open.
 
 Strobe and receiver
 -------------------

@@ -188,13 +188,14 @@ idle, pad at VDD/2, 48 ohm codes):
   at ss before anything was drawn.
 * The first floorplan put all resistors in columns that shared their pad heads
   in pairs, and joined every drain to its resistor over a met3 channel of one
-  track per leg. It gave 2.88 pF at tt and 2.97 pF at ss. The 448 leg nets
-  held 1.5 pF of the extracted capacitance seen at the pad, and the pad net
-  itself 0.3 pF.
+  track per leg. It gave 2.88 pF at tt and 2.97 pF at ss. Taking the
+  capacitors of the 448 leg nets out of the tt netlist lowered the figure by
+  about 1.5 pF, and the pad net's own capacitors added 0.28 pF.
 * The present floorplan stands the short resistors right beside their drains
   and lays the long ones in lanes along the pad line, with no channel. It
-  gives 2.33 pF at tt, 2.43 pF at ss and 2.23 pF at ff. The leg nets now hold
-  1.04 pF of wiring and the pad net 0.48 pF, most of it the resistor heads.
+  gives 2.33 pF at tt, 2.43 pF at ss and 2.23 pF at ff. The extracted
+  capacitors on the leg nets now add up to 1.04 pF, and those on the pad net
+  to 0.48 pF.
 
 With every extracted capacitor taken out of the present netlist, the devices
 and resistor bodies alone give 0.99 pF at tt and 1.09 pF at ss. The kit's

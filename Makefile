@@ -8,7 +8,7 @@ SIGNOFF_JOBS ?= 5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock channel tables layout layout-plot drvout cap lane model calib logic train reset-sweep r3 driver receiver txpath test signoff check plots clean
+.PHONY: setup lock channel tables layout extracted netlist layout-plot drvout cap lane model calib logic train reset-sweep r3 driver receiver txpath test signoff check plots clean
 
 setup:
 	python3 -m venv .venv
@@ -28,6 +28,11 @@ tables:
 layout:
 	$(PYTHON) layout/drvout.py
 
+# Magic's netlist of drvout with the fingers of each leg merged, which the lane simulates
+extracted: layout
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff extract signoff/drvout.toml drvout
+	$(PYTHON) layout/merge_fingers.py
+
 layout-plot: layout
 	$(PYTHON) layout/plot.py
 
@@ -38,21 +43,27 @@ drvout: layout
 cap: layout
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/drvout.toml cap --corner $(CORNER)
 
-lane:
-	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/lane.py --train --corner $(CORNER) \
-		--folder build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
+# The blocks as the lane simulates them: every schematic but drvout's, and drvout's extraction
+NETLIST := $(CURDIR)/build/netlist/cells.spice
+netlist: extracted
+	@mkdir -p build/netlist
+	cat $(filter-out spice/drvout.spice,$(sort $(wildcard spice/*.spice))) build/extracted/drvout_legs.spice > $(NETLIST)
 
-model:
+lane: netlist
+	SIGNOFF_NETLIST=$(NETLIST) PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/lane.py --train \
+		--corner $(CORNER) --folder build/lane/$(CORNER) --plot build/lane/eye_$(CORNER).png
+
+model: extracted
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml model --corner $(CORNER)
 
-calib:
+calib: extracted
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml calib --corner $(CORNER)
 
 logic:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/logic.py
 
-train:
-	$(PYTHON) -m model.characterise --corner $(CORNER) --out build/train/$(CORNER)/model.json
+train: netlist
+	SIGNOFF_NETLIST=$(NETLIST) $(PYTHON) -m model.characterise --corner $(CORNER) --out build/train/$(CORNER)/model.json
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/train.py \
 		--model build/train/$(CORNER)/model.json --out build/train/$(CORNER)/codes.json
 
@@ -65,11 +76,11 @@ r3:
 test:
 	$(PYTHON) -m pytest -q --durations=15 tests
 
-signoff: layout
+signoff: extracted
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml
 
 # Both configurations run whole; either one's SIGNOFF FAIL fails the check
-check: channel layout test
+check: channel extracted test
 	@mkdir -p build
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/drvout.toml 2>&1 | tee build/signoff_drvout.log; \
 	drawn=$${PIPESTATUS[0]}; \

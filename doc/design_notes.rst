@@ -204,6 +204,15 @@ stage add poly, li and met1 area on the pad and on every leg net. Reaching
 1.0 pF would need narrower data switches and resistors, which moves the ZQ
 step and the linearity that set those sizes, so the row stays open.
 
+The first lane runs on the extraction were killed by the kernel for want of
+memory, at 6.5 GB a lane against 4.4 GB on the schematic. Magic writes one
+transistor for every gate finger, 1728 in the stage against 832 legs, and
+every instance of the kit's transistor carries its own copy of the binned
+model, about 0.8 MB. ``layout/merge_fingers.py`` now merges the fingers of
+each leg into one device with their summed width and junctions and the finger
+count as nf, and the lane's configuration names that netlist (signoff holds it
+to the schematic and to Magic's capacitance).
+
 Strobe and receiver
 -------------------
 

@@ -2,9 +2,9 @@
 SHELL := /bin/bash
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CORNER ?= tt
-# A lane run holds about 4.4 GB and the launch and window decks about 2.5 GB, so five
-# runs at once keep a whole sign-off inside 24 GB
-SIGNOFF_JOBS ?= 5
+# A lane run on the extracted stage holds about 5.1 GB, the window deck 3.4 GB and the launch
+# deck 2.5 GB, so four runs at once keep a whole sign-off inside 24 GB
+SIGNOFF_JOBS ?= 4
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 

@@ -30,32 +30,38 @@ then runs on the codes it found.
 ## Results
 
 Each figure names its source. Schematic figures come from hand-written SPICE
-on the PDK's models, with junction areas and estimated wire loads. Model
-figures come from the Python lane model, whose parameters are block runs on
-the same schematics at the same corner. No block is drawn yet, so no figure
-comes from an extracted layout. `signoff/pending` lists every row that is not
-met or not built.
+on the PDK's models, with junction areas and estimated wire loads. Extracted
+figures come from runs in which the output stage, drvout, is the Magic
+extraction of its layout (capacitance only, with the fingers of each leg
+merged), and every other block is its schematic. Model figures come from the
+Python lane model, whose parameters are block runs at the same corner on the
+same netlists. `signoff/pending` lists every row that is not met or not built.
 
 The transistor lane runs the codes that the byte logic found on the model at
-the same corner. These figures come from `benches/lane.py --train --corner C`
-on commit b3072f9, run once at each corner outside sign-off (the three corners
-in parallel), which is the command of the sign-off `lane` bench. Each run sent
-376 PRBS7 bits and compared the bits received from 56 ns on. The eye is
-measured over 216 bits at the receiver pad.
+the same corner. The tt and ss figures come from `signoff sim
+signoff/eisq.toml lane --corner C` on commit 24f21d8 (the sign-off `lane`
+bench, `benches/lane.py --train`), run outside CI. Each run sent 376 PRBS7
+bits and compared the bits received from 56 ns on. The eye is measured over
+216 bits at the receiver pad. The ff lane on the extracted stage runs in the
+whole CI run, and its figures are in the closing note of that run.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits compared | 0 in 268 bits | schematic |
-| PRBS7 errors, ss | 0, at least 254 bits | 0 in 266 bits | schematic |
-| PRBS7 errors, ff | 0, at least 254 bits | 0 in 268 bits | schematic |
-| Eye height at the receiver pad, ss | at least 120 mV | 302 mV | schematic |
-| Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.73 UI | schematic |
-| Eye at the receiver pad, tt / ff | | 329 mV, 0.80 UI / 288 mV, 0.72 UI | schematic |
-| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 17.2 pJ/bit (termination 7.1, DQ transmit with its launch delay 7.7, DQ receive 0.39, strobe share 2.0) | schematic |
-| Model eye height against the lane, tt / ss / ff | within 20 % | 2.5 % (337 against 329 mV) / 2.5 % (310 against 302 mV) / 6.3 % (306 against 288 mV) | model against schematic |
-| Trained codes, tt | | ZQ 27/27, strobe 0/79, amplitude 2, phase 1, VREF 38 | RTL on the model |
-| Trained codes, ss | | ZQ 37/45, strobe 1/32, amplitude 2, phase 0, VREF 37 | RTL on the model |
-| Trained codes, ff | | ZQ 19/16, strobe 0/88, amplitude 2, phase 0, VREF 43 | RTL on the model |
+| PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits compared | 0 in 268 bits | extracted drvout |
+| PRBS7 errors, ss | 0, at least 254 bits | 0 in 266 bits | extracted drvout |
+| PRBS7 errors, ff | 0, at least 254 bits | 0 in 268 bits (schematic, before the layout) | schematic |
+| Eye height at the receiver pad, ss | at least 120 mV | 298 mV | extracted drvout |
+| Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.79 UI | extracted drvout |
+| Eye at the receiver pad, tt | | 306 mV, 0.77 UI | extracted drvout |
+| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 17.6 pJ/bit (DQ transmit with its launch delay 8.2, termination 6.9, DQ receive 0.39, strobe share 2.1) | extracted drvout |
+| Energy, ss | at most 40 pJ/bit | 15.8 pJ/bit | extracted drvout |
+| Model eye height against the lane, tt / ss | within 20 % | 2.3 % (313 against 306 mV) / 1.0 % (301 against 298 mV) | model against the lane, both on the extracted drvout |
+| Trained codes, tt | | ZQ 26/26, strobe 0/77, amplitude 2, phase 1, VREF 39 | RTL on the model |
+| Trained codes, ss | | ZQ 35/42, strobe 0/67, amplitude 2, phase 1, VREF 36 | RTL on the model |
+| drvout output capacitance, tt / ss / ff | at most 1.0 pF | 2.33 / 2.43 / 2.23 pF (missed, in `signoff/pending`) | extracted drvout, `signoff run signoff/drvout.toml` |
+| drvout DRC and LVS | clean | clean, 50652 um2 | `signoff run signoff/drvout.toml` |
+
+![drvout layout](doc/drvout_layout.png)
 
 A run of a few hundred bits shows that the lane carries data at each corner,
 not a low error rate. The model's margin scans below give the error-free span
@@ -69,9 +75,9 @@ the model's Gaussian noise and jitter.
 | Driver impedance after ZQ, PU / PD, ff | 43.2 to 52.8 ohm | 47.75 / 47.95 ohm (codes 19 / 16) | calib bench, `--corner ff` | schematic |
 | Driver impedance after ZQ over 8 mismatch samples at each corner | 43.2 to 52.8 ohm | PU 47.01 to 49.59, PD 47.40 to 49.38 ohm | calib bench, `--samples 8` | schematic |
 | Data slicer offset sigma, 8 samples (stretch) | printed only | 8.05 mV at tt | calib bench | schematic |
-| Amplitude de-emphasis range, ss | at least 6 dB | 9.88 dB (code 5) | `signoff sim signoff/eisq.toml model --corner ss` | schematic edge runs |
-| Phase-tap falling-edge shift range, ss | at least 60 ps | 97.3 ps (code 3, after four ones) | model bench, `--corner ss` | schematic edge runs |
-| Eye height at 1e-12 through a 13 dB channel (217 mm), ss (stretch) | at least 50 mV | 129 mV, with 0.29 mV rms slicer noise and 2 ps rms assumed jitter | model bench, `--corner ss` | model (estimate) |
+| Amplitude de-emphasis range, ss | at least 6 dB | 9.46 dB (code 5) | `signoff sim signoff/eisq.toml model --corner ss` | edge runs on the extracted drvout |
+| Phase-tap falling-edge shift range, ss | at least 60 ps | 93.1 ps (code 3, after four ones) | model bench, `--corner ss` | edge runs on the extracted drvout |
+| Eye height at 1e-12 through a 13 dB channel (217 mm), ss (stretch) | at least 50 mV | 124 mV, with 0.29 mV rms slicer noise and 2 ps rms assumed jitter | model bench, `--corner ss` | model (estimate) on block runs of the extracted drvout |
 | Logic bench failures | 0 | 0 (14 cases and the reset test) | `signoff sim signoff/eisq.toml logic` | RTL in Icarus around the model |
 | Closed channel ends in fail | flag 1 | 1, cause "no equaliser code opens the channel" | logic bench | RTL around the model |
 | Outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test | RTL |
@@ -101,31 +107,34 @@ path at fine code 127) stand in `signoff/pending` with their figures.
 
 ## Run times
 
-These come from the lane runs above (8 cores, one thread per ngspice run,
-the three corners in parallel beside other work) and from `signoff sim` runs
-of the other benches.
+These come from the lane runs above (8 cores, one thread per ngspice run, the
+corners in parallel beside other work) and from `signoff sim` runs of the
+other benches, all on the extracted drvout.
 
-| Step | tt | ss | ff | Budget |
-|---|---|---|---|---|
-| Block runs for the model (`model.characterise`) | 147 CPU s | 146 CPU s | 160 CPU s | 5 CPU min (model bench) |
-| Training on the model (RTL in Icarus) | 248 CPU s | 254 CPU s | 247 CPU s | 3 CPU min |
-| Transistor lane, ngspice | about 2190 CPU s | about 1830 CPU s | about 2090 CPU s | 20 CPU min |
-| Whole lane bench, wall | 2580 s | 2230 s | 2500 s | |
-| Logic bench (four cocotb runs side by side) | 293 s wall, 1080 CPU s | | | |
-| Calib bench | 38 to 50 CPU s a run | | | 1 CPU min |
+| Step | tt | ss | Budget |
+|---|---|---|---|
+| Block runs for the model (`model.characterise`) | 303 CPU s | 301 CPU s | |
+| Model bench (block runs and the model's figures) | | 587 CPU s | 5 CPU min |
+| Training on the model (RTL in Icarus) | 219 CPU s | 218 CPU s | 3 CPU min |
+| Transistor lane, ngspice | 4702 CPU s | 4204 CPU s | 20 CPU min |
+| Whole lane bench, wall | 4811 s | 4309 s | |
+| drvout sign-off (DRC, LVS, extraction, output capacitance at three corners, layout fault) | 3 min 15 s wall with three jobs | | |
+| Logic bench (four cocotb runs side by side) | 293 s wall, 1080 CPU s | | |
+| Calib bench, 8 mismatch samples | 3 min 6 s wall | | 1 CPU min a run |
 
-In a whole `.ci/run` on a clean clone of commit d0f4faa (eight jobs at a
-time), the ss lane bench gave the same figures as above in 2893 s of wall
-time (block runs 189 CPU s, training 304 CPU s, lane 2279 s wall). The tt and
-ff lanes of that run were killed by the kernel for want of memory, and the
-calib bench failed on the case of its run folder's name. Both are mended:
-sign-off now runs five jobs at a time, and the calib bench names its logic
-image relative to its run folder. The whole CI run with these changes has not
-been timed. It is expected between 70 and 90 minutes, against the aim of 30,
-and the last line of `build/ci.log` gives the time of each run.
+On the schematic the transistor lane took about 1830 to 2190 CPU s a corner.
+The extracted stage has twice as many transistors as the schematic had when a
+segment of slices was one instance, and it adds about 5200 capacitors. Two
+lanes on Magic's netlist as written, with one transistor per finger, ran out
+of memory beside the other runs (6.5 GB a lane), which is why the lane uses
+the netlist with merged fingers (5.1 GB).
 
-Training and the transistor lane miss their CPU budgets, and both stand in
-`signoff/pending` with the CI time.
+The last whole `.ci/run` that landed took 3278 s, before the stage was drawn.
+With the extracted stage the lane bench alone takes 72 to 80 minutes of wall
+time, and sign-off runs four jobs at a time to stay within memory, so a whole
+run is expected at 90 to 110 minutes against the aim of 30. The last line of
+`build/ci.log` gives the time of each run. The lane, training, model bench
+and CI time miss their budgets and stand in `signoff/pending`.
 
 ## Getting started
 

@@ -163,6 +163,34 @@ CPU time, whole bench       2584 s           2232 s           2500 s
 Wall time, lane alone       2182 s           1825 s           2086 s
 ==========================  ===============  ===============  ===============
 
+Those runs were made before the output stage was drawn. With the extracted
+drvout (``signoff sim signoff/eisq.toml lane --corner C`` on commit 24f21d8,
+fingers merged) the lane gave these figures at tt and ss. The ff lane on the
+extraction runs in the whole CI run.
+
+==========================  ===============  ===============
+Figure, extracted drvout    tt               ss
+==========================  ===============  ===============
+ZQ codes (PU, PD)           26, 26           35, 42
+Strobe (coarse, fine)       0, 77            0, 67
+Amplitude, phase, VREF      2, 1, 39         2, 1, 36
+Bit errors, compared        0 in 268         0 in 266
+Eye height, receiver pad    306 mV           298 mV
+Eye width, receiver pad     0.77 UI          0.79 UI
+Model eye height, error     313 mV, 2.3 %    301 mV, 1.0 %
+clke drift, spread          0.1 ps, 6.2 ps   0.1 ps, 4.6 ps
+Energy                      17.6 pJ/bit      15.8 pJ/bit
+Termination                 6.9 pJ/bit       5.7 pJ/bit
+DQ transmit                 8.2 pJ/bit       7.9 pJ/bit
+CPU time, transistor lane   4702 s           4204 s
+Wall time, whole bench      4811 s           4309 s
+==========================  ===============  ===============
+
+The extracted stage loads the pad with 2.3 to 2.4 pF (``doc/driver.rst``),
+and the eye still opens by about 300 mV at both corners. The transistor lane
+takes about twice its schematic time, because the drawn stage has every slice
+as its own instance and adds the wiring capacitance.
+
 The whole bench's CPU time holds the block runs (146 to 160 s) and the
 training (247 to 254 s), so the transistor lane alone takes about 1830 to 2190
 CPU seconds, against the plan's 20 CPU minutes a lane corner. The DQ transmit

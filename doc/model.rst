@@ -172,8 +172,11 @@ Results
 
 The figures below come from the model bench on the committed parameter files
 (``--params tests/cases/model_C.json``), which ``python3 -m model.characterise``
-made from schematic block runs at each corner. Nothing here comes from an
-extracted layout. The eyes are at the receiver pad through the 150 mm channel
+made from schematic block runs at each corner. Nothing in the table comes
+from an extracted layout. With the extracted drvout, ``signoff sim
+signoff/eisq.toml model --corner ss`` gave 9.46 dB of de-emphasis at
+amplitude code 5, 93.1 ps of fall advance after four ones at phase code 3 and
+124 mV for reach_13db, in 587 CPU s. The eyes are at the receiver pad through the 150 mm channel
 (9 dB at 1 GHz), and the 1e-12 eyes include both neighbours' crosstalk, the
 noise in the table and 2 ps rms of assumed jitter. The block runs took 103 to
 113 CPU s at each corner and the model about 10 CPU s.

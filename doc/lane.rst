@@ -188,8 +188,9 @@ Wall time, whole bench      4811 s           4309 s
 
 The extracted stage loads the pad with 2.3 to 2.4 pF (``doc/driver.rst``),
 and the eye still opens by about 300 mV at both corners. The transistor lane
-takes about twice its schematic time, because the drawn stage has every slice
-as its own instance and adds the wiring capacitance.
+takes about twice its schematic time. The drawn stage has every slice as its
+own instance, which doubles the output stage's transistors, and it adds about
+5200 capacitors.
 
 The whole bench's CPU time holds the block runs (146 to 160 s) and the
 training (247 to 254 s), so the transistor lane alone takes about 1830 to 2190

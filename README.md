@@ -155,8 +155,9 @@ run the parts with these targets:
 ```
 make layout            # draw drvout into build/layout/drvout.gds
 make drvout            # signoff run signoff/drvout.toml: DRC, LVS, extraction, output capacitance
+make extracted         # Magic's netlist of drvout with the fingers of each leg merged, for the lane
 make cap CORNER=ss     # the output capacitance of the extracted stage at one corner
-make lane CORNER=tt    # block runs, training on the model, then the transistor lane
+make lane CORNER=tt    # block runs, training on the model, then the transistor lane (extracted drvout)
 make model CORNER=ss   # block runs and the model's figures
 make calib CORNER=tt   # ZQ logic on the zqcal transistors and the driver impedance
 make logic             # the logic bench around the model and the reset test

@@ -165,29 +165,29 @@ Wall time, lane alone       2182 s           1825 s           2086 s
 
 Those runs were made before the output stage was drawn. With the extracted
 drvout (``signoff sim signoff/eisq.toml lane --corner C`` on commit 24f21d8,
-fingers merged) the lane gave these figures at tt and ss. The ff lane on the
-extraction runs in the whole CI run.
+fingers merged) the lane gave these figures at tt and ss, and the same bench
+gave the ff figures in the whole ``.ci/run`` on commit 3cd2224.
 
-==========================  ===============  ===============
-Figure, extracted drvout    tt               ss
-==========================  ===============  ===============
-ZQ codes (PU, PD)           26, 26           35, 42
-Strobe (coarse, fine)       0, 77            0, 67
-Amplitude, phase, VREF      2, 1, 39         2, 1, 36
-Bit errors, compared        0 in 268         0 in 266
-Eye height, receiver pad    306 mV           298 mV
-Eye width, receiver pad     0.77 UI          0.79 UI
-Model eye height, error     313 mV, 2.3 %    301 mV, 1.0 %
-clke drift, spread          0.1 ps, 6.2 ps   0.1 ps, 4.6 ps
-Energy                      17.6 pJ/bit      15.8 pJ/bit
-Termination                 6.9 pJ/bit       5.7 pJ/bit
-DQ transmit                 8.2 pJ/bit       7.9 pJ/bit
-CPU time, transistor lane   4702 s           4204 s
-Wall time, whole bench      4811 s           4309 s
-==========================  ===============  ===============
+==========================  ===============  ===============  ===============
+Figure, extracted drvout    tt               ss               ff
+==========================  ===============  ===============  ===============
+ZQ codes (PU, PD)           26, 26           35, 42           18, 16
+Strobe (coarse, fine)       0, 77            0, 67            0, 88
+Amplitude, phase, VREF      2, 1, 39         2, 1, 36         2, 0, 43
+Bit errors, compared        0 in 268         0 in 266         0 in 268
+Eye height, receiver pad    306 mV           298 mV           265 mV
+Eye width, receiver pad     0.77 UI          0.79 UI          0.72 UI
+Model eye height, error     313 mV, 2.3 %    301 mV, 1.0 %    282 mV, 6.6 %
+clke drift, spread          0.1 ps, 6.2 ps   0.1 ps, 4.6 ps   0.1 ps, 7.6 ps
+Energy                      17.6 pJ/bit      15.8 pJ/bit      19.6 pJ/bit
+Termination                 6.9 pJ/bit       5.7 pJ/bit       8.1 pJ/bit
+DQ transmit                 8.2 pJ/bit       7.9 pJ/bit       8.6 pJ/bit
+CPU time, transistor lane   4702 s           4204 s           3841 s (CI)
+Wall time, whole bench      4811 s           4309 s           about 3900 s (CI)
+==========================  ===============  ===============  ===============
 
 The extracted stage loads the pad with 2.3 to 2.4 pF (``doc/driver.rst``),
-and the eye still opens by about 300 mV at both corners. The transistor lane
+and the eye still opens by 265 to 306 mV at the three corners. The transistor lane
 takes about twice its schematic time. The drawn stage has every slice as its
 own instance, which doubles the output stage's transistors, and it adds about
 5200 capacitors.

@@ -40,24 +40,26 @@ same netlists. `signoff/pending` lists every row that is not met or not built.
 The transistor lane runs the codes that the byte logic found on the model at
 the same corner. The tt and ss figures come from `signoff sim
 signoff/eisq.toml lane --corner C` on commit 24f21d8 (the sign-off `lane`
-bench, `benches/lane.py --train`), run outside CI. Each run sent 376 PRBS7
-bits and compared the bits received from 56 ns on. The eye is measured over
-216 bits at the receiver pad. The ff lane on the extracted stage runs in the
-whole CI run, and its figures are in the closing note of that run.
+bench, `benches/lane.py --train`), run outside CI, and the ff figures from
+the same bench in the whole `.ci/run` on a clean clone of commit 3cd2224 (tt
+and ss gave the same figures there). Each run sent 376 PRBS7 bits and compared
+the bits received from 56 ns on. The eye is measured over 216 bits at the
+receiver pad.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits compared | 0 in 268 bits | extracted drvout |
 | PRBS7 errors, ss | 0, at least 254 bits | 0 in 266 bits | extracted drvout |
-| PRBS7 errors, ff | 0, at least 254 bits | 0 in 268 bits (schematic, before the layout) | schematic |
+| PRBS7 errors, ff | 0, at least 254 bits | 0 in 268 bits | extracted drvout |
 | Eye height at the receiver pad, ss | at least 120 mV | 298 mV | extracted drvout |
 | Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.79 UI | extracted drvout |
-| Eye at the receiver pad, tt | | 306 mV, 0.77 UI | extracted drvout |
+| Eye at the receiver pad, tt / ff | | 306 mV, 0.77 UI / 265 mV, 0.72 UI | extracted drvout |
 | Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 17.6 pJ/bit (DQ transmit with its launch delay 8.2, termination 6.9, DQ receive 0.39, strobe share 2.1) | extracted drvout |
-| Energy, ss | at most 40 pJ/bit | 15.8 pJ/bit | extracted drvout |
-| Model eye height against the lane, tt / ss | within 20 % | 2.3 % (313 against 306 mV) / 1.0 % (301 against 298 mV) | model against the lane, both on the extracted drvout |
+| Energy, ss / ff | at most 40 pJ/bit | 15.8 / 19.6 pJ/bit | extracted drvout |
+| Model eye height against the lane, tt / ss / ff | within 20 % | 2.3 % (313 against 306 mV) / 1.0 % (301 against 298 mV) / 6.6 % (282 against 265 mV) | model against the lane, both on the extracted drvout |
 | Trained codes, tt | | ZQ 26/26, strobe 0/77, amplitude 2, phase 1, VREF 39 | RTL on the model |
 | Trained codes, ss | | ZQ 35/42, strobe 0/67, amplitude 2, phase 1, VREF 36 | RTL on the model |
+| Trained codes, ff | | ZQ 18/16, strobe 0/88, amplitude 2, phase 0, VREF 43 | RTL on the model |
 | drvout output capacitance, tt / ss / ff | at most 1.0 pF | 2.33 / 2.43 / 2.23 pF (missed, in `signoff/pending`) | extracted drvout, `signoff run signoff/drvout.toml` |
 | drvout DRC and LVS | clean | clean, 50652 um2 | `signoff run signoff/drvout.toml` |
 

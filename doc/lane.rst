@@ -183,7 +183,7 @@ Energy                      17.6 pJ/bit      15.8 pJ/bit      19.6 pJ/bit
 Termination                 6.9 pJ/bit       5.7 pJ/bit       8.1 pJ/bit
 DQ transmit                 8.2 pJ/bit       7.9 pJ/bit       8.6 pJ/bit
 CPU time, transistor lane   4702 s           4204 s           3841 s (CI)
-Wall time, whole bench      4811 s           4309 s           about 3900 s (CI)
+Wall time, whole bench      4811 s           4309 s           about 3850 s (CI)
 ==========================  ===============  ===============  ===============
 
 The extracted stage loads the pad with 2.3 to 2.4 pF (``doc/driver.rst``),

@@ -141,6 +141,13 @@ layout. The output capacitance misses the specification's 1.0 pF at every
 corner, and the row stands in ``signoff/pending``. Its causes and the earlier
 floorplan are in ``doc/design_notes.rst``.
 
+The decks that hold drvout now simulate its extraction. In the whole CI run on
+commit 3cd2224 two of their rows missed that had held on the schematic: the
+largest ZQ step is 2.86 % at ff (pull-up, code 31 to 32) against 2.5 %, and
+the falling-edge spread at phase code 0 is 6.1 ps at ss against 5 ps. The
+drawn legs use fewer and wider fingers than the schematic's nf, which is the
+first thing to try for the ZQ step. Both rows stand in ``signoff/pending``.
+
 LVS does not compare resistor bodies, so ``tests/test_layout.py`` holds the
 script's resistor sizes and transistor widths to ``spice/drvout.spice``.
 Antenna, density and current-density rules were not run on the stage.

@@ -93,7 +93,8 @@ block documents: `doc/driver.rst` (ZQ step and span, phase taps, handover),
 slicer), `doc/txpath.rst` (launch path, unit window, reset sweep),
 `doc/calibration.rst`, `doc/model.rst` and `doc/logic.rst`. The misses among
 them (handover overlap, dqsdly rise and fall, window setup at ss, the launch
-path at fine code 127) stand in `signoff/pending` with their figures.
+path at fine code 127, and on the extracted drvout the ZQ step at ff and the
+falling-edge spread at ss) stand in `signoff/pending` with their figures.
 
 ![Eye at the receiver pad, trained lane at tt](doc/eye_tt.png)
 

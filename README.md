@@ -133,11 +133,17 @@ of memory beside the other runs (6.5 GB a lane), which is why the lane uses
 the netlist with merged fingers (5.1 GB).
 
 The last whole `.ci/run` that landed took 3278 s, before the stage was drawn.
-With the extracted stage the lane bench alone takes 72 to 80 minutes of wall
-time, and sign-off runs four jobs at a time to stay within memory, so a whole
-run is expected at 90 to 110 minutes against the aim of 30. The last line of
-`build/ci.log` gives the time of each run. The lane, training, model bench
-and CI time miss their budgets and stand in `signoff/pending`.
+The whole `.ci/run` on a clean clone of commit 3cd2224, with the extracted
+stage and four sign-off jobs at a time, took 6862 s. It ended SIGNOFF FAIL on
+two rows that the extraction newly missed (the ZQ step at ff and the
+falling-edge spread at ss, now in `signoff/pending`) and on the phase-tap
+fault, which the model bench no longer caught on the extracted stage and which
+the phase_taps deck now catches. Sign-off now runs five jobs at a time, with
+the launch rows first and the window rows last so that memory stays within
+24 GB. That is expected to save 10 to 15 minutes and has not been timed in a
+whole run. The last line of `build/ci.log` gives the time of each run. The
+lane, training, model bench and CI time miss their budgets and stand in
+`signoff/pending`.
 
 ## Getting started
 

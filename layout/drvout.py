@@ -104,6 +104,13 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def centred(low, high, size, pitch):
+    """starts of as many cuts as fit between low and high, centred there"""
+    count = int((high - low - size) / pitch + 1e-6) + 1
+    start = (low + high) / 2 - ((count - 1) * pitch + size) / 2
+    return [start + index * pitch for index in range(count)]
+
+
 class Drawing:
     def __init__(self, cell):
         self.cell = cell
@@ -137,16 +144,6 @@ class Drawing:
         low, high = sorted((y0, y1))
         self.box(MET2, x - WIRE / 2, low - 0.16, x + WIRE / 2, high + 0.16)
         self.verticals.append((net, snap(x), low - 0.16, high + 0.16))
-
-    def contacts(self, layer, x, y0, y1, size, pitch, margin):
-        """a centred column of square cuts between y0 and y1"""
-        count = int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1
-        span = (count - 1) * pitch + size
-        start = (y0 + y1) / 2 - span / 2
-        for index in range(count):
-            y = start + index * pitch
-            self.box(layer, x - size / 2, y, x + size / 2, y + size)
-        return start, start + span
 
 
 # transistors
@@ -204,7 +201,7 @@ def draw_row(drawing, row, kind, x_start, edge, side, widest):
             box(MET1, previous[1] - 0.03, 0.6, x0 + 0.03, 0.92)
         previous = (ring_net, x1)
         if inner_net not in SUPPLIES:
-            drains_at[inner_net] = ((x0 + x1) / 2, y(-widest - 0.4), x0, x1)
+            drains_at[inner_net] = ((x0 + x1) / 2, y(-widest - 0.4))
         x0 = x1 + DEVICE_GAP
 
     # implant over every diffusion of the row
@@ -215,22 +212,15 @@ def draw_row(drawing, row, kind, x_start, edge, side, widest):
 
 def drawing_contacts(drawing, y, centre, width):
     """licon, li and mcon on one source or drain; returns the mcon span as distances"""
-    low_d, high_d = -width + 0.06, -0.06
-    count = int((high_d - low_d - 0.17) / 0.34 + 1e-6) + 1
-    span = (count - 1) * 0.34 + 0.17
-    start = (low_d + high_d) / 2 - span / 2
-    for index in range(count):
-        d = start + index * 0.34
+    licons = centred(-width + 0.06, -0.06, 0.17, 0.34)
+    for d in licons:
         drawing.box(LICON, centre - 0.085, y(d), centre + 0.085, y(d + 0.17))
-    li_low, li_high = start - 0.085, start + span + 0.085
+    li_low, li_high = licons[0] - 0.085, licons[-1] + 0.17 + 0.085
     drawing.box(LI, centre - 0.085, y(li_low), centre + 0.085, y(li_high))
-    count = int((li_high - li_low - 0.17) / 0.36 + 1e-6) + 1
-    span = (count - 1) * 0.36 + 0.17
-    start = (li_low + li_high) / 2 - span / 2
-    for index in range(count):
-        d = start + index * 0.36
+    mcons = centred(li_low, li_high, 0.17, 0.36)
+    for d in mcons:
         drawing.box(MCON, centre - 0.085, y(d), centre + 0.085, y(d + 0.17))
-    return start - 0.06, start + span + 0.06
+    return mcons[0] - 0.06, mcons[-1] + 0.17 + 0.06
 
 
 def draw_ring(drawing, kind, x0, x1, y0, y1):
@@ -310,12 +300,9 @@ def draw_head(shape, across, width, along0, along1):
         shape.box(LICON, middle - LICON_HEAD / 2, centre - 0.095, middle + LICON_HEAD / 2, centre + 0.095)
     shape.box(LI, low, across - width / 2, high, across + width / 2)
     columns = int((width - 0.17) / 0.36 + 1e-6) + 1 if width > 0.5 else 1
-    rows = int((high - low - 0.04 - 0.08 - 0.17) / 0.36 + 1e-6) + 1
-    row_start = middle - ((rows - 1) * 0.36 + 0.17) / 2
     for column in range(columns):
         centre = across - (columns - 1) * 0.36 / 2 + column * 0.36
-        for row in range(rows):
-            along = row_start + row * 0.36
+        for along in centred(low + 0.06, high - 0.06, 0.17, 0.36):
             shape.box(MCON, along, centre - 0.085, along + 0.17, centre + 0.085)
     half = max(width / 2 - 0.05, 0.16)
     shape.box(MET1, low + 0.025, across - half, high - 0.025, across + half)
@@ -359,7 +346,7 @@ def slice_cell(library):
     draw_ring(drawing, "p", 0, width, ring_p_low, ring_p_high)
     draw_ring(drawing, "n", 0, width, ring_n_low, ring_n_high)
 
-    # resistors: (net, pad riser x, pad head y, far riser x, far head y, drain)
+    # resistors: (net, pad riser x, pad head y, far riser x, far head y, drain bar y)
     legs = []
     extent = []
     for standing, lanes, drains, toward, low, high, lane_y in (
@@ -370,7 +357,7 @@ def slice_cell(library):
             width_r, length = RESISTORS[net]
             x = drains[net][0]
             pad_head, far_head = draw_resistor(drawing, False, x, width_r, -toward, pad_edge + toward * HEAD, length)
-            legs.append((net, x, pad_head, x, far_head, drains[net]))
+            legs.append((net, x, pad_head, x, far_head, drains[net][1]))
             extent.append((x - width_r / 2, min(pad_head, far_head) - HEAD / 2,
                            x + width_r / 2, max(pad_head, far_head) + HEAD / 2))
         for net, y_lane in zip(lanes, lane_y):
@@ -379,7 +366,7 @@ def slice_cell(library):
             far_tip = drain_x + 0.3
             body_start = far_tip - HEAD - length
             pad_head, far_head = draw_resistor(drawing, True, y_lane, width_r, -1, body_start, length)
-            legs.append((net, pad_head, y_lane, drain_x - 0.1, y_lane, drains[net]))
+            legs.append((net, pad_head, y_lane, drain_x - 0.1, y_lane, drains[net][1]))
             extent.append((body_start - HEAD, y_lane - width_r / 2, far_tip, y_lane + width_r / 2))
 
     left = min(box[0] for box in extent)
@@ -394,7 +381,7 @@ def slice_cell(library):
     drawing.box(MET3, 0, pad_y - 0.4, width, pad_y + 0.4)
     standing_x = [x for net, x, _, _, _, _ in legs if net in STANDING_P + STANDING_N]
     pad_vias = []
-    for net, pad_x, pad_head_y, far_x, far_y, drain in legs:
+    for net, pad_x, pad_head_y, far_x, far_y, drain_y in legs:
         if net in LANES_P + LANES_N:
             pad_x = clear_of((pad_x - 0.85, pad_x + 0.85), standing_x, net)
         drawing.via1(pad_x, pad_head_y)
@@ -409,10 +396,9 @@ def slice_cell(library):
             pad_vias.append(pad_x)
 
         # far head straight to its drain bar
-        drain_x, drain_y = far_x, drain[1]
         drawing.via1(far_x, far_y)
         drawing.vertical(net, far_x, far_y, drain_y)
-        drawing.via1(drain_x, drain_y)
+        drawing.via1(far_x, drain_y)
 
     # gate channels: code lines run the full width, the slice gate stops short of the edges
     for tracks, track_y, gates in ((GATE_TRACKS_P, gate_p_y, gates_p), (GATE_TRACKS_N, gate_n_y, gates_n)):

@@ -2,7 +2,6 @@
 
 import argparse
 import re
-from collections import OrderedDict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # device with nf fingers, the summed width and the summed junctions.
 
 def merge(text):
-    devices = OrderedDict()
+    devices = {}
     kept = []
     merged_from = 0
     for line in text.splitlines():
@@ -23,6 +22,8 @@ def merge(text):
             ends = tuple(sorted((drain, source)))
             key = (model, gate, body, ends, params["l"])
             merged_from += 1
+            if key not in devices:
+                kept.append(key)
             entry = devices.setdefault(key, {"name": words[0], "drain": drain, "source": source, "nf": 0,
                                              "w": 0.0, "junction": {node: [0.0, 0.0] for node in ends}})
             entry["nf"] += 1
@@ -32,17 +33,15 @@ def merge(text):
             for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
                 entry["junction"][node][0] += float(params.get(area, 0))
                 entry["junction"][node][1] += float(params.get(perimeter, 0))
-            kept.append(("device", key))
         else:
-            kept.append(("line", line))
+            kept.append(line)
 
-    written = set()
+    # each leg where its first finger stood
     out = []
-    for kind, item in kept:
-        if kind == "line":
+    for item in kept:
+        if isinstance(item, str):
             out.append(item)
-        elif item not in written:
-            written.add(item)
+        else:
             entry = devices[item]
             model, gate, body, _, length = item
             drain_junction = entry["junction"][entry["drain"]]

@@ -1,0 +1,718 @@
+Eisq DQ write lane datasheet
+============================
+
+Eisq is one DQ write lane of a DRAM interface in SKY130. A quarter-rate,
+single-ended pseudo-open-drain (POD) transmitter sends 2.0 Gb/s through a
+150 mm board channel into a receiver terminated to VDD, and a strobe of the
+same build travels beside it. The transmitter equalises the channel with one
+pull-up amplitude tap and four pull-down phase taps. Byte logic for eight DQs
+and one strobe calibrates the driver impedance against an external resistor
+and trains the strobe, the equaliser and VREF of every bit.
+
+Design
+------
+
+The transmitter runs on eight 500 MHz phases, 45 degrees apart. Each DQ takes
+them through a launch delay that copies the strobe's own launch chain (dqssel
+at position 0 and four dqsdly at fine code 64), so the DQ and the strobe keep
+the same delay over process, supply and temperature. A divider (div2) makes
+four 250 MHz word clocks one UI apart. wordreg captures an 8-bit word from the
+logic, four 2:1 serialisers (ser2) split it into four quarter-rate streams,
+and eqctl flags the repeated zeros and the runs of ones on each stream. Each
+stream has its own unit pre-driver (predrv), which opens its unit of the
+output stage (drvout) for exactly one UI.
+
+A unit of drvout is 48 ohm in both directions and is built from eight
+identical slices in four segments of one, one, two and four slices. Every
+slice carries the ZQ legs, so the ZQ code scales all slices alike. In a zero
+that follows a zero, the amplitude code moves that many slices from the
+pull-down to the pull-up. The repeated zero settles higher and the unit stays
+at its calibrated impedance. The phase taps add drive to the falling edge that
+ends a run of ones, more for a longer run (one to four ones) and in four steps
+of the phase code. The amplitude tap thus opens the lone one after a run of zeros, and
+the phase taps open the lone zero after a run of ones.
+
+The strobe is the same driver fed with 1010, so it toggles at 1 GHz. Its
+launch phases are picked in four coarse positions half a UI apart (dqssel) and
+trimmed by a 7-bit fine delay (dqsdly). At the far end, each line has its pad,
+a 1 pF DRAM input and a 48 ohm termination to VDD. The strobe receiver (dqsrx)
+compares DQS with its own filtered mean and clocks one StrongARM slicer on
+each strobe edge. The slicers compare DQ with a tap of a kit-resistor ladder
+(vref). ZQ calibration compares a one-fifth replica of a unit (zqcal) with the
+240 ohm resistor through a spare slicer whose inputs are swapped on alternate
+searches.
+
+The logic (``rtl/eisq_byte.sv``) runs on a 125 MHz word clock with 16-bit words
+per DQ. It holds a PRBS7 and PRBS15 generator and checker per DQ, a register
+block and a sequencer that runs ZQ, the strobe and equaliser search, fine
+strobe centring and VREF re-centring, each with a time-out. It trains on the
+Python lane model (``model/lane_model.py``), and the transistor lane then runs
+on the codes it found.
+
+Every block is a hand-written SPICE subcircuit with junction areas and
+estimated wire loads. drvout is drawn with gdstk, and every bench that holds
+it simulates its extraction (capacitance only). The other blocks are
+schematics. The block documents give the circuits in detail: ``driver.rst``,
+``txpath.rst``, ``receiver.rst``, ``calibration.rst``, ``channel.rst``,
+``model.rst``, ``lane.rst`` and ``logic.rst``.
+
+Operating conditions
+--------------------
+
+=======================  ==================================================
+Condition                Value
+=======================  ==================================================
+Supply (VDD)             1.8 V, 1.71 to 1.89 V
+Temperature              0 to 105 C
+Data rate                2.0 Gb/s per DQ, UI 500 ps
+Input clock              eight 500 MHz phases, 45 degrees apart
+Word clocks              ckw0 at 250 MHz (the logic's clk_ser), 125 MHz in
+                         the logic
+Channel                  the project's RLGC model of a 150 mm trace and a
+                         connector, 9.0 dB at 1 GHz, 48 ohm
+Pads                     200 fF of pad and ESD at each end
+Far end                  1 pF DRAM input, 48 ohm res_high_po to VDD
+ZQ resistor (RZQ)        240 ohm, 1 %, from the ZQ pin to ground
+=======================  ==================================================
+
+The termination is not trimmed. Its block run in the model's parameters of the
+CI run named under Results gives 48.0 ohm at tt, 56.7 ohm at ss and 40.7 ohm
+at ff. Sign-off holds every figure at the three corners
+below, and the crossed corners are described in the block documents.
+
+======  =======  ======  ======  ===================  =========
+Corner  Process  VDD     Temp    Resistors, caps      RZQ
+======  =======  ======  ======  ===================  =========
+tt      tt       1.80 V  25 C    typical              240.0 ohm
+ss      ss       1.71 V  105 C   high                 242.4 ohm
+ff      ff       1.89 V  0 C     low                  237.6 ohm
+======  =======  ======  ======  ===================  =========
+
+Analog ports
+------------
+
+The analog part of the lane is the set of blocks below, each one subcircuit
+in ``spice/``. Ports are listed in order, supplies last. Code buses are binary
+with bit 0 the least significant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Block
+     - Ports
+     - Function
+   * - clkbuf
+     - in, out, vdd, vss
+     - Buffers one phase onto its loads
+   * - dqssel
+     - ck0, ck45 to ck315, sel0, sel1, wa0 to wa3, wb0 to wb3, vdd, vss
+     - Picks the four launch phases at one of four positions
+   * - dqsdly
+     - in, code0 to code6, out, vdd, vss
+     - 7-bit fine delay of one phase
+   * - div2
+     - ck0, ck90, ck180, ck270, rstn, ckw0 to ckw3, ckwb0 to ckwb3, vdd, vss
+     - Four word clocks one UI apart, in order after any reset release
+   * - wordreg
+     - d0 to d7, ckw0, q0 to q7, vdd, vss
+     - Captures the logic's word on ckw0
+   * - ser2
+     - d0, d1, ckw, ckwb, q, vdd, vss
+     - Split-load 2:1 serialiser, one per unit
+   * - eqctl
+     - q0 to q3, ckw0 to ckw3, ckwb0 to ckwb3, amp0 to amp3, run0_1 to run3_4,
+       vdd, vss
+     - Repeated-zero flag and run-of-ones flags (1 to 4) of each bit
+   * - predrv
+     - d, amp, run1 to run4, wa, wb, ac0 to ac2, pc0, pc1, gp0 to gp3,
+       gn0 to gn3, vdd, vss
+     - One unit's window, segment gate drive and phase taps
+   * - drvout
+     - gpU_S and gnU_S for unit U and segment S (0 to 3 each), pu0 to pu5,
+       pub0 to pub5, pd0 to pd5, pdb0 to pdb5, pad, vdd, vss
+     - Output stage of the four units (drawn). It uses pub (the complement of
+       the pull-up code) and pd only.
+   * - pad
+     - pad, vdd, vss
+     - Pad metal and ESD diodes, 200 fF
+   * - term
+     - pad, vdd
+     - 48 ohm termination to VDD
+   * - vref
+     - code0 to code5, vref, vdd, vss
+     - Ladder and 6-bit tap for the data slicers
+   * - dqsrx
+     - dqs, clke, clko, vdd, vss
+     - Strobe receiver, clke on the rising and clko on the falling crossing
+   * - slicer
+     - inp, inn, clk, q, qb, vdd, vss
+     - StrongARM slicer with an SR output latch
+   * - zqcal
+     - pu0 to pu5, pd0 to pd5, step, swap, clk, zq, cmp, vdd, vss
+     - Replica unit at 240 ohm, VDD/2 reference, swap switches, spare slicer
+
+Logic ports
+-----------
+
+The byte logic connects to the analog blocks as below. Per-DQ ports are
+packed arrays indexed by DQ number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 56
+
+   * - Logic port
+     - Width
+     - Analog side
+   * - ``clk_ser``, ``rst_n``
+     - 1 each
+     - ckw0 of the DQ div2, and the logic's asynchronous reset
+   * - ``tx_bits[n]``
+     - 8 per DQ
+     - wordreg d0 to d7, bit 0 sent first
+   * - ``rx_word[n]``
+     - 16 per DQ
+     - Decisions of the two slicers, bit 0 first, even bits from the slicer
+       on clke
+   * - ``zq_cmp``
+     - 1
+     - zqcal cmp
+   * - ``zq_clk``, ``zq_swap``, ``zq_step``
+     - 1 each
+     - zqcal clk, swap and step
+   * - ``pu_code``, ``pd_code``
+     - 6 each
+     - zqcal pu and pd, drvout pub (inverted) and pd
+   * - ``amp_code[n]``, ``ph_code[n]``
+     - 3, 2 per DQ
+     - predrv ac0 to ac2 and pc0, pc1 of the four units
+   * - ``vref_code[n]``
+     - 6 per DQ
+     - vref code0 to code5
+   * - ``dqs_sel``, ``dqs_dly``
+     - 2, 7
+     - Strobe dqssel sel0, sel1 and its four dqsdly code0 to code6
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``, ``reg_rdata``
+     - 8, 16, 1, 16
+     - Register block, on the word clock
+   * - ``done``, ``fail``
+     - 1 each
+     - Sequencer status
+
+Codes
+-----
+
+Every code is static while data flows, and the logic waits for the ladder and
+the pipeline after a change. The figures in the last column come from the
+whole CI run on commit 3cd2224 named under Results, with the drvout extraction
+in every bench that holds drvout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 7 37 40
+
+   * - Code
+     - Bits
+     - Effect
+     - Figures
+   * - ZQ pull-up, pull-down
+     - 6, 6
+     - A higher code gives a stronger leg. The unit conductance follows
+       41 + code, on each side.
+     - 48 ohm at codes 26/26 (tt), 36/43 (ss) and 19/16 (ff) as calibrated.
+       Span 2.53 times, largest step 2.41, 2.40 and 2.86 % (zq_impedance).
+   * - Amplitude
+     - 3
+     - In a repeated zero, moves that many of the eight slices to the pull-up.
+     - De-emphasis at ss for codes 1 to 7: 1.1, 2.6, 4.4, 6.6, 9.5, 13.3 and
+       19.3 dB (model bench edge run).
+   * - Phase
+     - 2
+     - Advances the falling edge after a run of n ones (1 to 4).
+     - At ss after one to four ones: code 1 15, 24, 40, 63 ps, code 2 19, 33,
+       50, 71 ps, code 3 33, 49, 69, 93 ps (model bench edge run).
+   * - VREF
+     - 6
+     - Tap k is (70 + k)/140 of VDD, 0.50 to 0.95 VDD.
+     - 12.9 mV a step at 1.8 V. Settles within half a step in 65.3 ns at ss
+       after a full-scale change (vref_settle, schematic).
+   * - Strobe select
+     - 2
+     - Launches the strobe on phases 45 degrees later per step, half a UI.
+     - The DQ launch delay sits at position 0.
+   * - Strobe fine delay
+     - 7
+     - Adds gate load to eight stages of each of the four strobe dqsdly.
+     - Range 747, 854 and 640 ps, largest step 6.1, 7.1 and 5.3 ps at tt, ss
+       and ff (dqsdly, schematic). The DQ launch delay sits at code 64.
+
+Registers
+---------
+
+Addresses 0x10 to 0x4F hold eight registers for each DQ, at 0x10 + 8n for DQ
+n. The bit positions and reset values are in ``logic.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Address
+     - Name
+     - Contents
+   * - 0x00
+     - CTRL
+     - start, PRBS15 or PRBS7, enables of ZQ, search, centring and VREF
+       re-centring, restart of the continuous check
+   * - 0x01
+     - STATUS
+     - done, fail, busy, strobe span clipped, cause, step, coarse positions
+       that passed
+   * - 0x02
+     - ZQ
+     - pull-up and pull-down codes
+   * - 0x03
+     - TIMEOUT
+     - words compared at each point, time-out of each step
+   * - 0x04
+     - STROBE
+     - coarse position, fine delay, width of the span that set it
+   * - 0x05
+     - CENTRE
+     - expected VREF centre, against which OFFSET is read
+   * - 0x10 + 8n
+     - EQ
+     - amplitude and phase codes
+   * - 0x11 + 8n
+     - VREF
+     - VREF code
+   * - 0x12 + 8n
+     - WINDOW
+     - lowest and highest VREF code with both slicers error-free
+   * - 0x13 + 8n, 0x14 + 8n
+     - EVEN, ODD
+     - the same window for the slicer on clke and on clko
+   * - 0x15 + 8n
+     - OFFSET
+     - each slicer's window centre less CENTRE, in half VREF steps
+   * - 0x16 + 8n, 0x17 + 8n
+     - ERRORS, BITS
+     - errors and bits counted by the continuous check
+
+Results
+-------
+
+Every figure below comes from the whole ``.ci/run`` on a clean clone of
+commit 3cd2224 (``signoff run`` on ``signoff/eisq.toml`` and
+``signoff/drvout.toml``). The source column says what was simulated. In that
+run drvout is its extraction wherever a bench holds it. The transistor lane
+runs the codes that the byte logic found on the model at the same corner,
+sends 376 PRBS7 bits and measures the eye over 216 of them at the receiver
+pad. A run of a few hundred bits shows that the lane carries data, not a low
+error rate. A figure under a corner that the limit does not name is printed
+but not judged.
+
+Rows without a mark carry the specification's limits. The rows marked
+"plan" carry budgets of the plan that sign-off also holds, and only those that
+miss are listed. Every missed or unbuilt row stands in ``signoff/pending``
+with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 10 10 10 10 23
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Status
+     - Source
+   * - PRBS7 errors through the 9 dB channel, bits compared
+     - 0, at least 254
+     - 0 in 268
+     - 0 in 266
+     - 0 in 268
+     - met
+     - transistor lane, extracted drvout
+   * - Eye height at the receiver pad
+     - at least 120 mV at ss
+     - 305.8 mV
+     - 297.9 mV
+     - 264.7 mV
+     - met
+     - transistor lane, extracted drvout
+   * - Eye width at the receiver pad
+     - at least 0.5 UI at ss (0.6 stretch)
+     - 0.773 UI
+     - 0.789 UI
+     - 0.715 UI
+     - met, stretch met
+     - transistor lane, extracted drvout
+   * - Driver impedance after ZQ, pull-up
+     - 43.2 to 52.8 ohm
+     - 48.16 ohm
+     - 48.29 ohm
+     - 46.65 ohm
+     - met
+     - calib bench: ZQ loop RTL on zqcal (schematic), extracted drvout
+   * - Driver impedance after ZQ, pull-down
+     - 43.2 to 52.8 ohm
+     - 48.22 ohm
+     - 48.56 ohm
+     - 47.62 ohm
+     - met
+     - calib bench, as above
+   * - Driver impedance after ZQ, 8 mismatch samples at tt
+     - 43.2 to 52.8 ohm
+     - PU 46.57 to 48.99, PD 46.78 to 49.15 ohm
+     -
+     -
+     - met
+     - calib bench, as above
+   * - Amplitude de-emphasis range
+     - at least 6 dB at ss
+     -
+     - 9.46 dB (code 5)
+     -
+     - met
+     - model bench edge run, extracted drvout
+   * - Phase-tap falling-edge shift range
+     - at least 60 ps at ss
+     -
+     - 93.1 ps (code 3, four ones)
+     -
+     - met
+     - model bench edge run, extracted drvout
+   * - Energy, DQ transmit and receive with termination, strobe over 8 bits
+     - at most 40 pJ/bit at tt
+     - 17.56 pJ/bit
+     - 15.76 pJ/bit
+     - 19.62 pJ/bit
+     - met
+     - transistor lane, extracted drvout
+   * - Model eye height against the lane
+     - within 20 %
+     - 2.28 %
+     - 1.04 %
+     - 6.63 %
+     - met
+     - model and transistor lane, both on extracted drvout
+   * - Eye height at 1e-12 through 13 dB (stretch)
+     - at least 50 mV
+     - 122.2 mV
+     - 123.9 mV
+     - 116.9 mV
+     - met
+     - model estimate with 0.24, 0.29 and 0.22 mV rms of slicer noise and 2 ps
+       rms of assumed jitter (see Reach)
+   * - Data-slicer offset sigma, 8 samples (stretch)
+     - printed only
+     - 8.05 mV
+     -
+     -
+     - printed
+     - calib bench, schematic slicer
+   * - Logic bench, closed channel, unknown outputs after reset
+     - 0 failures, flag 1, 0 outputs
+     - 0, 1, 0
+     -
+     -
+     - met
+     - RTL in Icarus around the model (parameter files in ``tests/cases``,
+       schematic block runs)
+   * - Flow slack, routing, derate and clock periods
+     - no negative slack or violation
+     - not built
+     -
+     -
+     - open
+     - none
+   * - drvout output capacitance
+     - at most 1.0 pF
+     - 2.33 pF
+     - 2.43 pF
+     - 2.23 pF
+     - missed
+     - extracted drvout (drvout sign-off)
+   * - ZQ code step (plan)
+     - at most 2.5 %
+     - 2.41 %
+     - 2.40 %
+     - 2.86 %
+     - missed at ff
+     - zq_impedance, extracted drvout
+   * - Falling-edge spread at phase code 0 (plan)
+     - at most 5 ps
+     - 4.24 ps
+     - 6.11 ps
+     - 3.31 ps
+     - missed at ss
+     - phase_taps, extracted drvout
+   * - Unit handover overlap (plan)
+     - 10 to 30 ps
+     - 3.9 to 20.1 ps
+     - 11.9 to 44.8 ps
+     - 8.0 to 18.1 ps
+     - missed
+     - handover, extracted drvout
+   * - dqsdly rise and fall ranges apart (plan)
+     - at most 10 ps
+     - 5.4 ps
+     - 19.5 ps
+     - 14.5 ps
+     - missed at ss, ff
+     - dqsdly, schematic
+   * - Unit window setup (plan)
+     - at least 0.5 UI
+     - 0.913 UI
+     - 0.495 UI
+     - 1.174 UI
+     - missed at ss
+     - window, extracted drvout
+   * - Sampling instant at strobe fine code 127 (plan)
+     - 0.962 to 1.212 UI
+     - 1.101 UI
+     - 1.289 UI
+     - 0.940 UI
+     - missed at ss, ff
+     - launch, schematic
+   * - Sampling instant over supply and temperature at tt, fine codes 77 and
+       127 (plan)
+     - 0.456 to 0.556 UI and 1.037 to 1.137 UI
+     - 0.475 to 0.560 UI and 1.040 to 1.202 UI
+     -
+     -
+     - missed
+     - launch, schematic
+
+The output capacitance of the drawn stage misses its limit by more than a
+factor of two at every corner. The lane still meets its eye and error rows
+with that load, and the causes are recorded in ``design_notes.rst``. The
+flow rows stand open because the flow script is not built. The specification's
+own rows are otherwise met. The lane, the model bench and training also miss
+their CPU budgets, and the whole CI run took 114 minutes against an aim of 30
+(``signoff/pending``).
+
+Against its published origin
+----------------------------
+
+The equaliser follows the mixed pull-up amplitude and pull-down phase
+equalisation of *A Design of Quarter-Rate Transmitter Using Single-Ended
+Signaling for Memory Interfaces*, chapter 5, whose 65 nm prototype is
+measured in section 6.3. The table sets each choice here beside the published
+one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Choice
+     - Published design
+     - This lane
+   * - Data rate and channel
+     - 16 Gb/s over a 12.5 inch FR4 trace with 14.7 dB of loss at the 8 GHz
+       Nyquist frequency (section 6.3). The comparison of equalisers in
+       section 5.1 was simulated at 10 Gb/s over 9.5 dB at 5 GHz.
+     - 2.0 Gb/s over 9.0 dB at 1 GHz. The quarter-rate clock is 500 MHz,
+       against 4 GHz there. At this rate the unit window's setup at ss is
+       already at its 0.5 UI budget (0.495 UI).
+   * - Supply and signalling
+     - Terminated to ground (section 5.1). The prototype ran on a 0.9 V
+       core and a 0.3 V output supply with 0.15 V of single-ended swing
+       (section 6.3).
+     - One 1.8 V supply, POD terminated to VDD. A one sits at VDD and a
+       first zero near VDD/2, about 0.9 V of swing at the pad.
+   * - Which taps act where
+     - Amplitude equalisation on the pull-up data and phase equalisation on
+       the pull-down data, because a zero draws no current under ground
+       termination. Section 5.1 notes that the reverse suits memories
+       terminated to the output supply.
+     - That reverse, since a one draws no current here. The amplitude tap
+       acts on the repeated zero (named for the slices it moves to the
+       pull-up), and the phase taps act on the falling edge after a run of
+       ones (named for the pull-down pre-driver they speed up).
+   * - Amplitude tap sizing
+     - A pulse of about one UI from an inverter delay adds to the transition
+       bit. Its strength is a 4-bit code set by hand for the channel
+       (section 5.3).
+     - Eight identical slices in segments of one, one, two and four. The
+       3-bit code moves 0 to 7 slices, so the repeated zero's level is exactly
+       code/8 of the calibrated conductance at every corner and the tap needs
+       no pulse generator. Training picks the code.
+   * - Phase tap sizing
+     - Four control signals turn on one by one along a run of identical bits.
+       The edge moves by a resolution setting times their number
+       (section 5.4).
+     - Four run flags (1 to 4 ones) times a 2-bit step code, set in the
+       pull-down pre-driver by stacks whose load depends on the codes only, so
+       the edge at code 0 does not depend on the run.
+   * - Energy
+     - 1.04 pJ/bit and 0.070 pJ/bit/dB for the transmitter alone at 16 Gb/s
+       (section 6.3).
+     - 17.6 pJ/bit at tt for DQ transmit (8.2, with the launch delay),
+       termination (6.9), receive (0.4) and an eighth of the strobe (2.1).
+
+Power of the amplitude tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the published design the non-transition bit is made by turning fewer
+pull-up drivers on, which leaves the output impedance above the line's (relaxed
+matching). Its simulation in section 5.1 gave 4.84 mW for the output driver
+without equalisation, 17.6 % more with one amplitude tap alone, 4.93 mW with
+phase equalisation alone and 4.10 mW (15.3 % less) with the mixed scheme.
+
+Here the slices that leave the pull-down in a repeated zero are switched to the
+pull-up, so the unit as a whole stays at its calibrated 48 ohm (the matched
+form). The termination current falls, but the moved slices carry current
+from VDD straight into the pull-down. A relaxed tap would leave the pull-up
+off and weaken the pull-down to reach the same level, which gives the same
+termination current and no pull-up current. Its pull-down would be about
+80 ohm during a repeated zero, so a reflection arriving then would not be
+absorbed at the near end. The model assumes the calibrated source impedance
+in every bit and cannot judge that.
+
+The figures below come from ``python3 benches/mixed_eq.py --params
+build/signoff/eisq/spec/lane/C/model.json --codes
+build/signoff/eisq/spec/lane/C/codes.json`` on the parameter and code files
+that the lane bench wrote in the CI run named under Results (block runs on the
+extracted drvout, training in Icarus, DQ 0). They are the static currents of
+the model's DC divider at the calibrated codes, with the impedances measured
+at VDD/2, the corner's termination and the channel's series resistance. The
+energy is over one PRBS7 period at the trained amplitude code 2 and leaves out
+edges. As a check, the lane's measured termination energy (6.9, 5.7 and
+8.1 pJ/bit) lies 4 to 5 % below the termination share of the "as built"
+figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+   * - Repeated zero, code 0: termination current
+     - 18.28 mA
+     - 15.83 mA
+     - 20.86 mA
+   * - Repeated zero, code 2: termination and pull-up current
+     - 13.71, 3.58 mA
+     - 11.86, 3.57 mA
+     - 15.64, 3.54 mA
+   * - Repeated zero, code 4: termination and pull-up current
+     - 9.14, 4.77 mA
+     - 7.90, 4.76 mA
+     - 10.42, 4.72 mA
+   * - Energy, amplitude tap off
+     - 8.16 pJ/bit
+     - 6.71 pJ/bit
+     - 9.78 pJ/bit
+   * - Energy at code 2 as built (pull-up share)
+     - 7.94 pJ/bit (0.79)
+     - 6.63 pJ/bit (0.74)
+     - 9.39 pJ/bit (0.82)
+   * - Energy at code 2 with a relaxed pull-up
+     - 7.16 pJ/bit
+     - 5.89 pJ/bit
+     - 8.57 pJ/bit
+
+As built, the trained tap saves 1.2 to 4.0 % of the termination and pull-up
+energy against no tap, where the published scheme saved 15.3 % of the driver's
+power (which also holds its switching power, left out here). A relaxed pull-up would save 12.3 % at every corner, about 0.8 pJ/bit
+or 4.5 % of the lane's 17.6 pJ/bit at tt. The energy row of the specification
+is met either way.
+
+What the phase taps buy
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The published simulation in section 5.1 widened a 10 Gb/s eye of 46.7 ps and
+78.5 mV to 81.2 ps and 129.2 mV with phase equalisation alone, and to 85.4 ps
+and 139.3 mV with both taps. Section 6.3 shows the measured
+16 Gb/s eye closed without equalisation, and open by 25 mV and 0.49 UI with the
+mixed scheme and clock correction at 1.0 V and 0.6 V.
+
+At 2 Gb/s over 9 dB the lane's eye is open without any tap, and the phase taps
+add less. The table gives the model's eye at 1e-12 (byte-wide, with both
+neighbours' crosstalk, the corner's slicer noise and 2 ps rms of assumed
+jitter) from the same ``benches/mixed_eq.py`` runs. The trained codes are
+those of DQ 0. Across the byte, training chose phase codes 0 to 2 at tt, 1 and
+2 at ss and 0 to 3 at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Eye at 1e-12, height and width (model)
+     - tt
+     - ss
+     - ff
+   * - No tap
+     - 177 mV, 0.56 UI
+     - 168 mV, 0.56 UI
+     - 182 mV, 0.56 UI
+   * - Phase taps alone (code 3)
+     - 207 mV, 0.64 UI
+     - 201 mV, 0.60 UI
+     - 202 mV, 0.60 UI
+   * - Amplitude tap alone (code 2)
+     - 256 mV, 0.72 UI
+     - 250 mV, 0.72 UI
+     - 257 mV, 0.68 UI
+   * - Both, trained phase code (1, 1, 0)
+     - 279 mV, 0.76 UI
+     - 278 mV, 0.76 UI
+     - 257 mV, 0.68 UI
+   * - Both, best phase code (3, 2, 3)
+     - 284 mV, 0.76 UI
+     - 281 mV, 0.76 UI
+     - 275 mV, 0.76 UI
+   * - 13 dB channel, amplitude code 3, phase code 0
+     - 101 mV, 0.52 UI
+     - 93 mV, 0.52 UI
+     - 103 mV, 0.52 UI
+   * - 13 dB channel, amplitude code 3, best phase code (2, 2, 3)
+     - 122 mV, 0.56 UI
+     - 122 mV, 0.60 UI
+     - 117 mV, 0.56 UI
+
+With the amplitude tap at its trained code, the trained phase code adds 22 mV
+at tt and 28 mV at ss, and the best phase code adds 19 to 31 mV and up to
+0.08 UI. Through 13 dB the phase taps add 14 to 29 mV (14 to 31 %). The 13 dB eyes here use the trained ZQ codes, so they differ from the
+model bench's reach_13db by up to 1.4 mV.
+
+Reach
+-----
+
+The model bench sweeps the trace length at the best amplitude and phase codes
+for each length. ``doc/model_reach.png`` plots the eye height at 1e-12 against
+trace length, with the 9 dB and 13 dB lengths marked and the noise and jitter
+in its title. It is drawn by ``python3 benches/model_bench.py --params FILE
+--reach doc/model_reach.png``, and the committed picture was drawn from
+``tests/cases/model_ss.json`` (schematic block runs). The table gives the same
+sweep at ss from ``python3 benches/model_bench.py --params
+build/signoff/eisq/spec/lane/ss/model.json --reach build/reach_ss.png`` on the
+CI run's parameter file (block runs on the extracted drvout), with 0.29 mV rms
+of slicer noise and 2 ps rms of assumed jitter.
+
+.. image:: model_reach.png
+
+=========  ===============  ==========  =========================
+Length     Loss at 1 GHz    Eye height  Amplitude, phase codes
+=========  ===============  ==========  =========================
+50 mm      3.0 dB           641 mV      0, 1
+100 mm     6.0 dB           431 mV      1, 3
+150 mm     9.0 dB           284 mV      2, 2
+175 mm     10.5 dB          214 mV      2, 3
+200 mm     12.0 dB          154 mV      3, 1
+217 mm     13.0 dB          123 mV      3, 2
+250 mm     15.0 dB          58 mV       3, 3
+300 mm     18.0 dB          closed      none opens it
+=========  ===============  ==========  =========================
+
+The stretch row reach_13db holds the eye at exactly 13.0 dB (216.7 mm). The
+model bench gave 123.9 mV at ss in the CI run, against the 50 mV of the
+specification, with 0.29 mV rms of slicer noise and 2 ps rms of assumed
+jitter. The eye stays above 50 mV to about 15 dB. These are model estimates
+only. No transistor lane was run through a longer channel, and the jitter is
+assumed because the bench phases are ideal sources.

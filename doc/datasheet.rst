@@ -29,8 +29,8 @@ that follows a zero, the amplitude code moves that many slices from the
 pull-down to the pull-up. The repeated zero settles higher and the unit stays
 at its calibrated impedance. The phase taps add drive to the falling edge that
 ends a run of ones, more for a longer run (one to four ones) and in four steps
-of the phase code. The amplitude tap thus opens the lone one after a run of zeros, and
-the phase taps open the lone zero after a run of ones.
+of the phase code. The amplitude tap thus opens the lone one after a run of
+zeros, and the phase taps open the lone zero after a run of ones.
 
 The strobe is the same driver fed with 1010, so it toggles at 1 GHz. Its
 launch phases are picked in four coarse positions half a UI apart (dqssel) and
@@ -50,9 +50,9 @@ Python lane model (``model/lane_model.py``), and the transistor lane then runs
 on the codes it found.
 
 Every block is a hand-written SPICE subcircuit with junction areas and
-estimated wire loads. drvout is drawn with gdstk, and every bench that holds
-it simulates its extraction (capacitance only). The other blocks are
-schematics. The block documents give the circuits in detail: ``driver.rst``,
+estimated wire loads, and drvout is also drawn with gdstk. Every bench that
+holds drvout simulates its extraction (capacitance only) in place of the
+schematic. The block documents give the circuits in detail: ``driver.rst``,
 ``txpath.rst``, ``receiver.rst``, ``calibration.rst``, ``channel.rst``,
 ``model.rst``, ``lane.rst`` and ``logic.rst``.
 
@@ -69,7 +69,8 @@ Input clock              eight 500 MHz phases, 45 degrees apart
 Word clocks              ckw0 at 250 MHz (the logic's clk_ser), 125 MHz in
                          the logic
 Channel                  the project's RLGC model of a 150 mm trace and a
-                         connector, 9.0 dB at 1 GHz, 48 ohm
+                         connector, 9.0 dB at 1 GHz, 48 ohm, two neighbour
+                         DQs coupled at the far end
 Pads                     200 fF of pad and ESD at each end
 Far end                  1 pF DRAM input, 48 ohm res_high_po to VDD
 ZQ resistor (RZQ)        240 ohm, 1 %, from the ZQ pin to ground
@@ -226,12 +227,13 @@ in every bench that holds drvout.
      - 3
      - In a repeated zero, moves that many of the eight slices to the pull-up.
      - De-emphasis at ss for codes 1 to 7: 1.1, 2.6, 4.4, 6.6, 9.5, 13.3 and
-       19.3 dB (model bench edge run).
+       19.3 dB (edge run of the model's block runs).
    * - Phase
      - 2
      - Advances the falling edge after a run of n ones (1 to 4).
      - At ss after one to four ones: code 1 15, 24, 40, 63 ps, code 2 19, 33,
-       50, 71 ps, code 3 33, 49, 69, 93 ps (model bench edge run).
+       50, 71 ps, code 3 33, 49, 69, 93 ps (edge run of the model's block
+       runs).
    * - VREF
      - 6
      - Tap k is (70 + k)/140 of VDD, 0.50 to 0.95 VDD.
@@ -243,7 +245,8 @@ in every bench that holds drvout.
      - The DQ launch delay sits at position 0.
    * - Strobe fine delay
      - 7
-     - Adds gate load to eight stages of each of the four strobe dqsdly.
+     - Switches gate load onto the eight stages of each of the strobe's four
+       dqsdly.
      - Range 747, 854 and 640 ps, largest step 6.1, 7.1 and 5.3 ps at tt, ss
        and ff (dqsdly, schematic). The DQ launch delay sits at code 64.
 
@@ -305,7 +308,8 @@ Results
 Every figure below comes from the whole ``.ci/run`` on a clean clone of
 commit 3cd2224 (``signoff run`` on ``signoff/eisq.toml`` and
 ``signoff/drvout.toml``). The source column says what was simulated. In that
-run drvout is its extraction wherever a bench holds it. The transistor lane
+run drvout is its extraction wherever a bench holds it, although sign-off's own
+table calls every simulated row "on the schematic". The transistor lane
 runs the codes that the byte logic found on the model at the same corner,
 sends 376 PRBS7 bits and measures the eye over 216 of them at the receiver
 pad. A run of a few hundred bits shows that the lane carries data, not a low
@@ -372,16 +376,16 @@ with its reason.
      - calib bench, as above
    * - Amplitude de-emphasis range
      - at least 6 dB at ss
-     -
+     - 9.40 dB
      - 9.46 dB (code 5)
-     -
+     - 9.40 dB
      - met
      - model bench edge run, extracted drvout
    * - Phase-tap falling-edge shift range
      - at least 60 ps at ss
-     -
+     - 69.0 ps
      - 93.1 ps (code 3, four ones)
-     -
+     - 49.3 ps
      - met
      - model bench edge run, extracted drvout
    * - Energy, DQ transmit and receive with termination, strobe over 8 bits
@@ -537,16 +541,17 @@ one.
        bit. Its strength is a 4-bit code set by hand for the channel
        (section 5.3).
      - Eight identical slices in segments of one, one, two and four. The
-       3-bit code moves 0 to 7 slices, so the repeated zero's level is exactly
-       code/8 of the calibrated conductance at every corner and the tap needs
+       3-bit code moves 0 to 7 slices, so the share of the unit that pulls up
+       in a repeated zero is exactly code/8 at every corner, and the tap needs
        no pulse generator. Training picks the code.
    * - Phase tap sizing
      - Four control signals turn on one by one along a run of identical bits.
        The edge moves by a resolution setting times their number
        (section 5.4).
      - Four run flags (1 to 4 ones) times a 2-bit step code, set in the
-       pull-down pre-driver by stacks whose load depends on the codes only, so
-       the edge at code 0 does not depend on the run.
+       pull-down pre-driver by stacks whose load depends on the codes only.
+       At code 0 the edge should not depend on the run (see the falling-edge
+       spread under Results).
    * - Energy
      - 1.04 pJ/bit and 0.070 pJ/bit/dB for the transmitter alone at 16 Gb/s
        (section 6.3).

@@ -581,9 +581,11 @@ The figures below come from ``python3 benches/mixed_eq.py --params
 build/signoff/eisq/spec/lane/C/model.json --codes
 build/signoff/eisq/spec/lane/C/codes.json`` on the parameter and code files
 that the lane bench wrote in the CI run named under Results (block runs on the
-extracted drvout, training in Icarus, DQ 0). They are the static currents of
-the model's DC divider at the calibrated codes, with the impedances measured
-at VDD/2, the corner's termination and the channel's series resistance. The
+extracted drvout, training in Icarus, DQ 0). ``make train CORNER=C`` writes
+the same two files to ``build/train/C/``, and a run of it at tt gave the same
+parameters, codes and figures. The figures are the static currents of the
+model's DC divider at the calibrated codes, with the impedances measured at
+VDD/2, the corner's termination and the channel's series resistance. The
 energy is over one PRBS7 period at the trained amplitude code 2 and leaves out
 edges. As a check, the lane's measured termination energy (6.9, 5.7 and
 8.1 pJ/bit) lies 4 to 5 % below the termination share of the "as built"

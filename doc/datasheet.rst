@@ -626,25 +626,26 @@ figure.
 
 As built, the trained tap saves 1.2 to 4.0 % of the termination and pull-up
 energy against no tap, where the published scheme saved 15.3 % of the driver's
-power (which also holds its switching power, left out here). A relaxed pull-up would save 12.3 % at every corner, about 0.8 pJ/bit
-or 4.5 % of the lane's 17.6 pJ/bit at tt. The energy row of the specification
-is met either way.
+power (which also holds its switching power, left out here). A relaxed pull-up
+would save 12.3 % at every corner, about 0.8 pJ/bit or 4.5 % of the lane's 17.6
+pJ/bit at tt. The energy row of the specification is met either way.
 
 What the phase taps buy
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The published simulation in section 5.1 widened a 10 Gb/s eye of 46.7 ps and
 78.5 mV to 81.2 ps and 129.2 mV with phase equalisation alone, and to 85.4 ps
-and 139.3 mV with both taps. Section 6.3 shows the measured
-16 Gb/s eye closed without equalisation, and open by 25 mV and 0.49 UI with the
-mixed scheme and clock correction at 1.0 V and 0.6 V.
+and 139.3 mV with both taps. Section 6.3 shows the measured 16 Gb/s eye closed
+without equalisation, and open by 25 mV and 0.49 UI with the mixed scheme and
+clock correction at 1.0 V and 0.6 V.
 
-At 2 Gb/s over 9 dB the lane's eye is open without any tap, and the phase taps
-add less. The table gives the model's eye at 1e-12 (byte-wide, with both
-neighbours' crosstalk, the corner's slicer noise and 2 ps rms of assumed
-jitter) from the same ``benches/mixed_eq.py`` runs. The trained codes are
-those of DQ 0. Across the byte, training chose phase codes 0 to 2 at tt, 1 and
-2 at ss and 0 to 3 at ff.
+At 2 Gb/s over 9 dB the lane's eye is open without any tap. The phase taps
+alone raise its height by 11 to 20 %, where the published simulation gained 65
+%. The table gives the model's eye at 1e-12 (byte-wide, with both neighbours'
+crosstalk, the corner's slicer noise and 2 ps rms of assumed jitter) from the
+same ``benches/mixed_eq.py`` runs. The trained codes are those of DQ 0. Across
+the byte, training chose phase codes 0 to 2 at tt, 1 and 2 at ss and 0 to 3 at
+ff.
 
 .. list-table::
    :header-rows: 1
@@ -684,9 +685,10 @@ those of DQ 0. Across the byte, training chose phase codes 0 to 2 at tt, 1 and
      - 117 mV, 0.56 UI
 
 With the amplitude tap at its trained code, the trained phase code adds 22 mV
-at tt and 28 mV at ss, and the best phase code adds 19 to 31 mV and up to
-0.08 UI. Through 13 dB the phase taps add 14 to 29 mV (14 to 31 %). The 13 dB eyes here use the trained ZQ codes, so they differ from the
-model bench's reach_13db by up to 1.4 mV.
+at tt and 28 mV at ss, and the best phase code adds 19 to 31 mV and up to 0.08
+UI. Through 13 dB the phase taps add 14 to 29 mV (14 to 31 %). The 13 dB eyes
+here use the trained ZQ codes, so they differ from the model bench's reach_13db
+by up to 1.4 mV.
 
 Reach
 -----

@@ -359,7 +359,7 @@ with its reason.
      - 48.29 ohm
      - 46.65 ohm
      - met
-     - calib bench: ZQ loop RTL on zqcal (schematic), extracted drvout
+     - calib bench, ZQ loop RTL on zqcal (schematic) and extracted drvout
    * - Driver impedance after ZQ, pull-down
      - 43.2 to 52.8 ohm
      - 48.22 ohm
@@ -599,15 +599,15 @@ figure.
      - tt
      - ss
      - ff
-   * - Repeated zero, code 0: termination current
+   * - Termination current in a repeated zero at code 0
      - 18.28 mA
      - 15.83 mA
      - 20.86 mA
-   * - Repeated zero, code 2: termination and pull-up current
+   * - Termination and pull-up current in a repeated zero at code 2
      - 13.71, 3.58 mA
      - 11.86, 3.57 mA
      - 15.64, 3.54 mA
-   * - Repeated zero, code 4: termination and pull-up current
+   * - Termination and pull-up current in a repeated zero at code 4
      - 9.14, 4.77 mA
      - 7.90, 4.76 mA
      - 10.42, 4.72 mA

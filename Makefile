@@ -9,7 +9,7 @@ SIGNOFF_JOBS ?= 5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock channel tables layout extracted netlist layout-plot drvout cap lane model calib logic train reset-sweep r3 driver receiver txpath test signoff check plots clean
+.PHONY: setup lock channel tables layout extracted netlist layout-plot drvout cap lane model calib logic train reset-sweep r3 driver receiver txpath test signoff check plots stateye prbs15 calib-mc margin2d reach sweeps clean
 
 setup:
 	python3 -m venv .venv
@@ -63,9 +63,14 @@ calib: extracted
 logic:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/logic.py
 
+# RZQ of each corner, as signoff/eisq.limits.toml sets it
+RZQ_tt := 240.0
+RZQ_ss := 242.4
+RZQ_ff := 237.6
+
 train: netlist
 	SIGNOFF_NETLIST=$(NETLIST) $(PYTHON) -m model.characterise --corner $(CORNER) --out build/train/$(CORNER)/model.json
-	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/train.py \
+	$(if $(RZQ_$(CORNER)),SIGNOFF_RZQ_OHM=$(RZQ_$(CORNER))) PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/train.py \
 		--model build/train/$(CORNER)/model.json --out build/train/$(CORNER)/codes.json
 
 reset-sweep:
@@ -95,6 +100,33 @@ check: channel extracted test
 plots: layout-plot
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
 	$(PYTHON) benches/plots.py build/lane
+
+# Sweeps on the model parameters and codes that make train left in build/train/CORNER
+SWEEP_CORNERS := tt ss ff
+
+stateye prbs15 margin2d:
+	@for corner in $(SWEEP_CORNERS); do \
+		$(PYTHON) benches/sweeps.py $@ --corner $$corner || exit 1; \
+	done
+	$(PYTHON) benches/sweep_report.py $@
+
+reach:
+	$(PYTHON) benches/sweeps.py reach --corner ss
+	$(PYTHON) benches/sweep_report.py reach
+
+# Calib rows over mismatch samples at each corner. A failing row still
+# gets its table, and then fails the target.
+CALIB_SAMPLES ?= 30
+SWEEP_JOBS ?= 3
+
+calib-mc:
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml calib --corner tt,ss,ff -j $(SWEEP_JOBS) \
+		--samples $(CALIB_SAMPLES) --out build/sweeps/calib_mc/signoff; \
+	status=$$?; \
+	$(PYTHON) benches/calib_mc.py build/sweeps/calib_mc/signoff --samples $(CALIB_SAMPLES) && \
+	$(PYTHON) benches/sweep_report.py calib-mc && exit $$status
+
+sweeps: stateye prbs15 margin2d reach calib-mc
 
 clean:
 	rm -rf build spec

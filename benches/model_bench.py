@@ -49,12 +49,18 @@ def plot_reach(rows, corner, model, path):
     from PIL import Image
 
     lengths = [row[0] for row in rows]
-    figure_, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    losses = [row[1] for row in rows]
+    figure_, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
     axes.plot(lengths, [row[2] * 1e3 for row in rows], "o-", label="eye height at 1e-12")
     axes.axvline(channel.LENGTH_MM, color="gray", linestyle=":", linewidth=0.8)
     axes.axvline(channel.length_for_loss(13.0), color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlabel("trace length (mm); dotted 9 dB, dashed 13 dB at 1 GHz")
-    axes.set_ylabel("eye height (mV)")
+    axes.set_ylabel("eye height at 1e-12 (mV)")
+
+    # Label the top axis in loss, which rises steadily with length over the swept range
+    top = axes.secondary_xaxis("top", functions=(lambda x: np.interp(x, lengths, losses),
+                                                 lambda x: np.interp(x, losses, lengths)))
+    top.set_xlabel("loss at 1 GHz (dB)", fontsize=8)
     axes.set_title(f"Model reach at {corner}, best codes, byte-wide: noise {model.noise_rms_v * 1e3:.2f} mV, "
                    f"jitter {model.jitter_rms_s * 1e12:.0f} ps rms", fontsize=9)
     axes.grid(alpha=0.3)

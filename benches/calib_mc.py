@@ -68,7 +68,7 @@ def limits(files=(ROOT / "signoff" / "eisq.limits.toml", ROOT / "signoff" / "eis
 def collect_corner(folder, corner, samples):
     runs = {}
     for sample in range(1, samples + 1):
-        values = figures(folder / "spec" / "calib" / f"{corner}_sample_{sample}" / "run.log")
+        values = figures(folder / "spec" / "calib" / f"{corner}_sample_{sample}" / "command.log")
         missing = [name for name in FIGURES if name not in values]
         if missing:
             raise ValueError(f"{corner} sample {sample} printed no {', '.join(missing)}")

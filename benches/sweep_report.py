@@ -44,7 +44,7 @@ def load(name):
 def runs_line(results):
     commits = sorted({result["commit"] for result in results.values()})
     dates = sorted({result["date"] for result in results.values()})
-    line = f"commit {', '.join(commits)}, {dates[0]} to {dates[-1]}"
+    line = f"commit {', '.join(commits)}, {dates[0]}" + (f" to {dates[-1]}" if dates[-1] != dates[0] else "")
     if all("train_commit" in result["source"] for result in results.values()):
         parameters = sorted({result["source"]["train_commit"] or "unrecorded" for result in results.values()})
         line += f", parameters from make train on commit {', '.join(parameters)}"
@@ -74,7 +74,6 @@ def save_small(figure, path):
     import matplotlib.pyplot as plt
     from PIL import Image
 
-    figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
     Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
@@ -94,13 +93,14 @@ def report_stateye():
 
     results = load("stateye")
     rows = []
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.3), dpi=100)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.3), dpi=100, layout="constrained")
     for corner, result in results.items():
         colour = COLOURS[corner]
-        left.semilogy(result["phase_ui"], np.maximum(result["phase_ratio"], FLOOR), color=colour, label=corner,
-                      linewidth=1)
+        tallest = (result["eye"]["offset_s"] - result["centre_s"]) / 500e-12
+        left.semilogy(np.asarray(result["phase_ui"]) - tallest, np.maximum(result["phase_ratio"], FLOOR),
+                      color=colour, label=corner, linewidth=1)
         for offset in result["trained"]["offsets_ui"]:
-            left.axvline(offset, color=colour, linestyle=":", linewidth=0.8)
+            left.axvline(offset - tallest, color=colour, linestyle=":", linewidth=0.8)
         right.semilogy(result["threshold_mv"], np.maximum(result["threshold_ratio"], FLOOR), color=colour,
                        label=corner, linewidth=1)
         trained = (result["vref_taps_v"][result["vref"]] - result["slicer_offset_v"][0]
@@ -119,8 +119,8 @@ def report_stateye():
         axes.set_ylabel("bit error ratio")
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
-    left.set_xlabel("sampling phase from the eye centre (UI)")
-    right.set_xlabel("threshold from the eye centre (mV)")
+    left.set_xlabel("sampling phase from the tallest phase (UI)")
+    right.set_xlabel("VREF less slicer offset, from the eye centre (mV)")
     noise = ", ".join(f"{corner} {result['noise_rms_v'] * 1e3:.2f}" for corner, result in results.items())
     figure.suptitle(f"Model bathtubs at the trained codes, DQ 0: noise {noise} mV rms, "
                     f"jitter {results['tt']['jitter_rms_s'] * 1e12:.0f} ps rms; dotted: trained point", fontsize=9)
@@ -172,14 +172,14 @@ def report_margin2d():
 
     results = load("margin2d")
     rows = []
-    figure, panels = plt.subplots(1, 3, figsize=(9, 3.2), dpi=100, sharey=True)
+    figure, panels = plt.subplots(1, 3, figsize=(9, 3.3), dpi=100, sharey=True, layout="constrained")
+    bands = matplotlib.colors.BoundaryNorm([-18, -15, -12, -9, -6, -3, 0], 256)
     for axes, (corner, result) in zip(panels, results.items()):
         grid = np.asarray(result["log10_ratio"])
         if grid.shape != (64, 128) or not np.isfinite(grid).all():
             raise SystemExit(f"sweep_report: margin2d at {corner} holds a {grid.shape} grid, expected 64 by 128")
-        shown = np.clip(grid, -18, 0)
-        image = axes.imshow(shown, origin="lower", aspect="auto", cmap="viridis_r", vmin=-18, vmax=0,
-                            extent=(-0.5, 127.5, -0.5, 63.5))
+        image = axes.pcolormesh(np.arange(128), np.arange(64), np.clip(grid, -18, 0), cmap="viridis_r", norm=bands,
+                                shading="nearest")
         axes.contour(np.arange(128), np.arange(64), grid, levels=[-12], colors="white", linewidths=1)
         axes.plot(result["dqs_dly"], result["vref"], "r+", markersize=10, markeredgewidth=2)
         axes.set_title(f"{corner}, coarse {result['dqs_sel']}", fontsize=9)
@@ -188,9 +188,13 @@ def report_margin2d():
         vref, fine = result["vref"], result["dqs_dly"]
         down, up = span(passing[:, fine], vref)
         early, late = span(passing[vref, :], fine)
+        taps = np.asarray(result["vref_taps_v"]) * 1e3
+        delays = np.asarray(result["dqsdly_delay_s"]) * 1e12
         rows.append((corner, f"{vref}, {result['dqs_sel']}/{fine}", exponent(10 ** grid[vref, fine]),
-                     str(int(passing.sum())), f"{int(passing[:, fine].sum())} (-{down} / +{up})",
-                     f"{int(passing[vref, :].sum())} (-{early} / +{late})"))
+                     str(int(passing.sum())),
+                     f"-{down} / +{up} ({taps[vref - down] - taps[vref]:.0f} / +{taps[vref + up] - taps[vref]:.0f} mV)",
+                     f"-{early} / +{late} ({delays[fine - early] - delays[fine]:.0f} / "
+                     f"+{delays[fine + late] - delays[fine]:.0f} ps)"))
     panels[0].set_ylabel("VREF code")
     bar = figure.colorbar(image, ax=panels, shrink=0.9)
     bar.set_label("log10 bit error ratio")
@@ -200,8 +204,8 @@ def report_margin2d():
     from PIL import Image
     Image.open(DOC / "margin_2d.png").convert("RGB").quantize(colors=48).save(DOC / "margin_2d.png", optimize=True)
     say(f"sweep_report: wrote {(DOC / 'margin_2d.png').relative_to(ROOT)}")
-    header = ("Corner", "VREF, strobe", "BER at trained point", "Points at 1e-12", "VREF codes at trained fine",
-              "Fine codes at trained VREF")
+    header = ("Corner", "VREF, strobe", "BER at trained point", "Points at 1e-12", "VREF margin",
+              "Fine code margin")
     write_table("margin2d", "make margin2d", results, table(header, rows))
 
 
@@ -224,7 +228,7 @@ def report_reach():
     noise = SimpleNamespace(noise_rms_v=result["noise_rms_v"], jitter_rms_s=result["jitter_rms_s"])
     model_bench.plot_reach(curve, result["corner"], noise, DOC / "model_reach.png")
     say(f"sweep_report: wrote {(DOC / 'model_reach.png').relative_to(ROOT)}")
-    rows = [(f"{row[0]:g}", f"{row[1]:.1f}", f"{row[4]} / {row[5]}", f"{row[2] * 1e3:.0f} mV", f"{row[3]:.2f} UI")
+    rows = [(f"{row[0]:.0f}", f"{row[1]:.1f}", f"{row[4]} / {row[5]}", f"{row[2] * 1e3:.0f} mV", f"{row[3]:.2f} UI")
             for row in curve]
     header = ("Length (mm)", "Loss at 1 GHz (dB)", "Amp / phase", "Height", "Width")
     write_table("reach", "make reach", {"ss": result}, table(header, rows))

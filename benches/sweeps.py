@@ -251,6 +251,7 @@ def margin2d(corner):
         **stamp(), "source": source, "corner": corner, "codes": lanes, "vref": vref, "dqs_sel": codes["dqs_sel"],
         "dqs_dly": fine, "noise_rms_v": model.noise_rms_v, "jitter_rms_s": model.jitter_rms_s, "ber": BER,
         "bits": int(samples.bits.size), "log10_ratio": np.log10(np.maximum(grid, 1e-300)).tolist(),
+        "vref_taps_v": list(model.vref_taps_v), "dqsdly_delay_s": list(model.params["strobe"]["dqsdly_delay_s"]),
         "cpu_s": time.process_time() - begun})
 
 
@@ -260,12 +261,12 @@ def reach(corner):
     model, codes, source = load_trained(corner)
     begun = time.process_time()
     start = {"pu": model.zq_codes()[0], "pd": model.zq_codes()[1], "amp": 0, "phase": 0}
-    lengths = sorted(set(model_bench.REACH_MM) | {round(channel.length_for_loss(13.0), 1)})
+    # Swap the bench's rounded 13 dB length for the exact one
+    thirteen = channel.length_for_loss(13.0)
+    lengths = sorted({length for length in model_bench.REACH_MM if abs(length - thirteen) > 1.0} | {thirteen})
     say(f"reach: {corner}, {len(lengths)} lengths, best amplitude and phase codes at each")
     rows = model_bench.reach_curve(model, start, lengths)
-    at_13db = [row for row in rows if abs(row[1] - 13.0) < 0.05]
-    if len(at_13db) != 1:
-        raise SystemExit("reach: no row at 13 dB")
+    at_13db = [row for row in rows if row[0] == thirteen]
     say(f"reach: {corner} 13 dB: {at_13db[0][2] * 1e3:.1f} mV, {at_13db[0][3]:.2f} UI")
     write("reach", corner, {
         **stamp(), "source": source, "corner": corner, "noise_rms_v": model.noise_rms_v,

@@ -93,7 +93,7 @@ def report_stateye():
 
     results = load("stateye")
     rows = []
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.3), dpi=100, layout="constrained")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8.4, 3.3), dpi=100, layout="constrained")
     for corner, result in results.items():
         colour = COLOURS[corner]
         tallest = (result["eye"]["offset_s"] - result["centre_s"]) / 500e-12
@@ -120,10 +120,10 @@ def report_stateye():
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
     left.set_xlabel("sampling phase from the tallest phase (UI)")
-    right.set_xlabel("VREF less slicer offset, from the eye centre (mV)")
-    noise = ", ".join(f"{corner} {result['noise_rms_v'] * 1e3:.2f}" for corner, result in results.items())
-    figure.suptitle(f"Model bathtubs at the trained codes, DQ 0: noise {noise} mV rms, "
-                    f"jitter {results['tt']['jitter_rms_s'] * 1e12:.0f} ps rms; dotted: trained point", fontsize=9)
+    right.set_xlabel("threshold from the eye centre (mV)")
+    noise = "/".join(f"{result['noise_rms_v'] * 1e3:.2f}" for result in results.values())
+    figure.suptitle(f"Model bathtubs at the trained codes, DQ 0: noise {noise} mV rms ({'/'.join(results)}), "
+                    f"jitter {results['tt']['jitter_rms_s'] * 1e12:.0f} ps rms", fontsize=9)
     save_small(figure, DOC / "bathtub.png")
     header = ("Corner", "Amp / phase", "Height", "Width", "Bathtub width", "Noise rms", "Jitter rms",
               "VREF, strobe", "BER at trained point")

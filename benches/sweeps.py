@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Model and mismatch sweeps
+# Sweeps on the trained lane model
 
 import argparse
 import datetime
@@ -33,7 +33,6 @@ RECEIVER_SEED = 1
 MAX_LATENCY = 64
 VREF_CODES = 64
 FINE_CODES = 128
-CALIB_SAMPLES = 30
 
 
 def say(text):

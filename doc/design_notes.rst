@@ -573,3 +573,27 @@ type and in a Python loop that counted the run of ones. One gather over every
 transition and a run count built from shifted copies of the bits halved it to
 about 0.7 ms, with the same decisions on 32,000 bits, and a training at tt
 then took 240 CPU seconds instead of 377.
+
+Sweeps
+------
+
+The figures in this group come from ``make calib-mc`` on commit 790d1da,
+which runs the calib bench at tt, ss and ff with 30 mismatch samples each,
+zqcal, the slicers and the pad from their schematics and drvout from its
+extraction.
+
+The pull-up after ZQ missed the plan's 3.5 % in 13 of the 90 samples (3 at
+tt, 10 at ff), down to -5.87 % (45.18 ohm) at ff sample 15, and the
+pull-down missed it in 2 samples, down to -3.99 %. Every sample stayed inside
+the specification's 43.2 to 52.8 ohm. Two causes add up. At ff the extracted
+drvout at the replica's trip code is already 2.81 % strong without mismatch
+(46.65 ohm at code 19), which leaves 0.69 % for everything else. The loop also
+rounds the mean of the straight and swapped trip codes up, towards the
+stronger leg, so a spare-slicer offset that parts the two trips by an odd
+count adds half a step in the strong direction. ff samples 3 and 15 trip at
+19 / 20 and 22 / 19 and end at codes 20 and 21, against 19 without mismatch.
+The eight samples of the sign-off rows at tt all pass, which is why CI has not
+shown this. No fix was made in this part. The replica's match to the drawn
+legs at ff, which the open ZQ step item also points to, and a mean that
+rounds to the nearer code with an alternating tie are the changes to try
+first.

@@ -138,9 +138,9 @@ eye_height_13db_mv          1e-12 eye through a 13 dB channel (217 mm), best
 ==========================  ===================================================
 
 Use ``--params FILE`` to skip the block runs, and ``--reach PNG`` to draw the
-reach curve. ``doc/model_reach.png`` was drawn by
-``python3 benches/model_bench.py --params tests/cases/model_ss.json --reach
-doc/model_reach.png``.
+reach curve. ``doc/model_reach.png`` was drawn by ``make reach`` from the ss
+parameters that ``make train`` made on the extracted drvout, and the sweeps
+page lists its points (124 mV at 1e-12 through 13 dB).
 
 .. image:: model_reach.png
 

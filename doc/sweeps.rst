@@ -1,0 +1,181 @@
+Sweeps
+======
+
+The sweeps on this page look further than the single runs of sign-off. Four
+of them run the lane model with the parameters and codes that training found
+on the extracted drvout, and one runs the calib bench on transistors over
+device mismatch. Each sweep is a make target that prints its progress, writes
+its raw results as JSON under ``build/sweeps/NAME/``, and then calls
+``benches/sweep_report.py``, which turns them into the table below and, where
+there is one, the picture. The tables are generated files (each names its
+generator, commit and date in its first lines), and you should regenerate
+them rather than edit them.
+
+==============  ============================================  =======================  ==============
+Target          What it runs                                  Source                   CPU a corner
+==============  ============================================  =======================  ==============
+make stateye    statistical eye and bathtubs, DQ 0            model                    about 3 s
+make prbs15     PRBS15 through the eight receivers            model                    about 2 min
+make margin2d   BER over VREF code and strobe fine code       model                    about 5 s
+make reach      eye at 1e-12 over trace length, ss only       model                    about 40 s
+make calib-mc   calib bench, 30 mismatch samples a corner     transistors (see below)  about 18 min
+==============  ============================================  =======================  ==============
+
+Model parameters and codes
+--------------------------
+
+The model sweeps read ``build/train/CORNER/model.json`` and ``codes.json``,
+which ``make train CORNER=C`` writes, and they refuse a missing, garbled or
+unfinished file. They never run the block runs or the training themselves,
+so you must run ``make train`` at tt, ss and ff first. The files used on this
+page were made on commit 76b99a1 with ``build/netlist/cells.spice`` (every
+schematic but drvout's, and drvout's extraction with the fingers of each leg
+merged, sha256 16f700e5). The block runs took 251 to 264 CPU s in ngspice at
+each corner and the training on the model 212 to 219 CPU s, over the
+plan's 3 CPU minutes for a training. Note that the
+parameter file says "schematic block runs" in its source field even though
+drvout was the extraction.
+
+The training at ss and ff ran with the corner's RZQ (242.4 and 237.6 ohm).
+``make train`` now passes it through ``SIGNOFF_RZQ_OHM``, and before that it
+trained every corner against 240 ohm.
+
+======  ========  ==========  ====================  ====================  ====================
+Corner  ZQ PU/PD  Strobe      Amplitude, DQ 0 to 7  Phase, DQ 0 to 7      VREF, DQ 0 to 7
+======  ========  ==========  ====================  ====================  ====================
+tt      26 / 26   0 / 77      2 1 2 2 2 2 1 2       1 1 1 0 1 1 2 1       39 38 39 40 39 38 37 39
+ss      35 / 42   0 / 67      2 2 2 2 2 2 2 2       1 1 1 2 2 1 1 2       36 37 36 35 35 35 36 35
+ff      18 / 16   0 / 88      2 2 2 2 2 2 2 2       0 0 1 0 0 1 1 3       43 43 41 43 43 41 42 41
+======  ========  ==========  ====================  ====================  ====================
+
+Every figure from the model is an estimate. It assumes Gaussian noise at
+the slicer input of 0.24 mV rms at tt, 0.29 mV at ss and 0.22 mV at ff (the
+input pair and tail, from the block runs) and 2 ps rms of sampling jitter,
+which is assumed and not simulated. A rate below about 1e-7 is an
+extrapolation of these Gaussian tails and nothing more.
+
+Statistical eye and bathtubs
+----------------------------
+
+``make stateye`` takes the model's own statistical eye
+(``LaneModel.statistical_eye``) at the trained amplitude and phase codes of
+DQ 0, from 4095 PRBS15 bits with both neighbours' crosstalk. It then draws two
+bathtubs from the same bit voltages and Gaussian sigmas. The first sweeps the
+sampling phase over 2 UI in 5 ps steps at the threshold of the eye's
+centre. The second sweeps the threshold in 1 mV steps at the tallest phase. The
+bathtubs sum the tails of every bit, where the eye keeps the worst 512 ones and
+zeros, and their floor on the plot is 1e-18. Dotted lines mark the trained
+point of each corner (both slicers in the phase bathtub).
+
+The last column is the error ratio of DQ 0's two slicers at the trained VREF
+and strobe codes, each with its own offset, at the best even latency.
+
+.. include:: sweeps/stateye.rst
+
+The eye's width counts every phase on a 0.04 UI grid at which some threshold
+opens, so it is wider than the bathtub's width, which holds one threshold.
+At every corner the trained instants of both slicers lie within 0.052 UI of
+the tallest phase, and the trained VREF less the even slicer's offset lies
+6 to 15 mV below the eye's centre, about one VREF code (13 mV). Because the
+assumed noise and jitter are small against the eye, each bathtub falls from
+1e-3 to below 1e-18 within 20 ps or 6 mV, so intersymbol interference and
+crosstalk set the eye.
+
+.. image:: bathtub.png
+
+PRBS15 through the receivers
+----------------------------
+
+``make prbs15`` sends 2,097,152 bits of PRBS15 (seed 1) to each of the eight
+DQs through ``LaneModel.receiver``, each DQ at its own trained codes, with the
+receiver's Gaussian noise and jitter drawn from a generator seeded with 1 plus
+the DQ number. The bits are pushed in spans of 65,536, so the receiver keeps
+its history across spans. The errors are counted with ``model.measure``'s bit
+compare at the best even latency. With no error, the 95 % upper bound is
+about 3/N.
+
+.. include:: sweeps/prbs15.rst
+
+No error was seen in 16.8 million bits at any corner, so the run shows a bit
+error ratio below 1.8e-7 with 95 % confidence under the model's noise and
+jitter, and no lower. The statistical eye above is the estimate at 1e-12.
+
+VREF against strobe fine code
+-----------------------------
+
+``make margin2d`` scans all 64 VREF codes against all 128 strobe fine codes
+at the trained coarse position. At each point it takes the error ratio of
+DQ 0's two slicers from the statistical eye's bit voltages and sigmas, at
+the sampling instants that the model's strobe timing gives for that fine code,
+with each slicer's own offset. It keeps the best even latency, as the byte
+logic's checker does. A point passes at 1e-12 or below. The margins are
+counted from the trained point to the last passing code on each side.
+
+.. include:: sweeps/margin2d.rst
+
+The trained point lies inside the passing region at every corner, with at
+least 9 VREF codes (116 mV) and 21 fine codes on each side, and at least
+136 ps of strobe delay.
+
+.. image:: margin_2d.png
+
+Reach
+-----
+
+``make reach`` calls the model bench's reach curve
+(``benches/model_bench.py``) on the ss parameters above. At each trace
+length it searches the amplitude and phase codes for the tallest 1e-12 eye
+and takes that eye with both neighbours' crosstalk. The lengths are those of
+the model bench, with 217 mm replaced by the exact 13 dB length of
+216.7 mm. The picture ``doc/model_reach.png`` is drawn from these rows with
+the model bench's own plot, which states the noise and jitter in its title
+and the loss at 1 GHz on its top axis.
+
+.. include:: sweeps/reach.rst
+
+Through 13 dB the eye is 124 mV and 0.60 UI at 1e-12, against the 50 mV of
+reach_13db (a stretch row). ``signoff sim signoff/eisq.toml model --corner
+ss`` on the extracted drvout also gave 124 mV, as the lane model page
+reports. At 300 mm (18 dB) no code opens the eye.
+
+.. image:: model_reach.png
+
+ZQ and slicer offset over mismatch
+----------------------------------
+
+``make calib-mc`` runs ``signoff sim signoff/eisq.toml calib --corner
+tt,ss,ff --samples 30`` with ``SWEEP_JOBS`` runs at a time (3 unless you
+set it), so every row of the calib bench with samples gets 30 mismatch
+samples at each corner.
+``benches/calib_mc.py`` then reads every sample's figures from its log and
+checks each against the tightest limit of its mismatch rows. The slicer
+offset's row prints only its sigma, so the table holds its sigma against the
+plan's 10 mV. The runs simulate zqcal, the slicers and the pad from their
+schematics and drvout from its extraction, each device with its own mismatch
+draw in each sample.
+
+.. include:: sweeps/calib_mc.rst
+
+Every sample met the specification's 43.2 to 52.8 ohm on both sides, and
+the ZQ loop finished without fail in all 90 samples. The plan's accuracy of
+3.5 % was missed on the pull-up in 13 samples (3 at tt, 10 at ff), worst at
+-5.87 % (ff sample 15), and on the pull-down in 2, worst at -3.99 %. The
+design notes give the causes. At ff the nominal run already reads -2.81 % on
+the extracted drvout, so a third of the ff samples fall outside. ``make
+calib-mc`` therefore exits non-zero. The sign-off rows over eight samples at
+tt pass, because the tt samples that miss are numbers 13 to 15. The data
+slicer's offset sigma was 7.44 to 7.59 mV, inside the plan's 10 mV. The 93
+runs took 46 minutes with ``SWEEP_JOBS=2`` on a shared machine, about
+45 s of wall time a run.
+
+Tests
+-----
+
+``tests/test_ber.py`` checks the error ratio, the bathtub opening, the
+confidence bound and the sampling offsets on synthetic data with known
+answers, checks that the threshold bathtub reproduces the model's eye height
+within 2 %, and checks that the sweeps refuse a missing, garbled or unfinished
+training or a parameter file of another corner. ``tests/test_calib_mc.py``
+checks the reading of the calib logs, the limits taken from the
+configuration and the table's spread and failures on made-up samples, and
+that a missing sample or a missing or garbled figure is refused.

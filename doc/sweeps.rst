@@ -179,3 +179,5 @@ training or a parameter file of another corner. ``tests/test_calib_mc.py``
 checks the reading of the calib logs, the limits taken from the
 configuration and the table's spread and failures on made-up samples, and
 that a missing sample or a missing or garbled figure is refused.
+``tests/test_sweep_report.py`` checks the margin count of the VREF and
+strobe map and that the reports refuse missing or garbled results.

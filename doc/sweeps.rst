@@ -68,7 +68,9 @@ zeros, and their floor on the plot is 1e-18. Dotted lines mark the trained
 point of each corner (both slicers in the phase bathtub).
 
 The last column is the error ratio of DQ 0's two slicers at the trained VREF
-and strobe codes, each with its own offset, at the best even latency.
+and strobe codes, each with its own offset, at the best even latency. That
+latency (4 at tt and ss, 2 at ff) is the one at which the PRBS15 run below
+found its bits.
 
 .. include:: sweeps/stateye.rst
 

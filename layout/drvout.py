@@ -45,14 +45,16 @@ WIRE = 0.3
 # legs: name, fingers, finger width, regions on the ring side, ring-side net, inner net, gate net
 # The data leg's drain faces the resistors; the code leg's drain meets the data leg's source on the
 # ring side, so the inner side of a code leg is its supply.
+# Finger counts equal the schematic's nf. Base and data fingers stay under 3 um, in the kit's model
+# bin of the small legs, because 4 um fingers raised the ZQ step from code 31 to 32 at ff.
 PMOS_ROW = [
-    ("pbase", 4, 3.3, "source", "vdd", "rpbase", "gp"),
+    ("pbase", 6, 2.2, "source", "vdd", "rpbase", "gp"),
     ("pcode5", 10, 4.03, "drain", "cp5", "vdd", "pub5"),
-    ("pdata5", 3, 4.055, "source", "cp5", "rp5", "gp"),
+    ("pdata5", 6, 2.03, "source", "cp5", "rp5", "gp"),
     ("pcode4", 5, 4.03, "drain", "cp4", "vdd", "pub4"),
-    ("pdata4", 2, 3.04, "source", "cp4", "rp4", "gp"),
+    ("pdata4", 4, 1.52, "source", "cp4", "rp4", "gp"),
     ("pcode3", 3, 3.36, "drain", "cp3", "vdd", "pub3"),
-    ("pdata3", 1, 3.04, "source", "cp3", "rp3", "gp"),
+    ("pdata3", 2, 1.52, "source", "cp3", "rp3", "gp"),
     ("pcode2", 2, 2.52, "drain", "cp2", "vdd", "pub2"),
     ("pdata2", 1, 1.52, "source", "cp2", "rp2", "gp"),
     ("pcode1", 1, 2.52, "drain", "cp1", "vdd", "pub1"),
@@ -185,6 +187,9 @@ def draw_row(drawing, row, kind, x_start, edge, side, widest):
         gates_at.setdefault(gate_net, []).append((gate_x, y(0.285)))
 
         # sources and drains, each run to the bar on its side
+        # A drain bar on a resistor net sits right past its own diffusion, because every um of strap
+        # out to the widest leg adds to the pad's capacitance; only supply bars reach the ring.
+        inner = widest if inner_net in SUPPLIES else width
         centres = [x0 + 0.145] + [gate + GATE + INNER_SD / 2 for gate in gates[:-1]] + [x1 - 0.145]
         for index, centre in enumerate(centres):
             is_source = index % 2 == 0
@@ -192,16 +197,16 @@ def draw_row(drawing, row, kind, x_start, edge, side, widest):
             if is_source == (ring_regions == "source"):
                 box(MET1, centre - 0.115, low, centre + 0.115, 0.92)
             else:
-                box(MET1, centre - 0.115, -widest - 0.56, centre + 0.115, high)
+                box(MET1, centre - 0.115, -inner - 0.56, centre + 0.115, high)
 
         # bars, the supply one carried into the ring; it clears the next gate contact by 0.155 um
         box(MET1, x0 + 0.03, 0.6, x1 - 0.03, 1.31 if ring_net in SUPPLIES else 0.92)
-        box(MET1, x0 + 0.03, -widest - 1.2 if inner_net in SUPPLIES else -widest - 0.56, x1 - 0.03, -widest - 0.24)
+        box(MET1, x0 + 0.03, -inner - 1.2 if inner_net in SUPPLIES else -inner - 0.56, x1 - 0.03, -inner - 0.24)
         if previous[0] == ring_net:
             box(MET1, previous[1] - 0.03, 0.6, x0 + 0.03, 0.92)
         previous = (ring_net, x1)
         if inner_net not in SUPPLIES:
-            drains_at[inner_net] = ((x0 + x1) / 2, y(-widest - 0.4))
+            drains_at[inner_net] = ((x0 + x1) / 2, y(-inner - 0.4))
         x0 = x1 + DEVICE_GAP
 
     # implant over every diffusion of the row

@@ -37,13 +37,15 @@ def test_resistors_match_the_schematic():
 
 
 @pytest.mark.parametrize("row", [drvout.PMOS_ROW, drvout.NMOS_ROW])
-def test_transistor_widths_within_lvs_tolerance(row):
+def test_transistor_fingers_and_widths_match_the_schematic(row):
     devices = slice_devices()
     for name, fingers, width, *_ in row:
         drawn = fingers * width
         schematic = devices[name][1]["w"]
-        print(f"{name}: drawn {fingers} x {width} = {drawn:.3f} um, schematic {schematic} um")
+        nf = devices[name][1].get("nf", 1)
+        print(f"{name}: drawn {fingers} x {width} = {drawn:.3f} um, schematic {nf} x {schematic / nf:.3f} um")
         assert abs(drawn / schematic - 1) < 0.01
+        assert fingers == nf
     assert len(row) == sum(1 for name in devices if name.startswith(row[0][0][0]))
 
 

@@ -213,6 +213,56 @@ each leg into one device with their summed width and junctions and the finger
 count as nf, and the lane's configuration names that netlist (signoff holds it
 to the schematic and to Magic's capacitance).
 
+The largest ZQ step on the extracted stage was 2.86 % at ff on the pull-up,
+from code 31 to 32, against 2.5 % (zq_impedance deck, 2.41 % at tt and
+2.40 % at ss, 2.44 % at ff on the schematic). The drawn legs used fewer and
+wider fingers than the schematic's nf, and the kit bins its PMOS model by
+finger width. The base leg and the switches of weights 8 to 32 had fingers of
+3.0 to 4.1 um, in the 3 to 5 um bin, while the small legs sat in the 1 to 3 um
+bin, so the weight-32 leg grew stronger than the legs it replaces at ff. A copy
+of the extracted netlist with the schematic's nf written on those transistors,
+and nothing else changed, gave 2.44 % at ff, which confirmed the cause.
+
+Three layouts were drawn, and each was rebuilt with ``make extracted`` and
+found clean by ``signoff run signoff/drvout.toml --only drc,lvs``. The steps
+come from ``signoff sim`` of the zq_impedance deck on each extraction. The output
+capacitance comes from the cap deck at tt run in ngspice on the finger-merged
+extraction, which gives the same 2.327 pF as ``make cap`` for the earlier
+layout.
+
+================================================  ============================  =========  =========
+Layout                                            Largest step, tt / ss / ff    Cap at tt  Area
+================================================  ============================  =========  =========
+Earlier layout, 4 um PMOS fingers                 2.41 / 2.40 / 2.86 %          2.327 pF   50652 um2
+Every leg at the schematic's nf and finger width  2.42 / 2.45 / 2.44 %          2.359 pF   70116 um2
+Every PMOS finger just under 3 um                 2.45 % at ff, others not run  2.373 pF   57262 um2
+Base and data fingers under 3 um, own drain bars  2.43 / 2.41 / 2.45 %          2.298 pF   56067 um2
+================================================  ============================  =========  =========
+
+* The schematic's fingers fixed the step but widened the slice from 32.5 to
+  50.3 um, and the longer pad line added 82 fF to the pad net. Magic then
+  wrote 3232 fingers, and ``make cap`` was killed (exit -9) at 8.2 GB. It was
+  not kept.
+* The fewest fingers under 3 um gave odd finger counts to the base and data
+  switches, which put an end region of each on the resistor side. It was not
+  kept.
+* The code switches carry about 15 % of a leg, so they keep their 3.36 to 4.03 um
+  fingers, and only the base and data switches go under 3 um at even finger
+  counts (2.2, 2.03 and 1.52 um). This alone gave 2.338 pF. The drain bar of
+  every net on the resistor side used to lie at the edge of the widest leg in
+  the row, so a narrow switch ran its drain straps up to 2.5 um further. Each
+  such bar now lies just past its own diffusion, which alone brought the
+  earlier layout from 2.327 to 2.303 pF. Both changes together are adopted,
+  and the schematic's nf and junction areas follow the drawn fingers.
+
+On the adopted layout ``make cap`` gives 2.298 pF at tt, the same as the
+merged run, and the calib bench at ff (``signoff sim signoff/eisq.toml calib
+--corner ff``) trains codes 19 and 16 for 47.47 and 47.62 ohm. The earlier
+layout gave 46.65 ohm (-2.81 %) at the same pull-up code, because its wide
+fingers sat in another model bin than the replica's in zqcal, which are all
+under 2 um. On the adopted layout the eight mismatch samples reach at most -2.81 % on the pull-up and -3.09 % on the
+pull-down, inside the 3.5 % bound.
+
 Strobe and receiver
 -------------------
 

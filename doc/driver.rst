@@ -47,7 +47,7 @@ data switches hide the code switches and their channel capacitance from the
 pad, so only the data switch drains and the resistors load it.
 
 The span and the step both depend on how the code legs track the base leg over
-the corners, because the budget leaves only 2.5 % between them. Three rules
+the corners, because the budget leaves only 2.5 % between them. Four rules
 keep the legs in step:
 
 * The pull-down base leg gives its transistor about 30 % of the leg, as the
@@ -59,6 +59,12 @@ keep the legs in step:
 * The weight 1 legs are 0.985 of a step at tt, which keeps the first step
   under 2.5 % where that leg runs strong. Every leg uses res_high_po, because
   res_xhigh_po admits a false operating point with the pad below ground.
+* Every pull-up base and data finger is under 3 um wide, in the kit's model
+  bin of the small legs, because the kit bins its PMOS model by finger width.
+  With 3 to 4.1 um fingers in the base leg and the legs of weight 8 to 32, the
+  step from code 31 to 32 reached 2.86 % at ff (zq_impedance deck on the
+  extracted stage). The code switches carry about 15 % of a leg and keep their
+  wider fingers.
 
 The pull-down keeps its transistors at about 30 % of each leg, so a leg stays
 nearly linear with a full VDD across it. The pull-up only sees up to VDD/2 and
@@ -106,10 +112,11 @@ bottom, a slice holds:
   the vdd rail,
 * the PMOS gate tracks on met3 (gp and the pull-up code lines pub0 to pub5).
 
-Each data leg's drain faces its resistor, and a met2 riser of 2 to 3 um
-crosses the guard ring to the resistor's far head. A lane resistor runs from
-its pad head to a far head under its drain, so only its riser crosses the
-standing resistors. The code leg's drain meets the data leg's source on the
+Each data leg's drain faces its resistor. Its drain bar lies just past its
+own diffusion, and a met2 riser of 3 to 5.5 um (10 to 13 um for a lane
+resistor) crosses the guard ring to the resistor's far head. A lane resistor
+runs from its pad head to a far head under its drain, so only its riser
+crosses the standing resistors. The code leg's drain meets the data leg's source on the
 ring side of the row, and the code leg's source runs into the ring on the
 inner side. The code lines and the pad line run through all eight slices of a
 row and reach met4 spines on the left of the stage, which carry the labels of
@@ -126,30 +133,35 @@ pad at 1 GHz with every gate idle and the pad at VDD/2.
 ==================================================  ==========================================
 Figure                                              Value
 ==================================================  ==========================================
-Slice                                               32.53 x 43.87 um
-Stage with its spines                               273.3 x 177.3 um
-Area from LVS (drvout.area_um2)                     50652 um2
-Extracted wiring capacitance (drvout.wiring_fF)     6151 fF
+Slice                                               36.37 x 43.85 um
+Stage with its spines                               304.1 x 177.2 um
+Area from LVS (drvout.area_um2)                     56067 um2
+Extracted wiring capacitance (drvout.wiring_fF)     6514 fF
 DRC (KLayout deck and Magic), LVS                   clean
-Output capacitance, tt (codes 26/26)                2.33 pF
-Output capacitance, ss (codes 37/44)                2.43 pF
-Output capacitance, ff (codes 17/16)                2.23 pF
+Output capacitance, tt (codes 27/26)                2.30 pF
+Output capacitance, ss (codes 37/44)                2.40 pF
+Output capacitance, ff (codes 18/16)                2.20 pF
 ==================================================  ==========================================
 
-All figures come from ``signoff run signoff/drvout.toml`` on the extracted
-layout. The output capacitance misses the specification's 1.0 pF at every
-corner, and the row stands in ``signoff/pending``. Its causes and the earlier
-floorplan are in ``doc/design_notes.rst``.
+The figures come from ``signoff run signoff/drvout.toml --only drc,lvs`` and
+``--only pex`` and from ``make cap`` at each corner, on the extracted layout of
+commit fc30046. The output capacitance misses the specification's 1.0 pF at
+every corner, and the row stands in ``signoff/pending``. Its causes and the
+earlier floorplans are in ``doc/design_notes.rst``.
 
-The decks that hold drvout now simulate its extraction. In the whole CI run on
-commit 3cd2224 two of their rows missed that had held on the schematic: the
-largest ZQ step is 2.86 % at ff (pull-up, code 31 to 32) against 2.5 %, and
-the falling-edge spread at phase code 0 is 6.1 ps at ss against 5 ps. The
-drawn legs use fewer and wider fingers than the schematic's nf, which is the
-first thing to try for the ZQ step. Both rows stand in ``signoff/pending``.
+The decks that hold drvout simulate its extraction. In the whole CI run on
+commit 3cd2224 the falling-edge spread at phase code 0 was 6.1 ps at ss
+against 5 ps, where the schematic had held, and the row stands in
+``signoff/pending``. The ZQ step missed in the same run (2.86 % at ff),
+because the drawn base and data fingers were in another model bin than the
+schematic's. With the present fingers the extracted stage gives the
+schematic's figures in the zq_impedance deck (2.43, 2.41 and 2.45 % at tt, ss
+and ff, ``signoff sim`` on commit fc30046). The phase_taps and handover decks
+were not run again on this layout.
 
-LVS does not compare resistor bodies, so ``tests/test_layout.py`` holds the
-script's resistor sizes and transistor widths to ``spice/drvout.spice``.
+LVS does not compare resistor bodies or finger counts, so
+``tests/test_layout.py`` holds the script's resistor sizes, transistor widths
+and finger counts to ``spice/drvout.spice``.
 Antenna, density and current-density rules were not run on the stage.
 
 Pre-driver
@@ -275,16 +287,19 @@ impedance sweep. It writes under ``build/driver/BENCH/CORNER``.
 Results
 -------
 
-Every figure below comes from the schematic at the ZQ codes above. Mismatch
-was not run. The deck rows were run with ``signoff sim`` on the committed
-netlists, and the levels and passives rows with ``benches/driver.py``.
+Every figure below comes from the schematic. Mismatch was not run. The deck
+rows were run with ``signoff sim`` on the committed netlists, and the levels and
+passives rows with ``benches/driver.py``. The three zq_impedance rows come from
+``signoff sim signoff/eisq.toml zq_impedance --schematic`` with the drawn finger
+counts, and the extracted stage gives the same figures. The other rows were run
+before the finger counts changed, at codes 27/27, 38/45 and 19/16.
 
 =============================================  ================  ================  ================
 Figure (run)                                   tt                ss                ff
 =============================================  ================  ================  ================
-Largest code step, PU / PD (zq_impedance)      2.42 / 2.42 %     2.39 / 2.45 %     2.44 / 2.43 %
-Span in conductance, PU / PD (zq_impedance)    2.536 / 2.536     2.532 / 2.539     2.553 / 2.533
-Code for 48 ohm, PU / PD (zq_impedance)        27 / 27           38 / 45           19 / 16
+Largest code step, PU / PD (zq_impedance)      2.43 / 2.39 %     2.41 / 2.39 %     2.45 / 2.42 %
+Span in conductance, PU / PD (zq_impedance)    2.541 / 2.529     2.536 / 2.527     2.556 / 2.529
+Code for 48 ohm, PU / PD (zq_impedance)        27 / 26           37 / 44           18 / 16
 Falling-edge spread, phcode 0 (phase_taps)     2.6 ps            3.2 ps            2.2 ps
 Edge shift, phcode 3, four ones (phase_taps)   84.8 ps           112.5 ps          59.7 ps
 Advance after one to four ones (phase_taps)    26, 48, 64, 85    33, 58, 79, 112   20, 36, 47, 60

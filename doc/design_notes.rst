@@ -192,10 +192,11 @@ idle, pad at VDD/2, 48 ohm codes):
   capacitors of the 448 leg nets out of the tt netlist lowered the figure by
   about 1.5 pF, and the pad net's own capacitors added 0.28 pF.
 * The present floorplan stands the short resistors right beside their drains
-  and lays the long ones in lanes along the pad line, with no channel. It
-  gives 2.33 pF at tt, 2.43 pF at ss and 2.23 pF at ff. The extracted
-  capacitors on the leg nets now add up to 1.04 pF, and those on the pad net
-  to 0.48 pF.
+  and lays the long ones in lanes along the pad line, with no channel. With
+  the first finger sizes it gave 2.33 pF at tt, 2.43 pF at ss and 2.23 pF at
+  ff. The extracted capacitors on the leg nets then added up to 1.04 pF, and
+  those on the pad net to 0.48 pF. The finger sizes of the ZQ note below
+  bring it to 2.30, 2.40 and 2.20 pF.
 
 With every extracted capacitor taken out of the present netlist, the devices
 and resistor bodies alone give 0.99 pF at tt and 1.09 pF at ss. The kit's

@@ -57,18 +57,25 @@ vpdb5 pdb5_src 0 {vdd * (1 - (floor(pdcode / 32) - 2 * floor(pdcode / 64)))}
 rpdb5 pdb5_src pdb5 1k
 
 * window phases through the clock buffers
+* Each slice has its own buffers, as in the lane, where a buffer drives the window inputs of one
+* predrv. The phcode 3 taps load wa by an amount that follows the run flags, and a shared buffer
+* would pass that onto the phcode 0 edges.
 vck0 ck0_src 0 pulse(0 {vdd} 0.00n 60p 60p 940p 2n)
 rck0 ck0_src ck0 50
-xckb0 ck0 ckt0 vdd vss clkbuf
+xckb0_ph0 ck0 ckt0_ph0 vdd vss clkbuf
+xckb0_ph3 ck0 ckt0_ph3 vdd vss clkbuf
 vck90 ck90_src 0 pulse(0 {vdd} 0.50n 60p 60p 940p 2n)
 rck90 ck90_src ck90 50
-xckb90 ck90 ckt90 vdd vss clkbuf
+xckb90_ph0 ck90 ckt90_ph0 vdd vss clkbuf
+xckb90_ph3 ck90 ckt90_ph3 vdd vss clkbuf
 vck180 ck180_src 0 pulse(0 {vdd} 1.00n 60p 60p 940p 2n)
 rck180 ck180_src ck180 50
-xckb180 ck180 ckt180 vdd vss clkbuf
+xckb180_ph0 ck180 ckt180_ph0 vdd vss clkbuf
+xckb180_ph3 ck180 ckt180_ph3 vdd vss clkbuf
 vck270 ck270_src 0 pulse(0 {vdd} 1.50n 60p 60p 940p 2n)
 rck270 ck270_src ck270 50
-xckb270 ck270 ckt270 vdd vss clkbuf
+xckb270_ph0 ck270 ckt270_ph0 vdd vss clkbuf
+xckb270_ph3 ck270 ckt270_ph3 vdd vss clkbuf
 
 * bits 0 0 0 0 1 0 1 1 0 1 1 1 0 1 1 1 1 0 0 0, with their flags, 1.5 UI ahead of each window
 vd0 d0_src 0 pwl(0.00n 0 3.25n 0 3.31n {vdd} 5.25n {vdd} 5.31n 0 9.25n 0 9.31n {vdd})
@@ -126,10 +133,10 @@ rac1_ph0 ac1_ph0 vss 1k
 rac2_ph0 ac2_ph0 vss 1k
 rpc0_ph0 pc0_ph0 vss 1k
 rpc1_ph0 pc1_ph0 vss 1k
-xpre0_ph0 d0 amp0 run0_1 run0_2 run0_3 run0_4 ckt0 ckt270 ac0_ph0 ac1_ph0 ac2_ph0 pc0_ph0 pc1_ph0 gp0_0_ph0 gp0_1_ph0 gp0_2_ph0 gp0_3_ph0 gn0_0_ph0 gn0_1_ph0 gn0_2_ph0 gn0_3_ph0 vdd vss predrv
-xpre1_ph0 d1 amp1 run1_1 run1_2 run1_3 run1_4 ckt90 ckt0 ac0_ph0 ac1_ph0 ac2_ph0 pc0_ph0 pc1_ph0 gp1_0_ph0 gp1_1_ph0 gp1_2_ph0 gp1_3_ph0 gn1_0_ph0 gn1_1_ph0 gn1_2_ph0 gn1_3_ph0 vdd vss predrv
-xpre2_ph0 d2 amp2 run2_1 run2_2 run2_3 run2_4 ckt180 ckt90 ac0_ph0 ac1_ph0 ac2_ph0 pc0_ph0 pc1_ph0 gp2_0_ph0 gp2_1_ph0 gp2_2_ph0 gp2_3_ph0 gn2_0_ph0 gn2_1_ph0 gn2_2_ph0 gn2_3_ph0 vdd vss predrv
-xpre3_ph0 d3 amp3 run3_1 run3_2 run3_3 run3_4 ckt270 ckt180 ac0_ph0 ac1_ph0 ac2_ph0 pc0_ph0 pc1_ph0 gp3_0_ph0 gp3_1_ph0 gp3_2_ph0 gp3_3_ph0 gn3_0_ph0 gn3_1_ph0 gn3_2_ph0 gn3_3_ph0 vdd vss predrv
+xpre0_ph0 d0 amp0 run0_1 run0_2 run0_3 run0_4 ckt0_ph0 ckt270_ph0 ac0_ph0 ac1_ph0 ac2_ph0 pc0_ph0 pc1_ph0 gp0_0_ph0 gp0_1_ph0 gp0_2_ph0 gp0_3_ph0 gn0_0_ph0 gn0_1_ph0 gn0_2_ph0 gn0_3_ph0 vdd vss predrv
+xpre1_ph0 d1 amp1 run1_1 run1_2 run1_3 run1_4 ckt90_ph0 ckt0_ph0 ac0_ph0 ac1_ph0 ac2_ph0 pc0_ph0 pc1_ph0 gp1_0_ph0 gp1_1_ph0 gp1_2_ph0 gp1_3_ph0 gn1_0_ph0 gn1_1_ph0 gn1_2_ph0 gn1_3_ph0 vdd vss predrv
+xpre2_ph0 d2 amp2 run2_1 run2_2 run2_3 run2_4 ckt180_ph0 ckt90_ph0 ac0_ph0 ac1_ph0 ac2_ph0 pc0_ph0 pc1_ph0 gp2_0_ph0 gp2_1_ph0 gp2_2_ph0 gp2_3_ph0 gn2_0_ph0 gn2_1_ph0 gn2_2_ph0 gn2_3_ph0 vdd vss predrv
+xpre3_ph0 d3 amp3 run3_1 run3_2 run3_3 run3_4 ckt270_ph0 ckt180_ph0 ac0_ph0 ac1_ph0 ac2_ph0 pc0_ph0 pc1_ph0 gp3_0_ph0 gp3_1_ph0 gp3_2_ph0 gp3_3_ph0 gn3_0_ph0 gn3_1_ph0 gn3_2_ph0 gn3_3_ph0 vdd vss predrv
 xdrv_ph0 gp0_0_ph0 gp0_1_ph0 gp0_2_ph0 gp0_3_ph0 gn0_0_ph0 gn0_1_ph0 gn0_2_ph0 gn0_3_ph0 gp1_0_ph0 gp1_1_ph0 gp1_2_ph0 gp1_3_ph0 gn1_0_ph0 gn1_1_ph0 gn1_2_ph0 gn1_3_ph0 gp2_0_ph0 gp2_1_ph0 gp2_2_ph0 gp2_3_ph0 gn2_0_ph0 gn2_1_ph0 gn2_2_ph0 gn2_3_ph0 gp3_0_ph0 gp3_1_ph0 gp3_2_ph0 gp3_3_ph0 gn3_0_ph0 gn3_1_ph0 gn3_2_ph0 gn3_3_ph0 pu0 pu1 pu2 pu3 pu4 pu5 pub0 pub1 pub2 pub3 pub4 pub5 pd0 pd1 pd2 pd3 pd4 pd5 pdb0 pdb1 pdb2 pdb3 pdb4 pdb5 pad_ph0 vdd vss drvout
 xpad_ph0 pad_ph0 vdd vss pad
 xinput_ph0 pad_ph0 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -141,10 +148,10 @@ rac1_ph3 ac1_ph3 vss 1k
 rac2_ph3 ac2_ph3 vss 1k
 rpc0_ph3 pc0_ph3 vdd 1k
 rpc1_ph3 pc1_ph3 vdd 1k
-xpre0_ph3 d0 amp0 run0_1 run0_2 run0_3 run0_4 ckt0 ckt270 ac0_ph3 ac1_ph3 ac2_ph3 pc0_ph3 pc1_ph3 gp0_0_ph3 gp0_1_ph3 gp0_2_ph3 gp0_3_ph3 gn0_0_ph3 gn0_1_ph3 gn0_2_ph3 gn0_3_ph3 vdd vss predrv
-xpre1_ph3 d1 amp1 run1_1 run1_2 run1_3 run1_4 ckt90 ckt0 ac0_ph3 ac1_ph3 ac2_ph3 pc0_ph3 pc1_ph3 gp1_0_ph3 gp1_1_ph3 gp1_2_ph3 gp1_3_ph3 gn1_0_ph3 gn1_1_ph3 gn1_2_ph3 gn1_3_ph3 vdd vss predrv
-xpre2_ph3 d2 amp2 run2_1 run2_2 run2_3 run2_4 ckt180 ckt90 ac0_ph3 ac1_ph3 ac2_ph3 pc0_ph3 pc1_ph3 gp2_0_ph3 gp2_1_ph3 gp2_2_ph3 gp2_3_ph3 gn2_0_ph3 gn2_1_ph3 gn2_2_ph3 gn2_3_ph3 vdd vss predrv
-xpre3_ph3 d3 amp3 run3_1 run3_2 run3_3 run3_4 ckt270 ckt180 ac0_ph3 ac1_ph3 ac2_ph3 pc0_ph3 pc1_ph3 gp3_0_ph3 gp3_1_ph3 gp3_2_ph3 gp3_3_ph3 gn3_0_ph3 gn3_1_ph3 gn3_2_ph3 gn3_3_ph3 vdd vss predrv
+xpre0_ph3 d0 amp0 run0_1 run0_2 run0_3 run0_4 ckt0_ph3 ckt270_ph3 ac0_ph3 ac1_ph3 ac2_ph3 pc0_ph3 pc1_ph3 gp0_0_ph3 gp0_1_ph3 gp0_2_ph3 gp0_3_ph3 gn0_0_ph3 gn0_1_ph3 gn0_2_ph3 gn0_3_ph3 vdd vss predrv
+xpre1_ph3 d1 amp1 run1_1 run1_2 run1_3 run1_4 ckt90_ph3 ckt0_ph3 ac0_ph3 ac1_ph3 ac2_ph3 pc0_ph3 pc1_ph3 gp1_0_ph3 gp1_1_ph3 gp1_2_ph3 gp1_3_ph3 gn1_0_ph3 gn1_1_ph3 gn1_2_ph3 gn1_3_ph3 vdd vss predrv
+xpre2_ph3 d2 amp2 run2_1 run2_2 run2_3 run2_4 ckt180_ph3 ckt90_ph3 ac0_ph3 ac1_ph3 ac2_ph3 pc0_ph3 pc1_ph3 gp2_0_ph3 gp2_1_ph3 gp2_2_ph3 gp2_3_ph3 gn2_0_ph3 gn2_1_ph3 gn2_2_ph3 gn2_3_ph3 vdd vss predrv
+xpre3_ph3 d3 amp3 run3_1 run3_2 run3_3 run3_4 ckt270_ph3 ckt180_ph3 ac0_ph3 ac1_ph3 ac2_ph3 pc0_ph3 pc1_ph3 gp3_0_ph3 gp3_1_ph3 gp3_2_ph3 gp3_3_ph3 gn3_0_ph3 gn3_1_ph3 gn3_2_ph3 gn3_3_ph3 vdd vss predrv
 xdrv_ph3 gp0_0_ph3 gp0_1_ph3 gp0_2_ph3 gp0_3_ph3 gn0_0_ph3 gn0_1_ph3 gn0_2_ph3 gn0_3_ph3 gp1_0_ph3 gp1_1_ph3 gp1_2_ph3 gp1_3_ph3 gn1_0_ph3 gn1_1_ph3 gn1_2_ph3 gn1_3_ph3 gp2_0_ph3 gp2_1_ph3 gp2_2_ph3 gp2_3_ph3 gn2_0_ph3 gn2_1_ph3 gn2_2_ph3 gn2_3_ph3 gp3_0_ph3 gp3_1_ph3 gp3_2_ph3 gp3_3_ph3 gn3_0_ph3 gn3_1_ph3 gn3_2_ph3 gn3_3_ph3 pu0 pu1 pu2 pu3 pu4 pu5 pub0 pub1 pub2 pub3 pub4 pub5 pd0 pd1 pd2 pd3 pd4 pd5 pdb0 pdb1 pdb2 pdb3 pdb4 pdb5 pad_ph3 vdd vss drvout
 xpad_ph3 pad_ph3 vdd vss pad
 xinput_ph3 pad_ph3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

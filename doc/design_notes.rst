@@ -5,7 +5,7 @@ Each note below describes a circuit or model that did not work at first, its
 cause and its fix. When a block misbehaves after a change, you can check here
 whether the same fault was met before. Every figure comes from a schematic or
 model run named in the note or at the head of its group. Only the notes on the
-drvout layout use an extracted layout.
+drvout layout, and the notes that say so, use an extracted layout.
 
 Transmit path
 -------------
@@ -166,6 +166,25 @@ the sizing tables), so they drift apart
 when the devices and the resistors sit at opposite corners. At ss_cold the
 adjacent windows left a gap of 7 to 14 ps at the segment gates. Neither has
 been mended.
+
+The phase_taps deck at ss gave a falling-edge spread of 6.1 ps at phcode 0
+with the extracted drvout (3.2 ps with the schematic one), against 5 ps. The
+edges came 1131.0, 1132.9, 1134.1 and 1137.1 ps after the start of their bits
+for runs of one to four ones. A copy of that run which saved the waveforms
+showed the pull-down opening edge (opendown) 3.2 ps later over the same runs,
+although every tap of that slice was held off by its code bit. Both slices of
+the deck took wa and wb from the same four clkbuf cells. In the phcode 3 slice
+a set run flag grounds the source of a tap's wa device, whose channel then
+adds to the load on wa, so a longer run slowed the shared wa edge, and the
+phcode 0 slice saw it. In the lane a clkbuf drives the window inputs of one
+predrv only. The deck now gives each slice its own four clkbuf cells. With
+predrv unchanged, opendown then moves by 0.1 ps, and the spread is 1.61, 3.09
+and 1.25 ps at tt, ss and ff (``signoff sim signoff/eisq.toml phase_taps``,
+extracted drvout). What is left comes from the pad, which after a single one
+peaks at 1.721 V before its falling edge, against 1.734 V after longer runs
+(ss). No predrv size was changed for this row. The separate buffers make every
+edge about 50 ps earlier at ss, and the edge shift after four ones falls from
+120.4 to 108.2 ps there.
 
 drvout layout
 -------------

@@ -146,7 +146,13 @@ commit 3cd2224 two of their rows missed that had held on the schematic: the
 largest ZQ step is 2.86 % at ff (pull-up, code 31 to 32) against 2.5 %, and
 the falling-edge spread at phase code 0 is 6.1 ps at ss against 5 ps. The
 drawn legs use fewer and wider fingers than the schematic's nf, which is the
-first thing to try for the ZQ step. Both rows stand in ``signoff/pending``.
+first thing to try for the ZQ step, which stands in ``signoff/pending``.
+
+The falling-edge spread came from the phase_taps deck itself. Its two slices
+shared their clock buffers, and the phcode 3 taps loaded wa by an amount that
+followed the run flags. With a set of buffers for each slice the spread is
+1.6, 3.1 and 1.3 ps at tt, ss and ff on the extracted drvout (Design notes,
+Driver).
 
 LVS does not compare resistor bodies, so ``tests/test_layout.py`` holds the
 script's resistor sizes and transistor widths to ``spice/drvout.spice``.
@@ -249,7 +255,8 @@ Deck          What it runs                                                      
 zq_impedance  Two drvout, unit 0 pulling up in one and down in the other, the pad held   10 s
               at VDD/2, DC sweep of the ZQ code from 0 to 63.
 phase_taps    Two lane slices (four predrv, drvout, pad, 1 pF MIM and term) on the same  60 to 70 s
-              20 bits, at phcode 0 and phcode 3, with the window phases through clkbuf.
+              20 bits, at phcode 0 and phcode 3, each with the window phases through
+              four clkbuf cells of its own.
               Falling pad edges at 0.75 VDD after runs of one to four ones.
 handover      One lane slice at phcode 0 on 24 bits. Overlap at VDD/2 of the segment 3   30 to 35 s
               gates of adjacent units on runs of ones and zeros and on both pad edges.
@@ -298,6 +305,9 @@ drvout capacitance, wire estimates (passives)  996 fF            1104 fF        
 Pad capacitance at 1.35 V (passives)           200 fF            230 fF            172 fF
 Termination at VDD/2 (passives)                48.0 ohm          56.7 ohm          40.7 ohm
 =============================================  ================  ================  ================
+
+The phase_taps figures in this table were made while the two slices of the
+deck shared their clock buffers.
 
 The handover overlaps on ones and on zeros are the same for every pair of
 units within 2 ps, and so are the edges. The levels run measures the edge

@@ -170,10 +170,12 @@ schematic.
 Since the stage was drawn the model bench takes about 10 CPU minutes a corner,
 and in the whole CI run on commit 3cd2224 its edge_shift_range no longer
 failed under the fault. Sign-off now catches this fault with the phase_taps
-deck, which takes about 4 minutes. On a patched copy with the extracted drvout, ``signoff sim
-signoff/eisq.toml phase_taps`` reads a single-one advance ratio of 0.415 at ss
-and 0.412 at ff, against the 0.4 of single_one_advance (0.287 at tt without the
-fault), and an edge shift of 65.8 ps at tt and 49.7 ps at ff.
+deck, which takes about 4 minutes. On a patched copy with the extracted
+drvout, ``signoff sim signoff/eisq.toml phase_taps`` reads a single-one
+advance ratio of 0.417 at ss and 0.419 at ff, against the 0.4 of
+single_one_advance (0.292 and 0.316 without the fault), and an edge shift of
+71.6 ps at ss and 42.3 ps at ff. These runs were made after each slice of the
+deck got its own clock buffers.
 
 Results
 -------

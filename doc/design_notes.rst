@@ -500,6 +500,24 @@ window deck about 2 GB, and signoff started them all at once on 8 cores.
 ``make check`` now runs sign-off with five jobs at a time, which keeps the
 three lanes and two other runs under 20 GB.
 
+The window deck at ss still gave 0.495 UI of least setup once the window
+stages had been made equal for the handover (Driver), and down3 was still the
+last net to change, 413 ps after dbar, while the stream, dbar and every flag
+were settled at least 547 ps before the opening. The select gates are now
+sized for the chains they drive. xup3 is a NAND of four times the minimum and
+xdown3 an inverter of twice, xup2 is a NAND of twice, and xdata, which drives
+the wider NAND inputs, is an inverter of twice. xlift3 is a NAND of twice as
+well, because amp changes every bit and passes through it to down3 when ac2 is
+set. down3 now follows dbar by 165 ps at ss, and the least setup is 1.258,
+1.006 and 1.402 UI at tt, ss and ff, with a least hold of 1.249, 1.305 and
+1.197 UI (``signoff sim signoff/eisq.toml window``, extracted drvout). The
+wider inputs load the stream, which now changes about 5 ps later against the
+window opening at ss, and the amp flag from eqctl, about 13 ps later. The deck
+runs at ampcode 0, so a copy of the ss run was made with every ampcode bit
+set, and there down3 follows amp by about 217 ps and the least setup is 0.818
+UI. The phase_taps and handover figures moved by less than 0.1 ps at tt, ss
+and ff.
+
 Lane model
 ----------
 

@@ -184,6 +184,14 @@ up. Its first inverter is 1.5 times the minimum, its second drives the output
 stage at a fan-out of 1.6, and its output NMOS is weaker than half its PMOS, so
 that both gate nets reach VDD/2 at nearly the same time at tt.
 
+Each chain takes its data from a select NAND (xup1 to xup3, dbar with the
+segment's lift signal) and, on the pull-down side, the inverter after it
+(xdown1 to xdown3). These gates pass the data every bit, so they are sized for
+the chains they drive: four times the minimum for segment 3 (inverter twice),
+twice for segment 2 and the minimum for segment 1. The inverter that makes dbar
+and the segment 3 lift NAND, which passes amp when ac2 is set, are twice the
+minimum.
+
 The phase taps add drive to the falling edge of the pull-down opening stage
 (node slowdown). Each run flag has two taps, one for each phcode bit, and each
 tap is a stack of three NMOS: wa at slowdown, then the phcode bit, then the run
@@ -216,6 +224,8 @@ Helper                Contents
 predrv_inv_min        Inverter, NMOS 0.42 um, PMOS 0.84 um
 predrv_inv_double     Inverter, NMOS 0.84 um, PMOS 1.68 um
 predrv_nand2_min      Two-input NAND, every device 0.42 um
+predrv_nand2_double   Two-input NAND, every device 0.84 um
+predrv_nand2_quad     Two-input NAND, every device 1.68 um
 predrv_nor2_double    Two-input NOR, NMOS 0.84 um, PMOS 1.68 um
 predrv_slow_up        Window stage with a 1.2 um NMOS, pull-up opening edge
 predrv_slow_down      Window stage with a 1.2 um NMOS, pull-down opening edge

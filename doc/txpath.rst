@@ -304,21 +304,21 @@ to the next change. Each unit has 34 to 36 windows.
      - tt
      - ss
    * - least setup (UI)
-     - 1.126
-     - 0.840
-     - 0.362
+     - 1.402
+     - 1.258
+     - 1.006
    * - least hold (UI)
-     - 1.132
-     - 1.157
-     - 1.150
+     - 1.197
+     - 1.249
+     - 1.305
 
-At ss the setup is 181 to 206 ps, short of 0.5 UI. It is set by down3, whose
-minimum-size NAND and inverter (xup3 and xdown3) drive the four-slice gate
-driver and change about 410 ps after dbar. Those gates carry the data every
-bit, not a static select, so they need the drive of the data path. The stream,
-dbar and every flag are settled at least 437 ps before the window opens at ss.
-No other window phase helps, because the phases come 90 degrees apart and
-270 degrees would leave about 75 ps of hold at ss.
+The figures come from ``signoff sim signoff/eisq.toml window`` with the
+extracted drvout. The last net to change before a window opens is down3 at
+every corner, and it follows dbar by 165 ps at ss. The select gates that make
+it (xup3, xdown3) pass the data every bit, so they are sized like a data path
+(DQ driver, Pre-driver). The deck runs at ampcode 0. With every ampcode bit
+set, amp passes through the lift gates to down3, and a copy of the ss run gave
+0.818 UI of setup.
 
 Energy
 ------

@@ -4,16 +4,16 @@
 + gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 vdd vss
 
 * segment sides
-xdata d dbar vdd vss predrv_inv_min $ min size: static, settles a UI ahead of the window
-xlift1 amp ac0 liftb1 vdd vss predrv_nand2_min $ min size: static select, settles a UI ahead of the window
-xlift2 amp ac1 liftb2 vdd vss predrv_nand2_min $ min size: static select
-xlift3 amp ac2 liftb3 vdd vss predrv_nand2_min $ min size: static select
-xup1 dbar liftb1 up1 vdd vss predrv_nand2_min $ min size: static select
-xup2 dbar liftb2 up2 vdd vss predrv_nand2_min $ min size: static select
-xup3 dbar liftb3 up3 vdd vss predrv_nand2_min $ min size: static select
-xdown1 up1 down1 vdd vss predrv_inv_min $ min size: static select
-xdown2 up2 down2 vdd vss predrv_inv_min $ min size: static select
-xdown3 up3 down3 vdd vss predrv_inv_min $ min size: static select
+xdata d dbar vdd vss predrv_inv_double $ twice min: drives three select NANDs and a gate chain, 7.6 um of gate
+xlift1 amp ac0 liftb1 vdd vss predrv_nand2_min $ min size: drives one min NAND input
+xlift2 amp ac1 liftb2 vdd vss predrv_nand2_min $ min size: drives one NAND input of 1.7 um
+xlift3 amp ac2 liftb3 vdd vss predrv_nand2_double $ twice min: amp changes every bit, and it drives a NAND input of 3.4 um
+xup1 dbar liftb1 up1 vdd vss predrv_nand2_min $ min size: one slice and down1, 2.9 um of gate
+xup2 dbar liftb2 up2 vdd vss predrv_nand2_double $ twice min: the data passes every bit, two slices and down2, 4.6 um of gate
+xup3 dbar liftb3 up3 vdd vss predrv_nand2_quad $ four times min: the data passes every bit, four slices and down3, 9.2 um of gate
+xdown1 up1 down1 vdd vss predrv_inv_min $ min size: one slice, 1.7 um of gate
+xdown2 up2 down2 vdd vss predrv_inv_min $ min size: two slices, 3.4 um of gate
+xdown3 up3 down3 vdd vss predrv_inv_double $ twice min: four slices, 6.7 um of gate
 
 * window edges
 * Both window edges are the slow falling edge of the same stage, so open and close track over the corners.
@@ -208,6 +208,22 @@ xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xmna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
 xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
 .ends predrv_nand2_min
+
+* two-input NAND, twice minimum, input a nearest the output
+.subckt predrv_nand2_double a b y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice min
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice min
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice min, in a stack of two
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice min, in a stack of two
+.ends predrv_nand2_double
+
+* two-input NAND, four times minimum, input a nearest the output
+.subckt predrv_nand2_quad a b y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times min
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times min
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times min, in a stack of two
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four times min, in a stack of two
+.ends predrv_nand2_quad
 
 * two-input NOR, twice minimum, input a nearest the output
 .subckt predrv_nor2_double a b y vdd vss

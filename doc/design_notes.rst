@@ -5,7 +5,7 @@ Each note below describes a circuit or model that did not work at first, its
 cause and its fix. When a block misbehaves after a change, you can check here
 whether the same fault was met before. Every figure comes from a schematic or
 model run named in the note or at the head of its group. Only the notes on the
-drvout layout use an extracted layout.
+drvout layout, and the notes that say so, use an extracted layout.
 
 Transmit path
 -------------
@@ -166,6 +166,25 @@ the sizing tables), so they drift apart
 when the devices and the resistors sit at opposite corners. At ss_cold the
 adjacent windows left a gap of 7 to 14 ps at the segment gates. Neither has
 been mended.
+
+The phase_taps deck at ss gave a falling-edge spread of 6.1 ps at phcode 0
+with the extracted drvout (3.2 ps with the schematic one), against 5 ps. The
+edges came 1131.0, 1132.9, 1134.1 and 1137.1 ps after the start of their bits
+for runs of one to four ones. A copy of that run which saved the waveforms
+showed the pull-down opening edge (opendown) 3.2 ps later over the same runs,
+although every tap of that slice was held off by its code bit. Both slices of
+the deck took wa and wb from the same four clkbuf cells. In the phcode 3 slice
+a set run flag grounds the source of a tap's wa device, whose channel then
+adds to the load on wa, so a longer run slowed the shared wa edge, and the
+phcode 0 slice saw it. In the lane a clkbuf drives the window inputs of one
+predrv only. The deck now gives each slice its own four clkbuf cells. With
+predrv unchanged, opendown then moves by 0.1 ps, and the spread is 1.61, 3.09
+and 1.25 ps at tt, ss and ff (``signoff sim signoff/eisq.toml phase_taps``,
+extracted drvout). What is left comes from the pad, which after a single one
+peaks at 1.721 V before its falling edge, against 1.734 V after longer runs
+(ss). No predrv size was changed for this row. The separate buffers make every
+edge about 50 ps earlier at ss, and the edge shift after four ones falls from
+120.4 to 108.2 ps there.
 
 drvout layout
 -------------
@@ -531,6 +550,24 @@ launch deck about 2.5 GB (it keeps every node of its three transients) and the
 window deck about 2 GB, and signoff started them all at once on 8 cores.
 ``make check`` now runs sign-off with five jobs at a time, which keeps the
 three lanes and two other runs under 20 GB.
+
+The window deck at ss still gave 0.495 UI of least setup once the window
+stages had been made equal for the handover (Driver), and down3 was still the
+last net to change, 413 ps after dbar, while the stream, dbar and every flag
+were settled at least 547 ps before the opening. The select gates are now
+sized for the chains they drive. xup3 is a NAND of four times the minimum and
+xdown3 an inverter of twice, xup2 is a NAND of twice, and xdata, which drives
+the wider NAND inputs, is an inverter of twice. xlift3 is a NAND of twice as
+well, because amp changes every bit and passes through it to down3 when ac2 is
+set. down3 now follows dbar by 165 ps at ss, and the least setup is 1.258,
+1.006 and 1.402 UI at tt, ss and ff, with a least hold of 1.249, 1.305 and
+1.197 UI (``signoff sim signoff/eisq.toml window``, extracted drvout). The
+wider inputs load the stream, which now changes about 5 ps later against the
+window opening at ss, and the amp flag from eqctl, about 13 ps later. The deck
+runs at ampcode 0, so a copy of the ss run was made with every ampcode bit
+set, and there down3 follows amp by about 217 ps and the least setup is 0.818
+UI. The phase_taps and handover figures moved by less than 0.1 ps at tt, ss
+and ff.
 
 Lane model
 ----------

@@ -150,14 +150,18 @@ every corner, and the row stands in ``signoff/pending``. Its causes and the
 earlier floorplans are in ``doc/design_notes.rst``.
 
 The decks that hold drvout simulate its extraction. In the whole CI run on
-commit 3cd2224 the falling-edge spread at phase code 0 was 6.1 ps at ss
-against 5 ps, where the schematic had held, and the row stands in
-``signoff/pending``. The ZQ step missed in the same run (2.86 % at ff),
-because the drawn base and data fingers were in another model bin than the
-schematic's. With the present fingers the extracted stage gives the
-schematic's figures in the zq_impedance deck (2.43, 2.41 and 2.45 % at tt, ss
-and ff, ``signoff sim`` on commit fc30046). The phase_taps and handover decks
-were not run again on this layout.
+commit 3cd2224 two of their rows missed that had held on the schematic: the
+largest ZQ step was 2.86 % at ff and the falling-edge spread at phase code 0
+was 6.1 ps at ss. The ZQ step missed because the drawn base and data fingers
+were in another model bin than the schematic's. With the present fingers the
+extracted stage gives the schematic's figures in the zq_impedance deck (2.43,
+2.41 and 2.45 % at tt, ss and ff, ``signoff sim`` on commit fc30046).
+
+The falling-edge spread came from the phase_taps deck itself. Its two slices
+shared their clock buffers, and the phcode 3 taps loaded wa by an amount that
+followed the run flags. With a set of buffers for each slice the spread is
+1.6, 3.1 and 1.3 ps at tt, ss and ff on the extracted drvout of commit 76b99a1
+(Design notes, Driver).
 
 LVS does not compare resistor bodies or finger counts, so
 ``tests/test_layout.py`` holds the script's resistor sizes, transistor widths
@@ -189,6 +193,14 @@ same count, because one wa edge must turn the PMOS gate down and the NMOS gate
 up. Its first inverter is 1.5 times the minimum, its second drives the output
 stage at a fan-out of 1.6, and its output NMOS is weaker than half its PMOS, so
 that both gate nets reach VDD/2 at nearly the same time at tt.
+
+Each chain takes its data from a select NAND (xup1 to xup3, dbar with the
+segment's lift signal) and, on the pull-down side, the inverter after it
+(xdown1 to xdown3). These gates pass the data every bit, so they are sized for
+the chains they drive: four times the minimum for segment 3 (inverter twice),
+twice for segment 2 and the minimum for segment 1. The inverter that makes dbar
+and the segment 3 lift NAND, which passes amp when ac2 is set, are twice the
+minimum.
 
 The phase taps add drive to the falling edge of the pull-down opening stage
 (node slowdown). Each run flag has two taps, one for each phcode bit, and each
@@ -222,6 +234,8 @@ Helper                Contents
 predrv_inv_min        Inverter, NMOS 0.42 um, PMOS 0.84 um
 predrv_inv_double     Inverter, NMOS 0.84 um, PMOS 1.68 um
 predrv_nand2_min      Two-input NAND, every device 0.42 um
+predrv_nand2_double   Two-input NAND, every device 0.84 um
+predrv_nand2_quad     Two-input NAND, every device 1.68 um
 predrv_nor2_double    Two-input NOR, NMOS 0.84 um, PMOS 1.68 um
 predrv_slow_up        Window stage with a 1.2 um NMOS, pull-up opening edge
 predrv_slow_down      Window stage with a 1.2 um NMOS, pull-down opening edge
@@ -261,7 +275,8 @@ Deck          What it runs                                                      
 zq_impedance  Two drvout, unit 0 pulling up in one and down in the other, the pad held   10 s
               at VDD/2, DC sweep of the ZQ code from 0 to 63.
 phase_taps    Two lane slices (four predrv, drvout, pad, 1 pF MIM and term) on the same  60 to 70 s
-              20 bits, at phcode 0 and phcode 3, with the window phases through clkbuf.
+              20 bits, at phcode 0 and phcode 3, each with the window phases through
+              four clkbuf cells of its own.
               Falling pad edges at 0.75 VDD after runs of one to four ones.
 handover      One lane slice at phcode 0 on 24 bits. Overlap at VDD/2 of the segment 3   30 to 35 s
               gates of adjacent units on runs of ones and zeros and on both pad edges.
@@ -313,6 +328,9 @@ drvout capacitance, wire estimates (passives)  996 fF            1104 fF        
 Pad capacitance at 1.35 V (passives)           200 fF            230 fF            172 fF
 Termination at VDD/2 (passives)                48.0 ohm          56.7 ohm          40.7 ohm
 =============================================  ================  ================  ================
+
+The phase_taps figures in this table were made while the two slices of the
+deck shared their clock buffers.
 
 The handover overlaps on ones and on zeros are the same for every pair of
 units within 2 ps, and so are the edges. The levels run measures the edge

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * ZQ codes nearest 48 ohm at each corner (zq_impedance deck), picked by the corner's supply
-.param pucode = {vdd < 1.75 ? 38 : vdd > 1.85 ? 19 : 27}
-.param pdcode = {vdd < 1.75 ? 45 : vdd > 1.85 ? 16 : 27}
+.param pucode = {vdd < 1.75 ? 37 : vdd > 1.85 ? 18 : 27}
+.param pdcode = {vdd < 1.75 ? 44 : vdd > 1.85 ? 16 : 26}
 vpu0 pu0_src 0 {vdd * (floor(pucode / 1) - 2 * floor(pucode / 2))}
 rpu0 pu0_src pu0 1k
 vpub0 pub0_src 0 {vdd * (1 - (floor(pucode / 1) - 2 * floor(pucode / 2)))}

@@ -177,6 +177,17 @@ single_one_advance (0.292 and 0.316 without the fault), and an edge shift of
 71.6 ps at ss and 42.3 ps at ff. These runs were made after each slice of the
 deck got its own clock buffers.
 
+The fault that sign-off holds against the model is
+``tests/faults/predrv_lift_bit_swap.patch``. It wires the third lift gate of
+predrv to amplitude code bit 1 in place of bit 2, so codes 4 to 7 lift the
+same slices as codes 0 to 3. On a patched copy of commit f67615f, ``signoff
+sim signoff/eisq.toml model --corner ss`` reads 1.13 dB of de-emphasis at
+amplitude code 5, against 9.46 dB without the fault and the 6 dB of
+deemph_range, and the model's reach at 13 dB falls to 47.8 mV. Those runs
+used the extracted drvout. The phase-tap fault stays on the phase_taps deck,
+where the figures above were read again on commit f67615f with the drawn
+stage's present fingers: 0.418 at ss and 0.417 at ff.
+
 Results
 -------
 

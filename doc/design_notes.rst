@@ -481,6 +481,79 @@ window deck about 2 GB, and signoff started them all at once on 8 cores.
 ``make check`` now runs sign-off with five jobs at a time, which keeps the
 three lanes and two other runs under 20 GB.
 
+With the final dqsdly, the launch deck moved the sampling instant at fine code
+127 by 0.349 UI from ff (0.940) to ss (1.289), and by 0.163 UI over supply and
+temperature at tt (1.040 at 1.89 V, 0 C and 1.202 at 1.71 V, 105 C). At fine
+code 77 it reached 0.560 UI at 1.71 V, 105 C, above the band of 0.456 to 0.556
+UI. The launch paths still track at the replica's code (at code 64,
+interpolated from codes 0, 77 and 127, the strobe and DQ edges lie within 1 ps
+of each other at tt, ss and ff). The instant therefore moves with the strobe
+receiver (141, 174 and 217 ps at ff, tt and ss) and with the fine delay's
+distance from code 64. The mean fine step is 5.16, 5.93 and 6.76 ps at ff, tt
+and ss, so the 63 codes above the replica add 100 ps at ss against ff, in the
+same direction as the receiver's 76 ps. The corner figures come from ``signoff
+sim signoff/eisq.toml launch`` at each corner on the schematic. The supply and
+temperature figures are those of the open list, from the same bench's tt rows.
+
+Three changes to the DQ replica were tried. Each was run in a copy of the
+launch deck that differs only in the replica's code pins and in the clock
+phases it takes. The copies ran in ngspice with the netlists, corner headers
+and start-up file of the sign-off runs above (schematic). Raising the
+replica's code by k delays every DQ edge by k fine steps, which moves the
+instant earlier by the same amount at every strobe code, and by more at ss
+than at ff. In attempts 2 and 3 the replica's clock buffers also take the
+phase one position earlier (ck315 on the ck0 input, 0.5 UI). At tt, 43 or 44
+codes (255 or 261 ps) cancel that phase, so the tt instants stay near the band
+centres (-0.416, 0.506 and 1.087 UI).
+
+===============================  ======  ======  ======  =============  ==============
+Sampling instant (UI)            ff      tt      ss      1.89 V, 0 C    1.71 V, 105 C
+===============================  ======  ======  ======  =============  ==============
+code 64 (sign-off), fine 0       -0.371  -0.406  -0.427
+code 64 (sign-off), fine 77      0.417   0.504   0.612   0.475          0.560
+code 64 (sign-off), fine 127     0.940   1.101   1.289   1.040          1.202
+1: code 72, fine 77              0.334   0.408   0.503   0.384          0.458
+1: code 72, fine 127             0.856   1.005   1.180   0.949          1.100
+2: code 108, phase -1, fine 0    -0.336  -0.430  -0.526  -0.384         -0.478
+2: code 108, phase -1, fine 77   0.456   0.480   0.513   0.478          0.495
+2: code 108, phase -1, fine 127  0.981   1.077   1.190   1.043          1.138
+3: code 107, phase -1, fine 0    -0.321  -0.418  -0.513  -0.372         -0.465
+3: code 107, phase -1, fine 77   0.468   0.492   0.526   0.489          0.508
+3: code 107, phase -1, fine 127  0.990   1.089   1.204   1.054          1.151
+===============================  ======  ======  ======  =============  ==============
+
+Attempt 1 (code 72) keeps the phases, so every instant moves 0.08 to 0.11 UI
+earlier. At fine code 127 the instant then moves 0.324 UI from ff to ss (0.856
+to 1.180) and 0.151 UI over supply and temperature, and at ff it leaves the
+bands of launch_sample_high and launch_sample_fixed (0.334 UI at fine code
+77). At 1.89 V, 0 C the instant at fine code 77 is 0.384 UI, below the band of
+launch_sample_fixed_supply_temp.
+
+Attempt 2 meets launch_sample_high (0.981 to 1.190 UI) and, at the two points
+that were run, launch_sample_fixed_supply_temp (0.478 to 0.495 UI). At 1.71 V,
+105 C, however, the instant at fine code 0 falls to -0.478 UI, below the band
+of launch_sample_low_supply_temp (-0.466 UI), and the instant at fine code 127
+is 1.138 UI, just above its band (1.137 UI). Attempt 3, one code lower, meets
+launch_sample_high (0.990 to 1.204 UI) and launch_sample_fixed_supply_temp
+(all four supply and temperature points, 0.482 to 0.508 UI), but reaches 1.151
+UI at fine code 127 at 1.71 V, 105 C, and -0.468 UI at fine code 0 at 1.71 V,
+0 C. At the two points that the table leaves out it gives -0.468, 0.482 and
+1.102 UI at 1.71 V, 0 C and -0.402, 0.507 and 1.114 UI at 1.89 V, 105 C (fine
+codes 0, 77 and 127). In attempts 2 and 3 the movements are within the plan's
+budgets at the three codes (at most 0.214 UI from ff to ss and 0.097 UI over
+supply and temperature), but they leave the fixed bands at 1.71 V.
+
+No attempt is adopted, and neither the window deck nor the lane was run with
+one. A change on the DQ side cannot hold both supply and temperature rows at
+fine codes 0 and 127. It moves the instants at every strobe code by the same
+amount at one supply and temperature, while at 1.71 V, 105 C the instant at
+code 127 lies 1.616 UI (808 ps, the strobe's fine range there) after the one
+at code 0 in both attempts that were run there. The two bands leave at most
+1.603 UI between them. Meeting both rows takes a fine range at least 6.5 ps
+shorter at that point, or a fine step that moves less with supply and
+temperature (5.65 ps at 1.89 V, 0 C against 6.43 ps at 1.71 V, 105 C between
+codes 77 and 127), which is a change to dqsdly itself.
+
 Lane model
 ----------
 

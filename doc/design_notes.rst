@@ -758,3 +758,40 @@ shown this. No fix was made in this part. The replica's match to the drawn
 legs at ff, which the open ZQ step item also points to, and a mean that
 rounds to the nearer code with an alternating tie are the changes to try
 first.
+
+Run time
+--------
+
+The figures in this group come from the lane bench and the whole ``.ci/run``
+on the extracted drvout, as named in each note.
+
+The transistor lane misses the plan's 20 CPU minutes a corner by a wide
+margin, and the bench cannot meet it at this size. The lane bench compares at
+least two PRBS7 periods (254 bits) and must first let the strobe receiver's
+mean settle for 50 ns (100 UI), so it simulates at least about 354 UI. On the
+schematic the lane cost about 5.3 CPU s a UI (1830 to 2190 CPU s for 376 UI),
+and on the extracted drvout about 11 to 12.5 CPU s a UI (4204 and 4702 CPU s
+at ss and tt, commit 24f21d8). Even the schematic would need about 1900 CPU s
+for the shortest run. Three changes to the time were made or tried:
+
+* The step limit was raised from 10 to 20 ps, which cut the CPU time per
+  simulated ns by 16 to 22 % and is kept (Lane integration, ``doc/lane.rst``).
+* Every sized helper of the transmit blocks is written at its own size
+  without parameters, which cut the lane's set-up before the first time step
+  from about 3.5 minutes to seconds, and is kept (Transmit path, Driver).
+* Sine phases in place of the bench's pulse phases cut the CPU time per ns by
+  33 to 36 %, but they moved the DQ pad edges 65 to 118 ps later, so they were
+  not adopted (``doc/lane.rst``).
+
+Merging the slices of a segment into one device in the extracted netlist
+would bring the output stage back to the schematic's device count, but
+sign-off holds the lane's netlist to the drawn slices, each with its own
+leg nets, so the lane keeps them.
+
+The model bench takes about 10 CPU minutes a corner against the plan's 5,
+because its block runs simulate the extracted stage (about 250 to 300 CPU s a
+corner against 103 to 160 s on the schematic), and a training on the model
+takes 212 to 219 CPU s against 3 minutes. The training's time is set by the
+lane model's push, which was made 13 times faster in two steps (Byte logic).
+The search compares 128 bits at every VREF, amplitude and phase code at four
+coarse strobe positions, and shortening it would change what training finds.

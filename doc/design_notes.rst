@@ -792,6 +792,6 @@ The model bench takes about 10 CPU minutes a corner against the plan's 5,
 because its block runs simulate the extracted stage (about 250 to 300 CPU s a
 corner against 103 to 160 s on the schematic), and a training on the model
 takes 212 to 219 CPU s against 3 minutes. The training's time is set by the
-lane model's push, which was made 13 times faster in two steps (Byte logic).
+lane model's push, which two changes took from about 20 ms to 0.7 ms (Byte logic).
 The search compares 128 bits at every VREF, amplitude and phase code at four
 coarse strobe positions, and shortening it would change what training finds.

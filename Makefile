@@ -9,7 +9,7 @@ SIGNOFF_JOBS ?= 5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock channel tables layout extracted netlist layout-plot drvout cap lane model calib logic train reset-sweep r3 driver receiver txpath test signoff check plots clean
+.PHONY: setup lock channel tables layout extracted netlist layout-plot drvout cap lane model calib logic flow flow-plot train reset-sweep r3 driver receiver txpath test signoff check plots clean
 
 setup:
 	python3 -m venv .venv
@@ -62,6 +62,13 @@ calib: extracted
 
 logic:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/logic.py
+
+# Byte logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/flow.py
+
+flow-plot:
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python that has the klayout module} flow/plot.py
 
 train: netlist
 	SIGNOFF_NETLIST=$(NETLIST) $(PYTHON) -m model.characterise --corner $(CORNER) --out build/train/$(CORNER)/model.json

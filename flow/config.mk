@@ -1,0 +1,42 @@
+# Byte logic on sky130hd
+
+export DESIGN_NAME = eisq_byte
+export DESIGN_NICKNAME = eisq_byte
+export PLATFORM = sky130hd
+
+export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/,eisq_byte.sv eisq_prbs.sv eisq_ser.sv eisq_checker.sv zq_loop.sv)
+export SDC_FILE = $(PROJECT_ROOT)/flow/eisq_byte.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Leave adders to ABC, because the kit's ripple map puts ten full adders in series on the error count
+export ADDER_MAP_FILE :=
+
+# Give ABC the serial period, because the SDC holds no plain "-period" line it could parse
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# Timing corners
+SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# Repair the worst 5 % of failing endpoints only and skip the last-gasp pass. The word-clock
+# paths that fail at the slow corner are far beyond what resizing can recover, and a full
+# repair of them took most of the run.
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+export GPL_TIMING_DRIVEN = 0
+
+export NUM_CORES = 2
+
+# Extraction rules for timing the routed block at each corner
+PDK_OPENLANE = $(PDK_ROOT)/sky130A/libs.tech/openlane
+export SLOW_RCX_RULES = $(PDK_OPENLANE)/rules.openrcx.sky130A.max.calibre
+export FAST_RCX_RULES = $(PDK_OPENLANE)/rules.openrcx.sky130A.min.calibre

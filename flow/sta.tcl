@@ -1,0 +1,30 @@
+# Routed block timing at one corner
+
+# Load the routed block and one corner
+read_liberty $::env(FLOW_LIBERTY)
+read_db $::env(FLOW_ODB)
+
+# Extract the corner's parasitics
+extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
+write_spef $::env(FLOW_OUT)/block.spef
+read_spef $::env(FLOW_OUT)/block.spef
+
+# Read the committed constraints
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+
+# Write the paths and the constraints as the timer holds them
+report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 4 \
+  > $::env(FLOW_OUT)/setup.rpt
+report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 4 \
+  > $::env(FLOW_OUT)/hold.rpt
+report_check_types -max_slew -max_capacitance -max_fanout -violators > $::env(FLOW_OUT)/electrical.rpt
+write_sdc -no_timestamp -digits 4 $::env(FLOW_OUT)/timed.sdc
+
+# Print the figures
+puts "setup_slack_ns = [format %.4f [sta::worst_slack_cmd max]]"
+puts "hold_slack_ns = [format %.4f [sta::worst_slack_cmd min]]"
+foreach clock [all_clocks] {
+  puts "period_[get_name $clock]_ns = [format %.4f [get_property $clock period]]"
+}
+puts "unconstrained_endpoints = [llength [sta::unconstrained_endpoints]]"

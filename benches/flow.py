@@ -103,7 +103,8 @@ def time_corner(corner, odb, folder, variables):
     text = log.read_text()
     if result.returncode != 0 or re.search(r"^\[ERROR", text, re.MULTILINE):
         raise FlowError(f"OpenSTA failed at the {corner} corner, see {log}")
-    names = ["setup_slack_ns", "hold_slack_ns"] + [f"period_{clock}_ns" for clock in CLOCKS.values()]
+    names = (["setup_slack_ns", "hold_slack_ns"] + [f"period_{clock}_ns" for clock in CLOCKS.values()]
+             + ["cell_count", "cell_area_um2", "core_area_um2", "utilisation_pct"])
     figures = read_figures(text, names)
     timed = folder / "timed.sdc"
     if not timed.is_file():
@@ -176,6 +177,10 @@ def main():
         if len(periods) != 1:
             raise SystemExit(f"error: {clock} was timed at {sorted(periods)} ns in the two corners")
         print(f"{figure} = {periods.pop():.4f}")
+    print(f"cell_count = {timing['slow']['cell_count']:.0f}")
+    print(f"cell_area_um2 = {timing['slow']['cell_area_um2']:.0f}")
+    print(f"core_area_um2 = {timing['slow']['core_area_um2']:.0f}")
+    print(f"utilisation_pct = {timing['slow']['utilisation_pct']:.1f}")
     print(f"flow_wall_s = {wall:.0f}")
     print(f"flow_cpu_s = {cpu:.0f}")
 

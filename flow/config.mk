@@ -20,14 +20,18 @@ SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
-# Repair the worst 5 % of failing endpoints only and skip the last-gasp pass. The word-clock
-# paths that fail at the slow corner are far beyond what resizing can recover, and a full
-# repair of them took most of the run.
+# Repair once after the clock trees, with a bounded setup effort, and not again after global
+# routing. The word-clock paths that fail at the slow corner are far beyond what resizing can
+# recover, and the stock repair spent over ten minutes on them without gaining a picosecond.
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
+export SETUP_REPAIR_ITERATIONS = 300
 
 # Floorplan and placement
 export CORE_UTILIZATION = 40

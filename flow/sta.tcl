@@ -28,3 +28,22 @@ foreach clock [all_clocks] {
   puts "period_[get_name $clock]_ns = [format %.4f [get_property $clock period]]"
 }
 puts "unconstrained_endpoints = [llength [sta::unconstrained_endpoints]]"
+
+# Count the cells and their area, leaving out fill, decap and tap cells
+set block [ord::get_db_block]
+set micron [$block getDbUnitsPerMicron]
+set cells 0
+set cell_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {![regexp {fill|decap|tapvpwrvgnd} [$master getName]]} {
+    incr cells
+    set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $micron / $micron}]
+  }
+}
+set core [$block getCoreArea]
+set core_area [expr {double([$core dx]) * [$core dy] / $micron / $micron}]
+puts "cell_count = $cells"
+puts "cell_area_um2 = [format %.1f $cell_area]"
+puts "core_area_um2 = [format %.1f $core_area]"
+puts "utilisation_pct = [format %.1f [expr {100.0 * $cell_area / $core_area}]]"

@@ -22,12 +22,12 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators > $::env(FL
 write_sdc -no_timestamp -digits 4 $::env(FLOW_OUT)/timed.sdc
 
 # Print the figures
-puts "setup_slack_ns = [format %.4f [sta::worst_slack_cmd max]]"
-puts "hold_slack_ns = [format %.4f [sta::worst_slack_cmd min]]"
+# The timer keeps slack in seconds: convert it to the ns of the Liberty files
+puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
+puts "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 foreach clock [all_clocks] {
   puts "period_[get_name $clock]_ns = [format %.4f [get_property $clock period]]"
 }
-puts "unconstrained_endpoints = [llength [sta::unconstrained_endpoints]]"
 
 # Count the cells and their area, leaving out fill, decap and tap cells
 set block [ord::get_db_block]

@@ -573,3 +573,29 @@ type and in a Python loop that counted the run of ones. One gather over every
 transition and a run count built from shifted copies of the bits halved it to
 about 0.7 ms, with the same decisions on 32,000 bits, and a training at tt
 then took 240 CPU seconds instead of 377.
+
+The notes below on the flow come from runs of ``flow/run.sh`` and from
+OpenSTA on their placed or routed blocks at the slow corner
+(``sky130_fd_sc_hd__ss_100C_1v60``, 5 % derate).
+
+With the kit's adder map, synthesis turned the error count of each checker
+into about ten full adders in series behind the latency mux, and the placed
+block had 18.0 ns of data delay on it against the 8 ns word clock. Leaving
+adders to ABC (``ADDER_MAP_FILE`` empty) brought that path to 14.0 ns. It
+still fails.
+
+The stock repair after clock tree synthesis, even when limited to the worst
+5 % of the 2841 failing endpoints, ran for more than seven minutes and was
+stopped after 1150 iterations with the worst slack still at -10.0 ns. The
+flow now repairs hold, then setup with a bound of 300 iterations on the worst
+5 % of endpoints, once after the clock trees and not again after global
+routing. That repair took 194 to 344 s, depending on the load of the
+machine, and moved the worst slack from -15.2 to -10.5 ns with placement
+parasitics.
+
+At 40 % core utilisation (47 % after repair) the detailed router found 15,792
+violations after its first iteration, and on 2 threads each iteration took
+about 11 minutes, so the first sign-off run of the flow bench did not reach
+``6_final`` within the session. Global routing showed no overflow, with met1
+and met2 at 47 % and 46 % of their tracks. A lower utilisation is the next
+thing to try. It has not been run yet.

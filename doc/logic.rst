@@ -507,3 +507,156 @@ plan. The model's push sets it (about 0.7 ms for 16 bits, eight pushes for
 each word compared). The search is not shortened: every VREF code at every
 amplitude and phase code at all four coarse positions, 128 bits compared at
 each point.
+
+Implementation
+--------------
+
+The byte logic is placed and routed with the stock OpenROAD-flow-scripts flow
+on sky130hd. ``flow/run.sh`` synthesises the RTL with Yosys, places a clock
+buffer (``word_clock_buffer``) between the divider register and the word-clock
+loads, and runs the stock steps from floorplan to ``6_final``. The settings
+are in ``flow/config.mk`` and the constraints in ``flow/eisq_byte.sdc``. The
+flow works in ``build/flow``, and nothing it writes is committed.
+
+The buffer is there because the word clock is a generated clock, and a
+generated clock on the divider register's own output stops the clock tree
+builder. ``flow/word_clock_buffer.tcl`` moves only the register clock pins
+behind it. The divider's feedback and the enables of the 16:8 stages stay on
+the register output.
+
+``make flow`` (or ``signoff sim signoff/eisq.toml flow``) runs the script and
+then times the routed block in OpenSTA with ``flow/sta.tcl``, one corner at a
+time. Each corner is extracted afresh with OpenRCX, and the committed SDC is
+read with propagated clocks. The bench prints the slacks, the detailed-route
+violation count, the derate that the timer holds, the clock periods, and the
+cell count and area. It fails if a step of the flow fails or a report is
+missing or cannot be read. ``make flow-plot`` draws ``doc/flow_routed.png``
+from ``6_final.gds`` with KLayout. The picture does not exist yet, because no
+run has reached ``6_final``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Corner
+     - Liberty
+     - Extraction rules
+   * - slow
+     - ``sky130_fd_sc_hd__ss_100C_1v60``
+     - ``rules.openrcx.sky130A.max.calibre``
+   * - fast
+     - ``sky130_fd_sc_hd__ff_n40C_1v95``
+     - ``rules.openrcx.sky130A.min.calibre``
+
+The flow repairs both corners in one session (``CORNERS = slow fast``) with a
+hold margin of 0.1 ns. It repairs once after clock tree synthesis, hold first
+and then setup on the worst 5 % of failing endpoints for at most 300
+iterations, and not again after global routing, because the failing
+word-clock paths are beyond what resizing can recover. Synthesis maps adders
+through ABC rather than the kit's ripple-carry map.
+
+Constraints
+~~~~~~~~~~~
+
+``clk_ser`` has a period of 4.0 ns at its port. The word clock (``clk_word``)
+is ``clk_ser`` divided by two, created on ``word_clock_buffer/X``, and its
+8.0 ns period is timed with the latency of the divider. Every cell and net
+delay is derated by 5 % early and late. The clock uncertainty is 0.1 ns for
+setup and 0.05 ns for hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 34
+
+   * - Ports
+     - Clock
+     - Max (ns)
+     - Min (ns)
+     - Basis
+   * - ``tx_bits``
+     - ``clk_ser``
+     - 1.5
+     - 0.0
+     - wordreg takes the bits on the next ckw0 edge, which reaches
+       ``clk_ser`` up to 1.0 ns later. The budget adds 0.3 ns of wire and
+       0.2 ns of wordreg setup
+   * - ``rx_word``, ``reg_addr``, ``reg_wdata``, ``reg_we``, ``zq_cmp``
+     - ``clk_word``
+     - 4.0
+     - 0.5
+     - half the word period outside the logic
+   * - codes, ``zq_clk``, ``zq_swap``, ``zq_step``, ``reg_rdata``,
+       ``done``, ``fail``
+     - ``clk_word``
+     - 4.0
+     - 0.0
+     - half the word period outside the logic
+   * - ``rst_n``
+     - ``clk_ser``
+     - 4.0
+     - none
+     - asynchronous, released through a two-flop synchroniser in each
+       domain, so it keeps a 4.0 ns bound and no hold check
+
+Note that ``rx_word`` and the register bus are taken on the word clock,
+which is not a port. Whatever drives them must be launched from a clock that
+follows the word clock, as the cocotb harness does.
+
+Results
+~~~~~~~
+
+The flow has not yet run to ``6_final``. In the first sign-off run of the
+bench (``signoff sim signoff/eisq.toml flow`` on commit ``e14485f``, 2
+threads), synthesis to global routing took 16 minutes of wall time, and
+detailed routing still had 14,000 violations in its second iteration after
+another 25 minutes, when the run was stopped at the end of the session. The
+figures below come from that run up to global routing. The slacks are the
+flow's own, with placement parasitics and both corners in one session, and no
+routed or extracted layout exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Cells after synthesis
+     - 22,627 (215,762 um2)
+   * - Cell area and utilisation after global routing
+     - 252,850 um2, 47 % of a 536,834 um2 core
+   * - Worst hold slack after repair (157 hold buffers)
+     - 0.102 ns
+   * - Worst setup slack after repair
+     - -10.50 ns (2841 failing endpoints)
+   * - Detailed-route violations after the first iteration
+     - 15,792
+   * - Wall time, synthesis to global routing
+     - 16 minutes
+
+The slow-corner setup slack will be missed whatever the routing gives,
+because the word-clock logic holds paths of 14 to 19 ns at the slow corner
+against its 8 ns period. These come from OpenSTA on the placed block with
+ideal clocks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Path
+     - Endpoints
+     - Data delay (ns)
+   * - ``position_len`` through the minimum over eight DQs (a chain of
+       compares in ``least``) to the window, VREF and strobe registers
+     - about 380
+     - 18.6
+   * - ``reg_addr`` (arriving at 4.0 ns) through the read mux and the
+       OFFSET arithmetic to ``reg_rdata``
+     - 16
+     - 10.2 after the input delay
+   * - checker ``latency`` through the latency mux, the 16-bit error
+       count and the saturating add to ``errors``
+     - 128
+     - 14.0
+
+A fix needs the RTL to be pipelined or these paths to be proved multicycle;
+neither has been done, and the SDC times all three in one word clock.

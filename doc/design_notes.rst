@@ -575,7 +575,7 @@ about 0.7 ms, with the same decisions on 32,000 bits, and a training at tt
 then took 240 CPU seconds instead of 377.
 
 The notes below on the flow come from runs of ``flow/run.sh`` and from
-OpenSTA on their placed or routed blocks at the slow corner
+OpenSTA on their placed blocks at the slow corner
 (``sky130_fd_sc_hd__ss_100C_1v60``, 5 % derate).
 
 With the kit's adder map, synthesis turned the error count of each checker

@@ -607,12 +607,13 @@ Results
 
 The flow has not yet run to ``6_final``. In the first sign-off run of the
 bench (``signoff sim signoff/eisq.toml flow`` on commit ``e14485f``, 2
-threads), synthesis to global routing took 16 minutes of wall time, and
-detailed routing still had 14,000 violations in its second iteration after
-another 25 minutes, when the run was stopped at the end of the session. The
-figures below come from that run up to global routing. The slacks are the
-flow's own, with placement parasitics and both corners in one session, and no
-routed or extracted layout exists yet.
+threads), synthesis to global routing took 16 minutes of wall time. Detailed
+routing then left 15,792 violations after its first iteration and 7,855 after
+its second, and the bench reached its time-out of 50 minutes during the third
+iteration, 34 minutes into detailed routing. The figures below come from that
+run up to global routing. The slacks are the flow's own, with placement
+parasitics and both corners in one session, and no routed or extracted layout
+exists yet.
 
 .. list-table::
    :header-rows: 1

@@ -595,7 +595,7 @@ parasitics.
 
 At 40 % core utilisation (47 % after repair) the detailed router left 15,792
 violations after its first iteration and 7,855 after its second. On 2
-threads each iteration took about 14 minutes, so the first sign-off run of the
+threads each iteration took 11 to 12 minutes, so the first sign-off run of the
 flow bench reached its 50-minute time-out before ``6_final``. Global routing showed no overflow, with met1
 and met2 at 47 % and 46 % of their tracks. A lower utilisation is the next
 thing to try. It has not been run yet.

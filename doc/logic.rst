@@ -629,8 +629,8 @@ exists yet.
      - 0.102 ns
    * - Worst setup slack after repair
      - -10.50 ns (2841 failing endpoints)
-   * - Detailed-route violations after the first iteration
-     - 15,792
+   * - Detailed-route violations after the first and second iterations
+     - 15,792 and 7,855
    * - Wall time, synthesis to global routing
      - 16 minutes
 

@@ -60,8 +60,8 @@ receiver pad.
 | Trained codes, tt | | ZQ 26/26, strobe 0/77, amplitude 2, phase 1, VREF 39 | RTL on the model |
 | Trained codes, ss | | ZQ 35/42, strobe 0/67, amplitude 2, phase 1, VREF 36 | RTL on the model |
 | Trained codes, ff | | ZQ 18/16, strobe 0/88, amplitude 2, phase 0, VREF 43 | RTL on the model |
-| drvout output capacitance, tt / ss / ff | at most 1.0 pF | 2.33 / 2.43 / 2.23 pF (missed, in `signoff/pending`) | extracted drvout, `signoff run signoff/drvout.toml` |
-| drvout DRC and LVS | clean | clean, 50652 um2 | `signoff run signoff/drvout.toml` |
+| drvout output capacitance, tt / ss / ff | at most 1.0 pF | 2.30 / 2.40 / 2.20 pF (missed, in `signoff/pending`) | extracted drvout, `make cap` on commit fc30046 |
+| drvout DRC and LVS | clean | clean, 56067 um2 | `signoff run signoff/drvout.toml --only drc,lvs` on commit fc30046 |
 
 ![drvout layout](doc/drvout_layout.png)
 
@@ -92,9 +92,22 @@ block documents: `doc/driver.rst` (ZQ step and span, phase taps, handover),
 `doc/receiver.rst` (dqsdly, VREF settling, strobe receiver start-up and R3,
 slicer), `doc/txpath.rst` (launch path, unit window, reset sweep),
 `doc/calibration.rst`, `doc/model.rst` and `doc/logic.rst`. The misses among
-them (handover overlap, dqsdly rise and fall, window setup at ss, the launch
-path at fine code 127, and on the extracted drvout the ZQ step at ff and the
-falling-edge spread at ss) stand in `signoff/pending` with their figures.
+them (handover overlap, dqsdly rise and fall, and the launch path at fine
+code 127 and over supply and temperature) stand in `signoff/pending` with
+their figures, and each carries three recorded attempts as `out_of_reach` in
+`signoff/eisq.toml`. The byte logic has been taken through the kit's stock
+OpenROAD flow up to detailed routing (`make flow`, `doc/logic.rst`). It misses
+the 8 ns word clock at the slow corner by 10.5 ns, and its route does not
+finish within the time CI allows, so the eight flow rows stand in
+`signoff/pending` and the flow bench is not yet part of sign-off.
+
+`doc/datasheet.rst` is the lane's datasheet, written as a user guide: ports,
+codes and registers, results at tt, ss and ff with their sources, and the
+choices set beside the published 65 nm design they come from.
+`doc/sweeps.rst` records the longer sweeps on the model and over mismatch
+(statistical eye and bathtub, PRBS15 over 16.7 million bits a corner, the
+VREF and strobe margin map, the reach curve and the calib rows over 30
+mismatch samples).
 
 ![Eye at the receiver pad, trained lane at tt](doc/eye_tt.png)
 
@@ -172,6 +185,8 @@ make calib CORNER=tt   # ZQ logic on the zqcal transistors and the driver impeda
 make logic             # the logic bench around the model and the reset test
 make train CORNER=tt   # training alone, writing build/train/tt/codes.json
 make plots             # layout picture, channel loss, training trace and margin scans from build/lane
+make sweeps            # statistical eye, PRBS15, margin map and reach on the model, calib over 30 samples
+make flow              # the byte logic through the stock OpenROAD flow, timed at slow and fast
 make check             # the tests, then signoff run on signoff/drvout.toml and signoff/eisq.toml whole
 ```
 
@@ -191,4 +206,5 @@ and runs `make check` on a clean clone.
 | `model/` | Channel, lane model and its block runs (`characterise.py`), measurements, PRBS, the kit header and the sizing tables |
 | `signoff/` | Sign-off configuration, the locked limits and the open list |
 | `tests/` | pytest tests, the logic bench's cocotb modules (`tests/logic/`), the planted faults (`tests/faults/`) and inputs written here (`tests/cases/`, including the model parameter files that `python3 -m model.characterise` wrote) |
-| `doc/` | Block documents, design notes, design review, the logic's user guide and plots |
+| `doc/` | The datasheet, block documents, sweep results, design notes, design review, the logic's user guide and plots |
+| `flow/` | The byte logic's OpenROAD configuration, SDC and run script |

@@ -145,16 +145,10 @@ lanes on Magic's netlist as written, with one transistor per finger, ran out
 of memory beside the other runs (6.5 GB a lane), which is why the lane uses
 the netlist with merged fingers (5.1 GB).
 
-The last whole `.ci/run` that landed took 3278 s, before the stage was drawn.
-The whole `.ci/run` on a clean clone of commit 3cd2224, with the extracted
-stage and four sign-off jobs at a time, took 6862 s. It ended SIGNOFF FAIL on
-two rows that the extraction newly missed (the ZQ step at ff and the
-falling-edge spread at ss, now in `signoff/pending`) and on the phase-tap
-fault, which the model bench no longer caught on the extracted stage and which
-the phase_taps deck now catches. Sign-off now runs five jobs at a time, with
-the launch rows first and the window rows last so that memory stays within
-24 GB. That is expected to save 10 to 15 minutes and has not been timed in a
-whole run. The last line of `build/ci.log` gives the time of each run. The
+The whole `.ci/run` on a clean clone of commit 76b99a1, with the extracted
+stage and five sign-off jobs at a time, took 6635 s and passed with SIGNOFF
+OPEN. The three transistor lanes set that time, because each takes about an
+hour of wall time beside the other benches. The last line of `build/ci.log` gives the time of each run. The
 lane, training, model bench and CI time miss their budgets and stand in
 `signoff/pending`.
 

@@ -222,7 +222,7 @@ in every bench that holds drvout.
      - A higher code gives a stronger leg. The unit conductance follows
        41 + code, on each side.
      - 48 ohm at codes 26/26 (tt), 36/43 (ss) and 19/16 (ff) as calibrated.
-       Span 2.53 times, largest step 2.41, 2.40 and 2.86 % (zq_impedance).
+       Span 2.53 times, largest step 2.43, 2.41 and 2.45 % (zq_impedance).
    * - Amplitude
      - 3
      - In a repeated zero, moves that many of the eight slices to the pull-up.
@@ -427,39 +427,40 @@ with its reason.
        schematic block runs)
    * - Flow slack, routing, derate and clock periods
      - no negative slack or violation
-     - not built
+     - setup slack -10.5 ns at the slow corner after placement, route not
+       finished
      -
      -
-     - open
-     - none
+     - missed, open
+     - stock OpenROAD flow, ``make flow`` on commit e14485f
    * - drvout output capacitance
      - at most 1.0 pF
-     - 2.33 pF
-     - 2.43 pF
-     - 2.23 pF
+     - 2.30 pF
+     - 2.40 pF
+     - 2.20 pF
      - missed
-     - extracted drvout (drvout sign-off)
+     - extracted drvout, ``make cap`` on commit fc30046
    * - ZQ code step (plan)
      - at most 2.5 %
+     - 2.43 %
      - 2.41 %
-     - 2.40 %
-     - 2.86 %
-     - missed at ff
-     - zq_impedance, extracted drvout
+     - 2.45 %
+     - met
+     - zq_impedance, extracted drvout of commit fc30046
    * - Falling-edge spread at phase code 0 (plan)
      - at most 5 ps
-     - 4.24 ps
-     - 6.11 ps
-     - 3.31 ps
-     - missed at ss
-     - phase_taps, extracted drvout
+     - 1.76 ps
+     - 3.11 ps
+     - 1.38 ps
+     - met
+     - phase_taps, extracted drvout of commit f67615f
    * - Unit handover overlap (plan)
      - 10 to 30 ps
-     - 3.9 to 20.1 ps
-     - 11.9 to 44.8 ps
-     - 8.0 to 18.1 ps
+     - 5.0 to 18.9 ps
+     - 13.4 to 43.1 ps
+     - 7.9 to 18.1 ps
      - missed
-     - handover, extracted drvout
+     - handover, extracted drvout of commit f67615f
    * - dqsdly rise and fall ranges apart (plan)
      - at most 10 ps
      - 5.4 ps
@@ -469,11 +470,11 @@ with its reason.
      - dqsdly, schematic
    * - Unit window setup (plan)
      - at least 0.5 UI
-     - 0.913 UI
-     - 0.495 UI
-     - 1.174 UI
-     - missed at ss
-     - window, extracted drvout
+     - 1.258 UI
+     - 1.006 UI
+     - 1.402 UI
+     - met
+     - window, extracted drvout, predrv of commit 2c3e7d9
    * - Sampling instant at strobe fine code 127 (plan)
      - 0.962 to 1.212 UI
      - 1.101 UI
@@ -493,8 +494,9 @@ with its reason.
 The output capacitance of the drawn stage misses its limit by more than a
 factor of two at every corner. The lane still meets its eye and error rows
 with that load, and the causes are recorded in ``design_notes.rst``. The
-flow rows stand open because the flow script is not built. The specification's
-own rows are otherwise met. The lane, the model bench and training also miss
+flow rows stand open, because the byte logic misses the 8 ns word clock at
+the slow corner and its route does not yet finish in the time CI allows. The
+specification's own rows are otherwise met. The lane, the model bench and training also miss
 their CPU budgets, and the whole CI run took 114 minutes against an aim of 30
 (``signoff/pending``).
 
@@ -519,8 +521,8 @@ one.
        Nyquist frequency (section 6.3). The comparison of equalisers in
        section 5.1 was simulated at 10 Gb/s over 9.5 dB at 5 GHz.
      - 2.0 Gb/s over 9.0 dB at 1 GHz. The quarter-rate clock is 500 MHz,
-       against 4 GHz there. At this rate the unit window's setup at ss is
-       already at its 0.5 UI budget (0.495 UI).
+       against 4 GHz there. At this rate the unit window leaves 1.0 UI of
+       setup at ss against its 0.5 UI budget.
    * - Supply and signalling
      - Terminated to ground (section 5.1). The prototype ran on a 0.9 V
        core and a 0.3 V output supply with 0.15 V of single-ended swing

@@ -109,6 +109,10 @@ xpad dq_tx vdd_tx 0 pad
 xterm dq_tx vdd_term term
 
 .options reltol=1e-3
+
+* keep only what the post script reads, so that the run holds little memory
+.save v(xpre0.openup) v(xpre0.opendown) v(q0) v(xpre0.dbar) v(xpre0.down3) v(amp0) v(run0_1) v(run0_2) v(run0_3) v(run0_4) v(xpre1.openup) v(xpre1.opendown) v(q1) v(xpre1.dbar) v(xpre1.down3) v(amp1) v(run1_1) v(run1_2) v(run1_3) v(run1_4) v(xpre2.openup) v(xpre2.opendown) v(q2) v(xpre2.dbar) v(xpre2.down3) v(amp2) v(run2_1) v(run2_2) v(run2_3) v(run2_4) v(xpre3.openup) v(xpre3.opendown) v(q3) v(xpre3.dbar) v(xpre3.down3) v(amp3) v(run3_1) v(run3_2) v(run3_3) v(run3_4) v(ckw0) v(dq_tx)
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -781,9 +781,16 @@ count adds half a step in the strong direction. ff samples 3 and 15 trip at
 19 / 20 and 22 / 19 and end at codes 20 and 21, against 19 without mismatch.
 The eight samples of the sign-off rows at tt all pass, which is why CI has not
 shown this. No fix was made in this part. The replica's match to the drawn
-legs at ff, which the open ZQ step item also points to, and a mean that
-rounds to the nearer code with an alternating tie are the changes to try
-first.
+legs at ff and a mean that rounds to the nearer code with an alternating tie
+are the changes to try first.
+
+Once the base and data fingers of the drawn stage were moved into the small
+legs' model bin (drvout layout), the nominal ff run read -1.11 % on the
+pull-up, and the same sweep on commit 84d31ee missed in 4 pull-up and 3
+pull-down samples of 90, worst at -4.78 % (tt sample 15) and -4.52 % (ff
+sample 15). The two causes above still stand apart from the ff offset. The
+replica's code switches have fingers under 2 um, while the stage's weight 8
+to 32 switches are 3.4 to 4.0 um wide, in the other bin.
 
 Run time
 --------

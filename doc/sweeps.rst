@@ -160,12 +160,15 @@ draw in each sample.
 
 Every sample met the specification's 43.2 to 52.8 ohm on both sides, and
 the ZQ loop finished without fail in all 90 samples. The plan's accuracy of
-3.5 % was missed on the pull-up in 13 samples (3 at tt, 10 at ff), worst at
--5.87 % (ff sample 15), and on the pull-down in 2, worst at -3.99 %. The
-design notes give the causes. At ff the nominal run already reads -2.81 % on
-the extracted drvout, so a third of the ff samples fall outside. ``make
-calib-mc`` therefore exits non-zero. The sign-off rows over eight samples at
-tt pass, because the tt samples that miss are numbers 13 to 15. The data
+3.5 % was missed on the pull-up in 4 samples, worst at -4.78 % (tt sample
+15), and on the pull-down in 3, worst at -4.52 % (ff sample 15). Sample 15
+misses at tt and ff on both sides and sample 11 on the pull-up at tt and ss.
+The design notes give the causes, so ``make calib-mc`` exits non-zero. The
+sign-off rows over eight samples pass, because samples 1 to 8 all hold. The
+table is from the drawn stage of commit fc30046 (run on commit 84d31ee).
+Before its base and data fingers were moved into the small legs' model bin,
+the same sweep (commit 790d1da) missed on the pull-up in 13 samples, 10 of
+them at ff, worst at -5.87 %. The data
 slicer's offset sigma was 7.44 to 7.59 mV, inside the plan's 10 mV. The 93
 runs took 46 minutes with ``SWEEP_JOBS=2`` on a shared machine, about
 45 s of wall time a run.

@@ -37,10 +37,10 @@ layout-plot: layout
 	$(PYTHON) layout/plot.py
 
 # drvout alone: DRC, LVS, extraction and its output capacitance
-drvout: layout
+drvout: extracted
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/drvout.toml
 
-cap: layout
+cap: extracted
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/drvout.toml cap --corner $(CORNER)
 
 # The blocks as the lane simulates them: every schematic but drvout's, and drvout's extraction

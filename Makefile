@@ -3,7 +3,8 @@ SHELL := /bin/bash
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CORNER ?= tt
 # A lane run on the extracted stage holds about 5.1 GB, the window deck 2.8 GB and the launch
-# deck 2.5 GB, so five runs at once keep a whole sign-off inside 21 GB
+# deck 2.7 GB. Five runs at once keep a whole sign-off inside 21 GB as long as the window runs
+# start after the lanes, which the order of the rows in signoff/eisq.toml sees to.
 SIGNOFF_JOBS ?= 5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1

@@ -177,8 +177,10 @@ single_one_advance (0.292 and 0.316 without the fault), and an edge shift of
 71.6 ps at ss and 42.3 ps at ff. These runs were made after each slice of the
 deck got its own clock buffers.
 
-The fault that sign-off holds against the model is
-``tests/faults/predrv_lift_bit_swap.patch``. It wires the third lift gate of
+``tests/faults/predrv_lift_bit_swap.patch`` is a fault that moves a row of
+the model. It is not yet a sign-off fault, because the model bench that it
+reruns at ss adds about 10 minutes to a whole CI run that is already near its
+limit, and it stands in ``signoff/pending``. It wires the third lift gate of
 predrv to amplitude code bit 1 in place of bit 2, so codes 4 to 7 lift the
 same slices as codes 0 to 3. On a patched copy of commit f67615f, ``signoff
 sim signoff/eisq.toml model --corner ss`` reads 1.13 dB of de-emphasis at

@@ -306,7 +306,7 @@ Results
 -------
 
 Every figure below comes from the whole ``.ci/run`` on a clean clone of
-commit 3cd2224 (``signoff run`` on ``signoff/eisq.toml`` and
+commit 309ba2c (``signoff run`` on ``signoff/eisq.toml`` and
 ``signoff/drvout.toml``). The source column says what was simulated. In that
 run drvout is its extraction wherever a bench holds it, although sign-off's own
 table calls every simulated row "on the schematic". The transistor lane
@@ -341,23 +341,23 @@ with its reason.
      - transistor lane, extracted drvout
    * - Eye height at the receiver pad
      - at least 120 mV at ss
-     - 305.8 mV
-     - 297.9 mV
-     - 264.7 mV
+     - 307.8 mV
+     - 300.4 mV
+     - 266.0 mV
      - met
      - transistor lane, extracted drvout
    * - Eye width at the receiver pad
      - at least 0.5 UI at ss (0.6 stretch)
-     - 0.773 UI
-     - 0.789 UI
-     - 0.715 UI
+     - 0.783 UI
+     - 0.794 UI
+     - 0.712 UI
      - met, stretch met
      - transistor lane, extracted drvout
    * - Driver impedance after ZQ, pull-up
      - 43.2 to 52.8 ohm
-     - 48.16 ohm
-     - 48.29 ohm
-     - 46.65 ohm
+     - 48.50 ohm
+     - 48.64 ohm
+     - 47.47 ohm
      - met
      - calib bench, ZQ loop RTL on zqcal (schematic) and extracted drvout
    * - Driver impedance after ZQ, pull-down
@@ -369,44 +369,44 @@ with its reason.
      - calib bench, as above
    * - Driver impedance after ZQ, 8 mismatch samples at tt
      - 43.2 to 52.8 ohm
-     - PU 46.57 to 48.99, PD 46.78 to 49.15 ohm
+     - PU 47.04 to 49.19, PD 46.61 to 49.07 ohm
      -
      -
      - met
      - calib bench, as above
    * - Amplitude de-emphasis range
      - at least 6 dB at ss
-     - 9.40 dB
-     - 9.46 dB (code 5)
-     - 9.40 dB
+     - 9.44 dB
+     - 9.50 dB (code 5)
+     - 9.43 dB
      - met
      - model bench edge run, extracted drvout
    * - Phase-tap falling-edge shift range
      - at least 60 ps at ss
-     - 69.0 ps
+     - 68.7 ps
      - 93.1 ps (code 3, four ones)
-     - 49.3 ps
+     - 49.1 ps
      - met
      - model bench edge run, extracted drvout
    * - Energy, DQ transmit and receive with termination, strobe over 8 bits
      - at most 40 pJ/bit at tt
-     - 17.56 pJ/bit
-     - 15.76 pJ/bit
-     - 19.62 pJ/bit
+     - 17.61 pJ/bit
+     - 15.82 pJ/bit
+     - 19.66 pJ/bit
      - met
      - transistor lane, extracted drvout
    * - Model eye height against the lane
      - within 20 %
-     - 2.28 %
-     - 1.04 %
-     - 6.63 %
+     - 2.12 %
+     - 1.16 %
+     - 6.39 %
      - met
      - model and transistor lane, both on extracted drvout
    * - Eye height at 1e-12 through 13 dB (stretch)
      - at least 50 mV
-     - 122.2 mV
-     - 123.9 mV
-     - 116.9 mV
+     - 122.8 mV
+     - 124.9 mV
+     - 117.4 mV
      - met
      - model estimate with 0.24, 0.29 and 0.22 mV rms of slicer noise and 2 ps
        rms of assumed jitter (see Reach)
@@ -497,7 +497,7 @@ with that load, and the causes are recorded in ``design_notes.rst``. The
 flow rows stand open, because the byte logic misses the 8 ns word clock at
 the slow corner and its route does not yet finish in the time CI allows. The
 specification's own rows are otherwise met. The lane, the model bench and training also miss
-their CPU budgets, and the whole CI run took 114 minutes against an aim of 30
+their CPU budgets, and the whole CI run on commit 309ba2c took 123 minutes against an aim of 30
 (``signoff/pending``).
 
 Against its published origin

@@ -38,28 +38,25 @@ Python lane model, whose parameters are block runs at the same corner on the
 same netlists. `signoff/pending` lists every row that is not met or not built.
 
 The transistor lane runs the codes that the byte logic found on the model at
-the same corner. The tt and ss figures come from `signoff sim
-signoff/eisq.toml lane --corner C` on commit 24f21d8 (the sign-off `lane`
-bench, `benches/lane.py --train`), run outside CI, and the ff figures from
-the same bench in the whole `.ci/run` on a clean clone of commit 3cd2224 (tt
-and ss gave the same figures there). Each run sent 376 PRBS7 bits and compared
-the bits received from 56 ns on. The eye is measured over 216 bits at the
-receiver pad.
+the same corner. The figures come from the sign-off `lane` bench
+(`benches/lane.py --train`) in the whole `.ci/run` on a clean clone of
+commit 309ba2c. Each run sent 376 PRBS7 bits and compared the bits received
+from 56 ns on. The eye is measured over 216 bits at the receiver pad.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits compared | 0 in 268 bits | extracted drvout |
 | PRBS7 errors, ss | 0, at least 254 bits | 0 in 266 bits | extracted drvout |
 | PRBS7 errors, ff | 0, at least 254 bits | 0 in 268 bits | extracted drvout |
-| Eye height at the receiver pad, ss | at least 120 mV | 298 mV | extracted drvout |
+| Eye height at the receiver pad, ss | at least 120 mV | 300 mV | extracted drvout |
 | Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.79 UI | extracted drvout |
-| Eye at the receiver pad, tt / ff | | 306 mV, 0.77 UI / 265 mV, 0.72 UI | extracted drvout |
-| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 17.6 pJ/bit (DQ transmit with its launch delay 8.2, termination 6.9, DQ receive 0.39, strobe share 2.1) | extracted drvout |
-| Energy, ss / ff | at most 40 pJ/bit | 15.8 / 19.6 pJ/bit | extracted drvout |
-| Model eye height against the lane, tt / ss / ff | within 20 % | 2.3 % (313 against 306 mV) / 1.0 % (301 against 298 mV) / 6.6 % (282 against 265 mV) | model against the lane, both on the extracted drvout |
-| Trained codes, tt | | ZQ 26/26, strobe 0/77, amplitude 2, phase 1, VREF 39 | RTL on the model |
-| Trained codes, ss | | ZQ 35/42, strobe 0/67, amplitude 2, phase 1, VREF 36 | RTL on the model |
-| Trained codes, ff | | ZQ 18/16, strobe 0/88, amplitude 2, phase 0, VREF 43 | RTL on the model |
+| Eye at the receiver pad, tt / ff | | 308 mV, 0.78 UI / 266 mV, 0.71 UI | extracted drvout |
+| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 17.6 pJ/bit | extracted drvout |
+| Energy, ss / ff | at most 40 pJ/bit | 15.8 / 19.7 pJ/bit | extracted drvout |
+| Model eye height against the lane, tt / ss / ff | within 20 % | 2.1 % / 1.2 % / 6.4 % | model against the lane, both on the extracted drvout |
+| Trained codes, tt | | ZQ 27/26, strobe 0/79, amplitude 2, phase 1, VREF 40 | RTL on the model |
+| Trained codes, ss | | ZQ 36/43, strobe 1/34, amplitude 2, phase 1, VREF 36 | RTL on the model |
+| Trained codes, ff | | ZQ 19/16, strobe 0/87, amplitude 2, phase 0, VREF 43 | RTL on the model |
 | drvout output capacitance, tt / ss / ff | at most 1.0 pF | 2.30 / 2.40 / 2.20 pF (missed, in `signoff/pending`) | extracted drvout, `make cap` on commit fc30046 |
 | drvout DRC and LVS | clean | clean, 56067 um2 | `signoff run signoff/drvout.toml --only drc,lvs` on commit fc30046 |
 
@@ -72,14 +69,14 @@ the model's Gaussian noise and jitter.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Driver impedance after ZQ, PU / PD, tt | 43.2 to 52.8 ohm | 48.71 / 48.72 ohm (codes 26 / 26) | `signoff sim signoff/eisq.toml calib --corner tt` | schematic, ZQ logic in Icarus on the zqcal transistors |
-| Driver impedance after ZQ, PU / PD, ss | 43.2 to 52.8 ohm | 48.95 / 49.42 ohm (codes 36 / 43) | calib bench, `--corner ss` | schematic |
-| Driver impedance after ZQ, PU / PD, ff | 43.2 to 52.8 ohm | 47.75 / 47.95 ohm (codes 19 / 16) | calib bench, `--corner ff` | schematic |
-| Driver impedance after ZQ over 8 mismatch samples at each corner | 43.2 to 52.8 ohm | PU 47.01 to 49.59, PD 47.40 to 49.38 ohm | calib bench, `--samples 8` | schematic |
-| Data slicer offset sigma, 8 samples (stretch) | printed only | 8.05 mV at tt | calib bench | schematic |
-| Amplitude de-emphasis range, ss | at least 6 dB | 9.46 dB (code 5) | `signoff sim signoff/eisq.toml model --corner ss` | edge runs on the extracted drvout |
-| Phase-tap falling-edge shift range, ss | at least 60 ps | 93.1 ps (code 3, after four ones) | model bench, `--corner ss` | edge runs on the extracted drvout |
-| Eye height at 1e-12 through a 13 dB channel (217 mm), ss (stretch) | at least 50 mV | 124 mV, with 0.29 mV rms slicer noise and 2 ps rms assumed jitter | model bench, `--corner ss` | model (estimate) on block runs of the extracted drvout |
+| Driver impedance after ZQ, PU / PD, tt | 43.2 to 52.8 ohm | 48.50 / 48.22 ohm (codes 26 / 26) | calib bench in the whole `.ci/run` on commit 309ba2c | zqcal, slicer and pad schematics, extracted drvout, ZQ logic in Icarus |
+| Driver impedance after ZQ, PU / PD, ss | 43.2 to 52.8 ohm | 48.64 / 48.56 ohm (codes 36 / 43) | calib bench, same run | as above |
+| Driver impedance after ZQ, PU / PD, ff | 43.2 to 52.8 ohm | 47.47 / 47.62 ohm (codes 19 / 16) | calib bench, same run | as above |
+| Driver impedance after ZQ over 8 mismatch samples at tt | 43.2 to 52.8 ohm | PU 47.04 to 49.19, PD 46.61 to 49.07 ohm | calib bench, same run | as above |
+| Data slicer offset sigma, 8 samples (stretch) | printed only | 8.05 mV at tt | calib bench, same run | schematic |
+| Amplitude de-emphasis range, ss | at least 6 dB | 9.50 dB (code 5) | model bench in the whole `.ci/run` on commit 309ba2c | edge runs on the extracted drvout |
+| Phase-tap falling-edge shift range, ss | at least 60 ps | 93.1 ps (code 3, after four ones) | model bench, same run | edge runs on the extracted drvout |
+| Eye height at 1e-12 through a 13 dB channel (217 mm), ss (stretch) | at least 50 mV | 125 mV, with 0.29 mV rms slicer noise and 2 ps rms assumed jitter | model bench, same run | model (estimate) on block runs of the extracted drvout |
 | Logic bench failures | 0 | 0 (14 cases and the reset test) | `signoff sim signoff/eisq.toml logic` | RTL in Icarus around the model |
 | Closed channel ends in fail | flag 1 | 1, cause "no equaliser code opens the channel" | logic bench | RTL around the model |
 | Outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test | RTL |
@@ -132,7 +129,7 @@ other benches, all on the extracted drvout.
 | Block runs for the model (`model.characterise`) | 303 CPU s | 301 CPU s | |
 | Model bench (block runs and the model's figures) | | 587 CPU s | 5 CPU min |
 | Training on the model (RTL in Icarus) | 219 CPU s | 218 CPU s | 3 CPU min |
-| Transistor lane, ngspice | 4702 CPU s | 4204 CPU s | 20 CPU min |
+| Transistor lane, ngspice (CI run on commit 309ba2c) | 5203 CPU s | 4626 CPU s | 20 CPU min |
 | Whole lane bench, wall | 4811 s | 4309 s | |
 | drvout sign-off (DRC, LVS, extraction, output capacitance at three corners, layout fault) | 3 min 15 s wall with three jobs | | |
 | Logic bench (four cocotb runs side by side) | 293 s wall, 1080 CPU s | | |
@@ -145,10 +142,15 @@ lanes on Magic's netlist as written, with one transistor per finger, ran out
 of memory beside the other runs (6.5 GB a lane), which is why the lane uses
 the netlist with merged fingers (5.1 GB).
 
-The whole `.ci/run` on a clean clone of commit 76b99a1, with the extracted
-stage and five sign-off jobs at a time, took 6635 s and passed with SIGNOFF
-OPEN. The three transistor lanes set that time, because each takes about an
-hour of wall time beside the other benches. The last line of `build/ci.log` gives the time of each run. The
+The whole `.ci/run` on a clean clone of commit 76b99a1 took 6635 s and
+passed with SIGNOFF OPEN. The run on commit 309ba2c took 7371 s, over CI's
+120 minutes, although it also ended SIGNOFF OPEN on both configurations. Its
+transistor lanes took 5203, 4626 and 5056 CPU s at tt, ss and ff and about 80
+minutes of wall time each. drvout's capacitance bench then simulated Magic's
+netlist with one transistor per finger (644 s), and the lift-gate fault reran
+the model bench at ss. The bench now simulates the merged netlist, and that
+fault stands in `signoff/pending`, which should bring a whole run to about
+112 minutes. The last line of `build/ci.log` gives the time of each run. The
 lane, training, model bench and CI time miss their budgets and stand in
 `signoff/pending`.
 

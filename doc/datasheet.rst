@@ -206,8 +206,9 @@ Codes
 
 Every code is static while data flows, and the logic waits for the ladder and
 the pipeline after a change. The figures in the last column come from the
-whole CI run on commit 3cd2224 named under Results, with the drvout extraction
-in every bench that holds drvout.
+whole CI run on commit 3cd2224, one run before the one under Results, with
+the drvout extraction in every bench that holds drvout. The stage's fingers
+and predrv's select gates changed between the two.
 
 .. list-table::
    :header-rows: 1

@@ -70,15 +70,11 @@ flow:
 flow-plot:
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python that has the klayout module} flow/plot.py
 
-# RZQ of each corner, as signoff/eisq.limits.toml sets it
-RZQ_tt := 240.0
-RZQ_ss := 242.4
-RZQ_ff := 237.6
-
 train: netlist
 	SIGNOFF_NETLIST=$(NETLIST) $(PYTHON) -m model.characterise --corner $(CORNER) --out build/train/$(CORNER)/model.json
-	$(if $(RZQ_$(CORNER)),SIGNOFF_RZQ_OHM=$(RZQ_$(CORNER))) PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/train.py \
-		--model build/train/$(CORNER)/model.json --out build/train/$(CORNER)/codes.json
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH $(PYTHON) benches/train.py \
+		--model build/train/$(CORNER)/model.json --out build/train/$(CORNER)/codes.json \
+		--rzq $$($(PYTHON) -c "from model import spice; print(spice.rzq_ohm('$(CORNER)'))")
 
 reset-sweep:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml reset_sweep --corner $(CORNER)

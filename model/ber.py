@@ -4,12 +4,8 @@ import numpy as np
 from scipy import special, stats
 
 from model import measure
-from model.lane_model import MEMORY_UI, UI
+from model.lane_model import UI
 from model.prbs import prbs
-
-# Neighbour streams and slope step, as LaneModel.statistical_eye takes them
-NEIGHBOUR_SEEDS = (0x2AAA, 0x1357)
-SLOPE_STEP = 5e-12
 
 
 class Samples:
@@ -24,23 +20,12 @@ class Samples:
 def decision_samples(model, codes, offsets, count=4095, seed=1, neighbours=True):
     """Far-end voltage and its Gaussian sigma for each PRBS15 bit at each offset after the bit's start.
 
-    The voltage, crosstalk and sigma are those of LaneModel.statistical_eye: noise_rms_v and
-    jitter_rms_s times the slope, added in power. Bits without a full history are dropped.
+    The samples are those of LaneModel.statistical_eye. Bits without a full history are dropped.
     """
     offsets = measure._array(offsets, "offsets")
     bits = prbs(15, count, seed)
-    volts = model.sampled(bits, codes, offsets)
-    slope = (model.sampled(bits, codes, offsets + SLOPE_STEP)
-             - model.sampled(bits, codes, offsets - SLOPE_STEP)) / (2 * SLOPE_STEP)
-    if neighbours:
-        for other in NEIGHBOUR_SEEDS:
-            volts = volts + model.sampled(prbs(15, count, other), codes, offsets, "crosstalk")
-    sigma = np.sqrt(model.noise_rms_v ** 2 + (model.jitter_rms_s * slope) ** 2)
-
-    # Keep bits with a full history and every sample
-    used = np.zeros(count, dtype=bool)
-    used[MEMORY_UI:] = True
-    used &= np.isfinite(volts).all(axis=1) & np.isfinite(sigma).all(axis=1)
+    volts, sigma, used = model.decisions(bits, codes, offsets, neighbours)
+    used &= np.isfinite(sigma).all(axis=1)
     return Samples(bits[used], volts[used], sigma[used], offsets)
 
 

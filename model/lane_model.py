@@ -437,6 +437,28 @@ class LaneModel:
         half = np.argmax(rise >= rise[-1] / 2)
         return float(half * STEP + UI / 2)
 
+    def decisions(self, bits, codes, offsets, neighbours=True):
+        """Far-end voltage, its Gaussian sigma and the bits with a full history and every sample.
+
+        sigma adds noise_rms_v and jitter_rms_s times the slope in power. The neighbours carry
+        PRBS15 streams of their own seeds and couple through the crosstalk path.
+        """
+        delta = 5e-12
+
+        # Victim and its slope, then the neighbours' far-end crosstalk
+        wave = self.sampled(bits, codes, offsets)
+        slope = (self.sampled(bits, codes, offsets + delta) - self.sampled(bits, codes, offsets - delta)) / (2 * delta)
+        if neighbours:
+            for other_seed in (0x2AAA, 0x1357):
+                wave = wave + self.sampled(prbs(15, len(bits), other_seed), codes, offsets, "crosstalk")
+        sigma = np.sqrt(self.noise_rms_v ** 2 + (self.jitter_rms_s * slope) ** 2)
+
+        # Keep bits with a full history and no missing sample
+        used = np.zeros(len(bits), dtype=bool)
+        used[MEMORY_UI:] = True
+        used &= np.isfinite(wave).all(axis=1)
+        return wave, sigma, used
+
     def statistical_eye(self, codes, neighbours=True, count=4095, ber=BER, phases=25, seed=1):
         """Eye at the receiver pad at the given bit error ratio, from PRBS15 bits.
 
@@ -446,20 +468,7 @@ class LaneModel:
         """
         bits = prbs(15, count, seed)
         offsets = self.centre_s(codes) + np.arange(-phases, phases + 1) / phases * UI
-        delta = 5e-12
-
-        # Victim and its slope, then the neighbours' far-end crosstalk
-        wave = self.sampled(bits, codes, offsets)
-        slope = (self.sampled(bits, codes, offsets + delta) - self.sampled(bits, codes, offsets - delta)) / (2 * delta)
-        if neighbours:
-            for other_seed in (0x2AAA, 0x1357):
-                wave = wave + self.sampled(prbs(15, count, other_seed), codes, offsets, "crosstalk")
-        sigma = np.sqrt(self.noise_rms_v ** 2 + (self.jitter_rms_s * slope) ** 2)
-
-        # Keep bits with a full history and no missing sample
-        used = np.zeros(count, dtype=bool)
-        used[MEMORY_UI:] = True
-        used &= np.isfinite(wave).all(axis=1)
+        wave, sigma, used = self.decisions(bits, codes, offsets, neighbours)
         ones, zeros = used & (bits == 1), used & (bits == 0)
         factor = q_inverse(ber)
         heights = np.zeros(offsets.size)

@@ -31,7 +31,7 @@ layout:
 
 # Magic's netlist of drvout with the fingers of each leg merged, which the lane simulates
 extracted: layout
-	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff extract signoff/drvout.toml drvout
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff extract signoff/drvout.toml drvout -D legs=
 	$(PYTHON) layout/merge_fingers.py
 
 layout-plot: layout

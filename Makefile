@@ -4,7 +4,9 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CORNER ?= tt
 # A lane run on the extracted stage holds about 5.1 GB, the window deck 2.8 GB and the launch
 # deck 2.7 GB. Five runs at once keep a whole sign-off inside 21 GB as long as the window runs
-# start after the lanes, which the order of the rows in signoff/eisq.toml sees to.
+# start after the lanes, which the order of the rows in signoff/eisq.toml sees to. drvout's
+# sign-off (three cap runs of 2.3 GB) is over within minutes, while the lanes still run their
+# smaller block runs.
 SIGNOFF_JOBS ?= 5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
@@ -88,13 +90,16 @@ test:
 signoff: extracted
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml
 
-# Both configurations run whole; either one's SIGNOFF FAIL fails the check
+# Both configurations run whole, drvout's beside eisq's on the cores that eisq's five jobs leave;
+# either one's SIGNOFF FAIL fails the check
 check: channel extracted test
 	@mkdir -p build
-	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/drvout.toml 2>&1 | tee build/signoff_drvout.log; \
-	drawn=$${PIPESTATUS[0]}; \
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j 3 signoff/drvout.toml > build/signoff_drvout.log 2>&1 & \
+	drawn_job=$$!; \
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
+	wait $$drawn_job; drawn=$$?; \
+	cat build/signoff_drvout.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	if [ $$drawn -ne 0 ]; then exit $$drawn; fi; \
 	exit $$status

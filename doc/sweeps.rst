@@ -33,12 +33,14 @@ schematic but drvout's, and drvout's extraction with the fingers of each leg
 merged, sha256 16f700e5). The block runs took 251 to 264 CPU s in ngspice at
 each corner and the training on the model 212 to 219 CPU s, over the
 plan's 3 CPU minutes for a training. Note that the
-parameter file says "schematic block runs" in its source field even though
-drvout was the extraction.
+parameter files of that commit say "schematic block runs" in their source field
+even though drvout was the extraction. ``model/characterise.py`` now names the
+extracted drvout there when the netlist it simulates holds it.
 
 The training at ss and ff ran with the corner's RZQ (242.4 and 237.6 ohm).
-``make train`` now passes it through ``SIGNOFF_RZQ_OHM``, and before that it
-trained every corner against 240 ohm.
+``make train`` now passes it with ``--rzq`` from the corner table of the kit
+header in ``model/spice.py``, and before that it trained every corner against
+240 ohm.
 
 ======  ========  ==========  ====================  ====================  ====================
 Corner  ZQ PU/PD  Strobe      Amplitude, DQ 0 to 7  Phase, DQ 0 to 7      VREF, DQ 0 to 7

@@ -283,7 +283,12 @@ between 32 and 88. The launch delay is 1106, 1392 and 1783 ps at ff, tt and
 ss. The rows ``launch_sample_high`` and ``launch_sample_high_supply_temp`` are
 missed, and ``launch_sample_fixed_supply_temp`` is missed at 1.71 V and 105 C
 because its band is centred on the earlier tt figure (0.506 UI). They stand in
-``signoff/pending``.
+``signoff/pending``. Three attempts with a different DQ launch delay (replica
+code 72, and codes 108 and 107 with the phases one step earlier) are in the
+Launch path group of the design notes. None was adopted. At 1.71 V and 105 C
+the strobe's fine range spans 1.616 UI between fine codes 0 and 127, while the
+two supply and temperature bands leave at most 1.603 UI, so the remedy lies in
+dqsdly and not on the DQ side.
 
 The window deck (``benches/window.sp``, read by ``benches/window_post.py``)
 runs the DQ launch delay, div2, wordreg, four ser2, eqctl, four predrv and

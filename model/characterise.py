@@ -71,6 +71,14 @@ def ports(cell):
     return found[1].split()
 
 
+def netlist_source():
+    """What the block runs simulate: drvout's extraction when the netlist holds it."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given and re.search(r"(?im)^\*\s*drvout, extracted", Path(given).read_text()):
+        return "the extracted drvout and the schematics of the other blocks"
+    return "the schematics"
+
+
 def header(corner, mismatch=False):
     """The corner's model lines, with device mismatch switched on when asked."""
     given = os.environ.get("SIGNOFF_HEADER")
@@ -616,7 +624,7 @@ def characterise(corner, folder, command):
     params = {
         "format": lane_model.FORMAT,
         "generator": command,
-        "source": f"schematic block runs at {corner} in ngspice, model/characterise.py",
+        "source": f"block runs at {corner} in ngspice on {netlist_source()}, model/characterise.py",
         "corner": corner, "vdd": vdd, "ui_s": UI,
         "driver": {
             "codes": {"pu": pu, "pd": pd},

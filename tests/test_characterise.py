@@ -94,3 +94,16 @@ def test_model_bench_refuses_a_garbled_parameter_file(tmp_path):
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert "failed" in done.stdout
+
+
+def test_source_names_the_extracted_drvout_only_when_the_netlist_holds_it(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* drvout, extracted by Magic\n.subckt drvout pad vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert "extracted drvout" in characterise.netlist_source()
+
+    netlist.write_text("* drvout\n.subckt drvout pad vdd vss\n.ends\n")
+    assert characterise.netlist_source() == "the schematics"
+
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert characterise.netlist_source() == "the schematics"

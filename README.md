@@ -183,7 +183,7 @@ make train CORNER=tt   # training alone, writing build/train/tt/codes.json
 make plots             # layout picture, channel loss, training trace and margin scans from build/lane
 make sweeps            # statistical eye, PRBS15, margin map and reach on the model, calib over 30 samples
 make flow              # the byte logic through the stock OpenROAD flow, timed at slow and fast
-make check             # the tests, then signoff run on signoff/drvout.toml and signoff/eisq.toml whole
+make check             # the tests, then signoff run on signoff/drvout.toml and signoff/eisq.toml whole, side by side
 ```
 
 `python3 benches/train.py --model PARAMS.json --out CODES.json` trains on any

@@ -283,6 +283,15 @@ fingers sat in another model bin than the replica's in zqcal, which are all
 under 2 um. On the adopted layout the eight mismatch samples reach at most -2.81 % on the pull-up and -3.09 % on the
 pull-down, inside the 3.5 % bound.
 
+Once ``signoff/drvout.toml`` named the merged netlist as drvout's own
+extraction, the CI run on commit 40e9589 stopped after 50 s. On a clean clone
+``make extracted`` ran ``signoff extract``, which refused to start because the
+merged netlist it names did not exist yet, and the merged netlist is made from
+the extraction that the command writes. The path now comes from a variable of
+the configuration, and ``make extracted`` sets it empty
+(``signoff extract signoff/drvout.toml drvout -D legs=``). On a clean clone the
+two steps took 13 s.
+
 Strobe and receiver
 -------------------
 

@@ -498,8 +498,9 @@ with that load, and the causes are recorded in ``design_notes.rst``. The
 flow rows stand open, because the byte logic misses the 8 ns word clock at
 the slow corner and its route does not yet finish in the time CI allows. The
 specification's own rows are otherwise met. The lane, the model bench and training also miss
-their CPU budgets, and the whole CI run on commit 309ba2c took 123 minutes against an aim of 30
-(``signoff/pending``).
+their CPU budgets, and the whole CI run on commit 4697eb5 took 97 minutes against an aim of 30
+(``signoff/pending``). That run gave the same lane figures as the one on commit 309ba2c that the
+results below name.
 
 Against its published origin
 ----------------------------

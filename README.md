@@ -127,9 +127,9 @@ other benches, all on the extracted drvout.
 | Step | tt | ss | Budget |
 |---|---|---|---|
 | Block runs for the model (`model.characterise`) | 303 CPU s | 301 CPU s | |
-| Model bench (block runs and the model's figures) | | 587 CPU s | 5 CPU min |
+| Model bench (block runs and the model's figures, CI run on commit 4697eb5) | 304 CPU s | 316 CPU s | 5 CPU min |
 | Training on the model (RTL in Icarus) | 219 CPU s | 218 CPU s | 3 CPU min |
-| Transistor lane, ngspice (CI run on commit 309ba2c) | 5203 CPU s | 4626 CPU s | 20 CPU min |
+| Transistor lane, ngspice (CI run on commit 4697eb5) | 4003 CPU s | 3427 CPU s | 20 CPU min |
 | Whole lane bench, wall | 4811 s | 4309 s | |
 | drvout sign-off (DRC, LVS, extraction, output capacitance at three corners, layout fault) | 3 min 15 s wall with three jobs | | |
 | Logic bench (four cocotb runs side by side) | 293 s wall, 1080 CPU s | | |
@@ -142,15 +142,15 @@ lanes on Magic's netlist as written, with one transistor per finger, ran out
 of memory beside the other runs (6.5 GB a lane), which is why the lane uses
 the netlist with merged fingers (5.1 GB).
 
-The whole `.ci/run` on a clean clone of commit 76b99a1 took 6635 s and
-passed with SIGNOFF OPEN. The run on commit 309ba2c took 7371 s, over CI's
-120 minutes, although it also ended SIGNOFF OPEN on both configurations. Its
-transistor lanes took 5203, 4626 and 5056 CPU s at tt, ss and ff and about 80
-minutes of wall time each. drvout's capacitance bench then simulated Magic's
-netlist with one transistor per finger (644 s), and the lift-gate fault reran
-the model bench at ss. The bench now simulates the merged netlist, and that
-fault stands in `signoff/pending`, which should bring a whole run to about
-112 minutes. The last line of `build/ci.log` gives the time of each run. The
+The whole `.ci/run` on a clean clone of commit 4697eb5 took 5831 s (97
+minutes) and passed with SIGNOFF OPEN on both configurations. eisq's benches
+took 5195 s and its faults 545 s, and drvout's sign-off ran beside them. Its
+transistor lanes took 4003, 3427 and 3794 CPU s at tt, ss and ff, and the
+model bench 296 to 316 CPU s a corner. The run on commit 309ba2c took 7371 s,
+over CI's 120 minutes, because drvout's capacitance bench then simulated
+Magic's netlist with one transistor per finger (644 s) and the lift-gate fault
+reran the model bench at ss. That fault stands in `signoff/pending`. The last
+line of `build/ci.log` gives the time of each run. The
 lane, training, model bench and CI time miss their budgets and stand in
 `signoff/pending`.
 

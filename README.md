@@ -91,8 +91,9 @@ slicer), `doc/txpath.rst` (launch path, unit window, reset sweep),
 `doc/calibration.rst`, `doc/model.rst` and `doc/logic.rst`. The misses among
 them (handover overlap, dqsdly rise and fall, and the launch path at fine
 code 127 and over supply and temperature) stand in `signoff/pending` with
-their figures, and each carries three recorded attempts as `out_of_reach` in
-`signoff/eisq.toml`. The byte logic has been taken through the kit's stock
+their figures. Each names the records of its three attempts in
+`signoff/attempts` as `out_of_reach` in `signoff/eisq.toml`, and sign-off
+reports it as unmet and recorded as out of reach. The byte logic has been taken through the kit's stock
 OpenROAD flow up to detailed routing (`make flow`, `doc/logic.rst`). It misses
 the 8 ns word clock at the slow corner by 10.5 ns, and its route does not
 finish within the time CI allows, so the eight flow rows stand in

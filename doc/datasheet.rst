@@ -6,21 +6,22 @@ single-ended pseudo-open-drain (POD) transmitter sends 2.0 Gb/s through a
 150 mm board channel into a receiver terminated to VDD, and a strobe of the
 same build travels beside it. The transmitter equalises the channel with one
 pull-up amplitude tap and four pull-down phase taps. Byte logic for eight DQs
-and one strobe calibrates the driver impedance against an external resistor
-and trains the strobe, the equaliser and VREF of every bit.
+and one strobe calibrates the driver impedance against the resistor that you
+connect to the ZQ pin, and it trains the strobe, the equaliser and VREF of
+every bit before you send data.
 
 Design
 ------
 
-The transmitter runs on eight 500 MHz phases, 45 degrees apart. Each DQ takes
-them through a launch delay that copies the strobe's own launch chain (dqssel
-at position 0 and four dqsdly at fine code 64), so the DQ and the strobe keep
-the same delay over process, supply and temperature. A divider (div2) makes
-four 250 MHz word clocks one UI apart. wordreg captures an 8-bit word from the
-logic, four 2:1 serialisers (ser2) split it into four quarter-rate streams,
-and eqctl flags the repeated zeros and the runs of ones on each stream. Each
-stream has its own unit pre-driver (predrv), which opens its unit of the
-output stage (drvout) for exactly one UI.
+The transmitter runs on the eight 500 MHz phases that you supply, 45 degrees
+apart. Each DQ takes them through a launch delay that copies the strobe's own
+launch chain (dqssel at position 0 and four dqsdly at fine code 64), so the DQ
+and the strobe keep the same delay over process, supply and temperature. A
+divider (div2) makes four 250 MHz word clocks one UI apart. wordreg captures
+an 8-bit word from the logic, four 2:1 serialisers (ser2) split it into four
+quarter-rate streams, and eqctl flags the repeated zeros and the runs of ones
+on each stream. Each stream has its own unit pre-driver (predrv), which opens
+its unit of the output stage (drvout) for exactly one UI.
 
 A unit of drvout is 48 ohm in both directions and is built from eight
 identical slices in four segments of one, one, two and four slices. Every
@@ -45,16 +46,16 @@ searches.
 The logic (``rtl/eisq_byte.sv``) runs on a 125 MHz word clock with 16-bit words
 per DQ. It holds a PRBS7 and PRBS15 generator and checker per DQ, a register
 block and a sequencer that runs ZQ, the strobe and equaliser search, fine
-strobe centring and VREF re-centring, each with a time-out. It trains on the
-Python lane model (``model/lane_model.py``), and the transistor lane then runs
-on the codes it found.
+strobe centring and VREF re-centring, each with a time-out. In simulation it
+trains on the Python lane model (``model/lane_model.py``), and the transistor
+lane then runs on the codes it found.
 
 Every block is a hand-written SPICE subcircuit with junction areas and
 estimated wire loads, and drvout is also drawn with gdstk. Every bench that
 holds drvout simulates its extraction (capacitance only) in place of the
-schematic. The block documents give the circuits in detail: ``driver.rst``,
-``txpath.rst``, ``receiver.rst``, ``calibration.rst``, ``channel.rst``,
-``model.rst``, ``lane.rst`` and ``logic.rst``.
+schematic. If you need the circuits in detail, the block documents give them:
+DQ driver, Transmit clock and serial path, Strobe and receiver, ZQ
+calibration, Channel model, Lane model, Transistor lane and Byte logic.
 
 Operating conditions
 --------------------
@@ -76,10 +77,10 @@ Far end                  1 pF DRAM input, 48 ohm res_high_po to VDD
 ZQ resistor (RZQ)        240 ohm, 1 %, from the ZQ pin to ground
 =======================  ==================================================
 
-The termination is not trimmed. Its block run in the model's parameters of the
-CI run named under Results gives 48.0 ohm at tt, 56.7 ohm at ss and 40.7 ohm
-at ff. Sign-off holds every figure at the three corners
-below, and the crossed corners are described in the block documents.
+The termination is not trimmed, so you should expect 48.0 ohm at tt, 56.7
+ohm at ss and 40.7 ohm at ff (its schematic block run in the model parameter
+files of the whole CI run on commit 3cd2224). Sign-off holds every figure at
+the three corners below. You find the crossed corners in the block documents.
 
 ======  =======  ======  ======  ===================  =========
 Corner  Process  VDD     Temp    Resistors, caps      RZQ
@@ -93,8 +94,9 @@ Analog ports
 ------------
 
 The analog part of the lane is the set of blocks below, each one subcircuit
-in ``spice/``. Ports are listed in order, supplies last. Code buses are binary
-with bit 0 the least significant.
+in ``spice/``. When you instantiate a block, give its ports in the order
+listed, supplies last. Code buses are binary with bit 0 the least
+significant.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +158,7 @@ with bit 0 the least significant.
 Logic ports
 -----------
 
-The byte logic connects to the analog blocks as below. Per-DQ ports are
+You connect the byte logic to the analog blocks as below. Per-DQ ports are
 packed arrays indexed by DQ number.
 
 .. list-table::
@@ -205,10 +207,11 @@ Codes
 -----
 
 Every code is static while data flows, and the logic waits for the ladder and
-the pipeline after a change. The figures in the last column come from the
-whole CI run on commit 3cd2224, one run before the one under Results, with
-the drvout extraction in every bench that holds drvout. The stage's fingers
-and predrv's select gates changed between the two.
+the pipeline after a change. Unless a cell names another run, the figures in
+the last column come from the whole CI run on commit 3cd2224, with the drvout
+extraction in every bench that holds drvout. That run came before the one of
+most rows under Results, and the stage's fingers and predrv's select gates
+changed between the two.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +225,10 @@ and predrv's select gates changed between the two.
      - 6, 6
      - A higher code gives a stronger leg. The unit conductance follows
        41 + code, on each side.
-     - 48 ohm at codes 26/26 (tt), 36/43 (ss) and 19/16 (ff) as calibrated.
-       Span 2.53 times, largest step 2.43, 2.41 and 2.45 % (zq_impedance).
+     - 48 ohm at codes 26/26 (tt), 36/43 (ss) and 19/16 (ff) as calibrated
+       (calib bench, whole CI run on commit 309ba2c). Span 2.53 times
+       (zq_impedance). Largest step 2.43, 2.41 and 2.45 % (zq_impedance,
+       ``signoff sim`` on commit fc30046).
    * - Amplitude
      - 3
      - In a repeated zero, moves that many of the eight slices to the pull-up.
@@ -254,8 +259,9 @@ and predrv's select gates changed between the two.
 Registers
 ---------
 
-Addresses 0x10 to 0x4F hold eight registers for each DQ, at 0x10 + 8n for DQ
-n. The bit positions and reset values are in ``logic.rst``.
+You start and watch training through the register block. Addresses 0x10 to
+0x4F hold eight registers for each DQ, at 0x10 + 8n for DQ n. You find the
+bit positions and reset values in the Byte logic document (Registers).
 
 .. list-table::
    :header-rows: 1
@@ -306,25 +312,25 @@ n. The bit positions and reset values are in ``logic.rst``.
 Results
 -------
 
-Every figure below comes from the whole ``.ci/run`` on a clean clone of
-commit 309ba2c (``signoff run`` on ``signoff/eisq.toml`` and
-``signoff/drvout.toml``). The source column says what was simulated. In that
-run drvout is its extraction wherever a bench holds it, although sign-off's own
-table calls every simulated row "on the schematic". The transistor lane
-runs the codes that the byte logic found on the model at the same corner,
-sends 376 PRBS7 bits and measures the eye over 216 of them at the receiver
-pad. A run of a few hundred bits shows that the lane carries data, not a low
-error rate. A figure under a corner that the limit does not name is printed
-but not judged.
+Each row names the run that made it and what was simulated. Most rows come
+from the whole ``.ci/run`` on a clean clone of commit 309ba2c, which ran
+``signoff run`` on ``signoff/eisq.toml`` and ``signoff/drvout.toml``. In that
+run drvout is its extraction wherever a bench holds it, although sign-off's
+own table calls every simulated row "on the schematic". The other rows come
+from single runs of a deck or a make target, on the commit named where it was
+recorded. The transistor lane runs the codes that the byte logic found on the
+model at the same corner, sends 376 PRBS7 bits and measures the eye over 216
+of them at the receiver pad. A run of a few hundred bits shows that the lane
+carries data, not a low error rate. A figure under a corner that the limit
+does not name is printed but not judged.
 
 Rows without a mark carry the specification's limits. The rows marked
-"plan" carry budgets of the plan that sign-off also holds, and only those that
-miss are listed. Every missed or unbuilt row stands in ``signoff/pending``
-with its reason.
+"plan" carry budgets of the plan that sign-off also holds. Every missed or
+unbuilt row stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 12 10 10 10 10 23
+   :widths: 20 11 9 9 9 9 16 17
 
    * - Row
      - Limit
@@ -332,6 +338,7 @@ with its reason.
      - ss
      - ff
      - Status
+     - Run
      - Source
    * - PRBS7 errors through the 9 dB channel, bits compared
      - 0, at least 254
@@ -339,6 +346,7 @@ with its reason.
      - 0 in 266
      - 0 in 268
      - met
+     - lane bench, CI run on commit 309ba2c
      - transistor lane, extracted drvout
    * - Eye height at the receiver pad
      - at least 120 mV at ss
@@ -346,6 +354,7 @@ with its reason.
      - 300.4 mV
      - 266.0 mV
      - met
+     - lane bench, CI run on commit 309ba2c
      - transistor lane, extracted drvout
    * - Eye width at the receiver pad
      - at least 0.5 UI at ss (0.6 stretch)
@@ -353,6 +362,7 @@ with its reason.
      - 0.794 UI
      - 0.712 UI
      - met, stretch met
+     - lane bench, CI run on commit 309ba2c
      - transistor lane, extracted drvout
    * - Driver impedance after ZQ, pull-up
      - 43.2 to 52.8 ohm
@@ -360,41 +370,47 @@ with its reason.
      - 48.64 ohm
      - 47.47 ohm
      - met
-     - calib bench, ZQ loop RTL on zqcal (schematic) and extracted drvout
+     - calib bench, CI run on commit 309ba2c
+     - ZQ loop RTL on zqcal (schematic) and extracted drvout
    * - Driver impedance after ZQ, pull-down
      - 43.2 to 52.8 ohm
      - 48.22 ohm
      - 48.56 ohm
      - 47.62 ohm
      - met
-     - calib bench, as above
+     - calib bench, CI run on commit 309ba2c
+     - as above
    * - Driver impedance after ZQ, 8 mismatch samples at tt
      - 43.2 to 52.8 ohm
      - PU 47.04 to 49.19, PD 46.61 to 49.07 ohm
      -
      -
      - met
-     - calib bench, as above
+     - calib bench, CI run on commit 309ba2c
+     - as above
    * - Amplitude de-emphasis range
      - at least 6 dB at ss
      - 9.44 dB
      - 9.50 dB (code 5)
      - 9.43 dB
      - met
-     - model bench edge run, extracted drvout
+     - model bench, CI run on commit 309ba2c
+     - edge run, extracted drvout
    * - Phase-tap falling-edge shift range
      - at least 60 ps at ss
      - 68.7 ps
      - 93.1 ps (code 3, four ones)
      - 49.1 ps
      - met
-     - model bench edge run, extracted drvout
+     - model bench, CI run on commit 309ba2c
+     - edge run, extracted drvout
    * - Energy, DQ transmit and receive with termination, strobe over 8 bits
      - at most 40 pJ/bit at tt
      - 17.61 pJ/bit
      - 15.82 pJ/bit
      - 19.66 pJ/bit
      - met
+     - lane bench, CI run on commit 309ba2c
      - transistor lane, extracted drvout
    * - Model eye height against the lane
      - within 20 %
@@ -402,6 +418,7 @@ with its reason.
      - 1.16 %
      - 6.39 %
      - met
+     - lane bench, CI run on commit 309ba2c
      - model and transistor lane, both on extracted drvout
    * - Eye height at 1e-12 through 13 dB (stretch)
      - at least 50 mV
@@ -409,6 +426,7 @@ with its reason.
      - 124.9 mV
      - 117.4 mV
      - met
+     - model bench, CI run on commit 309ba2c
      - model estimate with 0.24, 0.29 and 0.22 mV rms of slicer noise and 2 ps
        rms of assumed jitter (see Reach)
    * - Data-slicer offset sigma, 8 samples (stretch)
@@ -417,13 +435,15 @@ with its reason.
      -
      -
      - printed
-     - calib bench, schematic slicer
+     - calib bench, CI run on commit 309ba2c
+     - schematic slicer
    * - Logic bench, closed channel, unknown outputs after reset
      - 0 failures, flag 1, 0 outputs
      - 0, 1, 0
      -
      -
      - met
+     - logic bench, CI run on commit 309ba2c
      - RTL in Icarus around the model (parameter files in ``tests/cases``,
        schematic block runs)
    * - Flow slack, routing, derate and clock periods
@@ -433,56 +453,64 @@ with its reason.
      -
      -
      - missed, open
-     - stock OpenROAD flow, ``make flow`` on commit e14485f
+     - ``make flow`` on commit e14485f
+     - stock OpenROAD flow
    * - drvout output capacitance
      - at most 1.0 pF
      - 2.30 pF
      - 2.40 pF
      - 2.20 pF
      - missed
-     - extracted drvout, ``make cap`` on commit fc30046
+     - ``make cap`` on commit fc30046
+     - extracted drvout
    * - ZQ code step (plan)
      - at most 2.5 %
      - 2.43 %
      - 2.41 %
      - 2.45 %
      - met
-     - zq_impedance, extracted drvout of commit fc30046
+     - zq_impedance deck, ``signoff sim`` on commit fc30046
+     - extracted drvout
    * - Falling-edge spread at phase code 0 (plan)
      - at most 5 ps
      - 1.76 ps
      - 3.11 ps
      - 1.38 ps
      - met
-     - phase_taps, extracted drvout of commit f67615f
+     - phase_taps deck on commit f67615f
+     - extracted drvout
    * - Unit handover overlap (plan)
      - 10 to 30 ps
      - 5.0 to 18.9 ps
      - 13.4 to 43.1 ps
      - 7.9 to 18.1 ps
      - missed
-     - handover, extracted drvout of commit f67615f
+     - handover deck on commit f67615f
+     - extracted drvout
    * - dqsdly rise and fall ranges apart (plan)
      - at most 10 ps
      - 5.4 ps
      - 19.5 ps
      - 14.5 ps
      - missed at ss, ff
-     - dqsdly, schematic
+     - dqsdly deck, commit not recorded
+     - schematic
    * - Unit window setup (plan)
      - at least 0.5 UI
      - 1.258 UI
      - 1.006 UI
      - 1.402 UI
      - met
-     - window, extracted drvout, predrv of commit 2c3e7d9
+     - window deck on commit 2c3e7d9
+     - extracted drvout, predrv of that commit
    * - Sampling instant at strobe fine code 127 (plan)
      - 0.962 to 1.212 UI
      - 1.101 UI
      - 1.289 UI
      - 0.940 UI
      - missed at ss, ff
-     - launch, schematic
+     - launch deck, ``signoff sim``, commit not recorded
+     - schematic
    * - Sampling instant over supply and temperature at tt, fine codes 77 and
        127 (plan)
      - 0.456 to 0.556 UI and 1.037 to 1.137 UI
@@ -490,17 +518,18 @@ with its reason.
      -
      -
      - missed
-     - launch, schematic
+     - launch deck, ``signoff sim``, commit not recorded
+     - schematic
 
 The output capacitance of the drawn stage misses its limit by more than a
 factor of two at every corner. The lane still meets its eye and error rows
-with that load, and the causes are recorded in ``design_notes.rst``. The
+with that load, and the design notes (drvout layout) record the causes. The
 flow rows stand open, because the byte logic misses the 8 ns word clock at
 the slow corner and its route does not yet finish in the time CI allows. The
-specification's own rows are otherwise met. The lane, the model bench and training also miss
-their CPU budgets, and the whole CI run on commit 4697eb5 took 97 minutes against an aim of 30
-(``signoff/pending``). That run gave the same lane figures as the one on commit 309ba2c that the
-results below name.
+specification's own rows are otherwise met. The lane, the model bench and
+training also miss their CPU budgets, and the whole CI run on commit 4697eb5
+took 97 minutes against an aim of 30 (``signoff/pending``). That run gave the
+same lane figures as the run on commit 309ba2c that the rows above name.
 
 Against its published origin
 ----------------------------
@@ -509,7 +538,7 @@ The equaliser follows the mixed pull-up amplitude and pull-down phase
 equalisation of *A Design of Quarter-Rate Transmitter Using Single-Ended
 Signaling for Memory Interfaces*, chapter 5, whose 65 nm prototype is
 measured in section 6.3. The table sets each choice here beside the published
-one.
+one, so that you can see what carries over to this rate and supply.
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +553,8 @@ one.
        section 5.1 was simulated at 10 Gb/s over 9.5 dB at 5 GHz.
      - 2.0 Gb/s over 9.0 dB at 1 GHz. The quarter-rate clock is 500 MHz,
        against 4 GHz there. At this rate the unit window leaves 1.0 UI of
-       setup at ss against its 0.5 UI budget.
+       setup at ss against its 0.5 UI budget (window setup row under
+       Results).
    * - Supply and signalling
      - Terminated to ground (section 5.1). The prototype ran on a 0.9 V
        core and a 0.3 V output supply with 0.15 V of single-ended swing
@@ -560,7 +590,8 @@ one.
      - 1.04 pJ/bit and 0.070 pJ/bit/dB for the transmitter alone at 16 Gb/s
        (section 6.3).
      - 17.6 pJ/bit at tt for DQ transmit (8.2, with the launch delay),
-       termination (6.9), receive (0.4) and an eighth of the strobe (2.1).
+       termination (6.9), receive (0.4) and an eighth of the strobe (2.1),
+       from the lane bench in the whole CI run on commit 3cd2224.
 
 Power of the amplitude tap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -571,29 +602,29 @@ matching). Its simulation in section 5.1 gave 4.84 mW for the output driver
 without equalisation, 17.6 % more with one amplitude tap alone, 4.93 mW with
 phase equalisation alone and 4.10 mW (15.3 % less) with the mixed scheme.
 
-Here the slices that leave the pull-down in a repeated zero are switched to the
-pull-up, so the unit as a whole stays at its calibrated 48 ohm (the matched
-form). The termination current falls, but the moved slices carry current
-from VDD straight into the pull-down. A relaxed tap would leave the pull-up
-off and weaken the pull-down to reach the same level, which gives the same
-termination current and no pull-up current. Its pull-down would be about
+In this lane the slices that leave the pull-down in a repeated zero are
+switched to the pull-up, so the unit as a whole stays at its calibrated 48 ohm
+(the matched form). The termination current falls, but the moved slices carry
+current from VDD straight into the pull-down. A relaxed tap would leave the
+pull-up off and weaken the pull-down to reach the same level, which gives the
+same termination current and no pull-up current. Its pull-down would be about
 80 ohm during a repeated zero, so a reflection arriving then would not be
-absorbed at the near end. The model assumes the calibrated source impedance
-in every bit and cannot judge that.
+absorbed at the near end. The model assumes the calibrated source impedance in
+every bit, so you cannot judge that from the model.
 
 The figures below come from ``python3 benches/mixed_eq.py --params
 build/signoff/eisq/spec/lane/C/model.json --codes
 build/signoff/eisq/spec/lane/C/codes.json`` on the parameter and code files
-that the lane bench wrote in the CI run named under Results (block runs on the
-extracted drvout, training in Icarus, DQ 0). ``make train CORNER=C`` writes
-the same two files to ``build/train/C/``, and a run of it at tt gave the same
-parameters, codes and figures. The figures are the static currents of the
-model's DC divider at the calibrated codes, with the impedances measured at
-VDD/2, the corner's termination and the channel's series resistance. The
-energy is over one PRBS7 period at the trained amplitude code 2 and leaves out
-edges. As a check, the lane's measured termination energy (6.9, 5.7 and
-8.1 pJ/bit) lies 4 to 5 % below the termination share of the "as built"
-figure.
+that the lane bench wrote in the whole CI run on commit 3cd2224 (block runs on
+the extracted drvout, training in Icarus, DQ 0). You can write the same two
+files to ``build/train/C/`` with ``make train CORNER=C``, and a run of it at
+tt gave the same parameters, codes and figures. The figures are the static
+currents of the model's DC divider at the calibrated codes, with the
+impedances measured at VDD/2, the corner's termination and the channel's
+series resistance. The energy is over one PRBS7 period at the trained
+amplitude code 2 and leaves out edges. As a check, the lane's measured
+termination energy in that CI run (6.9, 5.7 and 8.1 pJ/bit) lies 4 to 5 %
+below the termination share of the "as built" figure.
 
 .. list-table::
    :header-rows: 1
@@ -647,9 +678,9 @@ At 2 Gb/s over 9 dB the lane's eye is open without any tap. The phase taps
 alone raise its height by 11 to 20 %, where the published simulation gained 65
 %. The table gives the model's eye at 1e-12 (byte-wide, with both neighbours'
 crosstalk, the corner's slicer noise and 2 ps rms of assumed jitter) from the
-same ``benches/mixed_eq.py`` runs. The trained codes are those of DQ 0. Across
-the byte, training chose phase codes 0 to 2 at tt, 1 and 2 at ss and 0 to 3 at
-ff.
+same ``benches/mixed_eq.py`` runs on the files of the CI run on commit
+3cd2224. The trained codes are those of DQ 0. Across the byte, training in
+that run chose phase codes 0 to 2 at tt, 1 and 2 at ss and 0 to 3 at ff.
 
 .. list-table::
    :header-rows: 1
@@ -691,24 +722,29 @@ ff.
 With the amplitude tap at its trained code, the trained phase code adds 22 mV
 at tt and 28 mV at ss, and the best phase code adds 19 to 31 mV and up to 0.08
 UI. Through 13 dB the phase taps add 14 to 29 mV (14 to 31 %). The 13 dB eyes
-here use the trained ZQ codes, so they differ from the model bench's reach_13db
-by up to 1.4 mV.
+here use the trained ZQ codes, so they differ by up to 1.4 mV from reach_13db
+of the model bench in the same CI run. The row under Results comes from a
+later run.
 
 Reach
 -----
 
 The model bench sweeps the trace length at the best amplitude and phase codes
-for each length. ``doc/model_reach.png`` plots the eye height at 1e-12 against
-trace length, with the 9 dB and 13 dB lengths marked and the noise and jitter
-in its title. It is drawn by ``python3 benches/model_bench.py --params FILE
---reach doc/model_reach.png``, and the committed picture was drawn from
-``tests/cases/model_ss.json`` (schematic block runs). The table gives the same
-sweep at ss from ``python3 benches/model_bench.py --params
-build/signoff/eisq/spec/lane/ss/model.json --reach build/reach_ss.png`` on the
-CI run's parameter file (block runs on the extracted drvout), with 0.29 mV rms
-of slicer noise and 2 ps rms of assumed jitter.
+for each length. The picture plots the eye height at 1e-12 against trace
+length, with the 9 dB and 13 dB lengths marked and the noise and jitter in
+its title. You can draw it for any parameter file with ``python3
+benches/model_bench.py --params FILE --reach PNG``. The picture here was drawn
+by ``make reach`` on commit 42b1001 from the ss parameters that ``make train``
+wrote on commit 76b99a1 (block runs on the extracted drvout), and the Sweeps
+page (Reach) lists its points.
 
 .. image:: model_reach.png
+
+The table gives the same sweep at ss from ``python3 benches/model_bench.py
+--params build/signoff/eisq/spec/lane/ss/model.json --reach
+build/reach_ss.png`` on the parameter file that the lane bench wrote in the
+whole CI run on commit 3cd2224 (block runs on the extracted drvout), with 0.29
+mV rms of slicer noise and 2 ps rms of assumed jitter.
 
 =========  ===============  ==========  =========================
 Length     Loss at 1 GHz    Eye height  Amplitude, phase codes
@@ -723,9 +759,12 @@ Length     Loss at 1 GHz    Eye height  Amplitude, phase codes
 300 mm     18.0 dB          closed      none opens it
 =========  ===============  ==========  =========================
 
-The stretch row reach_13db holds the eye at exactly 13.0 dB (216.7 mm). The
-model bench gave 123.9 mV at ss in the CI run, against the 50 mV of the
-specification, with 0.29 mV rms of slicer noise and 2 ps rms of assumed
+The stretch row reach_13db holds the eye at exactly 13.0 dB (216.7 mm), not
+at the table's 217 mm point. In the same CI run on commit 3cd2224 the model
+bench gave 123.9 mV for it at ss. The row under Results (124.9 mV) comes from
+the later run on commit 309ba2c, and the Sweeps page reports the sweep of
+``make reach`` on its own parameter files. Each stands against the 50 mV of
+the specification, with 0.29 mV rms of slicer noise and 2 ps rms of assumed
 jitter. The eye stays above 50 mV to about 15 dB. These are model estimates
 only. No transistor lane was run through a longer channel, and the jitter is
 assumed because the bench phases are ideal sources.

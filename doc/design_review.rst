@@ -4,12 +4,15 @@ Design review
 The plan was reviewed before design began by working concrete cases through
 it. A second review of the plan added four cases (C1 to C4) after the first
 lane was built, and a review of the first lane added sixteen more (L1 to L16).
-Each row below gives the failing case, its severity, the fix and the test or
-run that covers it. A row name such as ``window_setup`` is a sign-off row in
-``signoff/eisq.toml``, judged at tt, ss and ff unless the row says otherwise,
-and a logic case such as ``two_spans`` is a case of the logic bench
-(``benches/logic.py``). A row that is missed, or a test that is not built yet,
-has its entry in ``signoff/pending``.
+A third review, of the drawn stage, training and the byte logic, added eleven
+(M1 to M11). Each row below gives the failing case, its severity, the fix and
+the test or run that covers it. A row name such as ``window_setup`` is a
+sign-off row in ``signoff/eisq.toml``, judged at tt, ss and ff unless the row
+says otherwise, and a logic case such as ``two_spans`` is a case of the logic
+bench (``benches/logic.py``). A row that is missed has its entry in
+``signoff/pending``. A case marked Open is not fixed yet, and its last column
+names the entry in ``signoff/pending`` that stands for it, or says which test
+is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +225,96 @@ has its entry in ``signoff/pending``.
      - Coarse search at fine code 0, and the fine scan starts at the position
        before a passing one whose predecessor fails.
      - Logic case ``adjacent_coarse_ff``.
+   * - M1
+     - The lane costs 11 to 12.5 CPU s a UI and holds 5.1 GB. The bench's
+       pulse phases and neighbour streams put about 11.5 breakpoints in every
+       ns, and the first 54 ns only let the strobe receiver's mean settle from
+       a table of levels.
+     - high
+     - Raised-cosine bench edges with the same half-way instants, the mean
+       started at the level that a short dqsrx run finds, bits compared from
+       20 ns, and drvout's segments drawn as one slice each.
+     - The lane bench's CPU seconds and figures at tt, ss and ff in the whole
+       CI run, and the edge comparison in the Transistor lane document (Bench
+       sources).
+   * - M2
+     - drvout's output capacitance is 2.3 pF against 1.0 pF. The devices of a
+       2.5 times ZQ span over four units give about 0.93 pF at tt before any
+       wire.
+     - high
+     - Segments of two and four slices drawn as one slice with two or four
+       times the legs. The row stays unmet and is recorded as out of reach.
+     - The cap bench at tt, ss and ff (``drvout_output_cap``, unmet and out
+       of reach with three records in ``signoff/attempts``) and the
+       ``zq_impedance`` deck.
+   * - M3
+     - The byte logic maps to about 20,500 sky130hd cells and misses the 8 ns
+       word clock at the slow corner by 10.5 ns. Its route does not finish in
+       50 minutes.
+     - high
+     - A register stage on each failing path family, one continuous error
+       and bit counter for the byte, no second copy of the send history, and
+       a lower utilisation for the route.
+     - Open. The eight flow rows and the entry ``flow`` stand for it.
+   * - M4
+     - The word logic stays unknown when rst_n is low from power-up, because
+       the word-domain reset synchroniser needs a clock edge.
+     - medium
+     - A synchroniser that asserts reset without a clock edge and releases it
+       on the clock.
+     - Open. The reset test with rst_n low from time zero is not built yet.
+   * - M5
+     - Handover leaves a gap (-22.6 to +3.2 ps of overlap) at ss, 1.71 V and
+       0 C, inside the specified range but outside every sign-off corner.
+     - medium
+     - Close and open paths in which each side passes one PMOS-driven and one
+       NMOS-driven transition.
+     - Open. ``handover_overlap_low``, ``handover_overlap_high`` and
+       ``crossed-handover`` stand for it.
+   * - M6
+     - dqsdly's rise and fall ranges swap sign between ss and ff, because its
+       load cell is an NMOS pass switch into an NMOS gate capacitor.
+     - medium
+     - A switched load through a transmission gate that both edges swing
+       fully.
+     - Open. ``dqsdly_rise_fall`` stands for it.
+   * - M7
+     - The launch rows are marked out of reach while their named remedy, a
+       lighter fine step of dqsdly, is untried.
+     - medium
+     - Try the lighter fine step with the load of M6 and record it. A row
+       that still misses is marked out of reach only with three records that
+       include it.
+     - Open. ``launch_sample_high``, ``launch_sample_high_supply_temp`` and
+       ``launch_sample_fixed_supply_temp`` stand for it.
+   * - M8
+     - zqcal's replica fingers (0.8 to 2.0 um) differ from the stage's (3.36
+       to 4.03 um PMOS, 2.64 um NMOS). The worst mismatch samples give -4.78
+       and -4.52 % against 3.5 %.
+     - medium
+     - The replica drawn from the stage's finger widths, with fewer fingers.
+     - Open. ``calib-mismatch-30`` stands for it.
+   * - M9
+     - The fault that must move a model row (the predrv lift-gate bit swap)
+       was out of CI for time.
+     - medium
+     - The fault back in sign-off, in the time that M1 frees.
+     - The ``[[fault]]`` ``predrv_lift_bit_swap`` on ``deemph_range`` in
+       ``signoff/eisq.toml``.
+   * - M10
+     - A new user met no test command, eye pictures from another run than the
+       table beside them, several values of reach_13db, and a datasheet that
+       claims one run for rows from five commits.
+     - low
+     - A getting-started section in the README with ``make setup``, ``make
+       test``, ``make lane`` and ``make check``, every figure and picture with
+       the run that made it, and the datasheet written as a user guide.
+     - A fresh clone run as a new user would run it (README, Getting
+       started).
+   * - M11
+     - Training on the model stops on a 217 mm (13 dB) channel, because the
+       model's receiver decides each word as it is pushed.
+     - medium
+     - The model's receiver holds its decisions until the bits that they need
+       are sent, a word later.
+     - Open. Training on the model at 217 mm is not built yet.

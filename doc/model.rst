@@ -138,9 +138,10 @@ eye_height_13db_mv          1e-12 eye through a 13 dB channel (217 mm), best
 ==========================  ===================================================
 
 Use ``--params FILE`` to skip the block runs, and ``--reach PNG`` to draw the
-reach curve. ``doc/model_reach.png`` was drawn by ``make reach`` from the ss
-parameters that ``make train`` made on the extracted drvout, and the sweeps
-page lists its points (124 mV at 1e-12 through 13 dB).
+reach curve. ``doc/model_reach.png`` was drawn by ``make reach`` on commit
+42b1001 from the ss parameters that ``make train`` made on the extracted
+drvout on commit 76b99a1, and the Sweeps page (Reach) lists its points (124 mV
+at 1e-12 through 13 dB).
 
 .. image:: model_reach.png
 
@@ -196,12 +197,14 @@ Results
 The figures below come from the model bench on the committed parameter files
 (``--params tests/cases/model_C.json``), which ``python3 -m model.characterise``
 made from schematic block runs at each corner. Nothing in the table comes
-from an extracted layout. With the extracted drvout, ``signoff sim
-signoff/eisq.toml model --corner ss`` gave 9.46 dB of de-emphasis at
-amplitude code 5, 93.1 ps of fall advance after four ones at phase code 3 and
-124 mV for reach_13db, in 587 CPU s. The eyes are at the receiver pad through the 150 mm channel
-(9 dB at 1 GHz), and the 1e-12 eyes include both neighbours' crosstalk, the
-noise in the table and 2 ps rms of assumed jitter. The block runs took 103 to
+from an extracted layout. With the extracted drvout, a run of ``signoff sim
+signoff/eisq.toml model --corner ss`` outside CI, first reported on commit
+3cd2224, gave 9.46 dB of de-emphasis at amplitude code 5, 93.1 ps of fall
+advance after four ones at phase code 3 and 124 mV for reach_13db, in 587
+CPU s. The reach_13db row of the whole CI runs comes from other runs, and the
+datasheet gives it with its run (Results). The eyes are at the receiver pad
+through the 150 mm channel (9 dB at 1 GHz), and the 1e-12 eyes include both
+neighbours' crosstalk, the noise in the table and 2 ps rms of assumed jitter. The block runs took 103 to
 113 CPU s at each corner and the model about 10 CPU s.
 
 ===============================================  ==========  ==========  ==========

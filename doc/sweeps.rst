@@ -137,10 +137,11 @@ and the loss at 1 GHz on its top axis.
 
 .. include:: sweeps/reach.rst
 
-Through 13 dB the eye is 124 mV and 0.60 UI at 1e-12, against the 50 mV of
-reach_13db (a stretch row). ``signoff sim signoff/eisq.toml model --corner
-ss`` on the extracted drvout also gave 124 mV, as the lane model page
-reports. At 300 mm (18 dB) no code opens the eye.
+Through 13 dB this sweep gives 124 mV and 0.60 UI at 1e-12 (``make reach`` on
+commit 42b1001), against the 50 mV of reach_13db (a stretch row). The row
+itself is judged on the model bench in sign-off, whose block runs are its
+own, and the datasheet gives it with its run (Results). At 300 mm (18 dB) no
+code opens the eye.
 
 .. image:: model_reach.png
 

@@ -217,7 +217,7 @@ idle, pad at VDD/2, 48 ohm codes):
   those on the pad net to 0.48 pF. The finger sizes of the ZQ note below
   bring it to 2.30, 2.40 and 2.20 pF.
 
-With every extracted capacitor taken out of the present netlist, the devices
+With every extracted capacitor taken out of that netlist, the devices
 and resistor bodies alone give 0.99 pF at tt and 1.09 pF at ss. The kit's
 poly resistor needs a 2 um contact head at each end, and the 896 heads of the
 stage add poly, li and met1 area on the pad and on every leg net. Reaching
@@ -291,6 +291,59 @@ the extraction that the command writes. The path now comes from a variable of
 the configuration, and ``make extracted`` sets it empty
 (``signoff extract signoff/drvout.toml drvout -D legs=``). On a clean clone the
 two steps took 13 s.
+
+Segments 2 and 3 of each unit share their gate and code nets, so each is now
+drawn as one slice, ``drvout_slice2`` and ``drvout_slice4``, in place of two
+and four copies of ``drvout_slice1``. The stage holds 16 slices and 224 legs
+instead of 32 and 448. Each transistor has two or four times the fingers of
+its slice1 leg at the same finger width, so it stays in the same model bin.
+The kit's resistor widths do not double (0.35, 0.69, 1.41, 2.85 and 5.73 um),
+and on the fixed-width models that the extraction names the head resistance
+falls by only 1.5 to 1.9 times a step. Each resistor is therefore one or two
+width steps wider, with its length set on those models for 1/2 or 1/4 of the
+slice1 leg at tt and VDD/2. The base and weight 32 pull-up legs of
+``drvout_slice4`` would need 11.4 um and take two 5.73 um resistors each.
+
+Note that at the kit's ss and ff corners a transistor of several fingers does
+not match as many one-finger devices. At ss a two-finger 0.42 um NMOS is 3.4 %
+stronger than two one-finger ones, and at ff 2.4 % weaker, while the wider
+resistors drift the other way. Leg by leg (ngspice on the kit models, leg at
+VDD/2) the new slices stay within 1.1 % (``drvout_slice2``) and 1.6 %
+(``drvout_slice4``) of two or four slice1 legs at ss and ff, and the ZQ step
+and span barely move.
+
+The figures below come from the working tree on top of commit 72ba47d, after
+``make extracted``: the cap deck (``signoff sim signoff/drvout.toml cap``),
+the zq_impedance deck and the calib bench (``signoff sim signoff/eisq.toml``),
+each at tt, ss and ff, and ``signoff run signoff/drvout.toml --only
+drc,lvs``. The capacitance with every extracted capacitor taken out comes from
+the cap deck run in ngspice on the finger-merged extraction with its
+capacitors deleted. The 32-slice column is the stage of commit 72ba47d, rerun the same
+way, except its capacitance (``make cap`` on commit fc30046), its calib
+figures (the whole CI run on commit 309ba2c) and its mismatch samples (the
+finger note above).
+
+===========================================  ==========================  ==========================
+Extracted stage                              32 slices                   16 slices
+===========================================  ==========================  ==========================
+Output capacitance, tt / ss / ff             2.298 / 2.40 / 2.20 pF      1.938 / 2.032 / 1.844 pF
+Same, every extracted capacitor taken out    0.957 / 1.059 pF (tt / ss)  0.923 / 1.018 pF (tt / ss)
+Largest ZQ step, tt / ss / ff                2.43 / 2.41 / 2.45 %        2.43 / 2.41 / 2.45 %
+ZQ span, tt / ss / ff                        2.529 / 2.527 / 2.529       2.529 / 2.525 / 2.533
+Trained codes PU/PD, tt / ss / ff            26/26, 36/43, 19/16         26/26, 36/43, 19/16
+ZQ error PU / PD, tt                         +1.04 / +0.46 %             +1.02 / +0.48 %
+ZQ error PU / PD, ss                         +1.33 / +1.17 %             +1.34 / +1.32 %
+ZQ error PU / PD, ff                         -1.10 / -0.79 %             -1.17 / -0.98 %
+Worst of 8 mismatch samples, PU / PD         -2.81 / -3.09 %             -2.93 / -3.36 % (ff)
+Transistors, resistors, capacitors           832, 448, 5768              416, 232, 3112
+DRC and LVS, area                            clean, 56067 um2            clean, 50293 um2
+===========================================  ==========================  ==========================
+
+The slices are 36.37, 57.01 and 98.29 um wide. Every slice keeps the same
+heights, so that rings, pad line and tracks abut, and the 1.41 um lanes of
+``drvout_slice4`` make every row 49.145 um high instead of 43.845 um. The
+capacitance falls by 0.36 pF, but the row still misses 1.0 pF at every corner.
+The worst pull-down mismatch sample at ff is 0.14 % inside the 3.5 % bound.
 
 Strobe and receiver
 -------------------

@@ -79,19 +79,30 @@ NMOS_ROW = [
 ]
 SUPPLIES = ("vdd", "vss")
 
-# poly resistors: the short legs stand under (or over) their drains, the long ones lie in lanes
-# beside the pad line with their far head under the drain
+# poly resistors of each slice strength: width, length and count. The short legs stand under (or
+# over) their drains, the long ones lie in lanes beside the pad line with their far head under the
+# drain. A stronger slice has one or two kit width steps more, with lengths set on the kit's model,
+# and where the kit has no width step left a leg takes two resistors side by side.
 RESISTORS = {
-    "rpbase": (2.85, 1.185), "rp5": (2.85, 1.32), "rp4": (1.41, 1.34), "rp3": (0.69, 1.37),
-    "rp2": (0.35, 1.365), "rp1": (0.35, 5.79), "rp0": (0.35, 18.42),
-    "rnbase": (1.41, 0.695), "rn5": (1.41, 1.255), "rn4": (0.69, 1.285), "rn3": (0.35, 1.305),
-    "rn2": (0.35, 3.72), "rn1": (0.35, 8.805), "rn0": (0.35, 20.64),
+    1: {"rpbase": (2.85, 1.185, 1), "rp5": (2.85, 1.32, 1), "rp4": (1.41, 1.34, 1), "rp3": (0.69, 1.37, 1),
+        "rp2": (0.35, 1.365, 1), "rp1": (0.35, 5.79, 1), "rp0": (0.35, 18.42, 1),
+        "rnbase": (1.41, 0.695, 1), "rn5": (1.41, 1.255, 1), "rn4": (0.69, 1.285, 1), "rn3": (0.35, 1.305, 1),
+        "rn2": (0.35, 3.72, 1), "rn1": (0.35, 8.805, 1), "rn0": (0.35, 20.64, 1)},
+    2: {"rpbase": (5.73, 1.17, 1), "rp5": (5.73, 1.305, 1), "rp4": (2.85, 1.315, 1), "rp3": (1.41, 1.335, 1),
+        "rp2": (0.69, 1.35, 1), "rp1": (0.69, 6.02, 1), "rp0": (0.69, 19.365, 1),
+        "rnbase": (2.85, 0.665, 1), "rn5": (2.85, 1.23, 1), "rn4": (1.41, 1.25, 1), "rn3": (0.69, 1.285, 1),
+        "rn2": (0.69, 3.835, 1), "rn1": (0.69, 9.205, 1), "rn0": (0.69, 21.71, 1)},
+    4: {"rpbase": (5.73, 1.17, 2), "rp5": (5.73, 1.305, 2), "rp4": (5.73, 1.305, 1), "rp3": (2.85, 1.31, 1),
+        "rp2": (1.41, 1.315, 1), "rp1": (1.41, 6.09, 1), "rp0": (1.41, 19.735, 1),
+        "rnbase": (5.73, 0.65, 1), "rn5": (5.73, 1.22, 1), "rn4": (2.85, 1.225, 1), "rn3": (1.41, 1.25, 1),
+        "rn2": (1.41, 3.855, 1), "rn1": (1.41, 9.35, 1), "rn0": (1.41, 22.13, 1)},
 }
 STANDING_P = ["rpbase", "rp5", "rp4", "rp3", "rp2"]
 STANDING_N = ["rnbase", "rn5", "rn4", "rn3"]
 LANES_P = ["rp0", "rp1"]
 LANES_N = ["rn2", "rn1", "rn0"]
-LANE_PITCH = 1.1
+LANE_SPACE = 0.75
+PAIR_GAP = 0.8
 HEAD = 2.08
 LICON_HEAD = 2.0
 
@@ -99,7 +110,7 @@ GATE_TRACKS_P = ["gp", "pub0", "pub1", "pub2", "pub3", "pub4", "pub5"]
 GATE_TRACKS_N = ["gn", "pd0", "pd1", "pd2", "pd3", "pd4", "pd5"]
 
 UNITS = 4
-SEGMENT_SLICES = [1, 1, 2, 4]
+SEGMENT_STRENGTHS = [1, 1, 2, 4]
 
 
 def snap(value):
@@ -315,58 +326,108 @@ def draw_head(shape, across, width, along0, along1):
 
 # one slice
 
-def slice_cell(library):
-    cell = library.new_cell("drvout_slice")
+def scaled_row(row, strength):
+    """a transistor row with every finger count times strength, at the same finger widths"""
+    return [(name, fingers * strength, *rest) for name, fingers, *rest in row]
+
+
+def lanes_height(nets, strength):
+    widths = [RESISTORS[strength][net][0] for net in nets]
+    return sum(widths) + LANE_SPACE * (len(widths) - 1)
+
+
+def lane_centres(nets, strength, near_edge, direction):
+    """lane centres outward from near_edge, the first net nearest; direction is +1 up, -1 down"""
+    centres = []
+    edge = near_edge
+    for net in nets:
+        width = RESISTORS[strength][net][0]
+        centres.append(edge + direction * width / 2)
+        edge += direction * (width + LANE_SPACE)
+    return centres
+
+
+def floorplan():
+    """heights shared by every slice strength, so that rings, pad line and tracks abut"""
+    widest_n = max(row[2] for row in NMOS_ROW)
+    widest_p = max(row[2] for row in PMOS_ROW)
+
+    def longest(nets):
+        return max(RESISTORS[strength][net][1] for strength in RESISTORS for net in nets)
+
+    def deepest(nets):
+        return max(lanes_height(nets, strength) for strength in RESISTORS)
+
+    # heights from the bottom: NMOS gate tracks, NMOS ring, standing pull-down legs, pull-down lanes,
+    # pad line, pull-up lanes, standing pull-up legs, PMOS ring, PMOS gate tracks
+    plan = {"gate_n_y": [0.35 + index * TRACK_PITCH for index in range(len(GATE_TRACKS_N))]}
+    plan["ring_n_low"] = plan["gate_n_y"][-1] + 0.8
+    plan["edge_n"] = plan["ring_n_low"] + 1.61
+    plan["ring_n_high"] = plan["edge_n"] + widest_n + 1.46
+    plan["standing_n_low"] = plan["ring_n_high"] + 0.8
+    plan["standing_n_high"] = plan["standing_n_low"] + longest(STANDING_N) + 2 * HEAD
+    plan["pad_y"] = plan["standing_n_high"] + 0.725 + deepest(LANES_N) + 1.025
+    plan["standing_p_low"] = plan["pad_y"] + 1.025 + deepest(LANES_P) + 0.725
+    plan["standing_p_high"] = plan["standing_p_low"] + longest(STANDING_P) + 2 * HEAD
+    plan["ring_p_low"] = plan["standing_p_high"] + 0.8
+    plan["edge_p"] = plan["ring_p_low"] + widest_p + 1.46
+    plan["ring_p_high"] = plan["edge_p"] + 1.61
+    plan["gate_p_y"] = [plan["ring_p_high"] + 0.6 + index * TRACK_PITCH for index in range(len(GATE_TRACKS_P))]
+    plan["height"] = plan["gate_p_y"][-1] + 0.55
+    return plan
+
+
+def slice_cell(library, strength, plan):
+    name = "drvout_slice" if strength == 1 else f"drvout_slice{strength}"
+    cell = library.new_cell(name)
     drawing = Drawing(cell)
+    resistors = RESISTORS[strength]
 
     widest_n = max(row[2] for row in NMOS_ROW)
     widest_p = max(row[2] for row in PMOS_ROW)
     x_start = TAP_WIDTH + 0.5 + 0.54
+    pad_y = plan["pad_y"]
 
-    # heights from the bottom: NMOS gate tracks, NMOS ring, standing pull-down legs, pull-down lanes,
-    # pad line, pull-up lanes, standing pull-up legs, PMOS ring, PMOS gate tracks
-    gate_n_y = [0.35 + index * TRACK_PITCH for index in range(len(GATE_TRACKS_N))]
-    ring_n_low = gate_n_y[-1] + 0.8
-    edge_n = ring_n_low + 1.61
-    ring_n_high = edge_n + widest_n + 1.46
-    standing_n_low = ring_n_high + 0.8
-    standing_n_high = standing_n_low + max(RESISTORS[net][1] for net in STANDING_N) + 2 * HEAD
-    lane_n_y = [standing_n_high + 0.9 + index * LANE_PITCH for index in range(len(LANES_N))]
-    pad_y = lane_n_y[-1] + 1.2
-    lane_p_y = [pad_y + 1.2 + index * LANE_PITCH for index in range(len(LANES_P))]
-    standing_p_low = lane_p_y[-1] + 0.9
-    standing_p_high = standing_p_low + max(RESISTORS[net][1] for net in STANDING_P) + 2 * HEAD
-    ring_p_low = standing_p_high + 0.8
-    edge_p = ring_p_low + widest_p + 1.46
-    ring_p_high = edge_p + 1.61
-    gate_p_y = [ring_p_high + 0.6 + index * TRACK_PITCH for index in range(len(GATE_TRACKS_P))]
-    height = gate_p_y[-1] + 0.55
+    # lanes hug the pad line, so a slice with narrower lanes leaves its gap next to the standing legs
+    lane_n_y = lane_centres(reversed(LANES_N), strength, pad_y - 1.025, -1)[::-1]
+    lane_p_y = lane_centres(LANES_P, strength, pad_y + 1.025, +1)
 
     # transistor rows
-    gates_p, drains_p, end_p = draw_row(drawing, PMOS_ROW, "p", x_start, edge_p, +1, widest_p)
-    gates_n, drains_n, end_n = draw_row(drawing, NMOS_ROW, "n", x_start, edge_n, -1, widest_n)
+    pmos = scaled_row(PMOS_ROW, strength)
+    nmos = scaled_row(NMOS_ROW, strength)
+    gates_p, drains_p, end_p = draw_row(drawing, pmos, "p", x_start, plan["edge_p"], +1, widest_p)
+    gates_n, drains_n, end_n = draw_row(drawing, nmos, "n", x_start, plan["edge_n"], -1, widest_n)
     width = snap(max(end_p, end_n) + 0.5 + TAP_WIDTH)
 
     # guard rings, which also tie the wells and carry the supplies along the row
-    draw_ring(drawing, "p", 0, width, ring_p_low, ring_p_high)
-    draw_ring(drawing, "n", 0, width, ring_n_low, ring_n_high)
+    draw_ring(drawing, "p", 0, width, plan["ring_p_low"], plan["ring_p_high"])
+    draw_ring(drawing, "n", 0, width, plan["ring_n_low"], plan["ring_n_high"])
 
     # resistors: (net, pad riser x, pad head y, far riser x, far head y, drain bar y)
     legs = []
     extent = []
     for standing, lanes, drains, toward, low, high, lane_y in (
-            (STANDING_P, LANES_P, drains_p, +1, standing_p_low, standing_p_high, lane_p_y),
-            (STANDING_N, LANES_N, drains_n, -1, standing_n_low, standing_n_high, lane_n_y)):
+            (STANDING_P, LANES_P, drains_p, +1, plan["standing_p_low"], plan["standing_p_high"], lane_p_y),
+            (STANDING_N, LANES_N, drains_n, -1, plan["standing_n_low"], plan["standing_n_high"], lane_n_y)):
         pad_edge = low if toward > 0 else high
         for net in standing:
-            width_r, length = RESISTORS[net]
-            x = drains[net][0]
-            pad_head, far_head = draw_resistor(drawing, False, x, width_r, -toward, pad_edge + toward * HEAD, length)
-            legs.append((net, x, pad_head, x, far_head, drains[net][1]))
-            extent.append((x - width_r / 2, min(pad_head, far_head) - HEAD / 2,
-                           x + width_r / 2, max(pad_head, far_head) + HEAD / 2))
+            width_r, length, count = resistors[net]
+            drain_x, drain_y = drains[net]
+
+            # A wide resistor is moved right of a drain near the slice edge, to keep its implant
+            # boxes clear of the next slice's; its far riser still lands on the drain bar.
+            offsets = [(index - (count - 1) / 2) * (width_r + PAIR_GAP) for index in range(count)]
+            centre = max(drain_x, width_r / 2 + (count - 1) * (width_r + PAIR_GAP) / 2 + 1.2)
+            for offset in offsets:
+                x = snap(centre + offset)
+                far_x = snap(min(max(drain_x + offset, x - width_r / 2 + 0.3), x + width_r / 2 - 0.3))
+                pad_head, far_head = draw_resistor(drawing, False, x, width_r, -toward, pad_edge + toward * HEAD,
+                                                   length)
+                legs.append((net, x, pad_head, far_x, far_head, drain_y))
+                extent.append((x - width_r / 2, min(pad_head, far_head) - HEAD / 2,
+                               x + width_r / 2, max(pad_head, far_head) + HEAD / 2))
         for net, y_lane in zip(lanes, lane_y):
-            width_r, length = RESISTORS[net]
+            width_r, length, _ = resistors[net]
             drain_x = drains[net][0]
             far_tip = drain_x + 0.3
             body_start = far_tip - HEAD - length
@@ -406,7 +467,8 @@ def slice_cell(library):
         drawing.via1(far_x, drain_y)
 
     # gate channels: code lines run the full width, the slice gate stops short of the edges
-    for tracks, track_y, gates in ((GATE_TRACKS_P, gate_p_y, gates_p), (GATE_TRACKS_N, gate_n_y, gates_n)):
+    for tracks, track_y, gates in ((GATE_TRACKS_P, plan["gate_p_y"], gates_p),
+                                   (GATE_TRACKS_N, plan["gate_n_y"], gates_n)):
         for net, ty in zip(tracks, track_y):
             if net in ("gp", "gn"):
                 drawing.box(MET3, 0.35, ty - TRACK_WIDTH / 2, width - 0.35, ty + TRACK_WIDTH / 2)
@@ -417,12 +479,7 @@ def slice_cell(library):
                 drawing.via2(gx, ty)
 
     check_verticals(drawing.verticals)
-    geometry = {
-        "width": width, "height": snap(height), "pad_y": pad_y,
-        "gate_p_y": dict(zip(GATE_TRACKS_P, gate_p_y)), "gate_n_y": dict(zip(GATE_TRACKS_N, gate_n_y)),
-        "vdd_y": ring_p_high - TAP_WIDTH / 2, "vss_y": ring_n_low + TAP_WIDTH / 2,
-    }
-    return cell, geometry
+    return cell, width
 
 
 def clear_of(span, others, net):
@@ -449,11 +506,15 @@ def check_verticals(verticals):
 
 def build(path):
     library = gdstk.Library("eisq", unit=1e-6, precision=1e-9)
-    slice_, geometry = slice_cell(library)
+    plan = floorplan()
+    slices = {strength: slice_cell(library, strength, plan) for strength in sorted(set(SEGMENT_STRENGTHS))}
     top = library.new_cell("drvout")
     drawing = Drawing(top)
-    width, height = geometry["width"], geometry["height"]
+    height = snap(plan["height"])
     row_pitch = snap(height + 0.6)
+    row_width = sum(slices[strength][1] for strength in SEGMENT_STRENGTHS)
+    gate_p_y = dict(zip(GATE_TRACKS_P, plan["gate_p_y"]))
+    gate_n_y = dict(zip(GATE_TRACKS_N, plan["gate_n_y"]))
 
     # spines left of the array: supplies and pad wide, code lines narrow
     spines = {}
@@ -471,31 +532,26 @@ def build(path):
 
     for unit in range(UNITS):
         y0 = unit * row_pitch
-        segments = [segment for segment, count in enumerate(SEGMENT_SLICES) for _ in range(count)]
-        for index, segment in enumerate(segments):
-            top.add(gdstk.Reference(slice_, (index * width, y0)))
 
-        # segment gates joined across their slices
-        for segment in range(len(SEGMENT_SLICES)):
-            first = segments.index(segment)
-            last = first + SEGMENT_SLICES[segment] - 1
-            for gate, tracks in (("gp", geometry["gate_p_y"]), ("gn", geometry["gate_n_y"])):
-                ty = y0 + tracks[gate]
-                drawing.box(MET3, first * width + 0.35, ty - TRACK_WIDTH / 2,
-                            (last + 1) * width - 0.35, ty + TRACK_WIDTH / 2)
-                label(drawing, MET3, f"{gate}{unit}_{segment}", first * width + 1.0, ty)
+        # one slice a segment, its gates labelled on the slice's own tracks
+        x = 0.0
+        for segment, strength in enumerate(SEGMENT_STRENGTHS):
+            cell, width = slices[strength]
+            top.add(gdstk.Reference(cell, (x, y0)))
+            for gate, tracks in (("gp", gate_p_y), ("gn", gate_n_y)):
+                label(drawing, MET3, f"{gate}{unit}_{segment}", x + 1.0, y0 + tracks[gate])
+            x += width
 
         # code lines, pad and supplies out to their spines
-        for tracks in (geometry["gate_p_y"], geometry["gate_n_y"]):
+        for tracks in (gate_p_y, gate_n_y):
             for net, ty in tracks.items():
                 if net in spines:
                     reach(drawing, spines[net], y0 + ty)
-        reach(drawing, spines["pad"], y0 + geometry["pad_y"], wide=True)
-        for net in ("vdd", "vss"):
-            ry = y0 + geometry[f"{net}_y"]
+        reach(drawing, spines["pad"], y0 + plan["pad_y"], wide=True)
+        for net, ry in (("vdd", plan["ring_p_high"] - TAP_WIDTH / 2), ("vss", plan["ring_n_low"] + TAP_WIDTH / 2)):
             left, right = spines[net]
-            drawing.box(MET1, (left + right) / 2 - 0.3, ry - 0.205, 0, ry + 0.205)
-            stack(drawing, (left + right) / 2, ry)
+            drawing.box(MET1, (left + right) / 2 - 0.3, y0 + ry - 0.205, 0, y0 + ry + 0.205)
+            stack(drawing, (left + right) / 2, y0 + ry)
 
     # ports
     for net, (left, right) in spines.items():
@@ -508,7 +564,8 @@ def build(path):
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
-    print(f"drvout: slice {width:.3f} x {height:.3f} um, block {width * 8 - spine_left:.1f} x {block_top:.1f} um, "
+    widths = ", ".join(f"{slices[strength][1]:.3f}" for strength in sorted(slices))
+    print(f"drvout: slices {widths} x {height:.3f} um, block {row_width - spine_left:.1f} x {block_top:.1f} um, "
           f"written to {path}")
 
 

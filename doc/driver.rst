@@ -32,10 +32,13 @@ ports so that the code bus is the same for every block that takes it.
 Output stage
 ------------
 
-A unit is eight identical slices in four segments of one, one, two and four
-slices, and the slices of a segment share the gate nets gp and gn of that
-segment. Every slice is its own instance of drvout_slice1, as in the layout,
-so the inner nodes of two slices of a segment are separate nets.
+A unit has the strength of eight identical slices in four segments of one,
+one, two and four slices. Each segment is drawn as one slice of its own
+strength (drvout_slice1, drvout_slice2 and drvout_slice4), with two or four
+times the fingers of every switch at the same finger width and wider
+resistors, because the slices of a segment share their gate nets gp and gn
+and their code nets. The schematic instantiates the same three subcircuits
+as the layout.
 
 Each slice side has seven parallel legs between its supply and the pad: a base
 leg of weight 41, always on, and six code legs of weights 1, 2, 4, 8, 16 and
@@ -97,9 +100,11 @@ it. The GDS is not committed.
 
 .. image:: drvout_layout.png
 
-One cell, drvout_slice, holds a slice, and the stage places it 32 times, in
-four rows of eight (one row per unit, segments from left to right). From the
-bottom, a slice holds:
+The cells drvout_slice, drvout_slice2 and drvout_slice4 hold the slices of
+one, two and four strengths, and the stage places 16 of them in four rows of
+four (one row per unit, segments from left to right). Every slice has the
+same heights, so that rings, pad line and tracks abut. From the bottom, a
+slice holds:
 
 * the NMOS gate tracks on met3 (gn and the pull-down code lines pd0 to pd5),
 * the NMOS legs in a p-tap guard ring, whose bottom side is the vss rail,
@@ -242,7 +247,7 @@ predrv_slow_down      Window stage with a 1.2 um NMOS, pull-down opening edge
 predrv_slow_close     Window stage with a 0.95 um NMOS, closing edge
 predrv_up1, 2, 4      Pull-up gate chain for a segment of one, two or four slices
 predrv_down1, 2, 4    Pull-down gate chain for a segment of one, two or four slices
-drvout_slice1, 2, 4   Output slice, with every device at ``m`` of one, two or four
+drvout_slice1, 2, 4   Output slice of one, two or four slices' strength
 ====================  ==========================================================
 
 Pad and termination

@@ -58,7 +58,7 @@ def main():
     cells = {cell.name: cell for cell in library.cells}
     print(f"plot: reading {args.gds}")
     figure, (whole, single) = plt.subplots(1, 2, figsize=(11, 5.2), gridspec_kw={"width_ratios": [1.45, 1]})
-    draw(whole, polygons(cells["drvout"]), "drvout: four units of eight slices, spines on the left")
+    draw(whole, polygons(cells["drvout"]), "drvout: four units of four segment slices, spines on the left")
     draw(single, polygons(cells["drvout_slice"]), "one slice: PMOS row, resistors, NMOS row")
     single.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=8, frameon=False)
     figure.tight_layout()

@@ -17,7 +17,11 @@ from model import measure, prbs, spice  # noqa: E402
 
 UI = 500e-12
 QUARTER = 4 * UI
-EDGE = 60e-12
+# Raised-cosine bench edges, 80 ps from start to end, with the same 10 to 90 % time (47 ps) and the
+# same half-way instants as the 60 ps ramps they replace. They are behavioural sources with no
+# corners, so they put no breakpoints into the run.
+EDGE = 80e-12
+PI = 3.141592653589793
 START = 2e-9
 RESET_RELEASE = START + 3.4e-9
 WORD_EDGE = START + 5.8e-9
@@ -30,11 +34,14 @@ MAX_STEP = 20e-12
 FINE_BITS = 7
 NEIGHBOUR_SEEDS = (0x15, 0x6B)
 
-# The strobe receiver's mean needs about 40 ns of toggling, so no bit is compared in the
-# first 54 ns. Its clock may drift by no more than DRIFT_MAX over the compared span.
-WARMUP_BITS = 108
+# The first data reach the slicers about 12 ns in, and the strobe receiver's mean starts at the
+# level that a short run of dqsrx finds, so the compare starts 20 ns after the phases. The
+# sampling clocks may drift by no more than DRIFT_MAX over the compared span.
+WARMUP_BITS = 40
 DRIFT_MAX = 5e-12
 DRIFT_EDGES = 16
+MEAN_RUN = 60e-9
+MEAN_WINDOW = 20e-9
 
 # DQ launch delay at dqssel position 0 and the middle fine code, and the unit windows
 # 180 degrees after the divider phase of their unit
@@ -42,11 +49,6 @@ LAUNCH_SEL = 0
 WINDOW_PHASE = 180
 
 CODE_RANGES = {"pu": 64, "pd": 64, "amp": 8, "phase": 4, "vref": 64, "dqs_sel": 4, "dqs_dly": 128}
-
-# Strobe receiver mean preset, as a fraction of VDD, at the level it settled to after 50 ns
-# of toggling in a lane run at each corner
-MEAN_PRESET = {"tt": 0.750, "ss": 0.716, "ff": 0.770}
-
 
 def bits_of(code, width):
     return [(code >> index) & 1 for index in range(width)]
@@ -58,44 +60,57 @@ def tie(node, level, name):
     return f"rtie_{name} {node} {rail} 1k"
 
 
+def raised_cosine(level):
+    """Supply-high wave of a 0 to 1 level expression, shaped to a raised cosine."""
+    return f"{{vdd}} * (0.5 - 0.5 * cos({PI} * min(max({level}, 0), 1)))"
+
+
 def phase_sources():
+    """Eight 500 MHz phases, 45 degrees apart, with raised-cosine edges through 50 ohm."""
     lines = []
     for degrees in range(0, 360, 45):
-        delay = START + degrees / 360 * QUARTER
-        lines.append(f"vck{degrees} ck{degrees}_src 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{QUARTER / 2 - EDGE:.4e} {QUARTER:.4e})")
+        # Keep the half-way instants of the 60 ps ramps that started at START
+        rise = START + 30e-12 - EDGE / 2 + degrees / 360 * QUARTER
+        since = f"(max(time - {rise:.5e}, 0) - {QUARTER:.4e} * floor(max(time - {rise:.5e}, 0) / {QUARTER:.4e}))"
+        level = f"(min({since} / {EDGE:.3e}, 1) - min(max(({since} - {QUARTER / 2:.4e}) / {EDGE:.3e}, 0), 1))"
+        lines.append(f"bck{degrees} ck{degrees}_src 0 v = {raised_cosine(level)}")
         lines.append(f"rck{degrees} ck{degrees}_src ck{degrees} 50")
     return lines
 
 
 def pwl(times_values):
-    return " ".join(f"{time_:.5e} {value}" for time_, value in times_values)
+    return ", ".join(f"{time_:.5e}, {value}" for time_, value in times_values)
 
 
-def bit_source(name, node, bits, first_edge, period, vdd, rsource):
-    """PWL source of a bit stream with real edges, through its source resistor."""
-    points = [(0, bits[0] * vdd)]
+def bit_source(name, node, bits, first_edge, period, rsource):
+    """A bit stream with raised-cosine edges centred on first_edge + index * period, through its
+    source resistor."""
+    points = [(0, bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             edge = first_edge + index * period
-            points += [(edge - EDGE / 2, bits[index - 1] * vdd), (edge + EDGE / 2, bits[index] * vdd)]
-    return [f"v{name} {node}_src 0 pwl({pwl(points)})", f"r{name} {node}_src {node} {rsource}"]
+            points += [(edge - EDGE / 2, bits[index - 1]), (edge + EDGE / 2, bits[index])]
+
+    # Hold the last level, because a behavioural pwl extends its last segment
+    points.append((points[-1][0] + 1.0, bits[-1]))
+    level = f"pwl(time, {pwl(points)})"
+    return [f"b{name} {node}_src 0 v = {raised_cosine(level)}", f"r{name} {node}_src {node} {rsource}"]
 
 
-def word_sources(sent, vdd, word_edge):
+def word_sources(sent, word_edge):
     """The logic's 8-bit words at 250 MHz, bit j of word w being sent bit 8w + j."""
     words = np.asarray(sent).reshape(-1, 8)
     lines = []
     for bit in range(8):
-        lines += bit_source(f"d{bit}", f"d{bit}", list(words[:, bit]), word_edge, 2 * QUARTER, vdd, 200)
+        lines += bit_source(f"d{bit}", f"d{bit}", list(words[:, bit]), word_edge, 2 * QUARTER, 200)
     return lines
 
 
-def neighbour_sources(vdd, count, first_edge):
+def neighbour_sources(count, first_edge):
     """Neighbour DQs: bench drivers through 48 ohm, other PRBS sequences."""
     lines = []
     for name, seed in zip("ab", NEIGHBOUR_SEEDS):
-        lines += bit_source(f"n{name}", f"tx{name}", list(prbs.prbs(7, count, seed)), first_edge, UI, vdd, 48)
+        lines += bit_source(f"n{name}", f"tx{name}", list(prbs.prbs(7, count, seed)), first_edge, UI, 48)
         lines += [f"xterm_{name} rx{name} vbench term", f"xcdram_{name} rx{name} 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=20"]
     return lines
 
@@ -188,11 +203,11 @@ def strobe():
     return lines
 
 
-def standin_transmitters(sent, vdd, delay):
+def standin_transmitters(sent, delay):
     """Behavioural transmitters for bring-up: ideal POD sources through 48 ohm."""
-    lines = bit_source("dqtx", "dq_tx", list(sent), delay, UI, vdd, 48)
+    lines = bit_source("dqtx", "dq_tx", list(sent), delay, UI, 48)
     toggles = [1 - (index % 2) for index in range(len(sent))]
-    lines += bit_source("dqstx", "dqs_tx", toggles, delay + UI / 2, UI, vdd, 48)
+    lines += bit_source("dqstx", "dqs_tx", toggles, delay + UI / 2, UI, 48)
     lines += ["xpad_tx dq_tx vdd_tx 0 pad", "xpad_stx dqs_tx vdd_dqs 0 pad"]
     return lines
 
@@ -215,7 +230,7 @@ def receiver():
     ]
 
 
-def deck(sent, corner, codes, standin, channel_file, stop, max_step=MAX_STEP):
+def deck(sent, corner, codes, standin, channel_file, stop, mean, max_step=MAX_STEP):
     corner_vdd = spice.vdd(corner)
     lines = ["* Eisq lane", spice.header(corner).rstrip(), spice.cells_include(ROOT).rstrip(), f'.include "{channel_file}"']
     lines += ["vtx vdd_tx 0 {vdd}", "vrx vdd_rx 0 {vdd}", "vterm vdd_term 0 {vdd}", "vdqs vdd_dqs 0 {vdd}",
@@ -223,22 +238,21 @@ def deck(sent, corner, codes, standin, channel_file, stop, max_step=MAX_STEP):
     lines += phase_sources()
     lines += code_ties(codes)
     if standin:
-        lines += standin_transmitters(sent, corner_vdd, RESET_RELEASE)
+        lines += standin_transmitters(sent, RESET_RELEASE)
     else:
         lines.append(f"vrst rstn_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})")
         lines.append("rrst rstn_src rstn 1k")
-        lines += word_sources(sent, corner_vdd, WORD_EDGE)
+        lines += word_sources(sent, WORD_EDGE)
         lines += transmitter()
         lines += strobe()
-    lines += neighbour_sources(corner_vdd, int(stop / UI) + 2, START + UI / 4)
+    lines += neighbour_sources(int(stop / UI) + 2, START + UI / 4)
     lines += receiver()
     saved = ["dq_rx", "dqs_rx", "clke", "clko", "qe", "qo", "vref", "dq_tx", "dqs_tx", "xrx.mean"]
     if not standin:
         saved += ["ckw0", "q0", "q1", "q2", "q3", "d0", "dk0", "sk0"]
     # Start from the supplies with every node discharged, because the operating point of the
-    # whole lane does not converge reliably under KLU. The slow reference nodes start near
-    # their settled levels to shorten the warm-up.
-    mean = MEAN_PRESET.get(corner, MEAN_PRESET["tt"]) * corner_vdd
+    # whole lane does not converge reliably under KLU. The slow reference nodes start at their
+    # settled levels to shorten the warm-up.
     lines.append(f".ic v(vref)={(70 + codes['vref']) / 140 * corner_vdd:.4f} v(xrx.mean)={mean:.4f}")
     # Keep only the vectors read back, because the whole lane's vectors take several GB
     probes = " ".join(f"v({node})" for node in saved) + " i(vtx) i(vrx) i(vterm) i(vdqs)"
@@ -249,6 +263,43 @@ def deck(sent, corner, codes, standin, channel_file, stop, max_step=MAX_STEP):
               f"wrdata lane.dat {probes}",
               "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settled_mean(corner, params, codes, folder):
+    """Level (V) that the strobe receiver's mean settles to, from a run of dqsrx alone.
+
+    The model's far-end strobe (1010 at the trained ZQ codes, no equalisation) drives dqsrx through
+    the 24 ohm of the termination and channel, as one repeated 1 ns cycle, and the mean is read
+    over the last MEAN_WINDOW of MEAN_RUN.
+    """
+    from model.lane_model import LaneModel
+
+    model = LaneModel.load(params)
+    times, wave = model.waveform(np.tile([1, 0], 40), dict(codes, amp=0, phase=0))
+    cycle = (times >= 30 * UI) & (times <= 32 * UI + 1e-15)
+    points = list(zip(times[cycle][::5] - 30 * UI, wave[cycle][::5]))
+    since = f"(time - {2 * UI:.4e} * floor(time / {2 * UI:.4e}))"
+    table = ", ".join(f"{time_:.5e}, {volts:.5f}" for time_, volts in points)
+    average = float(wave[cycle][:-1].mean())
+    lines = ["* Strobe receiver mean", spice.header(corner).rstrip(),
+             spice.cells_include(ROOT).rstrip(),
+             "vdqs vdd_dqs 0 {vdd}",
+             f"bstrobe strobe_src 0 v = pwl({since}, {table})",
+             "rstrobe strobe_src dqs_rx 24",
+             "xrx dqs_rx clke clko vdd_dqs 0 dqsrx",
+             f".ic v(xrx.mean)={average:.5f}",
+             ".options reltol=1e-3",
+             f".tran 2p {MEAN_RUN:.4e} 0 10p uic",
+             f".meas tran mean_v avg v(xrx.mean) from={MEAN_RUN - MEAN_WINDOW:.4e} to={MEAN_RUN:.4e}",
+             f".meas tran strobe_v avg v(dqs_rx) from={MEAN_RUN - MEAN_WINDOW:.4e} to={MEAN_RUN:.4e}",
+             ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder / "mean", "mean")
+    values = spice.measures(log)
+    if "mean_v" not in values:
+        raise RuntimeError("lane: the strobe receiver's mean run gave no level")
+    print(f"lane: strobe receiver mean settles at {values['mean_v']:.4f} V "
+          f"(strobe average {values['strobe_v']:.4f} V, model cycle {average:.4f} V)", flush=True)
+    return values["mean_v"]
 
 
 def read_waves(path):
@@ -423,6 +474,7 @@ def main():
     parser.add_argument("--train", action="store_true",
                         help="characterise the blocks, train the byte logic on the model and run its codes")
     parser.add_argument("--codes", help="training result (JSON) whose DQ 0 codes the lane runs")
+    parser.add_argument("--model", help="model parameters of the corner (default: model.json beside --codes)")
     parser.add_argument("--standin", action="store_true", help="behavioural transmitters, for bring-up only")
     parser.add_argument("--folder")
     parser.add_argument("--reuse", action="store_true", help="evaluate the last run's waveforms again")
@@ -445,6 +497,10 @@ def main():
         params, args.codes = train(args.corner, folder)
     elif not args.codes:
         raise SystemExit("lane: give --train or --codes")
+    else:
+        params = Path(args.model) if args.model else Path(args.codes).parent / "model.json"
+        if not params.is_file():
+            raise SystemExit(f"lane: no model parameters at {params}; give --model")
     codes = read_codes(args.codes)
     for setting in args.code:
         name, _, value = setting.partition("=")
@@ -458,19 +514,23 @@ def main():
     sent = prbs.prbs(7, PRBS_BITS + WARMUP_BITS, 1)
     sent = sent[: len(sent) // 8 * 8]
     stop = START + (len(sent) + 6) * UI
-    text = deck(sent, args.corner, codes, args.standin, channel_file, stop, args.max_step * 1e-12)
     begun = time.monotonic()
+    mean = settled_mean(args.corner, params, codes, folder)
+    text = deck(sent, args.corner, codes, args.standin, channel_file, stop, mean, args.max_step * 1e-12)
     if args.deck_only:
         (folder / "lane.sp").write_text(text)
         return
     print(f"lane: simulating {len(sent)} bits, step limit {args.max_step:.0f} ps", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not args.reuse:
         spice.run(text, folder, "lane")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lane_cpu = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
     waves = read_waves(folder / "lane.dat")
     result, eye, energy, checks = evaluate(waves, sent, vdd, args.standin)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lane: latency {result.latency} bits, {time.monotonic() - begun:.0f} s wall, "
-          f"{used.ru_utime + used.ru_stime:.0f} CPU s in ngspice and the channel writer")
+          f"{lane_cpu:.0f} CPU s in the transistor lane, "
+          f"{used.ru_utime + used.ru_stime:.0f} CPU s in every run of the bench")
     print(f"lane: compared from {checks['span'][0] * 1e9:.1f} to {checks['span'][1] * 1e9:.1f} ns, "
           f"strobe receiver mean {checks['mean']:.4f} VDD")
     print(f"bit_errors = {result.errors}")
@@ -481,6 +541,8 @@ def main():
     for clock, (drift, spread) in checks["drifts"].items():
         print(f"{clock}_drift_ps = {drift * 1e12:.2f}")
         print(f"{clock}_spread_ps = {spread * 1e12:.2f}")
+    if os.environ.get("SIGNOFF_DIR") and not args.plot:
+        args.plot = str(folder / f"eye_{args.corner}.png")
     if args.plot:
         plot_eye(waves, eye, START + WARMUP_BITS * UI, args.plot, args.corner)
     if energy:
@@ -492,6 +554,8 @@ def main():
         print(f"model_eye_height_mv = {model_eye_mv:.2f}")
         print(f"model_eye_error_pct = {100 * abs(model_eye_mv - eye.height * 1e3) / (eye.height * 1e3):.2f}")
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"lane_cpu_s = {lane_cpu:.0f}")
+    print(f"peak_memory_mb = {used.ru_maxrss / 1024:.0f}")
 
     # Refuse a compare whose sampling clock still moved
     drifting = [clock for clock, (drift, _) in checks["drifts"].items() if drift > DRIFT_MAX]

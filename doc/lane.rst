@@ -42,22 +42,25 @@ Bench
 =====================  =========================================================
 Item                   Setting
 =====================  =========================================================
-Clock phases           ck0 to ck315, 500 MHz, 45 degrees apart, 60 ps edges,
-                       each through 50 ohm into a clkbuf of each side
+Clock phases           ck0 to ck315, 500 MHz, 45 degrees apart, raised-cosine
+                       edges over 80 ps (10 to 90 % in 47 ps), each through
+                       50 ohm into a clkbuf of each side
 Reset                  rstn released at 5.4 ns through 1 kohm
-Words                  8 bits at 250 MHz (bit 0 sent first), 60 ps edges,
-                       changing at 7.8 ns and every 4 ns after, through 200 ohm
-                       into wordreg
-Data                   PRBS7 (seed 1), 376 bits
-Neighbours             two other PRBS7 streams through 48 ohm into the coupled
-                       lines, each with its own termination and 1 pF
+Words                  8 bits at 250 MHz (bit 0 sent first), raised-cosine
+                       edges, changing at 7.8 ns and every 4 ns after, through
+                       200 ohm into wordreg
+Data                   PRBS7 (seed 1), 304 bits
+Neighbours             two other PRBS7 streams with raised-cosine edges
+                       through 48 ohm into the coupled lines, each with its
+                       own termination and 1 pF
 Far end                pad, 1 pF DRAM input (MIM), term to VDD
 Supplies               DQ transmit, DQ receive, termination, strobe, and a
                        bench supply for the neighbours and code ties
 Static codes           each pin tied through 1 kohm to a bench rail
 Start                  supplies on at t = 0 with every node discharged
                        (``uic``), VREF and the strobe receiver's mean started
-                       at their settled levels by ``.ic``
+                       at their settled levels by ``.ic``, the mean at the
+                       level of a short dqsrx run
 Solver                 KLU, reltol 2e-3, trtol 15, device bypass, step limit
                        20 ps
 =====================  =========================================================
@@ -66,18 +69,14 @@ The lane does not use ngspice's operating point, because under KLU the
 operating point of the whole lane can converge to node voltages outside the
 supplies. The design note on lane integration gives the details.
 
-The strobe toggles from the start of the run, and no bit is compared before
-56 ns, so the strobe has toggled for at least 50 ns before the first compare,
-as the logic must also ensure. The receiver's mean is preset to the level it
-reached after 50 ns of toggling in a lane run at the corner:
-
-=======  ===============
-Corner   Mean preset
-=======  ===============
-tt       0.750 VDD
-ss       0.716 VDD
-ff       0.770 VDD
-=======  ===============
+The strobe toggles from the start of the run. Before the lane, the bench runs
+dqsrx alone at the same corner, on the same netlist, for 60 ns. Its input is
+the model's far-end strobe (1010 at the corner's ZQ codes, no equalisation),
+repeated cycle by cycle through 24 ohm, and the mean node is averaged over the
+last 20 ns. The lane then starts the mean at that level, so the first data,
+which reach the slicers about 12 ns in, can be compared from 22 ns. The
+dqsrx_park deck keeps proving the start-up from a parked strobe, which the
+logic must also allow for.
 
 The bench then checks that each slicer clock holds still while bits are
 compared. It takes the phase of every clke and clko edge against the 1 ns
@@ -95,7 +94,7 @@ Whether enough bits were compared (254, two PRBS7 periods) is judged by the
 sign-off rows, not by the bench.
 
 The eye is measured on the receiver pad waveform against the bits sent,
-skipping the first 108 bits. The energy is the charge from the DQ transmit, DQ
+skipping the first 40 bits. The energy is the charge from the DQ transmit, DQ
 receive and termination supplies plus one eighth of the strobe supply, times
 VDD, per bit sent after the warm-up. The bench also checks that every ckw0
 edge falls at least 1 ns from a change of the bench's word.
@@ -232,23 +231,65 @@ near an edge (mV)
 CPU time per simulated ns          -16 %      -22 %      -19 %
 =================================  =========  =========  =========
 
-Smooth bench edges were tried once outside sign-off and not adopted. Short
-lane runs (64 bits, step limit 20 ps) with the eight bench phases as 500 MHz
-sines through the same 50 ohm were compared with the pulse-source runs above,
-which ran 57 ns against 37 ns, so the CPU figures are approximate.
+Bench sources
+-------------
 
-===================================  =========  =========  =========
-Sine phases against pulse phases     tt         ss         ff
-===================================  =========  =========  =========
-DQ pad edges in 5 to 36 ns           22, 22     21, 21     22, 22
-CPU time per simulated ns            -35 %      -36 %      -33 %
-DQ pad edges later by (ps)           97 to 113  113 to 118 65 to 92
-DQS pad edges later by (ps)          131 to 153 43 to 83   173 to 198
-===================================  =========  =========  =========
+Every corner of a PULSE or PWL source is a breakpoint, after which ngspice
+restarts at first order with a tenth of the step. The bench's 60 ps ramps put
+about 11.5 of them in every ns, so few steps reached the 20 ps limit. The
+phases, words and neighbour streams are now behavioural sources whose level
+follows a raised cosine over 80 ps, held at 0 V before the first edge. Its
+10 to 90 % time (47 ps) and half-way instants equal those of the ramps, and a
+behavioural source sets no breakpoints. The phase sources are periodic
+expressions of time, and the bit streams take their 0 to 1 level from a
+behavioural pwl, which ngspice extends past its last point, so each stream
+ends with a point that holds its last level. ``tests/test_lane_sources.py``
+checks the half-way instants, the hold and the 10 to 90 % time.
 
-No transmitted edge was lost at any corner in these runs, so the earlier loss
-was not reproduced and remains unexplained. The slower input edges delay
-every clkbuf, but the DQ and DQS pad edges moved by different amounts (38, -41
-and 103 ps apart at tt, ss and ff), which would move the sampling instant and
-was not explained either. The bench therefore keeps straight 60 ps edges,
-whose corners remain breakpoints.
+The two sources were compared on 24 ns cuts of the lane deck at each corner,
+on the 32-slice extraction of commit 72ba47d and the codes that the CI run on
+commit 4697eb5 trained. The strobe receiver's mean started from the earlier
+table of levels in both runs, so only the sources differ. Every edge of the
+DQ and DQS pads at both ends, of the buffered phases dk0 and sk0, of ckw0, of
+the slicer clocks and of the slicer outputs between 3 and 23.5 ns was found in
+both runs, one to one.
+
+=====================================  ==============  ==============  ==============
+Raised cosine against ramps, 24 ns     tt              ss              ff
+=====================================  ==============  ==============  ==============
+Time points                            2234 to 1292    2088 to 1277    2154 to 1280
+CPU time of the cut                    422 to 304 s    385 to 275 s    435 to 321 s
+Pad edges found, both runs             90, 90          87, 87          92, 92
+Pad edges later by, mean and largest   5.1, 8.1 ps     2.7, 4.7 ps     5.1, 9.5 ps
+Clock edges found, both runs           120, 120        115, 115        124, 124
+Clock edges later by                   4.6, 7.8 ps     2.6, 4.8 ps     4.3, 8.3 ps
+Slicer output edges later by           4.4, 8.6 ps     3.5, 5.2 ps     8.4, 16.9 ps
+=====================================  ==============  ==============  ==============
+
+The DQ and DQS edges move alike, so the sampling instant against the data
+moves by about 1 ps. The slicer outputs move more at ff, because their
+resolution time follows the small change of input at the sampling instant.
+
+An earlier trial with smooth sources lost a transmitted edge in a 20 ns run.
+That trial and a later one used 500 MHz sines through the same 50 ohm. A
+sine with an offset of VDD/2 sits at mid-rail until its delay, so the clock
+buffers start from mid-rail, and the launch chain merges its first cycle. A
+20 ns cut at tt with such sines shows the loss: the first rising edge of dk0
+and sk0 (3.43 and 3.52 ns with the ramps) is missing, and the first strobe
+edges at the pad (a rising edge at 5.16 ns and falling edges at 4.69 and
+5.70 ns) are lost. The sine's slope at mid-rail is also about ten times lower
+than a ramp's, which delayed every later edge by 93 to 116 ps, the rising and
+falling edges of the phases by different amounts, and that is why the DQ and
+DQS pads moved apart in the later trial. The raised-cosine sources are held at
+0 V before their first edge and keep the ramps' half-way instants and a
+slightly steeper mid-rail slope, so no edge is lost and the shifts stay
+within the table above.
+
+The kit's transistor is a subcircuit with its own binned model cards, and
+every instance keeps its own copy of them. A deck of 100 and of 400 kit NMOS
+transistors held 97 and 330 MB with ``set ngbehavior=hsa`` (0.78 MB an
+instance, whether or not the widths differ), the same with ``hs``, and more
+without either. No ngspice setting was found that shares the copies, and a
+rewritten copy of the kit's model file is not used, because sign-off
+simulates the kit's models as signoff supplies them. The lane's memory
+therefore falls only with its transistor count (Results).

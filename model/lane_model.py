@@ -23,8 +23,8 @@ RUNS = 4
 BYTE = 8
 CLOSED_GAIN = 1e-3
 
-# Lane neighbours' edges, as the lane bench drives them
-BENCH_EDGE = 60e-12
+# Lane neighbours' raised-cosine edges, as the lane bench drives them
+BENCH_EDGE = 80e-12
 
 
 class ModelError(ValueError):
@@ -368,11 +368,12 @@ class LaneModel:
         return times, wave + (self.vdd if path == "through" else 0.0)
 
     def bench_neighbour(self, bits, delay, times):
-        """Crosstalk on a DQ from a neighbour driven like the lane's bench sources (48 ohm, 60 ps edges)."""
+        """Crosstalk on a DQ from a neighbour driven like the lane's bench sources (48 ohm, 80 ps
+        raised-cosine edges)."""
         bits = measure._bits(bits, "neighbour bits")
         key = ("bench",)
         if key not in self._cache:
-            ramp = np.clip(np.arange(FFT_POINTS) * STEP / BENCH_EDGE, 0, 1)
+            ramp = 0.5 - 0.5 * np.cos(np.pi * np.clip(np.arange(FFT_POINTS) * STEP / BENCH_EDGE, 0, 1))
             slope = np.diff(ramp, prepend=0.0)
             response = np.fft.irfft(np.fft.rfft(slope) * self._frequency_gain("crosstalk"), FFT_POINTS)
             self._cache[key] = np.cumsum(response)[:int(MEMORY_UI * UI / STEP)]

@@ -566,6 +566,19 @@ than a nanosecond, and the shim reports any step back longer than its time
 unit, which was 1 ps. The image is now compiled at 1 ns precision (the word
 clock period is 8 ns), and ss_cold then ran clean with codes 40 and 33 and
 48.56 and 49.17 ohm.
+
+The logic bench runs on the model files in ``tests/cases``, which come from
+schematic block runs on the netlists of commit 64fdc42. Model files made
+from the 16-slice extraction (``python3 -m model.characterise`` at tt, ss and
+ff on the working tree on top of commit b6ffbf4) passed every case of
+``make logic`` but zq_spare_offset. At 0 mV the loop ended at codes 26 and 25,
+and at -30 and +30 mV at 27 and 27, two pull-down steps apart against the
+case's one. The pull-down trip follows the pull-up code, and the loop rounds
+the mean of its straight and swapped trips towards the stronger leg, so one
+pull-up step moved the pull-down code by two. The loop is not mended yet, the
+bench keeps the earlier files, and the item stands in ``signoff/pending``
+(zq-loop-rounding).
+
 Launch path
 -----------
 

@@ -35,9 +35,9 @@ FINE_BITS = 7
 NEIGHBOUR_SEEDS = (0x15, 0x6B)
 
 # The first data reach the slicers about 12 ns in, and the strobe receiver's mean starts at the
-# level that a short run of dqsrx finds, so the compare starts 20 ns after the phases. The
+# level that a short run of dqsrx finds, so the compare starts 16 ns after the phases. The
 # sampling clocks may drift by no more than DRIFT_MAX over the compared span.
-WARMUP_BITS = 40
+WARMUP_BITS = 32
 DRIFT_MAX = 5e-12
 DRIFT_EDGES = 16
 MEAN_RUN = 60e-9

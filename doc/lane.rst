@@ -49,7 +49,7 @@ Reset                  rstn released at 5.4 ns through 1 kohm
 Words                  8 bits at 250 MHz (bit 0 sent first), raised-cosine
                        edges, changing at 7.8 ns and every 4 ns after, through
                        200 ohm into wordreg
-Data                   PRBS7 (seed 1), 304 bits
+Data                   PRBS7 (seed 1), 296 bits
 Neighbours             two other PRBS7 streams with raised-cosine edges
                        through 48 ohm into the coupled lines, each with its
                        own termination and 1 pF
@@ -74,7 +74,7 @@ dqsrx alone at the same corner, on the same netlist, for 60 ns. Its input is
 the model's far-end strobe (1010 at the corner's ZQ codes, no equalisation),
 repeated cycle by cycle through 24 ohm, and the mean node is averaged over the
 last 20 ns. The lane then starts the mean at that level, so the first data,
-which reach the slicers about 12 ns in, can be compared from 22 ns. The
+which reach the slicers about 12 ns in, can be compared from 18 ns. The
 dqsrx_park deck keeps proving the start-up from a parked strobe, which the
 logic must also allow for.
 
@@ -94,7 +94,7 @@ Whether enough bits were compared (254, two PRBS7 periods) is judged by the
 sign-off rows, not by the bench.
 
 The eye is measured on the receiver pad waveform against the bits sent,
-skipping the first 40 bits. The energy is the charge from the DQ transmit, DQ
+skipping the first 32 bits. The energy is the charge from the DQ transmit, DQ
 receive and termination supplies plus one eighth of the strobe supply, times
 VDD, per bit sent after the warm-up. The bench also checks that every ckw0
 edge falls at least 1 ns from a change of the bench's word.

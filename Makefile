@@ -2,11 +2,10 @@
 SHELL := /bin/bash
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CORNER ?= tt
-# A lane run on the extracted stage holds about 5.1 GB, the window deck 2.8 GB and the launch
-# deck 2.7 GB. Five runs at once keep a whole sign-off inside 21 GB as long as the window runs
-# start after the lanes, which the order of the rows in signoff/eisq.toml sees to. drvout's
-# sign-off (three cap runs of 2.3 GB) is over within minutes, while the lanes still run their
-# smaller block runs.
+# A lane run holds about 4.3 GB, the launch deck 2.7 GB and the window deck 2.4 GB. Five runs at
+# once (three lanes and two of the others) peaked at 18 GB in a whole sign-off, with drvout's
+# sign-off (three cap runs of 1.1 GB) beside them in its first minutes. A sixth job would reach
+# about 21 GB, too close to the machine's 23 GB.
 SIGNOFF_JOBS ?= 5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1

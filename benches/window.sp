@@ -6,22 +6,29 @@ vterm vdd_term 0 {vdd}
 vhi bench_hi 0 {vdd}
 vlo bench_lo 0 0
 
-* bench phases, 500 MHz with 60 ps edges, through 50 ohm
-vck0 ck0_src 0 pulse(0 {vdd} 2000p 60p 60p 940p 2n)
+* Raised-cosine bench edges over 80 ps, with the half-way instants and the 10 to 90 % time
+* of the 60 ps ramps they replace, and no breakpoints
+.param edge=80p
+.func since(t, start, period) {max(t - start, 0) - period * floor(max(t - start, 0) / period)}
+.func level(t, start, high, period) {min(since(t, start, period) / edge, 1) - min(max((since(t, start, period) - high) / edge, 0), 1)}
+.func wave(t, start, high, period) {vdd * (0.5 - 0.5 * cos(3.141592653589793 * level(t, start, high, period)))}
+
+* bench phases, 500 MHz, through 50 ohm
+bck0 ck0_src 0 v = wave(time, 1990p, 1000p, 2000p)
 rck0 ck0_src ck0 50
-vck45 ck45_src 0 pulse(0 {vdd} 2250p 60p 60p 940p 2n)
+bck45 ck45_src 0 v = wave(time, 2240p, 1000p, 2000p)
 rck45 ck45_src ck45 50
-vck90 ck90_src 0 pulse(0 {vdd} 2500p 60p 60p 940p 2n)
+bck90 ck90_src 0 v = wave(time, 2490p, 1000p, 2000p)
 rck90 ck90_src ck90 50
-vck135 ck135_src 0 pulse(0 {vdd} 2750p 60p 60p 940p 2n)
+bck135 ck135_src 0 v = wave(time, 2740p, 1000p, 2000p)
 rck135 ck135_src ck135 50
-vck180 ck180_src 0 pulse(0 {vdd} 3000p 60p 60p 940p 2n)
+bck180 ck180_src 0 v = wave(time, 2990p, 1000p, 2000p)
 rck180 ck180_src ck180 50
-vck225 ck225_src 0 pulse(0 {vdd} 3250p 60p 60p 940p 2n)
+bck225 ck225_src 0 v = wave(time, 3240p, 1000p, 2000p)
 rck225 ck225_src ck225 50
-vck270 ck270_src 0 pulse(0 {vdd} 3500p 60p 60p 940p 2n)
+bck270 ck270_src 0 v = wave(time, 3490p, 1000p, 2000p)
 rck270 ck270_src ck270 50
-vck315 ck315_src 0 pulse(0 {vdd} 3750p 60p 60p 940p 2n)
+bck315 ck315_src 0 v = wave(time, 3740p, 1000p, 2000p)
 rck315 ck315_src ck315 50
 
 * DQ launch delay at select 0 and fine code 64
@@ -49,21 +56,21 @@ rrst rstn_src rstn 1k
 
 * Change the words every 4 ns from 7.8 ns, away from every corner's ckw0 edge. Each bit
 * repeats with its own period, so the streams carry runs of one to four ones and zeros.
-vd0 d0_src 0 pulse(0 {vdd} 7770p 60p 60p 3940p 8n)
+bd0 d0_src 0 v = wave(time, 7760p, 4000p, 8000p)
 rd0 d0_src d0 200
-vd1 d1_src 0 pulse(0 {vdd} 7770p 60p 60p 3940p 12n)
+bd1 d1_src 0 v = wave(time, 7760p, 4000p, 12000p)
 rd1 d1_src d1 200
-vd2 d2_src 0 pulse(0 {vdd} 11770p 60p 60p 7940p 16n)
+bd2 d2_src 0 v = wave(time, 11760p, 8000p, 16000p)
 rd2 d2_src d2 200
-vd3 d3_src 0 pulse(0 {vdd} 7770p 60p 60p 11940p 20n)
+bd3 d3_src 0 v = wave(time, 7760p, 12000p, 20000p)
 rd3 d3_src d3 200
-vd4 d4_src 0 pulse(0 {vdd} 15770p 60p 60p 7940p 12n)
+bd4 d4_src 0 v = wave(time, 15760p, 8000p, 12000p)
 rd4 d4_src d4 200
-vd5 d5_src 0 pulse(0 {vdd} 11770p 60p 60p 3940p 8n)
+bd5 d5_src 0 v = wave(time, 11760p, 4000p, 8000p)
 rd5 d5_src d5 200
-vd6 d6_src 0 pulse(0 {vdd} 7770p 60p 60p 15940p 28n)
+bd6 d6_src 0 v = wave(time, 7760p, 16000p, 28000p)
 rd6 d6_src d6 200
-vd7 d7_src 0 pulse(0 {vdd} 19770p 60p 60p 3940p 16n)
+bd7 d7_src 0 v = wave(time, 19760p, 4000p, 16000p)
 rd7 d7_src d7 200
 
 * transmit path on the delayed phases, window phase 180 degrees
@@ -108,7 +115,7 @@ xdrv gp0_0 gp0_1 gp0_2 gp0_3 gn0_0 gn0_1 gn0_2 gn0_3 gp1_0 gp1_1 gp1_2 gp1_3 gn1
 xpad dq_tx vdd_tx 0 pad
 xterm dq_tx vdd_term term
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 
 * keep only what the post script reads, so that the run holds little memory
 .save v(xpre0.openup) v(xpre0.opendown) v(q0) v(xpre0.dbar) v(xpre0.down3) v(amp0) v(run0_1) v(run0_2) v(run0_3) v(run0_4) v(xpre1.openup) v(xpre1.opendown) v(q1) v(xpre1.dbar) v(xpre1.down3) v(amp1) v(run1_1) v(run1_2) v(run1_3) v(run1_4) v(xpre2.openup) v(xpre2.opendown) v(q2) v(xpre2.dbar) v(xpre2.down3) v(amp2) v(run2_1) v(run2_2) v(run2_3) v(run2_4) v(xpre3.openup) v(xpre3.opendown) v(q3) v(xpre3.dbar) v(xpre3.down3) v(amp3) v(run3_1) v(run3_2) v(run3_3) v(run3_4) v(ckw0) v(dq_tx)
@@ -117,7 +124,7 @@ xterm dq_tx vdd_term term
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 2p 52n 0 10p
+tran 2p 52n 0 20p
 wrdata window.dat v(xpre0.openup) v(xpre0.opendown) v(q0) v(xpre0.dbar) v(xpre0.down3) v(amp0) v(run0_1) v(run0_2) v(run0_3) v(run0_4) v(xpre1.openup) v(xpre1.opendown) v(q1) v(xpre1.dbar) v(xpre1.down3) v(amp1) v(run1_1) v(run1_2) v(run1_3) v(run1_4) v(xpre2.openup) v(xpre2.opendown) v(q2) v(xpre2.dbar) v(xpre2.down3) v(amp2) v(run2_1) v(run2_2) v(run2_3) v(run2_4) v(xpre3.openup) v(xpre3.opendown) v(q3) v(xpre3.dbar) v(xpre3.down3) v(amp3) v(run3_1) v(run3_2) v(run3_3) v(run3_4) v(ckw0) v(dq_tx)
 quit
 .endc

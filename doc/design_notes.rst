@@ -873,33 +873,105 @@ Run time
 The figures in this group come from the lane bench and the whole ``.ci/run``
 on the extracted drvout, as named in each note.
 
-The transistor lane misses the plan's 20 CPU minutes a corner by a wide
-margin, and the bench cannot meet it at this size. The lane bench compares at
-least two PRBS7 periods (254 bits) and must first let the strobe receiver's
-mean settle for 50 ns (100 UI), so it simulates at least about 354 UI. On the
-schematic the lane cost about 5.3 CPU s a UI (1830 to 2190 CPU s for 376 UI),
-and on the extracted drvout about 11 to 12.5 CPU s a UI (4204 and 4702 CPU s
-at ss and tt, commit 24f21d8). Even the schematic would need about 1900 CPU s
-for the shortest run. Three changes to the time were made or tried:
+On the 32-slice extraction the transistor lane cost 11 to 12.5 CPU s a UI
+and held 5.1 GB, and the whole lane bench took 4003, 3427 and 3794 CPU s at
+tt, ss and ff in the CI run on commit 4697eb5. Those figures include the
+bench's block runs and training, about 570 CPU s, so the lane alone took about
+3430, 2860 and 3230 CPU s. Three earlier changes were kept: the step limit
+went from 10 to 20 ps (16 to 22 % less CPU time per ns), every sized helper
+of the transmit blocks is written at its own size (set-up in seconds instead
+of 3.5 minutes), and the fingers of each extracted leg are merged into one
+device (6.5 to 5.1 GB).
 
-* The step limit was raised from 10 to 20 ps, which cut the CPU time per
-  simulated ns by 16 to 22 % and is kept (Lane integration, ``doc/lane.rst``).
-* Every sized helper of the transmit blocks is written at its own size
-  without parameters, which cut the lane's set-up before the first time step
-  from about 3.5 minutes to seconds, and is kept (Transmit path, Driver).
-* Sine phases in place of the bench's pulse phases cut the CPU time per ns by
-  33 to 36 %, but they moved the DQ pad edges 65 to 118 ps later, so they were
-  not adopted (``doc/lane.rst``).
+Four more changes brought the lane under 21 CPU minutes a corner. The bench
+now prints ``lane_cpu_s`` (the transistor lane's ngspice run alone) and
+``peak_memory_mb`` beside ``cpu_s`` (every run of the bench).
 
-Merging the slices of a segment into one device in the extracted netlist
-would bring the output stage back to the schematic's device count, but
-sign-off holds the lane's netlist to the drawn slices, each with its own
-leg nets, so the lane keeps them.
+* The bench's ramps were breakpoints, after which ngspice restarts with a
+  tenth of the step. Raised-cosine sources with the same half-way instants
+  set none. On 24 ns cuts they took 42, 39 and 41 % fewer time points and 28,
+  29 and 26 % less CPU time at tt, ss and ff, and moved every edge by 2.6 to
+  5.1 ps on average (Transistor lane, Bench sources). A whole lane at tt with
+  the old warm-up took 1917 CPU s.
+* The strobe receiver's mean started from a table of levels that earlier
+  runs had settled to, 0.02 to 0.03 VDD below where it now settles, and no
+  bit was compared before 56 ns. A 60 ns run of dqsrx alone (1 to 2 CPU s)
+  now gives the level at the corner, and the compare starts at 22 ns, so the
+  lane sends 304 bits instead of 376.
+* drvout's segments of two and four slices are drawn as one slice each
+  (drvout layout), which removes 416 transistors and about 2,650 capacitors
+  from each of the lane's two stages.
+* The compare starts at 18 ns, over 296 bits. Re-evaluating the 304-bit runs
+  from 18 ns found no error, 262 to 264 bits compared and a drift of at most
+  0.9 ps at every corner.
 
-The model bench takes about 10 CPU minutes a corner against the plan's 5,
-because its block runs simulate the extracted stage (about 250 to 300 CPU s a
-corner against 103 to 160 s on the schematic), and a training on the model
-takes 212 to 219 CPU s against 3 minutes. The training's time is set by the
-lane model's push, which two changes took from about 20 ms to 0.7 ms (Byte logic).
-The search compares 128 bits at every VREF, amplitude and phase code at four
-coarse strobe positions, and shortening it would change what training finds.
+=====================================  =================  =================  =================
+Transistor lane                        tt                 ss                 ff
+=====================================  =================  =================  =================
+32 slices, ramps, 376 bits (CI run     about 3430 CPU s,  about 2860 CPU s   about 3230 CPU s
+on commit 4697eb5)                     5.1 GB
+Raised cosine, 376 bits                1917 CPU s         not run            not run
+Raised cosine, 304 bits                1613 CPU s,        1480 CPU s         1666 CPU s
+                                       4977 MB
+16 slices, 304 bits                    1222 CPU s,        1155 CPU s         1274 CPU s
+                                       4318 MB
+=====================================  =================  =================  =================
+
+The runs of the last three rows were made outside sign-off, one per corner,
+three or four beside each other, with the bench code of commit b6ffbf4
+(the second row with its warm-up and mean table put back). The second and
+third rows ran on the 32-slice extraction of commit 72ba47d with the codes
+that CI trained on commit 4697eb5, and the fourth on the 16-slice extraction
+of commit f58985c with codes that the bench trained itself. Every run
+compared its bits without error, and its figures are in the Transistor lane
+document. ngspice keeps one copy of the kit's binned model cards for every
+transistor instance (0.78 MB), and no ngspice setting was found that shares
+them (Transistor lane, Bench sources), so the memory follows the transistor
+count.
+
+The whole ``.ci/run`` on a clean clone of commit 7917f54, with these lane
+changes and the lift-gate fault back in, took 4428 s against 5831 s on
+commit 4697eb5. eisq's benches took 3852 s and its four faults 485 s. The
+lanes took 1391, 1349 and 1459 CPU s in ngspice (more than outside sign-off,
+because five runs shared the machine) and were over after 33 minutes, but
+the three window runs, the last rows, started after 44 minutes and took about
+15 minutes each. The window deck had no KLU and a 10 ps step limit. With
+raised-cosine sources, a 20 ps limit and KLU it took 289, 269 and 334 s at
+tt, ss and ff on the same netlists, against 770 s at tt with the 20 ps limit
+alone and 580 s with the sources as well. Its figures moved by at most 8 ps
+(1.252, 1.001 and 1.394 UI of setup against 1.258, 1.006 and 1.402 UI, and
+1.254, 1.308 and 1.200 UI of hold against 1.249, 1.305 and 1.197 UI), against
+a limit of 0.5 UI, and every unit found the same count of windows. KLU gave
+the launch deck no gain (more than 5.5 minutes a corner, as before), so it
+keeps the default solver. The window and reset sweep rows now come first
+among the project's own, so that their runs share the lanes' time.
+
+Each bench's peak memory in that run (largest resident size of any ngspice,
+Icarus or KLayout process in its run folders, sampled every 2 s) is below.
+Five eisq jobs and drvout's three peaked at 18 GB together.
+
+==========================================  ==========
+Bench                                       Peak
+==========================================  ==========
+lane (transistor lane)                      4.3 GB
+launch                                      2.7 GB
+window                                      2.4 GB
+phase_taps, and its fault                   1.7 GB
+model (block runs), and the lift-gate fault 1.7 GB
+dqsdly                                      1.1 GB
+drvout cap                                  1.1 GB
+handover                                    0.9 GB
+reset_sweep                                 0.8 GB
+zq_impedance, calib, vref_settle            0.7 GB
+logic (one of four Icarus runs)             0.4 GB
+drvout DRC (KLayout)                        0.5 GB
+==========================================  ==========
+
+The model bench took 242, 208 and 279 CPU s at tt, ss and ff in the CI run
+on commit 7917f54, inside the plan's 5 CPU minutes now that its block runs
+simulate the 16-slice stage (296 to 316 CPU s on commit 4697eb5). A training
+on the model took 306 to 308 CPU s inside the lane benches of that run
+against 3 minutes. The training's time is set by the lane model's push, which
+two changes took from about 20 ms to 0.7 ms (Byte logic). The search compares
+128 bits at every VREF, amplitude and phase code at four coarse strobe
+positions, and shortening it would change what training finds.

@@ -123,9 +123,12 @@ You run the lane at one corner with ``make lane CORNER=tt`` or
 ``python benches/lane.py --train --corner tt --plot eye.png``. It prints
 ``bit_errors``, ``bits_compared``, ``eye_height_mv``, ``eye_width_ui``,
 ``eye_bits``, the drift and spread of each slicer clock, ``energy_pj_per_bit``
-with the energy of each supply, and ``cpu_s``. ``--max-step PS`` changes the
-step limit for a comparison like the one below. Each run takes its own folder
-under ``build/lane/`` and holds about 3.7 GB while it runs.
+with the energy of each supply, ``cpu_s`` for every run of the bench,
+``lane_cpu_s`` for the transistor lane alone and ``peak_memory_mb``.
+``--max-step PS`` changes the step limit for a comparison like the one below.
+Each run takes its own folder under ``build/lane/`` and holds about 4.3 GB
+while it runs. Under sign-off the bench also draws the eye at the receiver
+pad into its run folder (``eye_CORNER.png``).
 
 Results
 -------
@@ -201,6 +204,56 @@ mean is preset to levels found with the earlier, slower mean filter, 0.02 to
 0.03 VDD below where it now settles. The present filter settles within about
 30 ns of a parked strobe, well before the first compare at 56 ns, and the
 drift that the bench limits stayed under 0.3 ps.
+
+The tables above come from the bench before its sources and start were
+changed (Bench sources). The runs below use the raised-cosine sources and the
+mean from a dqsrx run, and compare from 22 ns over 304 bits, with the bench
+code of commit b6ffbf4, run outside sign-off one per corner. The first three
+columns ran on the 32-slice extraction of commit 72ba47d with the codes that
+the CI run on commit 4697eb5 trained, and the last three on the 16-slice
+extraction of commit f58985c (drvout layout, in the design notes), with
+codes that the bench trained on its own block runs.
+
+==========================  ========  ========  ========  ========  ========  ========
+Figure                      tt, 32    ss, 32    ff, 32    tt, 16    ss, 16    ff, 16
+==========================  ========  ========  ========  ========  ========  ========
+ZQ codes (PU, PD)           27, 26    36, 43    19, 16    27, 26    36, 43    19, 16
+Strobe (coarse, fine)       0, 79     1, 34     0, 87     0, 79     0, 70     0, 88
+Amplitude, phase, VREF      2, 1, 40  2, 1, 36  2, 0, 43  2, 1, 39  2, 1, 35  2, 1, 42
+Bit errors, compared        0 in 264  0 in 262  0 in 264  0 in 264  0 in 262  0 in 264
+Eye height (mV)             308.0     298.9     264.7     313.3     309.3     289.5
+Eye width (UI)              0.782     0.795     0.716     0.785     0.799     0.769
+Model eye error             1.9 %     1.7 %     7.0 %     2.9 %     1.4 %     5.5 %
+clke, clko drift (ps)       0.1, 0.3  0.7, 0.8  0.7, 0.3  0.1, 0.2  0.1, 0.2  0.4, 0.5
+Mean while compared (VDD)   0.775     0.756     0.790     0.771     0.751     0.786
+Energy (pJ/bit)             17.59     15.83     19.65     17.48     15.81     19.78
+Transistor lane (CPU s)     1613      1480      1666      1222      1155      1274
+Peak memory (MB)            4977      4977      4977      4318      4318      4318
+==========================  ========  ========  ========  ========  ========  ========
+
+The 16-slice stage loads the pad with 0.36 pF less, which opens the eye by 5
+to 25 mV against the 32-slice runs. Each mean settled level from the dqsrx run
+(0.776, 0.756 and 0.793 VDD on the 32-slice model files) lies within 0.004
+VDD of the mean over the compared bits. The same waveforms, compared from
+18 ns over the first 296 bits, gave no error at any corner, and the bench now
+does so (Bench sources).
+
+The sign-off lane bench (compare from 18 ns over 296 bits) gave these figures
+in the whole ``.ci/run`` on a clean clone of commit 7917f54, on the 16-slice
+extraction, with codes that it trained itself. They are the codes and eyes of
+the 16-slice runs above, because the waveforms are the same up to the shorter
+stop. The pictures below are the eyes that those runs drew.
+
+==========================  ================  ================  ================
+Figure                      tt                ss                ff
+==========================  ================  ================  ================
+Bit errors, compared        0 in 264          0 in 262          0 in 264
+Eye height, width           313.3 mV, 0.785   308.5 mV, 0.799   289.5 mV, 0.769
+Model eye error             2.91 %            1.61 %            5.46 %
+Energy                      17.55 pJ/bit      15.88 pJ/bit      19.86 pJ/bit
+Transistor lane             1391 CPU s        1349 CPU s        1459 CPU s
+Whole bench                 1952 CPU s        1899 CPU s        2036 CPU s
+==========================  ================  ================  ================
 
 .. image:: eye_tt.png
 

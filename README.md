@@ -101,29 +101,29 @@ the same netlists. `signoff/pending` lists every row that is not met or not
 built.
 
 The transistor lane runs the codes that the byte logic found on the model at
-the same corner. The figures come from the sign-off `lane` bench
-(`benches/lane.py --train`) in the whole `.ci/run` on a clean clone of
-commit 309ba2c. Each run sent 376 PRBS7 bits and compared the bits received
-from 56 ns on. The eye is measured over 216 bits at the receiver pad.
+the same corner. The figures below come from the whole `.ci/run` on a clean
+clone of commit 7917f54, unless a row names another run. Each lane run sent
+296 PRBS7 bits and compared the bits received from 18 ns on, and the eye is
+measured over 213 bits at the receiver pad.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits compared | 0 in 268 bits | extracted drvout |
-| PRBS7 errors, ss | 0, at least 254 bits | 0 in 266 bits | extracted drvout |
-| PRBS7 errors, ff | 0, at least 254 bits | 0 in 268 bits | extracted drvout |
-| Eye height at the receiver pad, ss | at least 120 mV | 300 mV | extracted drvout |
-| Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.79 UI | extracted drvout |
-| Eye at the receiver pad, tt / ff | | 308 mV, 0.78 UI / 266 mV, 0.71 UI | extracted drvout |
-| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 17.6 pJ/bit | extracted drvout |
-| Energy, ss / ff | at most 40 pJ/bit | 15.8 / 19.7 pJ/bit | extracted drvout |
-| Model eye height against the lane, tt / ss / ff | within 20 % | 2.1 % / 1.2 % / 6.4 % | model against the lane, both on the extracted drvout |
-| Trained codes, tt | | ZQ 27/26, strobe 0/79, amplitude 2, phase 1, VREF 40 | RTL on the model |
-| Trained codes, ss | | ZQ 36/43, strobe 1/34, amplitude 2, phase 1, VREF 36 | RTL on the model |
-| Trained codes, ff | | ZQ 19/16, strobe 0/87, amplitude 2, phase 0, VREF 43 | RTL on the model |
-| drvout output capacitance, tt / ss / ff | at most 1.0 pF | 2.30 / 2.40 / 2.20 pF (missed, in `signoff/pending`) | extracted drvout, `make cap` on commit fc30046 |
-| drvout DRC and LVS | clean | clean, 56067 um2 | `signoff run signoff/drvout.toml --only drc,lvs` on commit fc30046 |
+| PRBS7 errors through the 9 dB channel, tt | 0, at least 254 bits compared | 0 in 264 bits | extracted drvout |
+| PRBS7 errors, ss | 0, at least 254 bits | 0 in 262 bits | extracted drvout |
+| PRBS7 errors, ff | 0, at least 254 bits | 0 in 264 bits | extracted drvout |
+| Eye height at the receiver pad, ss | at least 120 mV | 309 mV | extracted drvout |
+| Eye width at the receiver pad, ss | at least 0.5 UI (0.6 stretch) | 0.80 UI | extracted drvout |
+| Eye at the receiver pad, tt / ff | | 313 mV, 0.79 UI / 290 mV, 0.77 UI | extracted drvout |
+| Energy, DQ transmit and receive with termination, strobe over 8 bits, tt | at most 40 pJ/bit | 17.5 pJ/bit | extracted drvout |
+| Energy, ss / ff | at most 40 pJ/bit | 15.9 / 19.9 pJ/bit | extracted drvout |
+| Model eye height against the lane, tt / ss / ff | within 20 % | 2.9 % / 1.6 % / 5.5 % | model against the lane, both on the extracted drvout |
+| Trained codes, tt | | ZQ 27/26, strobe 0/79, amplitude 2, phase 1, VREF 39 | RTL on the model |
+| Trained codes, ss | | ZQ 36/43, strobe 0/70, amplitude 2, phase 1, VREF 35 | RTL on the model |
+| Trained codes, ff | | ZQ 19/16, strobe 0/88, amplitude 2, phase 1, VREF 42 | RTL on the model |
+| drvout output capacitance, tt / ss / ff | at most 1.0 pF | 1.94 / 2.03 / 1.84 pF (missed, recorded out of reach in `signoff/pending`) | extracted drvout, drvout sign-off in the same run |
+| drvout DRC and LVS | clean | clean, 50293 um2 | drvout sign-off in the same run |
 
-![drvout layout, drawn by make layout-plot on commit 766b224 (the stage of commit fc30046)](doc/drvout_layout.png)
+![drvout layout, drawn by make layout-plot on commit f58985c](doc/drvout_layout.png)
 
 A run of a few hundred bits shows that the lane carries data at each corner,
 not a low error rate. The model's margin scans below give the error-free span
@@ -132,15 +132,15 @@ the model's Gaussian noise and jitter.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Driver impedance after ZQ, PU / PD, tt | 43.2 to 52.8 ohm | 48.50 / 48.22 ohm (codes 26 / 26) | calib bench in the whole `.ci/run` on commit 309ba2c | zqcal, slicer and pad schematics, extracted drvout, ZQ logic in Icarus |
-| Driver impedance after ZQ, PU / PD, ss | 43.2 to 52.8 ohm | 48.64 / 48.56 ohm (codes 36 / 43) | calib bench, same run | as above |
-| Driver impedance after ZQ, PU / PD, ff | 43.2 to 52.8 ohm | 47.47 / 47.62 ohm (codes 19 / 16) | calib bench, same run | as above |
-| Driver impedance after ZQ over 8 mismatch samples at tt | 43.2 to 52.8 ohm | PU 47.04 to 49.19, PD 46.61 to 49.07 ohm | calib bench, same run | as above |
+| Driver impedance after ZQ, PU / PD, tt | 43.2 to 52.8 ohm | 48.49 / 48.23 ohm (codes 26 / 26) | calib bench in the whole `.ci/run` on commit 7917f54 | zqcal, slicer and pad schematics, extracted drvout, ZQ logic in Icarus |
+| Driver impedance after ZQ, PU / PD, ss | 43.2 to 52.8 ohm | 48.64 / 48.63 ohm (codes 36 / 43) | calib bench, same run | as above |
+| Driver impedance after ZQ, PU / PD, ff | 43.2 to 52.8 ohm | 47.44 / 47.53 ohm (codes 19 / 16) | calib bench, same run | as above |
+| Driver impedance after ZQ over 8 mismatch samples at tt | 43.2 to 52.8 ohm | PU 46.99 to 49.22, PD 46.86 to 48.56 ohm | calib bench, same run | as above |
 | Data slicer offset sigma, 8 samples (stretch) | printed only | 8.05 mV at tt | calib bench, same run | schematic |
-| Amplitude de-emphasis range, ss | at least 6 dB | 9.50 dB (code 5) | model bench in the whole `.ci/run` on commit 309ba2c | edge runs on the extracted drvout |
-| Phase-tap falling-edge shift range, ss | at least 60 ps | 93.1 ps (code 3, after four ones) | model bench, same run | edge runs on the extracted drvout |
-| Eye height at 1e-12 through a 13 dB channel (216.7 mm), ss (stretch) | at least 50 mV | 124.9 mV, with 0.29 mV rms slicer noise and 2 ps rms assumed jitter | model bench, same run | model (estimate) on block runs of the extracted drvout |
-| Logic bench failures | 0 | 0 (14 cases and the reset test) | logic bench in the whole `.ci/run` on commit 309ba2c | RTL in Icarus around the model |
+| Amplitude de-emphasis range, ss | at least 6 dB | 9.60 dB | model bench in the whole `.ci/run` on commit 7917f54 | edge runs on the extracted drvout |
+| Phase-tap falling-edge shift range, ss | at least 60 ps | 91.4 ps | model bench, same run | edge runs on the extracted drvout |
+| Eye height at 1e-12 through a 13 dB channel (216.7 mm), tt / ss / ff (stretch) | at least 50 mV | 125.7 / 124.1 / 120.4 mV, with 0.29 mV rms slicer noise (ss) and 2 ps rms assumed jitter | model bench, same run | model (estimate) on block runs of the extracted drvout |
+| Logic bench failures | 0 | 0 (14 cases and the reset test) | logic bench in the whole `.ci/run` on commit 7917f54 | RTL in Icarus around the model files of `tests/cases` |
 | Closed channel ends in fail | flag 1 | 1, cause "no equaliser code opens the channel" | logic bench, same run | RTL around the model |
 | Outputs unknown after reset | 0 | 0 | logic bench, same run (Icarus reset test) | RTL |
 | Channel loss at 1 GHz | 9.0 dB | 9.000 dB (model), 9.003 dB DQS and 9.076 dB DQ (SPICE netlist) | `pytest -s tests/test_channel.py` on commit 72ba47d | model |
@@ -170,14 +170,11 @@ mismatch (statistical eye and bathtub, PRBS15 over 16.8 million bits a
 corner, the VREF and strobe margin map, the reach curve and the calib rows
 over 30 mismatch samples).
 
-The pictures below come from earlier runs than the tables above, so their
-figures differ slightly. The tt and ss eyes (306 mV, 0.77 UI and 298 mV,
-0.79 UI) come from `signoff sim signoff/eisq.toml lane --corner C` on commit
-24f21d8 and the ff eye (265 mV, 0.72 UI) from the whole `.ci/run` on commit
-3cd2224, all on the extracted drvout. The training trace and the margin scans
-were drawn by `make plots` from the lane runs of `benches/lane.py --train` on
-commit b3072f9, on the schematic before drvout was drawn. The channel loss
-was drawn by `python3 -m model.channel --plot` on commit 8ae8887.
+The eyes below are the ones that the lane bench drew in the same run as the
+first table (the whole `.ci/run` on commit 7917f54). The training trace and
+the margin scans were drawn by `python3 benches/plots.py` from that run's lane
+folders (the model parameters and training results of each corner). The
+channel loss was drawn by `python3 -m model.channel --plot` on commit 8ae8887.
 
 ![Eye at the receiver pad, trained lane at tt](doc/eye_tt.png)
 
@@ -193,39 +190,25 @@ was drawn by `python3 -m model.channel --plot` on commit 8ae8887.
 
 ## Run times
 
-Every time below was taken on 8 cores, one thread per ngspice run, with the
-corners in parallel beside other work, and on the extracted drvout unless the
-row says otherwise.
+The times below come from the whole `.ci/run` on a clean clone of commit
+7917f54 (8 cores, one thread per ngspice run, five sign-off jobs for eisq and
+three for drvout beside them), on the extracted drvout.
 
-| Step | tt | ss | Budget | Run |
+| Step | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| Block runs for the model (`model.characterise`) | 303 CPU s | 301 CPU s | | lane bench, `signoff sim` on commit 24f21d8 |
-| Model bench (block runs and the model's figures) | 304 CPU s | 316 CPU s | 5 CPU min | whole `.ci/run` on commit 4697eb5 |
-| Training on the model (RTL in Icarus) | 219 CPU s | 218 CPU s | 3 CPU min | commit not recorded |
-| Transistor lane, ngspice | 4003 CPU s | 3427 CPU s | 20 CPU min | whole `.ci/run` on commit 4697eb5 |
-| Whole lane bench, wall | 4811 s | 4309 s | | lane bench, `signoff sim` on commit 24f21d8 |
-| drvout sign-off (DRC, LVS, extraction, output capacitance at three corners, layout fault) | 3 min 15 s wall with three jobs | | | commit not recorded |
-| Logic bench (four cocotb runs side by side) | 293 s wall, 1080 CPU s | | | commit not recorded, schematic block runs |
-| Calib bench, 8 mismatch samples | 3 min 6 s wall | | 1 CPU min a run | commit not recorded |
+| Transistor lane, ngspice alone | 1391 CPU s | 1349 CPU s | 1459 CPU s | 20 CPU min |
+| Whole lane bench (block runs, training, dqsrx run, lane) | 1952 CPU s | 1899 CPU s | 2036 CPU s | |
+| Training on the model (RTL in Icarus), inside the lane bench | 307 CPU s | 306 CPU s | 308 CPU s | 3 CPU min |
+| Model bench (block runs and the model's figures) | 242 CPU s | 208 CPU s | 279 CPU s | 5 CPU min |
+| Peak memory of a lane | 4318 MB | 4318 MB | 4318 MB | |
 
-On the schematic the transistor lane took about 1830 to 2190 CPU s a corner.
-The extracted stage has twice as many transistors as the schematic had when a
-segment of slices was one instance, and it adds about 5200 capacitors. Two
-lanes on Magic's netlist as written, with one transistor per finger, ran out
-of memory beside the other runs (6.5 GB a lane), which is why the lane uses
-the netlist with merged fingers (5.1 GB).
-
-The whole `.ci/run` on a clean clone of commit 4697eb5 took 5831 s (97
-minutes) and passed with SIGNOFF OPEN on both configurations. eisq's benches
-took 5195 s and its faults 545 s, and drvout's sign-off ran beside them. Its
-transistor lanes took 4003, 3427 and 3794 CPU s at tt, ss and ff, and the
-model bench 296 to 316 CPU s a corner. The run on commit 309ba2c took 7371 s,
-over CI's 120 minutes, because drvout's capacitance bench then simulated
-Magic's netlist with one transistor per finger (644 s) and the lift-gate fault
-reran the model bench at ss. That fault stands in `signoff/pending`. The last
-line of `build/ci.log` gives the time of each run. The
-lane, training, model bench and CI time miss their budgets and stand in
-`signoff/pending`.
+eisq's benches took 3852 s of wall time and its four faults 485 s, while
+drvout's sign-off ran beside them (46 s for its cap bench at three corners).
+The whole run took 4428 s (74 minutes) and passed with SIGNOFF OPEN on both
+configurations. The lane and the training miss their budgets and stand in
+`signoff/pending`, and so does the CI time against its aim. The design notes
+(Run time) give the lane's cost before and after each change, and each
+bench's peak memory.
 
 ## Layout of the repository
 

@@ -226,9 +226,9 @@ changed between the two.
      - A higher code gives a stronger leg. The unit conductance follows
        41 + code, on each side.
      - 48 ohm at codes 26/26 (tt), 36/43 (ss) and 19/16 (ff) as calibrated
-       (calib bench, whole CI run on commit 309ba2c). Span 2.53 times
-       (zq_impedance). Largest step 2.43, 2.41 and 2.45 % (zq_impedance,
-       ``signoff sim`` on commit fc30046).
+       (calib bench, whole CI run on commit 7917f54). Span 2.52 to 2.53
+       times and largest step 2.43, 2.41 and 2.45 % (zq_impedance deck,
+       same run).
    * - Amplitude
      - 3
      - In a repeated zero, moves that many of the eight slices to the pull-up.
@@ -313,14 +313,14 @@ Results
 -------
 
 Each row names the run that made it and what was simulated. Most rows come
-from the whole ``.ci/run`` on a clean clone of commit 309ba2c, which ran
+from the whole ``.ci/run`` on a clean clone of commit 7917f54, which ran
 ``signoff run`` on ``signoff/eisq.toml`` and ``signoff/drvout.toml``. In that
-run drvout is its extraction wherever a bench holds it, although sign-off's
-own table calls every simulated row "on the schematic". The other rows come
-from single runs of a deck or a make target, on the commit named where it was
-recorded. The transistor lane runs the codes that the byte logic found on the
-model at the same corner, sends 376 PRBS7 bits and measures the eye over 216
-of them at the receiver pad. A run of a few hundred bits shows that the lane
+run drvout is its 16-slice extraction wherever a bench holds it, although
+sign-off's own table calls every simulated row "on the schematic". The other
+rows come from single runs of a deck or a make target, on the commit named.
+The transistor lane runs the codes that the byte logic found on the model at
+the same corner, sends 296 PRBS7 bits and measures the eye over 213 of them
+at the receiver pad. A run of a few hundred bits shows that the lane
 carries data, not a low error rate. A figure under a corner that the limit
 does not name is printed but not judged.
 
@@ -342,91 +342,91 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      - Source
    * - PRBS7 errors through the 9 dB channel, bits compared
      - 0, at least 254
-     - 0 in 268
-     - 0 in 266
-     - 0 in 268
+     - 0 in 264
+     - 0 in 262
+     - 0 in 264
      - met
-     - lane bench, CI run on commit 309ba2c
+     - lane bench, CI run on commit 7917f54
      - transistor lane, extracted drvout
    * - Eye height at the receiver pad
      - at least 120 mV at ss
-     - 307.8 mV
-     - 300.4 mV
-     - 266.0 mV
+     - 313.3 mV
+     - 308.5 mV
+     - 289.5 mV
      - met
-     - lane bench, CI run on commit 309ba2c
+     - lane bench, CI run on commit 7917f54
      - transistor lane, extracted drvout
    * - Eye width at the receiver pad
      - at least 0.5 UI at ss (0.6 stretch)
-     - 0.783 UI
-     - 0.794 UI
-     - 0.712 UI
+     - 0.785 UI
+     - 0.799 UI
+     - 0.769 UI
      - met, stretch met
-     - lane bench, CI run on commit 309ba2c
+     - lane bench, CI run on commit 7917f54
      - transistor lane, extracted drvout
    * - Driver impedance after ZQ, pull-up
      - 43.2 to 52.8 ohm
-     - 48.50 ohm
+     - 48.49 ohm
      - 48.64 ohm
-     - 47.47 ohm
+     - 47.44 ohm
      - met
-     - calib bench, CI run on commit 309ba2c
+     - calib bench, CI run on commit 7917f54
      - ZQ loop RTL on zqcal (schematic) and extracted drvout
    * - Driver impedance after ZQ, pull-down
      - 43.2 to 52.8 ohm
-     - 48.22 ohm
-     - 48.56 ohm
-     - 47.62 ohm
+     - 48.23 ohm
+     - 48.63 ohm
+     - 47.53 ohm
      - met
-     - calib bench, CI run on commit 309ba2c
+     - calib bench, CI run on commit 7917f54
      - as above
    * - Driver impedance after ZQ, 8 mismatch samples at tt
      - 43.2 to 52.8 ohm
-     - PU 47.04 to 49.19, PD 46.61 to 49.07 ohm
+     - PU 46.99 to 49.22, PD 46.86 to 48.56 ohm
      -
      -
      - met
-     - calib bench, CI run on commit 309ba2c
+     - calib bench, CI run on commit 7917f54
      - as above
    * - Amplitude de-emphasis range
      - at least 6 dB at ss
-     - 9.44 dB
-     - 9.50 dB (code 5)
-     - 9.43 dB
+     - 9.55 dB
+     - 9.60 dB
+     - 9.55 dB
      - met
-     - model bench, CI run on commit 309ba2c
+     - model bench, CI run on commit 7917f54
      - edge run, extracted drvout
    * - Phase-tap falling-edge shift range
      - at least 60 ps at ss
-     - 68.7 ps
-     - 93.1 ps (code 3, four ones)
-     - 49.1 ps
+     - 65.3 ps
+     - 91.4 ps
+     - 47.2 ps
      - met
-     - model bench, CI run on commit 309ba2c
+     - model bench, CI run on commit 7917f54
      - edge run, extracted drvout
    * - Energy, DQ transmit and receive with termination, strobe over 8 bits
      - at most 40 pJ/bit at tt
-     - 17.61 pJ/bit
-     - 15.82 pJ/bit
-     - 19.66 pJ/bit
+     - 17.55 pJ/bit
+     - 15.88 pJ/bit
+     - 19.86 pJ/bit
      - met
-     - lane bench, CI run on commit 309ba2c
+     - lane bench, CI run on commit 7917f54
      - transistor lane, extracted drvout
    * - Model eye height against the lane
      - within 20 %
-     - 2.12 %
-     - 1.16 %
-     - 6.39 %
+     - 2.91 %
+     - 1.61 %
+     - 5.46 %
      - met
-     - lane bench, CI run on commit 309ba2c
+     - lane bench, CI run on commit 7917f54
      - model and transistor lane, both on extracted drvout
    * - Eye height at 1e-12 through 13 dB (stretch)
      - at least 50 mV
-     - 122.8 mV
-     - 124.9 mV
-     - 117.4 mV
+     - 125.7 mV
+     - 124.1 mV
+     - 120.4 mV
      - met
-     - model bench, CI run on commit 309ba2c
+     - model bench, CI run on commit 7917f54
      - model estimate with 0.24, 0.29 and 0.22 mV rms of slicer noise and 2 ps
        rms of assumed jitter (see Reach)
    * - Data-slicer offset sigma, 8 samples (stretch)
@@ -435,7 +435,7 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      -
      -
      - printed
-     - calib bench, CI run on commit 309ba2c
+     - calib bench, CI run on commit 7917f54
      - schematic slicer
    * - Logic bench, closed channel, unknown outputs after reset
      - 0 failures, flag 1, 0 outputs
@@ -443,9 +443,9 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      -
      -
      - met
-     - logic bench, CI run on commit 309ba2c
+     - logic bench, CI run on commit 7917f54
      - RTL in Icarus around the model (parameter files in ``tests/cases``,
-       schematic block runs)
+       schematic block runs of commit 64fdc42)
    * - Flow slack, routing, derate and clock periods
      - no negative slack or violation
      - setup slack -10.5 ns at the slow corner after placement, route not
@@ -457,11 +457,11 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      - stock OpenROAD flow
    * - drvout output capacitance
      - at most 1.0 pF
-     - 2.30 pF
-     - 2.40 pF
-     - 2.20 pF
-     - missed
-     - ``make cap`` on commit fc30046
+     - 1.94 pF
+     - 2.03 pF
+     - 1.84 pF
+     - missed, out of reach
+     - drvout sign-off, CI run on commit 7917f54
      - extracted drvout
    * - ZQ code step (plan)
      - at most 2.5 %
@@ -469,23 +469,23 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      - 2.41 %
      - 2.45 %
      - met
-     - zq_impedance deck, ``signoff sim`` on commit fc30046
+     - zq_impedance deck, CI run on commit 7917f54
      - extracted drvout
    * - Falling-edge spread at phase code 0 (plan)
      - at most 5 ps
-     - 1.76 ps
-     - 3.11 ps
-     - 1.38 ps
+     - 1.28 ps
+     - 1.88 ps
+     - 1.08 ps
      - met
-     - phase_taps deck on commit f67615f
+     - phase_taps deck, CI run on commit 7917f54
      - extracted drvout
    * - Unit handover overlap (plan)
      - 10 to 30 ps
-     - 5.0 to 18.9 ps
-     - 13.4 to 43.1 ps
-     - 7.9 to 18.1 ps
-     - missed
-     - handover deck on commit f67615f
+     - 10.3 to 13.3 ps
+     - 14.4 to 37.8 ps
+     - 7.4 to 16.6 ps
+     - missed at ss, ff
+     - handover deck, CI run on commit 7917f54
      - extracted drvout
    * - dqsdly rise and fall ranges apart (plan)
      - at most 10 ps
@@ -493,7 +493,7 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      - 19.5 ps
      - 14.5 ps
      - missed at ss, ff
-     - dqsdly deck, commit not recorded
+     - dqsdly deck, CI run on commit 7917f54
      - schematic
    * - Unit window setup (plan)
      - at least 0.5 UI
@@ -501,15 +501,15 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      - 1.006 UI
      - 1.402 UI
      - met
-     - window deck on commit 2c3e7d9
-     - extracted drvout, predrv of that commit
+     - window deck, CI run on commit 7917f54
+     - extracted drvout
    * - Sampling instant at strobe fine code 127 (plan)
      - 0.962 to 1.212 UI
      - 1.101 UI
      - 1.289 UI
      - 0.940 UI
      - missed at ss, ff
-     - launch deck, ``signoff sim``, commit not recorded
+     - launch deck, CI run on commit 7917f54
      - schematic
    * - Sampling instant over supply and temperature at tt, fine codes 77 and
        127 (plan)
@@ -518,18 +518,17 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      -
      -
      - missed
-     - launch deck, ``signoff sim``, commit not recorded
+     - launch deck, CI run on commit 7917f54
      - schematic
 
-The output capacitance of the drawn stage misses its limit by more than a
-factor of two at every corner. The lane still meets its eye and error rows
+The output capacitance of the drawn stage misses its limit by 0.84 to
+1.03 pF at every corner, and three recorded layouts show it out of reach. The lane still meets its eye and error rows
 with that load, and the design notes (drvout layout) record the causes. The
 flow rows stand open, because the byte logic misses the 8 ns word clock at
 the slow corner and its route does not yet finish in the time CI allows. The
-specification's own rows are otherwise met. The lane, the model bench and
-training also miss their CPU budgets, and the whole CI run on commit 4697eb5
-took 97 minutes against an aim of 30 (``signoff/pending``). That run gave the
-same lane figures as the run on commit 309ba2c that the rows above name.
+specification's own rows are otherwise met. The lane and training also
+miss their CPU budgets, and the whole CI run on commit 7917f54 took 74
+minutes against an aim of 30 (``signoff/pending``).
 
 Against its published origin
 ----------------------------
@@ -761,8 +760,9 @@ Length     Loss at 1 GHz    Eye height  Amplitude, phase codes
 
 The stretch row reach_13db holds the eye at exactly 13.0 dB (216.7 mm), not
 at the table's 217 mm point. In the same CI run on commit 3cd2224 the model
-bench gave 123.9 mV for it at ss. The row under Results (124.9 mV) comes from
-the later run on commit 309ba2c, and the Sweeps page reports the sweep of
+bench gave 123.9 mV for it at ss. The row under Results (124.1 mV at ss)
+comes from the CI run on commit 7917f54, on the 16-slice stage, and the
+Sweeps page reports the sweep of
 ``make reach`` on its own parameter files. Each stands against the 50 mV of
 the specification, with 0.29 mV rms of slicer noise and 2 ps rms of assumed
 jitter. The eye stays above 50 mV to about 15 dB. These are model estimates

@@ -233,10 +233,11 @@ is not built yet.
      - high
      - Raised-cosine bench edges with the same half-way instants, the mean
        started at the level that a short dqsrx run finds, bits compared from
-       20 ns, and drvout's segments drawn as one slice each.
+       18 ns, and drvout's segments drawn as one slice each.
      - The lane bench's CPU seconds and figures at tt, ss and ff in the whole
-       CI run, and the edge comparison in the Transistor lane document (Bench
-       sources).
+       CI run on commit 7917f54, the runs before and after each change in the
+       design notes (Run time), and the edge comparison in the Transistor
+       lane document (Bench sources).
    * - M2
      - drvout's output capacitance is 2.3 pF against 1.0 pF. The devices of a
        2.5 times ZQ span over four units give about 0.93 pF at tt before any
@@ -300,7 +301,7 @@ is not built yet.
      - medium
      - The fault back in sign-off, in the time that M1 frees.
      - The ``[[fault]]`` ``predrv_lift_bit_swap`` on ``deemph_range`` in
-       ``signoff/eisq.toml``.
+       ``signoff/eisq.toml``, caught in the whole CI run on commit 7917f54.
    * - M10
      - A new user met no test command, eye pictures from another run than the
        table beside them, several values of reach_13db, and a datasheet that
@@ -309,7 +310,9 @@ is not built yet.
      - A getting-started section in the README with ``make setup``, ``make
        test``, ``make lane`` and ``make check``, every figure and picture with
        the run that made it, and the datasheet written as a user guide.
-     - A fresh clone run as a new user would run it (README, Getting
+     - A fresh clone of commit 4ed2086 with an empty HOME, where ``make
+       setup`` and ``make test`` passed 312 tests in 1 minute 55 seconds,
+       and the whole ``.ci/run`` on a clean clone (README, Getting
        started).
    * - M11
      - Training on the model stops on a 217 mm (13 dB) channel, because the

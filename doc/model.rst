@@ -178,16 +178,14 @@ single_one_advance (0.292 and 0.316 without the fault), and an edge shift of
 71.6 ps at ss and 42.3 ps at ff. These runs were made after each slice of the
 deck got its own clock buffers.
 
-``tests/faults/predrv_lift_bit_swap.patch`` is a fault that moves a row of
-the model. It is not yet a sign-off fault, because the model bench that it
-reruns at ss adds about 10 minutes to a whole CI run that is already near its
-limit, and it stands in ``signoff/pending``. It wires the third lift gate of
-predrv to amplitude code bit 1 in place of bit 2, so codes 4 to 7 lift the
-same slices as codes 0 to 3. On a patched copy of commit f67615f, ``signoff
-sim signoff/eisq.toml model --corner ss`` reads 1.13 dB of de-emphasis at
-amplitude code 5, against 9.46 dB without the fault and the 6 dB of
-deemph_range, and the model's reach at 13 dB falls to 47.8 mV. Those runs
-used the extracted drvout. The phase-tap fault stays on the phase_taps deck,
+``tests/faults/predrv_lift_bit_swap.patch`` is the sign-off fault that moves
+a row of the model. It wires the third lift gate of predrv to amplitude code
+bit 1 in place of bit 2, so codes 4 to 7 lift the same slices as codes 0 to
+3. In the whole CI run on commit 7917f54 sign-off caught it on deemph_range,
+with 1.17 dB of de-emphasis at ss against 9.60 dB without the fault and the
+6 dB of the limit, on the 16-slice extraction. On a patched copy of commit
+f67615f (32-slice extraction) ``signoff sim signoff/eisq.toml model --corner
+ss`` had read 1.13 dB, and the model's reach at 13 dB fell to 47.8 mV. The phase-tap fault stays on the phase_taps deck,
 where the figures above were read again on commit f67615f with the drawn
 stage's present fingers: 0.418 at ss and 0.417 at ff.
 

@@ -37,17 +37,17 @@ make setup    # the packages pinned in requirements.txt, into .venv
 make test     # pytest on tests/
 ```
 
-`time make test` ran 310 tests in 65 s of wall time, on 8 cores with other
-runs beside it. The main job is the transistor lane at one corner, which
-takes over an hour (see Run times), and `make check` is the whole sign-off
-that CI runs:
+`time make test` ran 312 tests in 67 s of wall time on commit 4ed2086, on 8
+cores with other runs beside it. The main job is the transistor lane at one
+corner, which takes about 30 minutes with its block runs and training (see
+Run times), and `make check` is the whole sign-off that CI runs:
 
 ```
 make lane CORNER=tt   # block runs, training on the model, then the transistor lane
 make check            # the tests, then signoff run on signoff/drvout.toml and signoff/eisq.toml
 ```
 
-The whole `.ci/run` on a clean clone of commit 4697eb5 took 5831 s. The
+The whole `.ci/run` on a clean clone of commit 7917f54 took 4428 s. The
 project needs the tools below, and the last column says where each comes
 from. `.ci/run` installs with apt-get each missing tool that the table gives
 to Debian, and the pinned packages into `.venv`. It stops with a message when

@@ -527,8 +527,9 @@ with that load, and the design notes (drvout layout) record the causes. The
 flow rows stand open, because the byte logic misses the 8 ns word clock at
 the slow corner and its route does not yet finish in the time CI allows. The
 specification's own rows are otherwise met. The lane and training also
-miss their CPU budgets, and the whole CI run on commit 7917f54 took 74
-minutes against an aim of 30 (``signoff/pending``).
+miss their CPU budgets, and the whole CI run took 74 minutes on commit
+7917f54 and 62 minutes on commit 4ed2086, against an aim of 30
+(``signoff/pending``).
 
 Against its published origin
 ----------------------------

@@ -946,6 +946,18 @@ the launch deck no gain (more than 5.5 minutes a corner, as before), so it
 keeps the default solver. The window and reset sweep rows now come first
 among the project's own, so that their runs share the lanes' time.
 
+The whole ``.ci/run`` on a clean clone of commit 4ed2086, with that window
+deck and order, took 3704 s. eisq's benches took 3187 s and its faults 392 s,
+and every figure but the window rows equals the run on commit 7917f54. The
+window runs took 260 to 336 s each and now start beside the lanes, while the
+launch runs (six minutes each at seven conditions) and the reset sweep (ten
+minutes a corner) set the end of the bench phase. The lanes took 1385 to 1553
+CPU s, more than in the run before, because the window runs shared the
+machine with them. The run misses the 60 minutes by 104 s. A sixth sign-off
+job would end the bench phase sooner, but three lanes and three of the
+launch and window runs would hold about 21 GB against the machine's 23 GB,
+so it was not tried.
+
 Each bench's peak memory in that run (largest resident size of any ngspice,
 Icarus or KLayout process in its run folders, sampled every 2 s) is below.
 Five eisq jobs and drvout's three peaked at 18 GB together.
@@ -969,8 +981,10 @@ drvout DRC (KLayout)                        0.5 GB
 
 The model bench took 242, 208 and 279 CPU s at tt, ss and ff in the CI run
 on commit 7917f54, inside the plan's 5 CPU minutes now that its block runs
-simulate the 16-slice stage (296 to 316 CPU s on commit 4697eb5). A training
-on the model took 306 to 308 CPU s inside the lane benches of that run
+simulate the 16-slice stage (296 to 316 CPU s on commit 4697eb5), and 255,
+272 and 305 CPU s in the run on commit 4ed2086, where ff missed by 5 s with
+the window runs beside it. A training on the model took 306 to 308 CPU s
+inside the lane benches of the first run and 339 to 345 CPU s in the second,
 against 3 minutes. The training's time is set by the lane model's push, which
 two changes took from about 20 ms to 0.7 ms (Byte logic). The search compares
 128 bits at every VREF, amplitude and phase code at four coarse strobe

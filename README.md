@@ -47,7 +47,7 @@ make lane CORNER=tt   # block runs, training on the model, then the transistor l
 make check            # the tests, then signoff run on signoff/drvout.toml and signoff/eisq.toml
 ```
 
-The whole `.ci/run` on a clean clone of commit 7917f54 took 4428 s. The
+The whole `.ci/run` on a clean clone of commit 4ed2086 took 3704 s. The
 project needs the tools below, and the last column says where each comes
 from. `.ci/run` installs with apt-get each missing tool that the table gives
 to Debian, and the pinned packages into `.venv`. It stops with a message when
@@ -191,23 +191,28 @@ channel loss was drawn by `python3 -m model.channel --plot` on commit 8ae8887.
 ## Run times
 
 The times below come from the whole `.ci/run` on a clean clone of commit
-7917f54 (8 cores, one thread per ngspice run, five sign-off jobs for eisq and
-three for drvout beside them), on the extracted drvout.
+4ed2086 (8 cores, one thread per ngspice run, five sign-off jobs for eisq and
+three for drvout beside them), on the extracted drvout. That run gave the same
+figures as the run on commit 7917f54 that the tables above name, except the
+window rows, whose deck changed between them (design notes, Run time).
 
 | Step | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| Transistor lane, ngspice alone | 1391 CPU s | 1349 CPU s | 1459 CPU s | 20 CPU min |
-| Whole lane bench (block runs, training, dqsrx run, lane) | 1952 CPU s | 1899 CPU s | 2036 CPU s | |
-| Training on the model (RTL in Icarus), inside the lane bench | 307 CPU s | 306 CPU s | 308 CPU s | 3 CPU min |
-| Model bench (block runs and the model's figures) | 242 CPU s | 208 CPU s | 279 CPU s | 5 CPU min |
+| Transistor lane, ngspice alone | 1485 CPU s | 1385 CPU s | 1553 CPU s | 20 CPU min |
+| Whole lane bench (block runs, training, dqsrx run, lane) | 2115 CPU s | 2012 CPU s | 2193 CPU s | |
+| Training on the model (RTL in Icarus), inside the lane bench | 343 CPU s | 345 CPU s | 339 CPU s | 3 CPU min |
+| Model bench (block runs and the model's figures) | 255 CPU s | 272 CPU s | 305 CPU s | 5 CPU min |
+| Window deck | 284 s | 260 s | 336 s | |
 | Peak memory of a lane | 4318 MB | 4318 MB | 4318 MB | |
 
-eisq's benches took 3852 s of wall time and its four faults 485 s, while
-drvout's sign-off ran beside them (46 s for its cap bench at three corners).
-The whole run took 4428 s (74 minutes) and passed with SIGNOFF OPEN on both
-configurations. The lane and the training miss their budgets and stand in
-`signoff/pending`, and so does the CI time against its aim. The design notes
-(Run time) give the lane's cost before and after each change, and each
+eisq's benches took 3187 s of wall time and its four faults 392 s, while
+drvout's sign-off ran beside them (56 s for its cap bench at three corners).
+The whole run took 3704 s (62 minutes), as the last line of CI's log
+(`ci: whole run took 3704 s`) gives, and passed with SIGNOFF OPEN on both
+configurations. The run on commit 7917f54 took 4428 s. The lane, the training
+and the model bench at ff miss their budgets under this load, and the CI time
+misses the aim of 30 minutes, so all stand in `signoff/pending`. The design
+notes (Run time) give the lane's cost before and after each change, and each
 bench's peak memory.
 
 ## Layout of the repository

@@ -150,8 +150,8 @@ Agreement with the lane
 
 The lane bench compares its eye at the receiver pad with
 ``model.eye(bits, codes, skip=WARMUP_BITS)`` for the same PRBS7 bits and codes,
-and prints model_eye_error_pct = 100 |model height - transistor height| /
-transistor height. ``model.eye`` measures the model's waveform with
+and prints ``model_eye_error_pct``, which is 100 times the magnitude of the
+model height less the transistor height, over the transistor height. ``model.eye`` measures the model's waveform with
 ``model.measure.eye``, as the lane measures its own. The lane's neighbours
 are bench sources, so their crosstalk is left out unless you pass them as
 ``neighbours={"bits": [bits_a, bits_b], "delay_s": t}``, with t the time of

@@ -91,7 +91,7 @@ reset-sweep:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml reset_sweep --corner $(CORNER)
 
 r3:
-	$(PYTHON) benches/receiver.py r3 --corner $(CORNER)
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml r3 --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q --durations=15 tests

@@ -14,8 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import driver  # noqa: E402
-from model import measure, spice  # noqa: E402
+from model import measure, spice, stimulus  # noqa: E402
 
 BITS = 6
 WORD_CLOCK_HZ = 125e6
@@ -197,19 +196,19 @@ def impedance_deck(corner, pu_code, pd_code):
     vdd = spice.vdd(corner)
     lines = [f"* driver impedance at ZQ codes {pu_code} / {pd_code}, {corner}", spice.header(corner),
              spice.cells_include(ROOT), f"vdd vdd 0 {vdd}", "vss vss 0 0"]
-    lines += driver.code_sources(pu_code, pd_code, vdd)
+    lines += stimulus.code_sources(pu_code, pd_code, vdd)
 
     # one drvout per side, unit 0 driving and every other unit off
     for side in ("up", "down"):
         nets = []
-        for unit in range(driver.UNITS):
-            nets += ["vss" if unit == 0 and side == "up" else "vdd"] * len(driver.SEGMENTS)
-            nets += ["vdd" if unit == 0 and side == "down" else "vss"] * len(driver.SEGMENTS)
+        for unit in range(stimulus.UNITS):
+            nets += ["vss" if unit == 0 and side == "up" else "vdd"] * len(stimulus.SEGMENTS)
+            nets += ["vdd" if unit == 0 and side == "down" else "vss"] * len(stimulus.SEGMENTS)
         nets += [f"pu{bit}" for bit in range(BITS)] + [f"pub{bit}" for bit in range(BITS)]
         nets += [f"pd{bit}" for bit in range(BITS)] + [f"pdb{bit}" for bit in range(BITS)]
         lines.append(f"x{side} {' '.join(nets)} pad_{side} vdd vss drvout")
         lines.append(f"vforce_{side} force_{side} 0 {vdd / 2}")
-        lines.append(f"rforce_{side} force_{side} pad_{side} {driver.SOURCE_OHM}")
+        lines.append(f"rforce_{side} force_{side} pad_{side} {stimulus.SOURCE_OHM}")
 
     # Solve twice, moving each source by the first error, so the pad lands on VDD/2
     lines += [".control", "option klu", "op"]
@@ -226,7 +225,7 @@ def driver_impedance(corner, folder, pu_code, pd_code):
     vdd = spice.vdd(corner)
     say(f"impedance: drvout unit 0 at codes {pu_code} / {pd_code}, pad at VDD/2, EQ off")
     log = simulate(impedance_deck(corner, pu_code, pd_code), folder, "impedance")
-    values = driver.parse_series(log, ["up_pad", "up_current", "down_pad", "down_current"])
+    values = stimulus.parse_series(log, ["up_pad", "up_current", "down_pad", "down_current"])
     if any(series.size != 1 for series in values.values()):
         raise RuntimeError(f"impedance: expected one value each, got {[s.size for s in values.values()]}")
 
@@ -281,7 +280,7 @@ def slicer_offset(corner, folder, shift=0.0):
     say(f"slicer: trip search at a common mode of {SLICER_COMMON:g} VDD, {SLICER_ITERATIONS} steps "
         f"over +-{SLICER_RANGE * 1e3:g} mV")
     log = simulate(slicer_deck(corner, shift), folder, "slicer")
-    values = driver.parse_series(log, ["offset_mv", "trips", "low", "high"])
+    values = stimulus.parse_series(log, ["offset_mv", "trips", "low", "high"])
     if any(series.size != 1 for series in values.values()):
         raise RuntimeError("slicer: the trip search printed no result")
     trips = int(values["trips"][0])

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure, prbs, spice  # noqa: E402
+from model.stimulus import LAUNCH_SEL  # noqa: E402
 
 UI = 500e-12
 QUARTER = 4 * UI
@@ -43,9 +44,7 @@ DRIFT_EDGES = 16
 MEAN_RUN = 60e-9
 MEAN_WINDOW = 20e-9
 
-# DQ launch delay at dqssel position 0 and the middle fine code, and the unit windows
-# 180 degrees after the divider phase of their unit
-LAUNCH_SEL = 0
+# unit windows 180 degrees after the divider phase of their unit
 WINDOW_PHASE = 180
 
 CODE_RANGES = {"pu": 64, "pd": 64, "amp": 8, "phase": 4, "vref": 64, "dqs_sel": 4, "dqs_dly": 128}

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import txpath  # noqa: E402
+from benches import serial_stream  # noqa: E402
 
 RUNS = 20
 FIRST_RELEASE = 3e-9
@@ -22,20 +22,20 @@ def first_edges_in_order(waves, release):
         return ["ckw0 never starts"]
     failures = []
     for k in range(1, 4):
-        if not len(starts[k]) or abs(starts[k][0] - starts[0][0] - k * txpath.UI) > 0.1 * txpath.UI:
+        if not len(starts[k]) or abs(starts[k][0] - starts[0][0] - k * serial_stream.UI) > 0.1 * serial_stream.UI:
             failures.append(f"first edge of ckw{k} is not {k} UI after the first edge of ckw0")
     return failures
 
 
 def check_run(path, release, vdd):
-    waves = txpath.Waves(path, vdd)
+    waves = serial_stream.Waves(path, vdd)
     if waves.time.size < 100 or waves.time[-1] < 30e-9:
         raise ValueError(f"{path.name} holds no complete run")
-    stimulus = txpath.Stimulus(WORDS)
+    stimulus = serial_stream.Stimulus(WORDS)
     failures = first_edges_in_order(waves, release)
-    clock_failures, starts = txpath.word_clock_check(waves, release + SETTLE)
-    order_failures, decoded = txpath.stream_check(waves, stimulus, starts)
-    checked = sum(stimulus.word_at(t - txpath.WORD_PERIOD) is not None for t, _, _ in decoded)
+    clock_failures, starts = serial_stream.word_clock_check(waves, release + SETTLE)
+    order_failures, decoded = serial_stream.stream_check(waves, stimulus, starts)
+    checked = sum(stimulus.word_at(t - serial_stream.WORD_PERIOD) is not None for t, _, _ in decoded)
     return failures + clock_failures + order_failures, checked
 
 

@@ -14,8 +14,7 @@ from scipy import interpolate
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import driver  # noqa: E402
-from model import lane_model, measure, spice  # noqa: E402
+from model import lane_model, measure, spice, stimulus  # noqa: E402
 
 UI = lane_model.UI
 STEP = lane_model.STEP
@@ -119,20 +118,20 @@ def pwl_text(points):
 def passives_deck(corner, vdd):
     lines = [f"* driver impedance and far-end load at {corner}", header(corner), spice.cells_include(ROOT),
              f"vdd vdd 0 {vdd}", "vss vss 0 0"]
-    lines += driver.code_sources(0, 0, vdd)
+    lines += stimulus.code_sources(0, 0, vdd)
 
     # Unit 0 on one side in each drvout, forced to VDD/2
     for side in ("up", "down"):
         nets = []
-        for unit in range(driver.UNITS):
+        for unit in range(stimulus.UNITS):
             nets += ["vss" if unit == 0 and side == "up" else "vdd"] * 4
             nets += ["vdd" if unit == 0 and side == "down" else "vss"] * 4
-        lines.append(f"x{side} {' '.join(nets + driver.drvout_pins()[8 * driver.UNITS:-1])} pad_{side} vdd vss drvout")
+        lines.append(f"x{side} {' '.join(nets + stimulus.drvout_pins()[8 * stimulus.UNITS:-1])} pad_{side} vdd vss drvout")
         lines += [f"vforce_{side} force_{side} 0 {vdd / 2}", f"rforce_{side} force_{side} pad_{side} 1"]
 
     # Driver off with its pad, the far-end pad, termination and DRAM input
-    off = (["vdd"] * 4 + ["vss"] * 4) * driver.UNITS
-    lines.append(f"xoff {' '.join(off + driver.drvout_pins()[8 * driver.UNITS:-1])} pad_off vdd vss drvout")
+    off = (["vdd"] * 4 + ["vss"] * 4) * stimulus.UNITS
+    lines.append(f"xoff {' '.join(off + stimulus.drvout_pins()[8 * stimulus.UNITS:-1])} pad_off vdd vss drvout")
     lines += ["xpad_off pad_off vdd vss pad", "xpad_far pad_far vdd vss pad",
               "xdram pad_far vss sky130_fd_pr__cap_mim_m3_1 w=25 l=20", "xterm pad_term vdd term"]
     lines += [f"voff force_off 0 dc 1.35 ac 1", "roff force_off pad_off 1",
@@ -141,7 +140,7 @@ def passives_deck(corner, vdd):
 
     control = [".control", "option klu"]
     for code in LEG_CODES:
-        for bit, level in enumerate(driver.bits_of(code)):
+        for bit, level in enumerate(stimulus.bits_of(code)):
             for name, value in ((f"pu{bit}", level), (f"pub{bit}", 1 - level), (f"pd{bit}", level), (f"pdb{bit}", 1 - level)):
                 control.append(f"alter v{name} dc = {value * vdd}")
         for side in ("up", "down"):
@@ -167,7 +166,7 @@ def passives(corner, folder):
     vdd = spice.vdd(corner)
     say(f"characterise: driver impedance at codes {LEG_CODES}, drvout and far-end capacitance, termination")
     log = spice.run(passives_deck(corner, vdd), folder / "passives", "passives")
-    series = driver.parse_series(log, ["up_pad", "up_current", "down_pad", "down_current"])
+    series = stimulus.parse_series(log, ["up_pad", "up_current", "down_pad", "down_current"])
     if any(values.size != len(LEG_CODES) for values in series.values()):
         raise RuntimeError(f"expected {len(LEG_CODES)} operating points, got {[v.size for v in series.values()]}")
     values = spice.measures(log)
@@ -212,12 +211,12 @@ def segment_codes():
 def edges_deck(corner, vdd, pu, pd):
     bits = edge_bits()
     codes = segment_codes()
-    stop = driver.START + (len(bits) + 2) * UI
+    stop = stimulus.START + (len(bits) + 2) * UI
     lines = [f"* driver edges at {corner}", header(corner), spice.cells_include(ROOT),
              f"vddq vddq 0 {vdd}", f"vddp vddp 0 {vdd}", f"vtt vtt 0 {vdd}", "vss vss 0 0"]
-    lines += driver.clock_sources(vdd)
-    lines += driver.unit_sources(bits, vdd)
-    lines += driver.code_sources(pu, pd, vdd)
+    lines += stimulus.clock_sources(vdd)
+    lines += stimulus.unit_sources(bits, vdd)
+    lines += stimulus.code_sources(pu, pd, vdd)
 
     # Codes change during the ones between segments, a UI after the bit starts
     for name, width, pick in (("ac", 3, 0), ("pc", 2, 1)):
@@ -226,16 +225,16 @@ def edges_deck(corner, vdd, pu, pd):
             for index in range(1, len(codes)):
                 level = vdd * (codes[index][pick] >> bit & 1)
                 if level != points[-1][1]:
-                    t = driver.START + (index + 1) * UI
+                    t = stimulus.START + (index + 1) * UI
                     points += [(t, points[-1][1]), (t + EDGE, level)]
             lines += [f"v{name}{bit} {name}{bit}_src 0 {pwl_text(points)}", f"r{name}{bit} {name}{bit}_src {name}{bit} {TIE_OHM}"]
 
-    for unit in range(driver.UNITS):
+    for unit in range(stimulus.UNITS):
         runs = " ".join(f"run{unit}_{m + 1}" for m in range(4))
         gates = " ".join([f"gp{unit}_{s}" for s in range(4)] + [f"gn{unit}_{s}" for s in range(4)])
         lines.append(f"xpre{unit} d{unit} amp{unit} {runs} ck{90 * unit} ck{(90 * unit + 270) % 360} "
                      f"ac0 ac1 ac2 pc0 pc1 {gates} vddp vss predrv")
-    lines.append(f"xdrv {' '.join(driver.drvout_pins())} vddq vss drvout")
+    lines.append(f"xdrv {' '.join(stimulus.drvout_pins())} vddq vss drvout")
     lines += ["xpad pad vddq vss pad", f"rload pad vtt {LOAD_OHM}", f".nodeset v(pad)={vdd}"]
     lines += [".options reltol=2e-3 bypass=1", f".tran 20p {stop:.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "option klu", "run",
@@ -262,17 +261,17 @@ def edges(corner, folder, pu, pd):
 
     # Delay from the first fall at phase code 0
     first_fall = len(LEAD) + 3
-    one = float(np.median(pad[(times > driver.START + (first_fall - 3) * UI) & (times < driver.START + first_fall * UI)]))
+    one = float(np.median(pad[(times > stimulus.START + (first_fall - 3) * UI) & (times < stimulus.START + first_fall * UI)]))
     rough = measure.crossings(times, pad, one - 0.4, rising=False)
-    rough = rough[rough > driver.START + first_fall * UI]
+    rough = rough[rough > stimulus.START + first_fall * UI]
     if rough.size == 0:
         raise RuntimeError("the pad never falls in the edge run")
-    delay = rough[0] - (driver.START + first_fall * UI)
+    delay = rough[0] - (stimulus.START + first_fall * UI)
     start = delay - EDGE_BEFORE
     say(f"  window to pad {delay * 1e12:.0f} ps, one at {one:.3f} V")
 
     def window(bit):
-        return cut(times, pad, driver.START + bit * UI + start, vdd)
+        return cut(times, pad, stimulus.START + bit * UI + start, vdd)
 
     # Collect each edge of each segment
     rise, zero_levels, one_levels = [], [], []
@@ -593,12 +592,9 @@ def receiver_runs(corner, folder):
 
 def launch_delay(sel_delay, delays):
     """The DQ's launch delay as the lane builds it, against which the strobe's own path is taken."""
-    from benches import lane
-    position = getattr(lane, "LAUNCH_SEL", None)
-    if position is None:
-        return 0.0, "none: the DQ windows take the bench phases through clkbuf alone"
+    position = stimulus.LAUNCH_SEL
     code = len(delays) // 2
-    note = (f"dqssel at position {position} and dqsdly at code {code}, as benches/lane.py builds it; "
+    note = (f"dqssel at position {position} and dqsdly at code {code}, as the lane builds it; "
             f"the clkbuf stages before and after are the same on both paths")
     return sel_delay + position * UI / 2 + delays[code], note
 

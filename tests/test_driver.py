@@ -1,14 +1,15 @@
-"""Driver testbench helpers and passives."""
+"""Driver slice stimulus, testbench helpers and passives."""
 
 import numpy as np
 import pytest
 
-from benches import driver
+from explore import driver
+from model import stimulus
 
 
 def test_flags_mark_runs_and_repeated_zeros():
     print("flags of 0 1 1 1 1 1 0 0")
-    rows = driver.flags([0, 1, 1, 1, 1, 1, 0, 0])
+    rows = stimulus.flags([0, 1, 1, 1, 1, 1, 0, 0])
     assert [row[0] for row in rows] == [0, 1, 1, 1, 1, 1, 0, 0]
     assert [row[1] for row in rows] == [0, 0, 0, 0, 0, 0, 0, 1]
     assert rows[2][2] == [1, 0, 0, 0]
@@ -19,29 +20,29 @@ def test_flags_mark_runs_and_repeated_zeros():
 
 def test_flags_cap_the_run_at_four():
     print("flags after eight ones")
-    rows = driver.flags([1] * 8 + [0])
+    rows = stimulus.flags([1] * 8 + [0])
     assert rows[-1][2] == [1, 1, 1, 1]
     assert rows[-1][1] == 0
 
 
 def test_code_bits_and_pins():
     print("code bits and drvout pins")
-    assert driver.bits_of(26) == [0, 1, 0, 1, 1, 0]
-    assert driver.bits_of(63) == [1] * 6
-    pins = driver.drvout_pins()
+    assert stimulus.bits_of(26) == [0, 1, 0, 1, 1, 0]
+    assert stimulus.bits_of(63) == [1] * 6
+    pins = stimulus.drvout_pins()
     assert len(pins) == 4 * 8 + 4 * 6 + 1
     assert pins[:2] == ["gp0_0", "gp0_1"] and pins[-1] == "pad"
 
 
 def test_pwl_holds_levels_between_edges():
     print("bench source edges")
-    lines = driver.pwl("d0", "d0", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 1.8)
+    lines = stimulus.pwl("d0", "d0", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 1.8)
     points = lines[0].split("pwl(")[1].rstrip(")").split()
     times = np.array(points[0::2], dtype=float)
     levels = np.array(points[1::2], dtype=float)
     assert np.all(np.diff(times) > 0)
     assert levels.tolist() == [0, 0, 1.8, 1.8, 0]
-    assert times[2] - times[1] == pytest.approx(driver.EDGE)
+    assert times[2] - times[1] == pytest.approx(stimulus.EDGE)
 
 
 def test_crossing_near_refuses_a_missing_edge():

@@ -15,22 +15,24 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 import simulate  # noqa: E402
 
 # Cocotb tests run side by side, each in its own folder
-GROUPS = [["typical"], ["slow"], ["fast"], ["closed_channel", "stuck_receivers", "word_limit_zero", "zq_spare_offset"]]
+GROUPS = [["typical"], ["slow"], ["fast"], ["short_channel"], ["long_channel"],
+          ["closed_channel", "stuck_receivers", "word_limit_zero", "zq_spare_offset"]]
 CASES = ["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets", "train_ss", "train_ff",
-         "adjacent_coarse_ff", "closed_channel", "stuck_zero", "stuck_one", "word_limit_zero", "zq_spare_offset"]
+         "adjacent_coarse_ff", "train_100mm", "train_217mm", "closed_channel", "stuck_zero", "stuck_one",
+         "word_limit_zero", "zq_spare_offset"]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--test", help="run one cocotb test of tests/logic/cases.py (the others count as missing)")
-    parser.add_argument("--jobs", type=int, default=4, help="cocotb runs at once (default 4)")
+    parser.add_argument("--jobs", type=int, default=6, help="cocotb runs at once (default 6)")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for corner in ("tt", "ss", "ff"):
-        if not (ROOT / "tests" / "cases" / f"model_{corner}.json").is_file():
-            raise SystemExit(f"error: tests/cases/model_{corner}.json is missing")
+    for name in ("model_tt", "model_ss", "model_ff", "model_tt_100mm", "model_tt_217mm"):
+        if not (ROOT / "tests" / "cases" / f"{name}.json").is_file():
+            raise SystemExit(f"error: tests/cases/{name}.json is missing")
 
     # Reset test
     print("logic: Icarus reset test", flush=True)

@@ -444,6 +444,11 @@ one cocotb test while you work, and the cases it leaves out count as missing.
    * - ``adjacent_coarse_ff``
      - at ff two neighbouring coarse positions pass, the fine scan ran at the
        failing position before them, and the span is not clipped
+   * - ``train_100mm``, ``train_217mm``
+     - as ``train_tt``, through a 100 mm and a 216.7 mm trace (the tt
+       parameter file with only the trace changed, ``python3 -m
+       model.lane_model``); at 216.7 mm the model's receiver holds its
+       decisions a word
    * - ``closed_channel``, ``stuck_zero``, ``stuck_one``, ``word_limit_zero``
      - the sequence ends in fail with cause 5, on the closed channel, with
        every slicer stuck at 0 or at 1, and with a word limit of 0 on the
@@ -471,7 +476,10 @@ Results
 
 The figures below come from ``make logic`` on commit 67d8976, on the lane
 model (not on transistors), with the parameter files in ``tests/cases`` at
-tt, ss and ff. The four cocotb runs went side by side, the bench took 282 s
+tt, ss and ff, except the two rows at other trace lengths, which name their
+run. ``make logic`` on the working tree on top of commit 267d89f, with the
+receiver that holds its decisions where the channel needs it, gave the same
+codes and word counts at tt, ss and ff. The four cocotb runs went side by side, the bench took 282 s
 of wall time, and each training took 200 to 236 CPU seconds. The trained
 codes are those of the logic before commit 599fe96 (CI run on commit
 7917f54); the continuous check now counts one DQ at a time, so its bit and
@@ -500,6 +508,15 @@ error counts differ.
      - pass
      - positions 1 and 2 pass, the fine scan ran at position 0, span not
        clipped
+   * - ``train_100mm``
+     - pass
+     - ZQ 27/27, strobe 0/77 (span 69), amplitude 1, phase 1 to 3, VREF 35
+       to 37 (``--test short_channel``, working tree on top of commit
+       267d89f)
+   * - ``train_217mm``
+     - pass
+     - ZQ 27/27, strobe 1/37 (span 41), amplitude 2 or 3, phase 1 or 2, VREF
+       39 to 41 (``--test long_channel``, same working tree)
    * - ``prbs7``, ``prbs15``
      - pass
      - no error in 1072 bits a DQ in each order at the tt codes

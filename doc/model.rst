@@ -7,7 +7,10 @@ from short block runs at one corner. The byte logic trains on it, the lane
 bench compares its eye with the transistor lane, and the model bench prints
 the equaliser ranges and the model's eyes. You build its parameters with
 ``python3 -m model.characterise --corner C --out PARAMS.json``, and you load
-them with ``LaneModel.load(PARAMS.json)``.
+them with ``LaneModel.load(PARAMS.json)``. For another trace length,
+``python3 -m model.lane_model PARAMS.json --length-mm L --out OTHER.json``
+writes a copy with only the channel's length changed. The strobe receiver's
+delays in that copy still come from the strobe at the original length.
 
 Equations
 ---------
@@ -71,6 +74,32 @@ R is the rising-edge instant modulo 2 UI and d is the falling edge's distance
 from R + UI. A decision compares the far-end voltage, with the neighbours'
 crosstalk, Gaussian noise and Gaussian sampling jitter, against the VREF tap
 less the slicer's own offset.
+
+Receiver
+--------
+
+``LaneModel.receiver(dq, seed)`` gives one DQ's two slicers, which the byte
+logic's testbench feeds with the bits of each word as they are sent. A push
+of n bits returns n decisions. They belong to the n bits that end
+``receiver.latency`` bits before the last bit pushed, and decisions before
+bit 0 read as ones, the level of the idle line.
+
+The latency is a whole number of words that the channel sets when the
+receiver is made (``LaneModel.receiver_latency_bits``). It is none while, at
+every strobe code, the last bit of a word is sampled before the next word can
+reach the far end, and one word (16 bits) otherwise. The strobe instant R + j
+UI (+ d) can lie up to 3 UI after the start of the bit that it samples, and
+the voltage there depends on every bit that has started by then, so a word
+always suffices. The tt, ss and ff files of ``tests/cases`` at 150 mm and the
+100 mm file need no delay, and the 216.7 mm file needs a word. A push that
+would still need bits not yet sent raises an error.
+
+Each bit is decided with the codes and slicer offsets of the push that sent
+it. That push also draws the bit's noise and jitter, after the neighbours'
+bits, so for a given seed and the same pushes a bit's decision does not
+depend on when the receiver returns it. The byte logic's checker sees a held
+word as 16 more bits of round trip. At 216.7 mm its error-free latency is
+inside the checker's window of 24 to 54 bits.
 
 Block runs
 ----------

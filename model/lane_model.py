@@ -1,8 +1,10 @@
 # Lane model from block runs
 
+import argparse
 import copy
 import json
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -351,6 +353,21 @@ class LaneModel:
             self._cache[key] = float(np.argmax(moving) * STEP)
         return self._cache[key]
 
+    def receiver_latency_bits(self):
+        """Bits by which a receiver holds its decisions on this channel: none while, at every strobe
+        code, the last (odd) bit of a word is sampled before the next word can reach the far end,
+        otherwise one word. A push that is not whole words may still need more; push refuses it."""
+        if "latency" not in self._cache:
+            pu, pd = self.zq_codes()
+            codes = {"pu": pu, "pd": pd}
+            instants = [self.strobe_instants(sel, dly, codes)
+                        for sel in range(4) for dly in range(len(self.params["strobe"]["dqsdly_delay_s"]))]
+            latest = max(start + odd for start, odd in instants) - UI
+            earliest = min(self.arrival_s({"amp": amp, "phase": phase})
+                           for amp in range(AMP_CODES) for phase in range(PHASE_CODES))
+            self._cache["latency"] = 0 if latest <= earliest else Receiver.WORD
+        return self._cache["latency"]
+
     def waveform(self, bits, codes, times=None, path="through"):
         """Far-end voltage (V) for bits sent from t = 0 after a history of ones.
 
@@ -588,7 +605,12 @@ class StatisticalEye:
 class Receiver:
     """One DQ's two slicers behind the strobe, fed bit by bit."""
 
+    # Bits kept before the oldest undecided one, for the channel's memory and the edge types
     HISTORY = MEMORY_UI + RUNS + 2
+
+    # A strobe instant lies less than 3 UI after the start of the bit it samples, so a word of delay
+    # always leaves every bit that can reach it pushed
+    WORD = 16
 
     def __init__(self, model, dq, rng):
         self.model = model
@@ -598,6 +620,8 @@ class Receiver:
         self.history = np.ones(0, dtype=np.int8)
         self.neighbours = [other for other in (dq - 1, dq + 1) if 0 <= other < BYTE]
         self.neighbour_history = [np.ones(0, dtype=np.int8) for _ in self.neighbours]
+        self.waiting = []
+        self.latency = model.receiver_latency_bits()
 
     def _far_end(self, bits, codes, first, times, path="through"):
         """Far-end voltage at absolute times from a window of bits whose first is bit number first."""
@@ -609,6 +633,10 @@ class Receiver:
         return wave + (model.vdd if path == "through" else 0.0)
 
     def push(self, bits, amp, phase, vref, dqs_sel, dqs_dly):
+        """Send bits at the given codes and return as many decisions, latency bits behind them.
+
+        Decisions before bit 0 read as ones, the level of the idle line.
+        """
         model = self.model
         bits = np.asarray(bits)
         if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
@@ -619,31 +647,79 @@ class Receiver:
         _code(codes, "phase", PHASE_CODES - 1)
         _code(codes, "vref", 63)
 
-        # Extend this DQ's and the neighbours' histories
-        first = self.sent - self.history.size
-        window = np.concatenate([self.history, bits.astype(np.int8)])
-        others = []
-        for index, history in enumerate(self.neighbour_history):
-            others.append(np.concatenate([history, self.rng.integers(0, 2, bits.size).astype(np.int8)]))
-
-        # Sampling instants of this span, with jitter
+        # Draw the neighbours' bits, the jitter and the noise of every bit as it is sent
+        others = [self.rng.integers(0, 2, bits.size).astype(np.int8) for _ in self.neighbours]
         start, odd = model.strobe_instants(dqs_sel, dqs_dly, codes)
         numbers = self.sent + np.arange(bits.size)
         times = start + numbers * UI + np.where(numbers % 2 == 1, odd, 0.0)
-        if (times - (self.sent + bits.size) * UI).max() >= model.arrival_s(codes):
-            raise RuntimeError("a decision would need bits that are not sent yet")
         times = times + self.rng.normal(0.0, model.jitter_rms_s, times.size)
+        noise = self.rng.normal(0.0, model.noise_rms_v, times.size)
+        even_offset, odd_offset = model.slicer_offset_v[self.dq]
+        offsets = np.where(numbers % 2 == 0, even_offset, odd_offset)
+        self.waiting.append((self.sent, codes, times, noise, model.vref_taps_v[vref], offsets))
 
-        # Voltage at each decision: this DQ, the neighbours' crosstalk and noise
-        volts = self._far_end(window, codes, first, times)
-        for other in others:
-            volts = volts + self._far_end(other, codes, first, times, "crosstalk")
-        volts = volts + self.rng.normal(0.0, model.noise_rms_v, times.size)
-        offsets = np.where(numbers % 2 == 0, model.slicer_offset_v[self.dq][0], model.slicer_offset_v[self.dq][1])
-        decisions = (volts - model.vref_taps_v[vref] + offsets > 0).astype(np.uint8)
-
-        # Keep what the next span needs
+        # Extend this DQ's and the neighbours' histories
+        first = self.sent - self.history.size
+        window = np.concatenate([self.history, bits.astype(np.int8)])
+        neighbour_windows = [np.concatenate([history, other])
+                             for history, other in zip(self.neighbour_history, others)]
+        decided = self.sent - self.latency
         self.sent += bits.size
-        self.history = window[-self.HISTORY:]
-        self.neighbour_history = [other[-self.HISTORY:] for other in others]
+
+        # Decide the bits now latency bits old, each with the codes it was sent at
+        decisions = np.ones(bits.size, dtype=np.uint8)
+        end = self.sent - self.latency
+        while self.waiting:
+            begin, sent_codes, instants, draws, tap, slicer_offsets = self.waiting[0]
+            low, high = max(decided, begin) - begin, min(end, begin + instants.size) - begin
+            if high > low:
+                part = slice(low, high)
+                if (instants[part] - self.sent * UI).max() >= model.arrival_s(sent_codes):
+                    raise RuntimeError("a decision would need bits that are not sent yet")
+                volts = self._far_end(window, sent_codes, first, instants[part])
+                for other in neighbour_windows:
+                    volts = volts + self._far_end(other, sent_codes, first, instants[part], "crosstalk")
+                volts = volts + draws[part]
+                place = begin + low - decided
+                decisions[place:place + high - low] = volts - tap + slicer_offsets[part] > 0
+            if begin + instants.size > end:
+                break
+            self.waiting.pop(0)
+
+        # Keep what the undecided bits need
+        keep = self.HISTORY + self.latency
+        self.history = window[-keep:]
+        self.neighbour_history = [other[-keep:] for other in neighbour_windows]
         return decisions
+
+
+def at_length(params, length_mm, command):
+    """A copy of a parameter set with the trace at another length; every block figure stays."""
+    channel.check_length(length_mm)
+    other = copy.deepcopy(params)
+    original = other["channel"]["length_mm"]
+    other["generator"] = command
+    other["source"] = (f"{params['generator']} with the trace changed from {original:g} to {length_mm:g} mm; "
+                       f"the strobe receiver delays are still those of the {original:g} mm strobe. "
+                       f"Its source: {params.get('source', 'not given')}")
+    other["channel"]["length_mm"] = float(length_mm)
+    _check(other)
+    return other
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.lane_model",
+                                     description="A parameter file at another trace length")
+    parser.add_argument("params", help="parameter file to start from (JSON)")
+    parser.add_argument("--length-mm", required=True, type=float, help="trace length in mm")
+    parser.add_argument("--out", required=True, help="parameter file to write (JSON)")
+    options = parser.parse_args(argv)
+    command = f"python3 -m model.lane_model {options.params} --length-mm {options.length_mm:g} --out {options.out}"
+    params = at_length(LaneModel.load(options.params).params, options.length_mm, command)
+    Path(options.out).write_text(dumps(params))
+    print(f"lane_model: wrote {options.out} at {options.length_mm:g} mm", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -187,10 +187,54 @@ def test_zq_compare_polarity_and_offset_sign():
     assert model.zq_compare(1, 1, 26, 20, 240.0, rng) == 0
 
 
+def test_receiver_serves_a_strobe_instant_more_than_a_ui_after_the_bit():
+    # Through the RC the strobe at 2/32 samples 613 ps after each bit's start, where the next bit
+    # has already started; its decisions come back a word late and error-free
+    model = LowPass(params())
+    instant, _ = model.strobe_instants(2, 32, CODES)
+    assert instant > UI
+    receiver = model.receiver(0, seed=1)
+    sent = prbs(7, 256, 1)
+    decisions = np.concatenate([receiver.push(sent[start:start + 16], 0, 0, 32, 2, 32) for start in range(0, 256, 16)])
+    result = measure.compare_bits(sent, decisions[0::2], decisions[1::2], max_latency=40, min_bits=200)
+    assert result.errors == 0 and result.latency == 16
+
+
+def test_receiver_latency_follows_the_channel():
+    # The delay line brings each bit 2 UI after it is sent, the RC at once
+    assert DelayLine(params()).receiver_latency_bits() == 0
+    assert LowPass(params()).receiver_latency_bits() == 16
+
+
+def test_receiver_latency_is_one_word_whatever_the_push_size():
+    # The noise and jitter here are too small to move any decision
+    model = LowPass(params())
+    sent = prbs(7, 160, 1)
+    whole = model.receiver(0, seed=1).push(sent, 0, 0, 32, 1, 40)
+    receiver = model.receiver(0, seed=1)
+    pieces = np.concatenate([receiver.push(sent[start:start + 5], 0, 0, 32, 1, 40) for start in range(0, 160, 5)])
+    assert np.array_equal(whole, pieces)
+    assert receiver.latency == 16 and whole[:receiver.latency].min() == 1
+
+
+def test_receiver_decides_each_bit_with_the_codes_it_was_sent_at():
+    # A top tap above the one level reads zeros, and the switch to it shows a word after its push
+    values = params()
+    values["vref_taps_v"][63] = VDD + 0.2
+    model = LowPass(values)
+    receiver = model.receiver(0, seed=1)
+    ones = np.ones(16, dtype=int)
+    receiver.push(ones, 0, 0, 32, 3, 5)
+    receiver.push(ones, 0, 0, 32, 3, 5)
+    assert receiver.push(ones, 0, 0, 63, 3, 5).min() == 1
+    assert receiver.push(ones, 0, 0, 32, 3, 5).max() == 0
+
+
 def test_slicer_offset_moves_the_decision():
     model = DelayLine(params())
     model.slicer_offset_v[0] = (0.5, -0.5)
-    decisions = model.receiver(0, seed=1).push([0] * 32, 0, 0, 32, 3, 5)
+    receiver = model.receiver(0, seed=1)
+    decisions = receiver.push([0] * 48, 0, 0, 32, 3, 5)[receiver.latency:]
     assert decisions[0::2].min() == 1 and decisions[1::2].max() == 0
 
 

@@ -29,8 +29,9 @@ CAUSES = {
 }
 NO_EQUALISER = 5
 
-# Words sent with the next push, the current one included. The receiver remembers 40 UI, so older
-# bits cannot change a decision, and dropping whole words keeps each bit on its own slicer.
+# Words sent with the next push, the current one included, before the receiver's own latency. The
+# receiver remembers 40 UI, so older bits cannot change a decision, and dropping whole words keeps
+# each bit on its own slicer.
 HELD_WORDS = 4
 
 STEPS = ["idle", "reset", "zq pull-up", "zq pull-down", "search", "centring", "vref", "done"]
@@ -96,6 +97,7 @@ class ByteBench:
         self.rzq_ohm = rzq_ohm
         self.rng = np.random.default_rng(seed)
         self.receivers = [model.receiver(dq, seed * 100 + dq) for dq in range(DQ_COUNT)]
+        self.held_words = HELD_WORDS + self.receivers[0].latency // 16
         self.pending = []
         self.pushes = 0
         self.words = 0
@@ -149,7 +151,7 @@ class ByteBench:
             await clock
             sent = self.dut.tx_word.value.to_unsigned().to_bytes(16, "little")
             bits = np.unpackbits(np.frombuffer(sent, dtype=np.uint8), bitorder="little").reshape(DQ_COUNT, 16)
-            self.pending = self.pending[-HELD_WORDS + 1:] + [bits]
+            self.pending = self.pending[-self.held_words + 1:] + [bits]
             codes = self.codes()
             if int(self.dut.checker_load.value):
                 stream = np.concatenate(self.pending, axis=1)

@@ -81,9 +81,9 @@ def reference_centre(model, result, seed=7):
     return (first + last) // 2, passes
 
 
-async def train_case(dut, corner, prbs15):
-    name = f"train_{corner}"
-    model = load(corner)
+async def train_case(dut, corner, prbs15, name=None, model=None):
+    name = name or f"train_{corner}"
+    model = model or load(corner)
     bench = await bench_for(dut, corner, model)
     started = time.process_time()
     status = await bench.run(ALL_LOOPS | (PRBS15 if prbs15 else 0))
@@ -214,6 +214,20 @@ async def fast_cases(dut):
           and not status["clipped"])
     record("adjacent_coarse_ff", ok, f"passing positions {passing}, fine scan at position {start}, "
                                      f"span {result['span']}, clipped {status['clipped']}")
+
+
+@cocotb.test()
+async def short_channel(dut):
+    """Training at tt through a 100 mm trace."""
+    model = LaneModel.load(CASES_DIR / "model_tt_100mm.json")
+    await guarded(["train_100mm"], train_case(dut, "tt", prbs15=False, name="train_100mm", model=model))
+
+
+@cocotb.test()
+async def long_channel(dut):
+    """Training at tt through a 216.7 mm trace, where the receiver holds its decisions a word."""
+    model = LaneModel.load(CASES_DIR / "model_tt_217mm.json")
+    await guarded(["train_217mm"], train_case(dut, "tt", prbs15=False, name="train_217mm", model=model))
 
 
 @cocotb.test()

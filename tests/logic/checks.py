@@ -12,6 +12,7 @@ class Loopback:
 
     def __init__(self, delay, flip_every=0):
         self.pending = np.zeros(delay, dtype=np.uint8)
+        self.latency = delay
         self.flip_every = flip_every
         self.count = 0
         self.sent = []

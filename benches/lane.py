@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure, prbs, spice  # noqa: E402
-from model.stimulus import LAUNCH_SEL  # noqa: E402
+from model.stimulus import LAUNCH_CODE, LAUNCH_EARLY_DEGREES, LAUNCH_SEL  # noqa: E402
 
 UI = 500e-12
 QUARTER = 4 * UI
@@ -114,9 +114,13 @@ def neighbour_sources(count, first_edge):
     return lines
 
 
-def launch_delay(prefix, supply, select):
-    """Clock buffers, dqssel, four dqsdly and one buffer stage, giving {prefix}k0 to {prefix}k3."""
-    lines = [f"x{prefix}ckb{degrees} ck{degrees} {prefix}ck{degrees} {supply} 0 clkbuf" for degrees in range(0, 360, 45)]
+def launch_delay(prefix, supply, select, early=0):
+    """Clock buffers, dqssel, four dqsdly and one buffer stage, giving {prefix}k0 to {prefix}k3.
+
+    Each clock buffer takes the bench phase early degrees before its own.
+    """
+    lines = [f"x{prefix}ckb{degrees} ck{(degrees - early) % 360} {prefix}ck{degrees} {supply} 0 clkbuf"
+             for degrees in range(0, 360, 45)]
     phases = " ".join(f"{prefix}ck{degrees}" for degrees in range(0, 360, 45))
     lines.append(f"x{prefix}sel {phases} {select} {prefix}a0 {prefix}a1 {prefix}a2 {prefix}a3 "
                  f"{prefix}b0 {prefix}b1 {prefix}b2 {prefix}b3 {supply} 0 dqssel")
@@ -135,7 +139,8 @@ def window(prefix, unit):
 def transmitter():
     """DQ transmit path on vdd_tx, launch delay included: every block runs on the delayed phases."""
     fine = " ".join(f"lc{b}" for b in range(FINE_BITS))
-    lines = [line.replace("{fine}", fine) for line in launch_delay("d", "vdd_tx", "lsel0 lsel1")]
+    lines = [line.replace("{fine}", fine)
+             for line in launch_delay("d", "vdd_tx", "lsel0 lsel1", LAUNCH_EARLY_DEGREES)]
     lines.append("xdiv dk0 dk1 dk2 dk3 rstn ckw0 ckw1 ckw2 ckw3 ckwb0 ckwb1 ckwb2 ckwb3 vdd_tx 0 div2")
     lines.append("xword " + " ".join(f"d{bit}" for bit in range(8)) + " ckw0 " +
                  " ".join(f"w{bit}" for bit in range(8)) + " vdd_tx 0 wordreg")
@@ -175,7 +180,7 @@ def code_ties(codes):
             lines.append(tie(f"{net}{index}", level, f"{net}{index}"))
     for index, level in enumerate(bits_of(LAUNCH_SEL, 2)):
         lines.append(tie(f"lsel{index}", level, f"lsel{index}"))
-    for index, level in enumerate(bits_of(2 ** (FINE_BITS - 1), FINE_BITS)):
+    for index, level in enumerate(bits_of(LAUNCH_CODE, FINE_BITS)):
         lines.append(tie(f"lc{index}", level, f"lc{index}"))
     lines.append(tie("s_lo", 0, "s_lo"))
     lines.append(tie("s_hi", 1, "s_hi"))

@@ -1,6 +1,7 @@
 * Eisq launch path: DQ launch delay against the strobe launch at fixed codes
 
-* DQ launch select 0 at fine code 64, strobe coarse position 0 at the fine code swept below
+* DQ launch select 0 at fine code 108 on phases one position early, strobe coarse position 0 at
+* the fine code swept below
 .param strobe_code=77
 .param fine0={floor(strobe_code/1) - 2*floor(strobe_code/2)}
 .param fine1={floor(strobe_code/2) - 2*floor(strobe_code/4)}
@@ -35,19 +36,22 @@ vck315 ck315_src 0 pulse(0 {vdd} 3750p 60p 60p 940p 2n)
 rck315 ck315_src ck315 50
 
 * DQ launch delay on the DQ transmit supply
-xdckb0 ck0 dck0 vdd_tx 0 clkbuf
-xdckb45 ck45 dck45 vdd_tx 0 clkbuf
-xdckb90 ck90 dck90 vdd_tx 0 clkbuf
-xdckb135 ck135 dck135 vdd_tx 0 clkbuf
-xdckb180 ck180 dck180 vdd_tx 0 clkbuf
-xdckb225 ck225 dck225 vdd_tx 0 clkbuf
-xdckb270 ck270 dck270 vdd_tx 0 clkbuf
-xdckb315 ck315 dck315 vdd_tx 0 clkbuf
+* Each DQ clock buffer takes the phase 45 degrees early (0.5 UI), which the replica's 44 codes
+* above the middle give back at tt. The strobe's fine range then splits about the replica so that
+* fine codes 0 and 127 both stay in their supply and temperature bands.
+xdckb0 ck315 dck0 vdd_tx 0 clkbuf
+xdckb45 ck0 dck45 vdd_tx 0 clkbuf
+xdckb90 ck45 dck90 vdd_tx 0 clkbuf
+xdckb135 ck90 dck135 vdd_tx 0 clkbuf
+xdckb180 ck135 dck180 vdd_tx 0 clkbuf
+xdckb225 ck180 dck225 vdd_tx 0 clkbuf
+xdckb270 ck225 dck270 vdd_tx 0 clkbuf
+xdckb315 ck270 dck315 vdd_tx 0 clkbuf
 xdsel dck0 dck45 dck90 dck135 dck180 dck225 dck270 dck315 bench_lo bench_lo da0 da1 da2 da3 db0 db1 db2 db3 vdd_tx 0 dqssel
-xddly0 da0 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo bench_hi dd0 vdd_tx 0 dqsdly
-xddly1 da1 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo bench_hi dd1 vdd_tx 0 dqsdly
-xddly2 da2 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo bench_hi dd2 vdd_tx 0 dqsdly
-xddly3 da3 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo bench_hi dd3 vdd_tx 0 dqsdly
+xddly0 da0 bench_lo bench_lo bench_hi bench_hi bench_lo bench_hi bench_hi dd0 vdd_tx 0 dqsdly
+xddly1 da1 bench_lo bench_lo bench_hi bench_hi bench_lo bench_hi bench_hi dd1 vdd_tx 0 dqsdly
+xddly2 da2 bench_lo bench_lo bench_hi bench_hi bench_lo bench_hi bench_hi dd2 vdd_tx 0 dqsdly
+xddly3 da3 bench_lo bench_lo bench_hi bench_hi bench_lo bench_hi bench_hi dd3 vdd_tx 0 dqsdly
 xdbuf0 dd0 dk0 vdd_tx 0 clkbuf
 xdbuf1 dd1 dk1 vdd_tx 0 clkbuf
 xdbuf2 dd2 dk2 vdd_tx 0 clkbuf
@@ -171,8 +175,8 @@ foreach code 0 77 127
   echo "sample_odd_ui_c$code = $&sample_odd"
 end
 
-* report the launch delay from the bench ck180 edge at 7 ns, and the receiver delay
-let delay_ps = (dq_even - 7.03e-9) * 1e12
+* report the launch delay from the bench ck135 edge at 6.75 ns, and the receiver delay
+let delay_ps = (dq_even - 6.78e-9) * 1e12
 let rx_even_ps = rx_even * 1e12
 let rx_odd_ps = rx_odd * 1e12
 echo "launch_delay_ps = $&delay_ps"

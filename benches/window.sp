@@ -31,23 +31,23 @@ rck270 ck270_src ck270 50
 bck315 ck315_src 0 v = wave(time, 3740p, 1000p, 2000p)
 rck315 ck315_src ck315 50
 
-* DQ launch delay at select 0 and fine code 64
-xdckb0 ck0 dck0 vdd_tx 0 clkbuf
-xdckb45 ck45 dck45 vdd_tx 0 clkbuf
-xdckb90 ck90 dck90 vdd_tx 0 clkbuf
-xdckb135 ck135 dck135 vdd_tx 0 clkbuf
-xdckb180 ck180 dck180 vdd_tx 0 clkbuf
-xdckb225 ck225 dck225 vdd_tx 0 clkbuf
-xdckb270 ck270 dck270 vdd_tx 0 clkbuf
-xdckb315 ck315 dck315 vdd_tx 0 clkbuf
+* DQ launch delay at select 0 and fine code 108, each buffer on the phase one position early
+xdckb0 ck315 dck0 vdd_tx 0 clkbuf
+xdckb45 ck0 dck45 vdd_tx 0 clkbuf
+xdckb90 ck45 dck90 vdd_tx 0 clkbuf
+xdckb135 ck90 dck135 vdd_tx 0 clkbuf
+xdckb180 ck135 dck180 vdd_tx 0 clkbuf
+xdckb225 ck180 dck225 vdd_tx 0 clkbuf
+xdckb270 ck225 dck270 vdd_tx 0 clkbuf
+xdckb315 ck270 dck315 vdd_tx 0 clkbuf
 xdsel dck0 dck45 dck90 dck135 dck180 dck225 dck270 dck315 bench_lo bench_lo da0 da1 da2 da3 db0 db1 db2 db3 vdd_tx 0 dqssel
-xddly0 da0 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo bench_hi dd0 vdd_tx 0 dqsdly
+xddly0 da0 bench_lo bench_lo bench_hi bench_hi bench_lo bench_hi bench_hi dd0 vdd_tx 0 dqsdly
 xdbuf0 dd0 dk0 vdd_tx 0 clkbuf
-xddly1 da1 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo bench_hi dd1 vdd_tx 0 dqsdly
+xddly1 da1 bench_lo bench_lo bench_hi bench_hi bench_lo bench_hi bench_hi dd1 vdd_tx 0 dqsdly
 xdbuf1 dd1 dk1 vdd_tx 0 clkbuf
-xddly2 da2 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo bench_hi dd2 vdd_tx 0 dqsdly
+xddly2 da2 bench_lo bench_lo bench_hi bench_hi bench_lo bench_hi bench_hi dd2 vdd_tx 0 dqsdly
 xdbuf2 dd2 dk2 vdd_tx 0 clkbuf
-xddly3 da3 bench_lo bench_lo bench_lo bench_lo bench_lo bench_lo bench_hi dd3 vdd_tx 0 dqsdly
+xddly3 da3 bench_lo bench_lo bench_hi bench_hi bench_lo bench_hi bench_hi dd3 vdd_tx 0 dqsdly
 xdbuf3 dd3 dk3 vdd_tx 0 clkbuf
 
 * reset released between delayed ck180 edges at every corner

@@ -15,7 +15,8 @@ Design
 
 The transmitter runs on the eight 500 MHz phases that you supply, 45 degrees
 apart. Each DQ takes them through a launch delay that copies the strobe's own
-launch chain (dqssel at position 0 and four dqsdly at fine code 64), so the DQ
+launch chain (dqssel at position 0 and four dqsdly at fine code 108, on phases
+taken 45 degrees early), so the DQ
 and the strobe keep the same delay over process, supply and temperature. A
 divider (div2) makes four 250 MHz word clocks one UI apart. wordreg captures
 an 8-bit word from the logic, four 2:1 serialisers (ser2) split it into four
@@ -253,8 +254,9 @@ changed between the two.
      - 7
      - Switches gate load onto the eight stages of each of the strobe's four
        dqsdly.
-     - Range 747, 854 and 640 ps, largest step 6.1, 7.1 and 5.3 ps at tt, ss
-       and ff (dqsdly, schematic). The DQ launch delay sits at code 64.
+     - Range 737, 843 and 632 ps, largest step 6.0, 7.0 and 5.2 ps at tt, ss
+       and ff (dqsdly deck, schematic, working tree on top of commit 2d2f3d6).
+       The DQ launch delay sits at code 108 on phases one position early.
 
 Registers
 ---------

@@ -158,6 +158,34 @@ raised every overlap by 15 to 27 ps, and a close stage equal to the open stages
 made every overlap negative (-53 to -10 ps), so neither was kept. The overlap
 still misses 10 to 30 ps at every corner.
 
+The design review found a gap of -22.6 to +3.2 ps at ss, 1.71 V and 0 C, a
+point that no sign-off row ran. Two rows now run the handover deck at 1.71 and
+1.89 V and at 0 and 105 C, at ss and at ff. On the committed predrv the
+overlap runs from -15.2 ps (falling pad edges, ss, 1.71 V, 0 C) to 43.9 ps
+(zeros, ss, 1.89 V, 105 C), with the extracted drvout. The opening edge of a
+side is the slow ramp going straight into the NOR, which switches only when
+its stack of two PMOS turns on, while the closing ramp is cut near VDD/2 by an
+inverter. The two ramps are therefore cut at different levels, and the P and
+N edges of the two paths do not pair, so the NOR's P rise and N fall and the
+output stages move the overlap with supply, temperature and process.
+
+A fourth attempt paired the two paths stage by stage. The close stage was
+made equal to the open stages (1.2 um), all three slow nodes were cut by the
+same inverter, and a second inverter ahead of each NOR and two buffers behind
+it gave the opening path N, P, N, P, N, P edges where the closing path has
+P, N, P, N, P, N. The pull-down output stage was made strong (14 and 6 um), so
+that the extra P stage of its chain stays short. The overlap was 15.6 to 29.5
+ps at tt, ss and ff and within 10 to 30 ps at every supply and temperature
+point except falling edges at ss, 1.71 V, 0 C (8.6 ps). But the sense inverter
+cuts the pull-down ramp near VDD/2, before the phase taps have acted as long as
+they did at the NOR's low threshold. The edge shift fell to 79.1 ps at ss
+against 80 ps, and the single-one advance rose to 0.43 to 0.44 against 0.4
+(0.30 to 0.32 on the committed predrv). Sense inverters with a lower threshold
+brought the shift back to 87 ps but left the ratio at 0.41 to 0.42 at ff. The
+attempt was not kept, and its record lists every figure. A topology that pairs
+the edges must also keep the pull-down ramp cut at a low level, for example
+with the same slow NOR-like receiver on all three slow nodes.
+
 At the crossed corners (copies of the three decks in ``build/crossed/``) the
 ZQ step reached 2.53 % at ss_cold, 2.64 % at ss_low_passives and 2.90 % at
 ff_high_passives. The weight 1 and 2 legs keep about 50 to 73 % of their resistance
@@ -418,6 +446,36 @@ than odd ones and the 4 um output NMOS, the ranges differ by 5.4, 19.5 and
 14.5 ps at tt, ss and ff, against 10 ps. The cost is about 100 ps more delay at
 code 0 and twice the switched capacitance.
 
+The remaining difference comes from the load cell. The NMOS switch passes a
+falling stage node fully but a rising one only to about VDD - Vt, and the NMOS
+gate capacitor behind it holds little charge below Vt, so the two edges move
+different charge before they cross VDD/2. The balance follows temperature, and
+at ss the fall range is the longer one while at ff the rise range is. A fourth
+attempt replaced every switch by a transmission gate (0.42/0.15 um NMOS and
+PMOS, with code-bar from a third inverter per bit) into an NMOS gate
+capacitor to vss and a PMOS gate capacitor to vdd of 0.42/0.15 um each, so
+that both edges swing the load fully and see about the same charge. Each cell
+then loads its stage about 2.6 times as much, so the stage drivers were made
+2.6 times as wide. The rise range still exceeded the fall range by about 2 % at
+every corner, which a 1.5 um output NMOS (in place of 4 um) removed. The
+ranges then differ by 3.5, 3.7 and 2.4 ps at tt, ss and ff, and every dqsdly
+row is met (copies of the sign-off dqsdly runs with the new cell in their
+netlists, run in ngspice, working tree on top of commit 2d2f3d6, schematic).
+
+The transmission gate is not adopted, because the fine range now grows by
+57 % from ff to ss (638 to 1003 ps) against 30 % with the NMOS switch. The
+switch's threshold drop had hidden part of each load at ss, and that hid some
+of the process spread of the stage drivers. In copies of the ff and ss launch
+runs of the fourth launch attempt with the new cell, the sampling instant is
+-0.295, 0.460 and 0.979 UI at ff but -0.766, 0.425 and 1.246 UI at ss (fine
+codes 0, 77 and 127), outside the bands of launch_sample_low and
+launch_sample_high. An estimate from dqsdly alone, which matched both runs to
+within 0.003 UI, finds no replica code, phase or step scale that keeps every
+launch row with this spread (the best misses by about 43 ps). The cell also
+costs 2.6 times the switched capacitance, and its rise and fall delays differ
+by 43 ps at code 0 at tt. dqsdly keeps the NMOS switch, and the row stays
+open.
+
 With the 0.52 pF mean filter, dqsrx needed 50.3 ns at ss after a strobe parked
 at VDD started toggling before both clocks stayed within 12 ps of their settled
 instants (dqsrx_park deck). A 0.3 pF filter brings this to 29.7 ns at ss. The
@@ -579,6 +637,49 @@ pull-up step moved the pull-down code by two. The loop is not mended yet, the
 bench keeps the earlier files, and the item stands in ``signoff/pending``
 (zq-loop-rounding).
 
+The calib sweep over 30 mismatch samples (``make calib-mc`` on commit
+84d31ee) missed the plan's 3.5 % in 4 pull-up and 3 pull-down samples, worst
+at -4.78 % and -4.52 %. Every replica finger was 0.8 to 2.0 um wide, while the
+stage's weight 8 to 32 code switches are 3.36 to 4.03 um (PMOS) and 2.64 um
+(NMOS), so the two sat in different model bins. The replica legs are now drawn
+on the stage's fingers. Each transistor has the finger width and length of its
+drvout_slice1 device and 1.6 times its finger count, rounded to whole fingers,
+and each leg holds five-resistor strings of every unit resistor of that leg at
+its own width. The rounding moved single legs by up to 12 % at tt, so the
+lengths in each leg are scaled together on the kit model at tt until the leg
+carries a fifth of the extracted unit leg's current at VDD/2. Against unit 0
+of the extracted drvout at the trip codes, with both held at VDD/2, the
+replica's error fell from -0.4 to -1.4 % to within 0.4 % at tt, ss and ff (a
+DC deck outside the project, not kept).
+
+These figures come from schematic zqcal with the extracted drvout, on the
+working tree on top of commit 267d89f. ``signoff sim signoff/eisq.toml calib
+--corner tt,ss,ff -j 2`` met every calib row, with codes 26/25, 36/43 and
+18/15, an accuracy of +1.02/+2.01, +1.34/+1.32 and +0.51/+1.00 % at tt, ss and
+ff, and -1.36 to +2.81 % over the eight mismatch samples of each corner.
+``make calib-mc SWEEP_JOBS=2`` still missed 3.5 % in 10 pull-up samples (worst
++4.38 %, tt sample 28) and 2 pull-down samples (worst +3.60 %, tt sample 22),
+all of them at tt and ss.
+
+The finger widths were not the main cause. With each sample's own mismatch
+draw, the DC crossing of zq against the reference varies by a sigma of 0.36
+code at tt, while the mean of the loop's two trips departs from that crossing
+by up to three codes (sigma 1.43 code). In tt sample 28 both searches trip at
+24 against a crossing at 26.88, because the spare slicer decides as if zq were
+about 19 mV higher than the reference in both swap states. In copies of that
+run, 500 fF on inp and inn or swap and select switches ten times wider moved
+the trips to 26/27 and 25/27, and 20 pF on the reference changed nothing. The
+spare slicer's kickback through its input switches therefore leaves an offset
+that the swap does not reverse. Now that the replica matches the stage, the
+loop's choice of the highest code that is still too weak also shifts the
+errors by about half a step towards a weak leg. The calib bench was also run
+on every one of the 90 samples with 500 fF on inp and inn in a copy of the
+sample's netlist, with the same header and draws (the unchanged copy gave
+tt sample 28's sign-off figures exactly). Every sample then held 3.5 %, at
+-1.52 to +2.70 % on the pull-up and -2.14 to +3.46 % on the pull-down. That
+change is not made in zqcal yet, and the item stands in ``signoff/pending``
+(calib-mismatch-30).
+
 Launch path
 -----------
 
@@ -683,6 +784,9 @@ code 64 (sign-off), fine 127     0.940   1.101   1.289   1.040          1.202
 3: code 107, phase -1, fine 0    -0.321  -0.418  -0.513  -0.372         -0.465
 3: code 107, phase -1, fine 77   0.468   0.492   0.526   0.489          0.508
 3: code 107, phase -1, fine 127  0.990   1.089   1.204   1.054          1.151
+4: as 2, lighter step, fine 0    -0.318  -0.414  -0.508  -0.369         -0.461
+4: as 2, lighter step, fine 77   0.461   0.484   0.517   0.482          0.500
+4: as 2, lighter step, fine 127  0.978   1.074   1.187   1.040          1.135
 ===============================  ======  ======  ======  =============  ==============
 
 Attempt 1 (code 72) keeps the phases, so every instant moves 0.08 to 0.11 UI
@@ -716,6 +820,32 @@ at code 0 in both attempts that were run there. The two bands leave at most
 shorter at that point, or a fine step that moves less with supply and
 temperature (5.65 ps at 1.89 V, 0 C against 6.43 ps at 1.71 V, 105 C between
 codes 77 and 127), which is a change to dqsdly itself.
+
+Attempt 4 makes that change. Every dqsdly stage driver is 1.25 % wider, so
+each fine step is about 1.2 % lighter, and the replica is that of attempt 2
+(code 108, phases one position early). Because the replica is a dqsdly as
+well, the lighter step does not simply trim the top of the range. Against
+attempt 2 it moves the instant at 1.71 V, 105 C by +0.017 UI at fine code 0 and
+by -0.003 UI at fine code 127, so codes 0 and 127 now lie 1.596 UI apart there,
+inside the 1.603 UI that the bands leave. The replica code then sets where
+that shortened range sits between the bands. An estimate from dqsdly alone
+(a scratch deck at seven conditions, run outside signoff, which matched the
+launch runs to within 0.002 UI) put codes 107 and 109 about 6 ps outside a
+band, so code 108 was run. All seven launch rows are met (``signoff sim
+signoff/eisq.toml launch`` with the rows' own corners, working tree on top of
+commit 2d2f3d6, schematic), two of them with less than 1 ps to spare: -0.465
+UI at fine code 0 at 1.71 V, 0 C against -0.466 UI, and 1.135 UI at fine code
+127 at 1.71 V, 105 C against 1.137 UI. At 1.71 V, 0 C and 1.89 V, 105 C the
+instants are -0.465, 0.474 and 1.086 UI and -0.397, 0.500 and 1.099 UI (fine
+codes 0, 77 and 127). The launch deck now carries this replica. The lane
+still builds its DQ launch delay at code 64 on the bench phases and was not
+run with the change. The window deck, which also keeps code 64, gives a least
+setup of 1.252, 1.001 and 1.395 UI and a least hold of 1.255, 1.309 and 1.202
+UI at tt, ss and ff with the wider drivers (``signoff sim signoff/eisq.toml
+window --corner tt,ss`` on the same working tree, extracted drvout). The ff
+figures come from that bench's ff deck rerun in ngspice with the committed
+predrv, because the ff run under signoff had picked up a predrv that was
+being edited in the working tree.
 
 Lane model
 ----------
@@ -763,6 +893,55 @@ metastable point with the input-pair drains at 11 mV, so the pair was in
 triode and the input-referred noise read 33 mV rms from 1 MHz to 2.5 GHz. The
 run now copies the input pair and tail from the slicer netlist with their
 drains held at 0.7 VDD, as in the integration phase, and reads 0.24 mV rms.
+
+Training on the model through 216.7 mm (13 dB at 1 GHz) stopped with "a
+decision would need bits that are not sent yet" (review case M11). The
+receiver decided each bit when it was pushed, so it refused any strobe
+instant later than one UI after the bit's start plus the first arrival of the
+next bit. That arrival is where the step response first exceeds 1e-6 of its
+final value. A small precursor of the frequency-domain response brings it
+earlier as the loss grows (0.83 ns at 100 mm, 0.51 ns at 150 mm and 0.33 ns
+at 216.7 mm at tt), while the strobe's mid crossing moves later. On
+``tests/cases/model_tt_217mm.json`` the old receiver refused the reset strobe
+codes 0/0, and the training stopped at its first push.
+
+The receiver now queues the bits of each push and decides each one with the
+codes, slicer offsets, noise and jitter of the push that sent it. It holds
+its decisions by a whole number of words that the channel sets when the
+receiver is made. The delay is none while, at every strobe code, the last bit
+of a word is sampled before the next word can reach the far end, and one word
+otherwise. A word always covers the latest instant, which lies less than 3 UI
+after the start of its bit. The tt, ss and ff files at 150 mm and the 100 mm
+file need no delay, and the 216.7 mm file needs one word. The noise is drawn
+per bit in the old order, so at 150 mm the decisions are the old receiver's.
+``make logic`` (``benches/logic.py``, working tree on top of commit 267d89f)
+then gave the same trained codes at tt, ss and ff as before, with the same
+word counts (75,592, 81,220 and 75,403).
+
+A first version held every decision one word at every length. The checker
+then judged other bits at every point, the codes moved (strobe 1/35 at tt,
+1/34 at ss, 0/87 at ff) and train_ss centred at fine code 34 against the
+model's 32, one code outside its case. It was not kept.
+
+The logic bench now trains the byte at 100 and 216.7 mm at tt as cases
+train_100mm and train_217mm, on copies of the tt file with only the trace
+changed (``python3 -m model.lane_model``). The 150 mm training is train_tt.
+Both ended done, error-free over 8,576 checked bits, within a code of the
+model's own centre (``benches/logic.py --test short_channel`` and ``--test
+long_channel``, same working tree).
+
+======  =====  ==========  =================  =================  =======================  =====
+Length  Loss   Strobe,     Amplitude,         Phase,             VREF, DQ 0 to 7          CPU
+(mm)    (dB)   span        DQ 0 to 7          DQ 0 to 7                                   (s)
+======  =====  ==========  =================  =================  =======================  =====
+100     6.0    0/77, 69    1 1 1 1 1 1 1 1    2 2 3 1 1 2 1 2    36 36 36 36 37 35 36 36  242
+150     9.0    1/38, 57    2 2 2 2 2 2 2 2    1 0 0 0 1 0 3 0    38 40 39 40 38 39 38 39  241
+216.7   13.0   1/37, 41    2 2 2 3 2 2 2 2    1 1 1 1 1 2 1 1    40 40 39 41 40 39 40 39  258
+======  =====  ==========  =================  =================  =======================  =====
+
+ZQ ends at 27/27 at every length. These come from the model on schematic
+block runs at tt. The strobe receiver's delays in the 100 and 216.7 mm files
+are those of the 150 mm strobe, because only the trace was changed.
 
 Byte logic
 ----------

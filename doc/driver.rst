@@ -378,7 +378,13 @@ Limits
 
 The handover overlap misses 10 to 30 ps at every corner: 9.4 ps at tt, 35.7 ps
 on zeros at ss and 7.0 ps on rising edges at ff. With the opening stages at
-1.1 and 1.3 um it was -2.0 to 42.9 ps at ss. The code step misses 2.5 % and
+1.1 and 1.3 um it was -2.0 to 42.9 ps at ss. Over 1.71 and 1.89 V and 0 and
+105 C at ss and ff it runs from -15.2 ps (ss, 1.71 V, 0 C) to 43.9 ps (ss,
+1.89 V, 105 C), from ``signoff sim signoff/eisq.toml handover --corner ss,ff
+--at temp=0,105 --at vdd=1.71,1.89`` with the extracted drvout. A window whose
+opening and closing paths pair their P and N edges met the rows at tt, ss and
+ff, but it weakened the phase taps below their rows, so predrv keeps the NOR
+window described above (design notes, Driver). The code step misses 2.5 % and
 the handover leaves a gap at the crossed corners above. The drvout capacitance
 was 996 fF at tt and 1104 fF at ss on the schematic with wire estimates at
 1.35 V, before the stage was drawn. Extracted, at VDD/2, it is 2.23 to 2.43 pF

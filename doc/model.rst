@@ -64,10 +64,12 @@ against the DQ:
 
     offset = t_dqssel + dqs_sel UI / 2 + t_dqsdly(dqs_dly) - t_launch
 
-The DQ launch delay t_launch is built as ``benches/lane.py`` builds it: dqssel
-at position ``LAUNCH_SEL`` and dqsdly at code 64, so t_launch = t_dqssel +
-LAUNCH_SEL UI / 2 + t_dqsdly(64). The clkbuf stages before and after are the
-same on both paths and cancel.
+The DQ launch delay t_launch is built as ``benches/lane.py`` builds it, from
+``LAUNCH_SEL``, ``LAUNCH_CODE`` and ``LAUNCH_EARLY_DEGREES`` in
+``model/stimulus.py``: dqssel at position 0 and dqsdly at code 108, on bench
+phases taken 45 degrees early, so t_launch = t_dqssel + LAUNCH_SEL UI / 2 +
+t_dqsdly(108) - UI / 2. The clkbuf stages before and after are the same on
+both paths and cancel.
 
 Even decision j is taken at R + j UI and odd decision j at R + j UI + d, where
 R is the rising-edge instant modulo 2 UI and d is the falling edge's distance

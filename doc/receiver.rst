@@ -133,7 +133,11 @@ one is scaled with its bank (0.42 um NMOS for up to 16 gates, 13.4 um for the
 bank lags behind the others when a stage edge couples into its gates. The
 stage drivers are twice as strong as a four-stage chain would need, so a stage
 edge settles well within the 1 ns half period of the strobe phases even at the
-top code, where the whole delay is about 1.7 ns at ss.
+top code, where the whole delay is about 1.7 ns at ss. They are a further
+1.25 % wider, which makes every fine step about 1.2 % lighter. That shortens
+the fine range just enough for the sampling instant at fine codes 0 and 127
+to stay inside its supply and temperature bands (Transmit clock and serial
+path, Launch delay and windows).
 The price is energy. One copy draws 1.8, 3.4 and 4.2 pJ per 2 ns clock cycle at
 codes 0, 64 and 127 at tt, against 0.8, 1.6 and 2.0 pJ for the four-stage chain
 it replaced (dqsdly deck at tt with the supply current saved, run outside
@@ -204,16 +208,18 @@ Results
 -------
 
 All figures come from schematic simulations under ``signoff sim`` with the
-deck named in parentheses.
+deck named in parentheses. The dqsdly rows come from ``signoff sim
+signoff/eisq.toml dqsdly --corner tt,ss,ff`` on the working tree on top of
+commit 2d2f3d6, with the stage drivers 1.25 % wider than before.
 
 =========================================  ================  ================  ================  ==========
 Figure                                     tt                ss                ff                Target
 =========================================  ================  ================  ================  ==========
-range, rise and fall (dqsdly)              751.8, 746.5 ps   854.1, 873.6 ps   654.4, 639.9 ps   600 ps
-largest step (dqsdly)                      6.09 ps           7.07 ps           5.27 ps           12 ps
-smallest step (dqsdly)                     5.56 ps           6.50 ps           4.76 ps           above 0
-rise and fall range difference (dqsdly)    5.4 ps            19.5 ps           14.5 ps           10 ps
-delay at code 0, rise (dqsdly)             639 ps            853 ps            486 ps
+range, rise and fall (dqsdly)              742.6, 736.9 ps   843.4, 861.5 ps   646.6, 632.0 ps   600 ps
+largest step (dqsdly)                      6.01 ps           6.98 ps           5.20 ps           12 ps
+smallest step (dqsdly)                     5.49 ps           6.42 ps           4.69 ps           above 0
+rise and fall range difference (dqsdly)    5.8 ps            18.1 ps           14.6 ps           10 ps
+delay at code 0, rise (dqsdly)             635 ps            848 ps            483 ps
 VREF settling, 63 to 0 (vref_settle)       49.3 ns           65.3 ns           35.3 ns           100 ns
 VREF settling, 0 to 63 (vref_settle)       14.3 ns           20.3 ns           12.3 ns           100 ns
 clocks settled after parking (dqsrx_park)  23.2 ns           29.7 ns           18.2 ns           50 ns
@@ -225,6 +231,9 @@ wrong decisions at +-10, +-1 mV (slicer)   0                 0                 0
 =========================================  ================  ================  ================  ==========
 
 The rise and fall ranges of dqsdly differ by more than 10 ps at ss and ff.
+A transmission-gate load cell removes the difference, but it makes the fine
+range grow by 57 % from ff to ss, which moves the sampling instants out of
+the launch rows' bands, so it is not used (design notes, Strobe and receiver).
 At one code the rise and fall delays differ by up to 18 ps (ff, code 127),
 which moves the odd slicer's sampling instant against the even one's by as
 much. The sampling-instant target of 5 ps is the mean fine step at ff
@@ -258,8 +267,9 @@ termination at VDD/2 (term)                53.9 ohm  42.8 ohm    42.7 ohm       
 =========================================  ========  ==========  ===============  ================  ======
 
 No decision was wrong at any crossed corner, and every dqssel setting picked
-its expected phase. dqsdly has no passives, so ss_low_passives and
-ff_high_passives repeat its ss and ff figures, with the same rise and fall
+its expected phase. The dqsdly rows were taken before the stage drivers were
+made 1.25 % wider and were not run again. dqsdly has no passives, so
+ss_low_passives and ff_high_passives repeat its ss and ff figures, with the same rise and fall
 mismatch. VREF settles slowest at ss_cold (95.3 ns), because the switch
 threshold rises in the cold while the ladder keeps its high resistance. That
 is within 100 ns but with little margin, and the logic's wait of 150 ns covers

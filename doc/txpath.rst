@@ -280,15 +280,64 @@ and 0.051 and 0.085 UI over supply and temperature, within the plan's 0.25 and
 0.1 UI. At fine code 127 it moves 0.349 and 0.163 UI, because the longer fine
 delay grows more from ff to ss. The trained fine codes of the lane runs lie
 between 32 and 88. The launch delay is 1106, 1392 and 1783 ps at ff, tt and
-ss. The rows ``launch_sample_high`` and ``launch_sample_high_supply_temp`` are
-missed, and ``launch_sample_fixed_supply_temp`` is missed at 1.71 V and 105 C
-because its band is centred on the earlier tt figure (0.506 UI). They stand in
-``signoff/pending``. Three attempts with a different DQ launch delay (replica
-code 72, and codes 108 and 107 with the phases one step earlier) are in the
-Launch path group of the design notes. None was adopted. At 1.71 V and 105 C
-the strobe's fine range spans 1.616 UI between fine codes 0 and 127, while the
-two supply and temperature bands leave at most 1.603 UI, so the remedy lies in
-dqsdly and not on the DQ side.
+ss. The rows ``launch_sample_high`` and ``launch_sample_high_supply_temp`` were
+missed, and ``launch_sample_fixed_supply_temp`` was missed at 1.71 V and 105 C
+because its band is centred on the earlier tt figure (0.506 UI). Three attempts
+with a different DQ launch delay (replica code 72, and codes 108 and 107 with
+the phases one step earlier) are in the Launch path group of the design notes.
+At 1.71 V and 105 C the strobe's fine range spanned 1.616 UI between fine
+codes 0 and 127, while the two supply and temperature bands leave at most
+1.603 UI, so no change on the DQ side alone could meet them.
+
+The launch deck now runs dqsdly with its stage drivers 1.25 % wider, which
+makes every fine step about 1.2 % lighter, and builds the DQ launch delay with
+the replica at fine code 108 on phases one position early (each DQ clock
+buffer takes the bench phase 45 degrees before its own). It meets all seven
+launch rows (``signoff sim signoff/eisq.toml launch`` with the rows' own
+corners, working tree on top of commit 2d2f3d6, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Sampling instant (UI), replica at 108
+     - ff
+     - tt
+     - ss
+     - tt over supply and temperature
+   * - fine code 0
+     - -0.318
+     - -0.414
+     - -0.508
+     - -0.465 to -0.369
+   * - fine code 77
+     - 0.461
+     - 0.484
+     - 0.517
+     - 0.474 to 0.500
+   * - fine code 127
+     - 0.978
+     - 1.074
+     - 1.187
+     - 1.040 to 1.135
+   * - DQ launch delay from the ck135 edge (ps)
+     - 1326
+     - 1642
+     - 2068
+     -
+   * - strobe receiver delay (ps)
+     - 141
+     - 174
+     - 217
+     -
+
+The supply and temperature rows hold with less than 1 ps to spare at 1.71 V
+(fine code 0 at 0 C, -0.465 against -0.466 UI, and fine code 127 at 105 C,
+1.135 against 1.137 UI). The lane and the window deck still build the DQ
+launch delay at code 64 on the bench phases, so the lane's trained codes were
+not checked with the new replica. With the wider dqsdly drivers the window
+deck gives a least setup of 1.252, 1.001 and 1.395 UI and a least hold of
+1.255, 1.309 and 1.202 UI at tt, ss and ff (design notes, Launch path).
 
 The window deck (``benches/window.sp``, read by ``benches/window_post.py``)
 runs the DQ launch delay, div2, wordreg, four ser2, eqctl, four predrv and

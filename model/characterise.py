@@ -592,11 +592,10 @@ def receiver_runs(corner, folder):
 
 def launch_delay(sel_delay, delays):
     """The DQ's launch delay as the lane builds it, against which the strobe's own path is taken."""
-    position = stimulus.LAUNCH_SEL
-    code = len(delays) // 2
-    note = (f"dqssel at position {position} and dqsdly at code {code}, as the lane builds it; "
-            f"the clkbuf stages before and after are the same on both paths")
-    return sel_delay + position * UI / 2 + delays[code], note
+    position, code, early = stimulus.LAUNCH_SEL, stimulus.LAUNCH_CODE, stimulus.LAUNCH_EARLY_DEGREES
+    note = (f"dqssel at position {position} and dqsdly at code {code} on bench phases {early} degrees early, "
+            f"as the lane builds it; the clkbuf stages before and after are the same on both paths")
+    return sel_delay + position * UI / 2 + delays[code] - early / 90 * UI, note
 
 
 # parameters

@@ -18,8 +18,11 @@ CLOCK_OHM = 100.0
 DATA_OHM = 1000.0
 START = 2e-9
 
-# DQ launch delay of the lane: dqssel position 0 and the middle fine code of dqsdly
+# DQ launch delay of the lane: dqssel position 0 and dqsdly at code 108, on bench phases taken
+# one position (45 degrees, half a UI) early, so that the strobe's fine range splits about it
 LAUNCH_SEL = 0
+LAUNCH_CODE = 108
+LAUNCH_EARLY_DEGREES = 45
 
 
 def bits_of(code):

@@ -44,8 +44,8 @@ xinp n0 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xinn n0 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
 
 * stage 1
-xs1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 2.5 times the NMOS
-xs1n n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the drive of a four-stage chain, so eight stages give the same step with edges that settle within the 1 ns half period
+xs1p n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=7.59 l=0.15 ad=2.201 as=2.201 pd=15.76 ps=15.76 $ 2.5 times the NMOS
+xs1n n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=3.04 l=0.15 ad=0.882 as=0.882 pd=6.66 ps=6.66 $ twice the drive of a four-stage chain and 1.25 % more. Edges settle within the 1 ns half period, and the slightly shorter fine range keeps codes 0 and 127 inside the launch bands at 1.71 and 1.89 V
 xw1_0 k1_0 gate0 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit cell, m = 2^bit: every bit is a whole number of identical cells, so the delay rises with the code
 xc1_0 vss k1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum gate capacitor: with the switch junction, the smallest load the kit allows
 xw1_1 k1_1 gate1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
@@ -62,8 +62,8 @@ xw1_6 k1_6 gate6 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xc1_6 vss k1_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 
 * stage 2
-xs2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.15 ad=2.392 as=2.392 pd=17.08 ps=17.08 $ even stages 10 % stronger than odd ones: brings the rise and fall ranges within 20 ps at tt, ss and ff
-xs2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xs2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.35 l=0.15 ad=2.422 as=2.422 pd=17.28 ps=17.28 $ even stages 10 % stronger than odd ones: brings the rise and fall ranges within 20 ps at tt, ss and ff
+xs2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.15 ad=0.969 as=0.969 pd=7.26 ps=7.26
 xw2_0 k2_0 gate0 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc2_0 vss k2_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw2_1 k2_1 gate1 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
@@ -80,8 +80,8 @@ xw2_6 k2_6 gate6 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xc2_6 vss k2_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 
 * stage 3
-xs3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xs3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.59 l=0.15 ad=2.201 as=2.201 pd=15.76 ps=15.76
+xs3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3.04 l=0.15 ad=0.882 as=0.882 pd=6.66 ps=6.66
 xw3_0 k3_0 gate0 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc3_0 vss k3_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw3_1 k3_1 gate1 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
@@ -98,8 +98,8 @@ xw3_6 k3_6 gate6 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xc3_6 vss k3_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 
 * stage 4
-xs4p n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.15 ad=2.392 as=2.392 pd=17.08 ps=17.08
-xs4n n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xs4p n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.35 l=0.15 ad=2.422 as=2.422 pd=17.28 ps=17.28
+xs4n n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.15 ad=0.969 as=0.969 pd=7.26 ps=7.26
 xw4_0 k4_0 gate0 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc4_0 vss k4_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw4_1 k4_1 gate1 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
@@ -116,8 +116,8 @@ xw4_6 k4_6 gate6 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xc4_6 vss k4_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 
 * stage 5
-xs5p n5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xs5n n5 n4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs5p n5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=7.59 l=0.15 ad=2.201 as=2.201 pd=15.76 ps=15.76
+xs5n n5 n4 vss vss sky130_fd_pr__nfet_01v8 w=3.04 l=0.15 ad=0.882 as=0.882 pd=6.66 ps=6.66
 xw5_0 k5_0 gate0 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc5_0 vss k5_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw5_1 k5_1 gate1 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
@@ -134,8 +134,8 @@ xw5_6 k5_6 gate6 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xc5_6 vss k5_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 
 * stage 6
-xs6p n6 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.15 ad=2.392 as=2.392 pd=17.08 ps=17.08
-xs6n n6 n5 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xs6p n6 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=8.35 l=0.15 ad=2.422 as=2.422 pd=17.28 ps=17.28
+xs6n n6 n5 vss vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.15 ad=0.969 as=0.969 pd=7.26 ps=7.26
 xw6_0 k6_0 gate0 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc6_0 vss k6_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw6_1 k6_1 gate1 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
@@ -152,8 +152,8 @@ xw6_6 k6_6 gate6 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xc6_6 vss k6_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 
 * stage 7
-xs7p n7 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xs7n n7 n6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs7p n7 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=7.59 l=0.15 ad=2.201 as=2.201 pd=15.76 ps=15.76
+xs7n n7 n6 vss vss sky130_fd_pr__nfet_01v8 w=3.04 l=0.15 ad=0.882 as=0.882 pd=6.66 ps=6.66
 xw7_0 k7_0 gate0 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc7_0 vss k7_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw7_1 k7_1 gate1 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
@@ -170,8 +170,8 @@ xw7_6 k7_6 gate6 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xc7_6 vss k7_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64
 
 * stage 8
-xs8p n8 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.15 ad=2.392 as=2.392 pd=17.08 ps=17.08
-xs8n n8 n7 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xs8p n8 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=8.35 l=0.15 ad=2.422 as=2.422 pd=17.28 ps=17.28
+xs8n n8 n7 vss vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.15 ad=0.969 as=0.969 pd=7.26 ps=7.26
 xw8_0 k8_0 gate0 n8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc8_0 vss k8_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xw8_1 k8_1 gate1 n8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2

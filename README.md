@@ -14,8 +14,8 @@ then runs on the codes it found.
 ```
  bench: ck0..ck315 (500 MHz, 45 deg apart), 8-bit words at 250 MHz, codes from training
 
- ck0..ck315 -> clkbuf -> dqssel (pos 0) -> dqsdly x4 (code 64) -> clkbuf -+-> div2 -> wordreg -> ser2 x4 -> eqctl -> predrv x4 -> drvout -> pad ==+
-                                        (DQ launch delay)                 +-> unit windows ------------------------------> predrv x4             |
+ ck0..ck315 -> clkbuf -> dqssel (pos 0) -> dqsdly x4 (code 108) -> clkbuf +-> div2 -> wordreg -> ser2 x4 -> eqctl -> predrv x4 -> drvout -> pad ==+
+  (each phase 45 deg early)             (DQ launch delay)                 +-> unit windows ------------------------------> predrv x4             |
  ck0..ck315 -> clkbuf -> dqssel (dqs_sel) -> dqsdly x4 (dqs_dly) -> clkbuf -+-> div2 held in reset (dummy load)                                    |
                                                                             +-> unit windows, data 1010 -> predrv x4 -> drvout -> pad ==+       |
                                                                    channel_dqs (150 mm + connector) <-----------------------------------+       |
@@ -228,7 +228,8 @@ cost before and after each change, and each bench's peak memory.
 | `layout/` | The gdstk script that draws drvout, and its picture |
 | `rtl/` | The byte logic and the ZQ loop (SystemVerilog) |
 | `benches/` | Sign-off decks of the blocks (`*.sp`, with `*_post.py` where a figure needs Python), the lane, model, calib and logic benches, training and plots |
-| `model/` | Channel, lane model and its block runs (`characterise.py`), measurements, PRBS, the kit header and the sizing tables |
+| `model/` | Channel, lane model and its block runs (`characterise.py`), the drive-slice stimulus (`stimulus.py`), measurements, PRBS, the kit header and the sizing tables |
+| `explore/` | Python block benches for exploring (driver levels, passives, energy and set-up, the receiver's dqssel, VREF and slicer runs, the transmit path); no sign-off bench uses them, and nothing in `benches/` or `model/` imports them |
 | `signoff/` | Sign-off configuration, the locked limits and the open list |
 | `tests/` | pytest tests, the logic bench's cocotb modules (`tests/logic/`), the planted faults (`tests/faults/`) and inputs written here (`tests/cases/`, including the model parameter files that `python3 -m model.characterise` wrote) |
 | `doc/` | The datasheet, block documents, sweep results, design notes, design review, the logic's user guide and plots |

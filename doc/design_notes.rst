@@ -11,7 +11,8 @@ Transmit path
 -------------
 
 The figures in this group come from schematic runs of the block bench
-``benches/txpath.py``, except where a note names another deck.
+``explore/txpath.py`` (``benches/txpath.py`` before commit 267d89f), except
+where a note names another deck.
 
 The first ser2 used one AND-OR mux with a consensus term, whose PMOS stack
 was three deep. At ss the stream changed up to 390 ps after its word clock, so
@@ -49,8 +50,8 @@ instead of 12.4 s.
 Driver
 ------
 
-The figures in this group come from schematic runs of ``benches/driver.py``,
-and each note names its bench.
+The figures in this group come from schematic runs of ``explore/driver.py``
+(``benches/driver.py`` before commit 267d89f), and each note names its bench.
 
 A slice instance with ``m=4`` multiplied the transistors inside but not the
 kit poly resistors, because ``m`` on a subcircuit call does not reach the
@@ -376,8 +377,8 @@ The worst pull-down mismatch sample at ff is 0.14 % inside the 3.5 % bound.
 Strobe and receiver
 -------------------
 
-The figures in this group come from schematic runs of ``benches/receiver.py``
-on the earlier circuits.
+The figures in this group come from schematic runs of ``explore/receiver.py``
+(``benches/receiver.py`` before commit 267d89f) on the earlier circuits.
 
 The first slicer fed its latch outputs straight into a NAND set-reset latch,
 and a 10 mV input repeated the previous decision. The NAND input capacitance
@@ -881,7 +882,7 @@ A dqsdly copy at code 63 gave 805 ps in its first clock period and 781.5 ps
 from its third on, because a cell's node behind its switch needs two periods
 to reach its steady charge. The strobe run reads the fourth period. Note that
 a sweep that reads the second period after each code change reads up to about
-30 ps off at the top codes (751 ps at code 63 in ``benches/receiver.py
+30 ps off at the top codes (751 ps at code 63 in ``explore/receiver.py
 dqsdly``).
 
 A bench-driven dqsdly copy was 8.3 ps faster at code 0 than one driven by

@@ -299,8 +299,8 @@ single_one_advance_ratio   Advance after a single one over that after four ones,
 handover_overlap_min_ps    Least overlap over the four kinds of handover (and _max_ps)
 =========================  ====================================================================
 
-``benches/driver.py`` stays as a Python bench for exploring, with the levels,
-passives, energy and set-up runs. You run it with ``python benches/driver.py
+``explore/driver.py`` is a Python bench for exploring, with the levels,
+passives, energy and set-up runs. You run it with ``python explore/driver.py
 BENCH``, adding ``--corner tt`` (repeatable) and ``--codes PU PD`` to skip the
 impedance sweep. It writes under ``build/driver/BENCH/CORNER``.
 
@@ -309,7 +309,7 @@ Results
 
 Every figure below comes from the schematic. Mismatch was not run. The deck
 rows were run with ``signoff sim`` on the committed netlists, and the levels and
-passives rows with ``benches/driver.py``. The three zq_impedance rows come from
+passives rows with ``explore/driver.py``. The three zq_impedance rows come from
 ``signoff sim signoff/eisq.toml zq_impedance --schematic`` with the drawn finger
 counts, and the extracted stage gives the same figures. The other rows were run
 before the finger counts changed, at codes 27/27, 38/45 and 19/16.

@@ -92,7 +92,7 @@ VREF
 
 The ladder is 140 equal res_high_po_5p73 units of about 130 ohm from vss to
 vdd, and tap k sits at (70 + k)/140 of VDD. Equal units make every ratio
-independent of the resistor heads. The tap run of ``benches/receiver.py vref``
+independent of the resistor heads. The tap run of ``explore/receiver.py vref``
 gave 0.500 and 0.950 VDD at tt and at ss (ff was not run). About 100 uA flows through the ladder. Two one-hot decoders pick
 the tap with two transmission gates in series. The first picks one tap in each
 group of eight (code0 to code2) with 8 um devices, and the second picks the
@@ -200,7 +200,7 @@ The deck leaves the channel out to keep the run short. r3 drives DQ with 32
 bits of PRBS7 into the same far-end load, because only the slicers' clock
 loading and kickback matter there.
 
-``benches/receiver.py`` keeps the Python benches for the dqssel phase map
+``explore/receiver.py`` keeps the Python benches for the dqssel phase map
 (``dqssel``), the 64 VREF taps (``vref``), the 16-sample offset run at tt
 (``offset``) and the first R3 run (``r3``).
 
@@ -248,7 +248,7 @@ Crossed corners
 ---------------
 
 The crossed corners were run once outside sign-off with ``benches/rundeck.py``
-(and ``benches/receiver.py dqssel``). They combine slow or fast devices with the
+(and ``explore/receiver.py dqssel``). They combine slow or fast devices with the
 other end of temperature, supply or passives.
 
 =========================================  ========  ==========  ===============  ================  ======

@@ -102,7 +102,7 @@ tx_bits against it.
 Timing
 ------
 
-The figures below come from ``benches/txpath.py`` on the schematics, one run
+The figures below come from ``explore/txpath.py`` on the schematics, one run
 at each corner. This block bench feeds the bench phases straight into its
 clkbuf cells, without the launch delay, so the times hold for the blocks
 alone. Each run sends 19 words (0x96, 0x3C, 0xA5, a PRBS7 stretch of
@@ -379,7 +379,7 @@ Energy
 
 The energy is the charge drawn from each block's own supply over the 128-bit
 PRBS7 stretch at 2 Gb/s, times VDD, per bit sent. It comes from the same
-schematic runs of ``benches/txpath.py`` and includes the charging of the
+schematic runs of ``explore/txpath.py`` and includes the charging of the
 estimated predrv input loads.
 
 .. list-table::
@@ -411,7 +411,7 @@ Crossed corners
 ---------------
 
 The block bench and the launch deck were each run once outside sign-off at
-the four crossed corners of the kit header (``benches/txpath.py --corner C``
+the four crossed corners of the kit header (``explore/txpath.py --corner C``
 and ``--deck launch --corner C``). The block bench found no failure in words,
 word clocks or flags at any of them.
 
@@ -496,7 +496,7 @@ about 12 CPU minutes. It is no longer part of pytest.
 Running the benches
 -------------------
 
-You run the block bench with ``python benches/txpath.py``, adding
+You run the block bench with ``python explore/txpath.py``, adding
 ``--corner ss`` or ``--corner ff`` (the option can be repeated). It prints the
 timing lines above, ``window_phase_deg``, ``window_margin_ps``, the energies
 and ``txpath_CORNER_failures``, and it exits non-zero on any failure or a run
@@ -505,7 +505,7 @@ that cannot finish. Its runs go to ``build/txpath/block_CORNER``.
 You run the sign-off decks of this path with ``signoff sim signoff/eisq.toml
 launch --corner tt`` (likewise ``window`` and ``reset_sweep``), or with
 ``make reset-sweep CORNER=ss`` for the sweep. Outside sign-off,
-``python benches/txpath.py --deck launch --corner ss_cold`` runs a deck and
+``python explore/txpath.py --deck launch --corner ss_cold`` runs a deck and
 its post script at any corner of the kit header, including the crossed
 corners, in ``build/txpath/DECK_CORNER``.
 

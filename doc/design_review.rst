@@ -279,32 +279,62 @@ is not built yet.
        0 C, inside the specified range but outside every sign-off corner.
      - medium
      - Close and open paths in which each side passes one PMOS-driven and one
-       NMOS-driven transition.
-     - Open. ``handover_overlap_low``, ``handover_overlap_high`` and
-       ``crossed-handover`` stand for it.
+       NMOS-driven transition. Tried as the fourth attempt (the close stage
+       equal to the open stages, every slow node cut by the same inverter,
+       opening path N P N P N P and closing path P N P N P N). It gave 15.6
+       to 29.5 ps at tt, ss and ff and 8.6 to 28.8 ps over the supply and
+       temperature points, but it broke single_one_advance (0.43 to 0.44
+       against 0.4) and edge_shift_budget (79.1 against 80 ps), so it was
+       not adopted.
+     - ``handover_overlap_low_supply_temp`` and
+       ``handover_overlap_high_supply_temp`` run the handover deck at 0 and
+       105 C and 1.71 and 1.89 V at ss and ff in sign-off. ``signoff sim
+       signoff/eisq.toml handover`` and ``phase_taps`` at tt, ss and ff and
+       at those points on the working tree on top of commit 18d95cf
+       (``signoff/attempts/handover_4_paired_window_edges.txt``). The four
+       handover rows stay open, the nominal two out of reach with four
+       records. The lane at ss, 1.71 V and 0 C is in the lane document
+       (Supply and temperature).
    * - M6
      - dqsdly's rise and fall ranges swap sign between ss and ff, because its
        load cell is an NMOS pass switch into an NMOS gate capacitor.
      - medium
      - A switched load through a transmission gate that both edges swing
-       fully.
-     - Open. ``dqsdly_rise_fall`` stands for it.
+       fully. Tried as the fourth attempt: 2.4 to 3.7 ps of rise and fall
+       difference at tt, ss and ff, but the fine range grew 57 % from ff to
+       ss (30 % before), which put the launch instants at ss outside their
+       bands, so it was not adopted.
+     - The dqsdly deck at tt, ss and ff on the working tree on top of commit
+       2d2f3d6 (``signoff/attempts/dqsdly_4_transmission_gate.txt``).
+       ``dqsdly_rise_fall`` stays open and out of reach with four records.
    * - M7
      - The launch rows are marked out of reach while their named remedy, a
        lighter fine step of dqsdly, is untried.
      - medium
-     - Try the lighter fine step with the load of M6 and record it. A row
-       that still misses is marked out of reach only with three records that
-       include it.
-     - Open. ``launch_sample_high``, ``launch_sample_high_supply_temp`` and
-       ``launch_sample_fixed_supply_temp`` stand for it.
+     - Every dqsdly stage driver 1.25 % wider, so each fine step is about
+       1.2 % lighter, with the DQ launch replica at code 108 on phases one
+       position early. The lane, the window deck and the model build the
+       same replica.
+     - The launch deck at ff, tt and ss and at the four supply and
+       temperature points (``signoff/attempts/launch_4_lighter_step_code_108_early.txt``,
+       working tree on top of commit 2d2f3d6): all seven launch rows met and
+       without out_of_reach, the two supply and temperature rows at fine
+       codes 0 and 127 with less than 1 ps to spare. The window deck and the
+       lanes run in the whole CI.
    * - M8
      - zqcal's replica fingers (0.8 to 2.0 um) differ from the stage's (3.36
        to 4.03 um PMOS, 2.64 um NMOS). The worst mismatch samples give -4.78
        and -4.52 % against 3.5 %.
      - medium
-     - The replica drawn from the stage's finger widths, with fewer fingers.
-     - Open. ``calib-mismatch-30`` stands for it.
+     - The replica drawn from the stage's finger widths, with fewer fingers
+       and its lengths trimmed to a fifth of the extracted unit. It now
+       tracks the stage within 0.4 % at tt, ss and ff, but the 30-sample
+       sweep missed 3.5 % in 12 samples, because the spare slicer's kickback
+       leaves an offset that the swap does not reverse.
+     - The calib bench at tt, ss and ff and ``make calib-mc`` on the working
+       tree on top of commit 267d89f
+       (``signoff/attempts/zq_replica_fingers.txt``). ``calib-mismatch-30``
+       stays open.
    * - M9
      - The fault that must move a model row (the predrv lift-gate bit swap)
        was out of CI for time.
@@ -328,6 +358,10 @@ is not built yet.
      - Training on the model stops on a 217 mm (13 dB) channel, because the
        model's receiver decides each word as it is pushed.
      - medium
-     - The model's receiver holds its decisions until the bits that they need
-       are sent, a word later.
-     - Open. Training on the model at 217 mm is not built yet.
+     - The model's receiver holds its decisions by the whole words that the
+       channel needs, none at 150 mm and one at 216.7 mm, so the codes at
+       150 mm do not move.
+     - The logic bench's cases train_100mm and train_217mm (and train_tt at
+       150 mm) end done, error-free and within a code of the model's centre
+       (``benches/logic.py`` on the working tree on top of commit 267d89f),
+       and ``make logic`` gives the same codes and word counts as before.

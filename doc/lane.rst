@@ -16,9 +16,12 @@ Launch delay
 The DQ and the strobe take their phases through the same chain. Eight clkbuf
 cells buffer the bench phases into a dqssel, four dqsdly cells delay its four
 wa outputs, and one clkbuf per phase drives the loads. On the DQ side the
-select is fixed at position 0 and the fine code at 64, the middle of the 7-bit
-range. On the strobe side the select and the fine code are the strobe's own
-codes. The DQ chain drives div2 and the unit windows, so the divider, wordreg,
+select is fixed at position 0 and the fine code at 108, and each clkbuf takes
+the bench phase one position (45 degrees) before its own. The 44 codes above
+the middle give that half UI back at tt, and the strobe's fine range then
+splits about the DQ so that the launch rows hold at codes 0 and 127 over
+supply and temperature (design notes, Launch path). On the strobe side the
+select and the fine code are the strobe's own codes. The DQ chain drives div2 and the unit windows, so the divider, wordreg,
 the serialisers, eqctl, the windows and the forwarded clock (ckw0) all run on
 the delayed phases. The strobe chain drives its own unit windows and a div2
 held in reset, which loads each phase exactly as the DQ divider does.

@@ -838,15 +838,13 @@ commit 2d2f3d6, schematic), two of them with less than 1 ps to spare: -0.465
 UI at fine code 0 at 1.71 V, 0 C against -0.466 UI, and 1.135 UI at fine code
 127 at 1.71 V, 105 C against 1.137 UI. At 1.71 V, 0 C and 1.89 V, 105 C the
 instants are -0.465, 0.474 and 1.086 UI and -0.397, 0.500 and 1.099 UI (fine
-codes 0, 77 and 127). The launch deck now carries this replica. The lane
-still builds its DQ launch delay at code 64 on the bench phases and was not
-run with the change. The window deck, which also keeps code 64, gives a least
-setup of 1.252, 1.001 and 1.395 UI and a least hold of 1.255, 1.309 and 1.202
-UI at tt, ss and ff with the wider drivers (``signoff sim signoff/eisq.toml
-window --corner tt,ss`` on the same working tree, extracted drvout). The ff
-figures come from that bench's ff deck rerun in ngspice with the committed
-predrv, because the ff run under signoff had picked up a predrv that was
-being edited in the working tree.
+codes 0, 77 and 127). The launch deck, the window deck, the lane
+(``benches/lane.py``) and the model's launch delay (``model/stimulus.py``)
+now carry this replica (commit 1bd9bb1). With it the window deck gives a least
+setup of 1.252, 1.001 and 1.394 UI and a least hold of 1.252, 1.296 and
+1.208 UI at tt, ss and ff (``signoff sim signoff/eisq.toml window --corner
+tt,ss,ff`` on commit 1bd9bb1, extracted drvout), against 1.252, 1.001 and
+1.395 UI and 1.255, 1.309 and 1.202 UI with the replica at code 64.
 
 Lane model
 ----------

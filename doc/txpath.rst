@@ -211,9 +211,9 @@ moves 0.038 UI. At fine code 127 both move the same way and it moves
 0.252 UI, just over the 0.25 UI that the plan allows. With the DQ launch
 delay at fine code 72 in place of 64, a copy of the deck run once outside
 sign-off at tt, ss and ff moved the instant 0.056, 0.159 and 0.234 UI from ff
-to ss at fine codes 0, 77 and 127, within 0.25 UI at all three. The lane, the
-rows and the other decks still use code 64, because the lane was not run again
-with code 72.
+to ss at fine codes 0, 77 and 127, within 0.25 UI at all three. Code 72 was
+not adopted. The lane, the rows and the other decks now use code 108 on
+phases one position early, with a lighter dqsdly step, as described below.
 
 At typical process the deck was also run at 1.71 V and 105 C and at 1.89 V
 and 0 C (``signoff sim ... --at vdd=1.71 --at temp=105``). The other two
@@ -333,11 +333,10 @@ corners, working tree on top of commit 2d2f3d6, schematic).
 
 The supply and temperature rows hold with less than 1 ps to spare at 1.71 V
 (fine code 0 at 0 C, -0.465 against -0.466 UI, and fine code 127 at 105 C,
-1.135 against 1.137 UI). The lane and the window deck still build the DQ
-launch delay at code 64 on the bench phases, so the lane's trained codes were
-not checked with the new replica. With the wider dqsdly drivers the window
-deck gives a least setup of 1.252, 1.001 and 1.395 UI and a least hold of
-1.255, 1.309 and 1.202 UI at tt, ss and ff (design notes, Launch path).
+1.135 against 1.137 UI). The lane and the window deck build the same DQ
+launch delay. With it the window deck gives a least setup of 1.252, 1.001
+and 1.394 UI and a least hold of 1.252, 1.296 and 1.208 UI at tt, ss and ff
+(design notes, Launch path).
 
 The window deck (``benches/window.sp``, read by ``benches/window_post.py``)
 runs the DQ launch delay, div2, wordreg, four ser2, eqctl, four predrv and

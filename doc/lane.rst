@@ -264,6 +264,37 @@ Whole bench                 1952 CPU s        1899 CPU s        2036 CPU s
 
 .. image:: eye_ff.png
 
+Supply and temperature
+----------------------
+
+The adjacent unit windows of the drawn stage leave a gap of 15 ps at ss,
+1.71 V and 0 C (handover deck, design notes, Driver). You run the lane
+there with ``signoff sim signoff/eisq.toml lane --corner ss --at temp=0``.
+One such run, outside sign-off on the files of commit 1bd9bb1 with the 16-slice
+extraction, trained its own codes on its block runs at that point and gave
+the figures below. The run is one sample of 296 PRBS7 bits, so it shows an
+open eye and no low error rate.
+
+==========================  ==============================
+Figure                      ss, 1.71 V, 0 C
+==========================  ==============================
+ZQ codes (PU, PD)           39, 33
+Strobe (coarse, fine)       1, 38 (span 53)
+Amplitude, phase, VREF      2, 2, 38
+Bit errors, compared        0 in 262
+Eye height, width           309.2 mV, 0.797 UI
+Model eye height, error     318.0 mV, 2.84 %
+clke, clko drift            0.6, 0.4 ps
+Energy                      15.6 pJ/bit
+Transistor lane             982 CPU s (whole bench 1414)
+Peak memory                 4318 MB
+==========================  ==============================
+
+The gap lifts the near-end pad at each handover in a run of zeros, and the
+9 dB channel filters most of that lift away before the receiver pad, so the
+eye is as open as at the ss sign-off corner. A shorter channel would pass
+more of it.
+
 Step limit
 ----------
 

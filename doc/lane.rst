@@ -267,8 +267,8 @@ Whole bench                 1952 CPU s        1899 CPU s        2036 CPU s
 Supply and temperature
 ----------------------
 
-The adjacent unit windows of the drawn stage leave a gap of 15 ps at ss,
-1.71 V and 0 C (handover deck, design notes, Driver). You run the lane
+The adjacent unit windows of the drawn stage overlap -15.2 to -5.7 ps, a gap,
+at ss, 1.71 V and 0 C (handover deck, design notes, Driver). You run the lane
 there with ``signoff sim signoff/eisq.toml lane --corner ss --at temp=0``.
 One such run, outside sign-off on the files of commit 1bd9bb1 with the 16-slice
 extraction, trained its own codes on its block runs at that point and gave

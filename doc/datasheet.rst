@@ -764,6 +764,15 @@ Length     Loss at 1 GHz    Eye height  Amplitude, phase codes
 300 mm     18.0 dB          closed      none opens it
 =========  ===============  ==========  =========================
 
+The byte logic trains itself on the model at these lengths too. The logic
+bench's cases at tt end done and error-free at 100 mm (strobe 0/77,
+amplitude 1), 150 mm (1/38, amplitude 2) and 216.7 mm (1/37, amplitude 2 or
+3), with ZQ at 27/27 (``benches/logic.py`` on the working tree on top of
+commit 267d89f, the model on schematic block runs of the tt parameter file
+with only the trace changed). At 216.7 mm the model's receiver holds its
+decisions a word, because the strobe samples after the next word can reach
+the far end.
+
 The stretch row reach_13db holds the eye at exactly 13.0 dB (216.7 mm), not
 at the table's 217 mm point. In the same CI run on commit 3cd2224 the model
 bench gave 123.9 mV for it at ss. The row under Results (124.1 mV at ss)

@@ -5,9 +5,11 @@ The driver impedance is set by a 6-bit code on each side (pu and pd), where a
 higher code gives a stronger leg. ZQ calibration finds both codes against the
 external 240 ohm 1 % resistor (RZQ) on the ZQ pin. The analog half is the
 block zqcal, which holds a replica of one driver unit at one fifth of its
-width, a VDD/2 reference, input swap switches and a spare slicer. The digital
-half is the loop ``rtl/zq_loop.sv``, which the byte logic instantiates. Every
-figure on this page comes from the schematic. No part of zqcal is drawn.
+strength, a VDD/2 reference, input swap switches and a spare slicer. The
+digital half is the loop ``rtl/zq_loop.sv``, which the byte logic
+instantiates. Every figure on this page comes from the schematic of zqcal,
+with drvout from its extraction where the bench names it. No part of zqcal is
+drawn.
 
 Ports
 -----
@@ -47,19 +49,38 @@ change.
 Replica
 -------
 
-The replica is built from the same devices as the drvout slice. A unit is
-eight slices in parallel, so a fifth of a unit is 1.6 slices. Every
-transistor of the replica is the slice's transistor at 1.6 times its width
-and the same length. Every poly resistor of the slice becomes eight parallel
-strings of five identical copies (``m=8`` on each of five in series), which
-gives exactly a fifth of the unit's conductance, heads included, at every
-corner. When the replica matches 240 ohm, each of its transistors carries a
-fifth of the unit's current at the same voltage, so the replica sits at the
-unit's bias point. Each resistor copy in a string sees a fifth of the slice
-resistor's voltage, which matters only as far as the kit models a voltage
-coefficient. The test ``tests/test_calib.py`` compares the
-replica with drvout_slice1 device by device, so a resized drvout leg fails
-the tests until the replica follows it.
+The replica is built on the fingers of the drvout stage. A unit is eight
+slices in parallel, so a fifth of a unit is 1.6 slices. Every transistor of
+the replica has the finger width and length of its drvout_slice1 device, so
+it sits in the same model bin as the stage's, and 1.6 times its finger count
+rounded to whole fingers. Only the weight 16 and 32 pull-up code switches
+(8 and 16 fingers of 4.03 um) come out exact. Each leg holds a string of five
+copies of every resistor that a unit has in that leg, at that resistor's
+width. These are two strings for the two drvout_slice1 segments and one each
+for drvout_slice2 and drvout_slice4 (three strings of the 5.73 um resistor in
+the base and weight 32 pull-up legs). The resistors thus follow the unit's own
+mix of widths over the corners. Because the finger counts are rounded, the
+lengths in each leg are scaled together on the kit model at tt until the leg
+carries a fifth of the extracted unit leg's current with both at VDD/2. When
+the replica matches 240 ohm, it then sits at the unit's bias point. Each
+resistor copy in a string sees a fifth of the stage resistor's voltage, which
+matters only as far as the kit models a voltage coefficient.
+
+=====================  =====================  =====================  =====================
+Replica against unit   tt                     ss                     ff
+=====================  =====================  =====================  =====================
+Pull-up                +0.01 % (code 26)      -0.23 % (code 36)      +0.12 % (code 19)
+Pull-down              -0.02 % (code 26)      -0.37 % (code 43)      +0.04 % (code 16)
+=====================  =====================  =====================  =====================
+
+The table gives the replica's impedance times five against unit 0 of the
+extracted drvout at the same code, both held at VDD/2, from a DC deck run
+outside sign-off on the working tree on top of commit 267d89f (schematic
+zqcal with the extracted drvout). A negative figure means that the stage is
+stronger than the replica says. The replica drawn before on fingers of 0.8 to
+2.0 um gave -0.41, -0.62 and -0.60 % on the pull-up and -0.93, -1.37 and
+-0.79 % on the pull-down. Note that a change to the drvout legs needs a new
+length trim of the replica.
 
 zqcal holds three replica halves. A pull-up drives zq during step 0. A second
 pull-up and a pull-down face each other on an internal node (mid) during
@@ -78,6 +99,20 @@ tap. The node under test (zq in step 0, mid in step 1) and the reference pass
 through equal transmission gates, then through the swap switches, to the
 spare slicer, which is an instance of the data slicer cell. The spare
 slicer's clock is buffered inside zqcal.
+
+Each slicer input (inp and inn) carries a matched 15.6 um by 15.6 um MIM
+capacitor to vss, about 0.5 pF. Without them, the slicer's kickback through
+the swap and select switches left an offset of up to three codes that the
+swap does not cancel. The capacitors slow the inputs. At ss an input follows
+a code change with a time constant of about 15 ns, so about 7 % of the step
+is left at the first strobe of a trial and 2 % at the second. A strobe moves
+the input difference by at most 0.4 mV, and this has settled again before
+the next strobe 16 ns later, so the last strobes of a trial see the same
+input. These figures come from the ss loop deck of the calib bench with inp
+and inn saved and a 20 ps step limit, run outside sign-off on the working
+tree on top of commit 18d95cf (schematic zqcal). That run stopped at 1.09 us
+on a time step too small, after the six trials of the straight pull-up
+search, while the bench itself (2 ns step limit) runs to the end.
 
 =====  =====  ===============================  =======================================
 step   swap   cmp is 1 when                    The code must rise when
@@ -172,77 +207,88 @@ slicer_offset_sigma                          printed only (stretch)             
 Results
 -------
 
-The corner runs below are ``signoff sim signoff/eisq.toml calib --corner
-tt,ss,ff -j 1 --samples 0`` on the resized drvout legs. RZQ is 240, 242.4 and
-237.6 ohm at tt, ss and ff. Each run took 44 to 50 CPU seconds.
+The figures below come from ``signoff sim signoff/eisq.toml calib --corner
+tt,ss,ff -j 2`` on the working tree on top of commit 18d95cf, with the replica
+on the stage's fingers and the kickback capacitors on the spare slicer's
+inputs (schematic zqcal with the extracted drvout). RZQ is 240, 242.4 and
+237.6 ohm at tt, ss and ff. Each corner run took 38 to 48 CPU seconds.
 
 =========================================  ===========  ===========  ===========
 Figure                                     tt           ss           ff
 =========================================  ===========  ===========  ===========
 Pull-up trip, straight / swapped           26 / 26      36 / 36      19 / 19
-Pull-down trip, straight / swapped         26 / 26      43 / 43      16 / 16
-Final codes, pull-up / pull-down           26 / 26      36 / 43      19 / 16
-Pull-up impedance                          48.71 ohm    48.95 ohm    47.75 ohm
-Pull-down impedance                        48.72 ohm    49.42 ohm    47.95 ohm
+Pull-down trip, straight / swapped         25 / 25      43 / 43      15 / 15
+Final codes, pull-up / pull-down           26 / 25      36 / 43      19 / 15
+Pull-up impedance                          48.49 ohm    48.64 ohm    47.44 ohm
+Pull-down impedance                        48.96 ohm    48.63 ohm    48.48 ohm
 =========================================  ===========  ===========  ===========
 
 Without mismatch the spare slicer has no offset, so both searches of a step
-agree. With mismatch they part and the mean removes the difference.
+agree. Each trip is the highest code that is still too weak, so the
+impedance after ZQ lies up to one step above 48 ohm before RZQ's own offset.
+At ff the pull-up now trips at 19 instead of 18 (-1.17 % against +0.51 %
+before the kickback capacitors), the only nominal figure that moved.
 
-The mismatch rows come from ``signoff sim signoff/eisq.toml calib --corner tt
--j 1 --samples 8``. signoff writes each sample's seed and the kit's mismatch
-switch into the header, so every device of zqcal, drvout and the slicers has
-its own draw in each sample. The straight and swapped trip codes differ by up
-to four codes, which is twice the spare slicer's offset at a node slope of
-roughly 7 mV a code. The final codes still move between 25 and 28, because
-the replica's own mismatch against drvout is not cancelled by the swap.
+The mismatch rows run eight samples a corner in the same command. signoff
+writes each sample's seed and the kit's mismatch switch into the header, so
+every device of zqcal, drvout and the slicers has its own draw in each
+sample. The straight and swapped trip codes differ by up to two codes (up to
+five before the kickback capacitors), and the final codes move between 26 and
+27 at tt.
 
 ======  ===============  ===============  ========  =====================  ===========
 Sample  Pull-up trips    Pull-down trips  Codes     Impedance PU / PD      Slicer
         straight / swap  straight / swap  PU / PD   (ohm)                  offset (mV)
 ======  ===============  ===============  ========  =====================  ===========
-1       28 / 27          27 / 28          28 / 28   47.36 / 47.63          -9.52
-2       29 / 25          24 / 28          27 / 26   48.14 / 48.63          7.73
-3       24 / 26          27 / 25          25 / 26   49.54 / 48.37          -4.07
-4       26 / 26          25 / 25          26 / 25   48.64 / 49.38          14.15
-5       28 / 26          25 / 27          27 / 26   48.03 / 48.56          -3.06
-6       25 / 25          27 / 27          25 / 27   49.43 / 48.17          -7.20
-7       27 / 27          27 / 27          27 / 27   48.25 / 47.95          3.70
-8       28 / 26          24 / 26          27 / 25   47.93 / 49.34          -3.45
+1       26 / 25          25 / 26          26 / 26   48.47 / 48.36          -9.52
+2       25 / 27          26 / 25          26 / 26   48.51 / 47.87          7.73
+3       26 / 26          25 / 26          26 / 26   48.44 / 47.83          -4.07
+4       26 / 26          25 / 25          26 / 25   48.45 / 49.27          14.15
+5       27 / 26          26 / 26          27 / 26   47.68 / 48.25          -3.06
+6       27 / 27          26 / 26          27 / 26   47.83 / 48.12          -7.20
+7       26 / 27          26 / 26          27 / 26   47.80 / 48.31          3.70
+8       27 / 26          25 / 26          27 / 26   47.64 / 48.41          -3.45
 ======  ===============  ===============  ========  =====================  ===========
 
-Over the eight samples at tt the pull-up spans 47.36 to 49.54 ohm and the
-pull-down 47.63 to 49.38 ohm, and the data slicer's offset has a sigma of
-8.05 mV, inside the plan's 10 mV. The same eight samples were also run at ss
-and ff with ``signoff sim signoff/eisq.toml calib --corner tt,ss,ff -j 1
---samples 8``, which gave the spread below over all 24 samples.
+Over the eight samples at tt the pull-up spans 47.64 to 48.51 ohm and the
+pull-down 47.83 to 49.27 ohm, and the data slicer's offset has a sigma of
+8.05 mV, inside the plan's 10 mV. The spread over all 24 samples of tt, ss and
+ff is given below.
 
 =======================================  ===========================  ===================
 Figure over 24 samples                   Range                        Limit
 =======================================  ===========================  ===================
-Pull-up impedance                        47.01 to 49.59 ohm           43.2 to 52.8 ohm
-Pull-down impedance                      47.40 to 49.38 ohm           43.2 to 52.8 ohm
-Pull-up against 48 ohm                   -2.07 to +3.31 %             within 3.5 %
-Pull-down against 48 ohm                 -1.26 to +2.87 %             within 3.5 %
-Trained codes                            15 to 45                     3 to 60
+Pull-up impedance                        47.27 to 48.69 ohm           43.2 to 52.8 ohm
+Pull-down impedance                      47.61 to 49.27 ohm           43.2 to 52.8 ohm
+Pull-up against 48 ohm                   -1.52 to +1.43 %             within 3.5 %
+Pull-down against 48 ohm                 -0.82 to +2.64 %             within 3.5 %
+Trained codes                            15 to 44                     3 to 60
 Data slicer offset sigma (per corner)    7.95 to 8.10 mV              10 mV (plan)
 =======================================  ===========================  ===================
 
-The pull-up accuracy keeps only 0.19 % of margin at ss sample 3, where the
-replica's own mismatch adds to the half step of rounding.
+The least margin is 0.86 %, on the pull-down at tt sample 4. Over 30 samples
+a corner every sample also holds the plan's 3.5 %, at -1.52 to +2.70 % on the
+pull-up and -2.14 to +3.46 % on the pull-down, as the sweeps page describes.
+There the least margin is only 0.04 %, on the pull-down at ff sample 21.
+Each trip is still the highest code that is too weak, so the errors lean
+towards a weak leg by about half a step.
 
 The crossed corners were run once outside sign-off with
-``python3 benches/calib.py --corner C``, with RZQ at 242.4 ohm on the slow
-devices and 237.6 ohm on the fast ones. Every one of them met 43.2 to
-52.8 ohm on both sides.
+``python3 benches/calib.py --corner C`` on the working tree on top of commit
+824d293, with the kickback capacitors and RZQ at 242.4 ohm on the slow
+devices and 237.6 ohm on the fast ones. Run this way, the bench reads every
+file in ``spice/``, so drvout is its schematic here. Every one of them met
+43.2 to 52.8 ohm and 3.5 % on both sides, the least margin being 0.76 % on
+the pull-up at ss_cold. Only ff_hot_low differs from the figures this page
+gave before the capacitors, by one pull-up code (22 and 48.40 ohm).
 
 =================  =============  ==========================  ============================
 Corner             Codes PU / PD  Impedance PU / PD           Condition
 =================  =============  ==========================  ============================
-ss_cold            40 / 33        48.56 / 49.17 ohm           ss, 1.71 V, 0 C, high R and C
-ff_hot_low         22 / 25        48.35 / 48.85 ohm           ff, 1.71 V, 105 C, low R and C
-ss_low_passives    30 / 32        49.16 / 49.70 ohm           ss, 1.71 V, 105 C, low R and C
-ff_high_passives   25 / 28        47.64 / 48.10 ohm           ff, 1.89 V, 0 C, high R and C
+ss_cold            38 / 32        49.32 / 49.19 ohm           ss, 1.71 V, 0 C, high R and C
+ff_hot_low         23 / 25        47.64 / 48.27 ohm           ff, 1.71 V, 105 C, low R and C
+ss_low_passives    30 / 33        48.94 / 47.91 ohm           ss, 1.71 V, 105 C, low R and C
+ff_high_passives   24 / 27        47.99 / 48.41 ohm           ff, 1.89 V, 0 C, high R and C
 =================  =============  ==========================  ============================
 
 Fault
@@ -251,13 +297,17 @@ Fault
 The fault ``tests/faults/zqcal_reference_ratio.patch`` draws the top
 reference resistor 40 um long instead of 30 um. The reference then sits near
 0.43 VDD and the loop sets the pull-up about a third too weak. On a patched
-copy, ``signoff sim signoff/eisq.toml calib --corner tt,ss,ff -j 1
---samples 0`` gave pull-up codes 12, 19 and 6 and zq_pullup_ohm of 61.58,
-62.82 and 61.08 ohm, so the row zq_pullup fails at every corner. The
-pull-down stayed within 48.7 to 50.0 ohm, because it is compared with the
-pull-up on the same reference. The ``[[fault]]`` entry itself was not run
-through ``signoff run --only faults``, because that check first reruns every
-row of the configuration, the lane included.
+copy of commit ba4384f, ``signoff sim signoff/eisq.toml calib --corner
+tt,ss,ff -j 1 --samples 0`` gave pull-up codes 12, 19 and 6 and
+zq_pullup_ohm of 61.58, 62.82 and 61.08 ohm, so the row zq_pullup failed at
+every corner. The pull-down stayed within 48.7 to 50.0 ohm, because it is
+compared with the pull-up on the same reference. Those figures predate the
+replica on the stage's fingers and the kickback capacitors. On the present
+zqcal the patch still applies (``git apply --check`` on a copy), but the
+fault was not run again, and it is left to the fault check of CI. The
+``[[fault]]`` entry itself was not run through ``signoff run --only
+faults``, because that check first reruns every row of the configuration, the
+lane included.
 
 Limits
 ------

@@ -677,9 +677,26 @@ errors by about half a step towards a weak leg. The calib bench was also run
 on every one of the 90 samples with 500 fF on inp and inn in a copy of the
 sample's netlist, with the same header and draws (the unchanged copy gave
 tt sample 28's sign-off figures exactly). Every sample then held 3.5 %, at
--1.52 to +2.70 % on the pull-up and -2.14 to +3.46 % on the pull-down. That
-change is not made in zqcal yet, and the item stands in ``signoff/pending``
-(calib-mismatch-30).
+-1.52 to +2.70 % on the pull-up and -2.14 to +3.46 % on the pull-down. Those
+runs were not sign-off runs.
+
+zqcal now carries a matched pair of MIM capacitors of 15.6 by 15.6 um (about
+0.5 pF) from inp and inn to vss, beside the wire estimates. At ss the inputs
+follow a code change with a time constant of about 15 ns, so the first strobe
+of a trial sees about 7 % of the step and the second 2 %, and a strobe moves
+the input difference by at most 0.4 mV, settled again before the next strobe
+(the ss loop deck with inp and inn saved, outside sign-off). On the working
+tree on top of commit 18d95cf, ``signoff sim signoff/eisq.toml calib --corner
+tt,ss,ff -j 2`` met every calib row with codes 26/25, 36/43 and 19/15 and an
+accuracy of +1.02/+2.01, +1.34/+1.32 and -1.17/+1.00 % at tt, ss and ff, and
+-1.52 to +2.64 % over the eight mismatch samples of each corner. Only the ff
+pull-up moved, by one code. ``make calib-mc SWEEP_JOBS=2`` (working tree on
+top of commit d479ce1) then held 3.5 % in all 90 samples, at -0.74 to
++1.15 %, -0.12 to +2.70 % and -1.52 to +0.64 % on the pull-up and -1.82 to
++2.65 %, -0.15 to +2.83 % and -2.14 to +3.46 % on the pull-down at tt, ss and
+ff, the same figures as the copies above. The straight and swapped trips now
+part by at most two codes. The pull-down at ff sample 21 keeps only 0.04 %,
+because the loop still keeps the highest code that is too weak.
 
 Launch path
 -----------
@@ -1194,9 +1211,11 @@ Once the base and data fingers of the drawn stage were moved into the small
 legs' model bin (drvout layout), the nominal ff run read -1.11 % on the
 pull-up, and the same sweep on commit 84d31ee missed in 4 pull-up and 3
 pull-down samples of 90, worst at -4.78 % (tt sample 15) and -4.52 % (ff
-sample 15). The two causes above still stand apart from the ff offset. The
-replica's code switches have fingers under 2 um, while the stage's weight 8
-to 32 switches are 3.4 to 4.0 um wide, in the other bin.
+sample 15). The two causes above still stand apart from the ff offset. On
+that commit the replica's code switches had fingers under 2 um, while the
+stage's weight 8 to 32 switches are 3.4 to 4.0 um wide, in the other bin. The
+replica has since been drawn on the stage's fingers, and the spare slicer's
+inputs now carry kickback capacitors (ZQ calibration).
 
 Run time
 --------

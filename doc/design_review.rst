@@ -327,14 +327,18 @@ is not built yet.
        and -4.52 % against 3.5 %.
      - medium
      - The replica drawn from the stage's finger widths, with fewer fingers
-       and its lengths trimmed to a fifth of the extracted unit. It now
-       tracks the stage within 0.4 % at tt, ss and ff, but the 30-sample
-       sweep missed 3.5 % in 12 samples, because the spare slicer's kickback
-       leaves an offset that the swap does not reverse.
+       and its lengths trimmed to a fifth of the extracted unit. It tracks
+       the stage within 0.4 % at tt, ss and ff, but alone the 30-sample
+       sweep still missed 3.5 % in 12 samples, because the spare slicer's
+       kickback leaves an offset that the swap does not reverse. A matched
+       0.5 pF MIM capacitor on each slicer input holds that kickback.
      - The calib bench at tt, ss and ff and ``make calib-mc`` on the working
-       tree on top of commit 267d89f
-       (``signoff/attempts/zq_replica_fingers.txt``). ``calib-mismatch-30``
-       stays open.
+       tree on top of commit 267d89f for the replica alone
+       (``signoff/attempts/zq_replica_fingers.txt``), and again with the
+       capacitors on top of commit d479ce1
+       (``signoff/attempts/zq_compare_kickback.txt``): every one of the 90
+       samples within 3.5 % (-2.14 to +3.46 %), so ``calib-mismatch-30`` is
+       closed.
    * - M9
      - The fault that must move a model row (the predrv lift-gate bit swap)
        was out of CI for time.

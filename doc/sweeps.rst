@@ -143,6 +143,26 @@ itself is judged on the model bench in sign-off, whose block runs are its
 own, and the datasheet gives it with its run (Results). At 300 mm (18 dB) no
 code opens the eye.
 
+The curve picks its codes in Python and does not run the byte logic, which
+costs about four CPU minutes a training against the 40 s of the sweep. The
+logic bench trains the byte logic on the model at tt at 100, 150 and 216.7 mm
+instead (cases train_100mm, train_tt and train_217mm). Its parameter files
+are the tt file of ``tests/cases`` and two copies of it with only the trace
+changed, so these codes are not those of the ss curve above. The runs were
+``benches/logic.py`` and its ``--test short_channel`` and ``--test
+long_channel`` on the working tree on top of commit 267d89f.
+
+======  ===============  ============  ==============  ============
+Length  ZQ, strobe       Strobe span   Amplitude       Phase
+======  ===============  ============  ==============  ============
+100 mm  27 / 27, 0/77    69 codes      1 on every DQ   1 to 3
+150 mm  27 / 27, 1/38    57 codes      2 on every DQ   0 to 3
+217 mm  27 / 27, 1/37    41 codes      2 or 3          1 or 2
+======  ===============  ============  ==============  ============
+
+Every training ended done and error-free. The design notes (Lane model) give
+every DQ's codes.
+
 .. image:: model_reach.png
 
 ZQ and slicer offset over mismatch
@@ -161,20 +181,25 @@ draw in each sample.
 
 .. include:: sweeps/calib_mc.rst
 
-Every sample met the specification's 43.2 to 52.8 ohm on both sides, and
-the ZQ loop finished without fail in all 90 samples. The plan's accuracy of
-3.5 % was missed on the pull-up in 4 samples, worst at -4.78 % (tt sample
-15), and on the pull-down in 3, worst at -4.52 % (ff sample 15). Sample 15
-misses at tt and ff on both sides and sample 11 on the pull-up at tt and ss.
-The design notes give the causes, so ``make calib-mc`` exits non-zero. The
-sign-off rows over eight samples pass, because samples 1 to 8 all hold. The
-table is from the drawn stage of commit fc30046 (run on commit 84d31ee).
-Before its base and data fingers were moved into the small legs' model bin,
-the same sweep (commit 790d1da) missed on the pull-up in 13 samples, 10 of
-them at ff, worst at -5.87 %. The data
-slicer's offset sigma was 7.44 to 7.59 mV, inside the plan's 10 mV. The 93
-runs took 46 minutes with ``SWEEP_JOBS=2`` on a shared machine, about
-45 s of wall time a run.
+Every sample met the specification's 43.2 to 52.8 ohm and the plan's 3.5 %
+on both sides at tt, ss and ff, and the ZQ loop finished without fail in all
+90 samples. The pull-up lay within -1.52 to +2.70 % and the pull-down within
+-2.14 to +3.46 %. The least margin is 0.04 %, on the pull-down at ff sample
+21 (code 14 against 15 without mismatch), so a few more samples could still
+find a miss there. The straight and swapped trips of a search part by at most
+two codes. The table comes from ``make calib-mc SWEEP_JOBS=2`` on the working
+tree on top of commit d479ce1 (stamped 824d293, after three document commits
+landed during the run), with schematic zqcal on the stage's fingers, the
+kickback capacitors on the spare slicer's inputs and the extracted drvout.
+Without the capacitors the same sweep missed 3.5 % in 10 pull-up samples,
+worst at +4.38 % (tt sample 28), and 2 pull-down samples, worst at +3.60 %
+(working tree on top of commit 267d89f). The replica drawn before on fingers of 0.8 to 2.0 um missed
+in 4 pull-up and 3 pull-down samples, worst at -4.78 % and -4.52 % (commit
+84d31ee), and before the stage's base and data fingers were moved into the
+small legs' model bin, in 13 pull-up samples, worst at -5.87 % (commit
+790d1da). The data slicer's offset sigma was 7.44 to 7.59 mV, inside the
+plan's 10 mV. The 93 runs took 32 minutes with ``SWEEP_JOBS=2`` on a shared
+machine, 30 to 49 CPU s each.
 
 Tests
 -----

@@ -100,25 +100,43 @@ def devices(text, subckt):
 
 @pytest.mark.parametrize("side, replica", [("p", "zqcal_pullup"), ("n", "zqcal_pulldown")])
 def test_replica_is_a_fifth_of_the_unit(side, replica):
-    print(f"{replica} against drvout_slice1")
-    slice_devices = [d for d in devices((ROOT / "spice/drvout.spice").read_text(), "drvout_slice1")
-                     if d[0][1:].startswith(side) or d[0][2:].startswith(side)]
-    replica_devices = devices((ROOT / "spice/zqcal.spice").read_text(), replica)
-    by_name = {}
-    for name, model, params in replica_devices:
-        by_name.setdefault(name if "fet" in model else name[:-1], []).append((model, params))
-    assert slice_devices and len(by_name) == len(slice_devices)
-    for name, model, params in slice_devices:
-        copies = by_name[name]
-        if "fet" in model:
-            (copy_model, copy), = copies
-            assert copy_model == model and copy["l"] == params["l"]
-            assert float(copy["w"]) == pytest.approx(1.6 * float(params["w"]), rel=1e-3)
-        else:
-            assert len(copies) == 5
-            for copy_model, copy in copies:
-                assert copy_model == model and (copy["w"], copy["l"]) == (params["w"], params["l"])
-                assert copy["m"] == copy["mult"] == "8"
+    print(f"{replica} against the drvout slices of one unit")
+    drvout = (ROOT / "spice/drvout.spice").read_text()
+    unit = [(devices(drvout, name), count) for name, count in
+            (("drvout_slice1", 2), ("drvout_slice2", 1), ("drvout_slice4", 1))]
+    copies = devices((ROOT / "spice/zqcal.spice").read_text(), replica)
+
+    # transistors: the stage's finger, 1.6 times slice1's finger count
+    stage_fets = {name: params for name, model, params in unit[0][0] if "fet" in model and name[1] == side}
+    replica_fets = {name: (model, params) for name, model, params in copies if "fet" in model}
+    assert stage_fets and set(replica_fets) == set(stage_fets)
+    for name, params in stage_fets.items():
+        model, copy = replica_fets[name]
+        fingers = int(params.get("nf", 1))
+        assert model == next(m for n, m, _ in unit[0][0] if n == name) and copy["l"] == params["l"]
+        assert float(copy["w"]) / int(copy["nf"]) == pytest.approx(float(params["w"]) / fingers, rel=1e-3)
+        assert int(copy["nf"]) == round(1.6 * fingers)
+
+    # resistors: five in series at each unit width, m equal to that width's count in a unit
+    resistors = [name for name, model, _ in copies if "res" in model]
+    matched = 0
+    for leg in ["base"] + [str(weight) for weight in range(6)]:
+        stem = f"xr{side}{leg}"
+        wanted = {}
+        for found, count in unit:
+            for name, model, params in found:
+                if name == stem or name.startswith(stem + "_"):
+                    wanted[params["w"]] = wanted.get(params["w"], 0) + count
+        got = {}
+        for name, model, params in copies:
+            if "res" in model and re.fullmatch(rf"{stem}[abc]?[1-5]", name):
+                assert model == "sky130_fd_pr__res_high_po" and params["m"] == params["mult"]
+                got.setdefault(params["w"], []).append((int(params["m"]), params["l"]))
+                matched += 1
+        assert wanted and set(got) == set(wanted)
+        for width, parts in got.items():
+            assert len(parts) == 5 and len(set(parts)) == 1 and parts[0][0] == wanted[width]
+    assert matched == len(resistors)
 
 
 @pytest.mark.slow

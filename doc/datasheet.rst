@@ -491,49 +491,59 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      - 14.4 to 37.8 ps
      - 7.4 to 16.6 ps
      - missed at ss, ff
-     - handover deck, CI run on commit 7917f54
+     - handover deck, CI run on commit 14c2d4b
+     - extracted drvout
+   * - Unit handover overlap at 0 and 105 C and 1.71 and 1.89 V (plan)
+     - 10 to 30 ps
+     -
+     - -15.2 to 43.9 ps
+     - -3.7 to 23.4 ps
+     - missed
+     - handover deck, CI run on commit 14c2d4b
      - extracted drvout
    * - dqsdly rise and fall ranges apart (plan)
      - at most 10 ps
-     - 5.4 ps
-     - 19.5 ps
-     - 14.5 ps
+     - 5.8 ps
+     - 18.1 ps
+     - 14.6 ps
      - missed at ss, ff
-     - dqsdly deck, CI run on commit 7917f54
+     - dqsdly deck, CI run on commit 14c2d4b
      - schematic
    * - Unit window setup (plan)
      - at least 0.5 UI
-     - 1.258 UI
-     - 1.006 UI
-     - 1.402 UI
+     - 1.252 UI
+     - 1.001 UI
+     - 1.394 UI
      - met
-     - window deck, CI run on commit 7917f54
+     - window deck, CI run on commit 14c2d4b
      - extracted drvout
    * - Sampling instant at strobe fine code 127 (plan)
      - 0.962 to 1.212 UI
-     - 1.101 UI
-     - 1.289 UI
-     - 0.940 UI
-     - missed at ss, ff
-     - launch deck, CI run on commit 7917f54
+     - 1.074 UI
+     - 1.187 UI
+     - 0.978 UI
+     - met
+     - launch deck, CI run on commit 14c2d4b
      - schematic
-   * - Sampling instant over supply and temperature at tt, fine codes 77 and
-       127 (plan)
-     - 0.456 to 0.556 UI and 1.037 to 1.137 UI
-     - 0.475 to 0.560 UI and 1.040 to 1.202 UI
+   * - Sampling instant over supply and temperature at tt, fine codes 0, 77
+       and 127 (plan)
+     - -0.466 to -0.366 UI, 0.456 to 0.556 UI and 1.037 to 1.137 UI
+     - -0.465 to -0.369 UI, 0.474 to 0.500 UI and 1.040 to 1.135 UI
      -
      -
-     - missed
-     - launch deck, CI run on commit 7917f54
+     - met
+     - launch deck, CI run on commit 14c2d4b
      - schematic
 
 The output capacitance of the drawn stage misses its limit by 0.84 to
 1.03 pF at every corner, and three recorded layouts show it out of reach. The lane still meets its eye and error rows
 with that load, and the design notes (drvout layout) record the causes. The
 flow rows are met on the routed byte logic. The
-specification's own rows are otherwise met. Training also
-misses its CPU budget, and the whole CI run took 51 minutes on commit
-a1d54d5 with the flow bench in it, against an aim of 30
+specification's own rows are otherwise met. The handover overlap and the
+dqsdly rise and fall rows of the plan are missed, with four recorded attempts
+each (design notes, Driver and Strobe and receiver). Training and the
+transistor lane at ff also miss their CPU budgets, and the whole CI run took
+59 minutes on commit 14c2d4b with the flow bench in it, against an aim of 30
 (``signoff/pending``).
 
 Against its published origin

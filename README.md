@@ -47,7 +47,7 @@ make lane CORNER=tt   # block runs, training on the model, then the transistor l
 make check            # the tests, then signoff run on signoff/drvout.toml and signoff/eisq.toml
 ```
 
-The whole `.ci/run` on a clean clone of commit a1d54d5 took 3074 s, with the
+The whole `.ci/run` on a clean clone of commit 14c2d4b took 3517 s, with the
 flow bench in sign-off (see Run times). The project needs the tools below, and the last column says where each comes
 from. `.ci/run` installs with apt-get each missing tool that the table gives
 to Debian, and the pinned packages into `.venv`. It stops with a message when
@@ -126,6 +126,19 @@ measured over 213 bits at the receiver pad.
 
 ![drvout layout, drawn by make layout-plot on commit f58985c](doc/drvout_layout.png)
 
+The whole `.ci/run` on a clean clone of commit 14c2d4b, with the DQ launch
+replica at fine code 108 on phases one position early and the wider dqsdly
+stages, trained other codes and gave these lane figures. The table above and
+the eye pictures are from the run on commit 7917f54.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors, bits compared | 0 in 264 | 0 in 262 | 0 in 264 |
+| Eye height, width at the receiver pad | 285.6 mV, 0.74 UI | 300.2 mV, 0.81 UI | 289.5 mV, 0.76 UI |
+| Energy | 18.2 pJ/bit | 16.6 pJ/bit | 20.8 pJ/bit |
+| Model eye height against the lane | 4.9 % | 2.5 % | 5.1 % |
+| Trained codes, DQ 0 (ZQ, strobe, amplitude, phase, VREF) | 27/26, 0/82, 2, 0, 41 | 36/43, 1/36, 2, 1, 35 | 19/16, 0/83, 2, 1, 41 |
+
 A run of a few hundred bits shows that the lane carries data at each corner,
 not a low error rate. The model's margin scans below give the error-free span
 of VREF and strobe codes at the trained codes, each point over 254 bits with
@@ -192,33 +205,34 @@ channel loss was drawn by `python3 -m model.channel --plot` on commit 8ae8887.
 ## Run times
 
 The times below come from the whole `.ci/run` on a clean clone of commit
-a1d54d5 (8 cores, one thread per ngspice run, five sign-off jobs for eisq and
+14c2d4b (8 cores, one thread per ngspice run, five sign-off jobs for eisq and
 three for drvout beside them, the flow bench on eight threads as one of the
-five), on the extracted drvout. The lane gave the same figures as the runs on
-commits 7917f54 and 4ed2086 that the tables above name.
+five), on the extracted drvout. The window deck and the reset sweep were last
+timed in the run on commit a1d54d5.
 
 | Step | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| Transistor lane, ngspice alone | 1029 CPU s | 955 CPU s | 1078 CPU s | 20 CPU min |
-| Whole lane bench (block runs, training, dqsrx run, lane) | 1401 CPU s | 1336 CPU s | 1460 CPU s | |
-| Training on the model (RTL in Icarus), inside the lane bench | 215 CPU s | 223 CPU s | 221 CPU s | 3 CPU min |
-| Model bench (block runs and the model's figures) | 166 CPU s | 152 CPU s | 186 CPU s | 5 CPU min |
-| Window deck | 197 s | 190 s | 287 s | |
-| Reset sweep | 464 s | 403 s | 409 s | |
-| Peak memory of a lane | 4318 MB | 4318 MB | 4318 MB | |
+| Transistor lane, ngspice alone | 1147 CPU s | 1119 CPU s | 1255 CPU s | 20 CPU min |
+| Whole lane bench (block runs, training, dqsrx run, lane) | 1540 CPU s | 1520 CPU s | 1668 CPU s | |
+| Training on the model (RTL in Icarus), inside the lane bench | 224 CPU s | 231 CPU s | 224 CPU s | 3 CPU min |
+| Model bench (block runs and the model's figures) | 171 CPU s | 162 CPU s | 165 CPU s | 5 CPU min |
+| Window deck (commit a1d54d5) | 197 s | 190 s | 287 s | |
+| Reset sweep (commit a1d54d5) | 464 s | 403 s | 409 s | |
+| Peak memory of a lane | 4317 MB | 4317 MB | 4317 MB | |
 
-The flow bench ran once, for both of its corners, in 1520 s of wall time, and
-routed the same block as `make flow` on commit 67d8976 (the same slacks to
-the last digit printed). eisq's benches took 2728 s of wall time and its four
-faults 268 s, while drvout's sign-off ran beside them. The whole run took
-3074 s (51 minutes), as the last line of CI's log (`ci: whole run took
-3074 s`) gives, and passed with SIGNOFF OPEN on both configurations. Its
-peak memory, sampled every 2 s over every process of 200 MB or more, was
-17.3 GB. The runs before the flow bench joined sign-off took 3550 s on commit
-a18a837, 3704 s on commit 4ed2086 and 4428 s on commit 7917f54. Training
-misses its 3 CPU minutes and the whole run misses the plan's 30 minutes, so
-both stand in `signoff/pending`. The design notes (Run time) give the lane's
-cost before and after each change, and each bench's peak memory.
+The flow bench ran once, for both of its corners, in 1518 s of wall time.
+eisq's benches took 3135 s of wall time and its four faults 296 s, while
+drvout's sign-off ran beside them. The whole run took 3517 s (59 minutes), as
+the last line of CI's log (`ci: whole run took 3517 s`) gives, and passed
+with SIGNOFF OPEN on both configurations. Its peak memory, sampled every 2 s
+over every process of 200 MB or more, was 17.8 GB. Against the run on commit
+a1d54d5 (3074 s) it also ran the handover deck at eight supply and
+temperature points and two more trainings in the logic bench. The
+transistor lane at ff took 1255 CPU s, over its 20 CPU minutes in this run
+(1078 CPU s on commit a1d54d5), and training misses its 3 CPU minutes and the
+whole run the plan's 30 minutes, so the three stand in `signoff/pending`. The
+design notes (Run time) give the lane's cost before and after each change,
+and each bench's peak memory.
 
 ## Layout of the repository
 

@@ -293,8 +293,9 @@ is not built yet.
        at those points on the working tree on top of commit 18d95cf
        (``signoff/attempts/handover_4_paired_window_edges.txt``). The four
        handover rows stay open, the nominal two out of reach with four
-       records. The lane at ss, 1.71 V and 0 C is in the lane document
-       (Supply and temperature).
+       records. The whole ``.ci/run`` on commit 14c2d4b ran the new rows
+       (-15.2 to 43.9 ps). The lane at ss, 1.71 V and 0 C is in the lane
+       document (Supply and temperature).
    * - M6
      - dqsdly's rise and fall ranges swap sign between ss and ff, because its
        load cell is an NMOS pass switch into an NMOS gate capacitor.
@@ -319,8 +320,10 @@ is not built yet.
        temperature points (``signoff/attempts/launch_4_lighter_step_code_108_early.txt``,
        working tree on top of commit 2d2f3d6): all seven launch rows met and
        without out_of_reach, the two supply and temperature rows at fine
-       codes 0 and 127 with less than 1 ps to spare. The window deck and the
-       lanes run in the whole CI.
+       codes 0 and 127 with less than 1 ps to spare. The whole ``.ci/run``
+       on a clean clone of commit 14c2d4b gave the same launch figures, met
+       the window rows (least setup 1.001 UI, least hold 1.208 UI) and ran
+       the three lanes error-free with this replica.
    * - M8
      - zqcal's replica fingers (0.8 to 2.0 um) differ from the stage's (3.36
        to 4.03 um PMOS, 2.64 um NMOS). The worst mismatch samples give -4.78

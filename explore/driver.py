@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure, spice  # noqa: E402
 from model.prbs import prbs  # noqa: E402
-from model.stimulus import (BITS, SEGMENTS, SOURCE_OHM, START, UI, UNITS, bits_of, clock_sources,  # noqa: E402
-                            code_sources, drvout_pins, parse_series, static_sources, unit_sources)
+from model.stimulus import (BITS, SEGMENTS, SOURCE_OHM, START, UI, UNITS, clock_sources,  # noqa: E402
+                            code_sources, drvout_pins, impedance_point, parse_series, static_sources,
+                            unit_sources)
 
 BUILD = ROOT / "build" / "driver"
 CODES = 64
@@ -53,19 +54,7 @@ def impedance_deck(corner, klu=True):
     lines.append(".control")
     lines.append("option klu" if klu else "option sparse")
     for code in range(CODES):
-        for bit, level in enumerate(bits_of(code)):
-            for name, value in ((f"pu{bit}", level), (f"pub{bit}", 1 - level), (f"pd{bit}", level), (f"pdb{bit}", 1 - level)):
-                lines.append(f"alter v{name} dc = {value * vdd}")
-        for side in ("up", "down"):
-            lines.append(f"alter vforce_{side} dc = {vdd / 2}")
-        lines.append("op")
-        for side in ("up", "down"):
-            lines.append(f"let set_{side} = {vdd / 2} + ({vdd / 2} - v(pad_{side}))")
-            lines.append(f"alter vforce_{side} dc = $&set_{side}")
-        lines.append("op")
-        lines.append("let up_pad = v(pad_up)\nlet up_current = i(vforce_up)")
-        lines.append("let down_pad = v(pad_down)\nlet down_current = i(vforce_down)")
-        lines.append("print up_pad up_current down_pad down_current")
+        lines += impedance_point(code, vdd)
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 

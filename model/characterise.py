@@ -140,19 +140,7 @@ def passives_deck(corner, vdd):
 
     control = [".control", "option klu"]
     for code in LEG_CODES:
-        for bit, level in enumerate(stimulus.bits_of(code)):
-            for name, value in ((f"pu{bit}", level), (f"pub{bit}", 1 - level), (f"pd{bit}", level), (f"pdb{bit}", 1 - level)):
-                control.append(f"alter v{name} dc = {value * vdd}")
-        for side in ("up", "down"):
-            control.append(f"alter vforce_{side} dc = {vdd / 2}")
-        control.append("op")
-        for side in ("up", "down"):
-            control.append(f"let set_{side} = {vdd / 2} + ({vdd / 2} - v(pad_{side}))")
-            control.append(f"alter vforce_{side} dc = $&set_{side}")
-        control.append("op")
-        control.append("let up_pad = v(pad_up)\nlet up_current = i(vforce_up)")
-        control.append("let down_pad = v(pad_down)\nlet down_current = i(vforce_down)")
-        control.append("print up_pad up_current down_pad down_current")
+        control += stimulus.impedance_point(code, vdd)
     control.append("let term_pad = v(pad_term)\nlet term_current = i(vterm)\nprint term_pad term_current")
     control.append("ac lin 1 1e9 1e9")
     for name in ("off", "far"):

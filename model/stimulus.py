@@ -50,6 +50,26 @@ def code_sources(pu_code, pd_code, vdd, label=""):
     return lines
 
 
+def impedance_point(code, vdd):
+    """Control lines for one ZQ code on both sides: set the code, solve, pull each pad back to VDD/2
+    by its first error, solve again and print pad voltage and current."""
+    lines = []
+    for bit, level in enumerate(bits_of(code)):
+        for name, value in ((f"pu{bit}", level), (f"pub{bit}", 1 - level), (f"pd{bit}", level), (f"pdb{bit}", 1 - level)):
+            lines.append(f"alter v{name} dc = {value * vdd}")
+    for side in ("up", "down"):
+        lines.append(f"alter vforce_{side} dc = {vdd / 2}")
+    lines.append("op")
+    for side in ("up", "down"):
+        lines.append(f"let set_{side} = {vdd / 2} + ({vdd / 2} - v(pad_{side}))")
+        lines.append(f"alter vforce_{side} dc = $&set_{side}")
+    lines.append("op")
+    lines.append("let up_pad = v(pad_up)\nlet up_current = i(vforce_up)")
+    lines.append("let down_pad = v(pad_down)\nlet down_current = i(vforce_down)")
+    lines.append("print up_pad up_current down_pad down_current")
+    return lines
+
+
 def parse_series(log, names):
     """Every printed value of each name, in order."""
     series = {}

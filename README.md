@@ -128,8 +128,10 @@ measured over 213 bits at the receiver pad.
 
 The whole `.ci/run` on a clean clone of commit 14c2d4b, with the DQ launch
 replica at fine code 108 on phases one position early and the wider dqsdly
-stages, trained other codes and gave these lane figures. The table above and
-the eye pictures are from the run on commit 7917f54.
+stages, trained other codes and gave these lane figures, on the extracted
+drvout with every other block from its schematic (codes from the RTL trained on
+the model). The table above and the eye pictures are from the run on commit
+7917f54.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -14,7 +14,7 @@ FLOW_CORES_IN_CHECK ?= 8
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock channel tables layout extracted netlist layout-plot drvout cap lane model calib logic flow cells flow-plot train reset-sweep r3 driver receiver txpath test signoff check plots stateye prbs15 calib-mc margin2d reach sweeps clean
+.PHONY: setup lock cases channel tables layout extracted netlist layout-plot drvout cap lane model calib logic flow cells flow-plot train reset-sweep r3 driver receiver txpath test signoff check plots stateye prbs15 calib-mc margin2d reach sweeps clean
 
 setup:
 	python3 -m venv .venv
@@ -80,6 +80,20 @@ cells:
 
 flow-plot:
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python that has the klayout module} flow/plot.py
+
+# The logic bench's model files, from the netlists as the lane simulates them; a test fails when a
+# netlist that a file names has changed since
+CASE_CORNERS := tt ss ff
+cases: netlist
+	@pids=""; for corner in $(CASE_CORNERS); do \
+		SIGNOFF_NETLIST=$(NETLIST) $(PYTHON) -m model.characterise --corner $$corner \
+			--out tests/cases/model_$$corner.json > build/characterise_$$corner.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 1 build/characterise_*.log; exit $$status
+	$(PYTHON) -m model.lane_model tests/cases/model_tt.json --length-mm 100 --out tests/cases/model_tt_100mm.json
+	$(PYTHON) -m model.lane_model tests/cases/model_tt.json --length-mm 216.7 --out tests/cases/model_tt_217mm.json
 
 train: netlist
 	SIGNOFF_NETLIST=$(NETLIST) $(PYTHON) -m model.characterise --corner $(CORNER) --out build/train/$(CORNER)/model.json

@@ -1,6 +1,7 @@
 # Block runs for the lane model
 
 import argparse
+import hashlib
 import os
 import re
 import resource
@@ -68,6 +69,21 @@ def ports(cell):
     if not found:
         raise RuntimeError(f"no subcircuit {cell} in {path}")
     return found[1].split()
+
+
+def netlists():
+    """Every netlist and layout source that the block runs simulate, with its SHA-256.
+
+    The extracted drvout is named by the layout script that draws it and the script that merges its
+    fingers, because the extraction itself is a build product.
+    """
+    given = os.environ.get("SIGNOFF_NETLIST")
+    extracted = bool(given) and re.search(r"(?im)^\*\s*drvout, extracted", Path(given).read_text())
+    paths = sorted(Path(ROOT, "spice").glob("*.spice"))
+    if extracted:
+        paths = [path for path in paths if path.name != "drvout.spice"]
+        paths += [ROOT / "layout" / "drvout.py", ROOT / "layout" / "merge_fingers.py"]
+    return {str(path.relative_to(ROOT)): hashlib.sha256(path.read_bytes()).hexdigest() for path in paths}
 
 
 def netlist_source():
@@ -608,6 +624,7 @@ def characterise(corner, folder, command):
         "format": lane_model.FORMAT,
         "generator": command,
         "source": f"block runs at {corner} in ngspice on {netlist_source()}, model/characterise.py",
+        "netlists": netlists(),
         "corner": corner, "vdd": vdd, "ui_s": UI,
         "driver": {
             "codes": {"pu": pu, "pd": pd},

@@ -1,5 +1,6 @@
 # Block-run helpers and committed model parameters
 
+import hashlib
 import json
 import subprocess
 import sys
@@ -107,3 +108,48 @@ def test_source_names_the_extracted_drvout_only_when_the_netlist_holds_it(tmp_pa
 
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert characterise.netlist_source() == "the schematics"
+
+
+def stale_netlists(params, root=ROOT):
+    """Named netlists whose content no longer matches the hash that the parameter file holds."""
+    named = params.get("netlists")
+    if not named:
+        raise AssertionError("the parameter file names no netlists")
+    stale = []
+    for name, digest in named.items():
+        path = root / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            stale.append(name)
+    return stale
+
+
+@pytest.mark.parametrize("name", ["model_tt", "model_ss", "model_ff", "model_tt_100mm", "model_tt_217mm"])
+def test_committed_parameters_come_from_the_present_netlists(name):
+    params = json.loads((CASES / f"{name}.json").read_text())
+    print(f"{name}: {len(params.get('netlists', {}))} netlists named")
+    stale = stale_netlists(params)
+    assert not stale, f"tests/cases/{name}.json is older than {', '.join(stale)}: write it again with make cases"
+    assert "layout/drvout.py" in params["netlists"] and "spice/drvout.spice" not in params["netlists"]
+
+
+def test_a_changed_or_missing_netlist_is_stale(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "slicer.spice").write_text(".subckt slicer a b\n.ends\n")
+    digest = hashlib.sha256(b".subckt slicer a b\n.ends\n").hexdigest()
+    params = {"netlists": {"spice/slicer.spice": digest, "spice/vref.spice": digest}}
+    assert stale_netlists(params, tmp_path) == ["spice/vref.spice"]
+    (tmp_path / "spice" / "slicer.spice").write_text(".subckt slicer a b c\n.ends\n")
+    assert stale_netlists(params, tmp_path) == ["spice/slicer.spice", "spice/vref.spice"]
+    with pytest.raises(AssertionError, match="names no netlists"):
+        stale_netlists({})
+
+
+def test_netlists_name_the_layout_when_drvout_is_extracted(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* drvout, extracted by Magic\n.subckt drvout pad vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    named = characterise.netlists()
+    assert "layout/drvout.py" in named and "spice/drvout.spice" not in named
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    named = characterise.netlists()
+    assert "spice/drvout.spice" in named and "layout/drvout.py" not in named

@@ -26,13 +26,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--test", help="run one cocotb test of tests/logic/cases.py (the others count as missing)")
     parser.add_argument("--jobs", type=int, default=6, help="cocotb runs at once (default 6)")
+    parser.add_argument("--cases", type=Path, default=ROOT / "tests" / "cases",
+                        help="folder of the model parameter files (default tests/cases)")
     args = parser.parse_args()
+    cases = args.cases.resolve()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("model_tt", "model_ss", "model_ff", "model_tt_100mm", "model_tt_217mm"):
-        if not (ROOT / "tests" / "cases" / f"{name}.json").is_file():
-            raise SystemExit(f"error: tests/cases/{name}.json is missing")
+        if not (cases / f"{name}.json").is_file():
+            raise SystemExit(f"error: {cases / name}.json is missing")
 
     # Reset test
     print("logic: Icarus reset test", flush=True)
@@ -48,7 +51,7 @@ def main():
         part.mkdir(exist_ok=True)
         path = part / "cases.json"
         path.unlink(missing_ok=True)
-        simulate.cocotb_run(part, "cases", {"EISQ_RESULTS": str(path), "EISQ_CASES": str(ROOT / "tests" / "cases")},
+        simulate.cocotb_run(part, "cases", {"EISQ_RESULTS": str(path), "EISQ_CASES": str(cases)},
                             testcase=groups[index])
         print(f"logic: finished {', '.join(groups[index])} after {time.time() - started:.0f} s", flush=True)
         return json.loads(path.read_text()) if path.is_file() else {}

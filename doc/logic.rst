@@ -22,13 +22,27 @@ Files
    * - File
      - Contents
    * - ``rtl/eisq_byte.sv``
-     - Top level: clock divider, reset synchronisers, registers, sequencer
+     - Top level: clock divider, reset synchronisers, an instance of each
+       block below and the restart of the continuous check
+   * - ``rtl/eisq_regs.sv``
+     - Register block: bus writes and the codes that training keeps
+   * - ``rtl/eisq_sequencer.sv``
+     - Sequencer: states, steps, causes, time-outs and scan indices
+   * - ``rtl/eisq_search.sv``
+     - Strobe and equaliser search: VREF run trackers, best pair of each DQ,
+       position rating and fine strobe spans
+   * - ``rtl/eisq_point.sv``
+     - Point engine: code selection, settling waits, word count and verdicts
+   * - ``rtl/eisq_read.sv``
+     - Register read path
    * - ``rtl/eisq_prbs.sv``
      - PRBS7 or PRBS15 generator, 16 bits a word
    * - ``rtl/eisq_ser.sv``
      - 16:8 stage
    * - ``rtl/eisq_checker.sv``
      - Checker aligned to the words sent
+   * - ``rtl/eisq_count.sv``
+     - Continuous error and bit counter on the DQ that CHECK_DQ names
    * - ``rtl/zq_loop.sv``
      - ZQ loop (written with the calibration)
 

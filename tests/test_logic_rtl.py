@@ -16,26 +16,28 @@ def test_reset_leaves_no_output_unknown(tmp_path):
     assert simulate.reset_test(tmp_path) == 0
 
 
-def rtl_with(tmp_path, old, new):
-    """A copy of the RTL with one piece of eisq_byte.sv replaced, which must be there."""
+def rtl_with(tmp_path, name, old, new):
+    """A copy of the RTL with one piece of rtl/NAME replaced, which must be there."""
     rtl = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
-    text = (rtl / "eisq_byte.sv").read_text()
+    text = (rtl / name).read_text()
     assert old in text
-    (rtl / "eisq_byte.sv").write_text(text.replace(old, new, 1))
+    (rtl / name).write_text(text.replace(old, new, 1))
     return rtl
 
 
 def test_reset_test_finds_a_flop_without_reset(tmp_path):
-    rtl = rtl_with(tmp_path, "      done          <= 1'b0;\n      fail          <= 1'b0;\n      clipped",
-                   "      fail          <= 1'b0;\n      clipped")
+    rtl = rtl_with(tmp_path, "eisq_sequencer.sv",
+                   "      done         <= 1'b0;\n      fail         <= 1'b0;\n      clipped",
+                   "      fail         <= 1'b0;\n      clipped")
     assert simulate.reset_test(tmp_path, rtl) >= 1
 
 
 def test_reset_test_finds_a_word_synchroniser_reset_by_rst_n(tmp_path):
     # With rst_n low from time zero no falling edge reaches the logic and the word clock stands
     # still, so a word synchroniser reset by rst_n itself stays unknown
-    rtl = rtl_with(tmp_path, "always_ff @(posedge clk_word or negedge rst_ser_n) begin\n    if (!rst_ser_n) word_sync",
+    rtl = rtl_with(tmp_path, "eisq_byte.sv",
+                   "always_ff @(posedge clk_word or negedge rst_ser_n) begin\n    if (!rst_ser_n) word_sync",
                    "always_ff @(posedge clk_word or negedge rst_n) begin\n    if (!rst_n) word_sync")
     assert simulate.reset_test(tmp_path, rtl) >= 1
 

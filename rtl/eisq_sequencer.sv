@@ -1,0 +1,338 @@
+// Training sequencer
+
+module eisq_sequencer (
+  input  logic        clk, rst_n,
+
+  // Registers
+  input  logic        start, ctrl_zq, ctrl_search, ctrl_centre, ctrl_vref,
+  input  logic [7:0]  compare_limit,
+  input  logic [1:0]  strobe_coarse,
+
+  // ZQ loop
+  input  logic        zq_busy, zq_done, zq_fail, zq_step,
+  input  logic [1:0]  zq_cause,
+  output logic        zq_start,
+
+  // Point engine
+  input  logic        settled, point_done,
+  output logic        scanning, search_codes, centre_codes, vref_codes, search_end, zq_running,
+
+  // Search
+  input  logic        rate_pending, rate_pass, no_eq, span_found, span_clipped, window_lost,
+  input  logic [1:0]  rate_coarse,
+  output logic        track_runs, pair_end, position_end, search_begin, centre_begin, centre_step,
+  output logic        vref_begin,
+
+  // Register block loads
+  output logic        zq_load, strobe_load, vref_load,
+
+  // Scan indices
+  output logic [1:0]  scan_coarse,
+  output logic [2:0]  scan_amp,
+  output logic [1:0]  scan_phase,
+  output logic [5:0]  scan_vref,
+  output logic [6:0]  scan_fine,
+
+  // Status
+  output logic [2:0]  step,
+  output logic [3:0]  cause,
+  output logic        busy, done, fail, clipped,
+  output logic [3:0]  pass_map
+);
+
+  // Strobe toggling before a compare, in words of 8 ns
+  localparam int STROBE_WAIT = 8;
+
+  localparam logic [3:0] CAUSE_NONE           = 4'd0;
+  localparam logic [3:0] CAUSE_PU_RAILS       = 4'd1;
+  localparam logic [3:0] CAUSE_PD_RAILS       = 4'd2;
+  localparam logic [3:0] CAUSE_PU_TIMEOUT     = 4'd3;
+  localparam logic [3:0] CAUSE_PD_TIMEOUT     = 4'd4;
+  localparam logic [3:0] CAUSE_NO_EQ          = 4'd5;
+  localparam logic [3:0] CAUSE_SEARCH_TIMEOUT = 4'd6;
+  localparam logic [3:0] CAUSE_NO_SPAN        = 4'd7;
+  localparam logic [3:0] CAUSE_CENTRE_TIMEOUT = 4'd8;
+  localparam logic [3:0] CAUSE_NO_VREF        = 4'd9;
+  localparam logic [3:0] CAUSE_VREF_TIMEOUT   = 4'd10;
+  localparam logic [3:0] CAUSE_RESET_TIMEOUT  = 4'd11;
+
+  localparam logic [2:0] STEP_IDLE     = 3'd0;
+  localparam logic [2:0] STEP_RESET    = 3'd1;
+  localparam logic [2:0] STEP_PULLUP   = 3'd2;
+  localparam logic [2:0] STEP_PULLDOWN = 3'd3;
+  localparam logic [2:0] STEP_SEARCH   = 3'd4;
+  localparam logic [2:0] STEP_CENTRE   = 3'd5;
+  localparam logic [2:0] STEP_VREF     = 3'd6;
+  localparam logic [2:0] STEP_DONE     = 3'd7;
+
+  typedef enum logic [3:0] {
+    IDLE, RESET, ZQ_START, ZQ_RUN, SEARCH_POINT, SEARCH_PAIR, SEARCH_POSITION, SEARCH_END,
+    CENTRE_START, CENTRE_POINT, CENTRE_END, VREF_POINT, VREF_END, DONE, FAIL
+  } state_t;
+
+  state_t      state;
+  logic [19:0] step_timer;
+  logic        timed_out, timer_fresh;
+  logic        zq_seen_busy, zq_last_step;
+  logic [1:0]  fine_start;
+
+  // State decodes for the point engine
+  assign scanning     = (state == SEARCH_POINT) || (state == CENTRE_POINT) || (state == VREF_POINT);
+  assign search_codes = (state == SEARCH_POINT) || (state == SEARCH_PAIR) || (state == SEARCH_POSITION);
+  assign centre_codes = (state == CENTRE_POINT);
+  assign vref_codes   = (state == VREF_POINT);
+  assign search_end   = (state == SEARCH_END);
+  assign zq_running   = (state == ZQ_RUN) || (state == ZQ_START);
+
+  // State decodes for the search
+  assign track_runs   = point_done && (state == SEARCH_POINT || state == VREF_POINT);
+  assign pair_end     = (state == SEARCH_PAIR);
+  assign position_end = (state == SEARCH_POSITION);
+  assign search_begin = (state == SEARCH_END) && (step != STEP_SEARCH) && ctrl_search;
+  assign centre_begin = (state == CENTRE_START) && ctrl_centre;
+  assign centre_step  = (state == CENTRE_POINT) && point_done;
+  assign vref_begin   = (state == CENTRE_END) && !(step == STEP_CENTRE && !span_found) && ctrl_vref;
+
+  // Loads of the register block
+  assign zq_load      = (state == ZQ_RUN) && zq_seen_busy && !zq_busy && (zq_done || zq_fail);
+  assign strobe_load  = (state == CENTRE_END) && (step == STEP_CENTRE);
+  assign vref_load    = (state == VREF_END);
+
+  // The step time-out, compared a word ahead so that its 20-bit compare ends in a flop: the
+  // timer will have reached the limit on the next word unless the sequencer clears it, which
+  // timer_fresh marks
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) timed_out <= 1'b0;
+    else        timed_out <= (21'(step_timer) + 21'd1 >= {1'b0, compare_limit, 12'd0});
+  end
+
+  // Pick the fine scan start: the position before the first of the passing run that holds the best one
+  always_comb begin
+    if (!pass_map[strobe_coarse - 2'd1])      fine_start = strobe_coarse - 2'd1;
+    else if (!pass_map[strobe_coarse - 2'd2]) fine_start = strobe_coarse - 2'd2;
+    else if (!pass_map[strobe_coarse - 2'd3]) fine_start = strobe_coarse - 2'd3;
+    else                                      fine_start = strobe_coarse - 2'd1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin : steps
+    if (!rst_n) begin
+      state        <= IDLE;
+      step         <= STEP_IDLE;
+      cause        <= CAUSE_NONE;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+      clipped      <= 1'b0;
+      pass_map     <= '0;
+      step_timer   <= '0;
+      timer_fresh  <= 1'b1;
+      zq_start     <= 1'b0;
+      zq_seen_busy <= 1'b0;
+      zq_last_step <= 1'b0;
+      scan_coarse  <= '0;
+      scan_amp     <= '0;
+      scan_phase   <= '0;
+      scan_vref    <= '0;
+      scan_fine    <= '0;
+    end else begin
+      zq_start <= 1'b0;
+
+      // Mark the position rated on the last word
+      if (rate_pending) pass_map[rate_coarse] <= rate_pass;
+
+      // Time each step
+      step_timer  <= step_timer + 20'd1;
+      timer_fresh <= 1'b0;
+
+      case (state)
+
+        // Let the strobe toggle before anything is compared
+        RESET: begin
+          if (settled && step_timer >= 20'(STROBE_WAIT)) begin
+            step_timer <= '0;
+            timer_fresh <= 1'b1;
+            if (ctrl_zq) begin
+              state    <= ZQ_START;
+              step     <= STEP_PULLUP;
+              zq_start <= 1'b1;
+            end else begin
+              state <= SEARCH_END;
+            end
+          end
+        end
+
+        ZQ_START: begin
+          zq_seen_busy <= 1'b0;
+          zq_last_step <= 1'b0;
+          state        <= ZQ_RUN;
+        end
+
+        // Follow the ZQ loop, timing the pull-up and pull-down apart
+        ZQ_RUN: begin
+          if (zq_busy) zq_seen_busy <= 1'b1;
+          zq_last_step <= zq_step;
+          if (zq_step && !zq_last_step) begin
+            step       <= STEP_PULLDOWN;
+            step_timer <= '0;
+            timer_fresh <= 1'b1;
+          end
+          if (zq_seen_busy && !zq_busy && (zq_done || zq_fail)) begin
+            step_timer <= '0;
+            timer_fresh <= 1'b1;
+            if (zq_fail) begin
+              busy  <= 1'b0;
+              fail  <= 1'b1;
+              if (zq_cause == 2'd2) cause <= CAUSE_PD_RAILS;
+              else                 cause <= CAUSE_PU_RAILS;
+              state <= FAIL;
+            end else begin
+              state <= SEARCH_END;
+            end
+          end
+        end
+
+        SEARCH_POINT: begin
+          if (point_done) begin
+            if (scan_vref == 6'd63) state <= SEARCH_PAIR;
+            else                    scan_vref <= scan_vref + 6'd1;
+          end
+        end
+
+        // The search keeps the pair; step to the next one
+        SEARCH_PAIR: begin
+          scan_vref  <= '0;
+          scan_phase <= scan_phase + 2'd1;
+          if (scan_phase == 2'd3) scan_amp <= scan_amp + 3'd1;
+          if (scan_phase == 2'd3 && scan_amp == 3'd7) state <= SEARCH_POSITION;
+          else                                        state <= SEARCH_POINT;
+        end
+
+        // The search rates the position; step to the next one
+        SEARCH_POSITION: begin
+          scan_coarse <= scan_coarse + 2'd1;
+          if (scan_coarse == 2'd3) state <= SEARCH_END;
+          else                     state <= SEARCH_POINT;
+        end
+
+        // Enter the strobe and equaliser search, or leave it with its verdict
+        SEARCH_END: begin
+          step_timer <= '0;
+          timer_fresh <= 1'b1;
+          if (step != STEP_SEARCH && ctrl_search) begin
+            step        <= STEP_SEARCH;
+            state       <= SEARCH_POINT;
+            scan_coarse <= '0;
+            scan_amp    <= '0;
+            scan_phase  <= '0;
+            scan_vref   <= '0;
+          end else if (step == STEP_SEARCH && no_eq) begin
+            busy  <= 1'b0;
+            fail  <= 1'b1;
+            cause <= CAUSE_NO_EQ;
+            state <= FAIL;
+          end else begin
+            state <= CENTRE_START;
+          end
+        end
+
+        CENTRE_START: begin
+          step_timer <= '0;
+          timer_fresh <= 1'b1;
+          if (ctrl_centre) begin
+            step        <= STEP_CENTRE;
+            state       <= CENTRE_POINT;
+            scan_coarse <= (step == STEP_SEARCH) ? fine_start : strobe_coarse;
+            scan_fine   <= '0;
+          end else begin
+            state <= CENTRE_END;
+          end
+        end
+
+        CENTRE_POINT: begin
+          if (point_done) begin
+            if (scan_fine == 7'd127) state <= CENTRE_END;
+            else                     scan_fine <= scan_fine + 7'd1;
+          end
+        end
+
+        CENTRE_END: begin
+          step_timer <= '0;
+          timer_fresh <= 1'b1;
+          if (step == STEP_CENTRE && span_clipped) clipped <= 1'b1;
+          if (step == STEP_CENTRE && !span_found) begin
+            busy  <= 1'b0;
+            fail  <= 1'b1;
+            cause <= CAUSE_NO_SPAN;
+            state <= FAIL;
+          end else if (ctrl_vref) begin
+            step      <= STEP_VREF;
+            state     <= VREF_POINT;
+            scan_vref <= '0;
+          end else begin
+            state <= DONE;
+          end
+        end
+
+        VREF_POINT: begin
+          if (point_done) begin
+            if (scan_vref == 6'd63) state <= VREF_END;
+            else                    scan_vref <= scan_vref + 6'd1;
+          end
+        end
+
+        VREF_END: begin
+          step_timer <= '0;
+          timer_fresh <= 1'b1;
+          if (window_lost) begin
+            busy  <= 1'b0;
+            fail  <= 1'b1;
+            cause <= CAUSE_NO_VREF;
+            state <= FAIL;
+          end else begin
+            state <= DONE;
+          end
+        end
+
+        DONE: begin
+          if (busy) begin
+            busy <= 1'b0;
+            done <= 1'b1;
+            step <= STEP_DONE;
+          end
+        end
+
+        default: ;
+      endcase
+
+      // A time-out or a start overrides the step just taken. They stand after the steps, not
+      // before them, so that no step's enables wait for them. A start written while the
+      // sequencer is idle, done or failed finds no step that changes anything; one written during
+      // training lets that word's step run before it
+      if (busy && timed_out && !timer_fresh) begin
+        busy  <= 1'b0;
+        fail  <= 1'b1;
+        state <= FAIL;
+        case (step)
+          STEP_PULLUP:   cause <= CAUSE_PU_TIMEOUT;
+          STEP_PULLDOWN: cause <= CAUSE_PD_TIMEOUT;
+          STEP_SEARCH:   cause <= CAUSE_SEARCH_TIMEOUT;
+          STEP_CENTRE:   cause <= CAUSE_CENTRE_TIMEOUT;
+          STEP_VREF:     cause <= CAUSE_VREF_TIMEOUT;
+          default:       cause <= CAUSE_RESET_TIMEOUT;
+        endcase
+      end else if (start) begin
+        state      <= RESET;
+        step       <= STEP_RESET;
+        step_timer <= '0;
+        timer_fresh <= 1'b1;
+        cause      <= CAUSE_NONE;
+        busy       <= 1'b1;
+        done       <= 1'b0;
+        fail       <= 1'b0;
+        clipped    <= 1'b0;
+        pass_map   <= '0;
+      end
+    end
+  end
+
+endmodule

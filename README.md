@@ -24,7 +24,8 @@ then runs on the codes it found.
            pad + 1 pF + term (48 ohm to VDD) -> slicer even (clke), slicer odd (clko) <- vref (6-bit ladder)
  zqcal:    replica unit at 240 ohm, VDD/2 reference, swap switches, spare slicer, RZQ to ground
  logic:    rtl/eisq_byte.sv (8 DQs and one strobe): PRBS7/15 generator and checker, 16:8 stage,
-           registers, sequencer with ZQ (rtl/zq_loop.sv), strobe and equaliser search, VREF centring
+           registers (eisq_regs, eisq_read), sequencer (eisq_sequencer) with ZQ (zq_loop),
+           strobe and equaliser search with VREF centring (eisq_search), points and codes (eisq_point)
 ```
 
 ## Getting started

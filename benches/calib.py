@@ -17,16 +17,20 @@ sys.path.insert(0, str(ROOT))
 from model import measure, spice, stimulus  # noqa: E402
 
 BITS = 6
+SAMPLES = 8
 WORD_CLOCK_HZ = 125e6
 RESET_RELEASE = 20e-9
 START_PULSE = (40e-9, 60e-9)
-STOP = 4.6e-6
+STOP = 13.6e-6
 STEP = 1e-9
 MAX_STEP = 2e-9
 LOGIC_EDGE = 100e-12
 CODE_OHM = 1000.0
 CLOCK_OHM = 100.0
 TARGET_OHM = 48.0
+INPUT_STEP_AT = 20e-9
+INPUT_STEP_STOP = 600e-9
+INPUT_STEP_MAX = 0.5e-9
 
 SLICER_SOURCE_OHM = 100.0
 SLICER_COMMON = 0.75
@@ -68,7 +72,7 @@ def compile_logic(folder):
     return image
 
 
-def zq_deck(corner, image):
+def zq_deck(corner, image, inputs=False):
     vdd = spice.vdd(corner)
     digital = " ".join(f"{name}_d" for name in OUTPUTS)
     analog = " ".join(f"{name}_a" for name in OUTPUTS)
@@ -103,6 +107,8 @@ def zq_deck(corner, image):
 
     saves = ["zq_clk_a", "zq_swap_a", "zq_step_a"] + [f"pu{bit}_a" for bit in range(BITS)]
     saves += [f"pd{bit}_a" for bit in range(BITS)] + ["busy_a", "done_a", "fail_a", "cause1_a", "cause0_a", "cmp"]
+    if inputs:
+        saves += ["xzqcal.inp", "xzqcal.inn"]
     lines += [f".tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}", ".control", "option klu", "run",
               "wrdata zq.txt " + " ".join(f"v({name})" for name in saves), ".endc", ".end", ""]
     return "\n".join(lines), saves
@@ -143,7 +149,10 @@ def loop_trace(table, vdd):
 
 
 def searches(trace):
-    """Strobes grouped into searches, each a list of (trial code, code must rise) in order."""
+    """Strobes grouped into searches, each a list of (trial code, votes) and its decisions in order.
+
+    The loop strobes the slicer while it waits, so only the last SAMPLES strobes of a trial are votes.
+    """
     groups = []
     for _, step, swap, code, cmp in trace:
         corrected = cmp ^ swap
@@ -155,7 +164,12 @@ def searches(trace):
             trials.append((code, []))
         trials[-1][1].append(rise)
     for group in groups:
+        short = [code for code, votes in group["trials"] if len(votes) < SAMPLES]
+        if short:
+            raise RuntimeError(f"trials at codes {short} have fewer than {SAMPLES} strobes")
+        group["trials"] = [(code, votes[-SAMPLES:]) for code, votes in group["trials"]]
         group["decisions"] = [(code, 2 * sum(votes) > len(votes)) for code, votes in group["trials"]]
+        group["split"] = [code for code, votes in group["trials"] if 0 < sum(votes) < len(votes)]
 
         # The last trial always sets bit 0, so a falling decision leaves the code below it
         last, rise = group["decisions"][-1]
@@ -163,11 +177,11 @@ def searches(trace):
     return groups
 
 
-def run_loop(corner, folder):
+def run_loop(corner, folder, inputs=False):
     vdd = spice.vdd(corner)
     say(f"zq loop: {corner}, RZQ {spice.rzq_ohm(corner):g} ohm, compiling rtl/zq_loop.sv for d_cosim")
     image = compile_logic(folder)
-    text, saves = zq_deck(corner, image)
+    text, saves = zq_deck(corner, image, inputs)
     say(f"zq loop: {STOP * 1e6:.1f} us transient of zqcal with the logic in the loop")
     simulate(text, folder, "zq")
     table = read_table(folder / "zq.txt", saves)
@@ -181,13 +195,88 @@ def run_loop(corner, folder):
     groups = searches(trace)
     for group in groups:
         side = "pull-down" if group["step"] else "pull-up"
-        steps = " ".join(f"{code}{'+' if rise else '-'}" for code, rise in group["decisions"])
-        say(f"  {side:9s} {'swapped ' if group['swap'] else 'straight'}: {steps} -> trip {group['trip']}")
-    say(f"  {len(trace)} compares, done {int(done)}, fail {int(fail)}, cause {CAUSES[cause]}, "
-        f"codes {pu_code} / {pd_code}")
+        steps = []
+        for code, votes in group["trials"]:
+            mark = "+" if 2 * sum(votes) > len(votes) else "-"
+            split = f"({''.join(str(vote) for vote in votes)})" if code in group["split"] else ""
+            steps.append(f"{code}{mark}{split}")
+        say(f"  {side:9s} {'swapped ' if group['swap'] else 'straight'}: {' '.join(steps)} -> trip {group['trip']}")
+    split = sum(len(group["split"]) for group in groups)
+    trials = sum(len(group["trials"]) for group in groups)
+    say(f"  {len(trace)} compares in {trials} trials, {split} of them split, done {int(done)}, fail {int(fail)}, "
+        f"cause {CAUSES[cause]}, codes {pu_code} / {pd_code}")
     if busy or not (done or fail):
         raise RuntimeError(f"the ZQ loop did not finish within {STOP * 1e6:.1f} us")
-    return {"done": bool(done), "fail": bool(fail), "cause": cause, "pu": pu_code, "pd": pd_code, "searches": groups}
+    result = {"done": bool(done), "fail": bool(fail), "cause": cause, "pu": pu_code, "pd": pd_code,
+              "searches": groups, "split": split}
+    if inputs:
+        result.update(vote_inputs(table, trace))
+    return result
+
+
+def vote_inputs(table, trace):
+    """inp - inn just before each vote: the largest change over a trial's votes, and the smallest value."""
+    difference = table["xzqcal.inp"] - table["xzqcal.inn"]
+    trials = {}
+    for time, step, swap, code, _ in trace:
+        trials.setdefault((step, swap, code), []).append(np.interp(time - STEP / 2, table["t"], difference))
+    drift, margin = 0.0, np.inf
+    for (step, swap, code), values in trials.items():
+        votes = np.asarray(values[-SAMPLES:])
+        if abs(votes[-1] - votes[0]) > drift:
+            drift, worst = abs(votes[-1] - votes[0]), (step, swap, code)
+        margin = min(margin, np.abs(votes).min())
+    say(f"  inputs: largest change over a trial's votes {drift * 1e3:.3f} mV (step {worst[0]}, swap {worst[1]}, "
+        f"code {worst[2]}), smallest difference at a vote {margin * 1e3:.3f} mV")
+    return {"drift": drift, "margin": margin}
+
+
+# settling of the spare slicer's inputs
+
+def input_step_deck(corner, before, after):
+    """zqcal in the pull-up step with straight inputs and no strobe, its code stepped once."""
+    vdd = spice.vdd(corner)
+    lines = [f"* spare slicer inputs after a pull-up code step {before} to {after}, {corner}", spice.header(corner),
+             spice.cells_include(ROOT), f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+    for bit in range(BITS):
+        low, high = (before >> bit) & 1, (after >> bit) & 1
+        points = f"0 {low * vdd} {INPUT_STEP_AT:.3e} {low * vdd} {INPUT_STEP_AT + LOGIC_EDGE:.4e} {high * vdd}"
+        lines += [f"vpu{bit} pu{bit}_a 0 pwl({points})", f"rpu{bit} pu{bit}_a pu{bit} {CODE_OHM:g}",
+                  f"vpd{bit} pd{bit} 0 {((32 >> bit) & 1) * vdd}"]
+    lines += ["vstep zq_step 0 0", "vswap zq_swap 0 0", "vclk zq_clk 0 0"]
+    pins = [f"pu{bit}" for bit in range(BITS)] + [f"pd{bit}" for bit in range(BITS)]
+    lines.append(f"xzqcal {' '.join(pins)} zq_step zq_swap zq_clk zq cmp vdd vss zqcal")
+    lines += ["xpad zq vdd vss pad", "rzq zq 0 {rzq_ohm}"]
+    lines += [f".tran 0.1n {INPUT_STEP_STOP:g} 0 {INPUT_STEP_MAX:g}", ".control", "option klu", "run",
+              "wrdata inputs.txt v(xzqcal.inp) v(xzqcal.inn)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def time_constant(t, difference, start):
+    """Time constant of the approach to the final value, fitted where 60 % to 2 % of the step is left."""
+    after = t >= start
+    t, difference = t[after] - start, difference[after]
+    final = difference[t >= 0.9 * t[-1]].mean()
+    if abs(difference[0] - final) < 1e-6:
+        raise RuntimeError("input step: the inputs do not move")
+    left = (difference - final) / (difference[0] - final)
+    window = (left <= 0.6) & (left >= 0.02)
+    if window.sum() < 5:
+        raise RuntimeError("input step: too few points between 60 % and 2 % of the step")
+    slope = np.polyfit(t[window], np.log(left[window]), 1)[0]
+    if slope >= 0:
+        raise RuntimeError("input step: the inputs do not settle")
+    return -1 / slope, final, final - difference[0]
+
+
+def input_settling(corner, folder, before, after):
+    say(f"input step: pull-up code {before} to {after} at {INPUT_STEP_AT * 1e9:g} ns, no strobe, "
+        f"{INPUT_STEP_STOP * 1e9:g} ns transient")
+    simulate(input_step_deck(corner, before, after), folder, "inputs")
+    table = read_table(folder / "inputs.txt", ["inp", "inn"])
+    tau, final, step = time_constant(table["t"], table["inp"] - table["inn"], INPUT_STEP_AT + LOGIC_EDGE)
+    say(f"  inp - inn moves by {step * 1e3:.2f} mV to {final * 1e3:.2f} mV")
+    return tau, step
 
 
 # driver impedance at the found codes
@@ -293,6 +382,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ZQ calibration on transistors at one corner")
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--folder")
+    parser.add_argument("--input-step", nargs=2, type=int, metavar=("FROM", "TO"),
+                        help="only step the pull-up code and fit the spare slicer inputs' time constant")
+    parser.add_argument("--inputs", action="store_true", help="save the spare slicer's inputs in the loop run")
     args = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -302,11 +394,22 @@ def main(argv=None):
     begun = time.monotonic()
     say(f"calib: corner {args.corner}, seed {os.environ.get('SIGNOFF_SEED', 'none')}, folder {folder}")
 
+    # Fit the inputs' settling alone
+    if args.input_step:
+        tau, step = input_settling(args.corner, folder / "inputs", *args.input_step)
+        print(f"zq_input_step_mv = {step * 1e3:.3f}")
+        print(f"zq_input_tau_ns = {tau * 1e9:.2f}")
+        return
+
     # ZQ loop on transistors
-    loop = run_loop(args.corner, folder / "zq")
+    loop = run_loop(args.corner, folder / "zq", args.inputs)
     for group in loop["searches"]:
         side = "pulldown" if group["step"] else "pullup"
         print(f"zq_{side}_{'swapped' if group['swap'] else 'straight'}_code = {group['trip']}")
+    print(f"zq_split_trials = {loop['split']}")
+    if args.inputs:
+        print(f"zq_vote_drift_mv = {loop['drift'] * 1e3:.3f}")
+        print(f"zq_vote_margin_mv = {loop['margin'] * 1e3:.3f}")
     print(f"zq_fail = {int(loop['fail'])}")
     print(f"zq_cause = {loop['cause']}")
     print(f"zq_pullup_code = {loop['pu']}")

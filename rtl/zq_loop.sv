@@ -2,7 +2,16 @@
 
 module zq_loop #(
   parameter int SAMPLES = 8,
-  parameter int SETTLE  = 4
+  // Word clocks after a code or swap change. At ss, 1.71 V and 0 C the spare slicer's inputs
+  // follow a one-code step (6.5 mV) with a time constant of 70 ns, set by the input switches,
+  // which are weakest at mid-rail, and the 0.5 pF kickback capacitors. 48 words (384 ns) are 5.5
+  // time constants and leave 0.4 % of such a step (0.004 code). The 16-code first step of a
+  // search settles more slowly and still moves 1.5 mV over its votes, 50 mV from its decision.
+  parameter int SETTLE  = 48,
+  // Word clocks after the change from pull-up to pull-down. The select switches hand the slicer's
+  // node input from zq to mid, and inp jumps by about 145 mV at ss, 1.71 V and 0 C. After 48
+  // words the first pull-down trial's votes still moved by 1.2 mV, after 96 (768 ns) by 7 uV.
+  parameter int STEP_SETTLE = 96
 ) (
   input  logic       clk, rst_n, start,
   input  logic       zq_cmp,
@@ -13,7 +22,7 @@ module zq_loop #(
 );
 
   localparam int VOTE_BITS   = $clog2(SAMPLES + 1);
-  localparam int SETTLE_BITS = $clog2(SETTLE + 1);
+  localparam int SETTLE_BITS = $clog2((STEP_SETTLE > SETTLE ? STEP_SETTLE : SETTLE) + 1);
   localparam logic [5:0] MID_CODE = 6'd32;
 
   typedef enum logic [2:0] {IDLE, SETTLING, STROBE, RELEASE, LAST, DECIDE} state_t;
@@ -25,8 +34,11 @@ module zq_loop #(
   logic [2:0]             position;   // bit under test
   logic [5:0]             straight;   // trip code with straight inputs
   logic [VOTE_BITS-1:0]   sent, votes;
-  logic [SETTLE_BITS-1:0] wait_count;
+  logic [SETTLE_BITS-1:0] wait_count, wait_last;
+  logic                   long_wait;  // the wait after the step change
   logic                   sampled;
+
+  assign wait_last = long_wait ? SETTLE_BITS'(STEP_SETTLE - 1) : SETTLE_BITS'(SETTLE - 1);
 
   // Undo the swap, then turn the compare into "code must go up"
   logic corrected, raise;
@@ -43,16 +55,26 @@ module zq_loop #(
   logic [5:0] trip;
   assign trip = majority ? trial : found;
 
-  // The mean of the straight and swapped trip codes, rounded up, for either outcome of the last
-  // decision, registered on LAST beside the majority
-  function automatic logic [5:0] mean_with(input logic [5:0] a, input logic [5:0] b);
+  // A trip code is the highest code still too weak, so its crossing lies half a code above it on
+  // average. The loop keeps the code nearest the mean of the two crossings, (straight + swapped
+  // + 1) / 2. That mean falls halfway between two codes when the trip codes have an even sum, and
+  // such ties round down and up in turn, so that neither leg is favoured. The first tie after
+  // reset rounds down, because a pull-up rounded up lifts the pull-down's crossing by about a
+  // code, towards its top rail. Both outcomes of the last decision are registered on LAST beside
+  // the majority.
+  function automatic logic [5:0] mean_with(input logic [5:0] a, input logic [5:0] b, input logic up);
     logic [6:0] total;
-    total = 7'(a) + 7'(b) + 7'd1;
+    total = 7'(a) + 7'(b);
+    if (total[0])  total = total + 7'd1;
+    else if (up)   total = total + 7'd2;
     return total[6:1];
   endfunction
 
+  logic       tie_up;     // the next tie rounds up
   logic [5:0] mean_trial, mean_found, mean;
+  logic       tie_trial, tie_found, tie;
   assign mean = majority ? mean_trial : mean_found;
+  assign tie  = majority ? tie_trial : tie_found;
 
   logic rails;
   assign rails = (trip == 6'd0) || (trip == 6'd63);
@@ -84,10 +106,14 @@ module zq_loop #(
       sent       <= '0;
       votes      <= '0;
       wait_count <= '0;
+      long_wait  <= 1'b0;
       sampled    <= 1'b0;
       majority   <= 1'b0;
       mean_trial <= '0;
       mean_found <= '0;
+      tie_trial  <= 1'b0;
+      tie_found  <= 1'b0;
+      tie_up     <= 1'b0;
     end else begin
       start_q <= start;
 
@@ -107,13 +133,18 @@ module zq_loop #(
             pu_code    <= MID_CODE;
             pd_code    <= MID_CODE;
             wait_count <= '0;
+            long_wait  <= 1'b0;
             state      <= SETTLING;
           end
         end
 
-        // Let the replica node and the reference settle after a change
+        // Let the replica node and the reference settle after a change. The slicer keeps its
+        // strobe rate while the loop waits and its decisions are not counted, because each strobe
+        // kicks charge into inp and inn: a first vote after a quiet wait would see other inputs
+        // than the seven after it.
         SETTLING: begin
-          if (int'(wait_count) >= SETTLE - 1) begin
+          zq_clk <= !zq_clk && (wait_count < wait_last);
+          if (wait_count >= wait_last) begin
             sent  <= '0;
             votes <= '0;
             state <= STROBE;
@@ -140,13 +171,16 @@ module zq_loop #(
         LAST: begin
           votes      <= votes_next;
           majority   <= (2 * int'(votes_next) > SAMPLES);
-          mean_trial <= mean_with(straight, trial);
-          mean_found <= mean_with(straight, found);
+          mean_trial <= mean_with(straight, trial, tie_up);
+          mean_found <= mean_with(straight, found, tie_up);
+          tie_trial  <= straight[0] ~^ trial[0];
+          tie_found  <= straight[0] ~^ found[0];
           state      <= DECIDE;
         end
 
         DECIDE: begin
           wait_count <= '0;
+          long_wait  <= 1'b0;
           state      <= SETTLING;
 
           // Step to the next bit of the search
@@ -174,15 +208,18 @@ module zq_loop #(
 
           // Keep the mean of both trip codes, then move to the pull-down
           end else if (!zq_step) begin
-            pu_code  <= mean;
-            zq_step  <= 1'b1;
-            zq_swap  <= 1'b0;
-            found    <= 6'd0;
-            position <= 3'd5;
-            trial    <= MID_CODE;
-            pd_code  <= MID_CODE;
+            if (tie) tie_up <= !tie_up;
+            long_wait <= 1'b1;
+            pu_code   <= mean;
+            zq_step   <= 1'b1;
+            zq_swap   <= 1'b0;
+            found     <= 6'd0;
+            position  <= 3'd5;
+            trial     <= MID_CODE;
+            pd_code   <= MID_CODE;
 
           end else begin
+            if (tie) tie_up <= !tie_up;
             pd_code <= mean;
             zq_swap <= 1'b0;
             busy    <= 1'b0;

@@ -68,6 +68,48 @@ def test_tied_vote_does_not_raise():
     assert groups[0]["decisions"] == [(40, False)]
 
 
+def test_split_trials_are_counted():
+    print("a trial voting 11110000 is split, unanimous trials are not")
+    strobes = [(0, 0, 32, 1)] * 8 + [(0, 0, 16, 0)] * 4 + [(0, 0, 16, 1)] * 4 + [(0, 0, 24, 0)] * 7 + [(0, 0, 24, 1)]
+    groups = calib.searches(calib.loop_trace(logic_table(strobes), VDD))
+    assert groups[0]["split"] == [16, 24]
+    assert groups[0]["decisions"] == [(32, False), (16, False), (24, True)]
+    unanimous = calib.searches(calib.loop_trace(logic_table([(1, 1, 40, 0)] * 8), VDD))
+    assert unanimous[0]["split"] == []
+
+
+def test_strobes_while_waiting_are_not_votes():
+    print("twenty strobes at a code of which only the last eight vote")
+    strobes = [(0, 0, 32, 0)] * 12 + [(0, 0, 32, 1)] * 8 + [(0, 0, 16, 1)] * 4 + [(0, 0, 16, 0)] * 8
+    groups = calib.searches(calib.loop_trace(logic_table(strobes), VDD))
+    assert groups[0]["decisions"] == [(32, False), (16, True)]
+    assert groups[0]["split"] == []
+
+
+def test_trial_short_of_votes_is_refused():
+    print("a trial of seven strobes")
+    with pytest.raises(RuntimeError, match="fewer than 8"):
+        calib.searches(calib.loop_trace(logic_table([(0, 0, 32, 1)] * 7), VDD))
+
+
+@pytest.mark.parametrize("tau", [15e-9, 70e-9])
+def test_time_constant_of_a_step(tau):
+    print(f"exponential step with a {tau * 1e9:g} ns time constant")
+    t = np.arange(0, 800e-9, 0.5e-9)
+    start = 20e-9
+    difference = np.where(t < start, -4e-3, 2e-3 - 6e-3 * np.exp(-(t - start) / tau))
+    found, final, step = calib.time_constant(t, difference, start)
+    assert found == pytest.approx(tau, rel=1e-3)
+    assert final == pytest.approx(2e-3, abs=1e-6) and step == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_time_constant_refuses_a_flat_trace():
+    print("a trace that never settles has no time constant")
+    t = np.arange(0, 100e-9, 1e-9)
+    with pytest.raises(RuntimeError):
+        calib.time_constant(t, np.where(t < 20e-9, 0.0, 1e-3), 20e-9)
+
+
 def test_table_refuses_bad_files(tmp_path):
     print("missing, empty and short waveform files")
     with pytest.raises(RuntimeError):

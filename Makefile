@@ -145,8 +145,8 @@ reach:
 	$(PYTHON) benches/sweeps.py reach --corner ss
 	$(PYTHON) benches/sweep_report.py reach
 
-# Calib rows over mismatch samples at each corner. A failing row still
-# gets its table, and then fails the target.
+# Calib rows over mismatch samples at each corner, and at ss, 1.71 V and 0 C, where the ZQ
+# compare settles slowest. A failing row still gets its table, and then fails the target.
 CALIB_SAMPLES ?= 30
 SWEEP_JOBS ?= 3
 
@@ -154,8 +154,12 @@ calib-mc:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml calib --corner tt,ss,ff -j $(SWEEP_JOBS) \
 		--samples $(CALIB_SAMPLES) --out build/sweeps/calib_mc/signoff; \
 	status=$$?; \
-	$(PYTHON) benches/calib_mc.py build/sweeps/calib_mc/signoff --samples $(CALIB_SAMPLES) && \
-	$(PYTHON) benches/sweep_report.py calib-mc && exit $$status
+	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml calib --corner ss --at temp=0 --at vdd=1.71 \
+		-j $(SWEEP_JOBS) --samples $(CALIB_SAMPLES) --out build/sweeps/calib_mc/signoff_ss_cold; \
+	cold=$$?; \
+	$(PYTHON) benches/calib_mc.py build/sweeps/calib_mc/signoff build/sweeps/calib_mc/signoff_ss_cold \
+		--samples $(CALIB_SAMPLES) && \
+	$(PYTHON) benches/sweep_report.py calib-mc && exit $$(( status || cold ))
 
 sweeps: stateye prbs15 margin2d reach calib-mc
 

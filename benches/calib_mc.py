@@ -15,9 +15,12 @@ sys.path.insert(0, str(ROOT))
 
 from benches import sweeps  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff")
+# Points of the sweep: the three corners and the slowest crossed point, each named by its folder
+# prefix in signoff's output and its column heading
+POINTS = {"tt": ("tt", "tt"), "ss": ("ss", "ss"), "ff": ("ff", "ff"),
+          "ss_cold": ("ss_temp_0.0_vdd_1.71", "ss, 1.71 V, 0 C")}
 FIGURES = ("zq_pullup_ohm", "zq_pulldown_ohm", "zq_pullup_error_pct", "zq_pulldown_error_pct",
-           "zq_pullup_code", "zq_pulldown_code", "zq_fail", "slicer_offset_mv")
+           "zq_pullup_code", "zq_pulldown_code", "zq_split_trials", "zq_fail", "slicer_offset_mv")
 # The plan's bound on the data slicer's offset sigma; its row only prints the sigma
 OFFSET_SIGMA_MV = 10.0
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -66,6 +69,7 @@ def limits(files=(ROOT / "signoff" / "eisq.limits.toml", ROOT / "signoff" / "eis
 
 
 def collect_corner(folder, corner, samples):
+    """Figures of every sample of one point, read from the folder's runs named after its prefix."""
     runs = {}
     for sample in range(1, samples + 1):
         values = figures(folder / "spec" / "calib" / f"{corner}_sample_{sample}" / "command.log")
@@ -76,10 +80,18 @@ def collect_corner(folder, corner, samples):
     return runs
 
 
+def folder_of(folders, prefix):
+    """The signoff folder that holds the point's first sample."""
+    for folder in folders:
+        if (folder / "spec" / "calib" / f"{prefix}_sample_1").is_dir():
+            return folder
+    raise ValueError(f"no folder holds {prefix}_sample_1")
+
+
 def collect(out):
-    """Per-corner results that benches/calib_mc.py wrote into out."""
+    """Per-point results that benches/calib_mc.py wrote into out."""
     results = {}
-    for corner in CORNERS:
+    for corner in POINTS:
         path = Path(out) / f"{corner}.json"
         if not path.is_file():
             raise SystemExit(f"calib_mc: {path} is missing; run make calib-mc first")
@@ -99,31 +111,42 @@ def limit_text(low, high):
 
 
 def summary(results):
-    """Table rows (figure, corner, count, min, mean, max, limit, failing) and the failing samples."""
-    rows, failures = [], []
+    """Table header, rows of a figure each with a column per point, and the failing samples."""
+    points = list(results)
+    header = ("Figure", "Limit") + tuple(results[point].get("label", point) for point in points)
+    rows = [("samples", "") + tuple(str(len(results[point]["samples"])) for point in points)]
+    failures = []
     for figure in FIGURES:
-        for corner, result in results.items():
-            low, high = result["limits"].get(figure, (None, None))
-            values = {int(sample): runs[figure] for sample, runs in result["samples"].items()}
-            numbers = list(values.values())
+        cells = []
+        for point in points:
+            low, high = results[point]["limits"].get(figure, (None, None))
+            values = {int(sample): runs[figure] for sample, runs in results[point]["samples"].items()}
             failing = [(sample, value) for sample, value in values.items()
                        if (low is not None and value < low) or (high is not None and value > high)]
-            failures += [(corner, str(sample), figure, f"{value:g}", limit_text(low, high)) for sample, value in failing]
-            rows.append((figure, corner, str(len(numbers)), f"{min(numbers):.4g}", f"{statistics.fmean(numbers):.4g}",
-                         f"{max(numbers):.4g}", limit_text(low, high), str(len(failing))))
-    for corner, result in results.items():
-        offsets = [runs["slicer_offset_mv"] for runs in result["samples"].values()]
-        sigma = statistics.stdev(offsets)
-        rows.append(("slicer offset sigma (mV)", corner, str(len(offsets)), "", f"{sigma:.3g}", "",
-                     f"at most {OFFSET_SIGMA_MV:g} (plan)", str(int(sigma > OFFSET_SIGMA_MV))))
+            failures += [(results[point].get("label", point), str(sample), figure, f"{value:g}", limit_text(low, high))
+                         for sample, value in failing]
+            cell = f"{min(values.values()):.4g} to {max(values.values()):.4g}"
+            cells.append(cell + (f" ({len(failing)} failing)" if failing else ""))
+        low, high = results[points[0]]["limits"].get(figure, (None, None))
+        rows.append((figure, limit_text(low, high)) + tuple(cells))
+
+    # Samples with any split trial, and the slicer's offset sigma against the plan
+    rows.append(("samples with split trials", "printed only") + tuple(
+        str(sum(runs["zq_split_trials"] != 0 for runs in results[point]["samples"].values())) for point in points))
+    cells = []
+    for point in points:
+        sigma = statistics.stdev(runs["slicer_offset_mv"] for runs in results[point]["samples"].values())
+        cells.append(f"{sigma:.3g}")
         if sigma > OFFSET_SIGMA_MV:
-            failures.append((corner, "all", "slicer offset sigma", f"{sigma:.3g}", f"at most {OFFSET_SIGMA_MV:g}"))
-    return rows, failures
+            failures.append((results[point].get("label", point), "all", "slicer offset sigma", f"{sigma:.3g}",
+                             f"at most {OFFSET_SIGMA_MV:g}"))
+    rows.append(("slicer offset sigma (mV)", f"at most {OFFSET_SIGMA_MV:g} (plan)") + tuple(cells))
+    return header, rows, failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Collect the calib bench's figures from a signoff sim folder")
-    parser.add_argument("folder", type=Path, help="the --out folder of signoff sim")
+    parser = argparse.ArgumentParser(description="Collect the calib bench's figures from signoff sim folders")
+    parser.add_argument("folders", type=Path, nargs="+", help="the --out folders of signoff sim")
     parser.add_argument("--samples", type=int, required=True)
     options = parser.parse_args(argv)
     if options.samples < 2:
@@ -131,22 +154,25 @@ def main(argv=None):
     bounds = limits()
     stamp = sweeps.stamp()
     netlist = sweeps.NETLIST
-    for corner in CORNERS:
+    out = options.folders[0].parent
+    for corner, (prefix, label) in POINTS.items():
         try:
-            runs = collect_corner(options.folder, corner, options.samples)
+            folder = folder_of(options.folders, prefix)
+            runs = collect_corner(folder, prefix, options.samples)
         except ValueError as error:
             say(f"calib_mc: {error}")
             return 1
-        path = options.folder.parent / f"{corner}.json"
+        path = out / f"{corner}.json"
         path.write_text(json.dumps({
-            **stamp, "corner": corner, "limits": bounds,
-            "source": {"signoff": str(options.folder.relative_to(ROOT)) if options.folder.is_relative_to(ROOT)
-                       else str(options.folder),
+            **stamp, "corner": corner, "label": label, "limits": bounds,
+            "source": {"signoff": str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder),
                        "extracted_sha256": sweeps.digest(ROOT / "build" / "extracted" / "drvout_legs.spice"),
                        "netlist_sha256": sweeps.digest(netlist) if netlist.is_file() else None},
             "samples": runs}, indent=1) + "\n")
         failed = sum(runs[sample]["zq_fail"] != 0 for sample in runs)
-        say(f"calib_mc: {corner} {len(runs)} samples, {failed} with the ZQ loop in fail, wrote {path}")
+        split = sum(runs[sample]["zq_split_trials"] != 0 for sample in runs)
+        say(f"calib_mc: {label}, {len(runs)} samples, {failed} with the ZQ loop in fail, {split} with split trials, "
+            f"wrote {path}")
     return 0
 
 

@@ -238,13 +238,16 @@ def report_reach():
 
 def report_calib_mc():
     results = calib_mc.collect(OUT / "calib_mc")
-    rows, failures = calib_mc.summary(results)
-    text = table(("Figure", "Corner", "Samples", "Min", "Mean", "Max", "Limit", "Failing"), rows)
+    header, rows, failures = calib_mc.summary(results)
+    samples = len(results["tt"]["samples"])
+    command = (f"make calib-mc, which runs signoff sim signoff/eisq.toml calib --corner tt,ss,ff --samples {samples}, "
+               f"then the same at --corner ss --at temp=0 --at vdd=1.71")
+    text = f"Runs: {command}; {runs_line(results)}.\n\n" + table(header, rows)
     if failures:
-        text += "\n\nFailing samples:\n\n" + table(("Corner", "Sample", "Figure", "Value", "Limit"), failures)
+        text += "\n\nFailing samples:\n\n" + table(("Point", "Sample", "Figure", "Value", "Limit"), failures)
     else:
         text += "\n\nNo sample missed its limit."
-    write_table("calib_mc", "make calib-mc", results, text)
+    write_table("calib_mc", command, results, text)
 
 
 REPORTS = {"stateye": report_stateye, "prbs15": report_prbs15, "margin2d": report_margin2d,

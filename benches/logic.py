@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,9 +15,11 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import simulate  # noqa: E402
 
-# Cocotb tests run side by side, each in its own folder
-GROUPS = [["typical"], ["slow"], ["fast"], ["short_channel"], ["long_channel"],
-          ["closed_channel", "stuck_receivers", "word_limit_zero", "zq_spare_offset"]]
+# Cocotb tests run side by side, each in its own folder, the longest first
+SEED_CASES = [f"seed_{corner}_{seed}" for corner in ("tt", "ss") for seed in range(1, 6)]
+GROUPS = ([["typical"], ["slow"], ["fast"], ["short_channel"], ["long_channel"]]
+          + [[name] for name in SEED_CASES if name != "seed_tt_1"]
+          + [["closed_channel", "stuck_receivers", "word_limit_zero", "zq_spare_offset"]])
 CASES = ["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets", "train_ss", "train_ff",
          "adjacent_coarse_ff", "train_100mm", "train_217mm", "closed_channel", "stuck_zero", "stuck_one",
          "word_limit_zero", "zq_spare_offset"]
@@ -59,19 +62,31 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         parts = list(pool.map(run, range(len(groups))))
     results = {name: case for part in parts for name, case in part.items()}
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic: {len(groups)} cocotb runs took {time.time() - started:.0f} s of wall time and "
+          f"{used.ru_utime + used.ru_stime:.0f} CPU s", flush=True)
     if not results:
         raise SystemExit("error: the cocotb cases wrote no results")
 
-    # Report every case; a missing one is a failure
-    failing = []
-    for name in CASES:
-        case = results.get(name, {"ok": False, "detail": "missing: the case did not run"})
-        print(f"case {name}: {'pass' if case['ok'] else 'FAIL'} ({case['detail']})")
-        if not case["ok"]:
-            failing.append(name)
+    # Report every case; a missing one is a failure. The seed cases judge where training lands on
+    # the model's eye rather than the logic's function, so they are counted apart
+    def report(names):
+        missed = []
+        for name in names:
+            case = results.get(name, {"ok": False, "detail": "missing: the case did not run"})
+            print(f"case {name}: {'pass' if case['ok'] else 'FAIL'} ({case['detail']})")
+            if not case["ok"]:
+                missed.append(name)
+        return missed
+
+    failing = report(CASES)
+    seed_misses = report(SEED_CASES)
     for name in failing:
         print(f"failing case: {name}")
+    for name in seed_misses:
+        print(f"seed case missed: {name}")
     print(f"failures = {len(failing)}")
+    print(f"training_seed_misses = {len(seed_misses)}")
     print(f"closed_channel_fail_flag = {int(results.get('closed_channel', {}).get('ok', False))}")
     print(f"reset_unknown_outputs = {unknown}")
 

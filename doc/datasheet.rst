@@ -47,7 +47,9 @@ searches.
 The logic (``rtl/eisq_byte.sv``) runs on a 125 MHz word clock with 16-bit words
 per DQ. It holds a PRBS7 and PRBS15 generator and checker per DQ, a register
 block and a sequencer that runs ZQ, the strobe and equaliser search, fine
-strobe centring and VREF re-centring, each with a time-out. In simulation it
+strobe centring, a rating of each DQ's equaliser codes at the centred strobe
+and VREF re-centring, each with a time-out. Each block of the logic is a
+module of its own file under ``eisq_byte``. In simulation it
 trains on the Python lane model (``model/lane_model.py``), and the transistor
 lane then runs on the codes it found.
 

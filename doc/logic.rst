@@ -303,13 +303,12 @@ order, skipping a step whose enable is clear, and ends with ``done`` or
    the two codes. The pull-down is then found the same way against the
    calibrated pull-up. ZQ holds the result.
 #. Strobe and equaliser search. At each coarse position (0 to 3, fine code 0)
-   the logic scans every VREF code at every amplitude code (0 to 7) and phase
-   code (0 to 3). Each DQ keeps the pair with the widest window in which both
-   slicers are error-free, and the smaller amplitude code (then the smaller
-   phase code) on a tie. A position is rated by its narrowest DQ, and the
-   best position is kept with every DQ's codes. A position passes when every
-   DQ has a window of at least two codes. The search fails only after all
-   four positions have been searched.
+   the logic scans every VREF code at every amplitude code (0 to 7), at phase
+   code 2. Each DQ keeps the amplitude code with the widest window in which
+   both slicers are error-free, and the smaller code on a tie. A position is
+   rated by its narrowest DQ, and the best position is kept with every DQ's
+   codes. A position passes when every DQ has a window of at least two codes.
+   The search fails only after all four positions have been searched.
 #. Fine strobe centring. The scan starts at the coarse position before the
    first passing position of the run that holds the best one, so the early
    edge of the eye is inside the scan. It steps the fine code from 0 to 127
@@ -318,6 +317,20 @@ order, skipping a step whose enable is clear, and ends with ``done`` or
    pass and whose two edges both lie inside the scan. If only a span that
    touches code 0 or 127 exists, its centre is used and the clipped flag is
    set.
+#. Pair rating. The search judges each DQ's amplitude code by one VREF window
+   at fine code 0, which the receiver's noise can move by a code, so it is
+   only a starting point. At the centred strobe every DQ rates all four phase codes
+   at the amplitude codes one below to one above its own (each DQ its own
+   three, clamped to 0 to 7). A pair's rating is the sum of its VREF windows
+   (both slicers error-free) at five fine codes, an eighth of the strobe span
+   apart about the centre, so the rating follows the eye's area rather than
+   one window. A pair replaces a DQ's best only when its rating is higher by
+   more than two codes, the rating's spread over receiver noise draws, and
+   the smaller amplitude code, rated first, wins a tie. Each DQ then takes its
+   rated pair and the VREF centre of its window at the centre instant, and
+   STATUS shows the search step throughout.
+#. Fine strobe centring again, from the same coarse position, with the rated
+   pairs.
 #. VREF re-centring. Each DQ scans VREF again at the final strobe and sets
    VREF at the centre of its own window. The even and odd windows are
    recorded, and OFFSET shows each slicer's distance from CENTRE. Write

@@ -72,14 +72,16 @@ module eisq_byte #(
   logic [2:0] step;
   logic [3:0] cause, pass_map;
   logic       busy, clipped;
-  logic       scanning, search_codes, centre_codes, vref_codes, search_end, zq_running;
+  logic       scanning, search_codes, centre_codes, vref_codes, rate_codes, search_end, zq_running;
   logic       track_runs, pair_end, position_end, search_begin, centre_begin, centre_step, vref_begin;
-  logic       zq_load, strobe_load, vref_load;
+  logic       rate_begin, instant_end, rate_pair_end;
+  logic       zq_load, strobe_load, rate_load, vref_load;
   logic [1:0] scan_coarse;
   logic [2:0] scan_amp;
   logic [1:0] scan_phase;
   logic [5:0] scan_vref;
   logic [6:0] scan_fine;
+  logic [2:0] scan_instant;
 
   // Search
   logic                     rate_pending, rate_pass, rate_apply, no_eq;
@@ -93,6 +95,10 @@ module eisq_byte #(
   logic [DQ_COUNT-1:0][5:0] best_centre, best_low_both, best_low_even, best_low_odd;
   logic [DQ_COUNT-1:0][6:0] best_len_both, best_len_even, best_len_odd;
   logic                     window_lost;
+  logic [DQ_COUNT-1:0][2:0] rate_base, rated_amp;
+  logic [DQ_COUNT-1:0][1:0] rated_phase;
+  logic [DQ_COUNT-1:0][5:0] rated_vref;
+  logic [6:0]               rate_fine;
 
   // Point engine and checkers
   logic                      settled, point_done, checker_load, checker_clear, checker_compare;
@@ -169,6 +175,7 @@ module eisq_byte #(
     .rate_apply, .rate_coarse, .position_amp, .position_phase, .position_vref, .position_low, .position_len,
     .zq_load, .zq_loop_pu, .zq_loop_pd,
     .strobe_load, .scan_coarse, .span_found, .span_fine, .span_width,
+    .rate_load, .rated_amp, .rated_phase, .rated_vref,
     .vref_load, .best_centre, .best_low_both, .best_low_even, .best_low_odd,
     .best_len_both, .best_len_even, .best_len_odd,
     .ctrl_prbs15, .ctrl_zq, .ctrl_search, .ctrl_centre, .ctrl_vref, .start, .check_restart,
@@ -181,19 +188,24 @@ module eisq_byte #(
     .clk(clk_word), .rst_n(rst_word_n),
     .start, .ctrl_zq, .ctrl_search, .ctrl_centre, .ctrl_vref, .compare_limit, .strobe_coarse,
     .zq_busy, .zq_done, .zq_fail, .zq_step, .zq_cause, .zq_start,
-    .settled, .point_done, .scanning, .search_codes, .centre_codes, .vref_codes, .search_end, .zq_running,
+    .settled, .point_done, .scanning, .search_codes, .centre_codes, .vref_codes, .rate_codes, .search_end,
+    .zq_running,
     .rate_pending, .rate_pass, .no_eq, .span_found, .span_clipped, .window_lost, .rate_coarse,
     .track_runs, .pair_end, .position_end, .search_begin, .centre_begin, .centre_step, .vref_begin,
-    .zq_load, .strobe_load, .vref_load,
-    .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine,
+    .rate_begin, .instant_end, .rate_pair_end,
+    .zq_load, .strobe_load, .rate_load, .vref_load,
+    .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine, .scan_instant,
     .step, .cause, .busy, .done, .fail, .clipped, .pass_map
   );
 
   eisq_search #(.DQ_COUNT(DQ_COUNT)) u_search (
     .clk(clk_word), .rst_n(rst_word_n),
     .track_runs, .pair_end, .position_end, .search_begin, .centre_begin, .centre_step, .vref_begin,
+    .rate_begin, .instant_end, .rate_pair_end,
     .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine,
     .pass_both, .pass_even, .pass_odd, .byte_pass,
+    .scan_instant, .eq_amp, .eq_phase, .vref_set, .strobe_fine, .strobe_span,
+    .rate_base, .rated_amp, .rated_phase, .rated_vref, .rate_fine,
     .rate_pending, .rate_pass, .rate_apply, .no_eq, .rate_coarse,
     .position_amp, .position_phase, .position_vref, .position_low, .position_len,
     .span_found, .span_clipped, .span_fine, .span_width,
@@ -203,10 +215,10 @@ module eisq_byte #(
 
   eisq_point #(.DQ_COUNT(DQ_COUNT)) u_point (
     .clk(clk_word), .rst_n(rst_word_n),
-    .scanning, .search_codes, .centre_codes, .vref_codes, .search_end, .zq_running,
+    .scanning, .search_codes, .centre_codes, .vref_codes, .rate_codes, .search_end, .zq_running,
     .settled, .point_done,
     .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine,
-    .rate_apply, .rate_coarse, .position_amp, .position_phase, .position_vref,
+    .rate_apply, .rate_coarse, .position_amp, .position_phase, .position_vref, .rate_base, .rate_fine,
     .strobe_coarse, .strobe_fine, .eq_amp, .eq_phase, .vref_set,
     .zq_pu, .zq_pd, .zq_loop_pu, .zq_loop_pd, .word_limit, .limit_set,
     .check_run, .even_clean, .odd_clean, .both_clean, .constant,

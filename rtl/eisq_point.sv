@@ -6,7 +6,7 @@ module eisq_point #(
   input  logic                     clk, rst_n,
 
   // Sequencer
-  input  logic                     scanning, search_codes, centre_codes, vref_codes, search_end,
+  input  logic                     scanning, search_codes, centre_codes, vref_codes, rate_codes, search_end,
   input  logic                     zq_running,
   output logic                     settled, point_done,
 
@@ -21,6 +21,8 @@ module eisq_point #(
   input  logic [DQ_COUNT-1:0][2:0] position_amp,
   input  logic [DQ_COUNT-1:0][1:0] position_phase,
   input  logic [DQ_COUNT-1:0][5:0] position_vref,
+  input  logic [DQ_COUNT-1:0][2:0] rate_base,
+  input  logic [6:0]               rate_fine,
 
   // Registers
   input  logic [1:0]               strobe_coarse,
@@ -105,6 +107,13 @@ module eisq_point #(
       target_dly = scan_fine;
     end else if (vref_codes) begin
       for (n = 0; n < DQ_COUNT; n++) target_vref[n] = scan_vref;
+    end else if (rate_codes) begin
+      target_dly = rate_fine;
+      for (n = 0; n < DQ_COUNT; n++) begin
+        target_amp[n]   = rate_base[n] + scan_amp;
+        target_phase[n] = scan_phase;
+        target_vref[n]  = scan_vref;
+      end
     end else if (search_end && rate_apply) begin
       // The rating of the last position is applied on this word, so its codes are the targets
       target_sel = rate_coarse;

@@ -28,6 +28,12 @@ module eisq_regs #(
   input  logic                     span_found,
   input  logic [6:0]               span_fine, span_width,
 
+  // Pairs that the rating kept
+  input  logic                     rate_load,
+  input  logic [DQ_COUNT-1:0][2:0] rated_amp,
+  input  logic [DQ_COUNT-1:0][1:0] rated_phase,
+  input  logic [DQ_COUNT-1:0][5:0] rated_vref,
+
   // VREF windows
   input  logic                     vref_load,
   input  logic [DQ_COUNT-1:0][5:0] best_centre, best_low_both, best_low_even, best_low_odd,
@@ -156,6 +162,15 @@ module eisq_regs #(
         if (span_found) begin
           strobe_fine <= span_fine;
           strobe_span <= span_width;
+        end
+      end
+
+      // Take each DQ's rated pair, at the centre of its window at the centred strobe
+      if (rate_load) begin
+        for (n = 0; n < DQ_COUNT; n++) begin
+          eq_amp[n]   <= rated_amp[n];
+          eq_phase[n] <= rated_phase[n];
+          vref_set[n] <= rated_vref[n];
         end
       end
 

@@ -1,13 +1,18 @@
 // Strobe and equaliser search
 
 module eisq_search #(
-  parameter int DQ_COUNT = 8
+  parameter int DQ_COUNT = 8,
+  // A pair replaces a DQ's best only when its rating is higher by more than this many VREF
+  // codes. The rating of one pair spreads over about 1.5 codes rms from one receiver noise
+  // draw to the next at tt and ss on the lane model, so two codes keep the choice on the eye
+  parameter int RATE_MARGIN = 2
 ) (
   input  logic                     clk, rst_n,
 
   // Steps from the sequencer
   input  logic                     track_runs, pair_end, position_end, search_begin,
   input  logic                     centre_begin, centre_step, vref_begin,
+  input  logic                     rate_begin, instant_end, rate_pair_end,
 
   // Point under test and its verdicts
   input  logic [1:0]               scan_coarse,
@@ -17,6 +22,13 @@ module eisq_search #(
   input  logic [6:0]               scan_fine,
   input  logic [DQ_COUNT-1:0]      pass_both, pass_even, pass_odd,
   input  logic                     byte_pass,
+
+  // Codes and strobe that the rating starts from
+  input  logic [2:0]               scan_instant,
+  input  logic [DQ_COUNT-1:0][2:0] eq_amp,
+  input  logic [DQ_COUNT-1:0][1:0] eq_phase,
+  input  logic [DQ_COUNT-1:0][5:0] vref_set,
+  input  logic [6:0]               strobe_fine, strobe_span,
 
   // Position rating
   output logic                     rate_pending, rate_pass, rate_apply, no_eq,
@@ -29,6 +41,12 @@ module eisq_search #(
   // Fine strobe span
   output logic                     span_found, span_clipped,
   output logic [6:0]               span_fine, span_width,
+
+  // Pair rating at the centred strobe
+  output logic [DQ_COUNT-1:0][2:0] rate_base, rated_amp,
+  output logic [DQ_COUNT-1:0][1:0] rated_phase,
+  output logic [DQ_COUNT-1:0][5:0] rated_vref,
+  output logic [6:0]               rate_fine,
 
   // VREF windows
   output logic [DQ_COUNT-1:0][5:0] best_centre, best_low_both, best_low_even, best_low_odd,
@@ -153,6 +171,75 @@ module eisq_search #(
   function automatic logic [5:0] centre(input logic [5:0] low, input logic [6:0] length);
     return (length == 7'd0) ? low : 6'(7'(low) + ((length - 7'd1) >> 1));
   endfunction
+
+  // Rating of each equaliser pair: the sum of its VREF windows at five strobe instants, an
+  // eighth of the span apart about the centre, so that a pair is judged on its eye's area
+  // rather than on one window that noise can move by a code
+  logic [8:0] rate_sum  [DQ_COUNT];
+  logic [8:0] rate_bar  [DQ_COUNT];   // the sum a pair must exceed: the best's plus the margin
+  logic [5:0] pair_vref [DQ_COUNT];   // window centre of the pair under rating, centre instant
+  logic [7:0] rate_first, rate_next_fine;
+
+  // First instant, two eighths of the span below the centre, and the one after the present,
+  // each a bit wider than the fine code so that leaving the range shows
+  assign rate_first     = 8'(strobe_fine) - 8'({strobe_span[6:3], 1'b0});
+  assign rate_next_fine = 8'(rate_fine) + 8'(strobe_span[6:3]);
+
+  always_ff @(posedge clk or negedge rst_n) begin : rating
+    int n;
+    if (!rst_n) begin
+      rate_fine <= '0;
+      for (n = 0; n < DQ_COUNT; n++) begin
+        rate_base[n]   <= '0;
+        rated_amp[n]   <= '0;
+        rated_phase[n] <= '0;
+        rated_vref[n]  <= 6'd32;
+        rate_sum[n]    <= '0;
+        rate_bar[n]    <= '0;
+        pair_vref[n]   <= 6'd32;
+      end
+    end else begin
+
+      // Start from each DQ's searched codes, rating the amplitude codes one below to one above
+      if (rate_begin) begin
+        rate_fine <= rate_first[7] ? 7'd0 : rate_first[6:0];
+        for (n = 0; n < DQ_COUNT; n++) begin
+          rate_base[n]   <= (eq_amp[n] == 3'd0) ? 3'd0 : (eq_amp[n] == 3'd7) ? 3'd5 : eq_amp[n] - 3'd1;
+          rated_amp[n]   <= eq_amp[n];
+          rated_phase[n] <= eq_phase[n];
+          rated_vref[n]  <= vref_set[n];
+          rate_sum[n]    <= '0;
+          rate_bar[n]    <= '0;
+        end
+      end
+
+      // Add each instant's window and step the strobe to the next instant, back to the first
+      // after the last
+      if (instant_end) begin
+        if (scan_instant == 3'd4)   rate_fine <= rate_first[7] ? 7'd0 : rate_first[6:0];
+        else if (rate_next_fine[7]) rate_fine <= 7'd127;
+        else                        rate_fine <= rate_next_fine[6:0];
+        for (n = 0; n < DQ_COUNT; n++) begin
+          rate_sum[n] <= rate_sum[n] + 9'(best_len[n][0]);
+          if (scan_instant == 3'd2) pair_vref[n] <= best_centre[n];
+        end
+      end
+
+      // Keep the pair when it beats the best by more than the margin; the smaller amplitude
+      // code, rated first, wins a tie
+      if (rate_pair_end) begin
+        for (n = 0; n < DQ_COUNT; n++) begin
+          if (rate_sum[n] > rate_bar[n]) begin
+            rated_amp[n]   <= rate_base[n] + scan_amp;
+            rated_phase[n] <= scan_phase;
+            rated_vref[n]  <= pair_vref[n];
+            rate_bar[n]    <= rate_sum[n] + 9'(RATE_MARGIN);
+          end
+          rate_sum[n] <= '0;
+        end
+      end
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin : search
     int n, k;
@@ -295,8 +382,8 @@ module eisq_search #(
         end
       end
 
-      // Clear the runs for the VREF step
-      if (vref_begin) begin
+      // Clear the runs for each instant of the rating and for the VREF step
+      if (rate_begin || instant_end || vref_begin) begin
         for (n = 0; n < DQ_COUNT; n++) begin
           beaten[n] <= 1'b0;
           for (k = 0; k < 3; k++) begin

@@ -15,16 +15,16 @@ module eisq_sequencer (
 
   // Point engine
   input  logic        settled, point_done,
-  output logic        scanning, search_codes, centre_codes, vref_codes, search_end, zq_running,
+  output logic        scanning, search_codes, centre_codes, vref_codes, rate_codes, search_end, zq_running,
 
   // Search
   input  logic        rate_pending, rate_pass, no_eq, span_found, span_clipped, window_lost,
   input  logic [1:0]  rate_coarse,
   output logic        track_runs, pair_end, position_end, search_begin, centre_begin, centre_step,
-  output logic        vref_begin,
+  output logic        vref_begin, rate_begin, instant_end, rate_pair_end,
 
   // Register block loads
-  output logic        zq_load, strobe_load, vref_load,
+  output logic        zq_load, strobe_load, rate_load, vref_load,
 
   // Scan indices
   output logic [1:0]  scan_coarse,
@@ -32,6 +32,7 @@ module eisq_sequencer (
   output logic [1:0]  scan_phase,
   output logic [5:0]  scan_vref,
   output logic [6:0]  scan_fine,
+  output logic [2:0]  scan_instant,
 
   // Status
   output logic [2:0]  step,
@@ -65,9 +66,17 @@ module eisq_sequencer (
   localparam logic [2:0] STEP_VREF     = 3'd6;
   localparam logic [2:0] STEP_DONE     = 3'd7;
 
-  typedef enum logic [3:0] {
+  // The search finds the coarse position and each DQ's amplitude code at one phase code, in the
+  // middle of its range; the rating then tries every phase code at the centred strobe
+  localparam logic [1:0] SEARCH_PHASE = 2'd2;
+
+  // Strobe instants at which each equaliser pair is rated
+  localparam int INSTANTS = 5;
+
+  typedef enum logic [4:0] {
     IDLE, RESET, ZQ_START, ZQ_RUN, SEARCH_POINT, SEARCH_PAIR, SEARCH_POSITION, SEARCH_END,
-    CENTRE_START, CENTRE_POINT, CENTRE_END, VREF_POINT, VREF_END, DONE, FAIL
+    CENTRE_START, CENTRE_POINT, CENTRE_END, RATE_START, RATE_POINT, RATE_INSTANT, RATE_PAIR,
+    RATE_END, VREF_POINT, VREF_END, DONE, FAIL
   } state_t;
 
   state_t      state;
@@ -75,27 +84,38 @@ module eisq_sequencer (
   logic        timed_out, timer_fresh;
   logic        zq_seen_busy, zq_last_step;
   logic [1:0]  fine_start;
+  logic        searched, rated;    // this training ran the search, and rated its pairs
+
+  // The first centring after a search goes on to rate the equaliser pairs at the centred strobe
+  logic        rate_next;
+  assign rate_next = searched && !rated && ctrl_search;
 
   // State decodes for the point engine
-  assign scanning     = (state == SEARCH_POINT) || (state == CENTRE_POINT) || (state == VREF_POINT);
+  assign scanning     = (state == SEARCH_POINT) || (state == CENTRE_POINT) || (state == RATE_POINT)
+                     || (state == VREF_POINT);
   assign search_codes = (state == SEARCH_POINT) || (state == SEARCH_PAIR) || (state == SEARCH_POSITION);
   assign centre_codes = (state == CENTRE_POINT);
   assign vref_codes   = (state == VREF_POINT);
+  assign rate_codes   = (state == RATE_POINT) || (state == RATE_INSTANT) || (state == RATE_PAIR);
   assign search_end   = (state == SEARCH_END);
   assign zq_running   = (state == ZQ_RUN) || (state == ZQ_START);
 
   // State decodes for the search
-  assign track_runs   = point_done && (state == SEARCH_POINT || state == VREF_POINT);
-  assign pair_end     = (state == SEARCH_PAIR);
-  assign position_end = (state == SEARCH_POSITION);
-  assign search_begin = (state == SEARCH_END) && (step != STEP_SEARCH) && ctrl_search;
-  assign centre_begin = (state == CENTRE_START) && ctrl_centre;
-  assign centre_step  = (state == CENTRE_POINT) && point_done;
-  assign vref_begin   = (state == CENTRE_END) && !(step == STEP_CENTRE && !span_found) && ctrl_vref;
+  assign track_runs    = point_done && (state == SEARCH_POINT || state == RATE_POINT || state == VREF_POINT);
+  assign pair_end      = (state == SEARCH_PAIR);
+  assign position_end  = (state == SEARCH_POSITION);
+  assign search_begin  = (state == SEARCH_END) && (step != STEP_SEARCH) && ctrl_search;
+  assign centre_begin  = (state == CENTRE_START) && ctrl_centre;
+  assign centre_step   = (state == CENTRE_POINT) && point_done;
+  assign rate_begin    = (state == RATE_START);
+  assign instant_end   = (state == RATE_INSTANT);
+  assign rate_pair_end = (state == RATE_PAIR);
+  assign vref_begin    = (state == CENTRE_END) && !(step == STEP_CENTRE && !span_found) && !rate_next && ctrl_vref;
 
   // Loads of the register block
   assign zq_load      = (state == ZQ_RUN) && zq_seen_busy && !zq_busy && (zq_done || zq_fail);
   assign strobe_load  = (state == CENTRE_END) && (step == STEP_CENTRE);
+  assign rate_load    = (state == RATE_END);
   assign vref_load    = (state == VREF_END);
 
   // The step time-out, compared a word ahead so that its 20-bit compare ends in a flop: the
@@ -134,6 +154,9 @@ module eisq_sequencer (
       scan_phase   <= '0;
       scan_vref    <= '0;
       scan_fine    <= '0;
+      scan_instant <= '0;
+      searched     <= 1'b0;
+      rated        <= 1'b0;
     end else begin
       zq_start <= 1'b0;
 
@@ -198,13 +221,12 @@ module eisq_sequencer (
           end
         end
 
-        // The search keeps the pair; step to the next one
+        // The search keeps the pair; step to the next amplitude code
         SEARCH_PAIR: begin
-          scan_vref  <= '0;
-          scan_phase <= scan_phase + 2'd1;
-          if (scan_phase == 2'd3) scan_amp <= scan_amp + 3'd1;
-          if (scan_phase == 2'd3 && scan_amp == 3'd7) state <= SEARCH_POSITION;
-          else                                        state <= SEARCH_POINT;
+          scan_vref <= '0;
+          scan_amp  <= scan_amp + 3'd1;
+          if (scan_amp == 3'd7) state <= SEARCH_POSITION;
+          else                  state <= SEARCH_POINT;
         end
 
         // The search rates the position; step to the next one
@@ -221,9 +243,10 @@ module eisq_sequencer (
           if (step != STEP_SEARCH && ctrl_search) begin
             step        <= STEP_SEARCH;
             state       <= SEARCH_POINT;
+            searched    <= 1'b1;
             scan_coarse <= '0;
             scan_amp    <= '0;
-            scan_phase  <= '0;
+            scan_phase  <= SEARCH_PHASE;
             scan_vref   <= '0;
           end else if (step == STEP_SEARCH && no_eq) begin
             busy  <= 1'b0;
@@ -241,7 +264,8 @@ module eisq_sequencer (
           if (ctrl_centre) begin
             step        <= STEP_CENTRE;
             state       <= CENTRE_POINT;
-            scan_coarse <= (step == STEP_SEARCH) ? fine_start : strobe_coarse;
+            // A centring after the rating scans from the position of the first one
+            scan_coarse <= (step == STEP_SEARCH && !rated) ? fine_start : strobe_coarse;
             scan_fine   <= '0;
           end else begin
             state <= CENTRE_END;
@@ -264,6 +288,8 @@ module eisq_sequencer (
             fail  <= 1'b1;
             cause <= CAUSE_NO_SPAN;
             state <= FAIL;
+          end else if (rate_next) begin
+            state <= RATE_START;
           end else if (ctrl_vref) begin
             step      <= STEP_VREF;
             state     <= VREF_POINT;
@@ -271,6 +297,46 @@ module eisq_sequencer (
           end else begin
             state <= DONE;
           end
+        end
+
+        // Rate every phase code at the amplitude codes about each DQ's own, at five strobe
+        // instants across the span; the search module keeps each DQ's best pair
+        RATE_START: begin
+          step_timer   <= '0;
+          timer_fresh  <= 1'b1;
+          step         <= STEP_SEARCH;
+          state        <= RATE_POINT;
+          scan_amp     <= '0;
+          scan_phase   <= '0;
+          scan_instant <= '0;
+          scan_vref    <= '0;
+        end
+
+        RATE_POINT: begin
+          if (point_done) begin
+            if (scan_vref == 6'd63) state <= RATE_INSTANT;
+            else                    scan_vref <= scan_vref + 6'd1;
+          end
+        end
+
+        RATE_INSTANT: begin
+          scan_vref    <= '0;
+          scan_instant <= scan_instant + 3'd1;
+          if (int'(scan_instant) == INSTANTS - 1) state <= RATE_PAIR;
+          else                                    state <= RATE_POINT;
+        end
+
+        RATE_PAIR: begin
+          scan_instant <= '0;
+          scan_phase   <= scan_phase + 2'd1;
+          if (scan_phase == 2'd3) scan_amp <= scan_amp + 3'd1;
+          if (scan_phase == 2'd3 && scan_amp == 3'd2) state <= RATE_END;
+          else                                        state <= RATE_POINT;
+        end
+
+        RATE_END: begin
+          rated <= 1'b1;
+          state <= CENTRE_START;
         end
 
         VREF_POINT: begin
@@ -331,6 +397,8 @@ module eisq_sequencer (
         fail       <= 1'b0;
         clipped    <= 1'b0;
         pass_map   <= '0;
+        searched   <= 1'b0;
+        rated      <= 1'b0;
       end
     end
   end

@@ -17,6 +17,12 @@ CASES_DIR = Path(os.environ.get("EISQ_CASES", "tests/cases"))
 RESULTS = Path(os.environ["EISQ_RESULTS"])
 RZQ_OHM = {"tt": 240.0, "ss": 242.4, "ff": 237.6}
 CHECK_WORDS = 64
+SEEDS = (1, 2, 3, 4, 5)
+EYE_SHARE = 0.97
+CENTRE_CODES = 2
+OFFSET_RUNS = 4
+CENTRE_RUNS = 3
+REFERENCE_SEEDS = (7, 8, 9, 10, 11)
 results = {}
 
 
@@ -59,8 +65,9 @@ def spans(passes):
     return found
 
 
-def reference_centre(model, result, seed=7):
-    """Fine code at the centre of the byte's widest unclipped span, scanned on the model directly."""
+def reference_scan(model, result, seed):
+    """Fine code at the centre of the byte's widest unclipped span, scanned on the model directly
+    with one receiver seed, or None when there is no such span."""
     sent = prbs(7, 64 + 256, 1)
     passes = []
     for fine in range(128):
@@ -76,22 +83,40 @@ def reference_centre(model, result, seed=7):
         passes.append(ok)
     inner = [span for span in spans(passes) if not span[2]]
     if not inner:
-        return None, passes
+        return None
     first, last, _ = max(inner, key=lambda span: span[1] - span[0])
-    return (first + last) // 2, passes
+    return (first + last) // 2
+
+
+def reference_centre(model, result):
+    """The model's centre: the mean of the scan centres at several receiver seeds, because one
+    scan's span edges move by a code from one noise draw to the next. None when a seed finds no
+    unclipped span. Returns the centre and the centre of each seed."""
+    centres = [reference_scan(model, result, seed) for seed in REFERENCE_SEEDS]
+    if any(centre is None for centre in centres):
+        return None, centres
+    return int(np.floor(np.mean(centres) + 0.5)), centres
+
+
+async def train(dut, corner, prbs15, model, seed=1):
+    """Train the byte once; the result is None when training ended in fail."""
+    bench = await bench_for(dut, corner, model, seed)
+    started = time.process_time()
+    status = await bench.run(ALL_LOOPS | (PRBS15 if prbs15 else 0))
+    cpu = time.process_time() - started
+    result = await bench.result() if status["done"] else None
+    return bench, result, status, cpu
 
 
 async def train_case(dut, corner, prbs15, name=None, model=None):
     name = name or f"train_{corner}"
     model = model or load(corner)
-    bench = await bench_for(dut, corner, model)
-    started = time.process_time()
-    status = await bench.run(ALL_LOOPS | (PRBS15 if prbs15 else 0))
-    cpu = time.process_time() - started
-    if not status["done"]:
+    bench, result, status, cpu = await train(dut, corner, prbs15, model)
+    if name == "train_tt":
+        record_seed("seed_tt_1", model, result, status, cpu, bench.words)
+    if result is None:
         record(name, False, f"ended with fail, cause {CAUSES.get(status['cause'])}, step {status['step']}")
         return bench, None, status
-    result = await bench.result()
     errors, bits = await bench.check(CHECK_WORDS)
     problems = []
     if any(errors) or min(bits) < 16 * (CHECK_WORDS - 8):
@@ -102,14 +127,48 @@ async def train_case(dut, corner, prbs15, name=None, model=None):
         problems.append(f"VREF windows {result['window']}")
     if status["clipped"]:
         problems.append("strobe span clipped")
-    centre, _ = reference_centre(model, result)
+    centre, centres = reference_centre(model, result)
     if centre is None or abs(centre - result["dqs_dly"]) > 1:
-        problems.append(f"fine strobe {result['dqs_dly']} against the model's centre {centre}")
+        problems.append(f"fine strobe {result['dqs_dly']} against the model's centre {centre} (seeds {centres})")
     summary = (f"{bench.words} words, {cpu:.0f} CPU s, pu/pd {result['pu']}/{result['pd']}, strobe "
                f"{result['dqs_sel']}/{result['dqs_dly']} span {result['span']}, amp {result['amp']}, "
                f"phase {result['phase']}, vref {result['vref']}, {sum(bits)} bits checked")
     record(name, not problems, "; ".join(problems + [summary]))
     return bench, result, status
+
+
+def eye_table(model):
+    """Model eye height at 1e-12 (V) of every amplitude and phase code, at the model's ZQ codes."""
+    pu, pd = model.zq_codes()
+    return {(amp, phase): model.statistical_eye(dict(amp=amp, phase=phase, pu=pu, pd=pd)).height
+            for amp in range(8) for phase in range(4)}
+
+
+def record_seed(name, model, result, status, cpu, words):
+    """Judge one seed's training by the model eye of each DQ's codes against the best code's."""
+    if result is None:
+        record(name, False, f"ended with fail, cause {CAUSES.get(status['cause'])}, step {status['step']}")
+        return
+    eyes = eye_table(model)
+    best_codes = max(eyes, key=lambda codes: (eyes[codes], -codes[0], -codes[1]))
+    best = eyes[best_codes]
+    shares = [eyes[(amp, phase)] / best for amp, phase in zip(result["amp"], result["phase"])]
+    centre, centres = reference_centre(model, result)
+    problems = [f"DQ {dq} at {100 * share:.1f} % of the best eye" for dq, share in enumerate(shares)
+                if share < EYE_SHARE]
+    if centre is None or abs(centre - result["dqs_dly"]) > CENTRE_CODES:
+        problems.append(f"fine strobe {result['dqs_dly']} against the model's centre {centre} (seeds {centres})")
+    lanes = ", ".join(f"DQ {dq} amp {amp} phase {phase} vref {vref} eye {1e3 * eyes[(amp, phase)]:.1f} mV"
+                      for dq, (amp, phase, vref) in enumerate(zip(result["amp"], result["phase"], result["vref"])))
+    summary = (f"{lanes}; best amp {best_codes[0]} phase {best_codes[1]} eye {1e3 * best:.1f} mV; strobe "
+               f"{result['dqs_sel']}/{result['dqs_dly']}, model centre {centre} (seeds {centres}); {words} words, {cpu:.0f} CPU s")
+    record(name, not problems, "; ".join(problems + [summary]))
+
+
+async def seed_case(dut, corner, seed):
+    model = load(corner)
+    bench, result, status, cpu = await train(dut, corner, False, model, seed)
+    record_seed(f"seed_{corner}_{seed}", model, result, status, cpu, bench.words)
 
 
 async def expect_fail(dut, name, corner, model=None, receivers=None, word_limit=None):
@@ -128,7 +187,7 @@ async def expect_fail(dut, name, corner, model=None, receivers=None, word_limit=
 @cocotb.test()
 async def typical(dut):
     """Training at tt, then the checks that start from its codes."""
-    await guarded(["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets"],
+    await guarded(["train_tt", "seed_tt_1", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets"],
                   typical_cases(dut))
 
 
@@ -156,39 +215,61 @@ async def typical_cases(dut):
     record("one_ui_off", all(errors_off) and not any(errors_back),
            f"errors one UI off {errors_off}, back at the trained strobe {errors_back}")
 
-    # Split the strobe span with a band of bad fine codes; the wider part must win
-    await bench.run(CENTRE_ON)
-    plain = await bench.result()
-    first = plain["dqs_dly"] - (plain["span"] - 1) // 2
-    last = first + plain["span"] - 1
-    band = (first + plain["span"] // 3, first + plain["span"] // 3 + 2)
+    # Split the strobe span with a band of bad fine codes; the wider part must win. A span's edges
+    # move by a code or two from one noise draw to the next, so each span is the median of
+    # several centrings
+    async def centrings():
+        centres, widths, finished = [], [], True
+        for _ in range(CENTRE_RUNS):
+            status = await bench.run(CENTRE_ON)
+            finished &= bool(status["done"]) and not status["clipped"]
+            value = await bench.read(STROBE)
+            centres.append((value >> 2) & 0x7F)
+            widths.append((value >> 9) & 0x7F)
+        return centres, widths, finished
+
+    centres, widths, plain_done = await centrings()
+    firsts = [centre - (width - 1) // 2 for centre, width in zip(centres, widths)]
+    first = int(np.median(firsts))
+    last = int(np.median([start + width - 1 for start, width in zip(firsts, widths)]))
+    band = (first + (last - first + 1) // 3, first + (last - first + 1) // 3 + 2)
     expected = (band[1] + 1 + last) // 2
     bench.receivers = [Blanked(receiver, band) for receiver in bench.receivers]
-    status = await bench.run(CENTRE_ON)
-    split = await bench.result()
+    split_centres, split_widths, split_done = await centrings()
     bench.receivers = [receiver.receiver for receiver in bench.receivers]
-    record("two_spans", status["done"] and not status["clipped"] and abs(split["dqs_dly"] - expected) <= 1,
-           f"span {first} to {last}, bad codes {band[0]} to {band[1]}, centre {split['dqs_dly']} "
-           f"(expected {expected}), span {split['span']}, clipped {status['clipped']}")
+    centre = int(np.median(split_centres))
+    record("two_spans", plain_done and split_done and abs(centre - expected) <= 1,
+           f"span {first} to {last} (medians of {CENTRE_RUNS} centrings), bad codes {band[0]} to {band[1]}, "
+           f"centres {split_centres}, median {centre} (expected {expected}), spans {split_widths}")
 
-    # Force opposite offsets on one DQ's slicers and re-centre VREF alone
+    # Force opposite offsets on one DQ's slicers and re-centre VREF alone. Each slicer's window
+    # edges move by a code from one noise draw to the next, so the offsets are averaged over
+    # several re-centrings before and after
     dq, offset_v = 3, 0.030
     await bench.write(CENTRE, result["vref"][dq])
-    await bench.run(VREF_ON)
-    before = await bench.read(lane(OFFSET, dq))
+
+    async def offsets():
+        even, odd, finished = [], [], True
+        for _ in range(OFFSET_RUNS):
+            finished &= bool((await bench.run(VREF_ON))["done"])
+            value = await bench.read(lane(OFFSET, dq))
+            even.append(signed8(value & 0xFF))
+            odd.append(signed8(value >> 8))
+        return float(np.mean(even)), float(np.mean(odd)), finished
+
+    kept = bench.model.slicer_offset_v[dq]
+    even_before, odd_before, done_before = await offsets()
     bench.model.slicer_offset_v[dq] = (offset_v, -offset_v)
-    status = await bench.run(VREF_ON)
-    after = await bench.read(lane(OFFSET, dq))
-    bench.model.slicer_offset_v[dq] = (0.0, 0.0)
-    moved_even = signed8(after & 0xFF) - signed8(before & 0xFF)
-    moved_odd = signed8(after >> 8) - signed8(before >> 8)
+    even_after, odd_after, done_after = await offsets()
+    bench.model.slicer_offset_v[dq] = kept
+    moved_even, moved_odd = even_after - even_before, odd_after - odd_before
     taps = np.asarray(bench.model.vref_taps_v)
     expected = 2 * offset_v / float(np.median(np.diff(taps)))
-    ok = (status["done"] and moved_even * moved_odd < 0 and
+    ok = (done_before and done_after and moved_even * moved_odd < 0 and
           all(0.5 * expected <= abs(moved) <= 1.5 * expected for moved in (moved_even, moved_odd)))
-    record("opposite_offsets", ok, f"OFFSET moved by {moved_even} (even) and {moved_odd} (odd) half steps, "
-                                   f"expected about {expected:.1f} with opposite signs")
-
+    record("opposite_offsets", ok, f"OFFSET moved by {moved_even:+.2f} (even) and {moved_odd:+.2f} (odd) half "
+                                   f"steps on the mean of {OFFSET_RUNS} re-centrings, expected about "
+                                   f"{expected:.1f} with opposite signs")
 
 @cocotb.test()
 async def slow(dut):
@@ -265,3 +346,16 @@ async def zq_cases(dut):
     pd = [code[3] for code in codes]
     ok = all(code[1] for code in codes) and max(pu) - min(pu) <= 1 and max(pd) - min(pd) <= 1
     record("zq_spare_offset", ok, "; ".join(f"{1e3 * o:+.0f} mV: done {d}, pu {u}, pd {p}" for o, d, u, p in codes))
+
+
+# Training at five receiver seeds, PRBS7 as the lane trains; seed 1 at tt is train_tt's own training
+def seed_test(corner, seed):
+    async def run(dut):
+        await guarded([f"seed_{corner}_{seed}"], seed_case(dut, corner, seed))
+    run.__name__ = run.__qualname__ = f"seed_{corner}_{seed}"
+    run.__doc__ = f"Training at {corner} with receiver seed {seed}, judged on the model eye of its codes."
+    return cocotb.test()(run)
+
+
+for _corner, _seed in [(corner, seed) for corner in ("tt", "ss") for seed in SEEDS if (corner, seed) != ("tt", 1)]:
+    globals()[f"seed_{_corner}_{_seed}"] = seed_test(_corner, _seed)

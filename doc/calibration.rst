@@ -42,9 +42,15 @@ fail                       1      Asserted when a code rails, instead of done
 cause                      2      0 none, 1 pull-up code rails, 2 pull-down code rails
 =========================  =====  ===================================================
 
-Both codes leave reset at 32. The parameter SAMPLES (8) sets the votes per
-decision and SETTLE (4) the word clocks allowed after every code or swap
-change.
+Both codes leave reset at 32. Three parameters set the timing of a trial.
+
+=============  =======  ==========================================================
+Parameter      Default  Function
+=============  =======  ==========================================================
+SAMPLES        8        Votes per decision
+SETTLE         48       Word clocks after a code or swap change (384 ns)
+STEP_SETTLE    96       Word clocks after the change from pull-up to pull-down
+=============  =======  ==========================================================
 
 Replica
 -------
@@ -103,16 +109,33 @@ slicer's clock is buffered inside zqcal.
 Each slicer input (inp and inn) carries a matched 15.6 um by 15.6 um MIM
 capacitor to vss, about 0.5 pF. Without them, the slicer's kickback through
 the swap and select switches left an offset of up to three codes that the
-swap does not cancel. The capacitors slow the inputs. At ss an input follows
-a code change with a time constant of about 15 ns, so about 7 % of the step
-is left at the first strobe of a trial and 2 % at the second. A strobe moves
-the input difference by at most 0.4 mV, and this has settled again before
-the next strobe 16 ns later, so the last strobes of a trial see the same
-input. These figures come from the ss loop deck of the calib bench with inp
-and inn saved and a 20 ps step limit, run outside sign-off on the working
-tree on top of commit 18d95cf (schematic zqcal). That run stopped at 1.09 us
-on a time step too small, after the six trials of the straight pull-up
-search, while the bench itself (2 ns step limit) runs to the end.
+swap does not cancel. The capacitors slow the inputs, because the select and
+swap switches have little drive at mid-rail. After a one-code pull-up step
+(about 6.5 mV) inp and inn settle with the time constants below, fitted by
+``python3 benches/calib.py --corner C --input-step 38 39`` with the bench of
+commit bfcd949 (schematic zqcal, no strobe).
+
+==================  ===============
+Corner              Time constant
+==================  ===============
+tt                  12.8 ns
+ss (105 C)          15.2 ns
+ss, 1.71 V, 0 C     70.4 ns
+==================  ===============
+
+The slowest of them sets the loop's wait. Larger steps settle more slowly
+still near their end. In the loop run at ss, 1.71 V and 0 C with inp and inn
+saved (``python3 benches/calib.py --corner ss_cold --inputs``, commit
+bfcd949), the trial after a search's first 16-code step still moves by
+1.5 mV over its votes, 50 mV away from its decision, and no vote sees less
+than 1.70 mV. The change from pull-up to pull-down hands the slicer's node
+input from zq to mid, and inp jumps by about 145 mV there. Each strobe also
+kicks charge into inp and inn, and the kickback decays with the inputs' time
+constant. At ff, in a loop that waited 48 words without strobing (a version
+between commits 209b370 and bfcd949, not kept), the first strobe of a trial
+left the node input about 1.7 mV lower against the reference at the next
+strobe. The loop therefore keeps the slicer strobed at one rate through a
+whole calibration, so that every vote sees the same kickback.
 
 =====  =====  ===============================  =======================================
 step   swap   cmp is 1 when                    The code must rise when
@@ -130,23 +153,43 @@ code by the same amount.
 Loop
 ----
 
-Each search is a 6-bit successive approximation from code 32. For every
-trial code the loop waits SETTLE word clocks, strobes the spare slicer eight
-times (one strobe every two word clocks, sampled a full clock after its
-rising edge), and takes the majority of the eight decisions. A tie counts as
+Each search is a 6-bit successive approximation from code 32. The spare
+slicer is strobed every two word clocks from start to end. For every trial
+code the loop waits SETTLE word clocks (STEP_SETTLE for the first pull-down
+trial), and the eight strobes after the wait are the trial's votes, each
+sampled a full clock after its rising edge. The strobes during the wait are
+not counted. The majority of the eight votes decides, and a tie counts as
 "too strong". The trip code of a search is the highest code judged too weak.
 
-The loop searches the pull-up with straight inputs and then swapped, and
-keeps the rounded-up mean of the two trip codes. It then does the same for
-the pull-down, with the calibrated pull-up on the other side of mid. A trip
-code of 0 or 63 in any search means the code rails. The loop then stops with
-fail and the cause of that step, and keeps the railing code on that side. A
-full calibration takes 24 decisions, about 4.2 us at 125 MHz.
+The loop searches the pull-up with straight inputs and then swapped. The
+crossing of each search lies between its trip code and the next code, half a
+code above the trip code on average, and the slicer's offset moves the two
+crossings by the same amount in opposite directions. The loop therefore keeps
+the code nearest the mean of the two crossings, (straight + swapped + 1) / 2.
+When the two trip codes have an odd sum, this is a whole code. When the sum
+is even, which includes two equal trip codes, the mean falls halfway between
+two codes, and such ties round down and up in turn. The first tie after
+reset rounds down, and the order carries on through later calibrations until
+the next reset. A pull-up rounded up moves the pull-down's crossing up by
+about a code, so the first tie rounds down to keep the pull-down away from
+its top rail. Without mismatch both searches of a step trip at the same code,
+so the pull-up keeps its trip code and the pull-down, the second tie, the
+code above its trip code.
+
+The loop then does the same for the pull-down, with the calibrated pull-up on
+the other side of mid. A trip code of 0 or 63 in any search means the code
+rails. The loop then stops with fail and the cause of that step, and keeps
+the railing code on that side. A full calibration takes 24 trials of 66 word
+clocks and the longer wait of the first pull-down trial, 13.1 us at 125 MHz.
 
 You can run the loop alone on a behavioural comparator with an offset and
 1 mV of noise. The bench ``tests/rtl/zq_loop_tb.sv`` checks offsets of
--30, 0 and +30 mV, three corner-like targets, each of the four railing cases
-and a new calibration after a failure. It runs under pytest as
+-30, 0 and +30 mV, three corner-like targets from reset, the strobes of every
+trial, each of the four railing cases and a new calibration after a failure.
+A comparator that trips at set codes then checks the rounding: whole means
+with the lower trip code straight and swapped, ties of either order on
+either side rounding down and up in turn across calibrations, and the first
+tie after a reset rounding down again. It runs under pytest as
 ``tests/test_zq_loop.py``.
 
 Testbench
@@ -157,12 +200,14 @@ then measures the driver at the codes it found. It is the sign-off bench of
 the rows zq_pullup, zq_pulldown, their mismatch rows and slicer_offset_sigma.
 
 #. The bench compiles ``rtl/zq_loop.sv`` with Icarus and loads it into
-   ngspice through d_cosim. One transient of 4.6 us runs zqcal, the ZQ pad
+   ngspice through d_cosim. One transient of 13.6 us runs zqcal, the ZQ pad
    block and RZQ ({rzq_ohm} of the corner) with the loop in the circuit.
    The logic's outputs reach zqcal through 1 kohm (100 ohm for the strobe)
    with 100 ps edges.
 #. It prints every trial code with its majority decision, the trip codes of
-   the four searches and the final codes.
+   the four searches and the final codes. A trial whose eight votes
+   disagree is printed with its votes, and zq_split_trials counts such
+   trials.
 #. A DC run of drvout gives the unit's pull-up and pull-down impedance at the
    final codes, with the pad pulled to VDD/2 and the equaliser off, as in the
    driver's impedance bench.
@@ -170,7 +215,11 @@ the rows zq_pullup, zq_pulldown, their mismatch rows and slicer_offset_sigma.
    0.75 VDD, gives the data slicer's input-referred offset.
 
 You run it at one corner with ``python3 benches/calib.py --corner tt``, and
-the crossed corners of ``model/spice.py`` are accepted too. Runs go to
+the crossed corners of ``model/spice.py`` are accepted too. ``--inputs``
+saves inp and inn in the loop run and prints the largest change of the
+inputs over a trial's votes and the smallest input at a vote, and
+``--input-step FROM TO`` runs only a pull-up code step without strobes and
+prints the inputs' time constant. Runs go to
 ``build/calib/CORNER``. Under sign-off, use
 ``signoff sim signoff/eisq.toml calib --corner tt -j 1`` and add
 ``--samples N`` for the mismatch rows. The bench exits non-zero when a
@@ -186,6 +235,7 @@ zq_pullup_error_pct                      Pull-up impedance against 48 ohm, in pe
 zq_pulldown_error_pct                    Pull-down impedance against 48 ohm, in percent
 zq_pullup_code, zq_pulldown_code         Final codes from the loop
 zq_SIDE_straight_code, _swapped_code     Trip codes of each search
+zq_split_trials                          Trials whose eight votes disagree
 zq_fail, zq_cause                        The loop's fail flag and cause
 slicer_offset_mv                         Data slicer offset, positive when inp must be
                                          higher than inn to trip
@@ -202,94 +252,100 @@ zq_trained_pullup_code, ..._pulldown_code    3 to 60                            
 zq_pullup_accuracy, zq_pulldown_accuracy     within 3.5 % of 48 ohm (one step of    budget of the plan
                                              2.5 % plus RZQ's 1 %)
 slicer_offset_sigma                          printed only (stretch)                 specification
+zq_votes_agree                               0 split trials                         design review
+zq_votes_agree_supply_temp                   0 split trials, at ss and ff over 0    design review
+                                             and 105 C and 1.71 and 1.89 V
+zq_pullup_supply_temp,                       43.2 to 52.8 ohm, at the same eight    specification's limit,
+zq_pulldown_supply_temp                      points                                 design review
 ===========================================  =====================================  =======================
 
 Results
 -------
 
 The figures below come from ``signoff sim signoff/eisq.toml calib --corner
-tt,ss,ff -j 2`` on the working tree on top of commit 18d95cf, with the replica
-on the stage's fingers and the kickback capacitors on the spare slicer's
-inputs (schematic zqcal with the extracted drvout). RZQ is 240, 242.4 and
-237.6 ohm at tt, ss and ff. Each corner run took 38 to 48 CPU seconds.
+tt,ss,ff -j 3`` on the working tree on top of commit 209b370, with the loop
+and bench of commit bfcd949 (schematic zqcal, slicer and pad with the
+extracted drvout). RZQ is 240, 242.4 and 237.6 ohm at tt, ss and ff. The
+same command ran the supply and temperature points of the rows below at tt,
+ss and ff (those at tt are not listed here). The tt, ss and ff runs took 105
+to 120 CPU seconds and the others up to 143 CPU seconds, on a machine shared
+with other runs, against 28 to 33 CPU seconds for the loop of commit 209b370,
+which waited 4 words and strobed only to vote. The calib-mc run below ran
+these points again on commit a99aa34 and gave the same figures.
 
 =========================================  ===========  ===========  ===========
 Figure                                     tt           ss           ff
 =========================================  ===========  ===========  ===========
 Pull-up trip, straight / swapped           26 / 26      36 / 36      19 / 19
 Pull-down trip, straight / swapped         25 / 25      43 / 43      15 / 15
-Final codes, pull-up / pull-down           26 / 25      36 / 43      19 / 15
+Final codes, pull-up / pull-down           26 / 26      36 / 44      19 / 16
 Pull-up impedance                          48.49 ohm    48.64 ohm    47.44 ohm
-Pull-down impedance                        48.96 ohm    48.63 ohm    48.48 ohm
+Pull-down impedance                        48.23 ohm    48.08 ohm    47.53 ohm
+Against 48 ohm, pull-up / pull-down        +1.02 /      +1.34 /      -1.17 /
+                                           +0.48 %      +0.17 %      -0.98 %
+Trials with split votes                    0            0            0
 =========================================  ===========  ===========  ===========
 
 Without mismatch the spare slicer has no offset, so both searches of a step
-agree. Each trip is the highest code that is still too weak, so the
-impedance after ZQ lies up to one step above 48 ohm before RZQ's own offset.
-At ff the pull-up now trips at 19 instead of 18 (-1.17 % against +0.51 %
-before the kickback capacitors), the only nominal figure that moved.
+trip at the same code, and each mean is a tie. The pull-up's tie, the first
+after reset, keeps the trip code, and the pull-down's rounds up to the next
+code. The pull-up codes are those of the loop before, and each pull-down code
+is one higher.
 
-The mismatch rows run eight samples a corner in the same command. signoff
+=================  =============  ==========================  ===================  ======
+Point              Codes PU / PD  Impedance PU / PD (ohm)     Against 48 ohm (%)   Split
+=================  =============  ==========================  ===================  ======
+ss, 1.71 V, 0 C    38 / 33        49.30 / 48.55               +2.70 / +1.14        0
+ss, 1.89 V, 0 C    30 / 30        48.89 / 48.74               +1.85 / +1.55        0
+ss, 1.71 V, 105 C  36 / 44        48.64 / 48.08               +1.34 / +0.17        0
+ss, 1.89 V, 105 C  30 / 40        48.87 / 48.36               +1.81 / +0.75        0
+ff, 1.71 V, 0 C    24 / 18        48.26 / 47.62               +0.54 / -0.80        0
+ff, 1.89 V, 0 C    19 / 16        47.44 / 47.53               -1.17 / -0.98        0
+ff, 1.71 V, 105 C  23 / 26        47.64 / 47.55               -0.75 / -0.94        0
+ff, 1.89 V, 105 C  19 / 24        47.45 / 47.09               -1.15 / -1.89        0
+=================  =============  ==========================  ===================  ======
+
+Every point meets 43.2 to 52.8 ohm with every trial's votes agreeing. The
+least margin against the plan's 3.5 % is 0.80 %, on the pull-up at ss,
+1.71 V and 0 C. There the loop of commit 209b370 split 4 of its 24 trials
+(the last pull-up trial at code 39 voted 11110000 in both searches) and
+ended at 38 / 32 (49.30 / 49.19 ohm).
+
+Over mismatch, ``make calib-mc SWEEP_JOBS=3`` ran 30 samples at tt, ss and
+ff and 30 at ss, 1.71 V and 0 C, on the working tree on top of commit
+a99aa34. Its table in the Sweeps document is stamped 04de6f1, a commit that
+landed during the run and changed no file that the calib bench reads. signoff
 writes each sample's seed and the kit's mismatch switch into the header, so
 every device of zqcal, drvout and the slicers has its own draw in each
-sample. The straight and swapped trip codes differ by up to two codes (up to
-five before the kickback capacitors), and the final codes move between 26 and
-27 at tt.
+sample. The 120 runs and the nominal runs beside them took 105 minutes on
+three cores of a shared machine.
 
-======  ===============  ===============  ========  =====================  ===========
-Sample  Pull-up trips    Pull-down trips  Codes     Impedance PU / PD      Slicer
-        straight / swap  straight / swap  PU / PD   (ohm)                  offset (mV)
-======  ===============  ===============  ========  =====================  ===========
-1       26 / 25          25 / 26          26 / 26   48.47 / 48.36          -9.52
-2       25 / 27          26 / 25          26 / 26   48.51 / 47.87          7.73
-3       26 / 26          25 / 26          26 / 26   48.44 / 47.83          -4.07
-4       26 / 26          25 / 25          26 / 25   48.45 / 49.27          14.15
-5       27 / 26          26 / 26          27 / 26   47.68 / 48.25          -3.06
-6       27 / 27          26 / 26          27 / 26   47.83 / 48.12          -7.20
-7       26 / 27          26 / 26          27 / 26   47.80 / 48.31          3.70
-8       27 / 26          25 / 26          27 / 26   47.64 / 48.41          -3.45
-======  ===============  ===============  ========  =====================  ===========
+=================  ===================  ===================  ==============  ===================
+Point              Pull-up against      Pull-down against    Codes PU / PD   Samples with split
+                   48 ohm               48 ohm                               trials (most in one)
+=================  ===================  ===================  ==============  ===================
+tt                 -0.74 to +1.15 %     -1.82 to +1.81 %     26-27 / 26-27   3 (1)
+ss                 -0.12 to +2.70 %     -0.33 to +2.46 %     35-37 / 43-44   3 (1)
+ff                 -1.52 to +0.64 %     -2.15 to +1.72 %     18-19 / 15-16   2 (2)
+ss, 1.71 V, 0 C    +1.12 to +2.97 %     -0.19 to +2.85 %     38-39 / 32-34   2 (2)
+=================  ===================  ===================  ==============  ===================
 
-Over the eight samples at tt the pull-up spans 47.64 to 48.51 ohm and the
-pull-down 47.83 to 49.27 ohm, and the data slicer's offset has a sigma of
-8.05 mV, inside the plan's 10 mV. The spread over all 24 samples of tt, ss and
-ff is given below.
+Every sample met 43.2 to 52.8 ohm and the plan's 3.5 %, and the loop ended
+done in all 120. The least margin is 0.54 %, on the pull-up at ss, 1.71 V and
+0 C (sample 29). The data slicer's offset sigma was 7.15 to 7.59 mV, inside
+the plan's 10 mV. The sweep before, at tt, ss and ff on the working tree on
+top of commit d479ce1, gave -1.52 to +2.70 % on the pull-up and -2.14 to
++3.46 % on the pull-down.
 
-=======================================  ===========================  ===================
-Figure over 24 samples                   Range                        Limit
-=======================================  ===========================  ===================
-Pull-up impedance                        47.27 to 48.69 ohm           43.2 to 52.8 ohm
-Pull-down impedance                      47.61 to 49.27 ohm           43.2 to 52.8 ohm
-Pull-up against 48 ohm                   -1.52 to +1.43 %             within 3.5 %
-Pull-down against 48 ohm                 -0.82 to +2.64 %             within 3.5 %
-Trained codes                            15 to 44                     3 to 60
-Data slicer offset sigma (per corner)    7.95 to 8.10 mV              10 mV (plan)
-=======================================  ===========================  ===================
-
-The least margin is 0.86 %, on the pull-down at tt sample 4. Over 30 samples
-a corner every sample also holds the plan's 3.5 %, at -1.52 to +2.70 % on the
-pull-up and -2.14 to +3.46 % on the pull-down, as the sweeps page describes.
-There the least margin is only 0.04 %, on the pull-down at ff sample 21.
-Each trip is still the highest code that is too weak, so the errors lean
-towards a weak leg by about half a step.
-
-The crossed corners were run once outside sign-off with
-``python3 benches/calib.py --corner C`` on the working tree on top of commit
-824d293, with the kickback capacitors and RZQ at 242.4 ohm on the slow
-devices and 237.6 ohm on the fast ones. Run this way, the bench reads every
-file in ``spice/``, so drvout is its schematic here. Every one of them met
-43.2 to 52.8 ohm and 3.5 % on both sides, the least margin being 0.76 % on
-the pull-up at ss_cold. Only ff_hot_low differs from the figures this page
-gave before the capacitors, by one pull-up code (22 and 48.40 ohm).
-
-=================  =============  ==========================  ============================
-Corner             Codes PU / PD  Impedance PU / PD           Condition
-=================  =============  ==========================  ============================
-ss_cold            38 / 32        49.32 / 49.19 ohm           ss, 1.71 V, 0 C, high R and C
-ff_hot_low         23 / 25        47.64 / 48.27 ohm           ff, 1.71 V, 105 C, low R and C
-ss_low_passives    30 / 33        48.94 / 47.91 ohm           ss, 1.71 V, 105 C, low R and C
-ff_high_passives   24 / 27        47.99 / 48.41 ohm           ff, 1.89 V, 0 C, high R and C
-=================  =============  ==========================  ============================
+Ten samples hold one or two trials whose votes disagree, for example
+11000101 or 10101010. Six of them were run again with inp and inn saved
+(their header and netlist with ``--inputs``), and gave the same votes. In
+five the input sat within 0.2 mV of the spare slicer's own trip point, and
+each decision's kickback moved the next input across it. In the sixth (ss,
+1.71 V, 0 C, sample 8), the trial after an 8-code step drifted by 0.7 mV
+through its votes and crossed the trip point, a tenth of a code. The row
+zq_votes_agree is judged without mismatch, and no mismatch row holds the
+split trials.
 
 Fault
 -----

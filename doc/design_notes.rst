@@ -626,18 +626,6 @@ unit, which was 1 ps. The image is now compiled at 1 ns precision (the word
 clock period is 8 ns), and ss_cold then ran clean with codes 40 and 33 and
 48.56 and 49.17 ohm.
 
-The logic bench runs on the model files in ``tests/cases``, which come from
-schematic block runs on the netlists of commit 64fdc42. Model files made
-from the 16-slice extraction (``python3 -m model.characterise`` at tt, ss and
-ff on the working tree on top of commit b6ffbf4) passed every case of
-``make logic`` but zq_spare_offset. At 0 mV the loop ended at codes 26 and 25,
-and at -30 and +30 mV at 27 and 27, two pull-down steps apart against the
-case's one. The pull-down trip follows the pull-up code, and the loop rounds
-the mean of its straight and swapped trips towards the stronger leg, so one
-pull-up step moved the pull-down code by two. The loop is not mended yet, the
-bench keeps the earlier files, and the item stands in ``signoff/pending``
-(zq-loop-rounding).
-
 The calib sweep over 30 mismatch samples (``make calib-mc`` on commit
 84d31ee) missed the plan's 3.5 % in 4 pull-up and 3 pull-down samples, worst
 at -4.78 % and -4.52 %. Every replica finger was 0.8 to 2.0 um wide, while the
@@ -697,6 +685,73 @@ top of commit d479ce1) then held 3.5 % in all 90 samples, at -0.74 to
 ff, the same figures as the copies above. The straight and swapped trips now
 part by at most two codes. The pull-down at ff sample 21 keeps only 0.04 %,
 because the loop still keeps the highest code that is too weak.
+
+The logic bench ran on model files from schematic block runs on the netlists
+of commit 64fdc42. Model files made from the 16-slice extraction (``python3
+-m model.characterise`` at tt, ss and ff on the working tree on top of commit
+b6ffbf4) passed every case of ``make logic`` but zq_spare_offset. At 0 mV the
+loop ended at codes 26 and 25, and at -30 and +30 mV at 27 and 27, two
+pull-down steps apart against the case's one. The pull-down trip follows the
+pull-up code, so one pull-up step moved the pull-down code by two. The files
+of commit 209b370, made from the present netlists, gave the same failure.
+
+The cause was the rounding. The loop kept the rounded-up mean of its two trip
+codes. Each trip code is the highest code still too weak, so its crossing
+lies half a code above it on average, and the mean of the two crossings is
+(straight + swapped + 1) / 2. For an odd sum of trip codes the rounded-up mean
+was that whole code, but for an even sum, which is every search without
+offset, it always took the lower of two equally near codes. The loop now keeps
+the code nearest the mean of the crossings, and a tie (an even sum) rounds
+down and up in turn, from down after reset. zq_spare_offset then gives 27/27,
+26/26 and 27/27 at -30, 0 and +30 mV (``benches/logic.py --test
+zq_spare_offset`` with the loop of commit bfcd949, on the files of commit
+209b370, both in the working tree and in a clean copy of that commit).
+Rounding the plain mean of the trip codes to its nearer code instead, with
+ties on odd sums taken in turn, also passed the case (27/26, 26/25, 27/26)
+but left the pull-down 1.3 codes weak of its target in the loop's own bench
+at +30 mV (code 24 against 25.3), because such a tie rounded down lies up to
+one and a half codes below the crossing. In that bench's near-rail case
+(pull-up 4.1 and pull-down 58.7 with 10 mV of offset) a pull-up tie rounded
+up to 5 lifts one pull-down crossing to within a few tenths of a code of 63,
+and in one run, where earlier cases had left the next tie rounding up, it
+tripped at 63 and the loop ended in fail. The first tie after reset therefore
+rounds down, and the bench runs its corner targets from reset.
+
+At ss, 1.71 V and 0 C the calib bench's last pull-up trial at code 39 voted
+11110000 in both searches, and 4 of the 24 trials split their votes (``signoff
+sim signoff/eisq.toml calib --corner ss --at temp=0 --at vdd=1.71`` on the
+working tree on top of commit 209b370, with the bench's count of split trials
+added). The spare slicer's inputs follow a one-code step with a time constant
+of 70 ns there, against 15 ns at ss and 105 C, because the select and swap
+switches have little drive at mid-rail and the inputs carry 0.5 pF. Four words
+(32 ns) left 63 % of the previous code's step at the first vote. With 48 quiet
+words (5.5 time constants, a loop between commits 209b370 and bfcd949 that was
+not kept) every trial agreed at tt and ss, but at ff the pull-up trials at
+code 19 voted 00111111 and the pull-down trials at code 16 11000000, in both
+swap states. After the quiet wait the first strobe saw the inputs 1.5 mV on
+one side of the crossing, and its kickback left them 0.2 mV on the other side,
+where the next strobes found them. The slicer is now strobed every two words
+through the whole calibration, the strobes during a wait are not counted, and
+every vote sees the same kickback. The change from pull-up to pull-down makes
+inp jump by about 145 mV, and after 48 words the first pull-down trial's votes
+still drifted by 1.2 mV, so that trial waits 96 words. Every trial's votes
+then agreed at tt, ss and ff and at the eight supply and temperature points
+(``signoff sim signoff/eisq.toml calib --corner tt,ss,ff -j 3`` with the loop
+of commit bfcd949). Lower-resistance input switches were not tried, because a
+change to zqcal would also change the netlists that the logic bench's model
+files name. A calibration now takes 13.1 us instead of 4.2 us, and the calib
+bench 105 to 120 CPU s a corner instead of 28 to 33, most of it in the strobes
+during the waits.
+
+``make calib-mc SWEEP_JOBS=3`` with this loop (working tree on top of commit
+a99aa34) held 3.5 % in all 120 samples of tt, ss, ff and ss, 1.71 V and 0 C,
+at -1.52 to +2.97 % on the pull-up and -2.15 to +2.85 % on the pull-down,
+the least margin 0.54 % on the pull-up at ss, 1.71 V and 0 C. Ten samples
+still split one or two trials. In the six run again with inp and inn saved,
+five had the input within 0.2 mV of the spare slicer's own trip point, where
+each decision's kickback moves the next input across it, and one (ss, 1.71 V,
+0 C, sample 8) drifted 0.7 mV across it after an 8-code step, because large
+steps settle more slowly than the 70 ns of a one-code step.
 
 Launch path
 -----------

@@ -15,11 +15,12 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import simulate  # noqa: E402
 
-# Cocotb tests run side by side, each in its own folder, the longest first
+# Cocotb tests run side by side, each in its own folder, the longest first. The seed cases judge
+# where training lands on the model's eye rather than the logic's function, so they run apart
+# (--seeds) with their own figure
+GROUPS = [["typical"], ["slow"], ["fast"], ["short_channel"], ["long_channel"],
+          ["closed_channel", "stuck_receivers", "word_limit_zero", "zq_spare_offset"]]
 SEED_CASES = [f"seed_{corner}_{seed}" for corner in ("tt", "ss") for seed in range(1, 6)]
-GROUPS = ([["typical"], ["slow"], ["fast"], ["short_channel"], ["long_channel"]]
-          + [[name] for name in SEED_CASES if name != "seed_tt_1"]
-          + [["closed_channel", "stuck_receivers", "word_limit_zero", "zq_spare_offset"]])
 CASES = ["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets", "train_ss", "train_ff",
          "adjacent_coarse_ff", "train_100mm", "train_217mm", "closed_channel", "stuck_zero", "stuck_one",
          "word_limit_zero", "zq_spare_offset"]
@@ -28,6 +29,7 @@ CASES = ["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_off
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--test", help="run one cocotb test of tests/logic/cases.py (the others count as missing)")
+    parser.add_argument("--seeds", action="store_true", help="run the training cases at five receiver seeds instead")
     parser.add_argument("--jobs", type=int, default=6, help="cocotb runs at once (default 6)")
     parser.add_argument("--cases", type=Path, default=ROOT / "tests" / "cases",
                         help="folder of the model parameter files (default tests/cases)")
@@ -41,11 +43,12 @@ def main():
             raise SystemExit(f"error: {cases / name}.json is missing")
 
     # Reset test
-    print("logic: Icarus reset test", flush=True)
-    unknown = simulate.reset_test(folder)
+    if not args.seeds:
+        print("logic: Icarus reset test", flush=True)
+        unknown = simulate.reset_test(folder)
 
     # Cases around the model
-    groups = [[args.test]] if args.test else GROUPS
+    groups = [[args.test]] if args.test else [[name] for name in SEED_CASES] if args.seeds else GROUPS
     print(f"logic: {len(groups)} cocotb runs, logs in {folder}/cases_*", flush=True)
     started = time.time()
 
@@ -68,25 +71,19 @@ def main():
     if not results:
         raise SystemExit("error: the cocotb cases wrote no results")
 
-    # Report every case; a missing one is a failure. The seed cases judge where training lands on
-    # the model's eye rather than the logic's function, so they are counted apart
-    def report(names):
-        missed = []
-        for name in names:
-            case = results.get(name, {"ok": False, "detail": "missing: the case did not run"})
-            print(f"case {name}: {'pass' if case['ok'] else 'FAIL'} ({case['detail']})")
-            if not case["ok"]:
-                missed.append(name)
-        return missed
-
-    failing = report(CASES)
-    seed_misses = report(SEED_CASES)
+    # Report every case; a missing one is a failure
+    failing = []
+    for name in SEED_CASES if args.seeds else CASES:
+        case = results.get(name, {"ok": False, "detail": "missing: the case did not run"})
+        print(f"case {name}: {'pass' if case['ok'] else 'FAIL'} ({case['detail']})")
+        if not case["ok"]:
+            failing.append(name)
     for name in failing:
         print(f"failing case: {name}")
-    for name in seed_misses:
-        print(f"seed case missed: {name}")
+    if args.seeds:
+        print(f"training_seed_misses = {len(failing)}")
+        return
     print(f"failures = {len(failing)}")
-    print(f"training_seed_misses = {len(seed_misses)}")
     print(f"closed_channel_fail_flag = {int(results.get('closed_channel', {}).get('ok', False))}")
     print(f"reset_unknown_outputs = {unknown}")
 

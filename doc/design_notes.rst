@@ -1239,6 +1239,47 @@ the divider is held, so the synchroniser stayed unknown and 13 outputs with
 it. Its reset now comes from the serial synchroniser's output, which a serial
 clock edge sets, and the reset test runs from both starts.
 
+The logic bench first ran on model files from schematic block runs of commit
+64fdc42. ``make cases`` wrote them again from the present netlists (extracted
+drvout, commit 209b370). ``make logic`` on them, in a working tree on top of
+that commit while ``rtl/zq_loop.sv`` was being changed beside it, failed
+train_tt (fine code 82 against a model centre of 80), train_217mm (37 against
+39) and opposite_offsets (OFFSET moved by 2 and -5 half steps against about
+4.7). zq_spare_offset, run on a clean copy of commit 209b370, failed as the
+open list expected (codes 26/25 at 0 mV against 27/27 at -30 and +30 mV); the
+ZQ calibration notes give its repair. The files now name every netlist they
+came from with its hash, and a test fails when one has changed since.
+
+The search kept each DQ's pair with the widest VREF window at fine code 0,
+and that window moves by a code from one receiver noise draw to the next. On
+the same files train_tt left amplitude 1 on DQ 4 and phase 0 on four DQs, and
+training at receiver seed 3 left three DQs at phase 0, whose model eye at
+1e-12 is 269.5 mV against 291.1 mV for the best pair (92.6 %). The choice was
+studied on the lane model alone (receiver seeds 1 to 5, DQ 0 to 3, tt and ss,
+a script outside the repository): one window, at fine code 0 or at the
+centred strobe, picked a pair below 97 % of the best eye in 3 to 16 of 16 to
+20 trainings, depending on the words compared and the margin. The sum of the
+windows at five instants across the strobe span picked a pair within 97 % in
+every training at margins of 0 to 3 codes, and its spread over seeds and DQs
+was 1.5 codes rms (2.1 at most). Training now rates each DQ's pairs that way
+at the centred strobe, with a margin of two codes.
+
+The first version kept the whole search (32 pairs at four positions) before the
+rating, and a training took 117,000 words and about 350 CPU seconds. The
+search now scans the amplitude codes at phase code 2 only, because the rating
+tries every phase code, and a training takes about 64,000 words and 190 to 250
+CPU seconds, as before.
+
+Three cases rested on one noise draw. two_spans failed once on the rated
+logic (centre 47 against 45), because the plain span's top edge came out at
+code 63 in one centring and 67 in the next. opposite_offsets moved the even
+slicer's OFFSET by 2 half steps in one run and 4 in another, with the same
+codes and the PRBS at another place. train_217mm trained fine code 35 against
+a model centre of 33 from the scan at one receiver seed, where the scans at
+seeds 7 to 11 give 33 to 36. two_spans now takes the median of three
+centrings, opposite_offsets the mean of four re-centrings, and the model's
+centre is the mean of the scans at five seeds. Their bounds are unchanged.
+
 Sweeps
 ------
 

@@ -5,7 +5,8 @@ The plan was reviewed before design began by working concrete cases through
 it. A second review of the plan added four cases (C1 to C4) after the first
 lane was built, and a review of the first lane added sixteen more (L1 to L16).
 A third review, of the drawn stage, training and the byte logic, added eleven
-(M1 to M11). Each row below gives the failing case, its severity, the fix and
+(M1 to M11), and a fourth, of the pipelined logic, the circuit repairs and the
+crossed corners, added eight (N1 to N8). Each row below gives the failing case, its severity, the fix and
 the test or run that covers it. A row name such as ``window_setup`` is a
 sign-off row in ``signoff/eisq.toml``, judged at tt, ss and ff unless the row
 says otherwise, and a logic case such as ``two_spans`` is a case of the logic
@@ -372,3 +373,89 @@ is not built yet.
        150 mm) end done, error-free and within a code of the model's centre
        (``benches/logic.py`` on the working tree on top of commit 267d89f),
        and ``make logic`` gives the same codes and word counts as before.
+   * - N1
+     - Training picks the equaliser codes from the receiver's noise draw: at
+       tt the same model file trained at another receiver seed leaves
+       amplitude 1 on half the byte, about 11 % below the best code's model
+       eye at 1e-12, and a DQ's pad eye fell from 313 to 286 mV between two
+       CI runs when its phase code moved.
+     - high
+     - After the fine centring each DQ rates every phase code at the
+       amplitude codes about its own by the sum of its VREF windows at five
+       strobe instants across the span, and a pair replaces the best only
+       when its rating is higher by more than two codes, the rating's spread
+       (smaller amplitude code on a tie). The strobe is centred again on the
+       rated pairs. The search before it scans the amplitude codes at phase
+       code 2 only, so a training costs what it did.
+     - ``training_seeds``: the logic bench trains the byte at receiver seeds
+       1 to 5 at tt and at ss (cases seed_tt_1 to seed_ss_5), and every DQ
+       must get a model eye at 1e-12 within 3 % of the best code's, with the
+       fine strobe within two codes of the model's centre. The three lanes
+       in CI train on this logic.
+   * - N2
+     - The ZQ compare votes before its inputs settle at ss, 1.71 V and 0 C:
+       with four words of settling a trial's eight votes split, and a tie
+       decides the bit.
+     - medium
+     - The loop waits 48 words (384 ns, 5.5 times the inputs' 70.4 ns time
+       constant there) after each code or swap change and 96 after the change
+       from pull-up to pull-down, and strobes the spare slicer at one rate
+       throughout, so that every vote sees the same kickback. Only the last
+       eight strobes of a trial vote.
+     - ``zq_votes_agree`` at tt, ss and ff and ``zq_votes_agree_supply_temp``,
+       ``zq_pullup_supply_temp`` and ``zq_pulldown_supply_temp`` at ss and ff
+       over 0 and 105 C and 1.71 and 1.89 V (no split trial at any of the
+       eleven points in ``signoff sim`` runs on commit bfcd949), and ``make
+       calib-mc`` over 30 samples at tt, ss, ff and ss, 1.71 V, 0 C (every
+       sample within 3.5 %, ZQ calibration document).
+   * - N3
+     - Open. The handover rows are marked out of reach although the fourth
+       attempt meets them at every point but one; the combined step (paired
+       window edges with phase-tap legs that add evenly) was never tried.
+     - medium
+     - Not built yet.
+     - ``signoff/pending`` entries handover_overlap_low,
+       handover_overlap_high, handover_overlap_low_supply_temp,
+       handover_overlap_high_supply_temp and crossed-handover.
+   * - N4
+     - The logic bench trained on parameter files of an old netlist, which
+       hid the ZQ loop's rounding toward the stronger leg.
+     - medium
+     - ``make cases`` writes the files from the present netlists, and each
+       names every netlist and layout source it came from with its hash. The
+       loop rounds the mean of its two crossings to the nearer code, ties
+       alternating.
+     - ``tests/test_characterise.py`` fails when a named file has changed,
+       and zq_spare_offset passes on the new files (codes within one step at
+       -30, 0 and +30 mV).
+   * - N5
+     - Open. The launch, calib and handover rows are not run at ss and ff
+       over 0 and 105 C and 1.71 and 1.89 V in sign-off, where ss at 0 C may
+       put the launch instant outside its band.
+     - low
+     - The calib rows run there (``zq_votes_agree_supply_temp``,
+       ``zq_pullup_supply_temp`` and ``zq_pulldown_supply_temp``). The
+       launch rows and the ZQ step at those points are not built yet.
+     - ``signoff/pending`` entries crossed-launch and crossed-zq-step.
+   * - N6
+     - Open. The channel reaches 9 dB through a loss tangent of 0.2, about
+       ten times a laminate's, so the equaliser is proven on one loss shape.
+     - medium
+     - Not built yet.
+     - ``signoff/pending`` entry laminate-channel.
+   * - N7
+     - Open. Figures of several runs stand side by side in the documents, and
+       a block bench run by hand fails without the project's environment.
+     - low
+     - Not built yet.
+     - ``signoff/pending`` entry results-table.
+   * - N8
+     - The byte logic is one module of 1,083 lines.
+     - low
+     - One module a file under ``eisq_byte``: register block, read path,
+       sequencer, search and point engine, with the same ports, flops and
+       timing.
+     - The logic bench gave the same codes and word counts before and after
+       the split (commit 4c91837), and the flow rows hold on the split logic
+       (FLOW_RUN).
+

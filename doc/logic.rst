@@ -442,6 +442,10 @@ each case, lists the failing ones, and prints the three figures that
 sign-off judges (``failures``, ``closed_channel_fail_flag`` and
 ``reset_unknown_outputs``). A failing case stays listed. ``--test NAME`` runs
 one cocotb test while you work, and the cases it leaves out count as missing.
+``python3 benches/logic.py --seeds`` runs the ten seed cases instead and prints
+``training_seed_misses``, which the sign-off row ``training_seeds`` holds at 0.
+They judge where training lands on the model's eye rather than the logic's
+function, so they run as a bench of their own.
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +458,14 @@ one cocotb test while you work, and the cases it leaves out count as missing.
        with PRBS7, ss with PRBS15), 64 words of continuous check at the
        trained codes show no error, the ZQ codes lie between 3 and 60, the
        strobe span is not clipped, and the fine code is within one step of the
-       centre found by scanning the model directly
+       model's centre, the mean of the centres that scans of the model itself
+       find at receiver seeds 7 to 11
+   * - ``seed_tt_1`` to ``seed_tt_5``, ``seed_ss_1`` to ``seed_ss_5``
+       (``--seeds``)
+     - training with PRBS7 at receiver seed 1 to 5 ends in done, every DQ's
+       amplitude and phase codes give a model eye at 1e-12 within 3 % of the
+       best pair's, and the fine code is within two steps of the model's
+       centre
    * - ``prbs7``, ``prbs15``
      - the continuous check at the trained tt codes shows no error in either
        order
@@ -463,11 +474,12 @@ one cocotb test while you work, and the cases it leaves out count as missing.
        errors, and none after it is moved back
    * - ``two_spans``
      - with three fine codes inside the tt span made to fail, centring alone
-       picks the centre of the wider part, within one code
+       picks the centre of the wider part, within one code (medians of three
+       centrings with and without the band)
    * - ``opposite_offsets``
      - with the slicers of DQ 3 given +30 and -30 mV, VREF re-centring alone
        moves the two OFFSET fields in opposite directions by 0.5 to 1.5 times
-       the expected amount
+       the expected amount (means of four re-centrings before and after)
    * - ``adjacent_coarse_ff``
      - at ff two neighbouring coarse positions pass, the fine scan ran at the
        failing position before them, and the span is not clipped

@@ -18,7 +18,7 @@ make stateye    statistical eye and bathtubs, DQ 0            model             
 make prbs15     PRBS15 through the eight receivers            model                    about 2 min
 make margin2d   BER over VREF code and strobe fine code       model                    about 5 s
 make reach      eye at 1e-12 over trace length, ss only       model                    about 40 s
-make calib-mc   calib bench, 30 mismatch samples a corner     transistors (see below)  about 18 min
+make calib-mc   calib bench, 30 mismatch samples a point      transistors (see below)  about 60 min 
 ==============  ============================================  =======================  ==============
 
 Model parameters and codes
@@ -169,9 +169,11 @@ ZQ and slicer offset over mismatch
 ----------------------------------
 
 ``make calib-mc`` runs ``signoff sim signoff/eisq.toml calib --corner
-tt,ss,ff --samples 30`` with ``SWEEP_JOBS`` runs at a time (3 unless you
+tt,ss,ff --samples 30`` and then the same at ss, 1.71 V and 0 C (``--corner ss
+--at temp=0 --at vdd=1.71``), with ``SWEEP_JOBS`` runs at a time (3 unless you
 set it), so every row of the calib bench with samples gets 30 mismatch
-samples at each corner.
+samples at each of the four points, the coldest and lowest-supply point
+among them, where the spare slicer's inputs settle slowest.
 ``benches/calib_mc.py`` then reads every sample's figures from its log and
 checks each against the tightest limit of its mismatch rows. The slicer
 offset's row prints only its sigma, so the table holds its sigma against the
@@ -182,24 +184,32 @@ draw in each sample.
 .. include:: sweeps/calib_mc.rst
 
 Every sample met the specification's 43.2 to 52.8 ohm and the plan's 3.5 %
-on both sides at tt, ss and ff, and the ZQ loop finished without fail in all
-90 samples. The pull-up lay within -1.52 to +2.70 % and the pull-down within
--2.14 to +3.46 %. The least margin is 0.04 %, on the pull-down at ff sample
-21 (code 14 against 15 without mismatch), so a few more samples could still
-find a miss there. The straight and swapped trips of a search part by at most
-two codes. The table comes from ``make calib-mc SWEEP_JOBS=2`` on the working
-tree on top of commit d479ce1 (stamped 824d293, after three document commits
-landed during the run), with schematic zqcal on the stage's fingers, the
-kickback capacitors on the spare slicer's inputs and the extracted drvout.
-Without the capacitors the same sweep missed 3.5 % in 10 pull-up samples,
-worst at +4.38 % (tt sample 28), and 2 pull-down samples, worst at +3.60 %
-(working tree on top of commit 267d89f). The replica drawn before on fingers of 0.8 to 2.0 um missed
+on both sides at all four points, and the ZQ loop finished without fail in
+all 120 samples. The pull-up lay within -1.52 to +2.97 % and the pull-down
+within -2.15 to +2.85 %. The least margin is 0.54 %, on the pull-up at ss,
+1.71 V and 0 C (sample 29). Ten samples had one or two trials whose eight
+votes split (no mismatch row judges them). In five of the six that were run
+again with the inputs saved, the input sat within 0.2 mV of the spare
+slicer's own trip point, where each decision's kickback pushes the next input
+across it, and in the sixth (ss, 1.71 V, 0 C, sample 8) the input drifted
+0.7 mV through its votes after an 8-code step. The table comes from ``make
+calib-mc SWEEP_JOBS=3`` on the working tree on top of commit a99aa34 (stamped
+04de6f1, which landed during the run and changed nothing that the calib bench
+reads), with the loop that waits 48 words a trial and strobes the spare slicer
+throughout (ZQ calibration). The runs took 105 minutes on a shared machine.
+
+The sweep before the loop was mended (``make calib-mc SWEEP_JOBS=2`` on the
+working tree on top of commit d479ce1, tt, ss and ff only) held 3.5 % in all
+90 samples, pull-up -1.52 to +2.70 % and pull-down -2.14 to +3.46 %, with its
+least margin 0.04 % on the pull-down at ff. Without the kickback capacitors
+the same sweep missed 3.5 % in 10 pull-up samples, worst at +4.38 % (tt
+sample 28), and 2 pull-down samples, worst at +3.60 % (working tree on top of
+commit 267d89f). The replica drawn before on fingers of 0.8 to 2.0 um missed
 in 4 pull-up and 3 pull-down samples, worst at -4.78 % and -4.52 % (commit
 84d31ee), and before the stage's base and data fingers were moved into the
 small legs' model bin, in 13 pull-up samples, worst at -5.87 % (commit
-790d1da). The data slicer's offset sigma was 7.44 to 7.59 mV, inside the
-plan's 10 mV. The 93 runs took 32 minutes with ``SWEEP_JOBS=2`` on a shared
-machine, 30 to 49 CPU s each.
+790d1da). The data slicer's offset sigma was 7.15 to 7.59 mV in the present
+run, inside the plan's 10 mV.
 
 Tests
 -----

@@ -112,8 +112,6 @@ async def train_case(dut, corner, prbs15, name=None, model=None):
     name = name or f"train_{corner}"
     model = model or load(corner)
     bench, result, status, cpu = await train(dut, corner, prbs15, model)
-    if name == "train_tt":
-        record_seed("seed_tt_1", model, result, status, cpu, bench.words)
     if result is None:
         record(name, False, f"ended with fail, cause {CAUSES.get(status['cause'])}, step {status['step']}")
         return bench, None, status
@@ -187,7 +185,7 @@ async def expect_fail(dut, name, corner, model=None, receivers=None, word_limit=
 @cocotb.test()
 async def typical(dut):
     """Training at tt, then the checks that start from its codes."""
-    await guarded(["train_tt", "seed_tt_1", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets"],
+    await guarded(["train_tt", "prbs7", "prbs15", "one_ui_off", "two_spans", "opposite_offsets"],
                   typical_cases(dut))
 
 
@@ -348,7 +346,7 @@ async def zq_cases(dut):
     record("zq_spare_offset", ok, "; ".join(f"{1e3 * o:+.0f} mV: done {d}, pu {u}, pd {p}" for o, d, u, p in codes))
 
 
-# Training at five receiver seeds, PRBS7 as the lane trains; seed 1 at tt is train_tt's own training
+# Training at five receiver seeds, PRBS7 as the lane trains
 def seed_test(corner, seed):
     async def run(dut):
         await guarded([f"seed_{corner}_{seed}"], seed_case(dut, corner, seed))
@@ -357,5 +355,5 @@ def seed_test(corner, seed):
     return cocotb.test()(run)
 
 
-for _corner, _seed in [(corner, seed) for corner in ("tt", "ss") for seed in SEEDS if (corner, seed) != ("tt", 1)]:
+for _corner, _seed in [(corner, seed) for corner in ("tt", "ss") for seed in SEEDS]:
     globals()[f"seed_{_corner}_{_seed}"] = seed_test(_corner, _seed)

@@ -24,6 +24,9 @@ Files
    * - ``rtl/eisq_byte.sv``
      - Top level: clock divider, reset synchronisers, an instance of each
        block below and the restart of the continuous check
+   * - ``rtl/eisq_pkg.sv``
+     - Encodings of the sequencer's states and steps, which the register
+       block, the search and the point engine decode
    * - ``rtl/eisq_regs.sv``
      - Register block: bus writes and the codes that training keeps
    * - ``rtl/eisq_sequencer.sv``

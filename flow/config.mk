@@ -5,7 +5,7 @@ export DESIGN_NICKNAME = eisq_byte
 export PLATFORM = sky130hd
 
 export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
-export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/,eisq_byte.sv eisq_regs.sv eisq_sequencer.sv eisq_search.sv \
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/,eisq_pkg.sv eisq_byte.sv eisq_regs.sv eisq_sequencer.sv eisq_search.sv \
   eisq_point.sv eisq_read.sv eisq_prbs.sv eisq_ser.sv eisq_checker.sv eisq_count.sv zq_loop.sv)
 export SDC_FILE = $(PROJECT_ROOT)/flow/eisq_byte.sdc
 export SYNTH_HDL_FRONTEND = slang

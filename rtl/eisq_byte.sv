@@ -68,14 +68,11 @@ module eisq_byte #(
   logic [DQ_COUNT-1:0][5:0] window_low, even_low, odd_low;
   logic [DQ_COUNT-1:0][6:0] window_len, even_len, odd_len;
 
-  // Sequencer
+  // Sequencer, whose state and step (state_t and step_t of eisq_pkg) the other blocks decode
+  logic [4:0] state;
   logic [2:0] step;
   logic [3:0] cause, pass_map;
-  logic       busy, clipped;
-  logic       scanning, search_codes, centre_codes, vref_codes, rate_codes, search_end, zq_running;
-  logic       track_runs, pair_end, position_end, search_begin, centre_begin, centre_step, vref_begin;
-  logic       rate_begin, instant_end, rate_pair_end;
-  logic       zq_load, strobe_load, rate_load, vref_load;
+  logic       busy, clipped, rate_next;
   logic [1:0] scan_coarse;
   logic [2:0] scan_amp;
   logic [1:0] scan_phase;
@@ -110,7 +107,7 @@ module eisq_byte #(
   logic                      check_clear, check_run;
 
   // ZQ loop
-  logic       zq_start, zq_busy, zq_done, zq_fail;
+  logic       zq_start, zq_busy, zq_done, zq_fail, zq_finished;
   logic [1:0] zq_cause;
   logic [5:0] zq_loop_pu, zq_loop_pd;
 
@@ -171,12 +168,12 @@ module eisq_byte #(
 
   // Blocks of the word logic
   eisq_regs #(.DQ_COUNT(DQ_COUNT)) u_regs (
-    .clk(clk_word), .rst_n(rst_word_n), .reg_addr, .reg_wdata, .reg_we,
+    .clk(clk_word), .rst_n(rst_word_n), .state, .step, .reg_addr, .reg_wdata, .reg_we,
     .rate_apply, .rate_coarse, .position_amp, .position_phase, .position_vref, .position_low, .position_len,
-    .zq_load, .zq_loop_pu, .zq_loop_pd,
-    .strobe_load, .scan_coarse, .span_found, .span_fine, .span_width,
-    .rate_load, .rated_amp, .rated_phase, .rated_vref,
-    .vref_load, .best_centre, .best_low_both, .best_low_even, .best_low_odd,
+    .zq_finished, .zq_loop_pu, .zq_loop_pd,
+    .scan_coarse, .span_found, .span_fine, .span_width,
+    .rated_amp, .rated_phase, .rated_vref,
+    .best_centre, .best_low_both, .best_low_even, .best_low_odd,
     .best_len_both, .best_len_even, .best_len_odd,
     .ctrl_prbs15, .ctrl_zq, .ctrl_search, .ctrl_centre, .ctrl_vref, .start, .check_restart,
     .word_limit, .compare_limit, .limit_set, .zq_pu, .zq_pd, .expected, .check_dq,
@@ -187,21 +184,16 @@ module eisq_byte #(
   eisq_sequencer u_sequencer (
     .clk(clk_word), .rst_n(rst_word_n),
     .start, .ctrl_zq, .ctrl_search, .ctrl_centre, .ctrl_vref, .compare_limit, .strobe_coarse,
-    .zq_busy, .zq_done, .zq_fail, .zq_step, .zq_cause, .zq_start,
-    .settled, .point_done, .scanning, .search_codes, .centre_codes, .vref_codes, .rate_codes, .search_end,
-    .zq_running,
-    .rate_pending, .rate_pass, .no_eq, .span_found, .span_clipped, .window_lost, .rate_coarse,
-    .track_runs, .pair_end, .position_end, .search_begin, .centre_begin, .centre_step, .vref_begin,
-    .rate_begin, .instant_end, .rate_pair_end,
-    .zq_load, .strobe_load, .rate_load, .vref_load,
+    .zq_busy, .zq_done, .zq_fail, .zq_step, .zq_cause, .zq_start, .zq_finished,
+    .settled, .point_done,
+    .rate_pending, .rate_pass, .no_eq, .span_found, .span_clipped, .window_lost, .rate_coarse, .rate_next,
     .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine, .scan_instant,
-    .step, .cause, .busy, .done, .fail, .clipped, .pass_map
+    .state(state), .step(step), .cause, .busy, .done, .fail, .clipped, .pass_map
   );
 
   eisq_search #(.DQ_COUNT(DQ_COUNT)) u_search (
     .clk(clk_word), .rst_n(rst_word_n),
-    .track_runs, .pair_end, .position_end, .search_begin, .centre_begin, .centre_step, .vref_begin,
-    .rate_begin, .instant_end, .rate_pair_end,
+    .state, .step, .ctrl_search, .ctrl_centre, .ctrl_vref, .rate_next, .point_done,
     .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine,
     .pass_both, .pass_even, .pass_odd, .byte_pass,
     .scan_instant, .eq_amp, .eq_phase, .vref_set, .strobe_fine, .strobe_span,
@@ -215,8 +207,7 @@ module eisq_byte #(
 
   eisq_point #(.DQ_COUNT(DQ_COUNT)) u_point (
     .clk(clk_word), .rst_n(rst_word_n),
-    .scanning, .search_codes, .centre_codes, .vref_codes, .rate_codes, .search_end, .zq_running,
-    .settled, .point_done,
+    .state, .settled, .point_done,
     .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine,
     .rate_apply, .rate_coarse, .position_amp, .position_phase, .position_vref, .rate_base, .rate_fine,
     .strobe_coarse, .strobe_fine, .eq_amp, .eq_phase, .vref_set,

@@ -1,13 +1,14 @@
 // Point engine and code drive
 
-module eisq_point #(
+module eisq_point
+  import eisq_pkg::*;
+#(
   parameter int DQ_COUNT = 8
 ) (
   input  logic                     clk, rst_n,
 
   // Sequencer
-  input  logic                     scanning, search_codes, centre_codes, vref_codes, rate_codes, search_end,
-  input  logic                     zq_running,
+  input  logic [4:0]               state,
   output logic                     settled, point_done,
 
   // Codes under test
@@ -61,7 +62,7 @@ module eisq_point #(
   point_t     point;
   logic [7:0] compared;
   logic [4:0] settle, settle_hold, settle_need;
-  logic       waited, waited_long, wait_over, point_compare;
+  logic       scanning, waited, waited_long, wait_over, point_compare;
   logic       targets_held, strobe_moved, vref_far_moved, held_seen, strobe_seen, vref_far_seen;
   logic       enough_words, all_dead;
   logic [DQ_COUNT-1:0] dead;
@@ -85,6 +86,8 @@ module eisq_point #(
   assign byte_pass = &pass_both;
 
   // Select the codes under test
+  assign scanning = (state == SEARCH_POINT) || (state == CENTRE_POINT) || (state == RATE_POINT)
+                 || (state == VREF_POINT);
   always_comb begin : select
     int n;
     target_sel = strobe_coarse;
@@ -94,36 +97,45 @@ module eisq_point #(
       target_phase[n] = eq_phase[n];
       target_vref[n]  = vref_set[n];
     end
-    if (search_codes) begin
-      target_sel = scan_coarse;
-      target_dly = 7'd0;
-      for (n = 0; n < DQ_COUNT; n++) begin
-        target_amp[n]   = scan_amp;
-        target_phase[n] = scan_phase;
-        target_vref[n]  = scan_vref;
+    case (state)
+      SEARCH_POINT, SEARCH_PAIR, SEARCH_POSITION: begin
+        target_sel = scan_coarse;
+        target_dly = 7'd0;
+        for (n = 0; n < DQ_COUNT; n++) begin
+          target_amp[n]   = scan_amp;
+          target_phase[n] = scan_phase;
+          target_vref[n]  = scan_vref;
+        end
       end
-    end else if (centre_codes) begin
-      target_sel = scan_coarse;
-      target_dly = scan_fine;
-    end else if (vref_codes) begin
-      for (n = 0; n < DQ_COUNT; n++) target_vref[n] = scan_vref;
-    end else if (rate_codes) begin
-      target_dly = rate_fine;
-      for (n = 0; n < DQ_COUNT; n++) begin
-        target_amp[n]   = rate_base[n] + scan_amp;
-        target_phase[n] = scan_phase;
-        target_vref[n]  = scan_vref;
+      CENTRE_POINT: begin
+        target_sel = scan_coarse;
+        target_dly = scan_fine;
       end
-    end else if (search_end && rate_apply) begin
+      VREF_POINT: begin
+        for (n = 0; n < DQ_COUNT; n++) target_vref[n] = scan_vref;
+      end
+      RATE_POINT, RATE_INSTANT, RATE_PAIR: begin
+        target_dly = rate_fine;
+        for (n = 0; n < DQ_COUNT; n++) begin
+          target_amp[n]   = rate_base[n] + scan_amp;
+          target_phase[n] = scan_phase;
+          target_vref[n]  = scan_vref;
+        end
+      end
       // The rating of the last position is applied on this word, so its codes are the targets
-      target_sel = rate_coarse;
-      target_dly = 7'd0;
-      for (n = 0; n < DQ_COUNT; n++) begin
-        target_amp[n]   = position_amp[n];
-        target_phase[n] = position_phase[n];
-        target_vref[n]  = position_vref[n];
+      SEARCH_END: begin
+        if (rate_apply) begin
+          target_sel = rate_coarse;
+          target_dly = 7'd0;
+          for (n = 0; n < DQ_COUNT; n++) begin
+            target_amp[n]   = position_amp[n];
+            target_phase[n] = position_phase[n];
+            target_vref[n]  = position_vref[n];
+          end
+        end
       end
-    end
+      default: ;
+    endcase
   end
 
   // Each code as it was a word ago. A target that changed on a word is in the codes on the next,
@@ -205,8 +217,8 @@ module eisq_point #(
       vref_code <= target_vref;
       dqs_sel   <= target_sel;
       dqs_dly   <= target_dly;
-      pu_code   <= zq_running ? zq_loop_pu : zq_pu;
-      pd_code   <= zq_running ? zq_loop_pd : zq_pd;
+      pu_code   <= (state == ZQ_RUN || state == ZQ_START) ? zq_loop_pu : zq_pu;
+      pd_code   <= (state == ZQ_RUN || state == ZQ_START) ? zq_loop_pd : zq_pd;
     end
   end
 

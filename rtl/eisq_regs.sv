@@ -1,9 +1,15 @@
 // Byte register block
 
-module eisq_regs #(
+module eisq_regs
+  import eisq_pkg::*;
+#(
   parameter int DQ_COUNT = 8
 ) (
   input  logic                     clk, rst_n,
+
+  // Sequencer
+  input  logic [4:0]               state,
+  input  logic [2:0]               step,
 
   // Bus
   input  logic [7:0]               reg_addr,
@@ -19,23 +25,20 @@ module eisq_regs #(
   input  logic [DQ_COUNT-1:0][6:0] position_len,
 
   // ZQ result
-  input  logic                     zq_load,
+  input  logic                     zq_finished,
   input  logic [5:0]               zq_loop_pu, zq_loop_pd,
 
   // Fine strobe result
-  input  logic                     strobe_load,
   input  logic [1:0]               scan_coarse,
   input  logic                     span_found,
   input  logic [6:0]               span_fine, span_width,
 
   // Pairs that the rating kept
-  input  logic                     rate_load,
   input  logic [DQ_COUNT-1:0][2:0] rated_amp,
   input  logic [DQ_COUNT-1:0][1:0] rated_phase,
   input  logic [DQ_COUNT-1:0][5:0] rated_vref,
 
   // VREF windows
-  input  logic                     vref_load,
   input  logic [DQ_COUNT-1:0][5:0] best_centre, best_low_both, best_low_even, best_low_odd,
   input  logic [DQ_COUNT-1:0][6:0] best_len_both, best_len_even, best_len_odd,
 
@@ -150,42 +153,51 @@ module eisq_regs #(
         endcase
       end
 
-      // Keep the codes that ZQ found
-      if (zq_load) begin
-        zq_pu <= zq_loop_pu;
-        zq_pd <= zq_loop_pd;
-      end
+      case (state)
 
-      // Keep the fine strobe; a scan with no span keeps the fine code it had
-      if (strobe_load) begin
-        strobe_coarse <= scan_coarse;
-        if (span_found) begin
-          strobe_fine <= span_fine;
-          strobe_span <= span_width;
+        // Keep the codes that ZQ found
+        ZQ_RUN: begin
+          if (zq_finished) begin
+            zq_pu <= zq_loop_pu;
+            zq_pd <= zq_loop_pd;
+          end
         end
-      end
 
-      // Take each DQ's rated pair, at the centre of its window at the centred strobe
-      if (rate_load) begin
-        for (n = 0; n < DQ_COUNT; n++) begin
-          eq_amp[n]   <= rated_amp[n];
-          eq_phase[n] <= rated_phase[n];
-          vref_set[n] <= rated_vref[n];
+        // Keep the fine strobe; a scan with no span keeps the fine code it had
+        CENTRE_END: begin
+          if (step == STEP_CENTRE) begin
+            strobe_coarse <= scan_coarse;
+            if (span_found) begin
+              strobe_fine <= span_fine;
+              strobe_span <= span_width;
+            end
+          end
         end
-      end
 
-      // Re-centre VREF on each DQ's own window
-      if (vref_load) begin
-        for (n = 0; n < DQ_COUNT; n++) begin
-          vref_set[n]   <= best_centre[n];
-          window_low[n] <= best_low_both[n];
-          window_len[n] <= best_len_both[n];
-          even_low[n]   <= best_low_even[n];
-          even_len[n]   <= best_len_even[n];
-          odd_low[n]    <= best_low_odd[n];
-          odd_len[n]    <= best_len_odd[n];
+        // Take each DQ's rated pair, at the centre of its window at the centred strobe
+        RATE_END: begin
+          for (n = 0; n < DQ_COUNT; n++) begin
+            eq_amp[n]   <= rated_amp[n];
+            eq_phase[n] <= rated_phase[n];
+            vref_set[n] <= rated_vref[n];
+          end
         end
-      end
+
+        // Re-centre VREF on each DQ's own window
+        VREF_END: begin
+          for (n = 0; n < DQ_COUNT; n++) begin
+            vref_set[n]   <= best_centre[n];
+            window_low[n] <= best_low_both[n];
+            window_len[n] <= best_len_both[n];
+            even_low[n]   <= best_low_even[n];
+            even_len[n]   <= best_len_even[n];
+            odd_low[n]    <= best_low_odd[n];
+            odd_len[n]    <= best_len_odd[n];
+          end
+        end
+
+        default: ;
+      endcase
     end
   end
 

@@ -1,6 +1,8 @@
 // Strobe and equaliser search
 
-module eisq_search #(
+module eisq_search
+  import eisq_pkg::*;
+#(
   parameter int DQ_COUNT = 8,
   // A pair replaces a DQ's best only when its rating is higher by more than this many VREF
   // codes. The rating of one pair spreads over about 1.5 codes rms from one receiver noise
@@ -9,10 +11,10 @@ module eisq_search #(
 ) (
   input  logic                     clk, rst_n,
 
-  // Steps from the sequencer
-  input  logic                     track_runs, pair_end, position_end, search_begin,
-  input  logic                     centre_begin, centre_step, vref_begin,
-  input  logic                     rate_begin, instant_end, rate_pair_end,
+  // Sequencer
+  input  logic [4:0]               state,
+  input  logic [2:0]               step,
+  input  logic                     ctrl_search, ctrl_centre, ctrl_vref, rate_next, point_done,
 
   // Point under test and its verdicts
   input  logic [1:0]               scan_coarse,
@@ -200,44 +202,49 @@ module eisq_search #(
       end
     end else begin
 
-      // Start from each DQ's searched codes, rating the amplitude codes one below to one above
-      if (rate_begin) begin
-        rate_fine <= rate_first[7] ? 7'd0 : rate_first[6:0];
-        for (n = 0; n < DQ_COUNT; n++) begin
-          rate_base[n]   <= (eq_amp[n] == 3'd0) ? 3'd0 : (eq_amp[n] == 3'd7) ? 3'd5 : eq_amp[n] - 3'd1;
-          rated_amp[n]   <= eq_amp[n];
-          rated_phase[n] <= eq_phase[n];
-          rated_vref[n]  <= vref_set[n];
-          rate_sum[n]    <= '0;
-          rate_bar[n]    <= '0;
-        end
-      end
+      case (state)
 
-      // Add each instant's window and step the strobe to the next instant, back to the first
-      // after the last
-      if (instant_end) begin
-        if (scan_instant == 3'd4)   rate_fine <= rate_first[7] ? 7'd0 : rate_first[6:0];
-        else if (rate_next_fine[7]) rate_fine <= 7'd127;
-        else                        rate_fine <= rate_next_fine[6:0];
-        for (n = 0; n < DQ_COUNT; n++) begin
-          rate_sum[n] <= rate_sum[n] + 9'(best_len[n][0]);
-          if (scan_instant == 3'd2) pair_vref[n] <= best_centre[n];
-        end
-      end
-
-      // Keep the pair when it beats the best by more than the margin; the smaller amplitude
-      // code, rated first, wins a tie
-      if (rate_pair_end) begin
-        for (n = 0; n < DQ_COUNT; n++) begin
-          if (rate_sum[n] > rate_bar[n]) begin
-            rated_amp[n]   <= rate_base[n] + scan_amp;
-            rated_phase[n] <= scan_phase;
-            rated_vref[n]  <= pair_vref[n];
-            rate_bar[n]    <= rate_sum[n] + 9'(RATE_MARGIN);
+        // Start from each DQ's searched codes, rating the amplitude codes one below to one above
+        RATE_START: begin
+          rate_fine <= rate_first[7] ? 7'd0 : rate_first[6:0];
+          for (n = 0; n < DQ_COUNT; n++) begin
+            rate_base[n]   <= (eq_amp[n] == 3'd0) ? 3'd0 : (eq_amp[n] == 3'd7) ? 3'd5 : eq_amp[n] - 3'd1;
+            rated_amp[n]   <= eq_amp[n];
+            rated_phase[n] <= eq_phase[n];
+            rated_vref[n]  <= vref_set[n];
+            rate_sum[n]    <= '0;
+            rate_bar[n]    <= '0;
           end
-          rate_sum[n] <= '0;
         end
-      end
+
+        // Add each instant's window and step the strobe to the next instant, back to the first
+        // after the last
+        RATE_INSTANT: begin
+          if (scan_instant == 3'd4)   rate_fine <= rate_first[7] ? 7'd0 : rate_first[6:0];
+          else if (rate_next_fine[7]) rate_fine <= 7'd127;
+          else                        rate_fine <= rate_next_fine[6:0];
+          for (n = 0; n < DQ_COUNT; n++) begin
+            rate_sum[n] <= rate_sum[n] + 9'(best_len[n][0]);
+            if (scan_instant == 3'd2) pair_vref[n] <= best_centre[n];
+          end
+        end
+
+        // Keep the pair when it beats the best by more than the margin; the smaller amplitude
+        // code, rated first, wins a tie
+        RATE_PAIR: begin
+          for (n = 0; n < DQ_COUNT; n++) begin
+            if (rate_sum[n] > rate_bar[n]) begin
+              rated_amp[n]   <= rate_base[n] + scan_amp;
+              rated_phase[n] <= scan_phase;
+              rated_vref[n]  <= pair_vref[n];
+              rate_bar[n]    <= rate_sum[n] + 9'(RATE_MARGIN);
+            end
+            rate_sum[n] <= '0;
+          end
+        end
+
+        default: ;
+      endcase
     end
   end
 
@@ -287,9 +294,9 @@ module eisq_search #(
         end
       end
 
-      // Extend each run of passing VREF codes by the point just judged, in the search and in the
-      // VREF step alike
-      if (track_runs) begin
+      // Extend each run of passing VREF codes by the point just judged, in the search, the rating
+      // and the VREF step alike
+      if (point_done && (state == SEARCH_POINT || state == RATE_POINT || state == VREF_POINT)) begin
         for (n = 0; n < DQ_COUNT; n++)
           for (k = 0; k < 3; k++) begin
             run_start[n][k] <= run_next_start[n][k];
@@ -305,93 +312,120 @@ module eisq_search #(
           end
       end
 
-      // Keep the pair with the widest window; the first found wins a tie, so the smaller amplitude
-      if (pair_end) begin
-        for (n = 0; n < DQ_COUNT; n++) begin
-          if (beaten[n]) begin
-            position_amp[n]   <= scan_amp;
-            position_phase[n] <= scan_phase;
-            position_low[n]   <= best_low[n][0];
-            position_len[n]   <= best_len[n][0];
-          end
-          beaten[n] <= 1'b0;
-          for (k = 0; k < 3; k++) begin
-            run_len[n][k]  <= '0;
-            best_len[n][k] <= '0;
-            best_low[n][k] <= '0;
-          end
-        end
-      end
+      case (state)
 
-      // Rate the position by its worst DQ; the next word keeps the best position's codes
-      if (position_end) begin
-        for (n = 0; n < DQ_COUNT; n++) position_vref[n] <= centre(position_low[n], position_len[n]);
-        rate_pending <= 1'b1;
-        rate_coarse  <= scan_coarse;
-        rate_min     <= least_byte;
-        // The narrowest exceeds a bound exactly when every pair's narrowest does
-        rate_better  <= (least_pair[0] > best_min) && (least_pair[1] > best_min)
-                     && (least_pair[2] > best_min) && (least_pair[3] > best_min);
-        rate_pass    <= (least_pair[0] >= 7'd2) && (least_pair[1] >= 7'd2)
-                     && (least_pair[2] >= 7'd2) && (least_pair[3] >= 7'd2);
-      end
-
-      // Start the search afresh
-      if (search_begin) begin
-        best_min <= '0;
-        for (n = 0; n < DQ_COUNT; n++) begin
-          position_len[n] <= '0;
-          beaten[n]       <= 1'b0;
-          for (k = 0; k < 3; k++) begin
-            run_len[n][k]  <= '0;
-            best_len[n][k] <= '0;
-          end
-        end
-      end
-
-      if (centre_begin) begin
-        span_open <= 1'b0;
-        inner_len <= '0;
-        edge_len  <= '0;
-      end
-
-      // Track passing spans of the whole byte; a span touching code 0 or 127 is clipped
-      if (centre_step) begin
-        if (byte_pass) begin
-          span_open  <= 1'b1;
-          span_start <= span_next_start;
-          span_len   <= span_next_len;
-          if (scan_fine == 7'd127 && span_beats_edge) begin
-            edge_start <= span_next_start;
-            edge_len   <= span_next_len;
-            edge_mid   <= span_next_mid;
-          end
-        end else begin
-          span_open <= 1'b0;
-          if (span_open && span_start == 7'd0) begin
-            if (span_len > edge_len) begin
-              edge_start <= span_start;
-              edge_len   <= span_len;
-              edge_mid   <= span_mid;
+        // Keep the pair with the widest window; the first found wins a tie, so the smaller amplitude
+        SEARCH_PAIR: begin
+          for (n = 0; n < DQ_COUNT; n++) begin
+            if (beaten[n]) begin
+              position_amp[n]   <= scan_amp;
+              position_phase[n] <= scan_phase;
+              position_low[n]   <= best_low[n][0];
+              position_len[n]   <= best_len[n][0];
             end
-          end else if (span_open && span_len > inner_len) begin
-            inner_start <= span_start;
-            inner_len   <= span_len;
-            inner_mid   <= span_mid;
+            beaten[n] <= 1'b0;
+            for (k = 0; k < 3; k++) begin
+              run_len[n][k]  <= '0;
+              best_len[n][k] <= '0;
+              best_low[n][k] <= '0;
+            end
           end
         end
-      end
 
-      // Clear the runs for each instant of the rating and for the VREF step
-      if (rate_begin || instant_end || vref_begin) begin
-        for (n = 0; n < DQ_COUNT; n++) begin
-          beaten[n] <= 1'b0;
-          for (k = 0; k < 3; k++) begin
-            run_len[n][k]  <= '0;
-            best_len[n][k] <= '0;
+        // Rate the position by its worst DQ; the next word keeps the best position's codes
+        SEARCH_POSITION: begin
+          for (n = 0; n < DQ_COUNT; n++) position_vref[n] <= centre(position_low[n], position_len[n]);
+          rate_pending <= 1'b1;
+          rate_coarse  <= scan_coarse;
+          rate_min     <= least_byte;
+          // The narrowest exceeds a bound exactly when every pair's narrowest does
+          rate_better  <= (least_pair[0] > best_min) && (least_pair[1] > best_min)
+                       && (least_pair[2] > best_min) && (least_pair[3] > best_min);
+          rate_pass    <= (least_pair[0] >= 7'd2) && (least_pair[1] >= 7'd2)
+                       && (least_pair[2] >= 7'd2) && (least_pair[3] >= 7'd2);
+        end
+
+        // Start the search afresh
+        SEARCH_END: begin
+          if (step != STEP_SEARCH && ctrl_search) begin
+            best_min <= '0;
+            for (n = 0; n < DQ_COUNT; n++) begin
+              position_len[n] <= '0;
+              beaten[n]       <= 1'b0;
+              for (k = 0; k < 3; k++) begin
+                run_len[n][k]  <= '0;
+                best_len[n][k] <= '0;
+              end
+            end
           end
         end
-      end
+
+        CENTRE_START: begin
+          if (ctrl_centre) begin
+            span_open <= 1'b0;
+            inner_len <= '0;
+            edge_len  <= '0;
+          end
+        end
+
+        // Track passing spans of the whole byte; a span touching code 0 or 127 is clipped
+        CENTRE_POINT: begin
+          if (point_done) begin
+            if (byte_pass) begin
+              span_open  <= 1'b1;
+              span_start <= span_next_start;
+              span_len   <= span_next_len;
+              if (scan_fine == 7'd127 && span_beats_edge) begin
+                edge_start <= span_next_start;
+                edge_len   <= span_next_len;
+                edge_mid   <= span_next_mid;
+              end
+            end else begin
+              span_open <= 1'b0;
+              if (span_open && span_start == 7'd0) begin
+                if (span_len > edge_len) begin
+                  edge_start <= span_start;
+                  edge_len   <= span_len;
+                  edge_mid   <= span_mid;
+                end
+              end else if (span_open && span_len > inner_len) begin
+                inner_start <= span_start;
+                inner_len   <= span_len;
+                inner_mid   <= span_mid;
+              end
+            end
+          end
+        end
+
+        // Clear the runs for the VREF step, unless the sequencer fails for want of a span or goes
+        // on to the rating
+        CENTRE_END: begin
+          if (!(step == STEP_CENTRE && inner_len == 8'd0 && edge_len == 8'd0)) begin
+            if (!rate_next && ctrl_vref) begin
+              for (n = 0; n < DQ_COUNT; n++) begin
+                beaten[n] <= 1'b0;
+                for (k = 0; k < 3; k++) begin
+                  run_len[n][k]  <= '0;
+                  best_len[n][k] <= '0;
+                end
+              end
+            end
+          end
+        end
+
+        // Clear the runs for each instant of the rating
+        RATE_START, RATE_INSTANT: begin
+          for (n = 0; n < DQ_COUNT; n++) begin
+            beaten[n] <= 1'b0;
+            for (k = 0; k < 3; k++) begin
+              run_len[n][k]  <= '0;
+              best_len[n][k] <= '0;
+            end
+          end
+        end
+
+        default: ;
+      endcase
     end
   end
 

@@ -1,6 +1,8 @@
 // Training sequencer
 
-module eisq_sequencer (
+module eisq_sequencer
+  import eisq_pkg::*;
+(
   input  logic        clk, rst_n,
 
   // Registers
@@ -11,20 +13,15 @@ module eisq_sequencer (
   // ZQ loop
   input  logic        zq_busy, zq_done, zq_fail, zq_step,
   input  logic [1:0]  zq_cause,
-  output logic        zq_start,
+  output logic        zq_start, zq_finished,
 
   // Point engine
   input  logic        settled, point_done,
-  output logic        scanning, search_codes, centre_codes, vref_codes, rate_codes, search_end, zq_running,
 
   // Search
   input  logic        rate_pending, rate_pass, no_eq, span_found, span_clipped, window_lost,
   input  logic [1:0]  rate_coarse,
-  output logic        track_runs, pair_end, position_end, search_begin, centre_begin, centre_step,
-  output logic        vref_begin, rate_begin, instant_end, rate_pair_end,
-
-  // Register block loads
-  output logic        zq_load, strobe_load, rate_load, vref_load,
+  output logic        rate_next,
 
   // Scan indices
   output logic [1:0]  scan_coarse,
@@ -34,8 +31,9 @@ module eisq_sequencer (
   output logic [6:0]  scan_fine,
   output logic [2:0]  scan_instant,
 
-  // Status
-  output logic [2:0]  step,
+  // State and status
+  output state_t      state,
+  output step_t       step,
   output logic [3:0]  cause,
   output logic        busy, done, fail, clipped,
   output logic [3:0]  pass_map
@@ -44,27 +42,11 @@ module eisq_sequencer (
   // Strobe toggling before a compare, in words of 8 ns
   localparam int STROBE_WAIT = 8;
 
-  localparam logic [3:0] CAUSE_NONE           = 4'd0;
-  localparam logic [3:0] CAUSE_PU_RAILS       = 4'd1;
-  localparam logic [3:0] CAUSE_PD_RAILS       = 4'd2;
-  localparam logic [3:0] CAUSE_PU_TIMEOUT     = 4'd3;
-  localparam logic [3:0] CAUSE_PD_TIMEOUT     = 4'd4;
-  localparam logic [3:0] CAUSE_NO_EQ          = 4'd5;
-  localparam logic [3:0] CAUSE_SEARCH_TIMEOUT = 4'd6;
-  localparam logic [3:0] CAUSE_NO_SPAN        = 4'd7;
-  localparam logic [3:0] CAUSE_CENTRE_TIMEOUT = 4'd8;
-  localparam logic [3:0] CAUSE_NO_VREF        = 4'd9;
-  localparam logic [3:0] CAUSE_VREF_TIMEOUT   = 4'd10;
-  localparam logic [3:0] CAUSE_RESET_TIMEOUT  = 4'd11;
-
-  localparam logic [2:0] STEP_IDLE     = 3'd0;
-  localparam logic [2:0] STEP_RESET    = 3'd1;
-  localparam logic [2:0] STEP_PULLUP   = 3'd2;
-  localparam logic [2:0] STEP_PULLDOWN = 3'd3;
-  localparam logic [2:0] STEP_SEARCH   = 3'd4;
-  localparam logic [2:0] STEP_CENTRE   = 3'd5;
-  localparam logic [2:0] STEP_VREF     = 3'd6;
-  localparam logic [2:0] STEP_DONE     = 3'd7;
+  typedef enum logic [3:0] {
+    CAUSE_NONE, CAUSE_PU_RAILS, CAUSE_PD_RAILS, CAUSE_PU_TIMEOUT, CAUSE_PD_TIMEOUT,
+    CAUSE_NO_EQ, CAUSE_SEARCH_TIMEOUT, CAUSE_NO_SPAN, CAUSE_CENTRE_TIMEOUT,
+    CAUSE_NO_VREF, CAUSE_VREF_TIMEOUT, CAUSE_RESET_TIMEOUT
+  } cause_t;
 
   // The search finds the coarse position and each DQ's amplitude code at one phase code, in the
   // middle of its range; the rating then tries every phase code at the centred strobe
@@ -73,13 +55,6 @@ module eisq_sequencer (
   // Strobe instants at which each equaliser pair is rated
   localparam int INSTANTS = 5;
 
-  typedef enum logic [4:0] {
-    IDLE, RESET, ZQ_START, ZQ_RUN, SEARCH_POINT, SEARCH_PAIR, SEARCH_POSITION, SEARCH_END,
-    CENTRE_START, CENTRE_POINT, CENTRE_END, RATE_START, RATE_POINT, RATE_INSTANT, RATE_PAIR,
-    RATE_END, VREF_POINT, VREF_END, DONE, FAIL
-  } state_t;
-
-  state_t      state;
   logic [19:0] step_timer;
   logic        timed_out, timer_fresh;
   logic        zq_seen_busy, zq_last_step;
@@ -87,36 +62,10 @@ module eisq_sequencer (
   logic        searched, rated;    // this training ran the search, and rated its pairs
 
   // The first centring after a search goes on to rate the equaliser pairs at the centred strobe
-  logic        rate_next;
   assign rate_next = searched && !rated && ctrl_search;
 
-  // State decodes for the point engine
-  assign scanning     = (state == SEARCH_POINT) || (state == CENTRE_POINT) || (state == RATE_POINT)
-                     || (state == VREF_POINT);
-  assign search_codes = (state == SEARCH_POINT) || (state == SEARCH_PAIR) || (state == SEARCH_POSITION);
-  assign centre_codes = (state == CENTRE_POINT);
-  assign vref_codes   = (state == VREF_POINT);
-  assign rate_codes   = (state == RATE_POINT) || (state == RATE_INSTANT) || (state == RATE_PAIR);
-  assign search_end   = (state == SEARCH_END);
-  assign zq_running   = (state == ZQ_RUN) || (state == ZQ_START);
-
-  // State decodes for the search
-  assign track_runs    = point_done && (state == SEARCH_POINT || state == RATE_POINT || state == VREF_POINT);
-  assign pair_end      = (state == SEARCH_PAIR);
-  assign position_end  = (state == SEARCH_POSITION);
-  assign search_begin  = (state == SEARCH_END) && (step != STEP_SEARCH) && ctrl_search;
-  assign centre_begin  = (state == CENTRE_START) && ctrl_centre;
-  assign centre_step   = (state == CENTRE_POINT) && point_done;
-  assign rate_begin    = (state == RATE_START);
-  assign instant_end   = (state == RATE_INSTANT);
-  assign rate_pair_end = (state == RATE_PAIR);
-  assign vref_begin    = (state == CENTRE_END) && !(step == STEP_CENTRE && !span_found) && !rate_next && ctrl_vref;
-
-  // Loads of the register block
-  assign zq_load      = (state == ZQ_RUN) && zq_seen_busy && !zq_busy && (zq_done || zq_fail);
-  assign strobe_load  = (state == CENTRE_END) && (step == STEP_CENTRE);
-  assign rate_load    = (state == RATE_END);
-  assign vref_load    = (state == VREF_END);
+  // The ZQ loop has ended, so the register block keeps its codes
+  assign zq_finished = zq_seen_busy && !zq_busy && (zq_done || zq_fail);
 
   // The step time-out, compared a word ahead so that its 20-bit compare ends in a flop: the
   // timer will have reached the limit on the next word unless the sequencer clears it, which

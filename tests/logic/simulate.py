@@ -14,9 +14,9 @@ def sources(rtl=ROOT / "rtl"):
     """The byte logic's sources; a missing zq_loop or module file is an error."""
     files = sorted(Path(rtl).glob("*.sv"))
     names = {path.name for path in files}
-    for needed in ("eisq_byte.sv", "eisq_checker.sv", "eisq_count.sv", "eisq_point.sv", "eisq_prbs.sv",
-                   "eisq_read.sv", "eisq_regs.sv", "eisq_search.sv", "eisq_sequencer.sv", "eisq_ser.sv",
-                   "zq_loop.sv"):
+    for needed in ("eisq_byte.sv", "eisq_checker.sv", "eisq_count.sv", "eisq_pkg.sv", "eisq_point.sv",
+                   "eisq_prbs.sv", "eisq_read.sv", "eisq_regs.sv", "eisq_search.sv", "eisq_sequencer.sv",
+                   "eisq_ser.sv", "zq_loop.sv"):
         if needed not in names:
             raise SystemExit(f"error: rtl/{needed} is missing")
     return files

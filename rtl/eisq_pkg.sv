@@ -1,0 +1,15 @@
+// Byte logic encodings
+
+package eisq_pkg;
+
+  typedef enum logic [4:0] {
+    IDLE, RESET, ZQ_START, ZQ_RUN, SEARCH_POINT, SEARCH_PAIR, SEARCH_POSITION, SEARCH_END,
+    CENTRE_START, CENTRE_POINT, CENTRE_END, RATE_START, RATE_POINT, RATE_INSTANT, RATE_PAIR,
+    RATE_END, VREF_POINT, VREF_END, DONE, FAIL
+  } state_t;
+
+  typedef enum logic [2:0] {
+    STEP_IDLE, STEP_RESET, STEP_PULLUP, STEP_PULLDOWN, STEP_SEARCH, STEP_CENTRE, STEP_VREF, STEP_DONE
+  } step_t;
+
+endpackage

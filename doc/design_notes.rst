@@ -1280,6 +1280,28 @@ seeds 7 to 11 give 33 to 36. two_spans now takes the median of three
 centrings, opposite_offsets the mean of four re-centrings, and the model's
 centre is the mean of the scans at five seeds. Their bounds are unchanged.
 
+The split into one module a file (commit 4c91837) first routed at -0.569 ns of
+slow-corner setup slack with 20,178 cells, against +0.041 ns and 19,487 cells
+for the single module (``make flow``, four threads). The decoded strobes that
+the sequencer passed to the other blocks put the span verdict into the enable
+of every run tracker's clear. The blocks now follow the sequencer's state
+themselves, as the single block did, and the same flow routed the split logic
+at +0.048 ns with 19,472 cells and no violation (commit d6ea75e without the
+rating, four threads).
+
+The rating of the equaliser pairs adds about 3,000 cells. On that logic the
+flow bench of the ``.ci/run`` on commit d6ea75e (eight threads) left 80
+metal-spacing violations on met3 at the die's right edge through eleven
+detailed-routing iterations, and a run beside it (four threads) left 97
+spacing violations and 26 shorts on met1 near the same edge after 25. The
+core was then 598,000 um2 at 33 % utilisation with a placement density of
+0.45. The flow now uses 30 % and 0.40, so that the cells spread over more
+routing tracks. ``benches/flow.py`` with eight threads on the working tree on
+top of commit d6ea75e then routed with no violation, 21,827 cells at 34.5 % of
+a 655,514 um2 core, but at -0.146 ns of slow-corner setup slack (hold +0.259
+ns, fast corner +1.958 and +0.097 ns). The flow_setup_slow row is missed and
+stands in the open list; the rating's paths have not been looked at yet.
+
 Sweeps
 ------
 

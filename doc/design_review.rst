@@ -456,6 +456,9 @@ is not built yet.
        sequencer, search and point engine, with the same ports, flops and
        timing.
      - The logic bench gave the same codes and word counts before and after
-       the split (commit 4c91837), and the flow rows hold on the split logic
-       (FLOW_RUN).
+       the split (commit 4c91837). The split logic before the rating routed
+       at +0.048 ns of slow-corner setup slack with no violation (four
+       threads); with the rating it routes with no violation at 30 % of the
+       core but misses flow_setup_slow by 0.146 ns, which stands in
+       ``signoff/pending``.
 

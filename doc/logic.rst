@@ -516,16 +516,15 @@ receivers with known answers.
 Results
 -------
 
-The figures below come from ``make logic`` on commit 67d8976, on the lane
-model (not on transistors), with the parameter files in ``tests/cases`` at
-tt, ss and ff, except the two rows at other trace lengths, which name their
-run. ``make logic`` on the working tree on top of commit 267d89f, with the
-receiver that holds its decisions where the channel needs it, gave the same
-codes and word counts at tt, ss and ff. The four cocotb runs went side by side, the bench took 282 s
-of wall time, and each training took 200 to 236 CPU seconds. The trained
-codes are those of the logic before commit 599fe96 (CI run on commit
-7917f54); the continuous check now counts one DQ at a time, so its bit and
-error counts differ.
+The figures below come from the logic bench of the ``.ci/run`` on a clean
+clone of commit d6ea75e (a run stopped later in its bench phase, see the
+README's run times), on the lane model (not on transistors), with the
+parameter files in ``tests/cases`` at tt, ss and ff and at 100 and 216.7 mm.
+The seed cases come from ``benches/logic.py`` on the tree of commit d6ea75e
+before it landed, when they still ran inside the logic bench, which gave the
+same figures as the CI run in every other case. ``make logic`` on the working
+tree on top of commit 04de6f1, before the blocks took the sequencer's state,
+gave the same codes and word counts in every case.
 
 .. list-table::
    :header-rows: 1
@@ -536,29 +535,27 @@ error counts differ.
      - Figures
    * - ``train_tt``
      - pass
-     - ZQ 27/27, strobe position 1 and fine code 38 (span 57), amplitude 2,
-       phase 0 to 3, VREF 38 to 40
+     - ZQ 27/26, strobe 1/34 (span 61), amplitude 2, phase 1 or 2, VREF 38
+       or 39, 64,519 words
    * - ``train_ss`` (PRBS15)
      - pass
-     - ZQ 37/45, strobe 1/32 (span 48), amplitude 2, phase 0 or 1, VREF 35
-       to 38
+     - ZQ 36/43, strobe 1/36 (span 54), amplitude 2, phase 1 to 3, VREF 34
+       to 36
    * - ``train_ff``
      - pass
-     - ZQ 19/16, strobe 0/86 (span 67), amplitude 1 or 2, phase 0 to 3,
-       VREF 40 to 42
+     - ZQ 19/16, strobe 0/81 (span 72), amplitude 2, phase 1 or 2, VREF 41
    * - ``adjacent_coarse_ff``
      - pass
      - positions 1 and 2 pass, the fine scan ran at position 0, span not
        clipped
    * - ``train_100mm``
      - pass
-     - ZQ 27/27, strobe 0/77 (span 69), amplitude 1, phase 1 to 3, VREF 35
-       to 37 (``--test short_channel``, working tree on top of commit
-       267d89f)
+     - ZQ 27/26, strobe 0/77 (span 67), amplitude 1, phase 1 to 3, VREF 35
+       to 37
    * - ``train_217mm``
      - pass
-     - ZQ 27/27, strobe 1/37 (span 41), amplitude 2 or 3, phase 1 or 2, VREF
-       39 to 41 (``--test long_channel``, same working tree)
+     - ZQ 27/26, strobe 1/35 (span 46), amplitude 2 or 3, phase 1 to 3, VREF
+       39 to 41
    * - ``prbs7``, ``prbs15``
      - pass
      - no error in 1072 bits a DQ in each order at the tt codes
@@ -568,28 +565,42 @@ error counts differ.
        strobe
    * - ``two_spans``
      - pass
-     - span 10 to 64, codes 28 to 30 made to fail, centre 47 as expected
+     - span 5 to 65, codes 25 to 27 made to fail, centres 47, 47 and 46
+       against 46 expected
    * - ``opposite_offsets``
      - pass
-     - OFFSET of DQ 3 moved by +3 and -5 half steps (about 4.7 expected)
+     - OFFSET of DQ 3 moved by +3.75 and -4.25 half steps (about 4.7
+       expected)
    * - ``closed_channel``, ``stuck_zero``, ``stuck_one``, ``word_limit_zero``
      - pass
-     - fail with cause 5 after 68372 words (60182 with a word limit of 0)
+     - fail with cause 5 after 18,596 words (16,550 with a word limit of 0)
    * - ``zq_spare_offset``
      - pass
-     - pull-up and pull-down 27 at -30, 0 and +30 mV
+     - pull-up and pull-down 27/27 at -30 mV, 26/26 at 0 mV and 27/27 at
+       +30 mV
+   * - ``seed_tt_1`` to ``seed_tt_5``
+     - pass
+     - every DQ at amplitude 2 and phase 1 to 3, model eyes of 289.0 to
+       291.1 mV against 291.1 mV for the best pair (99.3 % at least), fine
+       code within two steps of the model's centre (two at seed 3, at most
+       one at the others)
+   * - ``seed_ss_1`` to ``seed_ss_5``
+     - pass
+     - every DQ at amplitude 2 and phase 1 to 3, model eyes of 291.5 to
+       294.7 mV against 294.7 mV (98.9 % at least), fine code within one
+       step of the model's centre
 
-In every training the fine code was within one code of the centre found by
-scanning the model directly, no error was found in 1072 bits of continuous
-check on each DQ at the trained codes, and the strobe span was not clipped.
-The run printed ``failures = 0``, ``closed_channel_fail_flag = 1`` and
-``reset_unknown_outputs = 0`` (both reset starts).
+No error was found in 1072 bits of continuous check on each DQ at the trained
+codes, and no strobe span was clipped. The logic bench printed ``failures =
+0``, ``closed_channel_fail_flag = 1`` and ``reset_unknown_outputs = 0`` (both
+reset starts), and the seed cases gave no miss. Before the
+rating, the same seed cases on the logic of commit 209b370 left three DQs at
+phase 0 at tt seed 3, at 92.6 % of the best eye (design notes, Byte logic).
 
-A training takes 3.3 to 3.9 CPU minutes, more than the 3 CPU minutes of the
+A training takes 190 to 260 CPU seconds, more than the 3 CPU minutes of the
 plan. The model's push sets it (about 0.7 ms for 16 bits, eight pushes for
-each word compared). The search is not shortened: every VREF code at every
-amplitude and phase code at all four coarse positions, 128 bits compared at
-each point.
+each word compared). The rating adds about 42,000 words, and the search
+scans one phase code instead of four, which saves about as many.
 
 Implementation
 --------------
@@ -638,8 +649,8 @@ hold margin of 0.1 ns. After clock tree synthesis it reads the SDC again, so
 that the port budgets count from the registers' mean clock arrival, and
 repairs hold and then setup on every failing endpoint. It repairs once more
 after global routing. Synthesis maps adders through ABC rather than the
-kit's ripple-carry map, with the word period as ABC's target. The core is a
-third cells (``CORE_UTILIZATION = 33``, place density 0.45).
+kit's ripple-carry map, with the word period as ABC's target. The cells take
+30 % of the core (``CORE_UTILIZATION = 30``, place density 0.40).
 
 Constraints
 ~~~~~~~~~~~
@@ -704,7 +715,13 @@ follows the word clock, as the cocotb harness does.
 Results
 ~~~~~~~
 
-The figures below come from ``make flow`` on commit 67d8976 (``FLOW_CORES=8``), timed by ``flow/sta.tcl`` on the routed block with
+``benches/flow.py`` with eight threads on the working tree on top of commit
+d6ea75e (the split logic with the pair rating, 30 % utilisation, placement
+density 0.40) routed with no violation and 21,827 cells, but at -0.146 ns of
+slow-corner setup slack (hold +0.259 ns, fast corner +1.958 and +0.097 ns),
+so flow_setup_slow is missed and stands in ``signoff/pending``. The table
+below is the last run that met every flow row, ``make flow`` on commit
+67d8976 (``FLOW_CORES=8``), before the split and the rating, timed by ``flow/sta.tcl`` on the routed block with
 OpenRCX parasitics at each corner. ``make cells`` gives the cells by module
 before synthesis repair (design notes, Byte logic).
 

@@ -37,10 +37,11 @@ export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export EISQ_SDC = $(SDC_FILE)
 export SETUP_REPAIR_ITERATIONS = 300
 
-# Floorplan and placement: a third of the core in cells, so that the router finishes in few
-# iterations; run.sh sets NUM_CORES
-export CORE_UTILIZATION = 33
-export PLACE_DENSITY = 0.45
+# Floorplan and placement: 30 % of the core in cells and a placement density of 0.40, so that the
+# router finishes in few iterations; at 33 % and 0.45 the logic with the pair rating kept 80
+# spacing violations at the die's edge after eleven iterations. run.sh sets NUM_CORES
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.40
 export GPL_TIMING_DRIVEN = 0
 
 # Extraction rules for timing the routed block at each corner

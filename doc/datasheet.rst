@@ -47,8 +47,9 @@ searches.
 The logic (``rtl/eisq_byte.sv``) runs on a 125 MHz word clock with 16-bit words
 per DQ. It holds a PRBS7 and PRBS15 generator and checker per DQ, a register
 block and a sequencer that runs ZQ, the strobe and equaliser search, fine
-strobe centring, a rating of each DQ's equaliser codes at the centred strobe
-and VREF re-centring, each with a time-out. Each block of the logic is a
+strobe centring, a rating of each DQ's equaliser codes at the centred strobe,
+VREF re-centring and a last strobe centring at the new VREF codes, each with a
+time-out. Each block of the logic is a
 module of its own file under ``eisq_byte``. In simulation it
 trains on the Python lane model (``model/lane_model.py``), and the transistor
 lane then runs on the codes it found.
@@ -456,12 +457,13 @@ unbuilt row stands in ``signoff/pending`` with its reason.
        schematic block runs of commit 64fdc42)
    * - Flow slack, routing, derate and clock periods
      - no negative slack or violation
-     - setup 0.041 ns slow, 1.963 ns fast; hold 0.328 ns slow, 0.112 ns
+     - setup 0.210 ns slow, 1.979 ns fast; hold 0.289 ns slow, 0.090 ns
        fast; 0 route violations; 5 % derate; 8.0 and 4.0 ns
      -
      -
      - met
-     - ``make flow`` on commit 67d8976
+     - ``benches/flow.py`` (six threads) on the logic of the commit that
+       adds this text
      - stock OpenROAD flow, routed block with OpenRCX parasitics
    * - drvout output capacitance
      - at most 1.0 pF

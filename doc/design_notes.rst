@@ -1299,8 +1299,51 @@ core was then 598,000 um2 at 33 % utilisation with a placement density of
 routing tracks. ``benches/flow.py`` with eight threads on the working tree on
 top of commit d6ea75e then routed with no violation, 21,827 cells at 34.5 % of
 a 655,514 um2 core, but at -0.146 ns of slow-corner setup slack (hold +0.259
-ns, fast corner +1.958 and +0.097 ns). The flow_setup_slow row is missed and
-stands in the open list; the rating's paths have not been looked at yet.
+ns, fast corner +1.958 and +0.097 ns). The flow_setup_slow row was then
+missed.
+
+Its worst paths at the slow corner ran from the sequencer's state register
+through the decode of the four scanning states into the compare enable of all
+eight checkers (65 flags each), and from the read path's DQ number through the
+buffer trees of its three bits into the fields it selects. Three changes were
+run, each with ``benches/flow.py`` on the working tree on top of commit afb05a7:
+
+- The checkers' compare enable now comes from the point register and the limit
+  flag alone. The point register is in its compare state only on a word after
+  a scanning word; if a time-out or a start leaves the scan on that word, the
+  flags take one more word, but they are read only at the end of a point and
+  are cleared on the next word. The read path holds its DQ one-hot. On four
+  threads the block routed at -0.187 ns: the worst paths were now the
+  one-hot DQ bits (still four buffers deep across the sparse core), the state
+  decode into the equaliser codes (-0.126 ns) and the bus address from its
+  port into the strobe and check registers (-0.131 ns). The logic bench gave
+  the same codes, words and seed results as commit d6ea75e in all 26 cases.
+- Timing-driven global placement, the flow's default, which the first flow
+  configuration had turned off without a recorded reason: -0.101 ns on eight
+  threads, with every remaining violation on a path from ``reg_addr`` through
+  the address decode into the ZQ code registers.
+- The bus registered on the way in, as the Byte logic document describes it: a
+  write now takes effect on the second word edge after it is presented. On
+  four threads the block routed with no violation and 20,956 cells at +0.473
+  ns of setup slack at the slow corner (hold +0.288 ns; fast corner +1.974 and
+  +0.095 ns).
+
+With the registered bus, every training starts a word later and the bench's
+receivers take one more idle word from their noise draws, so the logic bench
+trained on other draws. train_217mm then failed: fine code 36 against the
+model's centre of 38 (scans at seeds 7 to 11: 37, 37, 39, 38, 37), with every
+DQ at amplitude code 3. Trained at receiver seeds 2 to 5 in a scratch copy of
+the bench, the same logic landed 1, 1, 2 and 0 codes below the model's centre,
+where the logic of commit afb05a7 landed 1 below to 1 above. The model shows
+the cause: at these codes, one VREF code up moves the centre of the scans
+about two fine codes down (37.6 at the trained VREF, 35.4 one code up), and
+the strobe was centred at the rated VREF before the VREF step moved it. A
+last strobe centring at the new VREF codes now ends training when centring is
+enabled. It adds about 1,500 words; train_217mm trains fine code 37 against
+38 (at seeds 2 to 5 in the scratch copy 0, 1, 0 and 1 codes below), every
+logic case passes, and the ten seed cases land within one code of the model's
+centre (``benches/logic.py`` and ``benches/logic.py --seeds`` on
+the working tree on top of commit afb05a7).
 
 Sweeps
 ------

@@ -385,8 +385,9 @@ is not built yet.
        strobe instants across the span, and a pair replaces the best only
        when its rating is higher by more than two codes, the rating's spread
        (smaller amplitude code on a tie). The strobe is centred again on the
-       rated pairs. The search before it scans the amplitude codes at phase
-       code 2 only, so a training costs what it did.
+       rated pairs, and once more after the VREF step at the new VREF codes.
+       The search before it scans the amplitude codes at phase code 2 only,
+       so a training costs about what it did.
      - ``training_seeds``: the logic bench trains the byte at receiver seeds
        1 to 5 at tt and at ss (cases seed_tt_1 to seed_ss_5), and every DQ
        must get a model eye at 1e-12 within 3 % of the best code's, with the
@@ -458,7 +459,9 @@ is not built yet.
      - The logic bench gave the same codes and word counts before and after
        the split (commit 4c91837). The split logic before the rating routed
        at +0.048 ns of slow-corner setup slack with no violation (four
-       threads); with the rating it routes with no violation at 30 % of the
-       core but misses flow_setup_slow by 0.146 ns, which stands in
-       ``signoff/pending``.
+       threads). With the rating, the registered bus and timing-driven
+       placement it routes with no violation at 30 % of the core, at +0.210
+       ns of slow-corner setup slack and +0.090 ns of fast-corner hold slack
+       (``benches/flow.py``, six threads, on the logic of the commit that
+       adds this text); the flow bench of each CI run times it again.
 

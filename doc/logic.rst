@@ -124,8 +124,8 @@ Addresses 0x10 to 0x4F hold six registers for each DQ, at 0x10 + 8n for DQ
 n. Fields and addresses not listed read as 0.
 
 The bus is registered on the way in. A write (``reg_we`` high for one word
-with ``reg_addr`` and ``reg_wdata``) takes effect on the second word edge
-after it is presented. A read returns in ``reg_rdata`` on the third word edge
+with ``reg_addr`` and ``reg_wdata``) is taken into the bus register on the
+first word edge after it is presented and takes effect on the second. A read returns in ``reg_rdata`` on the third word edge
 after ``reg_addr`` is presented: the address is registered, then the DQ's
 fields, then the read value.
 
@@ -334,11 +334,18 @@ order, skipping a step whose enable is clear, and ends with ``done`` or
    STATUS shows the search step throughout.
 #. Fine strobe centring again, from the same coarse position, with the rated
    pairs.
-#. VREF re-centring. Each DQ scans VREF again at the final strobe and sets
+#. VREF re-centring. Each DQ scans VREF again at the centred strobe and sets
    VREF at the centre of its own window. The even and odd windows are
    recorded, and OFFSET shows each slicer's distance from CENTRE. Write
    CENTRE with the eye centre that you expect for the chosen codes (from the
    model) to read the slicer offsets.
+#. Fine strobe centring once more, when centring is enabled, at the VREF codes
+   just set, from the same coarse position. Where the eye is narrow its
+   centre in time moves with VREF: on the 217 mm model file at the codes
+   trained on commit afb05a7's logic with the registered bus, one VREF code
+   up moves the model's centre about two fine codes down. The windows and
+   offsets read back are those of the VREF step, at the strobe before this
+   centring.
 
 After training, or when you write CTRL bit 6 or CHECK_DQ, the continuous
 check restarts and counts the errors and bits compared on the DQ that
@@ -715,15 +722,14 @@ follows the word clock, as the cocotb harness does.
 Results
 ~~~~~~~
 
-``benches/flow.py`` with eight threads on the working tree on top of commit
-d6ea75e (the split logic with the pair rating, 30 % utilisation, placement
-density 0.40) routed with no violation and 21,827 cells, but at -0.146 ns of
-slow-corner setup slack (hold +0.259 ns, fast corner +1.958 and +0.097 ns),
-so flow_setup_slow is missed and stands in ``signoff/pending``. The table
-below is the last run that met every flow row, ``make flow`` on commit
-67d8976 (``FLOW_CORES=8``), before the split and the rating, timed by ``flow/sta.tcl`` on the routed block with
-OpenRCX parasitics at each corner. ``make cells`` gives the cells by module
-before synthesis repair (design notes, Byte logic).
+The table below is ``benches/flow.py`` with six threads (``FLOW_CORES=6``)
+on the working tree on top of commit afb05a7, which is the logic of the commit
+that adds this text: the split logic with the pair rating, the registered
+bus, the checkers' compare enable from registers, the read path's one-hot DQ
+and the last strobe centring, at 30 % utilisation, placement density 0.40 and
+timing-driven global placement. It is timed by ``flow/sta.tcl`` on the routed
+block with OpenRCX parasitics at each corner. ``make cells`` gives the cells
+by module before synthesis repair (design notes, Byte logic).
 
 .. list-table::
    :header-rows: 1
@@ -732,9 +738,9 @@ before synthesis repair (design notes, Byte logic).
    * - Figure
      - Value
    * - Worst setup slack, slow and fast
-     - 0.041 ns and 1.963 ns
+     - 0.210 ns and 1.979 ns
    * - Worst hold slack, slow and fast
-     - 0.328 ns and 0.112 ns
+     - 0.289 ns and 0.090 ns
    * - Detailed-route violations
      - 0
    * - Derate held by the timer, early and late
@@ -742,14 +748,19 @@ before synthesis repair (design notes, Byte logic).
    * - Periods timed: word clock, 16:8 clock
      - 8.0 ns, 4.0 ns
    * - Cells after routing (fill, decap and tap cells left out)
-     - 19,487
+     - 20,871
    * - Cell area and utilisation
-     - 204,215 um2, 37.8 % of a 540,856 um2 core
+     - 217,574 um2, 33.3 % of a 654,027 um2 core
    * - Wall and CPU time of the flow
-     - 1114 s and 5625 s
+     - 1096 s and 4353 s
 
-The route needed 5 detailed-routing iterations at a third of the core,
-against more than two iterations of 11 to 12 minutes each that left 7,855
+Before the pair rating, ``make flow`` on commit 67d8976 (eight threads) gave
++0.041 ns and 1.963 ns of setup slack and 0.328 and 0.112 ns of hold slack
+with 19,487 cells at 37.8 % of a 540,856 um2 core. The design notes (Byte
+logic) give the runs between.
+
+On commit 67d8976 the route needed 5 detailed-routing iterations at a third
+of the core, against more than two iterations of 11 to 12 minutes each that left 7,855
 violations at 40 % on the first version of the logic. The design notes (Byte
 logic) give each step between the two, with its slack.
 

@@ -39,10 +39,12 @@ export SETUP_REPAIR_ITERATIONS = 300
 
 # Floorplan and placement: 30 % of the core in cells and a placement density of 0.40, so that the
 # router finishes in few iterations; at 33 % and 0.45 the logic with the pair rating kept 80
-# spacing violations at the die's edge after eleven iterations. run.sh sets NUM_CORES
+# spacing violations at the die's edge after eleven iterations. run.sh sets NUM_CORES.
+# Timing-driven global placement (the flow's default), because on this sparse core the wires of
+# the high-fanout selects set the slow corner's setup slack when placement ignores timing
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.40
-export GPL_TIMING_DRIVEN = 0
+export GPL_TIMING_DRIVEN = 1
 
 # Extraction rules for timing the routed block at each corner
 PDK_OPENLANE = $(PDK_ROOT)/sky130A/libs.tech/openlane

@@ -72,7 +72,7 @@ module eisq_byte #(
   logic [4:0] state;
   logic [2:0] step;
   logic [3:0] cause, pass_map;
-  logic       busy, clipped, rate_next;
+  logic       busy, clipped, rate_next, vref_next;
   logic [1:0] scan_coarse;
   logic [2:0] scan_amp;
   logic [1:0] scan_phase;
@@ -187,13 +187,14 @@ module eisq_byte #(
     .zq_busy, .zq_done, .zq_fail, .zq_step, .zq_cause, .zq_start, .zq_finished,
     .settled, .point_done,
     .rate_pending, .rate_pass, .no_eq, .span_found, .span_clipped, .window_lost, .rate_coarse, .rate_next,
+    .vref_next,
     .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine, .scan_instant,
     .state(state), .step(step), .cause, .busy, .done, .fail, .clipped, .pass_map
   );
 
   eisq_search #(.DQ_COUNT(DQ_COUNT)) u_search (
     .clk(clk_word), .rst_n(rst_word_n),
-    .state, .step, .ctrl_search, .ctrl_centre, .ctrl_vref, .rate_next, .point_done,
+    .state, .step, .ctrl_search, .ctrl_centre, .rate_next, .vref_next, .point_done,
     .scan_coarse, .scan_amp, .scan_phase, .scan_vref, .scan_fine,
     .pass_both, .pass_even, .pass_odd, .byte_pass,
     .scan_instant, .eq_amp, .eq_phase, .vref_set, .strobe_fine, .strobe_span,

@@ -226,9 +226,14 @@ module eisq_point
   assign checker_clear   = (point == POINT_WAIT);
   // A point stops once every slicer of every DQ has failed. The checkers' own flags are left out
   // of that stop, because a byte with every slicer failed stays so whatever more it compares,
-  // which keeps the wide compare out of the enables of their flags
-  assign checker_compare = scanning && (point == POINT_COMPARE) && limit_set;
-  assign point_compare   = checker_compare && !all_dead;
+  // which keeps the wide compare out of the enables of their flags. The enable comes from
+  // registers alone, without the state decode of `scanning`, because it reaches the 65 flags of
+  // each of the eight checkers and the decode put the slow corner's worst setup path on it. The
+  // point register is in POINT_COMPARE only on a word after a scanning word; if the state leaves
+  // scanning on that word (a time-out or a start), the flags take one more word but are read
+  // only at the end of a point, and the point register's POINT_WAIT clears them on the next word
+  assign checker_compare = (point == POINT_COMPARE) && limit_set;
+  assign point_compare   = scanning && checker_compare && !all_dead;
   assign point_done      = scanning && (point == POINT_DONE);
   assign wait_over       = (point == POINT_WAIT) && waited_long && held_seen && settled;
   // The words that the checkers will compare next; the logic no longer gates anything on this,

@@ -48,7 +48,7 @@ module eisq_read #(
   endfunction
 
   logic [7:0] read_addr, lane_offset;
-  logic [2:0] lane;
+  logic [DQ_COUNT-1:0] lane;
   logic [7:0] bus_offset;
   field_t     read_field;
   logic [2:0] read_amp;
@@ -60,10 +60,40 @@ module eisq_read #(
   assign lane_offset = read_addr - 8'h10;
   assign bus_offset  = reg_addr - 8'h10;
 
+  // The DQ is held one-hot, so that each of its bits selects one DQ's fields: with a binary
+  // number each of three bits reached every DQ's fields, and their buffer trees set the slow
+  // corner's setup slack on this path
+  logic [2:0] lane_amp;
+  logic [1:0] lane_phase;
+  logic [5:0] lane_vref, lane_window_low, lane_even_low, lane_odd_low;
+  logic [6:0] lane_window_len, lane_even_len, lane_odd_len;
+  always_comb begin : lane_fields
+    lane_amp        = '0;
+    lane_phase      = '0;
+    lane_vref       = '0;
+    lane_window_low = '0;
+    lane_window_len = '0;
+    lane_even_low   = '0;
+    lane_even_len   = '0;
+    lane_odd_low    = '0;
+    lane_odd_len    = '0;
+    for (int n = 0; n < DQ_COUNT; n++) begin
+      lane_amp        |= eq_amp[n] & {3{lane[n]}};
+      lane_phase      |= eq_phase[n] & {2{lane[n]}};
+      lane_vref       |= vref_set[n] & {6{lane[n]}};
+      lane_window_low |= window_low[n] & {6{lane[n]}};
+      lane_window_len |= window_len[n] & {7{lane[n]}};
+      lane_even_low   |= even_low[n] & {6{lane[n]}};
+      lane_even_len   |= even_len[n] & {7{lane[n]}};
+      lane_odd_low    |= odd_low[n] & {6{lane[n]}};
+      lane_odd_len    |= odd_len[n] & {7{lane[n]}};
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin : read_choice
     if (!rst_n) begin
       read_addr         <= '0;
-      lane              <= '0;
+      lane              <= DQ_COUNT'(1);
       read_field        <= FIELD_NONE;
       read_amp          <= '0;
       read_phase        <= '0;
@@ -81,21 +111,21 @@ module eisq_read #(
       read_odd_empty    <= 1'b1;
     end else begin
       read_addr         <= reg_addr;
-      lane              <= bus_offset[5:3];
-      read_amp          <= eq_amp[lane];
-      read_phase        <= eq_phase[lane];
-      read_vref         <= vref_set[lane];
-      read_window_low   <= window_low[lane];
-      read_window_high  <= high_code(window_low[lane], window_len[lane]);
-      read_window_empty <= (window_len[lane] == 7'd0);
-      read_even_low     <= even_low[lane];
-      read_even_high    <= high_code(even_low[lane], even_len[lane]);
-      read_even_sum     <= centre_sum(even_low[lane], even_len[lane]);
-      read_even_empty   <= (even_len[lane] == 7'd0);
-      read_odd_low      <= odd_low[lane];
-      read_odd_high     <= high_code(odd_low[lane], odd_len[lane]);
-      read_odd_sum      <= centre_sum(odd_low[lane], odd_len[lane]);
-      read_odd_empty    <= (odd_len[lane] == 7'd0);
+      lane              <= DQ_COUNT'(1) << bus_offset[5:3];
+      read_amp          <= lane_amp;
+      read_phase        <= lane_phase;
+      read_vref         <= lane_vref;
+      read_window_low   <= lane_window_low;
+      read_window_high  <= high_code(lane_window_low, lane_window_len);
+      read_window_empty <= (lane_window_len == 7'd0);
+      read_even_low     <= lane_even_low;
+      read_even_high    <= high_code(lane_even_low, lane_even_len);
+      read_even_sum     <= centre_sum(lane_even_low, lane_even_len);
+      read_even_empty   <= (lane_even_len == 7'd0);
+      read_odd_low      <= lane_odd_low;
+      read_odd_high     <= high_code(lane_odd_low, lane_odd_len);
+      read_odd_sum      <= centre_sum(lane_odd_low, lane_odd_len);
+      read_odd_empty    <= (lane_odd_len == 7'd0);
       case (read_addr)
         8'h00:   read_field <= FIELD_CTRL;
         8'h01:   read_field <= FIELD_STATUS;

@@ -58,6 +58,24 @@ module eisq_regs
   output logic [DQ_COUNT-1:0][6:0] window_len, even_len, odd_len
 );
 
+  // The bus is registered on the way in, so that a write's address decode starts from flops:
+  // from the ports, with half the word given to the register master, the decode and the choice
+  // of each register's next value set the slow corner's worst setup paths
+  logic [7:0]  bus_addr;
+  logic [15:0] bus_wdata;
+  logic        bus_we;
+  always_ff @(posedge clk or negedge rst_n) begin : bus
+    if (!rst_n) begin
+      bus_addr  <= '0;
+      bus_wdata <= '0;
+      bus_we    <= 1'b0;
+    end else begin
+      bus_addr  <= reg_addr;
+      bus_wdata <= reg_wdata;
+      bus_we    <= reg_we;
+    end
+  end
+
   // Later writes of a word take precedence: the rating, the bus, then the sequencer's results
   always_ff @(posedge clk or negedge rst_n) begin : writes
     int n;
@@ -112,42 +130,42 @@ module eisq_regs
       end
 
       // Bus writes
-      if (reg_we) begin
-        case (reg_addr)
+      if (bus_we) begin
+        case (bus_addr)
           8'h00: begin
-            start         <= reg_wdata[0];
-            ctrl_prbs15   <= reg_wdata[1];
-            ctrl_zq       <= reg_wdata[2];
-            ctrl_search   <= reg_wdata[3];
-            ctrl_centre   <= reg_wdata[4];
-            ctrl_vref     <= reg_wdata[5];
-            check_restart <= reg_wdata[6];
+            start         <= bus_wdata[0];
+            ctrl_prbs15   <= bus_wdata[1];
+            ctrl_zq       <= bus_wdata[2];
+            ctrl_search   <= bus_wdata[3];
+            ctrl_centre   <= bus_wdata[4];
+            ctrl_vref     <= bus_wdata[5];
+            check_restart <= bus_wdata[6];
           end
           8'h02: begin
-            zq_pu <= reg_wdata[5:0];
-            zq_pd <= reg_wdata[13:8];
+            zq_pu <= bus_wdata[5:0];
+            zq_pd <= bus_wdata[13:8];
           end
           8'h03: begin
-            word_limit    <= reg_wdata[7:0];
-            limit_set     <= (reg_wdata[7:0] != 8'd0);
-            compare_limit <= reg_wdata[15:8];
+            word_limit    <= bus_wdata[7:0];
+            limit_set     <= (bus_wdata[7:0] != 8'd0);
+            compare_limit <= bus_wdata[15:8];
           end
           8'h04: begin
-            strobe_coarse <= reg_wdata[1:0];
-            strobe_fine   <= reg_wdata[8:2];
+            strobe_coarse <= bus_wdata[1:0];
+            strobe_fine   <= bus_wdata[8:2];
           end
-          8'h05: expected <= reg_wdata[5:0];
+          8'h05: expected <= bus_wdata[5:0];
           8'h06: begin
-            check_dq      <= reg_wdata[2:0];
+            check_dq      <= bus_wdata[2:0];
             check_restart <= 1'b1;
           end
           default: begin
             for (n = 0; n < DQ_COUNT; n++) begin
-              if (reg_addr == 8'(8'h10 + 8 * n)) begin
-                eq_amp[n]   <= reg_wdata[2:0];
-                eq_phase[n] <= reg_wdata[5:4];
+              if (bus_addr == 8'(8'h10 + 8 * n)) begin
+                eq_amp[n]   <= bus_wdata[2:0];
+                eq_phase[n] <= bus_wdata[5:4];
               end
-              if (reg_addr == 8'(8'h11 + 8 * n)) vref_set[n] <= reg_wdata[5:0];
+              if (bus_addr == 8'(8'h11 + 8 * n)) vref_set[n] <= bus_wdata[5:0];
             end
           end
         endcase

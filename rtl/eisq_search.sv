@@ -14,7 +14,7 @@ module eisq_search
   // Sequencer
   input  logic [4:0]               state,
   input  logic [2:0]               step,
-  input  logic                     ctrl_search, ctrl_centre, ctrl_vref, rate_next, point_done,
+  input  logic                     ctrl_search, ctrl_centre, rate_next, vref_next, point_done,
 
   // Point under test and its verdicts
   input  logic [1:0]               scan_coarse,
@@ -397,11 +397,11 @@ module eisq_search
           end
         end
 
-        // Clear the runs for the VREF step, unless the sequencer fails for want of a span or goes
-        // on to the rating
+        // Clear the runs for the VREF step, unless the sequencer fails for want of a span, goes
+        // on to the rating or ends training
         CENTRE_END: begin
           if (!(step == STEP_CENTRE && inner_len == 8'd0 && edge_len == 8'd0)) begin
-            if (!rate_next && ctrl_vref) begin
+            if (!rate_next && vref_next) begin
               for (n = 0; n < DQ_COUNT; n++) begin
                 beaten[n] <= 1'b0;
                 for (k = 0; k < 3; k++) begin

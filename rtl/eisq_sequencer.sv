@@ -21,7 +21,7 @@ module eisq_sequencer
   // Search
   input  logic        rate_pending, rate_pass, no_eq, span_found, span_clipped, window_lost,
   input  logic [1:0]  rate_coarse,
-  output logic        rate_next,
+  output logic        rate_next, vref_next,
 
   // Scan indices
   output logic [1:0]  scan_coarse,
@@ -60,9 +60,14 @@ module eisq_sequencer
   logic        zq_seen_busy, zq_last_step;
   logic [1:0]  fine_start;
   logic        searched, rated;    // this training ran the search, and rated its pairs
+  logic        vref_done;          // this training re-centred VREF
 
   // The first centring after a search goes on to rate the equaliser pairs at the centred strobe
   assign rate_next = searched && !rated && ctrl_search;
+
+  // A centring goes on to re-centre VREF once; the centring after the VREF step ends training,
+  // so that the strobe is centred at the VREF codes that training leaves
+  assign vref_next = ctrl_vref && !vref_done;
 
   // The ZQ loop has ended, so the register block keeps its codes
   assign zq_finished = zq_seen_busy && !zq_busy && (zq_done || zq_fail);
@@ -106,6 +111,7 @@ module eisq_sequencer
       scan_instant <= '0;
       searched     <= 1'b0;
       rated        <= 1'b0;
+      vref_done    <= 1'b0;
     end else begin
       zq_start <= 1'b0;
 
@@ -239,7 +245,7 @@ module eisq_sequencer
             state <= FAIL;
           end else if (rate_next) begin
             state <= RATE_START;
-          end else if (ctrl_vref) begin
+          end else if (vref_next) begin
             step      <= STEP_VREF;
             state     <= VREF_POINT;
             scan_vref <= '0;
@@ -303,6 +309,11 @@ module eisq_sequencer
             fail  <= 1'b1;
             cause <= CAUSE_NO_VREF;
             state <= FAIL;
+          end else if (ctrl_centre) begin
+            // The strobe centre moves with VREF where the eye is narrow (about two fine codes
+            // a VREF code at 217 mm on the model), so the strobe is centred once more
+            vref_done <= 1'b1;
+            state     <= CENTRE_START;
           end else begin
             state <= DONE;
           end
@@ -348,6 +359,7 @@ module eisq_sequencer
         pass_map   <= '0;
         searched   <= 1'b0;
         rated      <= 1'b0;
+        vref_done  <= 1'b0;
       end
     end
   end

@@ -23,9 +23,10 @@ then runs on the codes it found.
  far end:  pad + 1 pF + term (48 ohm to VDD) -> dqsrx (own RC mean) -> clke, clko
            pad + 1 pF + term (48 ohm to VDD) -> slicer even (clke), slicer odd (clko) <- vref (6-bit ladder)
  zqcal:    replica unit at 240 ohm, VDD/2 reference, swap switches, spare slicer, RZQ to ground
- logic:    rtl/eisq_byte.sv (8 DQs and one strobe): PRBS7/15 generator and checker, 16:8 stage,
-           registers (eisq_regs, eisq_read), sequencer (eisq_sequencer) with ZQ (zq_loop),
-           strobe and equaliser search with VREF centring (eisq_search), points and codes (eisq_point)
+ logic:    rtl/eisq_byte.sv (8 DQs and one strobe): PRBS7/15 generator (eisq_prbs) and checker
+           (eisq_checker, eisq_count), 16:8 stage (eisq_ser), registers (eisq_regs, eisq_read),
+           sequencer (eisq_sequencer) with ZQ (zq_loop), strobe and equaliser search with VREF
+           centring (eisq_search), points and codes (eisq_point); state encodings in eisq_pkg
 ```
 
 ## Getting started
@@ -181,10 +182,10 @@ launch path at fine code 127 and over supply and temperature) stand in
 attempts in `signoff/attempts` as `out_of_reach` in `signoff/eisq.toml`, and
 sign-off reports it as unmet and recorded as out of reach. The byte logic goes
 through the kit's stock OpenROAD flow in sign-off (the flow bench, see Byte
-logic, Implementation): `make flow` on commit 67d8976 routed it with no
-violation and worst setup slack of 0.041 ns at the slow corner and 1.963 ns at the
-fast, hold slack 0.328 and 0.112 ns, with the 5 % derate, in 1114 s on eight
-threads.
+logic, Implementation): `benches/flow.py` on six threads, on the logic of the
+commit that adds this text, routed it with no violation and worst setup slack of
+0.210 ns at the slow corner and 1.979 ns at the fast, hold slack 0.289 and
+0.090 ns, with the 5 % derate, 20,871 cells, in 1096 s.
 
 The Eisq DQ write lane datasheet is written as a user guide. It gives the
 ports, codes and registers, the results at tt, ss and ff with their runs and

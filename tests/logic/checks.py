@@ -74,8 +74,10 @@ async def generator_follows_prbs7_and_prbs15(dut):
     for receiver in receivers:
         receiver.sent.clear()
     await bench.wait_words(20)
+    # The words from the fifth on: the first ones still carry PRBS7 while the write passes the
+    # bus register and the generators reload (four words before the bus was registered)
     for receiver in receivers:
-        stream = np.concatenate(receiver.sent[4:20])
+        stream = np.concatenate(receiver.sent[5:20])
         assert not in_sequence(stream, 7)
         taps = stream[15:] ^ stream[:-15] ^ stream[1:-14]
         assert not taps.any()

@@ -452,7 +452,7 @@ unbuilt row stands in ``signoff/pending`` with its reason.
      -
      -
      - met
-     - logic bench, CI run on commit 7917f54
+     - logic bench, CI run on commit 30cfb78
      - RTL in Icarus around the model (parameter files in ``tests/cases``,
        schematic block runs of commit 64fdc42)
    * - Flow slack, routing, derate and clock periods

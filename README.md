@@ -129,21 +129,23 @@ measured over 213 bits at the receiver pad.
 
 ![drvout layout, drawn by make layout-plot on commit f58985c](doc/drvout_layout.png)
 
-The whole `.ci/run` on a clean clone of commit d6ea75e trained with the
-logic that rates each DQ's equaliser pairs by margin at the centred strobe
-(Byte logic, Training) and gave the lane figures below, on the extracted drvout
-with every other block from its schematic (codes from the RTL trained on the
-model). The run on commit 14c2d4b, before the rating, is beside it. The table
-above and the eye pictures are from the run on commit 7917f54.
+The whole `.ci/run` on a clean clone of commit 30cfb78 trained with the
+logic that rates each DQ's equaliser pairs by margin at the centred strobe and
+centres the strobe once more after the VREF step (Byte logic, Training), and
+gave the lane figures below, on the extracted drvout with every other block
+from its schematic (codes from the RTL trained on the model). Beside it are
+the run on commit d6ea75e (the rating without the last centring) and the run
+on commit 14c2d4b (before the rating). The table above and the eye pictures
+are from the run on commit 7917f54.
 
-| Figure | tt, d6ea75e / 14c2d4b | ss, d6ea75e / 14c2d4b | ff, d6ea75e / 14c2d4b |
+| Figure | tt, 30cfb78 / d6ea75e / 14c2d4b | ss, 30cfb78 / d6ea75e / 14c2d4b | ff, 30cfb78 / d6ea75e / 14c2d4b |
 |---|---|---|---|
-| PRBS7 errors, bits compared | 0 in 264 / 0 in 264 | 0 in 262 / 0 in 262 | 0 in 264 / 0 in 264 |
-| Eye height at the receiver pad | 312.1 / 285.6 mV | 300.0 / 300.2 mV | 289.3 / 289.5 mV |
-| Eye width at the receiver pad | 0.78 / 0.74 UI | 0.81 / 0.81 UI | 0.75 / 0.76 UI |
-| Energy | 18.3 / 18.2 pJ/bit | 16.6 / 16.6 pJ/bit | 20.8 / 20.8 pJ/bit |
-| Model eye height against the lane | 3.3 / 4.9 % | 2.6 / 2.5 % | 5.2 / 5.1 % |
-| Trained codes, DQ 0 (ZQ, strobe, amplitude, phase, VREF) | 27/26, 1/34, 2, 1, 39 / 27/26, 0/82, 2, 0, 41 | 36/43, 1/36, 2, 1, 36 / 36/43, 1/36, 2, 1, 35 | 19/16, 0/81, 2, 1, 41 / 19/16, 0/83, 2, 1, 41 |
+| PRBS7 errors, bits compared | 0 in 264 each | 0 in 262 each | 0 in 264 each |
+| Eye height at the receiver pad | 312.3 / 312.1 / 285.6 mV | 302.7 / 300.0 / 300.2 mV | 289.2 / 289.3 / 289.5 mV |
+| Eye width at the receiver pad | 0.79 / 0.78 / 0.74 UI | 0.82 / 0.81 / 0.81 UI | 0.75 / 0.75 / 0.76 UI |
+| Energy | 18.3 / 18.3 / 18.2 pJ/bit | 16.7 / 16.6 / 16.6 pJ/bit | 20.8 / 20.8 / 20.8 pJ/bit |
+| Model eye height against the lane | 3.2 / 3.3 / 4.9 % | 2.3 / 2.6 / 2.5 % | 5.2 / 5.2 / 5.1 % |
+| Trained codes, DQ 0 (ZQ, strobe, amplitude, phase, VREF) | 27/26, 1/36, 2, 1, 39 / 27/26, 1/34, 2, 1, 39 / 27/26, 0/82, 2, 0, 41 | 36/43, 1/37, 2, 2, 35 / 36/43, 1/36, 2, 1, 36 / 36/43, 1/36, 2, 1, 35 | 19/16, 0/80, 2, 1, 41 / 19/16, 0/81, 2, 1, 41 / 19/16, 0/83, 2, 1, 41 |
 
 At tt the logic before the rating had left DQ 0 at phase code 0, whose model
 eye at 1e-12 is about 7 % below the best pair's, and its pad eye was 26 mV
@@ -164,8 +166,8 @@ the model's Gaussian noise and jitter.
 | Amplitude de-emphasis range, ss | at least 6 dB | 9.60 dB | model bench in the whole `.ci/run` on commit 7917f54 | edge runs on the extracted drvout |
 | Phase-tap falling-edge shift range, ss | at least 60 ps | 91.4 ps | model bench, same run | edge runs on the extracted drvout |
 | Eye height at 1e-12 through a 13 dB channel (216.7 mm), tt / ss / ff (stretch) | at least 50 mV | 125.7 / 124.1 / 120.4 mV, with 0.29 mV rms slicer noise (ss) and 2 ps rms assumed jitter | model bench, same run | model (estimate) on block runs of the extracted drvout |
-| Logic bench failures | 0 | 0 (16 cases and the reset test) | logic bench in the `.ci/run` on commit d6ea75e (stopped later in its bench phase) | RTL in Icarus around the model files of `tests/cases`, written from the present netlists |
-| Trainings at five receiver seeds at tt and ss with a DQ below 97 % of the best code's model eye, or the strobe more than two codes from the model's centre | 0 | 0 of 10 (every DQ at 98.9 % or more) | `benches/logic.py` on the tree of commit d6ea75e before it landed | RTL around the model |
+| Logic bench failures | 0 | 0 (16 cases and the reset test) | logic bench in the `.ci/run` on commit 30cfb78 | RTL in Icarus around the model files of `tests/cases`, written from the present netlists |
+| Trainings at five receiver seeds at tt and ss with a DQ below 97 % of the best code's model eye, or the strobe more than two codes from the model's centre | 0 | 0 of 10 (every DQ at 98.9 % or more, every strobe within one code) | seed-case bench, same run | RTL around the model |
 | Closed channel ends in fail | flag 1 | 1, cause "no equaliser code opens the channel" | logic bench, same run | RTL around the model |
 | Outputs unknown after reset | 0 | 0 | logic bench, same run (Icarus reset test) | RTL |
 | Channel loss at 1 GHz | 9.0 dB | 9.000 dB (model), 9.003 dB DQS and 9.076 dB DQ (SPICE netlist) | `pytest -s tests/test_channel.py` on commit 72ba47d | model |
@@ -215,52 +217,45 @@ channel loss was drawn by `python3 -m model.channel --plot` on commit 8ae8887.
 
 ## Run times
 
-The times below come from the `.ci/run` on a clean clone of commit d6ea75e
+The times below come from the `.ci/run` on a clean clone of commit 30cfb78
 (8 cores, one thread per ngspice run, five sign-off jobs for eisq and three
 for drvout beside them, the flow bench on eight threads as one of the five),
-on the extracted drvout. That run was stopped by hand in its bench phase after
-70 minutes (see below), after the lanes, the model and calib benches and the
-logic bench had finished. The window deck and the reset sweep were last timed
+on the extracted drvout. The window deck and the reset sweep were last timed
 in the run on commit a1d54d5.
 
 | Step | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| Transistor lane, ngspice alone | 908 CPU s | 844 CPU s | 950 CPU s | 20 CPU min |
-| Whole lane bench (block runs, training, dqsrx run, lane) | 1244 CPU s | 1187 CPU s | 1290 CPU s | |
-| Training on the model (RTL in Icarus), inside the lane bench | 198 CPU s | 204 CPU s | 199 CPU s | 3 CPU min |
-| Model bench (block runs and the model's figures) | 140 CPU s | 132 CPU s | 150 CPU s | 5 CPU min |
-| Calib bench, one run (ZQ loop on transistors, impedance, slicer) | 104 to 129 CPU s at every point and sample | | | 1 CPU min |
-| Logic bench (six cocotb runs side by side) | 820 s wall, 1428 CPU s | | | |
+| Transistor lane, ngspice alone | 918 CPU s | 871 CPU s | 981 CPU s | 20 CPU min |
+| Whole lane bench (block runs, training, dqsrx run, lane) | 1283 CPU s | 1209 CPU s | 1335 CPU s | |
+| Training on the model (RTL in Icarus), inside the lane bench | 221 CPU s | 215 CPU s | 207 CPU s | 3 CPU min |
+| Model bench (block runs and the model's figures) | 177 CPU s | 147 CPU s | 167 CPU s | 5 CPU min |
+| Calib bench, one run (ZQ loop on transistors, impedance, slicer) | 107 to 138 CPU s at every point and sample | | | 1 CPU min |
+| Logic bench (six cocotb runs side by side) | 407 s wall, 1350 CPU s | | | |
+| Seed cases (ten cocotb runs side by side) | 458 s wall, 2238 CPU s | | | |
+| Flow bench (stock flow and timing at both corners) | 1393 s wall, 5100 CPU s | | | |
 | Window deck (commit a1d54d5) | 197 s | 190 s | 287 s | |
 | Reset sweep (commit a1d54d5) | 464 s | 403 s | 409 s | |
-| Peak memory of a lane | 4317 MB | 4317 MB | 4317 MB | |
+| Peak memory of a lane | 4318 MB | 4318 MB | 4318 MB | |
 
 The calib bench takes about four times as long as before because the ZQ loop
 now waits 48 words a trial with the spare slicer strobed throughout (ZQ
 calibration), and it runs at eight more supply and temperature points. The
-seed cases (``benches/logic.py --seeds``, ten trainings of 190 to 260 CPU s)
+seed cases (``benches/logic.py --seeds``, ten trainings of about 200 to 230 CPU s)
 run as a bench of their own beside the logic bench.
 
-The run on commit d6ea75e was stopped because its flow bench's detailed router
-held 80 metal-spacing violations on met3 at the die's edge through eleven
-iterations, on the logic that rates the equaliser pairs (about 3,000 cells
-more). The flow now places the logic at 30 % of the core with a placement
-density of 0.40 (Byte logic, Implementation). The run on commit 14c2d4b,
-before the rating, is described below.
-
-In the whole `.ci/run` on a clean clone of commit 14c2d4b the flow bench ran once, for both of its corners, in 1518 s of wall time.
-eisq's benches took 3135 s of wall time and its four faults 296 s, while
-drvout's sign-off ran beside them. The whole run took 3517 s (59 minutes), as
-the last line of CI's log (`ci: whole run took 3517 s`) gives, and passed
-with SIGNOFF OPEN on both configurations. Its peak memory, sampled every 2 s
-over every process of 200 MB or more, was 17.8 GB. Against the run on commit
-a1d54d5 (3074 s) it also ran the handover deck at eight supply and
-temperature points and two more trainings in the logic bench. The
-transistor lane at ff took 1255 CPU s, over its 20 CPU minutes in this run
-(1078 CPU s on commit a1d54d5), and training misses its 3 CPU minutes and the
-whole run the plan's 30 minutes, so the three stand in `signoff/pending`. The
-design notes (Run time) give the lane's cost before and after each change,
-and each bench's peak memory.
+In that run eisq's benches took 3498 s of wall time and its four faults
+406 s, while drvout's sign-off ran beside them. The whole run took 3983 s (66
+minutes), as the last line of CI's log (`ci: whole run took 3983 s`) gives,
+and passed with SIGNOFF OPEN on both configurations: eisq 68 of 73 spec items met,
+the five others (dqsdly_rise_fall and the four handover rows) unmet and in
+`signoff/pending`. The run on commit d6ea75e was stopped by hand after 70
+minutes, because its flow bench's detailed router held 80 metal-spacing
+violations at the die's edge on the logic that rates the equaliser pairs; the
+flow now places the logic at 30 % of the core with a placement density of
+0.40 (Byte logic, Implementation). Training misses its 3 CPU minutes, calib
+its 1 CPU minute and the whole run the plan's 30 minutes, so the three stand
+in `signoff/pending`. The design notes (Run time) give the lane's cost before
+and after each change, and each bench's peak memory.
 
 ## Layout of the repository
 

@@ -369,6 +369,21 @@ lane included.
 Limits
 ------
 
+The codes are right for the supply and temperature at which the loop ran.
+Run ZQ calibration again whenever either has moved since then. To run ZQ
+alone, write CTRL (0x00) with start (bit 0) and the ZQ enable (bit 2) set, the
+search, centring and VREF enables (bits 3 to 5) clear and bit 1 at the PRBS
+order in use, which is 0x05 for PRBS7 and 0x07 for PRBS15. Then read STATUS
+(0x01) until done or fail is set, and read the codes in ZQ (0x02). The
+enables keep what was written, so set bits 2 to 5 again before the next full
+training. Such a run leaves the strobe, amplitude, phase and VREF codes and
+the WINDOW and OFFSET registers as they were. The start clears the passed
+positions and the clipped flag in STATUS. The run does disturb the data. The
+start reloads every DQ's generator, the DQ drivers carry the loop's codes
+under test instead of the calibrated ones while the loop runs, and the
+continuous check stops and restarts with ERRORS and BITS cleared when the
+sequence ends. Run it while the lane carries no data that matters.
+
 The loop's resolution is one code step, about 2.5 % at the worst corner, and
 RZQ adds its 1 %. zqcal has no enable, so one replica pair draws about
 3.75 mA whenever the block is powered, also after calibration. The ESD diodes of the ZQ pad leak in parallel with RZQ, and

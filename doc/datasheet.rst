@@ -241,7 +241,9 @@ here.
    * - ZQ pull-up, pull-down
      - 6, 6
      - A higher code gives a stronger leg. The unit conductance follows
-       41 + code, on each side.
+       41 + code, on each side. The codes hold only for the supply and
+       temperature at which ZQ ran, so run ZQ again when either moves (ZQ
+       calibration, section Limits).
      - Calibrated impedance and codes in rows zq_pullup, zq_pulldown and
        zq_trained_pullup_code to zq_trained_pulldown_code_mismatch (calib
        bench). Span and largest step in rows zq_span and zq_step

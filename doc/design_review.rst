@@ -6,7 +6,8 @@ it. A second review of the plan added four cases (C1 to C4) after the first
 lane was built, and a review of the first lane added sixteen more (L1 to L16).
 A third review, of the drawn stage, training and the byte logic, added eleven
 (M1 to M11), and a fourth, of the pipelined logic, the circuit repairs and the
-crossed corners, added eight (N1 to N8). Each row below gives the failing case, its severity, the fix and
+crossed corners, added eight (N1 to N8). N9 came from a later report on the
+ZQ documents. Each row below gives the failing case, its severity, the fix and
 the test or run that covers it. A row name such as ``window_setup`` is a
 sign-off row in ``signoff/eisq.toml``, judged at tt, ss and ff unless the row
 says otherwise, and a logic case such as ``two_spans`` is a case of the logic
@@ -476,4 +477,10 @@ is not built yet.
        ns of slow-corner setup slack and +0.090 ns of fast-corner hold slack
        (``benches/flow.py``, six threads, on the logic of the commit that
        adds this text); the flow bench of each CI run times it again.
-
+   * - N9
+     - No document said that the ZQ codes hold only at the supply and
+       temperature of calibration.
+     - low
+     - ZQ calibration, datasheet and Byte logic say to run ZQ again when
+       either moves, and how.
+     - Documents only; nothing was run.

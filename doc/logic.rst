@@ -304,7 +304,7 @@ order, skipping a step whose enable is clear, and ends with ``done`` or
    pull-up against RZQ with the spare slicer's inputs straight and again
    swapped, each decision a majority of eight samples, and keeps the mean of
    the two codes. The pull-down is then found the same way against the
-   calibrated pull-up. ZQ holds the result.
+   calibrated pull-up. ZQ holds the result until the next calibration.
 #. Strobe and equaliser search. At each coarse position (0 to 3, fine code 0)
    the logic scans every VREF code at every amplitude code (0 to 7), at phase
    code 2. Each DQ keeps the amplitude code with the widest window in which

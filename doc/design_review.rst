@@ -478,9 +478,9 @@ is not built yet.
        (``benches/flow.py``, six threads, on the logic of the commit that
        adds this text); the flow bench of each CI run times it again.
    * - N9
-     - No document said that the ZQ codes hold only at the supply and
-       temperature of calibration.
+     - No document said the ZQ codes hold only at the calibration's supply
+       and temperature.
      - low
-     - ZQ calibration, datasheet and Byte logic say to run ZQ again when
-       either moves, and how.
+     - ZQ calibration, with the writes that run ZQ alone, and the datasheet
+       say to recalibrate when either moves.
      - Documents only; nothing was run.

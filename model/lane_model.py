@@ -22,6 +22,7 @@ BER = 1e-12
 AMP_CODES = 8
 PHASE_CODES = 4
 RUNS = 4
+TYPES = 3 + RUNS
 BYTE = 8
 CLOSED_GAIN = 1e-3
 
@@ -120,6 +121,12 @@ def _code(codes, name, top):
     return int(value)
 
 
+def _gather(values, index):
+    """values[..., index] row by row: index has the leading axes of values, then any more."""
+    flat = index.reshape(values.shape[:-1] + (-1,))
+    return np.take_along_axis(values, flat, axis=-1).reshape(index.shape)
+
+
 def q_inverse(probability):
     """Gaussian tail factor for a probability (7.03 at 1e-12)."""
     return float(-special.ndtri(probability))
@@ -185,12 +192,13 @@ class LaneModel:
         return float(table[code])
 
     def levels(self, amp, pu, pd):
-        """Near-end levels into the load, less VDD: one, zero, repeated zero at amp."""
+        """Near-end levels into the load, less VDD: one, zero, repeated zero at amp (a code or an
+        array of codes, one for each DQ)."""
         driver = self.params["driver"]
         table = driver["levels_v"]
         one = table["one"] - self.vdd
         zero = table["zero"] - self.vdd
-        lifted = table["lifted"][amp] - self.vdd
+        lifted = np.asarray(table["lifted"], float)[amp] - self.vdd
 
         # Scale to other ZQ codes by the DC divider against the load
         load = 1 / driver["load_ohm"]
@@ -202,46 +210,48 @@ class LaneModel:
             return -self.vdd * down / (up + down + load)
 
         zero *= divider(pu, pd, 0) / divider(base_pu, base_pd, 0)
-        if amp:
-            lifted *= divider(pu, pd, amp) / divider(base_pu, base_pd, amp)
-        else:
-            lifted = zero
-        return one, zero, lifted
+        lifted = lifted * (divider(pu, pd, amp) / divider(base_pu, base_pd, amp))
+        return one, zero, np.where(np.asarray(amp) > 0, lifted, zero)
 
     def transitions(self, bits, amp, phase, pu, pd, history=None):
         """Type and size of the level change at the start of each bit.
 
         Types: 0 rise from a zero, 1 rise from a repeated zero, 2 first repeated zero,
-        3 + run - 1 fall after a run of ones (1 to 4). The history before bit 0 is ones.
+        3 + run - 1 fall after a run of ones (1 to 4). The history before bit 0 is ones. bits may
+        hold one row for each DQ, along the last axis, with amp and history given row by row.
         """
         bits = np.asarray(bits, dtype=np.int8)
         history = np.ones(RUNS + 1, dtype=np.int8) if history is None else np.asarray(history, np.int8)
-        every = np.concatenate([history, bits])
-        start = history.size
-        one, zero, lifted = self.levels(amp, pu, pd)
+        history = np.broadcast_to(history, bits.shape[:-1] + history.shape[-1:])
+        every = np.concatenate([history, bits], axis=-1)
+        start = history.shape[-1]
+        one, zero, lifted = (np.asarray(value)[..., None] for value in self.levels(amp, pu, pd))
 
         # Level of each bit
-        previous = np.concatenate([[1], every[:-1]])
+        def shifted(back, fill=1):
+            return np.concatenate([np.full(every.shape[:-1] + (back,), fill, np.int8), every[..., :-back]], axis=-1)
+
+        previous = shifted(1)
         level = np.where(every == 1, one, np.where(previous == 0, lifted, zero))
 
         # Run of ones before each bit, capped at four
-        run = np.zeros(every.size, dtype=int)
-        still = np.ones(every.size, dtype=bool)
+        run = np.zeros(every.shape, dtype=int)
+        still = np.ones(every.shape, dtype=bool)
         for back in range(1, RUNS + 1):
-            still[:back] = False
-            still[back:] &= every[:-back] == 1
+            still[..., :back] = False
+            still[..., back:] &= every[..., :-back] == 1
             run += still
 
-        kind = np.full(every.size, -1)
-        before2 = np.concatenate([[1, 1], every[:-2]])
+        kind = np.full(every.shape, -1)
+        before2 = shifted(2)
         kind[(every == 1) & (previous == 0) & (before2 == 1)] = 0
         kind[(every == 1) & (previous == 0) & (before2 == 0)] = 1
         kind[(every == 0) & (previous == 0) & (before2 == 1)] = 2
         falls = (every == 0) & (previous == 1)
         kind[falls] = 2 + run[falls]
-        step = np.diff(np.concatenate([[level[0]], level]))
+        step = np.diff(level, axis=-1, prepend=level[..., :1])
         step[kind < 0] = 0.0
-        return kind[start:], step[start:], level[start:], level[start - 1]
+        return kind[..., start:], step[..., start:], level[..., start:], level[..., start - 1]
 
     def _shapes(self, amp, phase):
         edges = self.params["driver"]["edges"]
@@ -317,32 +327,48 @@ class LaneModel:
         """Far-end voltage at the given times for known transitions.
 
         v(t) = H0 L[K] + sum over the last MEMORY_UI bits k <= K of dL_k (g_k(t - k UI) - H0),
-        with K the bit whose start last passed. Later bits are taken as not yet sent.
+        with K the bit whose start last passed. Later bits are taken as not yet sent. kind holds
+        rows of responses (-1 for no transition); kind, step, level and times may hold one row for
+        each DQ, along the last axis.
         """
         settled = self.dc_gain(path)
         times = np.asarray(times, float)
-        count = kind.size
+        count = kind.shape[-1]
+        first = np.arange(kind.size // count).reshape(kind.shape[:-1] + (1,)) * count
         latest = np.floor(times / UI).astype(int)
-        held = np.where(latest < 0, start_level, level[np.clip(latest, 0, count - 1)])
+        held = np.where(latest < 0, np.asarray(start_level)[..., None],
+                        level.reshape(-1)[first + np.clip(latest, 0, count - 1)])
         total = settled * held
-        bits = latest[:, None] - np.arange(MEMORY_UI)[None, :]
+
+        # Bit k of the last MEMORY_UI bits at each time, by its place in the flattened rows
+        bits = latest[..., None] - np.arange(MEMORY_UI)
         known = (bits >= 0) & (bits < count)
         bits = np.clip(bits, 0, count - 1)
-        known &= kind[bits] >= 0
+        places = first[..., None] + bits
+        types = kind.reshape(-1)[places]
+        known &= types >= 0
 
         # Interpolate every known transition's response in one gather
-        lag = (times[:, None] - bits * UI)[known] / STEP
+        lag = (times[..., None] - bits * UI) / STEP
         last = responses.shape[1] - 1
         index = np.clip(np.floor(lag).astype(int), 0, last)
         fraction = np.clip(lag - index, 0.0, 1.0)
         fraction[lag < 0] = 0.0
-        types = kind[bits[known]]
+        types = np.where(known, types, 0)
         upper = np.minimum(index + 1, last)
         value = responses[types, index] * (1 - fraction) + responses[types, upper] * fraction
         value[lag > last] = settled
-        part = np.zeros(bits.shape)
-        part[known] = step[bits[known]] * (value - settled)
-        return total + part.sum(axis=1)
+        part = np.where(known, step.reshape(-1)[places] * (value - settled), 0.0)
+        return total + part.sum(axis=-1)
+
+    def step_table(self, amp, phase, path="through"):
+        """The step responses of every code pair stacked in one table, and the first row of each
+        DQ's codes in it (amp and phase given for each DQ)."""
+        key = ("table", path)
+        if key not in self._cache:
+            self._cache[key] = np.concatenate([self.steps(a, p, path) for a in range(AMP_CODES)
+                                               for p in range(PHASE_CODES)])
+        return self._cache[key], (np.asarray(amp) * PHASE_CODES + np.asarray(phase)) * TYPES
 
     def arrival_s(self, codes):
         """Earliest time after a bit's start at which it reaches the far end."""
@@ -563,7 +589,13 @@ class LaneModel:
     def receiver(self, dq, seed):
         if isinstance(dq, bool) or not isinstance(dq, (int, np.integer)) or not 0 <= dq < BYTE:
             raise ValueError(f"dq must be 0 to {BYTE - 1}, not {dq!r}")
-        return Receiver(self, int(dq), np.random.default_rng(seed))
+        return Receiver(self, [int(dq)], [np.random.default_rng(seed)])
+
+    def byte_receiver(self, seeds):
+        """The receivers of the whole byte side by side, DQ k drawing its noise from seeds[k]."""
+        if len(seeds) != BYTE:
+            raise ValueError(f"a byte receiver needs {BYTE} seeds, not {len(seeds)}")
+        return Receiver(self, range(BYTE), [np.random.default_rng(seed) for seed in seeds])
 
     def zq_codes(self):
         codes = self.params["driver"]["codes"]
@@ -605,7 +637,7 @@ class StatisticalEye:
 
 
 class Receiver:
-    """One DQ's two slicers behind the strobe, fed bit by bit."""
+    """The two slicers of one DQ, or of several side by side, behind the strobe, fed bit by bit."""
 
     # Bits kept before the oldest undecided one, for the channel's memory and the edge types
     HISTORY = MEMORY_UI + RUNS + 2
@@ -614,85 +646,118 @@ class Receiver:
     # always leaves every bit that can reach it pushed
     WORD = 16
 
-    def __init__(self, model, dq, rng):
+    def __init__(self, model, dqs, rngs):
         self.model = model
-        self.dq = dq
-        self.rng = rng
+        self.dqs = list(dqs)
+        self.rngs = list(rngs)
         self.sent = 0
-        self.history = np.ones(0, dtype=np.int8)
-        self.neighbours = [other for other in (dq - 1, dq + 1) if 0 <= other < BYTE]
-        self.neighbour_history = [np.ones(0, dtype=np.int8) for _ in self.neighbours]
+        self.history = np.ones((len(self.dqs), 0), dtype=np.int8)
+
+        # Each DQ has up to two neighbours; the missing one of an edge DQ couples nothing
+        self.neighbours = [[other for other in (dq - 1, dq + 1) if 0 <= other < BYTE] for dq in self.dqs]
+        self.coupled = np.array([[slot < len(others) for slot in range(2)] for others in self.neighbours])
+        self.neighbour_history = np.ones((len(self.dqs), 2, 0), dtype=np.int8)
         self.waiting = []
         self.latency = model.receiver_latency_bits()
 
     def _far_end(self, bits, codes, first, times, path="through"):
-        """Far-end voltage at absolute times from a window of bits whose first is bit number first."""
+        """Far-end voltage at absolute times from windows of bits whose first is bit number first,
+        each row at its own DQ's codes."""
         model = self.model
         amp, phase = codes["amp"], codes["phase"]
         before = np.ones(RUNS + 1, dtype=np.int8)
         kind, step, level, start_level = model.transitions(bits, amp, phase, codes["pu"], codes["pd"], before)
-        wave = model._evaluate(model.steps(amp, phase, path), kind, step, level, start_level, times - first * UI, path)
+        table, rows = model.step_table(amp, phase, path)
+        kind = np.where(kind >= 0, kind + rows[..., None], -1)
+        wave = model._evaluate(table, kind, step, level, start_level, times - first * UI, path)
         return wave + (model.vdd if path == "through" else 0.0)
 
-    def push(self, bits, amp, phase, vref, dqs_sel, dqs_dly):
+    def push(self, bits, amp, phase, vref, dqs_sel, dqs_dly, wanted=None):
         """Send bits at the given codes and return as many decisions, latency bits behind them.
 
-        Decisions before bit 0 read as ones, the level of the idle line.
+        A receiver of one DQ takes a sequence of bits and one code of each kind; one of several DQs
+        takes a row of bits and a code of each kind for every DQ, and returns a row for each.
+        Decisions before bit 0 read as ones, the level of the idle line. With wanted, only the last
+        wanted decisions are made and the ones before them also read as ones; the noise and jitter
+        of every bit are drawn all the same, so later decisions do not change.
         """
         model = self.model
+        count = len(self.dqs)
         bits = np.asarray(bits)
-        if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
-            raise ValueError("bits must be a non-empty sequence of 0 and 1")
+        single = bits.ndim == 1 and count == 1
+        if single:
+            bits = bits[None, :]
+        if bits.ndim != 2 or bits.shape[0] != count or bits.shape[1] == 0 or not ((bits == 0) | (bits == 1)).all():
+            raise ValueError(f"bits must be a non-empty sequence of 0 and 1 for each of {count} DQs")
+
+        def per_dq(values, name, top):
+            values = [values] if np.ndim(values) == 0 else list(values)
+            if len(values) != count:
+                raise ValueError(f"code {name} needs a value for each of {count} DQs, not {len(values)}")
+            return np.array([_code({name: value}, name, top) for value in values])
+
+        amp = per_dq(amp, "amp", AMP_CODES - 1)
+        phase = per_dq(phase, "phase", PHASE_CODES - 1)
+        vref = per_dq(vref, "vref", 63)
         pu, pd = model.zq_codes()
-        codes = {"amp": amp, "phase": phase, "pu": pu, "pd": pd, "vref": vref}
-        _code(codes, "amp", AMP_CODES - 1)
-        _code(codes, "phase", PHASE_CODES - 1)
-        _code(codes, "vref", 63)
+        codes = {"amp": amp, "phase": phase, "pu": pu, "pd": pd}
 
-        # Draw the neighbours' bits, the jitter and the noise of every bit as it is sent
-        others = [self.rng.integers(0, 2, bits.size).astype(np.int8) for _ in self.neighbours]
+        # Draw the neighbours' bits, the jitter and the noise of every bit as it is sent, each DQ
+        # from its own generator
+        size = bits.shape[1]
+        others = np.ones((count, 2, size), dtype=np.int8)
+        jitter = np.empty((count, size))
+        noise = np.empty((count, size))
+        for row, rng in enumerate(self.rngs):
+            for slot in range(len(self.neighbours[row])):
+                others[row, slot] = rng.integers(0, 2, size)
+            jitter[row] = rng.normal(0.0, model.jitter_rms_s, size)
+            noise[row] = rng.normal(0.0, model.noise_rms_v, size)
         start, odd = model.strobe_instants(dqs_sel, dqs_dly, codes)
-        numbers = self.sent + np.arange(bits.size)
-        times = start + numbers * UI + np.where(numbers % 2 == 1, odd, 0.0)
-        times = times + self.rng.normal(0.0, model.jitter_rms_s, times.size)
-        noise = self.rng.normal(0.0, model.noise_rms_v, times.size)
-        even_offset, odd_offset = model.slicer_offset_v[self.dq]
-        offsets = np.where(numbers % 2 == 0, even_offset, odd_offset)
-        self.waiting.append((self.sent, codes, times, noise, model.vref_taps_v[vref], offsets))
+        numbers = self.sent + np.arange(size)
+        times = start + numbers * UI + np.where(numbers % 2 == 1, odd, 0.0) + jitter
+        pairs = np.array([model.slicer_offset_v[dq] for dq in self.dqs])
+        offsets = np.where(numbers % 2 == 0, pairs[:, :1], pairs[:, 1:])
+        taps = np.asarray(model.vref_taps_v, float)[vref]
+        self.waiting.append((self.sent, codes, times, noise, taps, offsets))
 
-        # Extend this DQ's and the neighbours' histories
-        first = self.sent - self.history.size
-        window = np.concatenate([self.history, bits.astype(np.int8)])
-        neighbour_windows = [np.concatenate([history, other])
-                             for history, other in zip(self.neighbour_history, others)]
+        # Extend the DQs' and the neighbours' histories
+        first = self.sent - self.history.shape[-1]
+        window = np.concatenate([self.history, bits.astype(np.int8)], axis=-1)
+        neighbour_windows = np.concatenate([self.neighbour_history, others], axis=-1)
         decided = self.sent - self.latency
-        self.sent += bits.size
+        self.sent += size
 
         # Decide the bits now latency bits old, each with the codes it was sent at
-        decisions = np.ones(bits.size, dtype=np.uint8)
+        decisions = np.ones((count, size), dtype=np.uint8)
         end = self.sent - self.latency
+        made = decided if wanted is None else max(decided, end - wanted)
         while self.waiting:
             begin, sent_codes, instants, draws, tap, slicer_offsets = self.waiting[0]
-            low, high = max(decided, begin) - begin, min(end, begin + instants.size) - begin
+            low, high = max(made, begin) - begin, min(end, begin + instants.shape[1]) - begin
             if high > low:
                 part = slice(low, high)
-                if (instants[part] - self.sent * UI).max() >= model.arrival_s(sent_codes):
+                arrival = [model.arrival_s({"amp": a, "phase": p}) for a, p in zip(sent_codes["amp"], sent_codes["phase"])]
+                if ((instants[:, part] - self.sent * UI).max(axis=1) >= arrival).any():
                     raise RuntimeError("a decision would need bits that are not sent yet")
-                volts = self._far_end(window, sent_codes, first, instants[part])
-                for other in neighbour_windows:
-                    volts = volts + self._far_end(other, sent_codes, first, instants[part], "crosstalk")
-                volts = volts + draws[part]
+                volts = self._far_end(window, sent_codes, first, instants[:, part])
+                beside = dict(sent_codes, amp=sent_codes["amp"][:, None], phase=sent_codes["phase"][:, None])
+                instants_beside = np.broadcast_to(instants[:, None, part], (count, 2, high - low))
+                crosstalk = self._far_end(neighbour_windows, beside, first, instants_beside, "crosstalk")
+                for slot in range(2):
+                    volts = volts + np.where(self.coupled[:, slot, None], crosstalk[:, slot], 0.0)
+                volts = volts + draws[:, part]
                 place = begin + low - decided
-                decisions[place:place + high - low] = volts - tap + slicer_offsets[part] > 0
-            if begin + instants.size > end:
+                decisions[:, place:place + high - low] = volts - tap[:, None] + slicer_offsets[:, part] > 0
+            if begin + instants.shape[1] > end:
                 break
             self.waiting.pop(0)
 
         # Keep what the undecided bits need
         keep = self.HISTORY + self.latency
-        self.history = window[-keep:]
-        self.neighbour_history = [other[-keep:] for other in neighbour_windows]
-        return decisions
+        self.history = window[:, -keep:]
+        self.neighbour_history = neighbour_windows[..., -keep:]
+        return decisions[0] if single else decisions
 
 
 def at_length(params, length_mm, command):

@@ -230,6 +230,41 @@ def test_receiver_decides_each_bit_with_the_codes_it_was_sent_at():
     assert receiver.push(ones, 0, 0, 32, 3, 5).max() == 0
 
 
+def test_byte_receiver_decides_as_eight_receivers_of_one_dq():
+    # Real noise and jitter, codes that change from push to push, and pushes of several sizes
+    model = LowPass(params(noise=0.02, jitter=20e-12))
+    seeds = [100 + dq for dq in range(8)]
+    byte = model.byte_receiver(seeds)
+    alone = [model.receiver(dq, seed) for dq, seed in enumerate(seeds)]
+    rng = np.random.default_rng(3)
+    for size in (16, 48, 16, 32, 80, 16):
+        bits = rng.integers(0, 2, (8, size))
+        amp, phase, vref = rng.integers(0, 8, 8), rng.integers(0, 4, 8), rng.integers(24, 40, 8)
+        together = byte.push(bits, amp, phase, vref, 1, 40)
+        apart = [receiver.push(bits[dq], amp[dq], phase[dq], vref[dq], 1, 40) for dq, receiver in enumerate(alone)]
+        assert np.array_equal(together, np.array(apart))
+
+
+def test_wanted_decisions_equal_the_same_ones_made_in_full():
+    model = LowPass(params(noise=0.02, jitter=20e-12))
+    full = model.byte_receiver(list(range(8)))
+    last = model.byte_receiver(list(range(8)))
+    rng = np.random.default_rng(4)
+    for size in (16, 64, 32):
+        bits = rng.integers(0, 2, (8, size))
+        wanted = last.push(bits, [2] * 8, [1] * 8, [32] * 8, 1, 40, wanted=16)
+        assert np.array_equal(wanted[:, -16:], full.push(bits, [2] * 8, [1] * 8, [32] * 8, 1, 40)[:, -16:])
+        assert wanted[:, :-16].size == 0 or wanted[:, :-16].min() == 1
+
+
+def test_byte_receiver_refuses_a_code_list_of_the_wrong_length():
+    byte = DelayLine(params()).byte_receiver(list(range(8)))
+    with pytest.raises(ValueError):
+        byte.push(np.ones((8, 16), dtype=int), [0] * 7, [0] * 8, [32] * 8, 0, 0)
+    with pytest.raises(ValueError):
+        DelayLine(params()).byte_receiver(list(range(7)))
+
+
 def test_slicer_offset_moves_the_decision():
     model = DelayLine(params())
     model.slicer_offset_v[0] = (0.5, -0.5)

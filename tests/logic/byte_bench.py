@@ -69,8 +69,8 @@ class Blanked:
         self.receiver = receiver
         self.band = band
 
-    def push(self, bits, amp, phase, vref, dqs_sel, dqs_dly):
-        decisions = self.receiver.push(bits, amp, phase, vref, dqs_sel, dqs_dly)
+    def push(self, bits, amp, phase, vref, dqs_sel, dqs_dly, wanted=None):
+        decisions = self.receiver.push(bits, amp, phase, vref, dqs_sel, dqs_dly, wanted=wanted)
         if self.band[0] <= dqs_dly <= self.band[1]:
             decisions = 1 - decisions
         return decisions.astype(np.uint8)
@@ -96,8 +96,8 @@ class ByteBench:
         self.model = model
         self.rzq_ohm = rzq_ohm
         self.rng = np.random.default_rng(seed)
-        self.receivers = [model.receiver(dq, seed * 100 + dq) for dq in range(DQ_COUNT)]
-        self.held_words = HELD_WORDS + self.receivers[0].latency // 16
+        self.receivers = model.byte_receiver([seed * 100 + dq for dq in range(DQ_COUNT)])
+        self.held_words = HELD_WORDS + self.receivers.latency // 16
         self.pending = []
         self.pushes = 0
         self.words = 0
@@ -156,15 +156,22 @@ class ByteBench:
             if int(self.dut.checker_load.value):
                 stream = np.concatenate(self.pending, axis=1)
                 self.pending = []
-                received = np.empty((DQ_COUNT, 16), dtype=np.uint8)
-                for dq, receiver in enumerate(self.receivers):
-                    received[dq] = receiver.push(stream[dq], codes["amp"][dq], codes["phase"][dq],
-                                                 codes["vref"][dq], codes["dqs_sel"], codes["dqs_dly"])[-16:]
+                received = self.receive(stream, codes)
                 packed = np.packbits(received.reshape(-1), bitorder="little").tobytes()
                 self.dut.rx_in.value = int.from_bytes(packed, "little")
                 self.pushes += 1
             self.record(codes)
             self.words += 1
+
+    def receive(self, stream, codes):
+        """The last word of decisions on every DQ: the byte's receivers decide side by side, a list
+        of receivers (a case's stand-ins) one DQ at a time."""
+        if isinstance(self.receivers, list):
+            return np.array([receiver.push(stream[dq], codes["amp"][dq], codes["phase"][dq], codes["vref"][dq],
+                                           codes["dqs_sel"], codes["dqs_dly"])[-16:]
+                             for dq, receiver in enumerate(self.receivers)], dtype=np.uint8)
+        return self.receivers.push(stream, codes["amp"], codes["phase"], codes["vref"], codes["dqs_sel"],
+                                   codes["dqs_dly"], wanted=16)[:, -16:]
 
     def healthy(self):
         if self.error is not None:

@@ -232,9 +232,9 @@ async def typical_cases(dut):
     last = int(np.median([start + width - 1 for start, width in zip(firsts, widths)]))
     band = (first + (last - first + 1) // 3, first + (last - first + 1) // 3 + 2)
     expected = (band[1] + 1 + last) // 2
-    bench.receivers = [Blanked(receiver, band) for receiver in bench.receivers]
+    bench.receivers = Blanked(bench.receivers, band)
     split_centres, split_widths, split_done = await centrings()
-    bench.receivers = [receiver.receiver for receiver in bench.receivers]
+    bench.receivers = bench.receivers.receiver
     centre = int(np.median(split_centres))
     record("two_spans", plain_done and split_done and abs(centre - expected) <= 1,
            f"span {first} to {last} (medians of {CENTRE_RUNS} centrings), bad codes {band[0]} to {band[1]}, "

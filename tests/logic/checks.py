@@ -32,7 +32,7 @@ class Loopback:
 class NoModel:
     """Stands in for the lane model where nothing asks it for a decision."""
 
-    def receiver(self, dq, seed):
+    def byte_receiver(self, seeds):
         return Loopback(0)
 
     def zq_compare(self, step, swap, pu_code, pd_code, rzq_ohm, rng):

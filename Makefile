@@ -2,14 +2,15 @@
 SHELL := /bin/bash
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CORNER ?= tt
-# A lane run holds about 4.3 GB, the launch deck 2.7 GB and the window deck 2.4 GB. Five runs at
-# once (three lanes and two of the others) peaked at 18 GB in a whole sign-off, with drvout's
-# sign-off (three cap runs of 1.1 GB) beside them in its first minutes. A sixth job would reach
-# about 21 GB, too close to the machine's 23 GB.
-SIGNOFF_JOBS ?= 5
+# A lane run holds about 4.3 GB, the launch deck 2.8 GB and the window deck 2.4 GB. Sign-off starts
+# the runs in the order of their rows, so the three lanes run beside the calib, model, logic and
+# flow runs (at most 0.7, 1.7, 1.8 and 2.2 GB), and the launch and window runs start about when the
+# lanes end: six jobs hold at most about 19 GB of the machine's 23 GB while the lanes last, and
+# about 17 GB after them.
+SIGNOFF_JOBS ?= 6
 # Threads of the flow bench in the whole sign-off: eight, as in the make flow run that the
 # documents name, so that sign-off routes the same block (runs with another thread count were
-# not compared); it shares the cores with four ngspice runs while it lasts
+# not compared); it shares the cores with five ngspice runs while it lasts
 FLOW_CORES_IN_CHECK ?= 8
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
@@ -132,17 +133,23 @@ test:
 signoff: extracted
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml
 
-# Both configurations run whole, drvout's beside eisq's on the cores that eisq's five jobs leave;
-# either one's SIGNOFF FAIL fails the check
-check: channel extracted test
+# Both configurations run whole, drvout's beside eisq's on the cores that eisq's jobs leave, and the
+# tests beside them (one core for about four minutes); a failing test or either one's SIGNOFF FAIL
+# fails the check
+check: channel extracted
 	@mkdir -p build
+	$(PYTHON) -m pytest -q --durations=15 tests > build/test.log 2>&1 & \
+	test_job=$$!; \
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j 3 signoff/drvout.toml > build/signoff_drvout.log 2>&1 & \
 	drawn_job=$$!; \
 	FLOW_CORES=$(FLOW_CORES_IN_CHECK) PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
 	wait $$drawn_job; drawn=$$?; \
+	wait $$test_job; tested=$$?; \
+	echo "Tests (make test):"; cat build/test.log; \
 	cat build/signoff_drvout.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	if [ $$tested -ne 0 ]; then exit $$tested; fi; \
 	if [ $$drawn -ne 0 ]; then exit $$drawn; fi; \
 	exit $$status
 

@@ -46,7 +46,7 @@ training (see Run times), and `make check` is the whole sign-off that CI runs:
 
 ```
 make lane CORNER=tt   # block runs, training on the model, then the transistor lane
-make check            # the tests, then signoff run on signoff/drvout.toml and signoff/eisq.toml
+make check            # the tests beside signoff run on signoff/drvout.toml and signoff/eisq.toml
 make results          # doc/results.rst from the reports that make check left in build/signoff
 ```
 

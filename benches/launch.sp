@@ -1,15 +1,10 @@
 * Eisq launch path: DQ launch delay against the strobe launch at fixed codes
 
 * DQ launch select 0 at fine code 108 on phases one position early, strobe coarse position 0 at
-* the fine code swept below
-.param strobe_code=77
-.param fine0={floor(strobe_code/1) - 2*floor(strobe_code/2)}
-.param fine1={floor(strobe_code/2) - 2*floor(strobe_code/4)}
-.param fine2={floor(strobe_code/4) - 2*floor(strobe_code/8)}
-.param fine3={floor(strobe_code/8) - 2*floor(strobe_code/16)}
-.param fine4={floor(strobe_code/16) - 2*floor(strobe_code/32)}
-.param fine5={floor(strobe_code/32) - 2*floor(strobe_code/64)}
-.param fine6={floor(strobe_code/64) - 2*floor(strobe_code/128)}
+* fine codes 127, 77 and 0 in turn in one run, 4 ns each, every code's edges timed from 2 ns after
+* it is set. Going down only turns load switches off, so the loads still on have been on since the
+* start, as in a run of that code alone (a run going up left the odd instant at code 127 3.5 ps
+* late, because loads switched on late had not settled)
 
 * supplies
 vtx vdd_tx 0 {vdd}
@@ -78,19 +73,20 @@ xsckb225 ck225 sck225 vdd_dqs 0 clkbuf
 xsckb270 ck270 sck270 vdd_dqs 0 clkbuf
 xsckb315 ck315 sck315 vdd_dqs 0 clkbuf
 xssel sck0 sck45 sck90 sck135 sck180 sck225 sck270 sck315 bench_lo bench_lo sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 vdd_dqs 0 dqssel
-vfine0 fine0_src 0 {vdd*fine0}
+* fine code bits: 127 until 9 ns, 77 from 9 ns, 0 from 13 ns, each step 20 ps long
+vfine0 fine0_src 0 pwl(0 {vdd} 9n {vdd} 9.02n {vdd} 13n {vdd} 13.02n 0)
 rfine0 fine0_src fine0 1k
-vfine1 fine1_src 0 {vdd*fine1}
+vfine1 fine1_src 0 pwl(0 {vdd} 9n {vdd} 9.02n 0 13n 0 13.02n 0)
 rfine1 fine1_src fine1 1k
-vfine2 fine2_src 0 {vdd*fine2}
+vfine2 fine2_src 0 pwl(0 {vdd} 9n {vdd} 9.02n {vdd} 13n {vdd} 13.02n 0)
 rfine2 fine2_src fine2 1k
-vfine3 fine3_src 0 {vdd*fine3}
+vfine3 fine3_src 0 pwl(0 {vdd} 9n {vdd} 9.02n {vdd} 13n {vdd} 13.02n 0)
 rfine3 fine3_src fine3 1k
-vfine4 fine4_src 0 {vdd*fine4}
+vfine4 fine4_src 0 pwl(0 {vdd} 9n {vdd} 9.02n 0 13n 0 13.02n 0)
 rfine4 fine4_src fine4 1k
-vfine5 fine5_src 0 {vdd*fine5}
+vfine5 fine5_src 0 pwl(0 {vdd} 9n {vdd} 9.02n 0 13n 0 13.02n 0)
 rfine5 fine5_src fine5 1k
-vfine6 fine6_src 0 {vdd*fine6}
+vfine6 fine6_src 0 pwl(0 {vdd} 9n {vdd} 9.02n {vdd} 13n {vdd} 13.02n 0)
 rfine6 fine6_src fine6 1k
 xsdly0 sa0 fine0 fine1 fine2 fine3 fine4 fine5 fine6 sd0 vdd_dqs 0 dqsdly
 xsdly1 sa1 fine0 fine1 fine2 fine3 fine4 fine5 fine6 sd1 vdd_dqs 0 dqsdly
@@ -124,24 +120,26 @@ xslo slp sln clko qo qob vdd_dqs 0 slicer
 .options reltol=1e-3 klu
 .control
 let ui = 500e-12
-* Set each fine code on the bit sources with alter: reloading the deck for every code took most
-* of the run
-let supply = @vtx[dc]
-foreach code 0 77 127
-  let rest = $code
-  foreach bit 0 1 2 3 4 5 6
-    let level = supply * (rest - 2 * floor(rest / 2))
-    alter @vfine$bit[dc] = $&level
-    let rest = floor(rest / 2)
-  end
-  tran 2p 11n 0 10p
-  let vmid = v(vdd_tx)[length(v(vdd_tx)) - 1] / 2
+tran 2p 17n 0 10p
+let vmid = v(vdd_tx)[length(v(vdd_tx)) - 1] / 2
 
+* time the receiver from the sine crossing its mean, on whole nanoseconds; no fine code reaches it
+meas tran clke_edge when v(clke)=$&vmid rise=1 from=9n
+meas tran clko_edge when v(clko)=$&vmid rise=1 from=9.5n
+let rx_even = clke_edge - 9e-9
+let rx_odd = clko_edge - 9.5e-9
+
+* each code's edges, timed from 2 ns after it is set
+let start = 7e-9
+foreach code 127 77 0
   * time the launch edges of units 0 and 1
-  meas tran dq_even when v(dk2)=$&vmid rise=1 from=7n
-  meas tran dq_odd when v(dk3)=$&vmid rise=1 from=7n
-  meas tran dqs_even when v(sk2)=$&vmid rise=1 from=7n
-  meas tran dqs_odd when v(sk3)=$&vmid rise=1 from=7n
+  meas tran dq_even when v(dk2)=$&vmid rise=1 from=$&start
+  meas tran dq_odd when v(dk3)=$&vmid rise=1 from=$&start
+  meas tran dqs_even when v(sk2)=$&vmid rise=1 from=$&start
+  meas tran dqs_odd when v(sk3)=$&vmid rise=1 from=$&start
+  if start < 8e-9
+    let launch_edge = dq_even
+  end
 
   * fold the strobe lag into one period about the DQ edge
   let lag_even = dqs_even - dq_even
@@ -159,12 +157,6 @@ foreach code 0 77 127
     let lag_odd = lag_odd + 2e-9
   end
 
-  * time the receiver from the sine crossing its mean, on whole nanoseconds
-  meas tran clke_edge when v(clke)=$&vmid rise=1 from=9n
-  meas tran clko_edge when v(clko)=$&vmid rise=1 from=9.5n
-  let rx_even = clke_edge - 9e-9
-  let rx_odd = clko_edge - 9.5e-9
-
   * place the sampling instant in the bit, 0.5 UI at the eye centre
   let sample_even = (lag_even + rx_even) / ui
   let sample_odd = (lag_odd + rx_odd) / ui
@@ -173,10 +165,11 @@ foreach code 0 77 127
   echo "lag_ps_c$code = $&lag_ps"
   echo "sample_even_ui_c$code = $&sample_even"
   echo "sample_odd_ui_c$code = $&sample_odd"
+  let start = start + 4e-9
 end
 
 * report the launch delay from the bench ck135 edge at 6.75 ns, and the receiver delay
-let delay_ps = (dq_even - 6.78e-9) * 1e12
+let delay_ps = (launch_edge - 6.78e-9) * 1e12
 let rx_even_ps = rx_even * 1e12
 let rx_odd_ps = rx_odd * 1e12
 echo "launch_delay_ps = $&delay_ps"

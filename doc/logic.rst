@@ -440,10 +440,12 @@ The logic is simulated in Icarus through cocotb 2.1. A harness
 ``tx_bits`` and trades whole words with the Python bench on the falling edge
 of the word clock, half a word away from every register update. For each word
 that the checker will take (``checker_load``), the bench pushes the bits of
-every DQ into its ``LaneModel`` receiver with that DQ's codes and returns the
-decisions as ``rx_word``. Bits of words that nobody compares are held back
-and sent with the next push, because a push costs about as much for 16 bits
-as for a few hundred. The spare slicer is answered from
+all eight DQs into the byte's receivers (``LaneModel.byte_receiver``), each
+DQ at its own codes, and returns the last word of decisions as ``rx_word``.
+Bits of words that nobody compares are held back and sent with the next
+push, which decides only its last word (Model, Receiver): fewer pushes
+carry the same bits, and no decision is made that nobody reads. The spare
+slicer is answered from
 ``LaneModel.zq_compare`` on each rising edge of ``zq_clk``.
 
 ``python3 benches/logic.py`` runs the Icarus reset test and then the cases in

@@ -103,6 +103,16 @@ depend on when the receiver returns it. The byte logic's checker sees a held
 word as 16 more bits of round trip. At 216.7 mm its error-free latency is
 inside the checker's window of 24 to 54 bits.
 
+``LaneModel.byte_receiver(seeds)`` gives the eight DQs' receivers side by
+side: a push takes a row of bits and an amplitude, phase and VREF code for
+each DQ, and returns a row of decisions for each. DQ k draws from its own
+generator, seeded with ``seeds[k]``, in the same order as a receiver of that
+DQ alone, so the byte's decisions are those of eight ``receiver(k,
+seeds[k])`` fed the same pushes. A push with ``wanted=n`` makes only the
+last n decisions and returns ones before them; it still draws the noise and
+jitter of every bit, so later decisions do not change. The byte logic's
+testbench uses both, because it keeps only the last word of each push.
+
 Block runs
 ----------
 

@@ -161,9 +161,11 @@ Two sign-off decks check the launch path on the schematics. The launch deck
 and four predrv window inputs, and the strobe chain, loaded by a div2 held in
 reset and four predrv, from the same bench phases. It drives dqsrx with a
 1 GHz sine of 0.2 V about VDD - 0.45 V through 48 ohm, close to the far-end
-strobe of the lane. A ``.control`` loop sets the strobe fine code to 0, 77 and
-127 and times the rising edges of dk2 and sk2 (the phases that open unit 0 on
-each side) and of dk3 and sk3. The sampling instant is the strobe's lag behind
+strobe of the lane. One 17 ns run holds the strobe fine code at 127, then 77
+from 9 ns and 0 from 13 ns, and times the rising edges of dk2 and sk2 (the
+phases that open unit 0 on each side) and of dk3 and sk3 from 7, 11 and 15 ns.
+Going down turns load switches off only, so the loads still on have been on
+since the start, as in a run at that code alone. The sampling instant is the strobe's lag behind
 the DQ edge plus the receiver's delay from the sine's mean crossing to clke,
 in UI from the start of the DQ bit, so 0.5 UI is the centre of the eye at the
 transmitter. The deck prints ``sample_even_ui_cN``, ``sample_odd_ui_cN`` and

@@ -2,15 +2,17 @@
 SHELL := /bin/bash
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CORNER ?= tt
-# A lane run holds about 4.3 GB, the launch deck 2.8 GB and the window deck 2.4 GB. Sign-off starts
-# the runs in the order of their rows, so the three lanes run beside the calib, model, logic and
-# flow runs (at most 0.7, 1.7, 1.8 and 2.2 GB), and the launch and window runs start about when the
-# lanes end: six jobs hold at most about 19 GB of the machine's 23 GB while the lanes last, and
-# about 17 GB after them.
-SIGNOFF_JOBS ?= 6
+# A lane run holds about 4.3 GB, the launch deck 2.9 GB and the window deck 2.4 GB. Sign-off starts
+# the runs in the order of their rows, and the project's rows start with long runs of little
+# memory, so the three lanes run beside the calib, model, logic, flow and reset sweep runs (at most
+# 0.7, 1.7, 1.8, 2.2 and 0.8 GB); with six jobs the most in use was 18.5 GB (three lanes, two model
+# runs and the logic bench) in the whole run on commit 60f5d44, and a seventh job adds at most
+# 2.2 GB there. The window and launch runs start after the lanes end: seven launch runs hold about
+# 21 GB of the machine's 24 GB. With six jobs only about six cores were busy while the lanes ran.
+SIGNOFF_JOBS ?= 7
 # Threads of the flow bench in the whole sign-off: eight, as in the make flow run that the
 # documents name, so that sign-off routes the same block (runs with another thread count were
-# not compared); it shares the cores with five ngspice runs while it lasts
+# not compared); it shares the cores with six ngspice runs while it lasts
 FLOW_CORES_IN_CHECK ?= 8
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1

@@ -1632,3 +1632,56 @@ side (an earlier note found no gain on a busier machine), and the seed cases'
 row moved after the launch rows so that they start when the flow bench ends.
 That run took 5590 s while other runs used about three cores beside it for
 most of its length, so it does not show what the changes saved.
+
+The whole ``.ci/run`` on a clean clone of commit 983d0a1, which changed only
+documents after fc52b61, was stopped at 7200 s, CI's limit, on a machine
+whose 8 CPUs read AMD EPYC family 23 model 1. There each process took about
+twice the CPU time of the run on d07dcb7 (a training 522 to 545 CPU s, a
+transistor lane 1472 to 1612 CPU s, a calib run 270 to 358 CPU s). Three
+changes followed; the first two were timed together in one whole run on this
+machine and the third in the next.
+
+* The byte bench pushed every word it compared into eight receivers of one DQ
+  each. A push took about 1.85 ms under the profiler, nearly all of it numpy's
+  fixed cost per call on arrays of a few hundred values, and 250,376 pushes
+  took 462 of the 531.5 CPU s of a training at tt on
+  ``tests/cases/model_tt.json`` (cProfile under cocotb). The byte's receivers
+  now decide side by side (Model, Receiver), and the bench asks only for the
+  last word of each push, which is all that it keeps. That training gave the
+  same codes, words and trace in 149 CPU s, and 300 pushes of random codes and
+  sizes at tt, ss and 216.7 mm gave the same decisions as the receivers of one
+  DQ.
+* ``make check`` runs the tests beside sign-off, and eisq's sign-off takes six
+  jobs instead of five. The whole run on a clean clone of commit 6fee126 took
+  7031 s: 57 s before sign-off started, a bench phase of 5997 s, in which the
+  runs' wall times added up to 99 % of six times its length, and faults of
+  979 s, the last five minutes of which shared the machine with the next run. A
+  training took 178 to 188 CPU s inside the lane benches and 162 to 231 CPU s
+  in the logic bench and the seed cases. The launch deck took 9367 s of the
+  jobs' time (15 runs of 214 to 737 s) and the calib bench 6095 s (19 runs).
+  The largest memory in use was 18.7 GB, sampled every 20 s, with the three
+  lanes, two window runs and the flow bench.
+* The launch deck runs its three fine codes in one 17 ns run instead of three
+  of 11 ns (Transmit path, Launch delay and windows), and the project's rows
+  start with the crossed ZQ points, the reset sweep, dqsdly and vref_settle,
+  which share the lanes' time, so that the window and launch runs start when
+  the lanes end and short runs close the bench phase. At tt, 1.71 V, 0 C and
+  105 C the one-run deck gave the figures of the three-run deck within
+  0.03 ps, but for the odd instant at code 77 at 105 C (0.5 ps). A first try
+  that went up from code 0 left the odd instant at 127 3.5 ps late, because
+  load switches turned on late had not settled, so the deck goes down from 127.
+  The whole run on a clean clone of commit 60f5d44 stopped after 6771 s:
+  its bench phase took 5975 s and its faults passed, but the reset sweep at
+  ff had not finished after its 20-minute time-out, beside the lanes and the
+  flow bench (1117 and 1174 s at ss and tt), so eisq's sign-off failed. Every
+  other row's worst point and range in the report equal those of the run on
+  6fee126, but for the launch rows: their worst points moved by at most
+  0.00006 UI, and the highest odd instant at code 77 by 0.0034 UI (1.7 ps,
+  0.51837 to 0.51499 UI, inside its band of 0.378 to 0.628 UI). Its launch runs took 235 to 379 s, against 532 to
+  737 s for the three-run deck in the run before.
+* The reset sweep, calib and flow benches now time out after 40, 20 and 90
+  minutes instead of 20, 10 and 60: on this machine a calib run took up to
+  538 s (in a fault run) and the flow bench 3150 s. eisq's sign-off takes
+  seven jobs (the memory reasoning is beside ``SIGNOFF_JOBS`` in the
+  Makefile), because six left about two cores idle while the lanes ran. No
+  whole run was made with these two changes.

@@ -606,10 +606,14 @@ reset starts), and the seed cases gave no miss. Before the
 rating, the same seed cases on the logic of commit 209b370 left three DQs at
 phase 0 at tt seed 3, at 92.6 % of the best eye (design notes, Byte logic).
 
-A training takes 190 to 260 CPU seconds, more than the 3 CPU minutes of the
-plan. The model's push sets it (about 0.7 ms for 16 bits, eight pushes for
-each word compared). The rating adds about 42,000 words, and the search
-scans one phase code instead of four, which saves about as many.
+A training took 178 to 188 CPU seconds inside the lane benches of the whole
+``.ci/run`` on a clean clone of commit 6fee126, and 162 to 231 CPU seconds in
+its logic bench and seed cases, where six ran side by side: more than the 3
+CPU minutes of the plan at tt and ff. The model's push sets it: a push of 16
+bits on all eight DQs took about 2.8 ms and one of 80 bits 7.5 ms, with every
+decision made (one process, ``tests/cases/model_tt.json``). The rating adds
+about 42,000 words, and the search scans one phase code instead of four,
+which saves about as many.
 
 Implementation
 --------------

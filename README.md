@@ -41,7 +41,7 @@ make test     # pytest on tests/
 
 `time make test` ran 312 tests in 67 s of wall time on commit 4ed2086, on 8
 cores with other runs beside it. The main job is the transistor lane at one
-corner, which takes about 20 to 22 CPU minutes with its block runs and
+corner, which took 34 to 38 CPU minutes with its block runs and
 training (see Run times), and `make check` is the whole sign-off that CI runs:
 
 ```
@@ -66,9 +66,9 @@ make bench NAME=slicer_offset CORNER=tt SIM_OPTIONS="--samples 16"
 `make bench NAME=slicer CORNER=tt` ran in 4 s of wall time on a copy of the
 working tree on top of commit 39122a2, with the project's `.venv` in place, and
 left its run in `build/signoff/eisq.sim.slicer/`. A lane bench holds about
-4.3 GB and takes about 20 CPU minutes.
+4.3 GB and took 34 to 38 CPU minutes in the whole run on commit 6fee126.
 
-The whole `.ci/run` on a clean clone of commit d07dcb7 took 5590 s, with the
+The whole `.ci/run` on a clean clone of commit 6fee126 took 7031 s, with the
 flow bench in sign-off (see Run times). The project needs the tools below, and the last column says where each comes
 from. `.ci/run` installs with apt-get each missing tool that the table gives
 to Debian, and the pinned packages into `.venv`. It stops with a message when
@@ -212,48 +212,49 @@ laminate channel at 1041.9 mm and 150 mm beside the specified one.
 
 ## Run times
 
-The times below come from the `.ci/run` on a clean clone of commit d07dcb7
-(8 cores, one thread per ngspice run, five sign-off jobs for eisq and three
-for drvout beside them, the flow bench on eight threads as one of the five),
-on the extracted drvout. Other runs used about three cores beside it for most
-of its length (handover decks and one lane), so its wall times are longer than
-on an idle machine. The window deck and the reset sweep were last timed in the
-run on commit a1d54d5.
+The times below come from the `.ci/run` on a clean clone of commit 6fee126
+(8 cores whose CPUs read AMD EPYC family 23 model 1, one thread per ngspice
+run, six sign-off jobs for eisq and three for drvout beside them, the flow
+bench on eight threads as one of the six, the tests beside them), on the
+extracted drvout. On this machine each process takes up to about twice the
+CPU time of the run on commit d07dcb7, whose figures are in the last column.
+The launch deck then still ran its three fine codes in three runs; the run on
+commit 60f5d44 has the one-run deck (design notes, Run time).
 
-| Step | tt | ss | ff | Budget |
-|---|---|---|---|---|
-| Transistor lane, ngspice alone | 1029 CPU s | 978 CPU s | 1093 CPU s | 20 CPU min |
-| Whole lane bench (block runs, training, dqsrx run, lane) | 1427 CPU s | 1371 CPU s | 1468 CPU s | |
-| Training on the model (RTL in Icarus), inside the lane bench | 228 CPU s | 233 CPU s | 215 CPU s | 3 CPU min |
-| Model bench (block runs and the model's figures) | 175 CPU s | 191 CPU s | 187 CPU s | 5 CPU min |
-| Calib bench, one run (ZQ loop on transistors, impedance, slicer) | 122 to 162 CPU s at every point and sample | | | 1 CPU min |
-| Logic bench (six cocotb runs side by side) | 645 s wall, 1666 CPU s | | | |
-| Seed cases (ten cocotb runs side by side) | 731 s wall, 2554 CPU s | | | |
-| Flow bench (stock flow and timing at both corners) | 2280 s wall, 6654 CPU s | | | |
-| Launch deck, one run at a supply and temperature point of ss or ff (2.9 GB) | | 246 to 358 s | 259 to 284 s | |
-| Window deck (commit a1d54d5) | 197 s | 190 s | 287 s | |
-| Reset sweep (commit a1d54d5) | 464 s | 403 s | 409 s | |
-| Peak memory of a lane | 4318 MB | 4318 MB | 4317 MB | |
+| Step | tt | ss | ff | Budget | d07dcb7, tt / ss / ff |
+|---|---|---|---|---|---|
+| Transistor lane, ngspice alone | 1574 CPU s | 1519 CPU s | 1674 CPU s | 20 CPU min | 1029 / 978 / 1093 CPU s |
+| Whole lane bench (block runs, training, dqsrx run, lane) | 2128 CPU s | 2069 CPU s | 2248 CPU s | | 1427 / 1371 / 1468 CPU s |
+| Training on the model (RTL in Icarus), inside the lane bench | 187.5 CPU s | 177.9 CPU s | 187.9 CPU s | 3 CPU min | 228 / 233 / 215 CPU s |
+| Model bench (block runs and the model's figures) | 345 CPU s | 311 CPU s | 342 CPU s | 5 CPU min | 175 / 191 / 187 CPU s |
+| Calib bench, one run (ZQ loop on transistors, impedance, slicer) | 220 to 415 CPU s at every point and sample | | | 1 CPU min | 122 to 162 CPU s |
+| Logic bench (six cocotb runs side by side) | 367 s wall, 1401 CPU s | | | | 645 s wall, 1666 CPU s |
+| Seed cases (ten cocotb runs side by side) | 833 s wall, 2171 CPU s | | | | 731 s wall, 2554 CPU s |
+| Flow bench (stock flow and timing at both corners) | 3150 s wall, 10459 CPU s | | | | 2280 s wall, 6654 CPU s |
+| Launch deck, three runs of 11 ns, at a corner or a supply and temperature point | 541 to 701 s | 532 to 737 s | 550 to 631 s | | |
+| Window deck | 317 s | 313 s | 348 s | | |
+| Reset sweep | 922 s | 945 s | 993 s | | |
+| Peak memory of a lane | 4318 MB | 4318 MB | 4318 MB | | |
 
-The calib bench takes about four times as long as before because the ZQ loop
-now waits 48 words a trial with the spare slicer strobed throughout (ZQ
-calibration), and it runs at eight more supply and temperature points. The
-seed cases (``benches/logic.py --seeds``, ten trainings of about 200 to 230 CPU s)
-run as a bench of their own beside the logic bench.
+The calib bench waits 48 words a trial (96 on the pull-down) with the spare
+slicer strobed throughout (ZQ calibration), and it runs at eight supply and
+temperature points and eight mismatch samples besides the corners. The seed
+cases (``benches/logic.py --seeds``) run as a bench of their own beside the
+logic bench. A training took 531.5 CPU s at tt on this machine before the
+byte's receivers decided side by side (design notes, Run time).
 
-In that run eisq's benches took 4740 s of wall time and its four faults
-685 s, while drvout's sign-off ran beside them. The whole run took 5590 s (93
-minutes), as the last line of CI's log (`ci: whole run took 5590 s`) gives,
-with other runs beside it, and ended with SIGNOFF OPEN on both configurations
-(Sign-off results). The run on commit 30cfb78, without the launch deck at the
-supply and temperature points of ss and ff, took 3983 s. The run
-on commit d6ea75e was stopped after 70 minutes, because its flow bench's
-detailed router held 80 metal-spacing violations at the die's edge on the
-logic that rates the equaliser pairs. The flow now places the logic at 30 %
-of the core with a placement density of 0.40 (Byte logic, Implementation). Training misses its 3 CPU minutes, calib
-its 1 CPU minute and the whole run the plan's 30 minutes, so the three stand
-in `signoff/pending`. The design notes (Run time) give the lane's cost before
-and after each change, and each bench's peak memory.
+In that run eisq's benches took 5997 s of wall time and its four faults
+979 s, while drvout's sign-off ran beside them, and the whole run took 7031 s
+(`ci: whole run took 7031 s`), ending with SIGNOFF OPEN on both configurations
+(Sign-off results). The whole run on commit 60f5d44 stopped after 6771 s, because the reset
+sweep at ff passed its 20-minute time-out, which is now 40 minutes (design
+notes, Run time). The run on
+commit 983d0a1 was stopped at 7200 s; the run on commit d07dcb7 took 5590 s on
+the machine before. Training misses its 3 CPU minutes, calib its 1 CPU minute,
+the lane its 20 and the model bench its 5 CPU minutes on this machine, and the
+whole run the plan's 30 minutes, so they stand in `signoff/pending`. The
+design notes (Run time) give the lane's cost before and after each change,
+and each bench's peak memory.
 
 ## Layout of the repository
 

@@ -129,8 +129,10 @@ reset-sweep:
 r3:
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff sim signoff/eisq.toml r3 --corner $(CORNER)
 
+# The tests; make check runs the same command beside sign-off
+TEST_COMMAND = $(PYTHON) -m pytest -q --durations=15 tests
 test:
-	$(PYTHON) -m pytest -q --durations=15 tests
+	$(TEST_COMMAND)
 
 signoff: extracted
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j $(SIGNOFF_JOBS) signoff/eisq.toml
@@ -140,7 +142,7 @@ signoff: extracted
 # fails the check
 check: channel extracted
 	@mkdir -p build
-	$(PYTHON) -m pytest -q --durations=15 tests > build/test.log 2>&1 & \
+	$(TEST_COMMAND) > build/test.log 2>&1 & \
 	test_job=$$!; \
 	PATH=$(dir $(abspath $(PYTHON))):$$PATH signoff run -j 3 signoff/drvout.toml > build/signoff_drvout.log 2>&1 & \
 	drawn_job=$$!; \

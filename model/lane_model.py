@@ -121,12 +121,6 @@ def _code(codes, name, top):
     return int(value)
 
 
-def _gather(values, index):
-    """values[..., index] row by row: index has the leading axes of values, then any more."""
-    flat = index.reshape(values.shape[:-1] + (-1,))
-    return np.take_along_axis(values, flat, axis=-1).reshape(index.shape)
-
-
 def q_inverse(probability):
     """Gaussian tail factor for a probability (7.03 at 1e-12)."""
     return float(-special.ndtri(probability))
